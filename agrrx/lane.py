@@ -1,0 +1,478 @@
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from agrrx import measure
+from agrrx.prbs import nrz_pwl, prbs7, pwl_text
+from agrrx.waves import crossings, read_wrdata, sample
+
+ROOT = Path(__file__).resolve().parent.parent
+UI = 62.5e-12
+BIT_RATE = 1.0 / UI
+TX_EDGE = 20e-12
+TX_SWING = 0.4          # open-circuit volts per leg, 400 mVppd into 50 ohm
+TX_CM = 0.45
+PAD_CAP = "150f"
+CLOCK_EDGE = 15e-12
+SOURCE_OHMS = 50
+LANE_BITS = 416
+SETTLE_BITS = 8
+LEAST_BITS = 254
+PULSE_LEAD_BITS = 16
+PULSE_TAIL_BITS = 48
+RESPONSE_UI = 44
+SAMPLES_PER_UI = 25
+THR_CODES = (-64, -48, -32, -24, -16, -8, 0, 8, 16, 24, 32, 48, 64)
+THR_RAMP_V = 0.30
+THR_RAMP_CYCLES = 400
+WORKERS = 4
+
+# Demux clock delays after the 8 GHz source's rising edge. Fixed at every
+# corner (design-review finding R6); see doc/design_notes.rst for their choice.
+DEMUX_DELAY = {"ck4": 150e-12, "ck2": 240e-12, "ck1": 330e-12}
+
+LEVELS = ("circuits/dfe.sp", "circuits/demux.sp", "circuits/rx_lane.sp")
+CHANNEL = "benches/parts/board_channel.sp"
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+"""
+FAILURES = ("error", "aborted", "timestep too small", "singular matrix", "no convergence",
+            "simulation interrupted", "fatal")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+    @classmethod
+    def from_environ(cls):
+        missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+                               "SIGNOFF_CORNER") if not os.environ.get(k)]
+        if missing:
+            raise SystemExit(f"lane: {', '.join(missing)} not set; run it through signoff")
+        corner = cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                     Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                     Path(os.environ["SIGNOFF_DIR"]))
+        for path in (corner.header, corner.netlist):
+            if not path.is_file():
+                raise SystemExit(f"lane: {path} is missing")
+        corner.folder.mkdir(parents=True, exist_ok=True)
+        (corner.folder / ".spiceinit").write_text(SPICEINIT)
+        return corner
+
+
+def code_bits(value, width):
+    """Sign-magnitude bits of a signed code, MSB first."""
+    limit = (1 << (width - 1)) - 1
+    if abs(value) > limit:
+        raise ValueError(f"code {value} exceeds {width}-bit sign-magnitude")
+    magnitude = [(abs(value) >> bit) & 1 for bit in range(width - 2, -1, -1)]
+    return [1 if value < 0 else 0] + magnitude
+
+
+def boost_bits(boost):
+    if not 0 <= boost < 8:
+        raise ValueError(f"boost {boost} is not a 3-bit code")
+    return [(boost >> bit) & 1 for bit in (2, 1, 0)]
+
+
+def tie(bits):
+    return " ".join("vdd" if bit else "0" for bit in bits)
+
+
+def slicer_codes(trim, thr):
+    return tie(code_bits(trim, 6) + code_bits(thr, 8))
+
+
+def lane_codes(codes):
+    parts = []
+    for slicer in ("eh", "el", "oh", "ol"):
+        parts.append(slicer_codes(0, codes[slicer]))
+    return " ".join(parts)
+
+
+def deck_head(corner, title, levels=True, channel=False):
+    lines = [f"* {title}", f".include {corner.header}", f".include {corner.netlist}"]
+    if levels:
+        lines += [f".include {ROOT / level}" for level in LEVELS]
+    if channel:
+        lines.append(f".include {ROOT / CHANNEL}")
+    lines.append("Vdd vdd 0 {vdd}")
+    return lines
+
+
+def transmitter(bits, start):
+    """Bench transmitter: 50 ohm per leg, 20 ps edges, 150 fF at its pads."""
+    high, low = TX_CM + TX_SWING / 2, TX_CM - TX_SWING / 2
+    positive = nrz_pwl(bits, UI, TX_EDGE, low, high, start)
+    negative = nrz_pwl(bits, UI, TX_EDGE, high, low, start)
+    return [
+        f"Vtxp txsp 0 PWL({pwl_text(positive)})",
+        f"Vtxn txsn 0 PWL({pwl_text(negative)})",
+        f"Rtxp txsp txp {SOURCE_OHMS}",
+        f"Rtxn txsn txn {SOURCE_OHMS}",
+        f"Ctxp txp 0 {PAD_CAP}",
+        f"Ctxn txn 0 {PAD_CAP}",
+        "Xchannel txp txn padp padn board_channel",
+        f"Cpadp padp 0 {PAD_CAP}",
+        f"Cpadn padn 0 {PAD_CAP}",
+    ]
+
+
+def clock_source(name, node, period, delay, inverted=False, vdd="{vdd}"):
+    """Square wave through a source resistor, 50% duty at the 50% level."""
+    width = period / 2 - CLOCK_EDGE
+    low, high = (vdd, 0) if inverted else (0, vdd)
+    return [f"V{name} {node}s 0 PULSE({low} {high} {delay:.6g} {CLOCK_EDGE:.3g} {CLOCK_EDGE:.3g} "
+            f"{width:.6g} {period:.6g})",
+            f"R{name} {node}s {node} {SOURCE_OHMS}"]
+
+
+def run_spice(corner, name, lines, outputs):
+    deck = corner.folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n.end\n")
+    log = corner.folder / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text().lower()
+    bad = [word for word in FAILURES if word in text.replace("warning", "")]
+    if result.returncode != 0 or bad:
+        raise SimulationError(f"{deck.name} failed (exit {result.returncode}, {bad}); see {log}")
+    tables = []
+    for output in outputs:
+        path = corner.folder / output
+        if not path.is_file():
+            raise SimulationError(f"{deck.name} wrote no {output}; see {log}")
+        tables.append(read_wrdata(path))
+    return tables
+
+
+def control(tstop, step, vectors, output):
+    return [
+        ".options method=gear reltol=1e-3",
+        f".tran {step:.3g} {tstop:.6g} 0 {step:.3g}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata {output} {' '.join(vectors)}",
+        ".endc",
+    ]
+
+
+def slicer_load(inp, inn, clock):
+    """Four slicers at code zero load the gain stage as in the lane."""
+    lines = []
+    for index in range(4):
+        lines.append(f"Xload{index} {inp} {inn} {clock} lo{index}p lo{index}n "
+                     f"{slicer_codes(0, 0)} nbias vdd 0 slicer")
+    return lines
+
+
+def pulse_deck(corner, boost):
+    """One +1 symbol among -1 symbols, through the channel to the slicer inputs."""
+    bits = np.zeros(PULSE_LEAD_BITS + 1 + PULSE_TAIL_BITS, dtype=np.int8)
+    bits[PULSE_LEAD_BITS] = 1
+    start = 0.2e-9
+    tstop = start + bits.size * UI
+    lines = deck_head(corner, f"pulse response at boost {boost}", levels=False, channel=True)
+    lines += transmitter(bits, start)
+    lines += [
+        f"Xterm padp padn tp tn vcm 0 vdd 0 termination",
+        "Xbias nbias vdd 0 bias",
+        f"Xctle tp tn cp cn {tie(boost_bits(boost))} nbias vdd 0 ctle",
+        "Xgain cp cn sp sn nbias vdd 0 gain",
+    ]
+    lines += clock_source("clk", "clk", 2 * UI, 0.0)
+    lines += slicer_load("sp", "sn", "clk")
+    output = f"pulse_b{boost}.txt"
+    lines += control(tstop, 1e-12, ["v(sp)", "v(sn)", "v(padp)", "v(padn)"], output)
+    return lines, output, start + PULSE_LEAD_BITS * UI
+
+
+def response_from_pulse(table, pulse_start):
+    """Symbol response sampled SAMPLES_PER_UI a UI from the symbol's start."""
+    t = table["time"]
+    v = table["v(sp)"] - table["v(sn)"]
+    quiet = (t > pulse_start - 6 * UI) & (t < pulse_start)
+    if not quiet.any():
+        raise ValueError("no quiet stretch before the pulse")
+    base = float(np.median(v[quiet]))
+    grid = pulse_start + np.arange(RESPONSE_UI * SAMPLES_PER_UI) * UI / SAMPLES_PER_UI
+    if grid[-1] > t[-1]:
+        raise ValueError("the pulse run ends before the response does")
+    return measure.symbol_response(t, sample(t, v, grid), base)
+
+
+def predicted_eye(response, pattern):
+    """Eye of the pattern by superposition, thresholds at +-h1 of each phase."""
+    wave = measure.superpose(response, pattern, SAMPLES_PER_UI)
+    peak = int(np.argmax(response))
+    phases = np.arange(max(peak - SAMPLES_PER_UI, 0), peak + SAMPLES_PER_UI)
+    best = None
+    count = pattern.size
+    index = (np.arange(count)[:, None] * SAMPLES_PER_UI + phases[None, :]) % wave.size
+    samples = wave[index]
+    for column, phase in enumerate(phases):
+        h1 = response[phase + SAMPLES_PER_UI]
+        height, _, _ = measure.inner_eye(samples[:, [column]], pattern, h1, -h1, [0.0], UI)
+        if best is None or height > best[0]:
+            best = (height, phase, h1)
+    height, phase, h1 = best
+    return height, phase * UI / SAMPLES_PER_UI, h1
+
+
+def ramp_pwl(sign, tstop):
+    """One leg of a differential ramp from -THR_RAMP_V to +THR_RAMP_V about 0.5 V."""
+    low, high = 0.5 - sign * THR_RAMP_V / 2, 0.5 + sign * THR_RAMP_V / 2
+    return f"PWL(0 {low} 0.5n {low} {tstop:.6g} {high})"
+
+
+def threshold_deck(corner):
+    """Slicers at several thr codes on one slow input ramp."""
+    period = 2 * UI
+    tstop = 0.5e-9 + THR_RAMP_CYCLES * period
+    lines = deck_head(corner, "slicer threshold against code", levels=False)
+    lines += [
+        "Xbias nbias vdd 0 bias",
+        f"Vip ips 0 {ramp_pwl(+1, tstop)}",
+        f"Vin ins 0 {ramp_pwl(-1, tstop)}",
+        f"Rip ips inp {SOURCE_OHMS}",
+        f"Rin ins inn {SOURCE_OHMS}",
+    ]
+    lines += clock_source("clk", "clk", period, 0.2e-9)
+    vectors = ["v(ips)", "v(ins)", "v(clk)"]
+    for index, code in enumerate(THR_CODES):
+        lines.append(f"Xs{index} inp inn clk s{index}p s{index}n {slicer_codes(0, code)} nbias vdd 0 slicer")
+        lines.append(f"Xl{index} s{index}n s{index}p q{index} qb{index} vdd 0 sr_latch")
+        vectors.append(f"v(q{index})")
+    lines += control(tstop, 1e-12, vectors, "thresholds.txt")
+    return lines, "thresholds.txt"
+
+
+def thresholds_from_ramp(table, vdd):
+    """Differential input at the first clock cycle from which a slicer decides 1 to the end.
+
+    The SR latch holds each decision through the next precharge, so the
+    decision of a rising edge is read just before the following one.
+    """
+    t = table["time"]
+    rising = crossings(t, table["v(clk)"], vdd / 2, +1)
+    if rising.size < 3:
+        raise ValueError("fewer than three clock edges on the ramp")
+    ramp = sample(t, table["v(ips)"] - table["v(ins)"], rising[:-1])
+    result = {}
+    for index, code in enumerate(THR_CODES):
+        decided = sample(t, table[f"v(q{index})"], rising[1:] - 2e-12) > vdd / 2
+        zeros = np.nonzero(~decided)[0]
+        if zeros.size == 0 or zeros[-1] + 1 >= decided.size:
+            raise ValueError(f"the slicer at thr {code} does not settle to 1 on the ramp")
+        switch = zeros[-1] + 1
+        result[code] = float(0.5 * (ramp[switch - 1] + ramp[switch]))
+    return result
+
+
+def code_for(threshold, table):
+    """Code whose interpolated threshold is nearest the target, and that threshold."""
+    codes = np.array(sorted(table))
+    levels = np.array([table[c] for c in codes])
+    if np.any(np.diff(levels) <= 0):
+        raise ValueError("the slicer threshold is not monotonic in its code")
+    fine = np.arange(codes[0], codes[-1] + 1)
+    fine_levels = np.interp(fine, codes, levels)
+    best = int(np.argmin(np.abs(fine_levels - threshold)))
+    return int(fine[best]), float(fine_levels[best])
+
+
+def clock_deck(corner, codes):
+    """Clock path into the DFE, for the insertion delay from the 8 GHz source."""
+    period = 2 * UI
+    tstop = 3e-9
+    lines = deck_head(corner, "clock path insertion")
+    lines += clock_source("ckp", "ckp", period, 0.0)
+    lines += clock_source("ckn", "ckn", period, 0.0, inverted=True)
+    lines += [
+        "Xbias nbias vdd 0 bias",
+        "Vcm cm 0 0.5",
+        "Rsp cm sp 50",
+        "Rsn cm sn 50",
+        "Xdriver ckp ckn wpa wna vdd 0 clock_driver",
+        "Xwirep wpa wpb 0 clock_wire",
+        "Xwiren wna wnb 0 clock_wire",
+        "Xreceiver wpb wnb clk clkb vdd 0 clock_receiver",
+        f"Xdfe sp sn clk clkb even odd {lane_codes(codes)} 0 0 0 0 nbias vdd 0 dfe",
+    ]
+    lines += control(tstop, 1e-12, ["v(ckps)", "v(clk)", "v(clkb)", "v(even)", "v(odd)"], "clock.txt")
+    return lines, "clock.txt"
+
+
+def clock_insertion(table, vdd, period):
+    """Median delay from the source's rising edges to CLK's, after 2 ns."""
+    t = table["time"]
+    source = crossings(t, table["v(ckps)"], vdd / 2, +1)
+    pins = crossings(t, table["v(clk)"], vdd / 2, +1)
+    source = source[source > 2e-9 - period]
+    delays = measure.edge_offsets(pins, source, 2 * period)
+    return float(np.median(delays))
+
+
+def lane_deck(corner, bits, codes, boost, clock_delay):
+    start = 0.2e-9
+    tstop = start + bits.size * UI + 4.5e-9
+    lines = deck_head(corner, "agrrx lane, PRBS7 through the channel", channel=True)
+    lines += transmitter(bits, start)
+    lines += clock_source("ckp", "ckp", 2 * UI, clock_delay)
+    lines += clock_source("ckn", "ckn", 2 * UI, clock_delay, inverted=True)
+    for name, period in (("ck4", 4 * UI), ("ck2", 8 * UI), ("ck1", 16 * UI)):
+        lines += clock_source(name, name, period, clock_delay + DEMUX_DELAY[name])
+    outputs = " ".join(f"d{i}" for i in range(16))
+    lines.append(f"Xrx padp padn ckp ckn ck4 ck2 ck1 {outputs} {tie(boost_bits(boost))} 0 "
+                 f"{lane_codes(codes)} 0 0 0 0 vdd 0 rx_lane")
+    # gearbox's first register, on its own supply
+    lines.append("Vddg vddg 0 {vdd}")
+    for index in range(16):
+        lines.append(f"Xgb{index} 0 vddg ck1 d{index} qn{index} DFFHQNx1_ASAP7_75t_L")
+    vectors = ["v(padp)", "v(padn)", "v(xrx.sp)", "v(xrx.sn)", "v(ck1)", "i(vdd)"]
+    vectors += [f"v(d{i})" for i in range(16)] + [f"v(qn{i})" for i in range(16)]
+    lines += control(tstop, 1e-12, vectors, "lane.txt")
+    return lines, "lane.txt", start
+
+
+def judge_lane(table, bits, start, vdd, thr_high, thr_low):
+    t = table["time"]
+    pad = table["v(padp)"] - table["v(padn)"]
+    sent_edges = start + np.nonzero(np.diff(bits))[0] * UI + UI + TX_EDGE / 2
+    pad_edges = crossings(t, pad, 0.0, 0)
+    if pad_edges.size == 0:
+        raise ValueError("no data edge reached the pads")
+    first = pad_edges[0] - sent_edges[0]
+    flight = float(np.median(measure.edge_offsets(pad_edges, sent_edges + first - UI / 2, UI)) + first - UI / 2)
+
+    clock = crossings(t, table["v(ck1)"], vdd / 2, +1)
+    clock = clock[clock + 0.6e-9 < t[-1]]
+    if clock.size < 4:
+        raise ValueError("fewer than four word clock edges in the record")
+    words = []
+    for edge in clock[1:]:
+        level = np.array([sample(t, table[f"v(qn{i})"], edge + 0.5e-9)[0] for i in range(16)])
+        words.append((level < vdd / 2).astype(np.int8))
+    received = np.concatenate(words)
+    demux_edges = np.concatenate([crossings(t, table[f"v(d{i})"], vdd / 2, 0) for i in range(16)])
+    tcq = float(measure.clock_to_output(clock, demux_edges, 16 * UI).max())
+    valid = clock[:-1] + tcq
+
+    arrival = start + np.arange(bits.size) * UI + TX_EDGE / 2 + flight
+    # one offset per pattern phase: the one whose word arrives 0 to 127 UI before it is valid
+    middle = len(words) // 2
+    offsets = []
+    for offset in range(-16 * len(words), bits.size):
+        first_bit = 16 * middle + offset
+        if 0 <= first_bit < bits.size and 0 < valid[middle] - arrival[first_bit] <= 127 * UI:
+            offsets.append(offset)
+    first_sent = SETTLE_BITS
+    offset, errors, compared = measure.bit_errors(bits, received, offsets, first_sent, LEAST_BITS)
+
+    word_index = np.arange(received.size) // 16
+    sent_index = np.arange(received.size) + offset
+    keep = (sent_index >= first_sent) & (sent_index < bits.size)
+    latency = measure.worst_latency(valid[word_index[keep]], arrival[sent_index[keep]])
+
+    sent_first, sent_last = sent_index[keep][0], sent_index[keep][-1]
+    bit_times = start + np.arange(sent_first, sent_last + 1) * UI
+    phases = flight + np.arange(-0.5 * UI, 2.5 * UI, 1e-12)
+    slicer = table["v(xrx.sp)"] - table["v(xrx.sn)"]
+    samples = measure.eye_samples(t, slicer, bit_times, phases)
+    height, width, _ = measure.inner_eye(samples, bits[sent_first:sent_last + 1], thr_high, thr_low,
+                                         phases, UI)
+
+    window = (np.ceil(arrival[sent_first] * 1e9) * 1e-9, np.floor(arrival[sent_last] * 1e9) * 1e-9)
+    energy = measure.energy_per_bit(t, -table["i(vdd)"], vdd, window[0], window[1], BIT_RATE)
+    return {
+        "errors": errors,
+        "bits": compared,
+        "inner_eye_mv": 1e3 * height,
+        "inner_eye_ui": width,
+        "latency_ns": 1e9 * latency,
+        "energy_pj": 1e12 * energy,
+        "flight_ns": 1e9 * flight,
+        "demux_clock_to_output_ps": 1e12 * tcq,
+    }
+
+
+def parallel(jobs):
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+def main():
+    corner = Corner.from_environ()
+    pattern = prbs7(127)
+
+    def pulse_job(boost):
+        def job():
+            lines, output, pulse_start = pulse_deck(corner, boost)
+            (table,) = run_spice(corner, f"pulse_b{boost}", lines, [output])
+            return response_from_pulse(table, pulse_start)
+        return job
+
+    def threshold_job():
+        lines, output = threshold_deck(corner)
+        (table,) = run_spice(corner, "thresholds", lines, [output])
+        return thresholds_from_ramp(table, corner.vdd)
+
+    results = parallel([pulse_job(boost) for boost in range(8)] + [threshold_job])
+    responses, thresholds = results[:8], results[8]
+
+    eyes = [predicted_eye(response, pattern) for response in responses]
+    boost = int(np.argmax([eye[0] for eye in eyes]))
+    predicted_height, phase, h1 = eyes[boost]
+    code_high, thr_high = code_for(h1, thresholds)
+    code_low, thr_low = code_for(-h1, thresholds)
+    codes = {"eh": code_high, "el": code_low, "oh": code_high, "ol": code_low}
+
+    lines, output = clock_deck(corner, codes)
+    (table,) = run_spice(corner, "clock", lines, [output])
+    insertion = clock_insertion(table, corner.vdd, 2 * UI)
+
+    bits = prbs7(LANE_BITS)
+    lane_start = 0.2e-9
+    # CLK at the slicer pins rises at the eye centre of the pulse runs
+    clock_delay = (lane_start + phase - insertion - CLOCK_EDGE / 2) % (2 * UI)
+    lines, output, start = lane_deck(corner, bits, codes, boost, clock_delay)
+    (table,) = run_spice(corner, "lane", lines, [output])
+    figures = judge_lane(table, bits, start, corner.vdd, thr_high, thr_low)
+
+    print(f"boost = {boost}")
+    print(f"h1_mv = {1e3 * h1:.2f}")
+    print(f"thr_high_code = {code_high}")
+    print(f"thr_low_code = {code_low}")
+    print(f"predicted_eye_mv = {1e3 * predicted_height:.2f}")
+    print(f"clock_insertion_ps = {1e12 * insertion:.2f}")
+    print(f"lane_bits_sent = {bits.size}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, ValueError) as error:
+        print(f"lane: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,139 @@
+import numpy as np
+import pytest
+
+from agrrx import measure
+from agrrx.prbs import prbs7
+
+UI = 62.5e-12
+
+
+def test_bit_errors_finds_offset_and_counts_flips():
+    sent = prbs7(300)
+    received = sent[5:205].copy()
+    received[[10, 50, 150]] ^= 1
+    offset, errors, bits = measure.bit_errors(sent, received, range(0, 20))
+    assert (offset, errors, bits) == (5, 3, 200)
+
+
+def test_bit_errors_skips_unsettled_bits_and_prefers_earlier_offsets():
+    sent = prbs7(300)
+    received = np.concatenate(([1 - sent[0]] * 4, sent[:200]))
+    offset, errors, bits = measure.bit_errors(sent, received, [-4, -4 + 127], first_sent=8)
+    assert (offset, errors) == (-4, 0)
+    assert bits == 200 - 8
+    assert measure.bit_errors(sent, received, [-4 + 127, -4], first_sent=8)[0] == 123
+
+
+def test_bit_errors_rejects_bad_input():
+    sent = prbs7(50)
+    with pytest.raises(ValueError):
+        measure.bit_errors(sent, [0, 1, 2], range(3))
+    with pytest.raises(ValueError):
+        measure.bit_errors(sent, [], range(3))
+    with pytest.raises(ValueError):
+        measure.bit_errors(sent, sent[:10], range(3), least_bits=254)
+
+
+def four_level_samples(levels, bits, phases, ui):
+    """Class levels scaled by a triangle over one UI, so the eye is known."""
+    bits = np.asarray(bits)
+    shape = np.clip(1 - np.abs(phases) / (ui / 2), 0, None)
+    value = np.array([levels[(int(p), int(c))] for p, c in zip(np.r_[0, bits[:-1]], bits)])
+    return value[:, None] * shape[None, :]
+
+
+def test_inner_eye_known_answer():
+    bits = prbs7(127)
+    phases = np.arange(-40e-12, 40e-12 + 1e-13, 1e-12)
+    levels = {(1, 1): 0.30, (1, 0): -0.10, (0, 1): 0.10, (0, 0): -0.30}
+    samples = four_level_samples(levels, bits, phases, UI)
+    height, width, best = measure.inner_eye(samples, bits, 0.05, -0.05, phases, UI)
+    # the nearest classes sit 0.15 from their thresholds at the centre
+    assert height == pytest.approx(0.30, abs=1e-9)
+    assert best == pytest.approx(0.0, abs=1e-15)
+    # (1,1) and (0,0) reach their thresholds where the triangle is down to 1/6
+    assert width == pytest.approx(5 / 6, abs=1.5e-12 / UI)
+
+
+@pytest.mark.parametrize("worst", [(1, 1), (0, 0)])
+def test_inner_eye_takes_the_worst_class_either_way(worst):
+    bits = prbs7(127)
+    phases = np.array([0.0])
+    levels = {(1, 1): 0.30, (1, 0): -0.10, (0, 1): 0.10, (0, 0): -0.30}
+    levels[worst] = 0.12 if worst == (1, 1) else -0.12
+    samples = four_level_samples(levels, bits, phases, UI)
+    height, _, _ = measure.inner_eye(samples, bits, 0.10, -0.10, phases, UI)
+    assert height == pytest.approx(0.04)
+
+
+def test_inner_eye_closed_and_bad_thresholds():
+    bits = prbs7(127)
+    phases = np.array([0.0])
+    levels = {(1, 1): 0.30, (1, 0): -0.10, (0, 1): 0.10, (0, 0): -0.30}
+    samples = four_level_samples(levels, bits, phases, UI)
+    height, width, _ = measure.inner_eye(samples, bits, 0.35, -0.05, phases, UI)
+    assert height < 0 and width == 0
+    with pytest.raises(ValueError):
+        measure.inner_eye(samples, bits, -0.10, 0.10, phases, UI)
+    with pytest.raises(ValueError):
+        measure.inner_eye(samples[:-1], bits, 0.1, -0.1, phases, UI)
+
+
+def test_worst_latency_in_both_orders():
+    assert measure.worst_latency([3.0, 5.0], [1.0, 1.5]) == pytest.approx(3.5)
+    assert measure.worst_latency([5.0, 3.0], [1.5, 1.0]) == pytest.approx(3.5)
+    with pytest.raises(ValueError):
+        measure.worst_latency([1.0], [2.0])
+    with pytest.raises(ValueError):
+        measure.worst_latency([1.0, 2.0], [0.5])
+
+
+def test_energy_per_bit_known_answer_and_sign():
+    t = np.linspace(0, 10e-9, 1001)
+    current = np.full_like(t, 1e-3)
+    energy = measure.energy_per_bit(t, current, 0.7, 1e-9, 9e-9, 16e9)
+    assert energy == pytest.approx(0.7e-3 / 16e9)
+    with pytest.raises(ValueError):
+        measure.energy_per_bit(t, -current, 0.7, 1e-9, 9e-9, 16e9)
+    with pytest.raises(ValueError):
+        measure.energy_per_bit(t, current, 0.7, 1e-9, 11e-9, 16e9)
+
+
+def test_energy_window_interpolates_its_ends():
+    t = np.array([0.0, 1.0, 2.0])
+    current = np.array([0.0, 2.0, 0.0])
+    # charge from 0.5 to 1.5 under the triangle is 1.5, over one second
+    assert measure.energy_per_bit(t, current, 1.0, 0.5, 1.5, 1.0) == pytest.approx(1.5)
+
+
+def test_clock_to_output_uses_the_edge_before():
+    clock = [0.0, 10.0, 20.0]
+    outputs = [12.0, 3.0, 25.0]
+    assert sorted(measure.clock_to_output(clock, outputs, 10.0)) == pytest.approx([2.0, 3.0, 5.0])
+    with pytest.raises(ValueError):
+        measure.clock_to_output([], outputs, 10.0)
+
+
+def test_superpose_of_a_rectangle_is_nrz():
+    bits = prbs7(127)
+    response = np.ones(4)
+    wave = measure.superpose(response, bits, 4)
+    assert np.array_equal(wave, np.repeat(2.0 * bits - 1.0, 4))
+
+
+def test_superpose_wraps_a_long_response():
+    bits = np.array([1, 0, 0])
+    response = np.array([1.0, 0.5, 0.25, 0.0, 0.0, 0.0, 0.1])
+    wave = measure.superpose(response, bits, 1)
+    # symbol +1 at 0, -1 at 1 and 2, period 3
+    expected = np.zeros(3)
+    for start, symbol in ((0, 1), (1, -1), (2, -1)):
+        for index, value in enumerate(response):
+            expected[(start + index) % 3] += symbol * value
+    assert wave == pytest.approx(expected)
+
+
+def test_edge_offsets():
+    assert measure.edge_offsets([1.5, 4.2, 9.0], [1.0, 4.0], 1.0) == pytest.approx([0.5, 0.2])
+    with pytest.raises(ValueError):
+        measure.edge_offsets([5.0], [1.0], 1.0)
