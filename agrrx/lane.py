@@ -1,3 +1,4 @@
+import json
 import os
 import subprocess
 import sys
@@ -410,6 +411,8 @@ def judge_lane(table, bits, start, vdd, thr_high, thr_low):
         "latency_ns": 1e9 * latency,
         "energy_pj": 1e12 * energy,
         "flight_ns": 1e9 * flight,
+        "first_bit": int(sent_first),
+        "last_bit": int(sent_last),
         "demux_clock_to_output_ps": 1e12 * tcq,
     }
 
@@ -457,6 +460,10 @@ def main():
     lines, output, start = lane_deck(corner, bits, codes, boost, clock_delay)
     (table,) = run_spice(corner, "lane", lines, [output])
     figures = judge_lane(table, bits, start, corner.vdd, thr_high, thr_low)
+    summary = {"corner": corner.name, "start": start, "bits": bits.tolist(), "boost": boost,
+               "codes": codes, "thr_high": thr_high, "thr_low": thr_low, "h1": h1,
+               "clock_delay": clock_delay, "insertion": insertion, "figures": figures}
+    (corner.folder / "lane_summary.json").write_text(json.dumps(summary, indent=1))
 
     print(f"boost = {boost}")
     print(f"h1_mv = {1e3 * h1:.2f}")

@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan was reviewed by reading, before any circuit was designed, and a
+second reading of the plan and the specification followed. Each finding is
+kept below with the case that fails, its severity, the fix, and the run that
+covers it. "In place" means the run exists and is part of ``make test``;
+"pending" means the run is not built yet and the item stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A mux output holds its decision for one UI only, so one fixed 4 GHz
+       demux phase cannot sample both streams at every corner.
+     - high
+     - A D-latch (``dfe_latch``) after each mux on its own phase; the other
+       phase's mux is selected by that latch.
+     - In place: ``lane.errors`` at typical. Pending: the dfe bench at the
+       slow and fast corners.
+   * - R2
+     - 300 simulated bits leave fewer than the 254 compared bits of
+       ``prbs7_bits`` after the 2 ns flight time and alignment.
+     - high
+     - The lane sends 416 bits and counts compared bits from the first
+       settled decision after the flight time; below 254 it fails.
+     - In place: ``lane.bits`` at every corner, ``channel`` prints
+       ``flight_ns``.
+   * - R3
+     - Training h1 and dlev together stops with h1 near its reset value.
+     - high
+     - Train the two class thresholds directly, each in windows of its own
+       class, then h1 = (s+d)/2.
+     - Pending: logic bench cases with reset codes far from the model's.
+   * - R4
+     - A 7-bit thr DAC cannot reach the (1,1) data level.
+     - high
+     - thr is 8 bits sign-magnitude at about 3 mV a step, sums saturate, and
+       a level beyond full scale stops with "threshold out of range".
+     - In place: the lane measures the slicer threshold against code on the
+       transistors at every corner. Pending: the model bench's class levels
+       and the logic case.
+   * - R5
+     - An NMOS shunt switch cannot silence a live input during calibration.
+     - high
+     - cal opens a series transmission gate and closes a shunt transmission
+       gate to vcm; the link partner holds electrical idle.
+     - In place: ``benches/cal_residual.sp`` (run by hand, see the design
+       notes). Pending: the logic case "input not quiet".
+   * - R6
+     - Unstaggered demux clocks cost about 580 ps of latency.
+     - medium
+     - Each demux clock has its own fixed delay to the 8 GHz source, the
+       same at every corner.
+     - In place: ``lane.latency_ns`` at every corner. Pending: the demux
+       hold figure at ff_0p735v_m40c in signoff.
+   * - R7
+     - The clock wire budget had no 8 GHz transfer term.
+     - low
+     - The receiver is sized for 50 mV of far-end amplitude and the plan
+       budgets 75 ps of insertion.
+     - In place: ``benches/clock.sp`` (run by hand). Pending: the clock bench
+       in signoff at every corner and at wirefactor 2.
+   * - S1
+     - Decisions stay valid for about one UI after the D-latch, so one 4 GHz
+       clock cannot capture the even and odd streams at the same instant.
+     - high
+     - Retiming latches: even passes a latch on CLKB and one on CLK, odd a
+       latch on CLK, so both streams change on the same CLK edge and hold
+       125 ps for the first demux level.
+     - In place: ``lane.errors`` at typical.
+   * - S2
+     - Calibration must trim the CTLE and gain-stage offsets as well, while
+       the mismatch bench varies only the slicers.
+     - high
+     - The mismatch bench must draw threshold offsets for the CTLE, gain
+       stage and bias devices too and calibrate through cal as the logic
+       does; the trim range is then set from the total offset.
+     - Pending: the mismatch bench.
