@@ -28,9 +28,9 @@ PULSE_LEAD_BITS = 16
 PULSE_TAIL_BITS = 48
 RESPONSE_UI = 44
 SAMPLES_PER_UI = 25
-THR_CODES = (-64, -48, -32, -24, -16, -8, 0, 8, 16, 24, 32, 48, 64)
-THR_RAMP_V = 0.30
-THR_RAMP_CYCLES = 400
+THR_STEP_V = 0.003        # planned thr step, only to pick the codes to measure
+THR_MARGIN_V = 0.025
+RAMP_STEP_V = 0.001       # input change per clock cycle on the threshold ramp
 WORKERS = 4
 
 # Demux clock delays after the 8 GHz source's rising edge. Fixed at every
@@ -165,7 +165,7 @@ def run_spice(corner, name, lines, outputs):
 
 def control(tstop, step, vectors, output):
     return [
-        ".options method=gear reltol=1e-3",
+        ".options reltol=1e-3",
         f".tran {step:.3g} {tstop:.6g} 0 {step:.3g}",
         ".control",
         "set wr_singlescale",
@@ -231,34 +231,41 @@ def predicted_eye(response, pattern):
     samples = wave[index]
     for column, phase in enumerate(phases):
         h1 = response[phase + SAMPLES_PER_UI]
+        if h1 <= 0:
+            continue
         height, _, _ = measure.inner_eye(samples[:, [column]], pattern, h1, -h1, [0.0], UI)
         if best is None or height > best[0]:
             best = (height, phase, h1)
+    if best is None:
+        raise ValueError("the first post-cursor is nowhere positive near the main cursor")
     height, phase, h1 = best
     return height, phase * UI / SAMPLES_PER_UI, h1
 
 
-def ramp_pwl(sign, tstop):
-    """One leg of a differential ramp from -THR_RAMP_V to +THR_RAMP_V about 0.5 V."""
-    low, high = 0.5 - sign * THR_RAMP_V / 2, 0.5 + sign * THR_RAMP_V / 2
-    return f"PWL(0 {low} 0.5n {low} {tstop:.6g} {high})"
+def threshold_codes(h1):
+    """A few thr codes about the planned codes for +h1 and -h1."""
+    nominal = int(round(abs(h1) / THR_STEP_V))
+    codes = {0}
+    for centre in (nominal, -nominal):
+        codes.update(centre + delta for delta in (-2, 0, 2))
+    return sorted(code for code in codes if abs(code) <= 127)
 
 
-def threshold_deck(corner):
-    """Slicers at several thr codes on one slow input ramp."""
+def threshold_deck(corner, codes, span):
+    """Slicers at several thr codes on one slow differential ramp from -span to +span."""
     period = 2 * UI
-    tstop = 0.5e-9 + THR_RAMP_CYCLES * period
+    cycles = int(np.ceil(2 * span / RAMP_STEP_V))
+    tstop = 0.5e-9 + cycles * period
     lines = deck_head(corner, "slicer threshold against code", levels=False)
-    lines += [
-        "Xbias nbias vdd 0 bias",
-        f"Vip ips 0 {ramp_pwl(+1, tstop)}",
-        f"Vin ins 0 {ramp_pwl(-1, tstop)}",
-        f"Rip ips inp {SOURCE_OHMS}",
-        f"Rin ins inn {SOURCE_OHMS}",
-    ]
+    lines.append("Xbias nbias vdd 0 bias")
+    # each leg moves half the span about the 0.5 V common mode, through 50 ohm
+    for leg, sign in (("p", 1), ("n", -1)):
+        low, high = 0.5 - sign * span / 2, 0.5 + sign * span / 2
+        lines.append(f"Vi{leg} is{leg} 0 PWL(0 {low:.6g} 0.5n {low:.6g} {tstop:.6g} {high:.6g})")
+        lines.append(f"Ri{leg} is{leg} in{leg} {SOURCE_OHMS}")
     lines += clock_source("clk", "clk", period, 0.2e-9)
-    vectors = ["v(ips)", "v(ins)", "v(clk)"]
-    for index, code in enumerate(THR_CODES):
+    vectors = ["v(isp)", "v(isn)", "v(clk)"]
+    for index, code in enumerate(codes):
         lines.append(f"Xs{index} inp inn clk s{index}p s{index}n {slicer_codes(0, code)} nbias vdd 0 slicer")
         lines.append(f"Xl{index} s{index}n s{index}p q{index} qb{index} vdd 0 sr_latch")
         vectors.append(f"v(q{index})")
@@ -266,7 +273,7 @@ def threshold_deck(corner):
     return lines, "thresholds.txt"
 
 
-def thresholds_from_ramp(table, vdd):
+def thresholds_from_ramp(table, codes, vdd):
     """Differential input at the first clock cycle from which a slicer decides 1 to the end.
 
     The SR latch holds each decision through the next precharge, so the
@@ -276,13 +283,13 @@ def thresholds_from_ramp(table, vdd):
     rising = crossings(t, table["v(clk)"], vdd / 2, +1)
     if rising.size < 3:
         raise ValueError("fewer than three clock edges on the ramp")
-    ramp = sample(t, table["v(ips)"] - table["v(ins)"], rising[:-1])
+    ramp = sample(t, table["v(isp)"] - table["v(isn)"], rising[:-1])
     result = {}
-    for index, code in enumerate(THR_CODES):
+    for index, code in enumerate(codes):
         decided = sample(t, table[f"v(q{index})"], rising[1:] - 2e-12) > vdd / 2
         zeros = np.nonzero(~decided)[0]
         if zeros.size == 0 or zeros[-1] + 1 >= decided.size:
-            raise ValueError(f"the slicer at thr {code} does not settle to 1 on the ramp")
+            raise ValueError(f"the slicer at thr {code} does not switch to 1 inside the ramp")
         switch = zeros[-1] + 1
         result[code] = float(0.5 * (ramp[switch - 1] + ramp[switch]))
     return result
@@ -434,24 +441,29 @@ def main():
             return response_from_pulse(table, pulse_start)
         return job
 
-    def threshold_job():
-        lines, output = threshold_deck(corner)
-        (table,) = run_spice(corner, "thresholds", lines, [output])
-        return thresholds_from_ramp(table, corner.vdd)
-
-    results = parallel([pulse_job(boost) for boost in range(8)] + [threshold_job])
-    responses, thresholds = results[:8], results[8]
-
+    responses = parallel([pulse_job(boost) for boost in range(8)])
     eyes = [predicted_eye(response, pattern) for response in responses]
     boost = int(np.argmax([eye[0] for eye in eyes]))
     predicted_height, phase, h1 = eyes[boost]
+
+    measured = threshold_codes(h1)
+
+    def threshold_job():
+        lines, output = threshold_deck(corner, measured, abs(h1) + THR_MARGIN_V)
+        (table,) = run_spice(corner, "thresholds", lines, [output])
+        return thresholds_from_ramp(table, measured, corner.vdd)
+
+    def clock_job():
+        # thr codes only set the DACs' load on the clock, so the planned ones serve
+        planned = {"eh": measured[-1], "el": measured[0], "oh": measured[-1], "ol": measured[0]}
+        lines, output = clock_deck(corner, planned)
+        (table,) = run_spice(corner, "clock", lines, [output])
+        return clock_insertion(table, corner.vdd, 2 * UI)
+
+    thresholds, insertion = parallel([threshold_job, clock_job])
     code_high, thr_high = code_for(h1, thresholds)
     code_low, thr_low = code_for(-h1, thresholds)
     codes = {"eh": code_high, "el": code_low, "oh": code_high, "ol": code_low}
-
-    lines, output = clock_deck(corner, codes)
-    (table,) = run_spice(corner, "clock", lines, [output])
-    insertion = clock_insertion(table, corner.vdd, 2 * UI)
 
     bits = prbs7(LANE_BITS)
     lane_start = 0.2e-9

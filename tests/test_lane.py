@@ -101,14 +101,17 @@ def test_code_bits_sign_magnitude():
         lane.boost_bits(8)
 
 
+CODES = [-20, -16, -12, 0, 12, 16, 20]
+
+
 def ramp_table(thresholds, cycles=200, span=0.3):
     period = 2 * UI
     t = np.arange(0, (cycles + 1) * period, 0.5e-12)
     ramp = -span + 2 * span * t / t[-1]
     clock = np.where((t % period) < period / 2, VDD, 0.0)
-    table = {"time": t, "v(ips)": 0.5 + ramp / 2, "v(ins)": 0.5 - ramp / 2, "v(clk)": clock}
+    table = {"time": t, "v(isp)": 0.5 + ramp / 2, "v(isn)": 0.5 - ramp / 2, "v(clk)": clock}
     rising = np.arange(1, cycles + 1) * period
-    for index, code in enumerate(lane.THR_CODES):
+    for index, code in enumerate(CODES):
         q = np.zeros_like(t)
         decision_input = np.interp(rising, t, ramp)
         for edge, value in zip(rising, decision_input):
@@ -118,15 +121,28 @@ def ramp_table(thresholds, cycles=200, span=0.3):
 
 
 def test_thresholds_from_ramp_and_code_choice():
-    truth = {code: 0.003 * code + 0.002 for code in lane.THR_CODES}
-    found = lane.thresholds_from_ramp(ramp_table(truth), VDD)
+    truth = {code: 0.003 * code + 0.002 for code in CODES}
+    found = lane.thresholds_from_ramp(ramp_table(truth), CODES, VDD)
     step = 0.6 / 200
-    for code in lane.THR_CODES:
+    for code in CODES:
         assert found[code] == pytest.approx(truth[code], abs=step)
     code, level = lane.code_for(0.050, found)
     assert code == pytest.approx(16, abs=1)
     code, level = lane.code_for(-0.050, found)
     assert code == pytest.approx(-17, abs=1)
+
+
+def test_thresholds_outside_the_ramp_fail():
+    truth = {code: 0.003 * code for code in CODES}
+    truth[20] = 0.5
+    with pytest.raises(ValueError):
+        lane.thresholds_from_ramp(ramp_table(truth), CODES, VDD)
+
+
+def test_threshold_codes_bracket_both_signs():
+    assert lane.threshold_codes(0.048) == [-18, -16, -14, 0, 14, 16, 18]
+    assert lane.threshold_codes(-0.048) == [-18, -16, -14, 0, 14, 16, 18]
+    assert lane.threshold_codes(0.0) == [-2, 0, 2]
 
 
 def test_code_for_rejects_a_non_monotonic_dac():
