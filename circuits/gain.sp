@@ -1,0 +1,24 @@
+.subckt gain inp inn outp outn nbias vdd vss
+* LOADS
+R1 vdd top {50*rfactor}
+R2 top outn {240*rfactor}
+R3 top outp {240*rfactor}
+
+* INPUT PAIR
+Nin1 outn inp srcp vss nmos_lvt l=20n nfin=8 nf=28 $ weak inversion keeps the sources up
+Nin2 outp inn srcn vss nmos_lvt l=20n nfin=8 nf=28 $ weak inversion keeps the sources up
+
+* TAILS
+Ntail1 srcp nbias vss vss nmos_lvt l=20n nfin=4 nf=15 $ 0.6 mA at Vds 0.21 V
+Ntail2 srcn nbias vss vss nmos_lvt l=20n nfin=4 nf=15 $ 0.6 mA at Vds 0.21 V
+
+* DEGENERATION
+R4 srcp srcn {40*rfactor}
+
+* WIRES
+Cw1 outp vss {0.15f*wirefactor}
+Cw2 outn vss {0.15f*wirefactor}
+Cw3 top vss {0.15f*wirefactor}
+Cw4 srcp vss {0.15f*wirefactor}
+Cw5 srcn vss {0.15f*wirefactor}
+.ends gain
