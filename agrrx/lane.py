@@ -21,10 +21,13 @@ TX_CM = 0.45
 PAD_CAP = "150f"
 CLOCK_EDGE = 15e-12
 SOURCE_OHMS = 50
+POWER_RAMP = 200e-12
+SETTLE = 3e-9             # power-up, bias, vcm and the clock wire's self-bias settle
 LANE_BITS = 416
 SETTLE_BITS = 8
+FLIGHT_SEARCH = 4e-9
 LEAST_BITS = 254
-PULSE_LEAD_BITS = 16
+PULSE_LEAD_BITS = 8
 PULSE_TAIL_BITS = 48
 RESPONSE_UI = 44
 SAMPLES_PER_UI = 25
@@ -35,7 +38,7 @@ WORKERS = 4
 
 # Demux clock delays after the 8 GHz source's rising edge. Fixed at every
 # corner (design-review finding R6); see doc/design_notes.rst for their choice.
-DEMUX_DELAY = {"ck4": 150e-12, "ck2": 240e-12, "ck1": 330e-12}
+DEMUX_DELAY = {"ck4": 220e-12, "ck2": 555e-12, "ck1": 1140e-12}
 
 LEVELS = ("circuits/dfe.sp", "circuits/demux.sp", "circuits/rx_lane.sp")
 CHANNEL = "benches/parts/board_channel.sp"
@@ -112,25 +115,27 @@ def deck_head(corner, title, levels=True, channel=False):
         lines += [f".include {ROOT / level}" for level in LEVELS]
     if channel:
         lines.append(f".include {ROOT / CHANNEL}")
-    lines.append("Vdd vdd 0 {vdd}")
+    # power-up ramp: every run starts from zero with uic, so no operating point
+    # of the latches and cross-coupled stages is needed
+    lines.append(f"Vdd vdd 0 PWL(0 0 {POWER_RAMP:.3g} {{vdd}})")
     return lines
 
 
-def transmitter(bits, start):
+def transmitter(bits, start, tag=""):
     """Bench transmitter: 50 ohm per leg, 20 ps edges, 150 fF at its pads."""
     high, low = TX_CM + TX_SWING / 2, TX_CM - TX_SWING / 2
     positive = nrz_pwl(bits, UI, TX_EDGE, low, high, start)
     negative = nrz_pwl(bits, UI, TX_EDGE, high, low, start)
     return [
-        f"Vtxp txsp 0 PWL({pwl_text(positive)})",
-        f"Vtxn txsn 0 PWL({pwl_text(negative)})",
-        f"Rtxp txsp txp {SOURCE_OHMS}",
-        f"Rtxn txsn txn {SOURCE_OHMS}",
-        f"Ctxp txp 0 {PAD_CAP}",
-        f"Ctxn txn 0 {PAD_CAP}",
-        "Xchannel txp txn padp padn board_channel",
-        f"Cpadp padp 0 {PAD_CAP}",
-        f"Cpadn padn 0 {PAD_CAP}",
+        f"Vtxp{tag} txsp{tag} 0 PWL({pwl_text(positive)})",
+        f"Vtxn{tag} txsn{tag} 0 PWL({pwl_text(negative)})",
+        f"Rtxp{tag} txsp{tag} txp{tag} {SOURCE_OHMS}",
+        f"Rtxn{tag} txsn{tag} txn{tag} {SOURCE_OHMS}",
+        f"Ctxp{tag} txp{tag} 0 {PAD_CAP}",
+        f"Ctxn{tag} txn{tag} 0 {PAD_CAP}",
+        f"Xchannel{tag} txp{tag} txn{tag} padp{tag} padn{tag} board_channel",
+        f"Cpadp{tag} padp{tag} 0 {PAD_CAP}",
+        f"Cpadn{tag} padn{tag} 0 {PAD_CAP}",
     ]
 
 
@@ -165,8 +170,8 @@ def run_spice(corner, name, lines, outputs):
 
 def control(tstop, step, vectors, output):
     return [
-        ".options reltol=1e-3",
-        f".tran {step:.3g} {tstop:.6g} 0 {step:.3g}",
+        ".options reltol=1e-3 rshunt=1e9 klu",
+        f".tran {step:.3g} {tstop:.6g} 0 {step:.3g} uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -176,48 +181,48 @@ def control(tstop, step, vectors, output):
     ]
 
 
-def slicer_load(inp, inn, clock):
-    """Four slicers at code zero load the gain stage as in the lane."""
-    lines = []
+def front_end(tag, boost):
+    """Termination, CTLE and gain stage loaded by four slicers at code zero, as in the lane."""
+    lines = [
+        f"Xterm{tag} padp{tag} padn{tag} tp{tag} tn{tag} vcm{tag} 0 vdd 0 termination",
+        f"Xbias{tag} nbias{tag} vdd 0 bias",
+        f"Xctle{tag} tp{tag} tn{tag} cp{tag} cn{tag} {tie(boost_bits(boost))} nbias{tag} vdd 0 ctle",
+        f"Xgain{tag} cp{tag} cn{tag} sp{tag} sn{tag} nbias{tag} vdd 0 gain",
+    ]
     for index in range(4):
-        lines.append(f"Xload{index} {inp} {inn} {clock} lo{index}p lo{index}n "
-                     f"{slicer_codes(0, 0)} nbias vdd 0 slicer")
+        lines.append(f"Xload{tag}{index} sp{tag} sn{tag} clk lo{tag}{index}p lo{tag}{index}n "
+                     f"{slicer_codes(0, 0)} nbias{tag} vdd 0 slicer")
     return lines
 
 
 def pulse_deck(corner, boost):
-    """One +1 symbol among -1 symbols, through the channel to the slicer inputs."""
+    """One +1 symbol among -1 symbols, and the same run without it, to the slicer inputs.
+
+    The two copies share the power-up and the channel's slow tail, so their
+    difference is the symbol's own response.
+    """
     bits = np.zeros(PULSE_LEAD_BITS + 1 + PULSE_TAIL_BITS, dtype=np.int8)
     bits[PULSE_LEAD_BITS] = 1
-    start = 0.2e-9
+    start = SETTLE
     tstop = start + bits.size * UI
     lines = deck_head(corner, f"pulse response at boost {boost}", levels=False, channel=True)
-    lines += transmitter(bits, start)
-    lines += [
-        f"Xterm padp padn tp tn vcm 0 vdd 0 termination",
-        "Xbias nbias vdd 0 bias",
-        f"Xctle tp tn cp cn {tie(boost_bits(boost))} nbias vdd 0 ctle",
-        "Xgain cp cn sp sn nbias vdd 0 gain",
-    ]
+    lines += transmitter(bits, start, "a") + front_end("a", boost)
+    lines += transmitter(np.zeros_like(bits), start, "b") + front_end("b", boost)
     lines += clock_source("clk", "clk", 2 * UI, 0.0)
-    lines += slicer_load("sp", "sn", "clk")
     output = f"pulse_b{boost}.txt"
-    lines += control(tstop, 1e-12, ["v(sp)", "v(sn)", "v(padp)", "v(padn)"], output)
+    lines += control(tstop, 1e-12, ["v(spa)", "v(sna)", "v(spb)", "v(snb)"], output)
     return lines, output, start + PULSE_LEAD_BITS * UI
 
 
 def response_from_pulse(table, pulse_start):
     """Symbol response sampled SAMPLES_PER_UI a UI from the symbol's start."""
     t = table["time"]
-    v = table["v(sp)"] - table["v(sn)"]
-    quiet = (t > pulse_start - 6 * UI) & (t < pulse_start)
-    if not quiet.any():
-        raise ValueError("no quiet stretch before the pulse")
-    base = float(np.median(v[quiet]))
+    with_symbol = table["v(spa)"] - table["v(sna)"]
+    without = table["v(spb)"] - table["v(snb)"]
     grid = pulse_start + np.arange(RESPONSE_UI * SAMPLES_PER_UI) * UI / SAMPLES_PER_UI
     if grid[-1] > t[-1]:
         raise ValueError("the pulse run ends before the response does")
-    return measure.symbol_response(t, sample(t, v, grid), base)
+    return sample(t, (with_symbol - without) / 2.0, grid)
 
 
 def predicted_eye(response, pattern):
@@ -255,13 +260,13 @@ def threshold_deck(corner, codes, span):
     """Slicers at several thr codes on one slow differential ramp from -span to +span."""
     period = 2 * UI
     cycles = int(np.ceil(2 * span / RAMP_STEP_V))
-    tstop = 0.5e-9 + cycles * period
+    tstop = SETTLE + cycles * period
     lines = deck_head(corner, "slicer threshold against code", levels=False)
     lines.append("Xbias nbias vdd 0 bias")
     # each leg moves half the span about the 0.5 V common mode, through 50 ohm
     for leg, sign in (("p", 1), ("n", -1)):
         low, high = 0.5 - sign * span / 2, 0.5 + sign * span / 2
-        lines.append(f"Vi{leg} is{leg} 0 PWL(0 {low:.6g} 0.5n {low:.6g} {tstop:.6g} {high:.6g})")
+        lines.append(f"Vi{leg} is{leg} 0 PWL(0 {low:.6g} {SETTLE:.6g} {low:.6g} {tstop:.6g} {high:.6g})")
         lines.append(f"Ri{leg} is{leg} in{leg} {SOURCE_OHMS}")
     lines += clock_source("clk", "clk", period, 0.2e-9)
     vectors = ["v(isp)", "v(isn)", "v(clk)"]
@@ -310,7 +315,7 @@ def code_for(threshold, table):
 def clock_deck(corner, codes):
     """Clock path into the DFE, for the insertion delay from the 8 GHz source."""
     period = 2 * UI
-    tstop = 3e-9
+    tstop = 2 * SETTLE
     lines = deck_head(corner, "clock path insertion")
     lines += clock_source("ckp", "ckp", period, 0.0)
     lines += clock_source("ckn", "ckn", period, 0.0, inverted=True)
@@ -330,17 +335,17 @@ def clock_deck(corner, codes):
 
 
 def clock_insertion(table, vdd, period):
-    """Median delay from the source's rising edges to CLK's, after 2 ns."""
+    """Median delay from the source's rising edges to CLK's, over the last settle time."""
     t = table["time"]
     source = crossings(t, table["v(ckps)"], vdd / 2, +1)
     pins = crossings(t, table["v(clk)"], vdd / 2, +1)
-    source = source[source > 2e-9 - period]
+    source = source[(source > t[-1] - SETTLE) & (source < t[-1] - 2 * period)]
     delays = measure.edge_offsets(pins, source, 2 * period)
     return float(np.median(delays))
 
 
 def lane_deck(corner, bits, codes, boost, clock_delay):
-    start = 0.2e-9
+    start = SETTLE
     tstop = start + bits.size * UI + 4.5e-9
     lines = deck_head(corner, "agrrx lane, PRBS7 through the channel", channel=True)
     lines += transmitter(bits, start)
@@ -364,12 +369,17 @@ def lane_deck(corner, bits, codes, boost, clock_delay):
 def judge_lane(table, bits, start, vdd, thr_high, thr_low):
     t = table["time"]
     pad = table["v(padp)"] - table["v(padn)"]
-    sent_edges = start + np.nonzero(np.diff(bits))[0] * UI + UI + TX_EDGE / 2
+    # The pads' eye is closed by the channel, so the flight time is taken at
+    # clean edges: transitions with three equal bits before and two after,
+    # found near the delay that best correlates the pads with the bits sent.
+    rough = measure.correlation_delay(t, pad, bits, start, UI, FLIGHT_SEARCH)
+    change = np.nonzero(np.diff(bits))[0] + 1
+    clean = [k for k in change if k >= 3 and k + 2 <= bits.size
+             and len(set(bits[k - 3:k])) == 1 and len(set(bits[k:k + 2])) == 1]
+    sent_edges = start + np.array(clean) * UI + TX_EDGE / 2
     pad_edges = crossings(t, pad, 0.0, 0)
-    if pad_edges.size == 0:
-        raise ValueError("no data edge reached the pads")
-    first = pad_edges[0] - sent_edges[0]
-    flight = float(np.median(measure.edge_offsets(pad_edges, sent_edges + first - UI / 2, UI)) + first - UI / 2)
+    delays = measure.edge_offsets(pad_edges, sent_edges + rough - UI, 1.5 * UI) + rough - UI
+    flight = float(np.median(delays))
 
     clock = crossings(t, table["v(ck1)"], vdd / 2, +1)
     clock = clock[clock + 0.6e-9 < t[-1]]
@@ -466,7 +476,7 @@ def main():
     codes = {"eh": code_high, "el": code_low, "oh": code_high, "ol": code_low}
 
     bits = prbs7(LANE_BITS)
-    lane_start = 0.2e-9
+    lane_start = SETTLE
     # CLK at the slicer pins rises at the eye centre of the pulse runs
     clock_delay = (lane_start + phase - insertion - CLOCK_EDGE / 2) % (2 * UI)
     lines, output, start = lane_deck(corner, bits, codes, boost, clock_delay)

@@ -116,11 +116,6 @@ def energy_per_bit(t, current, vdd, start, stop, bit_rate):
     return float(vdd * charge / ((stop - start) * bit_rate))
 
 
-def symbol_response(t, v, base_level):
-    """Response to one +1 symbol in a run of -1 symbols, from the level before it."""
-    return (np.asarray(v, float) - base_level) / 2.0
-
-
 def superpose(response, bits, samples_per_ui):
     """Periodic waveform of a bit pattern by superposing one symbol's response.
 
@@ -139,6 +134,33 @@ def superpose(response, bits, samples_per_ui):
             positions = (shift + start + np.arange(piece.size)) % period
             np.add.at(wave, positions, symbol * piece)
     return wave
+
+
+def correlation_delay(t, v, bits, start, ui, longest, step=1e-12):
+    """Delay of v against the NRZ waveform of bits sent from start, by cross-correlation.
+
+    The delay is searched from zero to longest on a grid of step. A delay whose
+    normalised correlation is below one half means v does not carry the bits.
+    """
+    bits = _bits(bits, "bits")
+    span = bits.size * ui
+    if t[-1] < start + span + longest:
+        raise ValueError("the record ends before the last bit can arrive")
+    grid = start + np.arange(0.0, span, step)
+    symbols = 2.0 * bits[np.minimum(((grid - start) / ui).astype(int), bits.size - 1)] - 1.0
+    lags = np.arange(0.0, longest, step)
+    record = sample(t, v, np.arange(start, start + span + longest, step))
+    record = record - record.mean()
+    count = grid.size
+    size = 1 << int(np.ceil(np.log2(record.size + count)))
+    spectrum = np.fft.rfft(record, size) * np.conj(np.fft.rfft(symbols, size))
+    scores = np.fft.irfft(spectrum, size)[:lags.size]
+    best = int(np.argmax(scores))
+    window = record[best:best + count]
+    norm = np.linalg.norm(symbols) * np.linalg.norm(window)
+    if norm == 0 or scores[best] / norm < 0.5:
+        raise ValueError("the waveform does not follow the bits sent")
+    return float(lags[best])
 
 
 def edge_offsets(edges, reference_edges, window):

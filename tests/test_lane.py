@@ -159,3 +159,24 @@ def test_predicted_eye_of_a_two_tap_response():
     assert h1 == pytest.approx(0.05)
     assert height == pytest.approx(0.4)
     assert 10 * UI <= phase < 11 * UI
+
+
+def test_response_from_pulse_is_half_the_difference():
+    t = np.arange(0, 8e-9, 1e-12)
+    start = 3e-9
+    base = 0.1 * np.sin(t * 1e9)
+    bump = np.where((t > start + 2e-9) & (t < start + 2e-9 + UI), 0.3, 0.0)
+    table = {"time": t, "v(spa)": 0.5 + base / 2 + bump / 2, "v(sna)": 0.5 - base / 2 - bump / 2,
+             "v(spb)": 0.5 + base / 2, "v(snb)": 0.5 - base / 2}
+    response = lane.response_from_pulse(table, start)
+    spu = lane.SAMPLES_PER_UI
+    assert response.max() == pytest.approx(0.15, abs=1e-9)
+    assert np.argmax(response) == pytest.approx(32 * spu + 1, abs=1)
+    assert np.allclose(response[:31 * spu], 0.0)
+
+
+def test_response_from_pulse_needs_the_whole_response():
+    t = np.arange(0, 4e-9, 1e-12)
+    table = {"time": t, "v(spa)": t * 0, "v(sna)": t * 0, "v(spb)": t * 0, "v(snb)": t * 0}
+    with pytest.raises(ValueError):
+        lane.response_from_pulse(table, 3e-9)

@@ -137,3 +137,25 @@ def test_edge_offsets():
     assert measure.edge_offsets([1.5, 4.2, 9.0], [1.0, 4.0], 1.0) == pytest.approx([0.5, 0.2])
     with pytest.raises(ValueError):
         measure.edge_offsets([5.0], [1.0], 1.0)
+
+
+def nrz_record(bits, start, delay, gain=1.0, step=1e-12, tail=3e-9):
+    t = np.arange(0.0, start + bits.size * UI + tail, step)
+    index = np.floor((t - start - delay) / UI).astype(int)
+    value = np.where((index >= 0) & (index < bits.size), bits[np.clip(index, 0, bits.size - 1)], 0)
+    return t, gain * (2.0 * value - 1.0)
+
+
+def test_correlation_delay_known_answer():
+    bits = prbs7(200)
+    t, v = nrz_record(bits, 1e-9, 2.013e-9, gain=0.1)
+    assert measure.correlation_delay(t, v, bits, 1e-9, UI, 2.5e-9) == pytest.approx(2.013e-9, abs=1.5e-12)
+
+
+def test_correlation_delay_rejects_an_inverted_or_short_record():
+    bits = prbs7(200)
+    t, v = nrz_record(bits, 1e-9, 1.0e-9)
+    with pytest.raises(ValueError):
+        measure.correlation_delay(t, -v, bits, 1e-9, UI, 1.5e-9)
+    with pytest.raises(ValueError):
+        measure.correlation_delay(t, v, bits, 1e-9, UI, 4e-9)
