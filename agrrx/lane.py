@@ -34,11 +34,14 @@ SAMPLES_PER_UI = 25
 THR_STEP_V = 0.003        # planned thr step, only to pick the codes to measure
 THR_MARGIN_V = 0.025
 RAMP_STEP_V = 0.001       # input change per clock cycle on the threshold ramp
-WORKERS = 4
+WORKERS = 2
 
-# Demux clock delays after the 8 GHz source's rising edge. Fixed at every
-# corner (design-review finding R6); see doc/design_notes.rst for their choice.
-DEMUX_DELAY = {"ck4": 220e-12, "ck2": 555e-12, "ck1": 1140e-12}
+# Demux clock delays after the 8 GHz source's rising edge, fixed at every
+# corner (design-review finding R6). At typical the retimed streams change
+# 54 ps after the source edge (45.7 ps insertion, 7.8 ps latch); the demux
+# bench puts ck4 192.5 ps after a change, ck2 85 ps after the ck4 edge whose
+# bits it takes and ck1 85 ps after ck2.
+DEMUX_DELAY = {"ck4": 245e-12, "ck2": 580e-12, "ck1": 1165e-12}
 
 LEVELS = ("circuits/dfe.sp", "circuits/demux.sp", "circuits/rx_lane.sp")
 CHANNEL = "benches/parts/board_channel.sp"
@@ -360,7 +363,8 @@ def lane_deck(corner, bits, codes, boost, clock_delay):
     lines.append("Vddg vddg 0 {vdd}")
     for index in range(16):
         lines.append(f"Xgb{index} 0 vddg ck1 d{index} qn{index} DFFHQNx1_ASAP7_75t_L")
-    vectors = ["v(padp)", "v(padn)", "v(xrx.sp)", "v(xrx.sn)", "v(ck1)", "i(vdd)"]
+    vectors = ["v(padp)", "v(padn)", "v(xrx.sp)", "v(xrx.sn)", "v(ck1)", "v(ck4)", "v(xrx.even)",
+               "v(xrx.odd)", "i(vdd)"]
     vectors += [f"v(d{i})" for i in range(16)] + [f"v(qn{i})" for i in range(16)]
     lines += control(tstop, 1e-12, vectors, "lane.txt")
     return lines, "lane.txt", start
@@ -393,6 +397,11 @@ def judge_lane(table, bits, start, vdd, thr_high, thr_low):
     demux_edges = np.concatenate([crossings(t, table[f"v(d{i})"], vdd / 2, 0) for i in range(16)])
     tcq = float(measure.clock_to_output(clock, demux_edges, 16 * UI).max())
     valid = clock[:-1] + tcq
+
+    # where the first demux level samples the retimed streams
+    changes = np.concatenate([crossings(t, table[f"v(xrx.{s})"], vdd / 2, 0) for s in ("even", "odd")])
+    ck4 = np.concatenate([crossings(t, table["v(ck4)"], vdd / 2, d) for d in (+1, -1)])
+    after = measure.clock_to_output(np.sort(changes), ck4[ck4 > changes.min()], 2 * UI)
 
     arrival = start + np.arange(bits.size) * UI + TX_EDGE / 2 + flight
     # one offset per pattern phase: the one whose word arrives 0 to 127 UI before it is valid
@@ -431,6 +440,8 @@ def judge_lane(table, bits, start, vdd, thr_high, thr_low):
         "first_bit": int(sent_first),
         "last_bit": int(sent_last),
         "demux_clock_to_output_ps": 1e12 * tcq,
+        "level1_after_change_ps_min": 1e12 * float(after.min()),
+        "level1_after_change_ps_max": 1e12 * float(after.max()),
     }
 
 

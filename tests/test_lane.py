@@ -36,7 +36,15 @@ def synthetic_lane(latency=1.3e-9, flight=2.0e-9, flips=(), current=2e-3, h0=0.2
     clock = np.zeros_like(t)
     for edge in edges:
         clock[(t >= edge) & (t < edge + 8 * UI)] = VDD
+    # retimed streams change 54 ps after each CLK edge; ck4 edges come 60 ps later
+    period = 2 * UI
+    slots = np.floor((t - 54e-12) / period).astype(int)
+    stream = prbs7(int(slots.max()) + 2)
+    even = VDD * stream[np.clip(slots, 0, None)]
+    odd = VDD * (1 - stream[np.clip(slots, 0, None)])
+    ck4 = np.where(np.floor((t - 114e-12) / period).astype(int) % 2 == 0, VDD, 0.0)
     table = {"time": t, "v(padp)": pad / 2, "v(padn)": -pad / 2,
+             "v(xrx.even)": even, "v(xrx.odd)": odd, "v(ck4)": ck4,
              "v(xrx.sp)": 0.5 + slicer / 2, "v(xrx.sn)": 0.5 - slicer / 2,
              "v(ck1)": clock, "i(vdd)": np.full_like(t, -current)}
     words = {}
@@ -68,6 +76,8 @@ def test_judge_lane_known_answers():
     assert figures["inner_eye_mv"] == pytest.approx(400, abs=1)
     assert figures["inner_eye_ui"] == pytest.approx(1.0, abs=0.05)
     assert figures["energy_pj"] == pytest.approx(0.7 * 2e-3 / 16e9 * 1e12, rel=1e-3)
+    assert figures["level1_after_change_ps_min"] == pytest.approx(60, abs=1.5)
+    assert figures["level1_after_change_ps_max"] == pytest.approx(60, abs=1.5)
 
 
 def test_judge_lane_counts_errors_and_moves_with_latency():

@@ -13,7 +13,7 @@ from agrrx.lane import UI  # noqa: E402
 from agrrx.waves import read_wrdata  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
-DEFAULT_RUN = HERE.parents[1] / "build/signoff/agrrx.sim.lane/spec/lane/tt_0p700v_25c"
+DEFAULT_RUN = HERE.parents[1] / "build/signoff/agrrx/spec/lane/tt_0p700v_25c"
 
 
 def main(run=DEFAULT_RUN, output=HERE / "eye_typical.png"):
