@@ -9,7 +9,7 @@ agrrx dfe: unrolled loop, latches and retiming at inner-eye amplitude, worst sel
 .include ../circuits/sr_latch.sp
 .include ../circuits/dfe_mux.sp
 .include ../circuits/dfe_latch.sp
-.include ../circuits/dfe.sp
+.include $ROOT/circuits/dfe.sp
 
 .csparam vsupply = {vdd}
 
@@ -105,9 +105,9 @@ Xdfe inp inn clk clkb even odd
 + lo lo lo lo nbias vdd 0 dfe
 
 * LOAD
-* Each stream drives the first demux flip-flop, estimated at 1 fF.
-Ceven even 0 1f
-Codd odd 0 1f
+* Each stream drives the first demux flip-flop, estimated at 0.85 fF of gate and 0.15 fF of wire.
+Ceven even 0 {0.85f+0.15f*wirefactor}
+Codd odd 0 {0.85f+0.15f*wirefactor}
 
 * Storage nodes need start values, and at ss_0p665v_m40c the operating point
 * also needs a 1 Gohm shunt on every node (0.7 nA at most per node).

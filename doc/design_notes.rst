@@ -74,6 +74,50 @@ Clock-gated steering
    scale was 72 to 87 mV. A static cascode with its gate at vdd and a dump
    gated by the local inverted clock, in a 1:4 ratio, fixed it.
 
+Clock path
+----------
+
+Duty cycle snapped to the time step
+   The first duty measure read 49.60% at every corner because it counted
+   samples above vdd/2 on a 0.5 ps step. It now credits each step with the
+   share of it spent above vdd/2 on a straight line between its points.
+
+Trip point below vdd/2
+   Inverters with equal fins trip 12 to 17 mV below vdd/2, which gave 49.6 to
+   49.7%. A 5:4 ratio everywhere overshot to 50.2 to 50.8%. The driver and
+   the first two receiver stages keep 5:4, and the output buffer has equal
+   fins.
+
+Real loads moved the duty
+   The real slicer loads pushed the duty to 50.9% at typical and 51.3% at
+   ss_0p665v_125c, because the duty error equals the skew between clk and the
+   inverse of clkb. A cross-coupled N4/P4 pair placed directly on clk and
+   clkb, behind N12/P12 buffers, brought it back within 0.25%.
+
+Operating point at -40 C
+   With slicers and latches loaded, the operating point failed at both -40 C
+   corners. The clock bench now ramps its supplies over 200 ps from ``uic``
+   and measures from 10 ns on.
+
+Demux
+-----
+
+Level-1 clock phase
+   The ck4 edge was first placed 10 ps before mid-bit, on the assumption that
+   the clock buffer delay would centre the sample. Setup and hold were 37.5
+   and 72 ps at ss_0p665v_125c, because the latch's own setup time moves the
+   sample about 17 ps earlier. The edge now sits 192.5 ps after a data
+   change, from the measured margins.
+
+Lag between levels
+   With 60 ps between a level's clock and the next, setup at levels 2 and 3
+   was only 10 ps at ss_0p665v_125c (31 ps clock to output plus setup). 85 ps
+   gives 40 ps, and hold stays above 180 ps at ff_0p735v_m40c.
+
+Kit flip-flops under the default solver
+   Eight kit DFFs with their parasitics took 55 s for 0.3 ns under the
+   default sparse solver and 1.9 s with ``.options klu``.
+
 Lane bench
 ----------
 
@@ -81,6 +125,31 @@ Gear integration with the board channel
    With ``method=gear`` the lane's transient operating point failed at the
    channel's nodes. The default trapezoidal method converges, so the lane
    decks keep it.
+
+Operating point of the whole lane
+   Four slicers, the latches and the cross-coupled clock stages together had
+   no operating point: gmin stepping, source stepping and the transient
+   operating point all failed, even with the channel left unconnected. Every
+   lane deck now starts from a 200 ps supply ramp with ``uic`` and lets the
+   bias, vcm and the clock wire's self-bias settle for 3 ns before the first
+   bit.
+
+Pulse response against a drifting base
+   The channel's step response still rises nanoseconds after the idle level
+   arrives, so a base level taken before the pulse drifted under the
+   response. Each pulse run now holds a second copy of the path without the
+   pulse, and the response is half their difference.
+
+Flight time at closed pads
+   The pads' eye is closed by the channel, so the first zero crossing at the
+   pads came 0.38 ns after the first edge sent should have arrived: an
+   isolated 1 after six 0s never crosses zero there. The flight time is now
+   the median delay of clean edges (three equal bits before, two after),
+   found near the delay that best correlates the pads with the bits sent.
+
+Solver time of the whole lane
+   Under the default sparse solver the lane advanced about 55 ps a minute.
+   ``.options klu`` made it about 13 times faster.
 
 Threshold ramp cost
    A ramp of 400 clock cycles on thirteen slicers took more than 15 minutes

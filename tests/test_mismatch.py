@@ -1,0 +1,39 @@
+import numpy as np
+import pytest
+
+from agrrx.mismatch import fins, with_threshold_offsets
+
+CELL = """.subckt pair a b t vdd vss
+Nleft a a t vss nmos_lvt l=20n nfin=4 $ pair
+Nright b b t vss nmos_lvt l=20n nfin=4 nf=16 $ wide
+Nload a a vdd vdd pmos_lvt l=20n nfin=1 m=25
+R1 a b 1k
+.ends pair"""
+
+
+def offsets(text):
+    return [float(line.split("delvtrand=")[1].split()[0]) for line in text.splitlines() if "delvtrand" in line]
+
+
+def test_fins_counts_every_factor():
+    assert fins("l=20n nfin=4") == 4
+    assert fins("l=20n nfin=4 nf=16") == 64
+    assert fins("l=20n nfin=1 m=25") == 25
+    with pytest.raises(ValueError):
+        fins("l=20n")
+
+
+def test_offsets_scale_with_the_root_of_the_fins():
+    draws = np.array([offsets(with_threshold_offsets(CELL, np.random.default_rng(seed), 0.031))
+                      for seed in range(4000)])
+    assert draws.shape == (4000, 3)
+    assert np.std(draws, axis=0) == pytest.approx([0.031 / 2, 0.031 / 8, 0.031 / 5], rel=0.05)
+    assert abs(np.mean(draws[:, 0])) < 0.002
+
+
+def test_comments_and_other_lines_survive():
+    text = with_threshold_offsets(CELL, np.random.default_rng(1), 0.031)
+    assert "R1 a b 1k" in text
+    assert text.splitlines()[1].endswith("$ pair")
+    with pytest.raises(ValueError):
+        with_threshold_offsets(text, np.random.default_rng(1), 0.031)
