@@ -1,16 +1,5 @@
 agrrx clock path: 8 GHz over the capacitively driven wire to the slicer and latch clock pins
 
-* CORNER
-.param vdd=0.7 rfactor=1.0 cfactor=1.0 wirefactor=1.0
-.temp 25
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-
-.include ../circuits/clock_driver.sp
-.include ../circuits/clock_wire.sp
-.include ../circuits/clock_receiver.sp
-.include ../circuits/slicer.sp
-.include ../circuits/dfe_latch.sp
-
 .csparam vsupply = {vdd}
 
 * SUPPLIES

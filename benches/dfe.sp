@@ -1,14 +1,5 @@
 agrrx dfe: unrolled loop, latches and retiming at inner-eye amplitude, worst select pattern
 
-* CORNER
-.param vdd=0.7 rfactor=1.0 cfactor=1.0 wirefactor=1.0
-.temp 25
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-
-.include ../circuits/slicer.sp
-.include ../circuits/sr_latch.sp
-.include ../circuits/dfe_mux.sp
-.include ../circuits/dfe_latch.sp
 .include $ROOT/circuits/dfe.sp
 
 .csparam vsupply = {vdd}
