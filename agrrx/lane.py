@@ -172,7 +172,9 @@ def run_spice(corner, name, lines, outputs):
 
 
 def control(tstop, step, vectors, output):
+    # only the written vectors are kept: all nodes of the whole lane take 3.7 GB
     return [
+        f".save {' '.join(vectors)}",
         ".options reltol=1e-3 rshunt=1e9 klu",
         f".tran {step:.3g} {tstop:.6g} 0 {step:.3g} uic",
         ".control",
