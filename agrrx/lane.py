@@ -37,11 +37,15 @@ RAMP_STEP_V = 0.001       # input change per clock cycle on the threshold ramp
 WORKERS = 2
 
 # Demux clock delays after the 8 GHz source's rising edge, fixed at every
-# corner (design-review finding R6). At typical the retimed streams change
-# 54 ps after the source edge (45.7 ps insertion, 7.8 ps latch); the demux
-# bench puts ck4 192.5 ps after a change, ck2 85 ps after the ck4 edge whose
-# bits it takes and ck1 85 ps after ck2.
-DEMUX_DELAY = {"ck4": 245e-12, "ck2": 580e-12, "ck1": 1165e-12}
+# corner (design-review finding R6). The retimed streams change 54 ps after
+# the source edge at typical (45.7 ps insertion, 7.8 ps latch) and up to 50 ps
+# later at ss_0p665v_125c with doubled wires. ck4 comes 30 ps after the point
+# the demux bench centres at typical, so that the first level samples from
+# 20 ps (ss_0p665v_125c, doubled wires) to 109 ps (ff_0p735v_m40c) after a
+# change, inside the bench's window of about 57 ps either side of its centre;
+# ck2 follows 85 ps after the ck4 edge whose bits it takes and ck1 85 ps
+# after ck2.
+DEMUX_DELAY = {"ck4": 275e-12, "ck2": 610e-12, "ck1": 1195e-12}
 
 LEVELS = ("circuits/dfe.sp", "circuits/demux.sp", "circuits/rx_lane.sp")
 CHANNEL = "benches/parts/board_channel.sp"

@@ -71,22 +71,27 @@ Clocks
      - set per corner to the eye centre of the pulse runs
    * - ``ck4``
      - 4 GHz
-     - 245 ps
+     - 275 ps
    * - ``ck2``
      - 2 GHz
-     - 580 ps
+     - 610 ps
    * - ``ck1``
      - 1 GHz
-     - 1165 ps
+     - 1195 ps
 
-The demux delays are the same at every corner. They put the first level's
-sample 192.5 ps after a change of the retimed streams at typical, and each
-slower level 85 ps behind the faster one.
+The demux delays are the same at every corner. The ck4 edge sits 30 ps
+later than the point that ``benches/demux.sp`` centres at typical (192.5 ps
+after a change of the retimed streams), because the streams change up to
+50 ps later at the slow corner with doubled wires; each slower level follows
+85 ps behind the faster one.
 
 Block figures
 -------------
 
-These come from the block benches run by hand, at the corner named.
+These come from the benches named, at the corner named. The channel, clock
+path and DFE rows are from the sign-off run of commit a3d45a5
+(``signoff run signoff/agrrx.toml``, 2026-12-20); the others from the hand-run
+decks named, at the commit that added them.
 
 .. list-table::
    :header-rows: 1

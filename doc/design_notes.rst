@@ -156,3 +156,22 @@ Threshold ramp cost
    on a loaded machine. The lane now measures a few thr codes about the
    planned codes for +h1 and -h1, on a ramp of 1 mV a cycle that spans h1
    and 25 mV more.
+
+Memory of the lane decks
+   Each lane ngspice kept every node and took 3.7 GB, and eight corners in
+   parallel ran the machine out of memory. The decks now ``.save`` only the
+   vectors they write, about 60 MB a run.
+
+Demux phase with doubled wires
+   With ck4 at the typical centre (245 ps after the source edge), the
+   sign-off run of commit a3d45a5 gave 98 errors in 408 bits at
+   ss_0p665v_125c with wirefactor 2: the clock wire's insertion rose from
+   59.6 to 84.4 ps, the retimed streams changed later, and the first level
+   sampled 0.2 to 28 ps after a change, inside its setup time. Over all
+   eight runs the sample fell 0.2 to 79 ps after a change, against a window
+   of about 57 ps either side of the typical centre in the demux bench
+   (setup 54 to 60 ps and hold 57 ps at ss_0p665v_125c, typical and
+   ff_0p735v_m40c, run by hand). The three demux clocks now come 30 ps later.
+   ``signoff sim`` of the lane then gave 0 errors in 408 bits at
+   ss_0p665v_125c with wirefactor 2 (sample 20.0 to 57.6 ps after a change)
+   and at ff_0p735v_m40c (101.7 to 109.0 ps).
