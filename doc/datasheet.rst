@@ -177,4 +177,87 @@ decks named, at the commit that added them.
 Lane figures
 ------------
 
-LANE_TABLE
+These come from ``bash .ci/run`` on a clean clone of commit a27e563
+(2026-12-20), which runs ``signoff run signoff/agrrx.toml`` whole: the lane
+bench ``agrrx/lane.py`` at each corner, 416 bits of PRBS7 sent and 408
+compared, schematic. "wf2" is the same corner with every wire capacitance
+doubled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Errors / bits
+     - Inner eye
+     - Latency
+     - Energy per bit
+     - Boost, h1, thr high / low
+     - First demux level samples after a change
+   * - tt_0p700v_25c
+     - 0 / 408
+     - 422 mV, 0.864 UI
+     - 1.308 ns
+     - 0.130 pJ
+     - 7, 1.1 mV, +0 / +0
+     - 87.5 to 96.9 ps
+   * - ss_0p665v_125c
+     - 0 / 408
+     - 375 mV, 0.848 UI
+     - 1.303 ns
+     - 0.122 pJ
+     - 7, 8.4 mV, +2 / -1
+     - 66.2 to 81.3 ps
+   * - ss_0p665v_m40c
+     - 0 / 408
+     - 379 mV, 0.816 UI
+     - 1.301 ns
+     - 0.085 pJ
+     - 7, 0.8 mV, +0 / +0
+     - 74.3 to 86.5 ps
+   * - ff_0p735v_m40c
+     - 0 / 408
+     - 372 mV, 0.816 UI
+     - 1.310 ns
+     - 0.143 pJ
+     - 7, 0.8 mV, +0 / +0
+     - 101.7 to 109.0 ps
+   * - tt_0p700v_25c wf2
+     - 0 / 408
+     - 422 mV, 0.864 UI
+     - 1.294 ns
+     - 0.135 pJ
+     - 7, 1.2 mV, +0 / +0
+     - 64.4 to 81.6 ps
+   * - ss_0p665v_125c wf2
+     - 0 / 408
+     - 378 mV, 0.848 UI
+     - 1.285 ns
+     - 0.127 pJ
+     - 7, 8.6 mV, +2 / -2
+     - 20.0 to 57.6 ps
+   * - ss_0p665v_m40c wf2
+     - 0 / 408
+     - 379 mV, 0.816 UI
+     - 1.282 ns
+     - 0.089 pJ
+     - 7, 0.8 mV, +0 / +0
+     - 31.0 to 59.9 ps
+   * - ff_0p735v_m40c wf2
+     - 0 / 408
+     - 372 mV, 0.816 UI
+     - 1.299 ns
+     - 0.148 pJ
+     - 7, 0.8 mV, +0 / +0
+     - 84.3 to 97.1 ps
+
+The codes are chosen by the lane bench from its own block runs (trim 0,
+thr at about +h1 and -h1, boost from a sweep of the predicted eye), not yet by
+the logic. The inner eye is measured at the slicer input against the unrolled
+thresholds; latency runs from the pads to the 16-bit demux output at the
+worst bit position; energy is the 0.7 V supply of the whole slice, clock
+path included, over the compared bits.
+
+.. image:: plots/eye_typical.png
+
+The eye at the slicer input at tt_0p700v_25c from the same run, drawn by
+``doc/plots/eye_plot.py``; red traces follow a 1 and blue traces a 0.

@@ -27,7 +27,7 @@ def main(run=DEFAULT_RUN, output=HERE / "eye_typical.png"):
     flight = figures["flight_ns"] * 1e-9
     phases = np.arange(-0.5 * UI, 2.5 * UI, 1e-12)
 
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=90)
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=80)
     for k in range(figures["first_bit"], figures["last_bit"] + 1):
         at = summary["start"] + k * UI + flight + phases
         if at[-1] > t[-1]:

@@ -32,7 +32,41 @@ demux level.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one run: `bash .ci/run` (unit tests, then
+`signoff run signoff/agrrx.toml` whole) on a clean clone of commit a27e563,
+2026-12-20, which ended SIGNOFF OPEN. All are schematic: transistor-level
+ngspice on the ASAP7 models, pre-layout, with estimated wire loads. No figure
+comes from a model yet, and no layout exists. The lane figures are from 416
+bits of PRBS7 a run, of which 408 are compared; a run this short proves no low
+error rate, and ngspice adds no device noise in transient.
+
+| Row | Limit | tt_0p700v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_m40c |
+|---|---|---|---|---|---|
+| PRBS7 errors / bits compared | 0 / at least 254 | 0 / 408 | 0 / 408 | 0 / 408 | 0 / 408 |
+| Inner eye at the slicer input | 50 mV, 0.35 UI (slow corner) | 422 mV, 0.864 UI | 375 mV, 0.848 UI | 379 mV, 0.816 UI | 372 mV, 0.816 UI |
+| Latency, pad to demux output | 2.0 ns (slow corner) | 1.308 ns | 1.303 ns | 1.301 ns | 1.310 ns |
+| Energy per bit, clock path included | 0.6 pJ (typical) | 0.130 pJ | 0.122 pJ | 0.085 pJ | 0.143 pJ |
+| Slicer clock duty | 48 to 52% | 49.84% | 49.78% | 49.95% | 49.89% |
+| Clock insertion, far-end swing, power | none | 45.5 ps, 250 mV, 218 uW | 59.5 ps, 218 mV, 195 uW | 55.8 ps, 220 mV, 177 uW | 34.9 ps, 273 mV, 251 uW |
+| DFE errors, loop margin (own rows) | 0, at least 0 ps | 0, 29.1 ps | 0, 16.4 ps | 0, 23.3 ps | 0, 35.9 ps |
+| Retimed hold, even / odd (own rows) | at least 100 ps | 111.6 / 111.6 ps | 105.5 / 104.9 ps | 109.1 / 108.9 ps | 115.5 / 115.5 ps |
+| Codes: boost, h1, thr high / low | chosen by the lane bench | 7, 1.1 mV, +0 / +0 | 7, 8.4 mV, +2 / -1 | 7, 0.8 mV, +0 / +0 | 7, 0.8 mV, +0 / +0 |
+
+With every wire capacitance doubled (wirefactor 2, stretch rows, which gate
+nothing) the same run gave 0 errors in 408 bits at all four corners, inner
+eyes of 372 to 422 mV and 0.816 to 0.864 UI, latency 1.282 to 1.299 ns,
+0.135 pJ a bit at typical, duty 49.79 to 50.01% and clock insertion 49.5 to
+84.3 ps. The channel gives 14.26 dB of loss at 8 GHz (limit 14.0 to 14.5 dB), a
+pulse check of 0.032% (limit 5%) and a step delay of 2.04 ns.
+
+The CTLE takes its largest boost at every corner, which leaves h1 at 1 to
+9 mV and the unrolled thresholds within two thr steps of zero; the DFE does
+little on this channel at these codes. The codes are the lane bench's own
+choice, not yet the logic's (see below).
+
+`doc/plots/channel_loss.png` is drawn by `doc/plots/channel_plot.py` from the
+channel bench, and `doc/plots/eye_typical.png` by `doc/plots/eye_plot.py`
+from the lane at tt_0p700v_25c of the run above.
 
 ## Running it
 
@@ -47,6 +81,10 @@ make test      # unit tests, then `signoff run signoff/agrrx.toml` whole; prints
 `make clock` run those benches alone, and `make plots` redraws the plots from
 the last sign-off run. `bash .ci/run` is what CI runs: it installs what is
 missing and calls `make test`.
+`make test` took 59 minutes on 8 cores in the run above, against an aim of
+30 minutes: the eight lane runs (four corners, each also with doubled wires)
+take about 35 minutes each and run side by side, after the pulse and clock
+runs of each corner.
 
 The project needs these tools on the machine:
 
