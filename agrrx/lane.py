@@ -38,8 +38,10 @@ WORKERS = 2
 
 # Demux clock delays after the 8 GHz source's rising edge, fixed at every
 # corner (design-review finding R6). The retimed streams change 54 ps after
-# the source edge at typical (45.7 ps insertion, 7.8 ps latch) and up to 50 ps
-# later at ss_0p665v_125c with doubled wires. ck4 comes 30 ps after the point
+# the source edge at typical (45.7 ps insertion, 7.8 ps latch); at
+# ss_0p665v_125c with doubled wires the insertion is 84.4 ps, and with ck4 at
+# the typical centre the first level sampled 0.2 ps after a change (98 errors
+# in 408 bits, sign-off run of commit a3d45a5). ck4 comes 30 ps after the point
 # the demux bench centres at typical, so that the first level samples from
 # 20 ps (ss_0p665v_125c, doubled wires) to 109 ps (ff_0p735v_m40c) after a
 # change, inside the bench's window of about 57 ps either side of its centre;

@@ -81,9 +81,10 @@ Clocks
 
 The demux delays are the same at every corner. The ck4 edge sits 30 ps
 later than the point that ``benches/demux.sp`` centres at typical (192.5 ps
-after a change of the retimed streams), because the streams change up to
-50 ps later at the slow corner with doubled wires; each slower level follows
-85 ps behind the faster one.
+after a change of the retimed streams), because the clock wire's insertion
+rises from 45.7 ps at typical to 84.4 ps at ss_0p665v_125c with doubled wires,
+and the streams change correspondingly later; each slower level follows 85 ps
+behind the faster one.
 
 Block figures
 -------------
