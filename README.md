@@ -59,8 +59,8 @@ eyes of 372 to 422 mV and 0.816 to 0.864 UI, latency 1.282 to 1.299 ns,
 84.3 ps. The channel gives 14.26 dB of loss at 8 GHz (limit 14.0 to 14.5 dB), a
 pulse check of 0.032% (limit 5%) and a step delay of 2.04 ns.
 
-The CTLE takes its largest boost at every corner, which leaves h1 at 1 to
-9 mV and the unrolled thresholds within two thr steps of zero; the DFE does
+The CTLE takes its largest boost at every corner, which leaves h1 at 0.8 to
+8.6 mV over the eight runs and the unrolled thresholds within two thr steps of zero; the DFE does
 little on this channel at these codes. The codes are the lane bench's own
 choice, not yet the logic's (see below).
 
