@@ -81,10 +81,11 @@ make test      # unit tests, then `signoff run signoff/agrrx.toml` whole; prints
 `make clock` run those benches alone, and `make plots` redraws the plots from
 the last sign-off run. `bash .ci/run` is what CI runs: it installs what is
 missing and calls `make test`.
-`make test` took 59 minutes on 8 cores in the run above, against an aim of
-30 minutes: the eight lane runs (four corners, each also with doubled wires)
-take about 35 minutes each and run side by side, after the pulse and clock
-runs of each corner.
+`make test` took 59 minutes on 8 cores in the run above, and 39 minutes in a
+second clean-clone run of commit c1abc62 (which changed comments only and gave
+the same figures), against an aim of 30 minutes: the eight lane runs (four
+corners, each also with doubled wires) take 25 to 35 minutes each and run side
+by side, after the pulse and clock runs of each corner.
 
 The project needs these tools on the machine:
 
