@@ -1,0 +1,671 @@
+// Self-checking logic bench: rx_logic closes its loops around the real-number slice.
+module tb_logic;
+  import rx_analog_pkg::*;
+
+  localparam int WordClockLimit = 20000;
+
+  localparam logic [11:0] AddrCtrl         = 12'h000;
+  localparam logic [11:0] AddrStatus       = 12'h004;
+  localparam logic [11:0] AddrBoost        = 12'h008;
+  localparam logic [11:0] AddrCalTimeout   = 12'h00C;
+  localparam logic [11:0] AddrLockTimeout  = 12'h010;
+  localparam logic [11:0] AddrTrainTimeout = 12'h014;
+  localparam logic [11:0] AddrWindow       = 12'h018;
+  localparam logic [11:0] AddrReversals    = 12'h01C;
+  localparam logic [11:0] AddrResetLevel   = 12'h020;
+  localparam logic [11:0] AddrTrim         = 12'h024;
+  localparam logic [11:0] AddrThrE         = 12'h028;
+  localparam logic [11:0] AddrThrO         = 12'h02C;
+  localparam logic [11:0] AddrLevelE       = 12'h030;
+  localparam logic [11:0] AddrLevelO       = 12'h034;
+  localparam logic [11:0] AddrCycles       = 12'h038;
+  localparam logic [11:0] AddrPrbs         = 12'h03C;
+  localparam logic [11:0] AddrMargin       = 12'h040;
+  localparam logic [11:0] AddrTable        = 12'h100;
+
+  localparam int StateHold = 6;
+  localparam int CauseTrimPolarity = 1;
+  localparam int CauseOffsetRange = 2;
+  localparam int CauseNotQuiet = 3;
+  localparam int CauseNoLock = 5;
+  localparam int CauseThresholdRange = 6;
+
+  // CLOCKS AND RESET
+  // clk_word toggles on every rising edge of clk_demux, so their rising edges line up
+  logic clk_demux;
+  logic clk_word;
+  logic rst_n;
+
+  initial begin
+    clk_demux = 1'b0;
+    clk_word = 1'b0;
+    forever begin
+      #500ps;
+      clk_demux = 1'b1;
+      clk_word = ~clk_word;
+      #500ps;
+      clk_demux = 1'b0;
+    end
+  end
+
+  // APB3
+  logic        psel;
+  logic        penable;
+  logic        pwrite;
+  logic [11:0] paddr;
+  logic [31:0] pwdata;
+  logic [31:0] prdata;
+  logic        pready;
+  logic        pslverr;
+
+  // Inputs change on falling edges, away from the rising edges where rx_logic samples them
+  task automatic apb_access(input logic write, input logic [11:0] address, input logic [31:0] value,
+                            output logic [31:0] read_value, output logic error);
+    @(negedge clk_word);
+    psel = 1'b1;
+    penable = 1'b0;
+    pwrite = write;
+    paddr = address;
+    pwdata = value;
+    @(negedge clk_word);
+    penable = 1'b1;
+    #250ps;
+    if (!pready) $fatal(1, "APB access to 0x%03h saw pready low", address);
+    read_value = prdata;
+    error = pslverr;
+    @(negedge clk_word);
+    psel = 1'b0;
+    penable = 1'b0;
+    pwrite = 1'b0;
+  endtask
+
+  // TRANSMITTER
+  typedef enum int {
+    PatternPrbs7,                              // x^7 + x^6 + 1 from seed 0x7F
+    PatternPrbs31,                             // x^31 + x^28 + 1 from all ones
+    Pattern0011
+  } pattern_e;
+
+  pattern_e    pattern;
+  bit          send_during_cal;
+  int          flip_edge;                      // clk_demux edge whose bit 5 is sent inverted, -1 for none
+  int          tx_edge;
+  logic [30:0] tx_state;
+  logic [15:0] tx_bits;
+
+  function automatic logic [46:0] pattern_step(pattern_e kind, logic [30:0] state);
+    logic [15:0] bits;
+    for (int i = 0; i < 16; i++) begin
+      case (kind)
+        PatternPrbs7: begin
+          bits[i] = state[6] ^ state[5];
+          state = {24'd0, state[5:0], bits[i]};
+        end
+        PatternPrbs31: begin
+          bits[i] = state[30] ^ state[27];
+          state = {state[29:0], bits[i]};
+        end
+        default: begin
+          bits[i] = state[1];
+          state = {29'd0, state[1:0] + 2'd1};
+        end
+      endcase
+    end
+    return {state, bits};
+  endfunction
+
+  always_ff @(posedge clk_demux or negedge rst_n) begin
+    if (!rst_n) begin
+      tx_state <= pattern == PatternPrbs7 ? 31'h7F : (pattern == PatternPrbs31 ? '1 : '0);
+      tx_bits <= '0;
+      tx_edge <= 0;
+    end else begin
+      {tx_state, tx_bits} <= pattern_step(pattern, tx_state) ^ {31'd0, tx_edge == flip_edge ? 16'h0020 : 16'h0};
+      tx_edge <= tx_edge + 1;
+    end
+  end
+
+  // DEVICES
+  real         tau_ps;
+  logic [31:0] word;
+  logic        lock;
+  logic        done;
+  logic        fail;
+  logic [2:0]  boost;
+  logic        cal;
+  logic [1:0]  force_e;
+  logic [1:0]  force_o;
+  logic [5:0]  trim_eh, trim_el, trim_oh, trim_ol;
+  logic [7:0]  thr_eh, thr_el, thr_oh, thr_ol;
+  logic [15:0] data;
+
+  rx_logic dut (
+    .clk_demux_i (clk_demux),
+    .clk_word_i  (clk_word),
+    .rst_ni      (rst_n),
+    .psel_i      (psel),
+    .penable_i   (penable),
+    .pwrite_i    (pwrite),
+    .paddr_i     (paddr),
+    .pwdata_i    (pwdata),
+    .prdata_o    (prdata),
+    .pready_o    (pready),
+    .pslverr_o   (pslverr),
+    .data_i      (data),
+    .word_o      (word),
+    .lock_o      (lock),
+    .done_o      (done),
+    .fail_o      (fail),
+    .boost_o     (boost),
+    .cal_o       (cal),
+    .force_e_o   (force_e),
+    .force_o_o   (force_o),
+    .trim_eh_o   (trim_eh),
+    .trim_el_o   (trim_el),
+    .trim_oh_o   (trim_oh),
+    .trim_ol_o   (trim_ol),
+    .thr_eh_o    (thr_eh),
+    .thr_el_o    (thr_el),
+    .thr_oh_o    (thr_oh),
+    .thr_ol_o    (thr_ol)
+  );
+
+  rx_slice_model slice (
+    .clk_demux_i (clk_demux),
+    .tx_bits_i   (tx_bits),
+    .tx_idle_i   (cal && !send_during_cal),
+    .tau_ps_i    (tau_ps),
+    .boost_i     (boost),
+    .cal_i       (cal),
+    .force_e_i   (force_e),
+    .force_o_i   (force_o),
+    .trim_eh_i   (trim_eh),
+    .trim_el_i   (trim_el),
+    .trim_oh_i   (trim_oh),
+    .trim_ol_i   (trim_ol),
+    .thr_eh_i    (thr_eh),
+    .thr_el_i    (thr_el),
+    .thr_oh_i    (thr_oh),
+    .thr_ol_i    (thr_ol),
+    .data_o      (data)
+  );
+
+  logic unused_word;
+  assign unused_word = ^{word, lock};
+
+  // CASE BOOKKEEPING
+  model_params_t params;
+  int            chosen_boost;
+  int            cases;
+  int            failures;
+  string         case_name;
+  string         case_notes;
+
+  task automatic check(bit condition, string note);
+    if (!condition) case_notes = case_notes == "" ? note : {case_notes, "; ", note};
+  endtask
+
+  task automatic end_case();
+    cases++;
+    if (case_notes == "") begin
+      $display("case %s: pass", case_name);
+    end else begin
+      failures++;
+      $display("case %s: FAIL (%s)", case_name, case_notes);
+    end
+  endtask
+
+  // Every case starts from the parameter file, a reset rx_logic and a transmitter at its seed
+  task automatic begin_case(string name, pattern_e kind = PatternPrbs7, bit set_boost = 1'b1);
+    case_name = name;
+    case_notes = "";
+    @(negedge clk_word);
+    rst_n = 1'b0;
+    slice.load(params);
+    pattern = kind;
+    send_during_cal = 1'b0;
+    flip_edge = -1;
+    repeat (4) @(negedge clk_word);
+    rst_n = 1'b1;
+    repeat (4) @(negedge clk_word);
+    if (set_boost) write_register(AddrBoost, 32'(chosen_boost));
+  endtask
+
+  // REGISTER ACCESS
+  task automatic write_register(input logic [11:0] address, input logic [31:0] value);
+    logic [31:0] unused_read_value;
+    logic        error;
+    apb_access(1'b1, address, value, unused_read_value, error);
+    check(!error, $sformatf("write to 0x%03h returned PSLVERR", address));
+  endtask
+
+  task automatic read_register(input logic [11:0] address, output logic [31:0] value);
+    logic error;
+    apb_access(1'b0, address, '0, value, error);
+    check(!error, $sformatf("read of 0x%03h returned PSLVERR", address));
+  endtask
+
+  function automatic int field(logic [31:0] value, int low, int width);
+    int code = int'((value >> low) & ((32'd1 << width) - 32'd1));
+    return code >= (1 << (width - 1)) ? code - (1 << width) : code;
+  endfunction
+
+  // Codes in register order: eh, el, oh, ol
+  task automatic read_codes(output int trim[4], output int thr[4]);
+    logic [31:0] value;
+    read_register(AddrTrim, value);
+    foreach (trim[i]) trim[i] = field(value, 8 * i, 6);
+    read_register(AddrThrE, value);
+    thr[0] = field(value, 0, 8);
+    thr[1] = field(value, 8, 8);
+    read_register(AddrThrO, value);
+    thr[2] = field(value, 0, 8);
+    thr[3] = field(value, 8, 8);
+  endtask
+
+  typedef struct {
+    int state;
+    bit done;
+    bit fail;
+    int cause;
+    int slicer;
+    bit lock;
+    bit margin_done;
+  } status_t;
+
+  task automatic read_status(output status_t status);
+    logic [31:0] value;
+    read_register(AddrStatus, value);
+    status.state = int'(value & 32'hF);
+    status.done = (value & (32'd1 << 4)) != 0;
+    status.fail = (value & (32'd1 << 5)) != 0;
+    status.cause = int'((value >> 8) & 32'h7);
+    status.slicer = int'((value >> 12) & 32'h3);
+    status.lock = (value & (32'd1 << 16)) != 0;
+    status.margin_done = (value & (32'd1 << 18)) != 0;
+  endtask
+
+  // 16-bit count registers: CYCLES, PRBS and the margin table
+  task automatic read_count(input logic [11:0] address, output int count);
+    logic [31:0] value;
+    read_register(address, value);
+    count = int'(value & 32'hFFFF);
+  endtask
+
+  function automatic string describe(status_t status);
+    return $sformatf("state %0d, DONE %0d, FAIL %0d, cause %0d, slicer %0d", status.state, status.done, status.fail,
+                     status.cause, status.slicer);
+  endfunction
+
+  // SEQUENCE
+  task automatic wait_words(int count);
+    repeat (count) @(negedge clk_word);
+  endtask
+
+  // START, then wait for DONE or FAIL; returns STATUS
+  task automatic run_sequence(input logic [31:0] control, output status_t status);
+    int words = 0;
+    write_register(AddrCtrl, control);
+    while (!done && !fail && words < WordClockLimit) begin
+      @(negedge clk_word);
+      words++;
+    end
+    read_status(status);
+    check(done || fail, $sformatf("neither DONE nor FAIL after %0d word clocks, %s", words, describe(status)));
+  endtask
+
+  task automatic expect_failure(int cause, int slicer_index);
+    status_t status;
+    run_sequence(32'h1, status);
+    check(status.fail && !status.done && status.cause == cause && (slicer_index < 0 || status.slicer == slicer_index),
+          describe(status));
+  endtask
+
+  // MODEL REFERENCES
+  function automatic real threshold_of(int slicer_index, int thr, int trim);
+    case (slicer_index)
+      0: return slice.slicer_eh.threshold_at(thr, trim);
+      1: return slice.slicer_el.threshold_at(thr, trim);
+      2: return slice.slicer_oh.threshold_at(thr, trim);
+      default: return slice.slicer_ol.threshold_at(thr, trim);
+    endcase
+  endfunction
+
+  // Trim code whose threshold at thr 0 lies nearest 0 mV
+  function automatic int cancelling_trim(int slicer_index);
+    int best = -31;
+    for (int code = -30; code <= 31; code++)
+      if (absolute(threshold_of(slicer_index, 0, code)) < absolute(threshold_of(slicer_index, 0, best))) best = code;
+    return best;
+  endfunction
+
+  // Larger of the trim steps on either side of a code
+  function automatic real trim_step_mv(int slicer_index, int code);
+    real below = code > -31 ? threshold_of(slicer_index, 0, code) - threshold_of(slicer_index, 0, code - 1) : 0.0;
+    real above = code < 31 ? threshold_of(slicer_index, 0, code + 1) - threshold_of(slicer_index, 0, code) : 0.0;
+    return absolute(below) > absolute(above) ? absolute(below) : absolute(above);
+  endfunction
+
+  // thr code of an H slicer nearest the midpoint of the (1,1) and (1,0) levels of its phase
+  function automatic int midpoint_code(int slicer_index, int trim, real phase_ps);
+    real level[4];
+    real midpoint_mv;
+    int  best = -127;
+    slice.levels_at(chosen_boost, phase_ps, level);
+    midpoint_mv = 0.5 * (level[3] + level[2]);
+    for (int code = -126; code <= 127; code++)
+      if (absolute(threshold_of(slicer_index, code, trim) - midpoint_mv)
+          < absolute(threshold_of(slicer_index, best, trim) - midpoint_mv)) best = code;
+    return best;
+  endfunction
+
+  task automatic set_offsets(real eh, real el, real oh, real ol);
+    slice.slicer_eh.offset_mv = eh;
+    slice.slicer_el.offset_mv = el;
+    slice.slicer_oh.offset_mv = oh;
+    slice.slicer_ol.offset_mv = ol;
+  endtask
+
+  // CASES
+  task automatic case_normal();
+    status_t status;
+    int      cycles;
+    int      trim[4];
+    int      unused_thr[4];
+    string   names[4] = '{"eh", "el", "oh", "ol"};
+    begin_case("normal");
+    run_sequence(32'h1, status);
+    check(status.done && status.state == StateHold, describe(status));
+    read_count(AddrCycles, cycles);
+    check(cycles < 10000, $sformatf("training_cycles %0d", cycles));
+    read_codes(trim, unused_thr);
+    foreach (trim[i]) begin
+      int target = cancelling_trim(i);
+      check(trim[i] - target <= 1 && target - trim[i] <= 1,
+            $sformatf("trim_%s %0d, cancelling code %0d", names[i], trim[i], target));
+    end
+    end_case();
+  endtask
+
+  task automatic case_h1_reset(string name, int h1_codes);
+    status_t     status;
+    logic [31:0] value;
+    int      trim[4];
+    int      thr[4];
+    int      target_even;
+    int      target_odd;
+    begin_case(name);
+    write_register(AddrResetLevel, (32'd96 << 8) | (32'(h1_codes) & 32'hFF));
+    run_sequence(32'h1, status);
+    check(status.done, describe(status));
+    read_codes(trim, thr);
+    target_even = midpoint_code(0, trim[0], slice.even_ps);
+    target_odd = midpoint_code(2, trim[2], slice.odd_ps);
+    check(thr[0] - target_even <= 1 && target_even - thr[0] <= 1,
+          $sformatf("thr_eh %0d, model midpoint code %0d", thr[0], target_even));
+    check(thr[2] - target_odd <= 1 && target_odd - thr[2] <= 1,
+          $sformatf("thr_oh %0d, model midpoint code %0d", thr[2], target_odd));
+    if (case_notes != "") begin
+      read_register(AddrLevelE, value);
+      case_notes = {case_notes, $sformatf("; even s %0d d %0d", field(value, 0, 8), field(value, 8, 8))};
+      read_register(AddrLevelO, value);
+      case_notes = {case_notes, $sformatf(", odd s %0d d %0d", field(value, 0, 8), field(value, 8, 8))};
+    end
+    end_case();
+  endtask
+
+  task automatic case_offset(string name, real offset_mv[4]);
+    status_t status;
+    int      trim[4];
+    int      unused_thr[4];
+    string   names[4] = '{"eh", "el", "oh", "ol"};
+    begin_case(name);
+    set_offsets(offset_mv[0], offset_mv[1], offset_mv[2], offset_mv[3]);
+    run_sequence(32'h1, status);
+    check(status.done, describe(status));
+    read_codes(trim, unused_thr);
+    foreach (trim[i]) begin
+      real residual_mv = threshold_of(i, 0, trim[i]);
+      check(offset_mv[i] > 0.0 ? trim[i] < 0 : trim[i] > 0,
+            $sformatf("trim_%s %0d against offset %.1f mV", names[i], trim[i], offset_mv[i]));
+      check(absolute(residual_mv) <= trim_step_mv(i, trim[i]),
+            $sformatf("slicer %s left at %.2f mV with trim %0d", names[i], residual_mv, trim[i]));
+    end
+    end_case();
+  endtask
+
+  task automatic case_offset_out_of_range();
+    begin_case("offset_out_of_range");
+    // beyond the trim's reach of about 63 mV
+    slice.slicer_eh.offset_mv = 90.0;
+    expect_failure(CauseOffsetRange, 0);
+    end_case();
+  endtask
+
+  task automatic case_input_not_quiet();
+    begin_case("input_not_quiet");
+    send_during_cal = 1'b1;
+    slice.frontend.cal_leak = 0.5;
+    expect_failure(CauseNotQuiet, -1);
+    end_case();
+  endtask
+
+  task automatic case_trim_polarity();
+    begin_case("trim_polarity");
+    slice.slicer_eh.trim_sign = -1;
+    slice.slicer_el.trim_sign = -1;
+    slice.slicer_oh.trim_sign = -1;
+    slice.slicer_ol.trim_sign = -1;
+    expect_failure(CauseTrimPolarity, -1);
+    end_case();
+  endtask
+
+  task automatic case_threshold_out_of_range();
+    real level[4];
+    begin_case("threshold_out_of_range");
+    slice.slicer_eh.thr_scale = 0.5;
+    slice.slicer_el.thr_scale = 0.5;
+    slice.slicer_oh.thr_scale = 0.5;
+    slice.slicer_ol.thr_scale = 0.5;
+    slice.levels_at(chosen_boost, tau_ps, level);
+    check(level[3] > slice.slicer_eh.full_scale_mv(),
+          $sformatf("the (1,1) level %.1f mV lies inside the scaled full scale %.1f mV", level[3],
+                    slice.slicer_eh.full_scale_mv()));
+    expect_failure(CauseThresholdRange, -1);
+    end_case();
+  endtask
+
+  task automatic case_no_lock();
+    int cycles;
+    begin_case("no_lock", Pattern0011);
+    expect_failure(CauseNoLock, -1);
+    read_count(AddrCycles, cycles);
+    check(cycles > 512, $sformatf("failed after %0d word clocks, inside LOCK_TIMEOUT", cycles));
+    end_case();
+  endtask
+
+  task automatic case_apb_errors();
+    logic [11:0] read_write[12] = '{AddrCtrl, AddrBoost, AddrCalTimeout, AddrLockTimeout, AddrTrainTimeout,
+                                    AddrWindow, AddrReversals, AddrResetLevel, AddrTrim, AddrThrE, AddrThrO,
+                                    AddrMargin};
+    logic [11:0] read_only[8] = '{AddrStatus, AddrLevelE, AddrLevelO, AddrCycles, AddrPrbs, AddrTable,
+                                  AddrTable + 12'h040, AddrTable + 12'h080};
+    logic [11:0] unmapped[6] = '{12'h044, 12'h048, 12'h0FC, 12'h184, 12'h800, 12'hFFC};
+    logic [31:0] saved[12];
+    logic [31:0] again[12];
+    logic [31:0] read_only_before[8];
+    logic [31:0] value;
+    logic        error;
+    begin_case("apb_errors");
+    foreach (read_write[i]) read_register(read_write[i], saved[i]);
+    foreach (read_only[i]) read_register(read_only[i], read_only_before[i]);
+
+    foreach (unmapped[i]) begin
+      apb_access(1'b1, unmapped[i], '1, value, error);
+      check(error, $sformatf("write to unmapped 0x%03h returned no PSLVERR", unmapped[i]));
+    end
+    foreach (read_only[i]) begin
+      apb_access(1'b1, read_only[i], '1, value, error);
+      check(error, $sformatf("write to read-only 0x%03h returned no PSLVERR", read_only[i]));
+    end
+    foreach (unmapped[i]) begin
+      apb_access(1'b0, unmapped[i], '0, value, error);
+      check(error, $sformatf("read of unmapped 0x%03h returned no PSLVERR", unmapped[i]));
+      check(value == '0, $sformatf("read of unmapped 0x%03h returned 0x%08h", unmapped[i], value));
+    end
+
+    foreach (read_write[i]) begin
+      read_register(read_write[i], again[i]);
+      check(again[i] == saved[i], $sformatf("0x%03h changed from 0x%08h to 0x%08h", read_write[i], saved[i], again[i]));
+    end
+    foreach (read_only[i]) begin
+      read_register(read_only[i], value);
+      check(value == read_only_before[i], $sformatf("read-only 0x%03h changed from 0x%08h to 0x%08h", read_only[i],
+                                                   read_only_before[i], value));
+    end
+    end_case();
+  endtask
+
+  task automatic case_register_reset();
+    logic [11:0] address[18] = '{AddrCtrl, AddrStatus, AddrBoost, AddrCalTimeout, AddrLockTimeout,
+                                 AddrTrainTimeout, AddrWindow, AddrReversals, AddrResetLevel, AddrTrim,
+                                 AddrThrE, AddrThrO, AddrLevelE, AddrLevelO, AddrCycles, AddrPrbs, AddrMargin,
+                                 AddrTable + 12'h040};
+    logic [31:0] expected[18] = '{32'h0, 32'h0, 32'h4, 32'd1024, 32'd512, 32'd6144, 32'h0803_0804, 32'h64,
+                                  32'h6000, 32'h0, 32'h0, 32'h0, 32'h0, 32'h0, 32'h0, 32'h0, 32'h0000_4008, 32'h0};
+    logic [31:0] mask[18];
+    logic [31:0] value;
+    begin_case("register_reset", PatternPrbs7, 1'b0);
+    foreach (mask[i]) mask[i] = '1;
+    // the checker may lock on the live input while the sequencer is idle
+    mask[1][16] = 1'b0;
+    foreach (address[i]) begin
+      read_register(address[i], value);
+      check((value & mask[i]) == expected[i], $sformatf("0x%03h reads 0x%08h, not 0x%08h", address[i], value,
+                                                        expected[i]));
+    end
+    end_case();
+  endtask
+
+  task automatic case_prbs31();
+    status_t status;
+    int      errors;
+    int      words;
+    begin_case("prbs31", PatternPrbs31);
+    write_register(AddrCtrl, 32'h2);
+    run_sequence(32'h3, status);
+    check(status.done && status.state == StateHold, describe(status));
+    check(status.lock, "no PRBS lock in HOLD");
+
+    // clear the count, lock again, then one flipped bit
+    write_register(AddrCtrl, 32'hA);
+    words = 0;
+    do begin
+      read_status(status);
+      words += 3;
+    end while (!status.lock && words < 2000);
+    check(status.lock, "no lock after PRBS_CLEAR");
+    wait_words(200);
+    read_count(AddrPrbs, errors);
+    check(errors == 0, $sformatf("%0d errors before the flipped bit", errors));
+    flip_edge = tx_edge + 4;
+    wait_words(200);
+    read_count(AddrPrbs, errors);
+    check(errors == 1, $sformatf("%0d errors for one flipped bit", errors));
+    end_case();
+  endtask
+
+  task automatic case_margin_scan();
+    status_t     status;
+    logic [31:0] value;
+    int          spare_bits;
+    int          errors[33];
+    int          trim[4];
+    int          thr[4];
+    int          trim_after[4];
+    int          thr_after[4];
+    int          words;
+    string       table_text = "";
+    begin_case("margin_scan");
+    run_sequence(32'h1, status);
+    check(status.done, describe(status));
+    read_codes(trim, thr);
+
+    write_register(AddrCtrl, 32'h4);
+    words = 0;
+    do begin
+      read_status(status);
+      words += 3;
+    end while (!status.margin_done && words < WordClockLimit);
+    check(status.margin_done, $sformatf("no MARGIN_DONE after %0d word clocks", words));
+
+    foreach (errors[i]) begin
+      read_count(AddrTable + 12'(4 * i), errors[i]);
+      table_text = {table_text, $sformatf(" %0d", errors[i])};
+    end
+    check(errors[16] == 0, $sformatf("%0d errors at the trained codes", errors[16]));
+    check(errors[0] > 0 && errors[32] > 0, "no errors at an end of the scan");
+
+    // A window holds whole PRBS7 periods plus a few bits, and where it starts moves a count by
+    // up to that many bits, so a count may dip by as much from one offset to the next.
+    read_register(AddrMargin, value);
+    spare_bits = (int'((value >> 8) & 32'hFFFF) * 32) % 127;
+    for (int i = 17; i <= 32; i++)
+      check(errors[i] + spare_bits >= errors[i - 1], $sformatf("errors fall from offset %0d to %0d", i - 17, i - 16));
+    for (int i = 15; i >= 0; i--)
+      check(errors[i] + spare_bits >= errors[i + 1], $sformatf("errors fall from offset %0d to %0d", i - 15, i - 16));
+    read_codes(trim_after, thr_after);
+    check(thr_after == thr && trim_after == trim, "the trained codes were not restored");
+    if (case_notes != "") case_notes = {case_notes, "; table", table_text};
+    end_case();
+  endtask
+
+  // MAIN
+  initial begin
+    string path;
+    real   largest_level_mv;
+    real   positive[4];
+    real   negative[4];
+
+    rst_n = 1'b0;
+    psel = 1'b0;
+    penable = 1'b0;
+    pwrite = 1'b0;
+    paddr = '0;
+    pwdata = '0;
+    tau_ps = 0.0;
+    pattern = PatternPrbs7;
+    send_during_cal = 1'b0;
+    flip_edge = -1;
+    cases = 0;
+    failures = 0;
+    positive = '{20.0, 14.0, 26.0, 8.0};
+    negative = '{-20.0, -26.0, -14.0, -8.0};
+
+    if (!$value$plusargs("params=%s", path)) $fatal(1, "+params=FILE is missing");
+    params = read_params(path);
+    slice.load(params);
+    slice.survey(chosen_boost, tau_ps, largest_level_mv);
+    $display("model: boost %0d, phase %.3f ps, largest class level %.1f mV", chosen_boost, tau_ps, largest_level_mv);
+
+    case_normal();
+    case_h1_reset("h1_reset_high", 60);
+    case_h1_reset("h1_reset_low", -60);
+    case_offset("offset_positive", positive);
+    case_offset("offset_negative", negative);
+    case_offset_out_of_range();
+    case_input_not_quiet();
+    case_trim_polarity();
+    case_threshold_out_of_range();
+    case_no_lock();
+    case_apb_errors();
+    case_register_reset();
+    case_prbs31();
+    case_margin_scan();
+
+    $display("failures = %0d", failures);
+    $display("cases = %0d", cases);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,406 @@
+// Model bench: rx_logic calibrates and trains the real-number slice, then the model judges the codes.
+module tb_model;
+  import rx_analog_pkg::*;
+
+  localparam int WordClockLimit = 20000;
+
+  localparam logic [11:0] AddrCtrl    = 12'h000;
+  localparam logic [11:0] AddrStatus  = 12'h004;
+  localparam logic [11:0] AddrBoost   = 12'h008;
+  localparam logic [11:0] AddrTrim    = 12'h024;
+  localparam logic [11:0] AddrThrE    = 12'h028;
+  localparam logic [11:0] AddrThrO    = 12'h02C;
+  localparam logic [11:0] AddrLevelE  = 12'h030;
+  localparam logic [11:0] AddrLevelO  = 12'h034;
+  localparam logic [11:0] AddrCycles  = 12'h038;
+
+  // CLOCKS AND RESET
+  // clk_word toggles on every rising edge of clk_demux, so their rising edges line up
+  logic clk_demux;
+  logic clk_word;
+  logic rst_n;
+
+  initial begin
+    clk_demux = 1'b0;
+    clk_word = 1'b0;
+    forever begin
+      #500ps;
+      clk_demux = 1'b1;
+      clk_word = ~clk_word;
+      #500ps;
+      clk_demux = 1'b0;
+    end
+  end
+
+  // APB3
+  logic        psel;
+  logic        penable;
+  logic        pwrite;
+  logic [11:0] paddr;
+  logic [31:0] pwdata;
+  logic [31:0] prdata;
+  logic        pready;
+  logic        pslverr;
+
+  // Inputs change on falling edges, away from the rising edges where rx_logic samples them
+  task automatic apb_access(input logic write, input logic [11:0] address, input logic [31:0] value,
+                            output logic [31:0] read_value, output logic error);
+    @(negedge clk_word);
+    psel = 1'b1;
+    penable = 1'b0;
+    pwrite = write;
+    paddr = address;
+    pwdata = value;
+    @(negedge clk_word);
+    penable = 1'b1;
+    #250ps;
+    if (!pready) $fatal(1, "APB access to 0x%03h saw pready low", address);
+    read_value = prdata;
+    error = pslverr;
+    @(negedge clk_word);
+    psel = 1'b0;
+    penable = 1'b0;
+    pwrite = 1'b0;
+  endtask
+
+  task automatic apb_write(input logic [11:0] address, input logic [31:0] value);
+    logic [31:0] unused_read_value;
+    logic        error;
+    apb_access(1'b1, address, value, unused_read_value, error);
+    if (error) $fatal(1, "APB write to 0x%03h returned PSLVERR", address);
+  endtask
+
+  task automatic apb_read(input logic [11:0] address, output logic [31:0] value);
+    logic error;
+    apb_access(1'b0, address, '0, value, error);
+    if (error) $fatal(1, "APB read of 0x%03h returned PSLVERR", address);
+  endtask
+
+  // TRANSMITTER
+  // PRBS7 from seed 0x7F, b[n] = b[n-7] ^ b[n-6], sixteen bits a clk_demux cycle, bit 0 first
+  logic [6:0]  tx_state;
+  logic [15:0] tx_bits;
+
+  function automatic logic [22:0] prbs7_step(logic [6:0] state);
+    logic [15:0] bits;
+    for (int i = 0; i < 16; i++) begin
+      bits[i] = state[6] ^ state[5];
+      state = {state[5:0], bits[i]};
+    end
+    return {state, bits};
+  endfunction
+
+  always_ff @(posedge clk_demux or negedge rst_n) begin
+    if (!rst_n) begin
+      tx_state <= 7'h7F;
+      tx_bits <= '0;
+    end else begin
+      {tx_state, tx_bits} <= prbs7_step(tx_state);
+    end
+  end
+
+  // DEVICES
+  real         tau_ps;
+  logic [31:0] word;
+  logic        lock;
+  logic        done;
+  logic        fail;
+  logic [2:0]  boost;
+  logic        cal;
+  logic [1:0]  force_e;
+  logic [1:0]  force_o;
+  logic [5:0]  trim_eh, trim_el, trim_oh, trim_ol;
+  logic [7:0]  thr_eh, thr_el, thr_oh, thr_ol;
+  logic [15:0] data;
+
+  rx_logic dut (
+    .clk_demux_i (clk_demux),
+    .clk_word_i  (clk_word),
+    .rst_ni      (rst_n),
+    .psel_i      (psel),
+    .penable_i   (penable),
+    .pwrite_i    (pwrite),
+    .paddr_i     (paddr),
+    .pwdata_i    (pwdata),
+    .prdata_o    (prdata),
+    .pready_o    (pready),
+    .pslverr_o   (pslverr),
+    .data_i      (data),
+    .word_o      (word),
+    .lock_o      (lock),
+    .done_o      (done),
+    .fail_o      (fail),
+    .boost_o     (boost),
+    .cal_o       (cal),
+    .force_e_o   (force_e),
+    .force_o_o   (force_o),
+    .trim_eh_o   (trim_eh),
+    .trim_el_o   (trim_el),
+    .trim_oh_o   (trim_oh),
+    .trim_ol_o   (trim_ol),
+    .thr_eh_o    (thr_eh),
+    .thr_el_o    (thr_el),
+    .thr_oh_o    (thr_oh),
+    .thr_ol_o    (thr_ol)
+  );
+
+  rx_slice_model slice (
+    .clk_demux_i (clk_demux),
+    .tx_bits_i   (tx_bits),
+    .tx_idle_i   (cal),
+    .tau_ps_i    (tau_ps),
+    .boost_i     (boost),
+    .cal_i       (cal),
+    .force_e_i   (force_e),
+    .force_o_i   (force_o),
+    .trim_eh_i   (trim_eh),
+    .trim_el_i   (trim_el),
+    .trim_oh_i   (trim_oh),
+    .trim_ol_i   (trim_ol),
+    .thr_eh_i    (thr_eh),
+    .thr_el_i    (thr_el),
+    .thr_oh_i    (thr_oh),
+    .thr_ol_i    (thr_ol),
+    .data_o      (data)
+  );
+
+  // The received word is checked inside rx_logic; the bench only reads its registers.
+  logic unused_word;
+  assign unused_word = ^{word, lock};
+
+  // RESULTS
+  int result_file;
+
+  task automatic report(string name, string value);
+    $display("%s = %s", name, value);
+    if (result_file != 0) $fdisplay(result_file, "%s = %s", name, value);
+  endtask
+
+  function automatic int field(logic [31:0] value, int low, int width);
+    int code = int'((value >> low) & ((32'd1 << width) - 32'd1));
+    return code >= (1 << (width - 1)) ? code - (1 << width) : code;
+  endfunction
+
+  // TRACE
+  int            trace_file;
+  int            word_clock;
+  bit            tracing;
+  bit            traced;
+  logic [58:0]   last_trace;
+
+  // state and codes as the slice sees them, eh oh el ol
+  logic [58:0]   trace_now;
+  assign trace_now = {dut.state, trim_eh, trim_oh, trim_el, trim_ol, thr_eh, thr_oh, thr_el, thr_ol};
+
+  always @(negedge clk_word) begin
+    if (tracing && trace_file != 0 && (!traced || trace_now != last_trace))
+      $fdisplay(trace_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", word_clock, trace_now[58:56],
+                from_sign_magnitude({2'b00, trim_eh}, 6), from_sign_magnitude({2'b00, trim_oh}, 6),
+                from_sign_magnitude({2'b00, trim_el}, 6), from_sign_magnitude({2'b00, trim_ol}, 6),
+                from_sign_magnitude(thr_eh, 8), from_sign_magnitude(thr_oh, 8),
+                from_sign_magnitude(thr_el, 8), from_sign_magnitude(thr_ol, 8));
+    traced <= tracing;
+    last_trace <= trace_now;
+  end
+
+  always @(posedge clk_word) if (tracing) word_clock <= word_clock + 1;
+
+  // TRAINING
+  task automatic train(string result_path, string trace_path);
+    int          chosen_boost;
+    real         largest_level_mv;
+    logic [31:0] value;
+    logic        finished;
+    logic        failed;
+    int          trained_boost;
+    int          trim[4];
+    int          thr[4];
+    real         height_mv;
+    real         width_ui;
+    real         unused_phase_ps;
+
+    // boost and phase from the model
+    slice.survey(chosen_boost, tau_ps, largest_level_mv);
+
+    result_file = $fopen(result_path, "w");
+    if (result_file == 0) $fatal(1, "cannot write the result file '%s'", result_path);
+    if (trace_path != "") begin
+      trace_file = $fopen(trace_path, "w");
+      if (trace_file == 0) $fatal(1, "cannot write the trace file '%s'", trace_path);
+      $fdisplay(trace_file, "# word_clock state trim_eh trim_oh trim_el trim_ol thr_eh thr_oh thr_el thr_ol");
+    end
+    report("class_level_fs", $sformatf("%.4f", largest_level_mv / slice.slicer_eh.full_scale_mv()));
+
+    // reset, boost, start
+    @(negedge clk_word);
+    rst_n = 1'b0;
+    repeat (4) @(negedge clk_word);
+    rst_n = 1'b1;
+    repeat (4) @(negedge clk_word);
+    apb_write(AddrBoost, 32'(chosen_boost));
+    apb_write(AddrCtrl, 32'h1);
+    tracing = 1'b1;
+
+    while (!done && !fail && word_clock < WordClockLimit) @(posedge clk_word);
+
+    // read back
+    apb_read(AddrBoost, value);
+    trained_boost = int'(value[2:0]);
+    report("boost", $sformatf("%0d", trained_boost));
+    report("phase_ps", $sformatf("%.3f", tau_ps));
+    apb_read(AddrStatus, value);
+    finished = value[4];
+    failed = value[5];
+    report("done", $sformatf("%0d", value[4]));
+    report("fail_cause", $sformatf("%0d", value[10:8]));
+    report("fail_slicer", $sformatf("%0d", value[13:12]));
+    if (finished) begin
+      apb_read(AddrCycles, value);
+      report("training_cycles", $sformatf("%0d", value[15:0]));
+    end
+    apb_read(AddrTrim, value);
+    foreach (trim[i]) trim[i] = field(value, 8 * i, 6);
+    apb_read(AddrThrE, value);
+    thr[0] = field(value, 0, 8);
+    thr[1] = field(value, 8, 8);
+    apb_read(AddrThrO, value);
+    thr[2] = field(value, 0, 8);
+    thr[3] = field(value, 8, 8);
+    report("trim_eh", $sformatf("%0d", trim[0]));
+    report("trim_el", $sformatf("%0d", trim[1]));
+    report("trim_oh", $sformatf("%0d", trim[2]));
+    report("trim_ol", $sformatf("%0d", trim[3]));
+    report("thr_eh", $sformatf("%0d", thr[0]));
+    report("thr_el", $sformatf("%0d", thr[1]));
+    report("thr_oh", $sformatf("%0d", thr[2]));
+    report("thr_ol", $sformatf("%0d", thr[3]));
+    apb_read(AddrLevelE, value);
+    report("level_s_e", $sformatf("%0d", field(value, 0, 8)));
+    report("level_d_e", $sformatf("%0d", field(value, 8, 8)));
+    apb_read(AddrLevelO, value);
+    report("level_s_o", $sformatf("%0d", field(value, 0, 8)));
+    report("level_d_o", $sformatf("%0d", field(value, 8, 8)));
+    tracing = 1'b0;
+
+    // model eye at the trained codes of the even slicers, then with both thresholds at 0 mV
+    slice.periodic_eye(trained_boost, slice.slicer_eh.threshold_at(thr[0], trim[0]),
+                       slice.slicer_el.threshold_at(thr[1], trim[1]), height_mv, width_ui, unused_phase_ps);
+    report("eye_mv", $sformatf("%.2f", height_mv));
+    report("eye_ui", $sformatf("%.4f", width_ui));
+    slice.periodic_eye(trained_boost, 0.0, 0.0, height_mv, width_ui, unused_phase_ps);
+    report("eye_dfe_off_mv", $sformatf("%.2f", height_mv));
+    report("eye_dfe_off_ui", $sformatf("%.4f", width_ui));
+
+    $fclose(result_file);
+    if (trace_file != 0) $fclose(trace_file);
+    if (!finished && !failed)
+      $fatal(1, "the sequence neither finished nor failed within %0d word clocks", WordClockLimit);
+  endtask
+
+  // LANE EYE
+  function automatic int result_code(string values[string], string name, string path);
+    if (!values.exists(name)) $fatal(1, "%s: %s is missing", path, name);
+    if (!is_integer(values[name])) $fatal(1, "%s: %s = '%s' is not an integer", path, name, values[name]);
+    return values[name].atoi();
+  endfunction
+
+  task automatic lane_eye(string result_path);
+    string bits_path;
+    int    first;
+    int    last;
+    int    file;
+    int    line_number = 0;
+    string line;
+    string words[$];
+    string values[string];
+    bit    sent[$];
+    bit    sent_bits[];
+    int    trained_boost;
+    real   thr_high;
+    real   thr_low;
+    real   height_mv;
+    real   width_ui;
+    real   unused_phase_ps;
+
+    if (!$value$plusargs("bits=%s", bits_path)) $fatal(1, "+bits=FILE is missing");
+    if (!$value$plusargs("first=%d", first)) $fatal(1, "+first=K is missing");
+    if (!$value$plusargs("last=%d", last)) $fatal(1, "+last=M is missing");
+
+    // trained codes
+    file = $fopen(result_path, "r");
+    if (file == 0) $fatal(1, "cannot open the result file '%s'", result_path);
+    while ($fgets(line, file) > 0) begin
+      line_number++;
+      split_words(line, words);
+      if (words.size() == 0) continue;
+      if (words.size() != 3 || words[1] != "=")
+        $fatal(1, "%s line %0d is not 'name = value'", result_path, line_number);
+      values[words[0]] = words[2];
+    end
+    $fclose(file);
+    if (result_code(values, "done", result_path) != 1) $fatal(1, "%s: the training did not finish", result_path);
+    trained_boost = result_code(values, "boost", result_path);
+    if (trained_boost < 0 || trained_boost >= Boosts)
+      $fatal(1, "%s: boost %0d is not 0 to 7", result_path, trained_boost);
+    thr_high = slice.slicer_eh.threshold_at(result_code(values, "thr_eh", result_path),
+                                            result_code(values, "trim_eh", result_path));
+    thr_low = slice.slicer_el.threshold_at(result_code(values, "thr_el", result_path),
+                                           result_code(values, "trim_el", result_path));
+    if (thr_high < thr_low) $fatal(1, "the trained H threshold lies below the L threshold");
+
+    // bits sent
+    file = $fopen(bits_path, "r");
+    if (file == 0) $fatal(1, "cannot open the bits file '%s'", bits_path);
+    line_number = 0;
+    while ($fgets(line, file) > 0) begin
+      line_number++;
+      split_words(line, words);
+      if (words.size() != 1 || (words[0] != "0" && words[0] != "1"))
+        $fatal(1, "%s line %0d is not a single 0 or 1", bits_path, line_number);
+      sent.push_back(words[0] == "1");
+    end
+    $fclose(file);
+    sent_bits = new[sent.size()];
+    foreach (sent[i]) sent_bits[i] = sent[i];
+
+    slice.sequence_eye(trained_boost, sent_bits, first, last, thr_high, thr_low, height_mv, width_ui, unused_phase_ps);
+    $display("lane_eye_mv = %.2f", height_mv);
+    $display("lane_eye_ui = %.4f", width_ui);
+    slice.sequence_eye(trained_boost, sent_bits, first, last, 0.0, 0.0, height_mv, width_ui, unused_phase_ps);
+    $display("lane_eye_dfe_off_mv = %.2f", height_mv);
+  endtask
+
+  // MAIN
+  initial begin
+    string         params_path;
+    string         result_path;
+    string         trace_path;
+    string         mode;
+    model_params_t params;
+
+    rst_n = 1'b0;
+    psel = 1'b0;
+    penable = 1'b0;
+    pwrite = 1'b0;
+    paddr = '0;
+    pwdata = '0;
+    tau_ps = 0.0;
+    trace_path = "";
+    mode = "train";
+
+    if (!$value$plusargs("params=%s", params_path)) $fatal(1, "+params=FILE is missing");
+    if (!$value$plusargs("result=%s", result_path)) $fatal(1, "+result=FILE is missing");
+    void'($value$plusargs("trace=%s", trace_path));
+    void'($value$plusargs("mode=%s", mode));
+    params = read_params(params_path);
+    slice.load(params);
+
+    case (mode)
+      "train": train(result_path, trace_path);
+      "eye": lane_eye(result_path);
+      default: $fatal(1, "+mode=%s is neither train nor eye", mode);
+    endcase
+    $finish;
+  end
+
+endmodule
