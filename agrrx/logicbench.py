@@ -1,0 +1,111 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PARAMS = ROOT / "tests" / "cases" / "model_tt.txt"
+BENCH = ROOT / "benches" / "logic" / "tb_logic.sv"
+RESET_BENCH = ROOT / "benches" / "logic" / "tb_reset.sv"
+CASE_LINE = re.compile(r"^case (\S+): (pass|FAIL \(.*\))$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def count_line(text, name):
+    """The number on the one line 'name = N' of a tool's output."""
+    found = [line for line in text.splitlines() if line.split("=")[0].strip() == name]
+    if not found:
+        raise BenchError(f"no '{name} = N' line in the output")
+    if len(found) > 1:
+        raise BenchError(f"{len(found)} '{name}' lines in the output")
+    match = re.fullmatch(rf"{re.escape(name)} = (\d+)", found[0].strip())
+    if match is None:
+        raise BenchError(f"garbled count line '{found[0].strip()}'")
+    return int(match.group(1))
+
+
+def parse_logic(text):
+    """failures and cases of the Verilator bench, checked against its own case lines."""
+    lines = [line for line in text.splitlines() if line.startswith("case ")]
+    failed = 0
+    for line in lines:
+        match = CASE_LINE.match(line)
+        if match is None:
+            raise BenchError(f"garbled case line '{line}'")
+        failed += match.group(2) != "pass"
+    failures = count_line(text, "failures")
+    cases = count_line(text, "cases")
+    if cases != len(lines):
+        raise BenchError(f"cases = {cases}, but the bench printed {len(lines)} case lines")
+    if failures != failed:
+        raise BenchError(f"failures = {failures}, but {failed} case lines say FAIL")
+    return failures, cases, lines
+
+
+def parse_reset(text):
+    return count_line(text, "reset_unknown")
+
+
+def run(command, folder, log_name):
+    tool = shutil.which(command[0])
+    if tool is None:
+        raise BenchError(f"{command[0]} is not installed")
+    log = folder / log_name
+    with open(log, "w") as handle:
+        result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if result.returncode != 0:
+        tail = "\n".join(text.splitlines()[-20:])
+        raise BenchError(f"{' '.join(command[:2])} ... exited {result.returncode}; see {log}\n{tail}")
+    return text
+
+
+def sources():
+    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+    if not rtl:
+        raise BenchError("rtl/ holds no SystemVerilog")
+    models = sorted((ROOT / "model").glob("*.sv"))
+    return [str(path) for path in rtl], [str(path) for path in models]
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("logicbench: SIGNOFF_DIR is not set; run it through signoff")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in (PARAMS, BENCH, RESET_BENCH):
+        if not path.is_file():
+            raise BenchError(f"{path.relative_to(ROOT)} is missing")
+    rtl, models = sources()
+
+    # Verilator bench on the model
+    run(["verilator", "--binary", "--timing", "-Wall", "-j", "1", "--top-module", "tb_logic", *rtl, *models,
+         str(BENCH), "--Mdir", str(folder / "tb_logic")], folder, "tb_logic_build.log")
+    text = run([str(folder / "tb_logic" / "Vtb_logic"), f"+params={PARAMS}"], folder, "tb_logic.log")
+    failures, cases, lines = parse_logic(text)
+
+    # Icarus reset test
+    run(["iverilog", "-g2012", "-o", str(folder / "tb_reset.vvp"), *rtl, str(RESET_BENCH)], folder,
+        "tb_reset_build.log")
+    reset_unknown = parse_reset(run(["vvp", str(folder / "tb_reset.vvp")], folder, "tb_reset.log"))
+
+    for line in lines:
+        print(line, file=sys.stderr)
+    print(f"failures = {failures}")
+    print(f"cases = {cases}")
+    print(f"reset_unknown = {reset_unknown}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as error:
+        print(f"logicbench: {error}", file=sys.stderr)
+        sys.exit(1)

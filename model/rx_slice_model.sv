@@ -1,0 +1,222 @@
+// Analog slice: front end, clock path, four slicers with the unrolled DFE and the two 1:8 demuxes.
+module rx_slice_model
+  import rx_analog_pkg::*;
+(
+  input  logic        clk_demux_i,
+  input  logic [15:0] tx_bits_i,               // symbols of the next nanosecond, bit 0 first
+  input  logic        tx_idle_i,               // electrical idle instead of tx_bits_i
+  input  real         tau_ps_i,
+  input  logic [2:0]  boost_i,
+  input  logic        cal_i,
+  input  logic [1:0]  force_e_i,
+  input  logic [1:0]  force_o_i,
+  input  logic [5:0]  trim_eh_i,
+  input  logic [5:0]  trim_el_i,
+  input  logic [5:0]  trim_oh_i,
+  input  logic [5:0]  trim_ol_i,
+  input  logic [7:0]  thr_eh_i,
+  input  logic [7:0]  thr_el_i,
+  input  logic [7:0]  thr_oh_i,
+  input  logic [7:0]  thr_ol_i,
+  output logic [15:0] data_o                   // bit 0 the earliest, even positions from the even phase
+);
+
+  localparam int DecisionDepth = 1024;
+
+  real ui_ps = 62.5;
+  real even_ps;                                // sampling instants after the symbol start
+  real odd_ps;
+  int  edge_count;                             // clk_demux edges since the restart
+  int  decided;                                // symbols decided so far
+  bit  decision_q[];
+
+  // BLOCKS
+  rx_frontend_model frontend (
+    .boost_i,
+    .cal_i
+  );
+
+  rx_clock_model clock_path (
+    .tau_ps_i,
+    .even_ps_o (even_ps),
+    .odd_ps_o  (odd_ps)
+  );
+
+  rx_slicer_model slicer_eh (.trim_i(trim_eh_i), .thr_i(thr_eh_i));
+  rx_slicer_model slicer_el (.trim_i(trim_el_i), .thr_i(thr_el_i));
+  rx_slicer_model slicer_oh (.trim_i(trim_oh_i), .thr_i(thr_oh_i));
+  rx_slicer_model slicer_ol (.trim_i(trim_ol_i), .thr_i(thr_ol_i));
+
+  // LOADING
+  task automatic load(model_params_t params);
+    ui_ps = params.ui_ps;
+    if (16.0 * ui_ps != DemuxPeriodPs)
+      $fatal(1, "ui_ps %g does not fit sixteen symbols into the 1 GHz demux clock", ui_ps);
+    frontend.load(params);
+    clock_path.load(params);
+    slicer_eh.load(params, 0);
+    slicer_el.load(params, 1);
+    slicer_oh.load(params, 2);
+    slicer_ol.load(params, 3);
+    restart(64'd1);
+  endtask
+
+  task automatic restart(longint unsigned seed);
+    frontend.restart(seed);
+    edge_count = 0;
+    decided = 0;
+    decision_q = new[DecisionDepth];
+  endtask
+
+  // DFE AND DEMUX
+  // On each clk_demux edge the slicers decide every sampling instant of the nanosecond that has
+  // just ended, with the codes the slice held during it. A word leaves once all sixteen of its
+  // decisions are made, so the latency follows tau.
+  function automatic bit decide_next();
+    int         n = decided;
+    bit         even = n % 2 == 0;
+    real        input_mv = frontend.input_mv(n, even ? even_ps : odd_ps);
+    bit         high = even ? slicer_eh.decide(input_mv) : slicer_oh.decide(input_mv);
+    bit         low = even ? slicer_el.decide(input_mv) : slicer_ol.decide(input_mv);
+    logic [1:0] force_pins = even ? force_e_i : force_o_i;
+    bit         previous = n > 0 ? decision_q[(n - 1) % DecisionDepth] : 1'b0;
+    bit         pick_high = force_pins[1] || (!force_pins[0] && previous);  // 11 acts as H
+    return pick_high ? high : low;
+  endfunction
+
+  task automatic advance();
+    real         now_ps = real'(edge_count) * DemuxPeriodPs;
+    int          word;
+    logic [15:0] decisions = '0;
+
+    while (real'(decided) * ui_ps + (decided % 2 == 0 ? even_ps : odd_ps) < now_ps) begin
+      decision_q[decided % DecisionDepth] = decide_next();
+      decided++;
+    end
+
+    for (int i = 0; i < 16; i++) frontend.take(tx_idle_i ? 0.0 : (tx_bits_i[i] ? 1.0 : -1.0));
+
+    word = decided / 16 - 1;
+    if (word >= 0) for (int i = 0; i < 16; i++) decisions[i] = decision_q[(16 * word + i) % DecisionDepth];
+    data_o <= decisions;
+    edge_count++;
+  endtask
+
+  always @(posedge clk_demux_i) advance();
+
+  // ANALYSIS
+  // Phases on the response grid within one UI either side of the main cursor
+  function automatic void cursor_grid(input int boost, output real phases[]);
+    int peak = frontend.main_cursor(boost);
+    int first = peak - frontend.samples_per_ui < 0 ? 0 : peak - frontend.samples_per_ui;
+    int last = peak + frontend.samples_per_ui > frontend.samples - 1 ? frontend.samples - 1
+                                                                       : peak + frontend.samples_per_ui;
+    phases = new[last - first + 1];
+    foreach (phases[p]) phases[p] = frontend.grid_phase_ps(first + p);
+  endfunction
+
+  // Periodic PRBS7 (127 bits, seed 0x7F) at each phase; bit 126 heads the rows as bit 0's previous
+  function automatic void periodic_samples(input int boost, input real phases[], output real samples[][],
+                                           output bit bits[]);
+    bit pattern[];
+    prbs7(127, 'h7F, pattern);
+    samples = new[128];
+    bits = new[128];
+    foreach (bits[row]) begin
+      bits[row] = pattern[(row + 126) % 127];
+      samples[row] = new[phases.size()];
+    end
+    foreach (phases[p]) begin
+      real column[];
+      frontend.pattern_inputs(boost, pattern, phases[p], 1'b1, -1, 126, column);
+      foreach (column[row]) samples[row][p] = column[row];
+    end
+  endfunction
+
+  // Phase of the largest inner eye against ideal thresholds, and the class levels there
+  function automatic void ideal_eye(input int boost, output real tau_ps, output real height_mv,
+                                    output real level_mv[4]);
+    real phases[];
+    real samples[][];
+    bit  bits[];
+    cursor_grid(boost, phases);
+    periodic_samples(boost, phases, samples, bits);
+    height_mv = -1.0e300;
+    foreach (phases[p]) begin
+      real level[4];
+      real height;
+      class_levels(samples, bits, p, level);
+      height = eye_height(samples, bits, p, 0.5 * (level[3] + level[2]), 0.5 * (level[1] + level[0]));
+      if (height > height_mv) begin
+        height_mv = height;
+        tau_ps = phases[p];
+        level_mv = level;
+      end
+    end
+  endfunction
+
+  // Boost of the largest ideal inner eye (the first on a tie), its phase, and over all boosts the
+  // largest magnitude of the (1,1) and (0,0) levels at each boost's own phase
+  function automatic void survey(output int boost, output real tau_ps, output real largest_level_mv);
+    real best_mv = -1.0e300;
+    largest_level_mv = 0.0;
+    for (int candidate = 0; candidate < Boosts; candidate++) begin
+      real phase;
+      real height;
+      real level[4];
+      ideal_eye(candidate, phase, height, level);
+      if (height > best_mv) begin
+        best_mv = height;
+        boost = candidate;
+        tau_ps = phase;
+      end
+      foreach (level[i])
+        if ((i == 0 || i == 3) && absolute(level[i]) > largest_level_mv) largest_level_mv = absolute(level[i]);
+    end
+  endfunction
+
+  // Class levels of the periodic PRBS7 at one phase, on or off the grid
+  function automatic void levels_at(input int boost, input real phase_ps, output real level_mv[4]);
+    real phases[] = new[1];
+    real samples[][];
+    bit  bits[];
+    phases[0] = phase_ps;
+    periodic_samples(boost, phases, samples, bits);
+    class_levels(samples, bits, 0, level_mv);
+  endfunction
+
+  function automatic void periodic_eye(input int boost, input real thr_high, input real thr_low,
+                                       output real height_mv, output real width_ui, output real phase_ps);
+    real phases[];
+    real samples[][];
+    bit  bits[];
+    cursor_grid(boost, phases);
+    periodic_samples(boost, phases, samples, bits);
+    inner_eye(samples, bits, thr_high, thr_low, phases, ui_ps, height_mv, width_ui, phase_ps);
+  endfunction
+
+  // Bits first to last of a sequence sent once, not repeated
+  function automatic void sequence_eye(input int boost, input bit sent[], input int first, input int last,
+                                       input real thr_high, input real thr_low, output real height_mv,
+                                       output real width_ui, output real phase_ps);
+    real phases[];
+    real samples[][];
+    bit  bits[];
+    if (first < 0 || last >= sent.size() || last - first < 1)
+      $fatal(1, "bits %0d to %0d do not lie inside the %0d bits sent", first, last, sent.size());
+    cursor_grid(boost, phases);
+    samples = new[last - first + 1];
+    bits = new[last - first + 1];
+    foreach (bits[row]) begin
+      bits[row] = sent[first + row];
+      samples[row] = new[phases.size()];
+    end
+    foreach (phases[p]) begin
+      real column[];
+      frontend.pattern_inputs(boost, sent, phases[p], 1'b0, first, last, column);
+      foreach (column[row]) samples[row][p] = column[row];
+    end
+    inner_eye(samples, bits, thr_high, thr_low, phases, ui_ps, height_mv, width_ui, phase_ps);
+  endfunction
+
+endmodule

@@ -1,0 +1,73 @@
+import pytest
+
+from agrrx import logicbench
+from agrrx.logicbench import BenchError, parse_logic, parse_reset
+
+GOOD = """model: boost 7, phase 1998.047 ps, largest class level 172.2 mV
+case normal: pass
+case no_lock: FAIL (state 7, DONE 0, FAIL 1, cause 4, slicer 0)
+case apb_errors: pass
+failures = 1
+cases = 3
+- tb_logic.sv:670: Verilog $finish
+"""
+
+
+def test_known_good_output():
+    failures, cases, lines = parse_logic(GOOD)
+    assert (failures, cases) == (1, 3)
+    assert lines[1].startswith("case no_lock: FAIL")
+
+
+def test_missing_failures_line():
+    with pytest.raises(BenchError, match="no 'failures = N' line"):
+        parse_logic(GOOD.replace("failures = 1\n", ""))
+
+
+def test_garbled_number():
+    with pytest.raises(BenchError, match="garbled"):
+        parse_logic(GOOD.replace("cases = 3", "cases = 3x"))
+    with pytest.raises(BenchError, match="garbled"):
+        parse_logic(GOOD.replace("failures = 1", "failures = -1"))
+
+
+def test_case_count_disagrees_with_case_lines():
+    with pytest.raises(BenchError, match="printed 3 case lines"):
+        parse_logic(GOOD.replace("cases = 3", "cases = 4"))
+    with pytest.raises(BenchError, match="printed 2 case lines"):
+        parse_logic(GOOD.replace("case apb_errors: pass\n", ""))
+
+
+def test_failures_disagree_with_case_lines():
+    with pytest.raises(BenchError, match="1 case lines say FAIL"):
+        parse_logic(GOOD.replace("failures = 1", "failures = 0"))
+
+
+def test_garbled_case_line():
+    with pytest.raises(BenchError, match="garbled case line"):
+        parse_logic(GOOD.replace("case normal: pass", "case normal: passed"))
+
+
+def test_repeated_count_line():
+    with pytest.raises(BenchError, match="2 'cases' lines"):
+        parse_logic(GOOD + "cases = 3\n")
+
+
+def test_reset_count():
+    assert parse_reset("VCD info\nreset_unknown = 5\n") == 5
+    with pytest.raises(BenchError, match="no 'reset_unknown = N' line"):
+        parse_reset("tb_reset.sv:80: $finish called\n")
+    with pytest.raises(BenchError, match="garbled"):
+        parse_reset("reset_unknown = X\n")
+
+
+def test_needs_signoff_dir(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit, match="SIGNOFF_DIR"):
+        logicbench.main()
+
+
+def test_missing_tool_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(logicbench.shutil, "which", lambda name: None)
+    with pytest.raises(BenchError, match="not installed"):
+        logicbench.run(["verilator", "--version"], tmp_path, "version.log")
