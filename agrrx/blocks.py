@@ -1,0 +1,311 @@
+import numpy as np
+
+from agrrx import measure
+from agrrx.spice import (TX_CM, TX_EDGE, TX_SWING, UI, clock_source, control, deck_head, lane_codes,
+                         slicer_codes, transmitter_load)
+from agrrx.waves import crossings, sample
+
+SAMPLES_PER_UI = 64
+RESPONSE_LEAD_UI = 8
+RESPONSE_UI = 112         # the skin-effect tail falls by 1/e in about 30 UI
+AC_STEP = 50e6
+AC_POINTS = 1001          # 0 to 50 GHz
+DC_SPAN = 0.8             # transmitter open-circuit differential, either sign
+DC_STEP = 0.01
+
+THR_POINTS = (-127, -64, 0, 64, 127)
+TRIM_POINTS = (-31, 31)
+SEARCH_SETTLE = 3e-9      # bias and the DAC's local references after power-up
+SEARCH_CYCLES = 24
+SEARCH_FIRST_STEP = 0.24  # volts; the steps sum to 0.6 V, beyond any threshold
+SEARCH_DECAY = 0.6
+SEARCH_LIMIT = 0.55
+SEARCH_SPREAD = 1e-3
+
+CLOCK_SETTLE = 3e-9
+CLOCK_PERIODS = 12
+
+
+# FRONT END: AC PER BOOST AND DC TRANSFER, FROM THE TRANSMITTER THROUGH THE CHANNEL
+
+def front_end_deck(corner, trims=None, thresholds=None):
+    """Transmitter, channel, termination, CTLE and gain loaded by four slicers.
+
+    The slicers sit in evaluation with thresholds of +-16 codes, so every latch
+    is decided and the operating point exists. The transmitter's n leg follows
+    its p leg about the common mode, so one DC sweep moves the differential
+    input and one AC source drives it.
+    """
+    lines = deck_head(corner, "front end transfer, transmitter to slicer input", levels=False,
+                      channel=True)
+    lines[-1] = "Vdd vdd 0 {vdd}"
+    lines += [
+        ".param code=0",
+        "Vb2 boost2 0 {vdd*floor(code/4)}",
+        "Vb1 boost1 0 {vdd*(floor(code/2)-2*floor(code/4))}",
+        "Vb0 boost0 0 {vdd*(code-2*floor(code/2))}",
+        f"Vtxp txsp 0 dc {TX_CM} ac 0.5",
+        f"Btxn txsn 0 v={2 * TX_CM}-v(txsp)",
+    ]
+    lines += transmitter_load()
+    lines += [
+        "Xterm padp padn tp tn vcm 0 vdd 0 termination",
+        "Xbias nbias vdd 0 bias",
+        "Xctle tp tn cp cn boost2 boost1 boost0 nbias vdd 0 ctle",
+        "Xgain cp cn sp sn nbias vdd 0 gain",
+    ]
+    for index, thr in enumerate((16, -16, 16, -16)):
+        lines.append(f"Xload{index} sp sn vdd lo{index}p lo{index}n {slicer_codes(0, thr)} nbias vdd 0 slicer")
+    low, high = TX_CM - DC_SPAN / 2, TX_CM + DC_SPAN / 2
+    lines += [
+        ".options rshunt=1e9",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"dc vtxp {low:.4g} {high:.4g} {DC_STEP / 2:.4g}",
+        f"let vin = 2*v(txsp)-{2 * TX_CM}",
+        "let vout = v(sp)-v(sn)",
+        "wrdata front_dc.txt vin vout",
+    ]
+    for boost in range(8):
+        lines += [
+            f"alterparam code = {boost}",
+            "reset",
+            f"ac lin {AC_POINTS} 0 {AC_STEP * (AC_POINTS - 1):.6g}",
+            "let hre = real(v(sp)-v(sn))",
+            "let him = imag(v(sp)-v(sn))",
+            f"wrdata front_ac{boost}.txt hre him",
+            "destroy all",
+        ]
+    lines.append(".endc")
+    outputs = ["front_dc.txt"] + [f"front_ac{boost}.txt" for boost in range(8)]
+    return lines, outputs
+
+
+def transfer_from_ac(table):
+    """Complex transfer and its frequencies from a wrdata table of hre and him."""
+    freq = np.asarray(table["frequency"], float) if "frequency" in table else np.asarray(table["scale"], float)
+    transfer = np.asarray(table["hre"], float) + 1j * np.asarray(table["him"], float)
+    step = freq[1] - freq[0] if freq.size > 1 else 0.0
+    if freq.size < 3 or freq[0] != 0.0 or step <= 0 or np.max(np.abs(np.diff(freq) - step)) > 1e-6 * step:
+        raise ValueError("the AC sweep must be linear from 0 Hz")
+    return freq, transfer
+
+
+def symbol_spectrum(freq):
+    """Spectrum of the difference between a +1 and a -1 symbol, halved.
+
+    The transmitter moves each leg by TX_SWING/2 about its common mode, so the
+    open-circuit differential waveform swings +-TX_SWING; the symbol is a
+    trapezoid of height TX_SWING, one UI long, with TX_EDGE ramps.
+    """
+    freq = np.asarray(freq, float)
+    spectrum = np.empty(freq.shape, complex)
+    positive = freq > 0
+    s = 2j * np.pi * freq[positive]
+    ramp = (1 - np.exp(-s * TX_EDGE)) / (s * TX_EDGE)
+    spectrum[positive] = TX_SWING * ramp * (1 - np.exp(-s * UI)) / s
+    spectrum[~positive] = TX_SWING * UI
+    return spectrum
+
+
+def symbol_response(freq, transfer, times):
+    """Response at times (s after the symbol starts) by the inverse Fourier integral."""
+    spectrum = np.asarray(transfer) * symbol_spectrum(freq)
+    step = freq[1] - freq[0]
+    weight = np.full(freq.size, 2.0)
+    weight[0] = weight[-1] = 1.0
+    if np.max(np.abs(times)) >= 1 / step:
+        raise ValueError("the response window is longer than the AC step allows")
+    phase = np.exp(2j * np.pi * np.outer(times, freq))
+    return step * (phase @ (weight * spectrum)).real
+
+
+def responses(tables):
+    """Responses of all boosts on one grid that starts RESPONSE_LEAD_UI before the latest peak.
+
+    Returns (start, list of responses in volts).
+    """
+    transfers = [transfer_from_ac(table) for table in tables]
+    if any(freq.size != AC_POINTS for freq, _ in transfers):
+        raise ValueError(f"an AC sweep has not {AC_POINTS} points")
+    step = UI / SAMPLES_PER_UI
+    coarse = np.arange(0, 10e-9, step)
+    peaks = []
+    for freq, transfer in transfers:
+        wave = symbol_response(freq, transfer, coarse)
+        peaks.append(coarse[int(np.argmax(wave))])
+    start = np.floor((min(peaks) - RESPONSE_LEAD_UI * UI) / step) * step
+    if start < 0:
+        raise ValueError("the main cursor comes less than the lead before the symbol")
+    grid = start + np.arange(RESPONSE_UI * SAMPLES_PER_UI) * step
+    return float(start), [symbol_response(freq, transfer, grid) for freq, transfer in transfers]
+
+
+def limit_from_dc(table):
+    """Small-signal gain at zero and the limit A of y = A tanh(G x / A) fitted to the sweep.
+
+    Returns (gain, limit, rms error of the fit over the limit).
+    """
+    vin = np.asarray(table["vin"], float)
+    vout = np.asarray(table["vout"], float)
+    if vin.size < 5 or np.any(np.diff(vin) <= 0):
+        raise ValueError("the DC sweep must rise through at least five points")
+    if not vin[0] < 0 < vin[-1]:
+        raise ValueError("the DC sweep must span zero")
+    vout = vout - np.interp(0.0, vin, vout)
+    # slope at zero by Richardson's extrapolation of two central differences
+    step = float(np.min(np.diff(vin)))
+    near, far = (np.interp([h, -h], vin, vout) for h in (step, 2 * step))
+    gain = float((4 * (near[0] - near[1]) / (2 * step) - (far[0] - far[1]) / (4 * step)) / 3)
+    if gain <= 0:
+        raise ValueError("the front end does not rise with its input")
+    top = np.max(np.abs(vout))
+    limits = np.linspace(top, 3 * top, 2001)
+    errors = [np.mean((vout - limit * np.tanh(gain * vin / limit)) ** 2) for limit in limits]
+    best = int(np.argmin(errors))
+    limit = float(limits[best])
+    return gain, limit, float(np.sqrt(errors[best]) / limit)
+
+
+# SLICER THRESHOLDS: A BINARY SEARCH ON THE TRANSISTOR SLICER
+
+def search_points():
+    return [("thr", code) for code in THR_POINTS] + [("trim", code) for code in TRIM_POINTS]
+
+
+def search_deck(corner):
+    """One slicer per table point, each searching its own threshold.
+
+    The bench moves each slicer's differential input once a cycle, while the
+    clock is low, by a step that shrinks by SEARCH_DECAY a cycle: up after a
+    decision 0 and down after a 1, read from the SR latch that follows the
+    slicer. The input then closes on the threshold as in a successive
+    approximation.
+    """
+    period = 2 * UI
+    tstop = SEARCH_SETTLE + SEARCH_CYCLES * period
+    lines = deck_head(corner, "slicer threshold search", levels=False)
+    lines.append("Xbias nbias vdd 0 bias")
+    lines += clock_source("clk", "clk", period, 0.1e-9)
+    half = "0.5*{vdd}"
+    vectors = ["v(clk)"]
+    for index, (kind, code) in enumerate(search_points()):
+        trim, thr = (code, 0) if kind == "trim" else (0, code)
+        step = (f"1p*{SEARCH_FIRST_STEP}*pow({SEARCH_DECAY},max(time-{SEARCH_SETTLE:.4g},0)/{period:.4g})"
+                f"/{period / 2:.4g}*(time>{SEARCH_SETTLE:.4g})")
+        low_clock = f"(0.5-0.5*tanh((v(clk)-{half})/0.03))"
+        direction = f"tanh(({half}-v(q{index}))/0.03)"
+        lines += [
+            f"Ctrack{index} track{index} 0 1p",
+            f".ic v(track{index})=0",
+            f"Btrack{index} 0 track{index} I={step}*{low_clock}*{direction}",
+            f"Bsp{index} ssp{index} 0 V=0.5+v(track{index})/2",
+            f"Bsn{index} ssn{index} 0 V=0.5-v(track{index})/2",
+            f"Rsp{index} ssp{index} inp{index} 50",
+            f"Rsn{index} ssn{index} inn{index} 50",
+            f"Xs{index} inp{index} inn{index} clk s{index}p s{index}n {slicer_codes(trim, thr)} nbias vdd 0 slicer",
+            f"Xl{index} s{index}n s{index}p q{index} qb{index} vdd 0 sr_latch",
+        ]
+        vectors.append(f"v(track{index})")
+    lines += control(tstop, 1e-12, vectors, "search.txt")
+    return lines, "search.txt", tstop
+
+
+def thresholds_from_search(table, points, vdd, last=4):
+    """Threshold of each point: the mean search input at the last clock edges.
+
+    Returns {(kind, code): volts}.
+    """
+    t = table["time"]
+    rising = crossings(t, table["v(clk)"], vdd / 2, +1)
+    if rising.size < last + 2:
+        raise ValueError("too few clock edges in the search record")
+    result = {}
+    for index, point in enumerate(points):
+        values = sample(t, table[f"v(track{index})"], rising[-last:])
+        if np.max(np.abs(values)) > SEARCH_LIMIT:
+            raise ValueError(f"the {point[0]} {point[1]} threshold lies beyond the search range")
+        if np.ptp(values) > SEARCH_SPREAD:
+            raise ValueError(f"the {point[0]} {point[1]} search has not settled")
+        result[point] = float(values.mean())
+    return result
+
+
+def slicer_tables(found):
+    """thr and trim tables (code, volts) from the search, each rising with its code."""
+    thr = [(code, found[("thr", code)]) for code in THR_POINTS]
+    trim = [(code, found[("trim", code)] if code else found[("thr", 0)]) for code in sorted(TRIM_POINTS + (0,))]
+    for name, table in (("thr", thr), ("trim", trim)):
+        levels = [level for _, level in table]
+        if np.any(np.diff(levels) <= 0):
+            raise ValueError(f"the slicer's {name} threshold does not rise with its code")
+    return thr, trim
+
+
+def threshold_of(codes_and_levels, code):
+    """Linear interpolation of a (code, level) table; a code outside it fails."""
+    codes = np.array([c for c, _ in codes_and_levels], float)
+    levels = np.array([v for _, v in codes_and_levels], float)
+    if not codes[0] <= code <= codes[-1]:
+        raise ValueError(f"code {code} lies outside the table")
+    return float(np.interp(code, codes, levels))
+
+
+def slicer_threshold(thr_table, trim_table, thr, trim):
+    """Threshold for a thr and trim code, as the slicer model composes it."""
+    zero = threshold_of(thr_table, 0)
+    return zero + (threshold_of(thr_table, thr) - zero) + (threshold_of(trim_table, trim)
+                                                           - threshold_of(trim_table, 0))
+
+
+# CLOCK PATH: INSERTION AND DUTY AT THE SLICER PINS
+
+def clock_deck(corner, trims, thresholds):
+    """Clock path into the DFE with the bias block and a fixed input."""
+    period = 2 * UI
+    tstop = CLOCK_SETTLE + CLOCK_PERIODS * period
+    lines = deck_head(corner, "clock path insertion and duty")
+    lines += clock_source("ckp", "ckp", period, 0.0)
+    lines += clock_source("ckn", "ckn", period, 0.0, inverted=True)
+    lines += [
+        "Xbias nbias vdd 0 bias",
+        "Vcm cm 0 0.5",
+        "Rsp cm sp 50",
+        "Rsn cm sn 50",
+        "Xdriver ckp ckn wpa wna vdd 0 clock_driver",
+        "Xwirep wpa wpb 0 clock_wire",
+        "Xwiren wna wnb 0 clock_wire",
+        "Xreceiver wpb wnb clk clkb vdd 0 clock_receiver",
+        f"Xdfe sp sn clk clkb even odd {lane_codes(trims, thresholds)} 0 0 0 0 nbias vdd 0 dfe",
+    ]
+    lines += control(tstop, 1e-12, ["v(ckps)", "v(clk)"], "clock.txt")
+    return lines, "clock.txt", tstop
+
+
+def clock_figures(table, vdd, period, window):
+    """Median insertion from the source's rising edges to CLK's, and CLK's duty in percent.
+
+    Both over the last window seconds of the record.
+    """
+    t = table["time"]
+    begin = t[-1] - window
+    source = crossings(t, table["v(ckps)"], vdd / 2, +1)
+    rising = crossings(t, table["v(clk)"], vdd / 2, +1)
+    falling = crossings(t, table["v(clk)"], vdd / 2, -1)
+    source = source[(source > begin) & (source < t[-1] - period)]
+    if source.size < 2:
+        raise ValueError("too few source edges in the clock window")
+    insertion = float(np.median(measure.edge_offsets(rising, source, period)))
+    rising = rising[rising > begin]
+    highs = []
+    for edge in rising[:-1]:
+        after = falling[falling > edge]
+        if after.size and after[0] < edge + period:
+            highs.append(after[0] - edge)
+    periods = np.diff(rising)
+    if len(highs) < 2 or periods.size < 2:
+        raise ValueError("too few clock periods to measure the duty")
+    duty = 100.0 * float(np.mean(highs)) / float(np.mean(periods))
+    return insertion, duty
+

@@ -1,0 +1,201 @@
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+
+from agrrx import blocks
+from agrrx.spice import ROOT, SLICERS, UI, Corner, SimulationError, run_spice
+
+WORKERS = 2
+NOISE_MV = 1.0            # rms at the slicer input, assumed as in model/budget.py
+CAL_LEAK = 0.0            # the termination's residual with cal high is under 1e-5 of the input
+CLOCK_WINDOW = 1.5e-9
+MODEL_SOURCES = ("rtl/*.sv", "model/*.sv", "benches/model/tb_model.sv")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+LINE = re.compile(rf"^(\w+) = ({NUMBER})$")
+
+TRAINING_FIGURES = ("boost", "phase_ps", "done", "fail_cause", "class_level_fs",
+                    "trim_eh", "trim_el", "trim_oh", "trim_ol", "thr_eh", "thr_el", "thr_oh", "thr_ol",
+                    "level_s_e", "level_d_e", "level_s_o", "level_d_o",
+                    "eye_mv", "eye_ui", "eye_dfe_off_mv", "eye_dfe_off_ui")
+EYE_FIGURES = ("lane_eye_mv", "lane_eye_ui", "lane_eye_dfe_off_mv")
+
+
+@dataclass
+class Blocks:
+    response_start: float
+    responses: list
+    gain: float
+    limit: float
+    fit_error: float
+    thr_table: list
+    trim_table: list
+    insertion: float
+    duty: float
+    offset: float = field(init=False)
+
+    def __post_init__(self):
+        self.offset = blocks.threshold_of(self.thr_table, 0)
+
+
+def block_runs(corner):
+    """Front end AC and DC, the slicer's threshold search and the clock path, at the corner."""
+    zero = {name: 0 for name in SLICERS}
+
+    def front_end():
+        lines, outputs = blocks.front_end_deck(corner)
+        tables = run_spice(corner, "front_end", lines, outputs)
+        sweep = tables[0]["vin"]
+        if sweep[0] > -0.99 * blocks.DC_SPAN or sweep[-1] < 0.99 * blocks.DC_SPAN:
+            raise SimulationError("the front end's DC sweep ended early")
+        gain, limit, error = blocks.limit_from_dc(tables[0])
+        start, waves = blocks.responses(tables[1:])
+        return start, waves, gain, limit, error
+
+    def search():
+        lines, output, tstop = blocks.search_deck(corner)
+        (table,) = run_spice(corner, "search", lines, [output], tstop)
+        found = blocks.thresholds_from_search(table, blocks.search_points(), corner.vdd)
+        return blocks.slicer_tables(found)
+
+    def clock():
+        lines, output, tstop = blocks.clock_deck(corner, zero, zero)
+        (table,) = run_spice(corner, "clock", lines, [output], tstop)
+        return blocks.clock_figures(table, corner.vdd, 2 * UI, CLOCK_WINDOW)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = [pool.submit(job) for job in (search, clock, front_end)]
+        (thr, trim), (insertion, duty), (start, waves, gain, limit, error) = [job.result() for job in jobs]
+    return Blocks(start, waves, gain, limit, error, thr, trim, insertion, duty)
+
+
+def parameter_text(corner_name, measured):
+    """The model's parameter file, as model/rx_analog_pkg.sv reads it."""
+    def table(pairs):
+        return f"{len(pairs)} " + " ".join(f"{code} {1e3 * level:.4f}" for code, level in pairs)
+
+    lines = [
+        f"# agrrx model parameters at {corner_name}, written by agrrx/modelbench.py from its block runs",
+        f"corner {corner_name}",
+        f"ui_ps {1e12 * UI:.4f}",
+        f"samples_per_ui {blocks.SAMPLES_PER_UI}",
+        f"response_start_ps {1e12 * measured.response_start:.4f}",
+        f"response_samples {len(measured.responses[0])}",
+    ]
+    for boost, wave in enumerate(measured.responses):
+        lines.append(f"response {boost} " + " ".join(f"{1e3 * value:.5f}" for value in wave))
+    offset = 1e3 * measured.offset
+    lines += [
+        f"limit_mv {1e3 * measured.limit:.4f}",
+        f"thr_table {table(measured.thr_table)}",
+        f"trim_table {table(measured.trim_table)}",
+        f"slicer_offset_mv {offset:.4f} {offset:.4f} {offset:.4f} {offset:.4f}",
+        f"clock_insertion_ps {1e12 * measured.insertion:.3f}",
+        f"clock_duty_pct {measured.duty:.3f}",
+        f"cal_leak {CAL_LEAK}",
+        f"noise_mv {NOISE_MV}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def parse_figures(text, names):
+    """name = number lines into a dict; every name of names exactly once, nothing garbled."""
+    found = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if " = " not in line:
+            continue
+        match = LINE.match(line)
+        if not match:
+            raise ValueError(f"garbled figure line {line!r}")
+        name, value = match.groups()
+        if name in found:
+            raise ValueError(f"{name} printed twice")
+        found[name] = float(value)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"missing {', '.join(missing)}")
+    return found
+
+
+def build_model(corner):
+    """Verilator build of rx_logic with the models and the model bench's top, in the run folder."""
+    tool = shutil.which("verilator")
+    if tool is None:
+        raise SimulationError("verilator is not installed")
+    # packages before the modules that import them: rtl, then model (rx_analog_pkg sorts first), then the top
+    sources = [str(path) for pattern in MODEL_SOURCES for path in sorted(ROOT.glob(pattern))]
+    folder = corner.folder / "verilator"
+    command = [tool, "--binary", "--timing", "-Wall", "-j", "1", "--top-module", "tb_model",
+               "--Mdir", str(folder), "-o", "tb_model"] + sources
+    log = corner.folder / "verilator.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(command, cwd=corner.folder, stdout=handle, stderr=subprocess.STDOUT)
+    binary = folder / "tb_model"
+    if result.returncode != 0 or not binary.is_file():
+        raise SimulationError(f"the model build failed (exit {result.returncode}); see {log}")
+    return binary
+
+
+def run_model(corner, binary, arguments, log_name):
+    log = corner.folder / log_name
+    result = subprocess.run([str(binary)] + arguments, cwd=corner.folder, capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SimulationError(f"the model run failed (exit {result.returncode}); see {log}")
+    return result.stdout
+
+
+def train(corner):
+    """Block runs, parameters, and rx_logic trained on the model from reset to hold."""
+    measured = block_runs(corner)
+    params = corner.folder / "model_params.txt"
+    params.write_text(parameter_text(corner.name, measured))
+    binary = build_model(corner)
+    output = run_model(corner, binary, [f"+params={params}", f"+result={corner.folder / 'model_result.txt'}",
+                                        f"+trace={corner.folder / 'model_trace.txt'}"], "model_run.log")
+    figures = parse_figures(output, TRAINING_FIGURES)
+    if figures["done"] == 1 and "training_cycles" not in figures:
+        raise ValueError("the model reports done but no training_cycles")
+    return measured, binary, params, figures
+
+
+def model_eye(corner, binary, params, bits, first, last):
+    """The model's eye over bits first..last of the sequence sent, with the trained codes."""
+    path = corner.folder / "lane_bits.txt"
+    path.write_text("\n".join(str(int(bit)) for bit in bits) + "\n")
+    output = run_model(corner, binary, [f"+params={params}", "+mode=eye",
+                                        f"+result={corner.folder / 'model_result.txt'}",
+                                        f"+bits={path}", f"+first={first}", f"+last={last}"], "model_eye.log")
+    return parse_figures(output, EYE_FIGURES)
+
+
+def report(measured, figures):
+    print(f"front_end_gain = {measured.gain:.4f}")
+    print(f"limit_mv = {1e3 * measured.limit:.2f}")
+    print(f"limit_fit_error_pct = {100 * measured.fit_error:.2f}")
+    print(f"thr_full_scale_mv = {1e3 * (measured.thr_table[-1][1] - measured.offset):.2f}")
+    print(f"clock_insertion_ps = {1e12 * measured.insertion:.2f}")
+    print(f"clock_duty_pct = {measured.duty:.3f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main():
+    corner = Corner.from_environ("model")
+    measured, _, _, figures = train(corner)
+    report(measured, figures)
+    if figures["done"] != 1:
+        print(f"model: training stopped with fail cause {int(figures['fail_cause'])}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
+

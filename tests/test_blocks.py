@@ -1,0 +1,158 @@
+import numpy as np
+import pytest
+
+from agrrx import blocks
+from agrrx.spice import TX_EDGE, TX_SWING, UI
+
+VDD = 0.7
+
+
+def ac_table(freq, transfer):
+    return {"frequency": freq, "hre": transfer.real, "him": transfer.imag}
+
+
+def low_pass(freq, gain, delay, corner):
+    return gain * np.exp(-2j * np.pi * freq * delay) / (1 + 1j * freq / corner)
+
+
+def reference_response(times, gain, delay, corner):
+    """The symbol trapezoid through a first-order low pass, by fine convolution."""
+    step = 0.2e-12
+    t = np.arange(0, 1.2e-9, step)
+    trapezoid = TX_SWING * np.clip(np.minimum(t / TX_EDGE, (UI + TX_EDGE - t) / TX_EDGE), 0, 1)
+    tau = 1 / (2 * np.pi * corner)
+    kernel = np.exp(-t / tau) / tau * step
+    wave = gain * np.convolve(trapezoid, kernel)[:t.size]
+    return np.interp(times - delay, t, wave, left=0.0)
+
+
+def test_symbol_response_of_a_known_low_pass():
+    freq = np.arange(blocks.AC_POINTS) * blocks.AC_STEP
+    times = np.arange(0, 1.5e-9, 1e-12)
+    found = blocks.symbol_response(freq, low_pass(freq, 1.5, 0.6e-9, 5e9), times)
+    truth = reference_response(times, 1.5, 0.6e-9, 5e9)
+    assert np.max(np.abs(found - truth)) < 0.01 * truth.max()
+    assert times[np.argmax(found)] == pytest.approx(times[np.argmax(truth)], abs=2e-12)
+
+
+def test_symbol_response_scales_and_shifts():
+    freq = np.arange(blocks.AC_POINTS) * blocks.AC_STEP
+    times = np.arange(0, 1.5e-9, 1e-12)
+    one = blocks.symbol_response(freq, low_pass(freq, 1.0, 0.5e-9, 8e9), times)
+    two = blocks.symbol_response(freq, low_pass(freq, 2.0, 0.7e-9, 8e9), times)
+    assert two.max() == pytest.approx(2 * one.max(), rel=1e-6)
+    assert times[np.argmax(two)] - times[np.argmax(one)] == pytest.approx(0.2e-9, abs=1.5e-12)
+    # the area of the response is the DC gain times the symbol's area
+    assert one.sum() * 1e-12 == pytest.approx(TX_SWING * UI, rel=0.01)
+
+
+def test_responses_share_one_grid_with_the_lead():
+    freq = np.arange(blocks.AC_POINTS) * blocks.AC_STEP
+    tables = [ac_table(freq, low_pass(freq, 1.0, delay, 8e9)) for delay in (1.0e-9, 1.1e-9)]
+    start, waves = blocks.responses(tables)
+    step = UI / blocks.SAMPLES_PER_UI
+    first_peak = start + np.argmax(waves[0]) * step
+    assert first_peak - start == pytest.approx(blocks.RESPONSE_LEAD_UI * UI, abs=step)
+    assert np.argmax(waves[1]) - np.argmax(waves[0]) == pytest.approx(0.1e-9 / step, abs=1)
+    assert all(wave.size == blocks.RESPONSE_UI * blocks.SAMPLES_PER_UI for wave in waves)
+
+
+def test_ac_sweep_must_start_at_zero_and_be_linear():
+    freq = np.arange(1, 100) * 50e6
+    with pytest.raises(ValueError):
+        blocks.transfer_from_ac(ac_table(freq, np.ones(freq.size, complex)))
+    freq = np.concatenate(([0.0], np.geomspace(1e6, 50e9, 99)))
+    with pytest.raises(ValueError):
+        blocks.transfer_from_ac(ac_table(freq, np.ones(freq.size, complex)))
+
+
+def test_limit_fit_recovers_gain_and_limit():
+    vin = np.arange(-0.8, 0.8001, 0.01)
+    vout = 0.005 + 0.25 * np.tanh(1.2 * vin / 0.25)
+    gain, limit, error = blocks.limit_from_dc({"vin": vin, "vout": vout})
+    assert gain == pytest.approx(1.2, rel=0.01)
+    assert limit == pytest.approx(0.25, rel=0.005)
+    assert error < 0.001
+    vout = 0.125 * np.tanh(2.4 * vin / 0.125)
+    gain, limit, _ = blocks.limit_from_dc({"vin": vin, "vout": vout})
+    assert (gain, limit) == pytest.approx((2.4, 0.125), rel=0.01)
+
+
+def test_limit_fit_rejects_bad_sweeps():
+    vin = np.arange(-0.8, 0.8001, 0.01)
+    with pytest.raises(ValueError):
+        blocks.limit_from_dc({"vin": vin[::-1], "vout": np.tanh(vin)})
+    with pytest.raises(ValueError):
+        blocks.limit_from_dc({"vin": vin[vin > 0.05], "vout": np.tanh(vin[vin > 0.05])})
+    with pytest.raises(ValueError):
+        blocks.limit_from_dc({"vin": vin, "vout": -np.tanh(vin)})
+    with pytest.raises(KeyError):
+        blocks.limit_from_dc({"vin": vin})
+
+
+def search_record(targets, cycles=24):
+    """Clock and search inputs that close on each target as the bench's search does."""
+    period = 2 * UI
+    t = np.arange(0, (cycles + 1) * period, 0.5e-12)
+    table = {"time": t, "v(clk)": np.where((t % period) < period / 2, VDD, 0.0)}
+    for index, target in enumerate(targets):
+        value, step, track = 0.0, blocks.SEARCH_FIRST_STEP, np.zeros_like(t)
+        for cycle in range(cycles + 1):
+            track[t >= cycle * period + 0.75 * period] = value
+            value += step if value < target else -step
+            step *= blocks.SEARCH_DECAY
+        table[f"v(track{index})"] = track
+    return table
+
+
+def test_search_reads_each_threshold():
+    targets = [-0.2, -0.1, 0.002, 0.1, 0.2, -0.06, 0.05]
+    found = blocks.thresholds_from_search(search_record(targets), blocks.search_points(), VDD)
+    for point, target in zip(blocks.search_points(), targets):
+        assert found[point] == pytest.approx(target, abs=1e-4)
+
+
+def test_search_out_of_range_or_unsettled_fails():
+    targets = [-0.2, -0.1, 0.0, 0.1, 0.59, -0.06, 0.05]
+    with pytest.raises(ValueError):
+        blocks.thresholds_from_search(search_record(targets), blocks.search_points(), VDD)
+    with pytest.raises(ValueError):
+        blocks.thresholds_from_search(search_record([-0.2, -0.1, 0.0, 0.1, 0.2, -0.06, 0.05], cycles=8),
+                                      blocks.search_points(), VDD)
+
+
+def test_tables_must_rise_and_compose():
+    found = {("thr", -127): -0.25, ("thr", -64): -0.13, ("thr", 0): 0.002, ("thr", 64): 0.13,
+             ("thr", 127): 0.25, ("trim", -31): -0.062, ("trim", 31): 0.066}
+    thr, trim = blocks.slicer_tables(found)
+    assert trim == [(-31, -0.062), (0, 0.002), (31, 0.066)]
+    assert blocks.slicer_threshold(thr, trim, 32, 0) == pytest.approx(0.066)
+    assert blocks.slicer_threshold(thr, trim, 0, -31) == pytest.approx(-0.062)
+    assert blocks.slicer_threshold(thr, trim, -64, 31) == pytest.approx(-0.13 + 0.064)
+    with pytest.raises(ValueError):
+        blocks.slicer_threshold(thr, trim, 0, 40)
+    found[("thr", 64)] = 0.26
+    with pytest.raises(ValueError):
+        blocks.slicer_tables(found)
+
+
+def clock_record(delay, duty, periods=30):
+    period = 2 * UI
+    t = np.arange(0, periods * period, 0.25e-12)
+    source = np.where((t % period) < period / 2, VDD, 0.0)
+    clk = np.where(((t - delay) % period) < duty * period, VDD, 0.0)
+    return {"time": t, "v(ckps)": source, "v(clk)": clk}
+
+
+def test_clock_figures_known_answers():
+    insertion, duty = blocks.clock_figures(clock_record(45e-12, 0.48), VDD, 2 * UI, 2e-9)
+    assert insertion == pytest.approx(45e-12, abs=0.5e-12)
+    assert duty == pytest.approx(48.0, abs=0.3)
+    insertion, duty = blocks.clock_figures(clock_record(70e-12, 0.52), VDD, 2 * UI, 2e-9)
+    assert insertion == pytest.approx(70e-12, abs=0.5e-12)
+    assert duty == pytest.approx(52.0, abs=0.3)
+
+
+def test_clock_figures_need_enough_periods():
+    with pytest.raises(ValueError):
+        blocks.clock_figures(clock_record(45e-12, 0.5, periods=2), VDD, 2 * UI, 0.2e-9)
