@@ -65,7 +65,8 @@ def front_end_deck(corner, trims=None, thresholds=None):
         f"dc vtxp {low:.4g} {high:.4g} {DC_STEP / 2:.4g}",
         f"let vin = 2*v(txsp)-{2 * TX_CM}",
         "let vout = v(sp)-v(sn)",
-        "wrdata front_dc.txt vin vout",
+        "let vcm = (v(sp)+v(sn))/2",
+        "wrdata front_dc.txt vin vout vcm",
     ]
     for boost in range(8):
         lines += [
@@ -174,14 +175,19 @@ def search_points():
     return [("thr", code) for code in THR_POINTS] + [("trim", code) for code in TRIM_POINTS]
 
 
-def search_deck(corner):
+def common_mode(table):
+    """The front end's output common mode with no differential input."""
+    return float(np.interp(0.0, table["vin"], table["vcm"]))
+
+
+def search_deck(corner, common_mode):
     """One slicer per table point, each searching its own threshold.
 
     The bench moves each slicer's differential input once a cycle, while the
     clock is low, by a step that shrinks by SEARCH_DECAY a cycle: up after a
     decision 0 and down after a 1, read from the SR latch that follows the
     slicer. The input then closes on the threshold as in a successive
-    approximation.
+    approximation. The inputs sit at the front end's output common mode.
     """
     period = 2 * UI
     tstop = SEARCH_SETTLE + SEARCH_CYCLES * period
@@ -200,8 +206,8 @@ def search_deck(corner):
             f"Ctrack{index} track{index} 0 1p",
             f".ic v(track{index})=0",
             f"Btrack{index} 0 track{index} I={step}*{low_clock}*{direction}",
-            f"Bsp{index} ssp{index} 0 V=0.5+v(track{index})/2",
-            f"Bsn{index} ssn{index} 0 V=0.5-v(track{index})/2",
+            f"Bsp{index} ssp{index} 0 V={common_mode:.4f}+v(track{index})/2",
+            f"Bsn{index} ssn{index} 0 V={common_mode:.4f}-v(track{index})/2",
             f"Rsp{index} ssp{index} inp{index} 50",
             f"Rsn{index} ssn{index} inn{index} 50",
             f"Xs{index} inp{index} inn{index} clk s{index}p s{index}n {slicer_codes(trim, thr)} nbias vdd 0 slicer",

@@ -30,6 +30,7 @@ class Blocks:
     gain: float
     limit: float
     fit_error: float
+    common_mode: float
     thr_table: list
     trim_table: list
     insertion: float
@@ -41,21 +42,22 @@ class Blocks:
 
 
 def block_runs(corner):
-    """Front end AC and DC, the slicer's threshold search and the clock path, at the corner."""
-    zero = {name: 0 for name in SLICERS}
+    """Front end AC and DC, the slicer's threshold search and the clock path, at the corner.
 
-    def front_end():
-        lines, outputs = blocks.front_end_deck(corner)
-        tables = run_spice(corner, "front_end", lines, outputs)
-        sweep = tables[0]["vin"]
-        if sweep[0] > -0.99 * blocks.DC_SPAN or sweep[-1] < 0.99 * blocks.DC_SPAN:
-            raise SimulationError("the front end's DC sweep ended early")
-        gain, limit, error = blocks.limit_from_dc(tables[0])
-        start, waves = blocks.responses(tables[1:])
-        return start, waves, gain, limit, error
+    The search runs at the front end's output common mode, so the front end comes first.
+    """
+    zero = {name: 0 for name in SLICERS}
+    lines, outputs = blocks.front_end_deck(corner)
+    tables = run_spice(corner, "front_end", lines, outputs)
+    sweep = tables[0]["vin"]
+    if sweep[0] > -0.99 * blocks.DC_SPAN or sweep[-1] < 0.99 * blocks.DC_SPAN:
+        raise SimulationError("the front end's DC sweep ended early")
+    gain, limit, error = blocks.limit_from_dc(tables[0])
+    start, waves = blocks.responses(tables[1:])
+    common_mode = blocks.common_mode(tables[0])
 
     def search():
-        lines, output, tstop = blocks.search_deck(corner)
+        lines, output, tstop = blocks.search_deck(corner, common_mode)
         (table,) = run_spice(corner, "search", lines, [output], tstop)
         found = blocks.thresholds_from_search(table, blocks.search_points(), corner.vdd)
         return blocks.slicer_tables(found)
@@ -66,9 +68,9 @@ def block_runs(corner):
         return blocks.clock_figures(table, corner.vdd, 2 * UI, CLOCK_WINDOW)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = [pool.submit(job) for job in (search, clock, front_end)]
-        (thr, trim), (insertion, duty), (start, waves, gain, limit, error) = [job.result() for job in jobs]
-    return Blocks(start, waves, gain, limit, error, thr, trim, insertion, duty)
+        jobs = [pool.submit(job) for job in (search, clock)]
+        (thr, trim), (insertion, duty) = [job.result() for job in jobs]
+    return Blocks(start, waves, gain, limit, error, common_mode, thr, trim, insertion, duty)
 
 
 def parameter_text(corner_name, measured):
@@ -176,6 +178,7 @@ def report(measured, figures):
     print(f"front_end_gain = {measured.gain:.4f}")
     print(f"limit_mv = {1e3 * measured.limit:.2f}")
     print(f"limit_fit_error_pct = {100 * measured.fit_error:.2f}")
+    print(f"slicer_common_mode_v = {measured.common_mode:.4f}")
     print(f"thr_full_scale_mv = {1e3 * (measured.thr_table[-1][1] - measured.offset):.2f}")
     print(f"clock_insertion_ps = {1e12 * measured.insertion:.2f}")
     print(f"clock_duty_pct = {measured.duty:.3f}")

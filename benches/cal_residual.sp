@@ -1,7 +1,7 @@
 agrrx cal residual: live PRBS7 through the board channel with cal asserted, residual at the slicer inputs
 .param vdd=0.7 rfactor=1.0 cfactor=1.0 wirefactor=1.0
 .temp 25
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include ../circuits/termination.sp
 .include ../circuits/bias.sp
 .include ../circuits/ctle.sp

@@ -27,8 +27,7 @@ Xreceiver farp farn clk clkb vddclock 0 clock_receiver
 * Each output carries 0.3 fF for the SR latch or demux input that follows.
 Vinp inp 0 0.505
 Vinn inn 0 0.495
-Ibias vddload nbias 100u
-Nbias nbias nbias 0 0 nmos_lvt l=20n nfin=10 $ stands in for the bias block
+Xbias nbias vddload 0 bias
 Xslicereh inp inn clk oehp oehn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 nbias vddload 0 slicer
 Xslicerel inp inn clk oelp oeln 0 0 0 0 0 0 0 0 0 0 0 0 0 0 nbias vddload 0 slicer
 Xsliceroh inp inn clkb oohp oohn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 nbias vddload 0 slicer

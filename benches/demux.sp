@@ -2,7 +2,7 @@ agrrx 1:8 demux, PRBS7 at 8 Gb/s into the gearbox register
 
 .param vdd=0.7 rfactor=1.0 cfactor=1.0 wirefactor=1.0
 .temp 25
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .options klu
 
 .include ../circuits/demux_stage.sp

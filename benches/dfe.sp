@@ -7,8 +7,7 @@ agrrx dfe: unrolled loop, latches and retiming at inner-eye amplitude, worst sel
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
 Vbias biassup 0 {vdd}
-Ibias biassup nbias 100u
-Nbias nbias nbias 0 0 nmos_lvt l=20n nfin=10 $ stands in for the bias block
+Xbias nbias biassup 0 bias
 
 * CLOCKS, 8 GHZ, 50 OHM, 15 PS EDGES
 * CLK mid-rise at 27.5 ps + k*125 ps, CLKB mid-rise 62.5 ps later.
@@ -80,8 +79,8 @@ Rdatap srcp inp 50
 Rdatan srcn inn 50
 
 * CODES
-* H slicers take thr +48 and L slicers -48, with trim at 0. Code 48 lies
-* between the 71 mV of code 32 and the 127 mV of code 64 at the typical corner,
+* H slicers take thr +56 and L slicers -56, with trim at 0. Code 56 lies
+* between the 62 mV of code 32 and the 109 mV of code 64 at the typical corner,
 * and the same code is kept at every corner.
 .param hi={vdd} lo=0
 Vhi hi 0 {hi}
@@ -89,10 +88,10 @@ Vlo lo 0 {lo}
 
 * DFE
 Xdfe inp inn clk clkb even odd
-+ lo lo lo lo lo lo lo lo hi hi lo lo lo lo
-+ lo lo lo lo lo lo hi lo hi hi lo lo lo lo
-+ lo lo lo lo lo lo lo lo hi hi lo lo lo lo
-+ lo lo lo lo lo lo hi lo hi hi lo lo lo lo
++ lo lo lo lo lo lo lo lo hi hi hi lo lo lo
++ lo lo lo lo lo lo hi lo hi hi hi lo lo lo
++ lo lo lo lo lo lo lo lo hi hi hi lo lo lo
++ lo lo lo lo lo lo hi lo hi hi hi lo lo lo
 + lo lo lo lo nbias vdd 0 dfe
 
 * LOAD
@@ -101,13 +100,16 @@ Ceven even 0 {0.85f+0.15f*wirefactor}
 Codd odd 0 {0.85f+0.15f*wirefactor}
 
 * Storage nodes need start values, and at ss_0p665v_m40c the operating point
-* also needs a 1 Gohm shunt on every node (0.7 nA at most per node).
+* also needs a 1 Gohm shunt on every node (0.7 nA at most per node). The odd
+* slicers start in evaluation (clkb high), so their outputs get the decision of
+* the first bit: without it the operating point failed at ff_0p735v_m40c.
 .option rshunt=1e9
 .nodeset v(xdfe.eh)=0 v(xdfe.ehb)={vdd} v(xdfe.el)=0 v(xdfe.elb)={vdd}
 .nodeset v(xdfe.oh)=0 v(xdfe.ohb)={vdd} v(xdfe.ol)=0 v(xdfe.olb)={vdd}
 .nodeset v(xdfe.qe)=0 v(xdfe.qeb)={vdd} v(xdfe.qo)=0 v(xdfe.qob)={vdd}
 .nodeset v(xdfe.re)=0 v(xdfe.re_b)={vdd} v(even)=0 v(xdfe.even_b)={vdd}
 .nodeset v(odd)=0 v(xdfe.odd_b)={vdd} v(xdfe.dummy_q)=0 v(xdfe.dummy_qb)={vdd}
+.nodeset v(xdfe.soh_p)=0 v(xdfe.soh_n)={vdd} v(xdfe.sol_p)=0 v(xdfe.sol_n)={vdd}
 
 .control
 set noaskquit

@@ -1,7 +1,7 @@
 agrrx front end ac: termination, ctle and gain from a 100-ohm source into four slicer loads
 .param vdd=0.7 rfactor=1.0 cfactor=1.0 wirefactor=1.0
 .temp 25
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .include ../circuits/termination.sp
 .include ../circuits/bias.sp
 .include ../circuits/ctle.sp

@@ -14,7 +14,16 @@ sys.path.insert(0, str(ROOT))
 from agrrx.mismatch import with_threshold_offsets  # noqa: E402
 
 MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nosdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n"
+
+
+def kit():
+    if not os.environ.get("PDK_ROOT"):
+        raise SystemExit("PDK_ROOT is not set")
+    return Path(os.environ["PDK_ROOT"]) / "asap7/models"
+
+
+def spiceinit():
+    return f"set num_threads=1\nset ng_nomodcheck\nosdi {kit() / 'osdi/bsimcmg.osdi'}\n"
 
 
 def corner(name):
@@ -32,7 +41,7 @@ def deck(entry, seed, sigma_vt):
         text = (ROOT / "circuits" / f"{name}.sp").read_text()
         cells.append(with_threshold_offsets(text, rng, sigma_vt) if name in ("bias", "ctle", "gain") else text)
     params = " ".join(f"{key}={value}" for key, value in entry["params"].items())
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/ngspice" / MODELS[entry["process"]]
+    models = kit() / "ngspice" / MODELS[entry["process"]]
     return f"""* front-end offset with cal asserted, seed {seed}
 .include {models}
 .param vdd={entry['vdd']} {params}
@@ -67,7 +76,7 @@ def main():
     entry = corner(args.corner)
     folder = ROOT / args.folder / args.corner
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(spiceinit())
     offsets = []
     for seed in range(args.seeds):
         path = folder / f"seed{seed}.sp"

@@ -3,8 +3,9 @@ agrrx slicer: DAC thresholds, offset, decision time and supply current
 * CORNER
 .param vdd=0.7 rfactor=1.0 cfactor=1.0 wirefactor=1.0
 .temp 25
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 
+.include ../circuits/bias.sp
 .include ../circuits/slicer.sp
 .include ../circuits/sr_latch.sp
 .include ../circuits/dfe_mux.sp
@@ -14,8 +15,7 @@ agrrx slicer: DAC thresholds, offset, decision time and supply current
 * SUPPLIES AND BIAS
 Vdds vdds 0 {vdd}
 Vddl vdd 0 {vdd}
-Ibias vdd nbias 100u
-Nbias nbias nbias 0 0 nmos_lvt l=20n nfin=10 $ stands in for the bias block
+Xbias nbias vdd 0 bias
 
 * INPUT, 0.5 V COMMON MODE, 50 OHM PER LEG
 Vinp srcp modp dc 0.5

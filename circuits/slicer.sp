@@ -17,12 +17,22 @@ Nprp outp clk vdd vdd pmos_lvt l=20n nfin=2 $ matches Nprn
 Nprdp dip clk vdd vdd pmos_lvt l=20n nfin=3 $ also carries a fifth of the DAC current
 Nprdn din clk vdd vdd pmos_lvt l=20n nfin=3 $ matches Nprdp
 
-* DAC BIAS, 1.67 UA PER FIN
+* TRIM DAC BIAS, 1.67 UA PER FIN
 Nbref pbias nbias vss vss nmos_lvt l=20n nfin=1 $ 10 uA reference
 Nbpd pbias pbias vdd vdd pmos_lvt l=20n nfin=2 $ mirror input
 Nbpm nloc pbias vdd vdd pmos_lvt l=20n nfin=2 $ 10 uA into the unit diode
 Nbdio nloc nloc vss vss nmos_lvt l=20n nfin=6 $ six fins share 10 uA
 Cnloc nloc vss {20f*cfactor}
+
+* THR DAC BIAS, 1.4 UA PER FIN AT TYPICAL
+* The thr units are biased from a resistor to vdd, not from the bias block. The
+* bias block's current rises with temperature while the clocked pair is
+* strongest at ff_0p735v_m40c, so full scale ran from 217 mV there to beyond the
+* input range at ss_0p665v_125c. The resistor gives 1.7 uA a fin at
+* ff_0p735v_m40c and 1.2 uA at ss_0p665v_125c.
+Rthr vdd nthr {39k*rfactor} $ 11 uA at typical, full scale 257 mV
+Nbdt nthr nthr vss vss nmos_lvt l=20n nfin=8 $ eight fins share 11 uA
+Cnthr nthr vss {20f*cfactor} $ matches Cnloc
 
 * SIGN DECODE
 * The sign bit picks which side's arrays get the unit bias on their gates.
@@ -30,11 +40,11 @@ Cnloc nloc vss {20f*cfactor}
 * capacitance at every code.
 Nthin thr7b thr7 vss vss nmos_lvt l=20n nfin=1 $ static level, minimum size
 Nthip thr7b thr7 vdd vdd pmos_lvt l=20n nfin=1 $ static level, minimum size
-Nthbnn nloc thr7b thbn vss nmos_lvt l=20n nfin=1 $ static, gate node only
-Nthbnp nloc thr7 thbn vdd pmos_lvt l=20n nfin=1 $ static, gate node only
+Nthbnn nthr thr7b thbn vss nmos_lvt l=20n nfin=1 $ static, gate node only
+Nthbnp nthr thr7 thbn vdd pmos_lvt l=20n nfin=1 $ static, gate node only
 Nthbnz thbn thr7 vss vss nmos_lvt l=20n nfin=1 $ turns the din array off
-Nthbpn nloc thr7 thbp vss nmos_lvt l=20n nfin=1 $ static, gate node only
-Nthbpp nloc thr7b thbp vdd pmos_lvt l=20n nfin=1 $ static, gate node only
+Nthbpn nthr thr7 thbp vss nmos_lvt l=20n nfin=1 $ static, gate node only
+Nthbpp nthr thr7b thbp vdd pmos_lvt l=20n nfin=1 $ static, gate node only
 Nthbpz thbp thr7b vss vss nmos_lvt l=20n nfin=1 $ turns the dip array off
 Ntrin trim5b trim5 vss vss nmos_lvt l=20n nfin=1 $ static level, minimum size
 Ntrip trim5b trim5 vdd vdd pmos_lvt l=20n nfin=1 $ static level, minimum size
@@ -64,35 +74,35 @@ Ndmn vdd clkl tn vss nmos_lvt l=20n nfin=16 $ takes four fifths while clk is low
 Ndmp vdd clkl tp vss nmos_lvt l=20n nfin=16 $ matches Ndmn
 
 * THRESHOLD DAC, DIN SIDE
-Nthn0 tn thr0 thn0 vss nmos_lvt l=20n nfin=1 $ 1.7 uA
+Nthn0 tn thr0 thn0 vss nmos_lvt l=20n nfin=1 $ 1.4 uA
 Nthn0a thn0 thbn vss vss nmos_lvt l=20n nfin=1 $ one unit
-Nthn1 tn thr1 thn1 vss nmos_lvt l=20n nfin=1 $ 3.3 uA
+Nthn1 tn thr1 thn1 vss nmos_lvt l=20n nfin=1 $ 2.8 uA
 Nthn1a thn1 thbn vss vss nmos_lvt l=20n nfin=2 $ two units
-Nthn2 tn thr2 thn2 vss nmos_lvt l=20n nfin=1 $ 6.7 uA
+Nthn2 tn thr2 thn2 vss nmos_lvt l=20n nfin=1 $ 5.5 uA
 Nthn2a thn2 thbn vss vss nmos_lvt l=20n nfin=4 $ four units
-Nthn3 tn thr3 thn3 vss nmos_lvt l=20n nfin=1 $ 13 uA
+Nthn3 tn thr3 thn3 vss nmos_lvt l=20n nfin=1 $ 11 uA
 Nthn3a thn3 thbn vss vss nmos_lvt l=20n nfin=8 $ eight units
-Nthn4 tn thr4 thn4 vss nmos_lvt l=20n nfin=1 $ 27 uA
+Nthn4 tn thr4 thn4 vss nmos_lvt l=20n nfin=1 $ 22 uA
 Nthn4a thn4 thbn vss vss nmos_lvt l=20n nfin=16 $ 16 units
-Nthn5 tn thr5 thn5 vss nmos_lvt l=20n nfin=2 $ 53 uA
+Nthn5 tn thr5 thn5 vss nmos_lvt l=20n nfin=2 $ 44 uA
 Nthn5a thn5 thbn vss vss nmos_lvt l=20n nfin=32 $ 32 units
-Nthn6 tn thr6 thn6 vss nmos_lvt l=20n nfin=4 $ 107 uA
+Nthn6 tn thr6 thn6 vss nmos_lvt l=20n nfin=4 $ 88 uA
 Nthn6a thn6 thbn vss vss nmos_lvt l=20n nfin=64 $ 64 units
 
 * THRESHOLD DAC, DIP SIDE
-Nthp0 tp thr0 thp0 vss nmos_lvt l=20n nfin=1 $ 1.7 uA
+Nthp0 tp thr0 thp0 vss nmos_lvt l=20n nfin=1 $ 1.4 uA
 Nthp0a thp0 thbp vss vss nmos_lvt l=20n nfin=1 $ one unit
-Nthp1 tp thr1 thp1 vss nmos_lvt l=20n nfin=1 $ 3.3 uA
+Nthp1 tp thr1 thp1 vss nmos_lvt l=20n nfin=1 $ 2.8 uA
 Nthp1a thp1 thbp vss vss nmos_lvt l=20n nfin=2 $ two units
-Nthp2 tp thr2 thp2 vss nmos_lvt l=20n nfin=1 $ 6.7 uA
+Nthp2 tp thr2 thp2 vss nmos_lvt l=20n nfin=1 $ 5.5 uA
 Nthp2a thp2 thbp vss vss nmos_lvt l=20n nfin=4 $ four units
-Nthp3 tp thr3 thp3 vss nmos_lvt l=20n nfin=1 $ 13 uA
+Nthp3 tp thr3 thp3 vss nmos_lvt l=20n nfin=1 $ 11 uA
 Nthp3a thp3 thbp vss vss nmos_lvt l=20n nfin=8 $ eight units
-Nthp4 tp thr4 thp4 vss nmos_lvt l=20n nfin=1 $ 27 uA
+Nthp4 tp thr4 thp4 vss nmos_lvt l=20n nfin=1 $ 22 uA
 Nthp4a thp4 thbp vss vss nmos_lvt l=20n nfin=16 $ 16 units
-Nthp5 tp thr5 thp5 vss nmos_lvt l=20n nfin=2 $ 53 uA
+Nthp5 tp thr5 thp5 vss nmos_lvt l=20n nfin=2 $ 44 uA
 Nthp5a thp5 thbp vss vss nmos_lvt l=20n nfin=32 $ 32 units
-Nthp6 tp thr6 thp6 vss nmos_lvt l=20n nfin=4 $ 107 uA
+Nthp6 tp thr6 thp6 vss nmos_lvt l=20n nfin=4 $ 88 uA
 Nthp6a thp6 thbp vss vss nmos_lvt l=20n nfin=64 $ 64 units
 
 * TRIM DAC, DIN SIDE
@@ -130,6 +140,7 @@ Cw7 tp vss {0.15f*wirefactor}
 Cw8 clkl vss {0.15f*wirefactor}
 Cw9 pbias vss {0.15f*wirefactor}
 Cw10 nloc vss {0.15f*wirefactor}
+Cw41 nthr vss {0.15f*wirefactor}
 Cw11 thr7b vss {0.15f*wirefactor}
 Cw12 trim5b vss {0.15f*wirefactor}
 Cw13 thbn vss {0.15f*wirefactor}

@@ -74,6 +74,74 @@ Clock-gated steering
    scale was 72 to 87 mV. A static cascode with its gate at vdd and a dump
    gated by the local inverted clock, in a 1:4 ratio, fixed it.
 
+Class levels beyond the thr DAC
+   The gain stage limited at 244 to 309 mV differential at the slicer input
+   over the corners, and a long run sits close to that limit. With its units
+   biased from the bias block, the thr DAC reached only 217 mV at code 127 at
+   ff_0p735v_m40c. At tt_0p700v_25c and ss_0p665v_125c the threshold reached
+   about 296 and 401 mV at code 112, and at code 120 the slicer did not settle
+   on 1 anywhere up to 650 mV. The bias block's current rises with
+   temperature, while the clocked input pair is strongest at ff_0p735v_m40c,
+   so the threshold at a given code spread by 1.8 times over the corners.
+
+   The thr units now take their bias from a 39 kohm resistor to vdd into an
+   eight-fin diode. It gives 1.4 uA a fin at typical, 1.7 uA at
+   ff_0p735v_m40c, where the pair is strongest, and 1.2 uA at
+   ss_0p665v_125c. Trim keeps the bias block's reference. The gain stage's
+   tails carry 0.36 mA instead of 0.6 mA, and R1 rises to 150 ohm to hold the
+   output common mode.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - thr +127, -127
+        - thr +64, +96
+        - Limit, before and now
+        - Limit over the smaller full scale
+      * - tt_0p700v_25c
+        - 257.2, -256.3 mV
+        - 113.2, 171.2 mV
+        - 277.2, 170.6 mV
+        - 0.67
+      * - ss_0p665v_125c
+        - 313.2, -307.8 mV
+        - 130.2, 200.7 mV
+        - 308.8, 201.1 mV
+        - 0.65
+      * - ss_0p665v_m40c
+        - 243.2, -241.8 mV
+        - 101.2, 158.2 mV
+        - 207.3, 125.9 mV
+        - 0.52
+      * - ff_0p735v_m40c
+        - 205.2, -204.3 mV
+        - 99.2, 146.2 mV
+        - 243.9, 148.6 mV
+        - 0.73
+
+   Thresholds are from a slow ramp of one slicer's input per code (0.5 mV a
+   cycle, common mode 0.5 V, the bias block on nbias) in decks run by hand for
+   this note and not kept, read where the slicer decides 1 on every later
+   cycle. At ss_0p665v_125c the decisions alternate
+   over up to 6 mV below that point at the top codes. The limit is the output
+   at +-400 mV differential at the pads in a DC sweep of termination, bias,
+   CTLE, gain stage and four slicer loads, as in ``benches/frontend_ac.sp``.
+   Boost 0 and 7 give the same limit. The front end's DC gain fell by about
+   2.2 dB (3.3 to 4.0 dB in ``benches/frontend_ac.sp``), its peaking at each
+   boost moved by under 0.1 dB, and the slice draws 0.38 mA less at typical.
+   With 300 bits of PRBS7 through the channel at boost 7 into the front end
+   and four clocked slicers (also by hand), the inner eye at the slicer input against zero
+   thresholds is now 240 mV at ss_0p665v_m40c and 273 mV at ss_0p665v_125c
+   (379 and 365 mV before).
+
+   Codes 124 and 127 still lie within 1.5 mV of each other at every corner,
+   and code 124 is up to 1 mV higher at three of them, because bits 0 and 1
+   add less current than the charge on their switched unit nodes takes away.
+   With the 0.15 fF wire loads on those nodes removed, every step from code
+   116 to 126 rose at ff_0p735v_m40c, so this is left to the sizing of the
+   DAC units.
+
 Clock path
 ----------
 
@@ -175,3 +243,73 @@ Demux phase with doubled wires
    ``signoff sim`` of the lane then gave 0 errors in 408 bits at
    ss_0p665v_125c with wirefactor 2 (sample 20.0 to 57.6 ps after a change)
    and at ff_0p735v_m40c (101.7 to 109.0 ps).
+
+Cost of a lane run
+   The first lane's bench cost 55 to 60 CPU-minutes a run: eight transient
+   pulse runs of the front end, one per boost, then 33.5 ns of whole lane at a
+   1 ps step. With eight runs at once the lane alone needed an hour of eight
+   cores. The block figures now come from one DC sweep and eight AC runs of
+   the front end behind the channel (about 17 CPU-seconds), a threshold search
+   on the slicer and a 4.5 ns clock run. The transmitter starts 2 ns before the
+   3 ns settle ends, so the flight time overlaps it, 266 bits are sent (258
+   compared) and the record ends 4.2 ns after the last bit. The whole lane
+   bench, model steps included, took 13.1 CPU-minutes at tt_0p700v_25c
+   (``signoff sim signoff/agrrx.toml lane --corner tt_0p700v_25c --at
+   wirefactor=1.0``).
+
+Time step of the lane
+   The same 272-bit lane at tt_0p700v_25c (boost 7, every code 0, with the
+   kit flip-flops) gave an inner eye of 416.8 mV and 0.864 UI at a 1 ps
+   maximum step and 415.8 mV (0.24% less) and 0.864 UI at 2 ps, with the same
+   latency to 0.2 ps and energy to 0.1%. The 2 ps run cost 1037 CPU-seconds
+   against 1578. On a 32-bit run a 3 ps step moved the slicer input by up to
+   6.1 mV (1.06 mV rms) from the 1 ps run, more than 1% of the eye, against
+   3.6 mV (0.55 mV rms) at 2 ps. The lane runs at 2 ps.
+
+Silent end of a transient
+   A 5 ps maximum step ended the lane's transient at 0.89 ns of 9.5 ns with
+   exit code 0 and no message in the log. Every transient deck now checks
+   that its record reaches the stop time, and a netlist line that ngspice
+   ignores fails the run.
+
+Kit flip-flops in the lane
+   The sixteen extracted ``DFFHQNx1_ASAP7_75t_L`` cells of the gearbox
+   register carry 786 parasitic elements each and took about 40% of the lane's
+   run time (6.5 ns of lane: 177 CPU-seconds without them, 292 with them, on
+   a loaded machine). The demux output is stable for a whole word clock
+   between the ck1 edges, so the flip-flops checked nothing but their hold
+   time. Each output now carries the flip-flop's 0.59 fF D pin, the bench
+   reads the word in the middle of its stable time, and it prints the shortest
+   time an output holds after ck1 (``gearbox_hold_ps``, against the cell's
+   hold time of under 2 ps in the typical Liberty) and the time left before
+   the next edge (``gearbox_setup_ps``).
+
+Logic and model
+---------------
+
+Training window against the PRBS7 period
+   With TRAIN_WORDS at 4 a training window held 128 bits, one more than the
+   PRBS7 period, so each phase saw about half of a class's bits and the same
+   half again in later windows. Sign-sign LMS settled on the median of that
+   half, and the logic bench's case with the reset h1 far above the level
+   trained thr_H two codes from the model's midpoint. A window now holds 8
+   words, two whole periods.
+
+Level at the last reversal
+   A level freezes on its last reversal, at one of the two codes it dithers
+   between, so (s+d)/2 could land up to two codes from the midpoint of the
+   class means (thr_eh -1 against 1 with the typical parameters). The
+   sequencer now keeps the sum of the two codes of the last pair for each
+   level and rounds a quarter of the two sums, and the case passes.
+
+Length of the model's response
+   The symbol response was first kept for 48 UI, where the skin-effect tail
+   is still 0.44 mV and falls by 1/e in about 30 UI, so about 13 mV of tail was
+   dropped from every long run. It is now kept for 112 UI, under the PRBS7
+   period.
+
+Rounding on the response grid
+   At one phase in 64, the model's last tap fell 5e-13 samples past the end
+   of the record and was dropped, which moved that phase's eye by 0.4 mV and
+   the chosen phase by one grid step. Positions within 1e-6 of a grid point
+   now count as on it.

@@ -156,3 +156,11 @@ def test_clock_figures_known_answers():
 def test_clock_figures_need_enough_periods():
     with pytest.raises(ValueError):
         blocks.clock_figures(clock_record(45e-12, 0.5, periods=2), VDD, 2 * UI, 0.2e-9)
+
+
+def test_common_mode_at_zero_input():
+    vin = np.arange(-0.8, 0.8001, 0.01)
+    table = {"vin": vin, "vout": 0.2 * np.tanh(vin), "vcm": 0.52 - 0.01 * vin ** 2 + 0.002 * vin}
+    assert blocks.common_mode(table) == pytest.approx(0.52, abs=1e-6)
+    with pytest.raises(KeyError):
+        blocks.common_mode({"vin": vin, "vout": vin})

@@ -8,7 +8,7 @@ def measured():
     waves = [np.linspace(0, 0.2, 3072) * (boost + 1) for boost in range(8)]
     thr = [(-127, -0.25), (-64, -0.13), (0, 0.001), (64, 0.13), (127, 0.25)]
     trim = [(-31, -0.06), (0, 0.001), (31, 0.062)]
-    return modelbench.Blocks(1.5e-9, waves, 0.98, 0.28, 0.02, thr, trim, 45.5e-12, 49.8)
+    return modelbench.Blocks(1.5e-9, waves, 0.98, 0.28, 0.02, 0.52, thr, trim, 45.5e-12, 49.8)
 
 
 def test_parameter_file_has_every_item_once():
