@@ -2,8 +2,9 @@ PYTHON ?= python3
 CONFIG := signoff/agrrx.toml
 CORNER ?= tt_0p700v_25c
 SETUP := build/.setup
+RTL := $(wildcard rtl/*.sv)
 
-.PHONY: lane channel clock unit signoff test plots lock clean
+.PHONY: lane lane-wires2x model model-params logic lint channel clock unit signoff test plots lock clean
 
 $(SETUP): requirements.txt
 	@mkdir -p build
@@ -11,7 +12,26 @@ $(SETUP): requirements.txt
 	@touch $@
 
 lane: $(SETUP)
-	signoff sim $(CONFIG) lane --corner $(CORNER)
+	signoff sim $(CONFIG) lane --corner $(CORNER) --at wirefactor=1.0
+
+lane-wires2x: $(SETUP)
+	signoff sim $(CONFIG) lane --corner $(CORNER) --at wirefactor=2.0
+
+model: $(SETUP)
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# The logic bench's typical parameters come from a model bench run at typical.
+model-params: $(SETUP)
+	signoff sim $(CONFIG) model --corner tt_0p700v_25c
+	( echo "# copied by make model-params from the model bench at tt_0p700v_25c"; \
+	  cat build/signoff/agrrx.sim.model/spec/model/tt_0p700v_25c*/model_params.txt ) > tests/cases/model_tt.txt
+
+logic: $(SETUP)
+	signoff sim $(CONFIG) logic
+
+lint:
+	verilator --lint-only -Wall --quiet-stats --top-module rx_logic $(RTL)
+	yosys -q -p "read_slang $(RTL) --top rx_logic; synth -top rx_logic"
 
 channel: $(SETUP)
 	signoff sim $(CONFIG) channel --corner tt_0p700v_25c
@@ -26,13 +46,14 @@ signoff: $(SETUP)
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -q '^SIGNOFF \(PASS\|OPEN\)'
 
-test: unit signoff
+test: unit lint signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
 plots: $(SETUP)
 	$(PYTHON) doc/plots/channel_plot.py
 	$(PYTHON) doc/plots/eye_plot.py
+	$(PYTHON) doc/plots/training_plot.py
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed by reading, before any circuit was designed, and a
-second reading of the plan and the specification followed (rows S1 and S2). Each finding is
+second reading of the plan and the specification followed (rows S1 and S2).
+The landed first lane was then read as a designer would, and the revised
+plan was read again by a reviewer who had no part in it (rows L1 to L11). Each finding is
 kept below with the case that fails, its severity, the fix, and the run that
 covers it. "In place" means the run exists and is part of ``make test``;
 "pending" means the run is not built yet and the item stands in
@@ -38,22 +40,27 @@ covers it. "In place" means the run exists and is part of ``make test``;
      - high
      - Train the two class thresholds directly, each in windows of its own
        class, then h1 = (s+d)/2.
-     - Pending: logic bench cases with reset codes far from the model's.
+     - In place: logic bench cases ``h1_reset_high`` and ``h1_reset_low``
+       (trained thr_H within one code of the model's midpoint), in
+       ``logic_bench_failures``.
    * - R4
      - A 7-bit thr DAC cannot reach the (1,1) data level.
      - high
      - thr is 8 bits sign-magnitude at about 3 mV a step, sums saturate, and
        a level beyond full scale stops with "threshold out of range".
-     - In place: the lane measures the slicer threshold against code on the
-       transistors at every corner. Pending: the model bench's class levels
-       and the logic case.
+     - In place: the model bench measures the thr DAC on the transistors and
+       prints the largest class level over its full scale at every corner
+       (row ``class_level_full_scale``, at most 0.9); logic bench case
+       ``threshold_out_of_range``.
    * - R5
      - An NMOS shunt switch cannot silence a live input during calibration.
      - high
      - cal opens a series transmission gate and closes a shunt transmission
        gate to vcm; the link partner holds electrical idle.
-     - In place by hand: ``benches/cal_residual.sp`` reads under 5 mV at
-       every corner (datasheet). Pending: the logic case "input not quiet".
+     - In place: logic bench case ``input_not_quiet`` (a leak through the cal
+       gates with a live input). By hand: ``benches/cal_residual.sp`` reads
+       under 5 mV at every corner (datasheet); it moves into sign-off with
+       the mismatch bench.
    * - R6
      - Unstaggered demux clocks cost about 580 ps of latency.
      - medium
@@ -95,3 +102,90 @@ covers it. "In place" means the run exists and is part of ``make test``;
        simulated. Against the trim's 64 mV at typical and 50 mV at
        ff_0p735v_m40c that leaves about three sigma, so some lanes cannot be
        trimmed. The mismatch bench must include these devices.
+   * - L1
+     - The gain stage limits the slicer input at about 250 to 290 mV, and the
+       (1,1) class level lies beyond the thr DAC's reach at the fast corner,
+       so training would stop with "threshold out of range".
+     - high
+     - FIX_L1
+     - In place: row ``class_level_full_scale`` (model bench, every corner,
+       every boost) and ``training_time`` at every corner; the model is a
+       Wiener model whose limit comes from a DC sweep.
+   * - L2
+     - Block benches fed nbias from an ideal 100 uA source, so they judged
+       the blocks at currents the lane never has.
+     - medium
+     - The bias block in ``benches/clock.sp``, ``dfe.sp`` and ``slicer.sp``.
+     - In place: the clock and dfe rows at every corner with the bias block.
+   * - L3
+     - The slicer, front-end, cal-residual, demux and offset benches run by
+       hand with their own corner, so CI does not rerun them.
+     - medium
+     - They name the models through ``$PDK_ROOT`` now; each becomes a
+       sign-off bench with own rows.
+     - Pending: with the mismatch bench (the offset bench folds into it).
+   * - L4
+     - The first demux level's capture point is the lane's smallest timing
+       margin (20 ps after a change at ss_0p665v_125c with doubled wires).
+     - medium
+     - The lane prints where the level-1 latch samples at every corner and
+       at wirefactor 2; an own row and the doubled-wire report follow.
+     - Pending: row ``wires2x_report`` in ``signoff/pending``.
+   * - L5
+     - A lane run cost 55 to 60 CPU-minutes, and a CI run on a loaded
+       machine passed the lane's 60-minute limit.
+     - high
+     - Boost and model parameters from AC, DC and a threshold search; 266
+       bits at a 2 ps step; the transmitter starts during the settle; the kit
+       flip-flops replaced by their pin load (design notes "Cost of a lane
+       run", "Time step of the lane").
+     - In place: 13.1 CPU-minutes a lane run at tt_0p700v_25c; the README
+       states the clean-clone CI time.
+   * - L6
+     - At boost 7 h1 is a few mV, so an inverted mux select would pass every
+       lane row.
+     - medium
+     - The lane and the model print the eye with the thresholds at zero
+       beside the trained eye; the dfe bench's worst-pattern rows stay.
+     - In place: ``lane.inner_eye_dfe_off_mv``, ``model.eye_dfe_off_mv``,
+       rows ``dfe_errors`` and ``dfe_loop_margin``; logic bench case
+       ``margin_scan``.
+   * - L7
+     - Calibration stepped trim the wrong way, since a positive trim raises
+       the threshold.
+     - high
+     - Trim moves up when ones outnumber zeros.
+     - In place: logic bench cases ``offset_positive`` and
+       ``offset_negative``; fault ``trim_direction`` reverses it and fails
+       ``logic_bench_failures``.
+   * - L8
+     - The trim DAC's 1-fin units are too small for the 10 mV row.
+     - high
+     - Unit devices sized for mismatch, a step of at most 4 mV over 4.5 sigma.
+     - Pending: ``slicer_offset_trimmed``, ``trim_range`` and the mismatch
+       bench.
+   * - L9
+     - Each slicer's DAC reference spreads its full scale by 25 to 50%, more
+       than the thr headroom.
+     - high
+     - One DAC reference for the four slicers through large devices; thr full
+       scale at least 1.25 times the largest class level.
+     - Pending: with the mismatch bench, which checks that each seed's H
+       slicers reach the trained levels.
+   * - L10
+     - "input not quiet" hid "offset out of range" when a slicer's offset
+       passed the trim range.
+     - medium
+     - The same side at both ends is "offset out of range", a density
+       between 10% and 90% at an end "input not quiet", the reversed sides
+       "trim polarity".
+     - In place: logic bench cases ``offset_out_of_range``,
+       ``input_not_quiet`` and ``trim_polarity``.
+   * - L11
+     - A CTLE resistor fault is measured and followed by the model, so it
+       moves no model row.
+     - medium
+     - The model-row fault scales the gain stage's loads so that the limit
+       passes the thr DAC's reach.
+     - In place: fault ``gain_load`` fails ``training_time`` on the patched
+       copy.
