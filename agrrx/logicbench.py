@@ -8,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "tests" / "cases" / "model_tt.txt"
 BENCH = ROOT / "benches" / "logic" / "tb_logic.sv"
+HARNESS = (ROOT / "benches" / "common" / "rx_bench_pkg.sv", ROOT / "benches" / "common" / "rx_bench_harness.sv")
 RESET_BENCH = ROOT / "benches" / "logic" / "tb_reset.sv"
 CASE_LINE = re.compile(r"^case (\S+): (pass|FAIL \(.*\))$")
 
@@ -79,13 +80,14 @@ def main():
         raise SystemExit("logicbench: SIGNOFF_DIR is not set; run it through signoff")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for path in (PARAMS, BENCH, RESET_BENCH):
+    for path in (PARAMS, BENCH, RESET_BENCH, *HARNESS):
         if not path.is_file():
             raise BenchError(f"{path.relative_to(ROOT)} is missing")
     rtl, models = sources()
+    harness = [str(path) for path in HARNESS]
 
     # Verilator bench on the model
-    run(["verilator", "--binary", "--timing", "-Wall", "-j", "1", "--top-module", "tb_logic", *rtl, *models,
+    run(["verilator", "--binary", "--timing", "-Wall", "-j", "1", "--top-module", "tb_logic", *rtl, *models, *harness,
          str(BENCH), "--Mdir", str(folder / "tb_logic")], folder, "tb_logic_build.log")
     text = run([str(folder / "tb_logic" / "Vtb_logic"), f"+params={PARAMS}"], folder, "tb_logic.log")
     failures, cases, lines = parse_logic(text)

@@ -12,7 +12,8 @@ WORKERS = 2
 NOISE_MV = 1.0            # rms at the slicer input, assumed as in model/budget.py
 CAL_LEAK = 0.0            # the termination's residual with cal high is under 1e-5 of the input
 CLOCK_WINDOW = 1.5e-9
-MODEL_SOURCES = ("rtl/*.sv", "model/*.sv", "benches/model/tb_model.sv")
+MODEL_SOURCES = ("rtl/*.sv", "model/*.sv", "benches/common/rx_bench_pkg.sv", "benches/common/rx_bench_harness.sv",
+                 "benches/model/tb_model.sv")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LINE = re.compile(rf"^(\w+) = ({NUMBER})$")
 
@@ -127,8 +128,13 @@ def build_model(corner):
     tool = shutil.which("verilator")
     if tool is None:
         raise SimulationError("verilator is not installed")
-    # packages before the modules that import them: rtl, then model (rx_analog_pkg sorts first), then the top
-    sources = [str(path) for pattern in MODEL_SOURCES for path in sorted(ROOT.glob(pattern))]
+    # packages before their users: rtl, model (rx_analog_pkg sorts first), bench package, harness, top
+    sources = []
+    for pattern in MODEL_SOURCES:
+        found = sorted(ROOT.glob(pattern))
+        if not found:
+            raise SimulationError(f"no model source matches {pattern}")
+        sources += [str(path) for path in found]
     folder = corner.folder / "verilator"
     command = [tool, "--binary", "--timing", "-Wall", "-j", "1", "--top-module", "tb_model",
                "--Mdir", str(folder), "-o", "tb_model"] + sources

@@ -71,3 +71,10 @@ def test_missing_tool_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(logicbench.shutil, "which", lambda name: None)
     with pytest.raises(BenchError, match="not installed"):
         logicbench.run(["verilator", "--version"], tmp_path, "version.log")
+
+
+def test_missing_harness_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(logicbench, "HARNESS", (logicbench.ROOT / "benches" / "common" / "nothing.sv",))
+    with pytest.raises(BenchError, match="nothing.sv is missing"):
+        logicbench.main()

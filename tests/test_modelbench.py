@@ -40,3 +40,8 @@ def test_figures_parse_strictly():
         modelbench.parse_figures("boost = seven\n", ("boost",))
     with pytest.raises(ValueError):
         modelbench.parse_figures("boost = nan\n", ("boost",))
+
+
+def test_every_model_source_is_there():
+    for pattern in modelbench.MODEL_SOURCES:
+        assert sorted(modelbench.ROOT.glob(pattern)), pattern

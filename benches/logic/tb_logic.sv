@@ -1,197 +1,9 @@
 // Self-checking logic bench: rx_logic closes its loops around the real-number slice.
 module tb_logic;
   import rx_analog_pkg::*;
+  import rx_bench_pkg::*;
 
-  localparam int WordClockLimit = 20000;
-
-  localparam logic [11:0] AddrCtrl         = 12'h000;
-  localparam logic [11:0] AddrStatus       = 12'h004;
-  localparam logic [11:0] AddrBoost        = 12'h008;
-  localparam logic [11:0] AddrCalTimeout   = 12'h00C;
-  localparam logic [11:0] AddrLockTimeout  = 12'h010;
-  localparam logic [11:0] AddrTrainTimeout = 12'h014;
-  localparam logic [11:0] AddrWindow       = 12'h018;
-  localparam logic [11:0] AddrReversals    = 12'h01C;
-  localparam logic [11:0] AddrResetLevel   = 12'h020;
-  localparam logic [11:0] AddrTrim         = 12'h024;
-  localparam logic [11:0] AddrThrE         = 12'h028;
-  localparam logic [11:0] AddrThrO         = 12'h02C;
-  localparam logic [11:0] AddrLevelE       = 12'h030;
-  localparam logic [11:0] AddrLevelO       = 12'h034;
-  localparam logic [11:0] AddrCycles       = 12'h038;
-  localparam logic [11:0] AddrPrbs         = 12'h03C;
-  localparam logic [11:0] AddrMargin       = 12'h040;
-  localparam logic [11:0] AddrTable        = 12'h100;
-
-  localparam int StateHold = 6;
-  localparam int CauseTrimPolarity = 1;
-  localparam int CauseOffsetRange = 2;
-  localparam int CauseNotQuiet = 3;
-  localparam int CauseNoLock = 5;
-  localparam int CauseThresholdRange = 6;
-
-  // CLOCKS AND RESET
-  // clk_word toggles on every rising edge of clk_demux, so their rising edges line up
-  logic clk_demux;
-  logic clk_word;
-  logic rst_n;
-
-  initial begin
-    clk_demux = 1'b0;
-    clk_word = 1'b0;
-    forever begin
-      #500ps;
-      clk_demux = 1'b1;
-      clk_word = ~clk_word;
-      #500ps;
-      clk_demux = 1'b0;
-    end
-  end
-
-  // APB3
-  logic        psel;
-  logic        penable;
-  logic        pwrite;
-  logic [11:0] paddr;
-  logic [31:0] pwdata;
-  logic [31:0] prdata;
-  logic        pready;
-  logic        pslverr;
-
-  // Inputs change on falling edges, away from the rising edges where rx_logic samples them
-  task automatic apb_access(input logic write, input logic [11:0] address, input logic [31:0] value,
-                            output logic [31:0] read_value, output logic error);
-    @(negedge clk_word);
-    psel = 1'b1;
-    penable = 1'b0;
-    pwrite = write;
-    paddr = address;
-    pwdata = value;
-    @(negedge clk_word);
-    penable = 1'b1;
-    #250ps;
-    if (!pready) $fatal(1, "APB access to 0x%03h saw pready low", address);
-    read_value = prdata;
-    error = pslverr;
-    @(negedge clk_word);
-    psel = 1'b0;
-    penable = 1'b0;
-    pwrite = 1'b0;
-  endtask
-
-  // TRANSMITTER
-  typedef enum int {
-    PatternPrbs7,                              // x^7 + x^6 + 1 from seed 0x7F
-    PatternPrbs31,                             // x^31 + x^28 + 1 from all ones
-    Pattern0011
-  } pattern_e;
-
-  pattern_e    pattern;
-  bit          send_during_cal;
-  int          flip_edge;                      // clk_demux edge whose bit 5 is sent inverted, -1 for none
-  int          tx_edge;
-  logic [30:0] tx_state;
-  logic [15:0] tx_bits;
-
-  function automatic logic [46:0] pattern_step(pattern_e kind, logic [30:0] state);
-    logic [15:0] bits;
-    for (int i = 0; i < 16; i++) begin
-      case (kind)
-        PatternPrbs7: begin
-          bits[i] = state[6] ^ state[5];
-          state = {24'd0, state[5:0], bits[i]};
-        end
-        PatternPrbs31: begin
-          bits[i] = state[30] ^ state[27];
-          state = {state[29:0], bits[i]};
-        end
-        default: begin
-          bits[i] = state[1];
-          state = {29'd0, state[1:0] + 2'd1};
-        end
-      endcase
-    end
-    return {state, bits};
-  endfunction
-
-  always_ff @(posedge clk_demux or negedge rst_n) begin
-    if (!rst_n) begin
-      tx_state <= pattern == PatternPrbs7 ? 31'h7F : (pattern == PatternPrbs31 ? '1 : '0);
-      tx_bits <= '0;
-      tx_edge <= 0;
-    end else begin
-      {tx_state, tx_bits} <= pattern_step(pattern, tx_state) ^ {31'd0, tx_edge == flip_edge ? 16'h0020 : 16'h0};
-      tx_edge <= tx_edge + 1;
-    end
-  end
-
-  // DEVICES
-  real         tau_ps;
-  logic [31:0] word;
-  logic        lock;
-  logic        done;
-  logic        fail;
-  logic [2:0]  boost;
-  logic        cal;
-  logic [1:0]  force_e;
-  logic [1:0]  force_o;
-  logic [5:0]  trim_eh, trim_el, trim_oh, trim_ol;
-  logic [7:0]  thr_eh, thr_el, thr_oh, thr_ol;
-  logic [15:0] data;
-
-  rx_logic dut (
-    .clk_demux_i (clk_demux),
-    .clk_word_i  (clk_word),
-    .rst_ni      (rst_n),
-    .psel_i      (psel),
-    .penable_i   (penable),
-    .pwrite_i    (pwrite),
-    .paddr_i     (paddr),
-    .pwdata_i    (pwdata),
-    .prdata_o    (prdata),
-    .pready_o    (pready),
-    .pslverr_o   (pslverr),
-    .data_i      (data),
-    .word_o      (word),
-    .lock_o      (lock),
-    .done_o      (done),
-    .fail_o      (fail),
-    .boost_o     (boost),
-    .cal_o       (cal),
-    .force_e_o   (force_e),
-    .force_o_o   (force_o),
-    .trim_eh_o   (trim_eh),
-    .trim_el_o   (trim_el),
-    .trim_oh_o   (trim_oh),
-    .trim_ol_o   (trim_ol),
-    .thr_eh_o    (thr_eh),
-    .thr_el_o    (thr_el),
-    .thr_oh_o    (thr_oh),
-    .thr_ol_o    (thr_ol)
-  );
-
-  rx_slice_model slice (
-    .clk_demux_i (clk_demux),
-    .tx_bits_i   (tx_bits),
-    .tx_idle_i   (cal && !send_during_cal),
-    .tau_ps_i    (tau_ps),
-    .boost_i     (boost),
-    .cal_i       (cal),
-    .force_e_i   (force_e),
-    .force_o_i   (force_o),
-    .trim_eh_i   (trim_eh),
-    .trim_el_i   (trim_el),
-    .trim_oh_i   (trim_oh),
-    .trim_ol_i   (trim_ol),
-    .thr_eh_i    (thr_eh),
-    .thr_el_i    (thr_el),
-    .thr_oh_i    (thr_oh),
-    .thr_ol_i    (thr_ol),
-    .data_o      (data)
-  );
-
-  logic unused_word;
-  assign unused_word = ^{word, lock};
+  rx_bench_harness harness ();
 
   // CASE BOOKKEEPING
   model_params_t params;
@@ -219,15 +31,12 @@ module tb_logic;
   task automatic begin_case(string name, pattern_e kind = PatternPrbs7, bit set_boost = 1'b1);
     case_name = name;
     case_notes = "";
-    @(negedge clk_word);
-    rst_n = 1'b0;
-    slice.load(params);
-    pattern = kind;
-    send_during_cal = 1'b0;
-    flip_edge = -1;
-    repeat (4) @(negedge clk_word);
-    rst_n = 1'b1;
-    repeat (4) @(negedge clk_word);
+    harness.hold_reset();
+    harness.slice.load(params);
+    harness.pattern = kind;
+    harness.send_during_cal = 1'b0;
+    harness.flip_edge = -1;
+    harness.release_reset();
     if (set_boost) write_register(AddrBoost, 32'(chosen_boost));
   endtask
 
@@ -235,32 +44,24 @@ module tb_logic;
   task automatic write_register(input logic [11:0] address, input logic [31:0] value);
     logic [31:0] unused_read_value;
     logic        error;
-    apb_access(1'b1, address, value, unused_read_value, error);
+    harness.apb_access(1'b1, address, value, unused_read_value, error);
     check(!error, $sformatf("write to 0x%03h returned PSLVERR", address));
   endtask
 
   task automatic read_register(input logic [11:0] address, output logic [31:0] value);
     logic error;
-    apb_access(1'b0, address, '0, value, error);
+    harness.apb_access(1'b0, address, '0, value, error);
     check(!error, $sformatf("read of 0x%03h returned PSLVERR", address));
   endtask
 
-  function automatic int field(logic [31:0] value, int low, int width);
-    int code = int'((value >> low) & ((32'd1 << width) - 32'd1));
-    return code >= (1 << (width - 1)) ? code - (1 << width) : code;
-  endfunction
-
-  // Codes in register order: eh, el, oh, ol
   task automatic read_codes(output int trim[4], output int thr[4]);
-    logic [31:0] value;
-    read_register(AddrTrim, value);
-    foreach (trim[i]) trim[i] = field(value, 8 * i, 6);
-    read_register(AddrThrE, value);
-    thr[0] = field(value, 0, 8);
-    thr[1] = field(value, 8, 8);
-    read_register(AddrThrO, value);
-    thr[2] = field(value, 0, 8);
-    thr[3] = field(value, 8, 8);
+    logic [31:0] trim_value;
+    logic [31:0] thr_even;
+    logic [31:0] thr_odd;
+    read_register(AddrTrim, trim_value);
+    read_register(AddrThrE, thr_even);
+    read_register(AddrThrO, thr_odd);
+    decode_codes(trim_value, thr_even, thr_odd, trim, thr);
   endtask
 
   typedef struct {
@@ -299,22 +100,23 @@ module tb_logic;
 
   // SEQUENCE
   task automatic wait_words(int count);
-    repeat (count) @(negedge clk_word);
+    repeat (count) @(negedge harness.clk_word);
   endtask
 
   // START, then wait for DONE or FAIL; returns STATUS
   task automatic run_sequence(input logic [31:0] control, output status_t status);
     int words = 0;
     write_register(AddrCtrl, control);
-    while (!done && !fail && words < WordClockLimit) begin
-      @(negedge clk_word);
+    while (!harness.done && !harness.fail && words < WordClockLimit) begin
+      @(negedge harness.clk_word);
       words++;
     end
     read_status(status);
-    check(done || fail, $sformatf("neither DONE nor FAIL after %0d word clocks, %s", words, describe(status)));
+    check(harness.done || harness.fail,
+          $sformatf("neither DONE nor FAIL after %0d word clocks, %s", words, describe(status)));
   endtask
 
-  task automatic expect_failure(int cause, int slicer_index);
+  task automatic expect_failure(cause_e cause, int slicer_index);
     status_t status;
     run_sequence(32'h1, status);
     check(status.fail && !status.done && status.cause == cause && (slicer_index < 0 || status.slicer == slicer_index),
@@ -324,10 +126,10 @@ module tb_logic;
   // MODEL REFERENCES
   function automatic real threshold_of(int slicer_index, int thr, int trim);
     case (slicer_index)
-      0: return slice.slicer_eh.threshold_at(thr, trim);
-      1: return slice.slicer_el.threshold_at(thr, trim);
-      2: return slice.slicer_oh.threshold_at(thr, trim);
-      default: return slice.slicer_ol.threshold_at(thr, trim);
+      0: return harness.slice.slicer_eh.threshold_at(thr, trim);
+      1: return harness.slice.slicer_el.threshold_at(thr, trim);
+      2: return harness.slice.slicer_oh.threshold_at(thr, trim);
+      default: return harness.slice.slicer_ol.threshold_at(thr, trim);
     endcase
   endfunction
 
@@ -351,7 +153,7 @@ module tb_logic;
     real level[4];
     real midpoint_mv;
     int  best = -127;
-    slice.levels_at(chosen_boost, phase_ps, level);
+    harness.slice.levels_at(chosen_boost, phase_ps, level);
     midpoint_mv = 0.5 * (level[3] + level[2]);
     for (int code = -126; code <= 127; code++)
       if (absolute(threshold_of(slicer_index, code, trim) - midpoint_mv)
@@ -360,10 +162,10 @@ module tb_logic;
   endfunction
 
   task automatic set_offsets(real eh, real el, real oh, real ol);
-    slice.slicer_eh.offset_mv = eh;
-    slice.slicer_el.offset_mv = el;
-    slice.slicer_oh.offset_mv = oh;
-    slice.slicer_ol.offset_mv = ol;
+    harness.slice.slicer_eh.offset_mv = eh;
+    harness.slice.slicer_el.offset_mv = el;
+    harness.slice.slicer_oh.offset_mv = oh;
+    harness.slice.slicer_ol.offset_mv = ol;
   endtask
 
   // CASES
@@ -399,8 +201,8 @@ module tb_logic;
     run_sequence(32'h1, status);
     check(status.done, describe(status));
     read_codes(trim, thr);
-    target_even = midpoint_code(0, trim[0], slice.even_ps);
-    target_odd = midpoint_code(2, trim[2], slice.odd_ps);
+    target_even = midpoint_code(0, trim[0], harness.slice.even_ps);
+    target_odd = midpoint_code(2, trim[2], harness.slice.odd_ps);
     check(thr[0] - target_even <= 1 && target_even - thr[0] <= 1,
           $sformatf("thr_eh %0d, model midpoint code %0d", thr[0], target_even));
     check(thr[2] - target_odd <= 1 && target_odd - thr[2] <= 1,
@@ -437,25 +239,25 @@ module tb_logic;
   task automatic case_offset_out_of_range();
     begin_case("offset_out_of_range");
     // beyond the trim's reach of about 63 mV
-    slice.slicer_eh.offset_mv = 90.0;
+    harness.slice.slicer_eh.offset_mv = 90.0;
     expect_failure(CauseOffsetRange, 0);
     end_case();
   endtask
 
   task automatic case_input_not_quiet();
     begin_case("input_not_quiet");
-    send_during_cal = 1'b1;
-    slice.frontend.cal_leak = 0.5;
+    harness.send_during_cal = 1'b1;
+    harness.slice.frontend.cal_leak = 0.5;
     expect_failure(CauseNotQuiet, -1);
     end_case();
   endtask
 
   task automatic case_trim_polarity();
     begin_case("trim_polarity");
-    slice.slicer_eh.trim_sign = -1;
-    slice.slicer_el.trim_sign = -1;
-    slice.slicer_oh.trim_sign = -1;
-    slice.slicer_ol.trim_sign = -1;
+    harness.slice.slicer_eh.trim_sign = -1;
+    harness.slice.slicer_el.trim_sign = -1;
+    harness.slice.slicer_oh.trim_sign = -1;
+    harness.slice.slicer_ol.trim_sign = -1;
     expect_failure(CauseTrimPolarity, -1);
     end_case();
   endtask
@@ -463,14 +265,14 @@ module tb_logic;
   task automatic case_threshold_out_of_range();
     real level[4];
     begin_case("threshold_out_of_range");
-    slice.slicer_eh.thr_scale = 0.5;
-    slice.slicer_el.thr_scale = 0.5;
-    slice.slicer_oh.thr_scale = 0.5;
-    slice.slicer_ol.thr_scale = 0.5;
-    slice.levels_at(chosen_boost, tau_ps, level);
-    check(level[3] > slice.slicer_eh.full_scale_mv(),
+    harness.slice.slicer_eh.thr_scale = 0.5;
+    harness.slice.slicer_el.thr_scale = 0.5;
+    harness.slice.slicer_oh.thr_scale = 0.5;
+    harness.slice.slicer_ol.thr_scale = 0.5;
+    harness.slice.levels_at(chosen_boost, harness.tau_ps, level);
+    check(level[3] > harness.slice.slicer_eh.full_scale_mv(),
           $sformatf("the (1,1) level %.1f mV lies inside the scaled full scale %.1f mV", level[3],
-                    slice.slicer_eh.full_scale_mv()));
+                    harness.slice.slicer_eh.full_scale_mv()));
     expect_failure(CauseThresholdRange, -1);
     end_case();
   endtask
@@ -501,15 +303,15 @@ module tb_logic;
     foreach (read_only[i]) read_register(read_only[i], read_only_before[i]);
 
     foreach (unmapped[i]) begin
-      apb_access(1'b1, unmapped[i], '1, value, error);
+      harness.apb_access(1'b1, unmapped[i], '1, value, error);
       check(error, $sformatf("write to unmapped 0x%03h returned no PSLVERR", unmapped[i]));
     end
     foreach (read_only[i]) begin
-      apb_access(1'b1, read_only[i], '1, value, error);
+      harness.apb_access(1'b1, read_only[i], '1, value, error);
       check(error, $sformatf("write to read-only 0x%03h returned no PSLVERR", read_only[i]));
     end
     foreach (unmapped[i]) begin
-      apb_access(1'b0, unmapped[i], '0, value, error);
+      harness.apb_access(1'b0, unmapped[i], '0, value, error);
       check(error, $sformatf("read of unmapped 0x%03h returned no PSLVERR", unmapped[i]));
       check(value == '0, $sformatf("read of unmapped 0x%03h returned 0x%08h", unmapped[i], value));
     end
@@ -568,7 +370,7 @@ module tb_logic;
     wait_words(200);
     read_count(AddrPrbs, errors);
     check(errors == 0, $sformatf("%0d errors before the flipped bit", errors));
-    flip_edge = tx_edge + 4;
+    harness.flip_edge = harness.tx_edge + 4;
     wait_words(200);
     read_count(AddrPrbs, errors);
     check(errors == 1, $sformatf("%0d errors for one flipped bit", errors));
@@ -627,16 +429,6 @@ module tb_logic;
     real   positive[4];
     real   negative[4];
 
-    rst_n = 1'b0;
-    psel = 1'b0;
-    penable = 1'b0;
-    pwrite = 1'b0;
-    paddr = '0;
-    pwdata = '0;
-    tau_ps = 0.0;
-    pattern = PatternPrbs7;
-    send_during_cal = 1'b0;
-    flip_edge = -1;
     cases = 0;
     failures = 0;
     positive = '{20.0, 14.0, 26.0, 8.0};
@@ -644,9 +436,10 @@ module tb_logic;
 
     if (!$value$plusargs("params=%s", path)) $fatal(1, "+params=FILE is missing");
     params = read_params(path);
-    slice.load(params);
-    slice.survey(chosen_boost, tau_ps, largest_level_mv);
-    $display("model: boost %0d, phase %.3f ps, largest class level %.1f mV", chosen_boost, tau_ps, largest_level_mv);
+    harness.slice.load(params);
+    harness.slice.survey(chosen_boost, harness.tau_ps, largest_level_mv);
+    $display("model: boost %0d, phase %.3f ps, largest class level %.1f mV", chosen_boost, harness.tau_ps,
+             largest_level_mv);
 
     case_normal();
     case_h1_reset("h1_reset_high", 60);

@@ -1,172 +1,23 @@
 // Model bench: rx_logic calibrates and trains the real-number slice, then the model judges the codes.
 module tb_model;
   import rx_analog_pkg::*;
+  import rx_bench_pkg::*;
 
-  localparam int WordClockLimit = 20000;
+  rx_bench_harness harness ();
 
-  localparam logic [11:0] AddrCtrl    = 12'h000;
-  localparam logic [11:0] AddrStatus  = 12'h004;
-  localparam logic [11:0] AddrBoost   = 12'h008;
-  localparam logic [11:0] AddrTrim    = 12'h024;
-  localparam logic [11:0] AddrThrE    = 12'h028;
-  localparam logic [11:0] AddrThrO    = 12'h02C;
-  localparam logic [11:0] AddrLevelE  = 12'h030;
-  localparam logic [11:0] AddrLevelO  = 12'h034;
-  localparam logic [11:0] AddrCycles  = 12'h038;
-
-  // CLOCKS AND RESET
-  // clk_word toggles on every rising edge of clk_demux, so their rising edges line up
-  logic clk_demux;
-  logic clk_word;
-  logic rst_n;
-
-  initial begin
-    clk_demux = 1'b0;
-    clk_word = 1'b0;
-    forever begin
-      #500ps;
-      clk_demux = 1'b1;
-      clk_word = ~clk_word;
-      #500ps;
-      clk_demux = 1'b0;
-    end
-  end
-
-  // APB3
-  logic        psel;
-  logic        penable;
-  logic        pwrite;
-  logic [11:0] paddr;
-  logic [31:0] pwdata;
-  logic [31:0] prdata;
-  logic        pready;
-  logic        pslverr;
-
-  // Inputs change on falling edges, away from the rising edges where rx_logic samples them
-  task automatic apb_access(input logic write, input logic [11:0] address, input logic [31:0] value,
-                            output logic [31:0] read_value, output logic error);
-    @(negedge clk_word);
-    psel = 1'b1;
-    penable = 1'b0;
-    pwrite = write;
-    paddr = address;
-    pwdata = value;
-    @(negedge clk_word);
-    penable = 1'b1;
-    #250ps;
-    if (!pready) $fatal(1, "APB access to 0x%03h saw pready low", address);
-    read_value = prdata;
-    error = pslverr;
-    @(negedge clk_word);
-    psel = 1'b0;
-    penable = 1'b0;
-    pwrite = 1'b0;
-  endtask
-
+  // REGISTER ACCESS
   task automatic apb_write(input logic [11:0] address, input logic [31:0] value);
     logic [31:0] unused_read_value;
     logic        error;
-    apb_access(1'b1, address, value, unused_read_value, error);
+    harness.apb_access(1'b1, address, value, unused_read_value, error);
     if (error) $fatal(1, "APB write to 0x%03h returned PSLVERR", address);
   endtask
 
   task automatic apb_read(input logic [11:0] address, output logic [31:0] value);
     logic error;
-    apb_access(1'b0, address, '0, value, error);
+    harness.apb_access(1'b0, address, '0, value, error);
     if (error) $fatal(1, "APB read of 0x%03h returned PSLVERR", address);
   endtask
-
-  // TRANSMITTER
-  // PRBS7 from seed 0x7F, b[n] = b[n-7] ^ b[n-6], sixteen bits a clk_demux cycle, bit 0 first
-  logic [6:0]  tx_state;
-  logic [15:0] tx_bits;
-
-  function automatic logic [22:0] prbs7_step(logic [6:0] state);
-    logic [15:0] bits;
-    for (int i = 0; i < 16; i++) begin
-      bits[i] = state[6] ^ state[5];
-      state = {state[5:0], bits[i]};
-    end
-    return {state, bits};
-  endfunction
-
-  always_ff @(posedge clk_demux or negedge rst_n) begin
-    if (!rst_n) begin
-      tx_state <= 7'h7F;
-      tx_bits <= '0;
-    end else begin
-      {tx_state, tx_bits} <= prbs7_step(tx_state);
-    end
-  end
-
-  // DEVICES
-  real         tau_ps;
-  logic [31:0] word;
-  logic        lock;
-  logic        done;
-  logic        fail;
-  logic [2:0]  boost;
-  logic        cal;
-  logic [1:0]  force_e;
-  logic [1:0]  force_o;
-  logic [5:0]  trim_eh, trim_el, trim_oh, trim_ol;
-  logic [7:0]  thr_eh, thr_el, thr_oh, thr_ol;
-  logic [15:0] data;
-
-  rx_logic dut (
-    .clk_demux_i (clk_demux),
-    .clk_word_i  (clk_word),
-    .rst_ni      (rst_n),
-    .psel_i      (psel),
-    .penable_i   (penable),
-    .pwrite_i    (pwrite),
-    .paddr_i     (paddr),
-    .pwdata_i    (pwdata),
-    .prdata_o    (prdata),
-    .pready_o    (pready),
-    .pslverr_o   (pslverr),
-    .data_i      (data),
-    .word_o      (word),
-    .lock_o      (lock),
-    .done_o      (done),
-    .fail_o      (fail),
-    .boost_o     (boost),
-    .cal_o       (cal),
-    .force_e_o   (force_e),
-    .force_o_o   (force_o),
-    .trim_eh_o   (trim_eh),
-    .trim_el_o   (trim_el),
-    .trim_oh_o   (trim_oh),
-    .trim_ol_o   (trim_ol),
-    .thr_eh_o    (thr_eh),
-    .thr_el_o    (thr_el),
-    .thr_oh_o    (thr_oh),
-    .thr_ol_o    (thr_ol)
-  );
-
-  rx_slice_model slice (
-    .clk_demux_i (clk_demux),
-    .tx_bits_i   (tx_bits),
-    .tx_idle_i   (cal),
-    .tau_ps_i    (tau_ps),
-    .boost_i     (boost),
-    .cal_i       (cal),
-    .force_e_i   (force_e),
-    .force_o_i   (force_o),
-    .trim_eh_i   (trim_eh),
-    .trim_el_i   (trim_el),
-    .trim_oh_i   (trim_oh),
-    .trim_ol_i   (trim_ol),
-    .thr_eh_i    (thr_eh),
-    .thr_el_i    (thr_el),
-    .thr_oh_i    (thr_oh),
-    .thr_ol_i    (thr_ol),
-    .data_o      (data)
-  );
-
-  // The received word is checked inside rx_logic; the bench only reads its registers.
-  logic unused_word;
-  assign unused_word = ^{word, lock};
 
   // RESULTS
   int result_file;
@@ -175,11 +26,6 @@ module tb_model;
     $display("%s = %s", name, value);
     if (result_file != 0) $fdisplay(result_file, "%s = %s", name, value);
   endtask
-
-  function automatic int field(logic [31:0] value, int low, int width);
-    int code = int'((value >> low) & ((32'd1 << width) - 32'd1));
-    return code >= (1 << (width - 1)) ? code - (1 << width) : code;
-  endfunction
 
   // TRACE
   int            trace_file;
@@ -190,26 +36,30 @@ module tb_model;
 
   // state and codes as the slice sees them, eh oh el ol
   logic [58:0]   trace_now;
-  assign trace_now = {dut.state, trim_eh, trim_oh, trim_el, trim_ol, thr_eh, thr_oh, thr_el, thr_ol};
+  assign trace_now = {harness.dut.state, harness.trim_eh, harness.trim_oh, harness.trim_el, harness.trim_ol,
+                      harness.thr_eh, harness.thr_oh, harness.thr_el, harness.thr_ol};
 
-  always @(negedge clk_word) begin
+  always @(negedge harness.clk_word) begin
     if (tracing && trace_file != 0 && (!traced || trace_now != last_trace))
       $fdisplay(trace_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", word_clock, trace_now[58:56],
-                from_sign_magnitude({2'b00, trim_eh}, 6), from_sign_magnitude({2'b00, trim_oh}, 6),
-                from_sign_magnitude({2'b00, trim_el}, 6), from_sign_magnitude({2'b00, trim_ol}, 6),
-                from_sign_magnitude(thr_eh, 8), from_sign_magnitude(thr_oh, 8),
-                from_sign_magnitude(thr_el, 8), from_sign_magnitude(thr_ol, 8));
+                from_sign_magnitude({2'b00, harness.trim_eh}, 6), from_sign_magnitude({2'b00, harness.trim_oh}, 6),
+                from_sign_magnitude({2'b00, harness.trim_el}, 6), from_sign_magnitude({2'b00, harness.trim_ol}, 6),
+                from_sign_magnitude(harness.thr_eh, 8), from_sign_magnitude(harness.thr_oh, 8),
+                from_sign_magnitude(harness.thr_el, 8), from_sign_magnitude(harness.thr_ol, 8));
     traced <= tracing;
     last_trace <= trace_now;
   end
 
-  always @(posedge clk_word) if (tracing) word_clock <= word_clock + 1;
+  always @(posedge harness.clk_word) if (tracing) word_clock <= word_clock + 1;
 
   // TRAINING
   task automatic train(string result_path, string trace_path);
     int          chosen_boost;
     real         largest_level_mv;
     logic [31:0] value;
+    logic [31:0] trim_value;
+    logic [31:0] thr_even;
+    logic [31:0] thr_odd;
     logic        finished;
     logic        failed;
     int          trained_boost;
@@ -220,7 +70,7 @@ module tb_model;
     real         unused_phase_ps;
 
     // boost and phase from the model
-    slice.survey(chosen_boost, tau_ps, largest_level_mv);
+    harness.slice.survey(chosen_boost, harness.tau_ps, largest_level_mv);
 
     result_file = $fopen(result_path, "w");
     if (result_file == 0) $fatal(1, "cannot write the result file '%s'", result_path);
@@ -229,25 +79,22 @@ module tb_model;
       if (trace_file == 0) $fatal(1, "cannot write the trace file '%s'", trace_path);
       $fdisplay(trace_file, "# word_clock state trim_eh trim_oh trim_el trim_ol thr_eh thr_oh thr_el thr_ol");
     end
-    report("class_level_fs", $sformatf("%.4f", largest_level_mv / slice.slicer_eh.full_scale_mv()));
+    report("class_level_fs", $sformatf("%.4f", largest_level_mv / harness.slice.slicer_eh.full_scale_mv()));
 
     // reset, boost, start
-    @(negedge clk_word);
-    rst_n = 1'b0;
-    repeat (4) @(negedge clk_word);
-    rst_n = 1'b1;
-    repeat (4) @(negedge clk_word);
+    harness.hold_reset();
+    harness.release_reset();
     apb_write(AddrBoost, 32'(chosen_boost));
     apb_write(AddrCtrl, 32'h1);
     tracing = 1'b1;
 
-    while (!done && !fail && word_clock < WordClockLimit) @(posedge clk_word);
+    while (!harness.done && !harness.fail && word_clock < WordClockLimit) @(posedge harness.clk_word);
 
     // read back
     apb_read(AddrBoost, value);
     trained_boost = int'(value[2:0]);
     report("boost", $sformatf("%0d", trained_boost));
-    report("phase_ps", $sformatf("%.3f", tau_ps));
+    report("phase_ps", $sformatf("%.3f", harness.tau_ps));
     apb_read(AddrStatus, value);
     finished = value[4];
     failed = value[5];
@@ -258,14 +105,10 @@ module tb_model;
       apb_read(AddrCycles, value);
       report("training_cycles", $sformatf("%0d", value[15:0]));
     end
-    apb_read(AddrTrim, value);
-    foreach (trim[i]) trim[i] = field(value, 8 * i, 6);
-    apb_read(AddrThrE, value);
-    thr[0] = field(value, 0, 8);
-    thr[1] = field(value, 8, 8);
-    apb_read(AddrThrO, value);
-    thr[2] = field(value, 0, 8);
-    thr[3] = field(value, 8, 8);
+    apb_read(AddrTrim, trim_value);
+    apb_read(AddrThrE, thr_even);
+    apb_read(AddrThrO, thr_odd);
+    decode_codes(trim_value, thr_even, thr_odd, trim, thr);
     report("trim_eh", $sformatf("%0d", trim[0]));
     report("trim_el", $sformatf("%0d", trim[1]));
     report("trim_oh", $sformatf("%0d", trim[2]));
@@ -283,11 +126,12 @@ module tb_model;
     tracing = 1'b0;
 
     // model eye at the trained codes of the even slicers, then with both thresholds at 0 mV
-    slice.periodic_eye(trained_boost, slice.slicer_eh.threshold_at(thr[0], trim[0]),
-                       slice.slicer_el.threshold_at(thr[1], trim[1]), height_mv, width_ui, unused_phase_ps);
+    harness.slice.periodic_eye(trained_boost, harness.slice.slicer_eh.threshold_at(thr[0], trim[0]),
+                               harness.slice.slicer_el.threshold_at(thr[1], trim[1]), height_mv, width_ui,
+                               unused_phase_ps);
     report("eye_mv", $sformatf("%.2f", height_mv));
     report("eye_ui", $sformatf("%.4f", width_ui));
-    slice.periodic_eye(trained_boost, 0.0, 0.0, height_mv, width_ui, unused_phase_ps);
+    harness.slice.periodic_eye(trained_boost, 0.0, 0.0, height_mv, width_ui, unused_phase_ps);
     report("eye_dfe_off_mv", $sformatf("%.2f", height_mv));
     report("eye_dfe_off_ui", $sformatf("%.4f", width_ui));
 
@@ -342,10 +186,10 @@ module tb_model;
     trained_boost = result_code(values, "boost", result_path);
     if (trained_boost < 0 || trained_boost >= Boosts)
       $fatal(1, "%s: boost %0d is not 0 to 7", result_path, trained_boost);
-    thr_high = slice.slicer_eh.threshold_at(result_code(values, "thr_eh", result_path),
-                                            result_code(values, "trim_eh", result_path));
-    thr_low = slice.slicer_el.threshold_at(result_code(values, "thr_el", result_path),
-                                           result_code(values, "trim_el", result_path));
+    thr_high = harness.slice.slicer_eh.threshold_at(result_code(values, "thr_eh", result_path),
+                                                    result_code(values, "trim_eh", result_path));
+    thr_low = harness.slice.slicer_el.threshold_at(result_code(values, "thr_el", result_path),
+                                                   result_code(values, "trim_el", result_path));
     if (thr_high < thr_low) $fatal(1, "the trained H threshold lies below the L threshold");
 
     // bits sent
@@ -363,10 +207,12 @@ module tb_model;
     sent_bits = new[sent.size()];
     foreach (sent[i]) sent_bits[i] = sent[i];
 
-    slice.sequence_eye(trained_boost, sent_bits, first, last, thr_high, thr_low, height_mv, width_ui, unused_phase_ps);
+    harness.slice.sequence_eye(trained_boost, sent_bits, first, last, thr_high, thr_low, height_mv, width_ui,
+                               unused_phase_ps);
     $display("lane_eye_mv = %.2f", height_mv);
     $display("lane_eye_ui = %.4f", width_ui);
-    slice.sequence_eye(trained_boost, sent_bits, first, last, 0.0, 0.0, height_mv, width_ui, unused_phase_ps);
+    harness.slice.sequence_eye(trained_boost, sent_bits, first, last, 0.0, 0.0, height_mv, width_ui,
+                               unused_phase_ps);
     $display("lane_eye_dfe_off_mv = %.2f", height_mv);
   endtask
 
@@ -378,13 +224,6 @@ module tb_model;
     string         mode;
     model_params_t params;
 
-    rst_n = 1'b0;
-    psel = 1'b0;
-    penable = 1'b0;
-    pwrite = 1'b0;
-    paddr = '0;
-    pwdata = '0;
-    tau_ps = 0.0;
     trace_path = "";
     mode = "train";
 
@@ -393,7 +232,7 @@ module tb_model;
     void'($value$plusargs("trace=%s", trace_path));
     void'($value$plusargs("mode=%s", mode));
     params = read_params(params_path);
-    slice.load(params);
+    harness.slice.load(params);
 
     case (mode)
       "train": train(result_path, trace_path);
