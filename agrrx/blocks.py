@@ -138,7 +138,7 @@ def responses(tables):
         peaks.append(coarse[int(np.argmax(wave))])
     start = np.floor((min(peaks) - RESPONSE_LEAD_UI * UI) / step) * step
     if start < 0:
-        raise ValueError("the main cursor comes less than the lead before the symbol")
+        raise ValueError(f"the main cursor comes less than {RESPONSE_LEAD_UI} UI after the symbol starts")
     grid = start + np.arange(RESPONSE_UI * SAMPLES_PER_UI) * step
     return float(start), [symbol_response(freq, transfer, grid) for freq, transfer in transfers]
 

@@ -287,6 +287,18 @@ Kit flip-flops in the lane
 Logic and model
 ---------------
 
+The model on channels it was not run on
+   The model is composed from the blocks' own responses and never fitted to
+   the lane's eye, so it must hold on other channels too. Two copies of
+   commit d5695df were run by hand with ``signoff sim signoff/agrrx.toml lane
+   --corner tt_0p700v_25c --at wirefactor=1.0``, each with the board channel
+   changed: 20 loss sections instead of 16 (17.8 dB at 8 GHz), and a 75 ohm,
+   40 ps stretch in each leg after the eighth section (14.9 dB, with
+   reflections). Both gave 0 errors in 258 bits. The model's eye height on
+   the lane's bits was 198.9 against 209.3 mV on the transistors (5.0%) on
+   the longer channel, where the DFE lifts the eye from 191.9 mV with zero
+   thresholds, and 267.4 against 290.6 mV (8.0%) with the reflection.
+
 Training window against the PRBS7 period
    With TRAIN_WORDS at 4 a training window held 128 bits, one more than the
    PRBS7 period, so each phase saw about half of a class's bits and the same
