@@ -1,12 +1,14 @@
 agrrx datasheet
 ===============
 
-agrrx receives one NRZ lane at 16 Gb/s and delivers sixteen bits at 1 GHz to
-the gearbox register. The slice runs from one 0.7 V supply. Its 8 GHz
-half-rate clock arrives differentially at the clock driver, and the three
-demux clocks arrive at their own fixed delays to it. All figures below are
-pre-layout, from transistor-level ngspice runs on the ASAP7 predictive models,
-and each names the run that made it.
+agrrx receives one NRZ lane at 16 Gb/s. The analog slice (``rx_lane``)
+delivers sixteen bits at 1 GHz, and the logic (``rx_logic``) makes the 32-bit
+word at 500 MHz, calibrates and trains the slice and holds its codes. The
+slice runs from one 0.7 V supply. Its 8 GHz half-rate clock arrives
+differentially at the clock driver, and the three demux clocks arrive at their
+own fixed delays to it. All figures below are pre-layout. Each says whether it
+comes from transistor-level ngspice runs on the ASAP7 predictive models
+(schematic) or from the real-number model, and names the run that made it.
 
 Pins of ``rx_lane``
 -------------------
@@ -68,7 +70,7 @@ Clocks
      - Rising edge after the 8 GHz source's rising edge
    * - ``ckp``
      - 8 GHz
-     - set per corner to the eye centre of the pulse runs
+     - set per corner to the model's sampling phase
    * - ``ck4``
      - 4 GHz
      - 275 ps
@@ -86,13 +88,342 @@ rises from 45.7 ps at typical to 84.4 ps at ss_0p665v_125c with doubled wires,
 and the streams change correspondingly later; each slower level follows 85 ps
 behind the faster one.
 
+Logic
+-----
+
+``rx_logic`` is the part a chip team integrates with the slice. It takes the
+sixteen demux bits at 1 GHz, makes the 32-bit word at 500 MHz, checks PRBS7
+or PRBS31, calibrates the slicer offsets, trains the DFE thresholds and holds
+the codes, all under an APB3 register block. It runs on ``clk_demux_i``
+(1 GHz) and ``clk_word_i`` (500 MHz), which come from one divider with their
+rising edges aligned. ``rst_ni`` is asserted asynchronously and released
+synchronously in each clock domain. The RTL is in ``rtl/``, one module a file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 8 58
+
+   * - Port
+     - Dir
+     - Width
+     - Function
+   * - ``clk_demux_i``
+     - in
+     - 1
+     - 1 GHz, rising edges aligned with ``clk_word_i``
+   * - ``clk_word_i``
+     - in
+     - 1
+     - 500 MHz, also the APB clock
+   * - ``rst_ni``
+     - in
+     - 1
+     - reset, active low
+   * - ``psel_i``, ``penable_i``, ``pwrite_i``
+     - in
+     - 1
+     - APB3
+   * - ``paddr_i``
+     - in
+     - 12
+     - APB3 byte address, word aligned
+   * - ``pwdata_i``, ``prdata_o``
+     - in, out
+     - 32
+     - APB3 data; ``prdata_o`` is 0 outside the access phase
+   * - ``pready_o``, ``pslverr_o``
+     - out
+     - 1
+     - APB3; no wait states
+   * - ``data_i``
+     - in
+     - 16
+     - demux bits ``d0`` to ``d15`` of ``rx_lane``, bit 0 the earliest
+   * - ``word_o``
+     - out
+     - 32
+     - received word, bit 0 the earliest
+   * - ``lock_o``, ``done_o``, ``fail_o``
+     - out
+     - 1
+     - PRBS lock, sequence in HOLD, sequence failed
+   * - ``boost_o``, ``cal_o``, ``force_e_o``, ``force_o_o``
+     - out
+     - 3, 1, 2, 2
+     - slice controls, registered
+   * - ``trim_eh_o`` to ``trim_ol_o``
+     - out
+     - 6 each
+     - offset trims, sign-magnitude as the slice's pins
+   * - ``thr_eh_o`` to ``thr_ol_o``
+     - out
+     - 8 each
+     - DFE thresholds, sign-magnitude as the slice's pins
+
+Inside the logic every code is two's complement (thr from -127 to +127, trim
+from -31 to +31); the outputs convert to the slice's sign-magnitude.
+
+Sequence
+~~~~~~~~
+
+CTRL.START runs the sequence below. Every window length counts word clocks,
+and every wait after a code change covers SETTLE_WORDS plus four words of the
+logic's own pipeline (slice register, gearbox, word register, checker).
+
+1. Offset calibration, first of the H slicers (both muxes forced to H), then
+   of the L slicers, two slicers at a time. cal is high, every thr code is 0,
+   and the far end must hold electrical idle. For each slicer the ones
+   density is read at trim -31 and at +31. Over 90% at -31 and under 10% at
+   +31 is the normal case. The reversed sides stop with "trim polarity", the
+   same side at both ends with "offset out of range", and a density between
+   10% and 90% at either end with "input not quiet".
+2. Trim tracking from 0: one code up when ones outnumber zeros over
+   CAL_WORDS words, one down otherwise, until CAL_REVERSALS reversals; the
+   better code of the last pair is kept.
+3. Lock: cal and force are released, thr is set to +H1 and -H1 of
+   RESET_LEVEL in both phases, and the PRBS checker restarts and must lock
+   within LOCK_TIMEOUT.
+4. Training with both muxes forced to H. Each phase trains the class level
+   s of bits that follow a 1 and are 1, and the level d of bits that follow
+   a 1 and are 0, by sign-sign LMS in alternate windows of TRAIN_WORDS words,
+   each one code a window, from H1 + DLEV and H1 - DLEV. A level freezes after
+   TRAIN_REVERSALS reversals and keeps the sum of the two codes it dithers
+   between. Then thr_H = (s + d)/2 and thr_L = -thr_H in each phase (halves
+   away from zero), force is released and the codes are held (HOLD, DONE).
+
+The checker's reference runs free after lock, so the expected bits stay known
+while training corrupts the data. A level that must pass +-127 stops with
+"threshold out of range". CTRL.MARGIN_START runs the margin scan from HOLD:
+all four thresholds move together by (i - 16) times MARGIN.STEP codes for i
+from 0 to 32, and the PRBS errors over MARGIN.WORDS words at each offset go
+into MARGIN_TABLE.
+
+.. list-table::
+   :header-rows: 1
+
+   * - STATE
+     - Name
+     - Time-out (word clocks)
+     - Fail cause on time-out
+   * - 0
+     - IDLE
+     - none
+     -
+   * - 1, 2, 3
+     - CAL_LOW_END, CAL_HIGH_END, CAL_TRACK
+     - CAL_TIMEOUT for each pair of slicers (1024)
+     - 4 calibration time-out
+   * - 4
+     - LOCK
+     - LOCK_TIMEOUT (512)
+     - 5 no lock
+   * - 5
+     - TRAIN
+     - TRAIN_TIMEOUT (6144)
+     - 7 training time-out
+   * - 6
+     - HOLD
+     - none
+     -
+   * - 7
+     - FAIL
+     - none
+     -
+
+The other fail causes are 1 trim polarity, 2 offset out of range, 3 input
+not quiet and 6 threshold out of range. STATUS.SLICER names the slicer (0 eh,
+1 el, 2 oh, 3 ol) for causes 1 to 4 and 6. FAIL releases cal and force and
+keeps the codes; START runs the sequence again from HOLD or FAIL.
+
+Registers
+~~~~~~~~~
+
+Access RW is read-write, RO read-only and W1P a pulse on writing 1 (reads 0).
+A write to an unmapped or read-only address, or a misaligned one, returns
+PSLVERR and changes nothing; a read of an unmapped address returns 0 and
+PSLVERR. Time-outs, windows, reversals and reset levels are taken when the
+sequence starts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 30 12 10 10
+
+   * - Offset
+     - Register
+     - Field
+     - Bits
+     - Reset
+     - Access
+   * - 0x000
+     - CTRL
+     - START / PRBS_SEL (1: PRBS31) / MARGIN_START / PRBS_CLEAR
+     - 0 / 1 / 2 / 3
+     - 0
+     - W1P / RW / W1P / W1P
+   * - 0x004
+     - STATUS
+     - STATE / DONE / FAIL / CAUSE / SLICER / LOCK / MARGIN_BUSY / MARGIN_DONE
+     - 3:0 / 4 / 5 / 10:8 / 13:12 / 16 / 17 / 18
+     - 0
+     - RO
+   * - 0x008
+     - BOOST
+     - BOOST
+     - 2:0
+     - 4
+     - RW
+   * - 0x00C
+     - CAL_TIMEOUT
+     - word clocks
+     - 15:0
+     - 1024
+     - RW
+   * - 0x010
+     - LOCK_TIMEOUT
+     - word clocks
+     - 15:0
+     - 512
+     - RW
+   * - 0x014
+     - TRAIN_TIMEOUT
+     - word clocks
+     - 15:0
+     - 6144
+     - RW
+   * - 0x018
+     - WINDOW
+     - CAL_WORDS / TRAIN_WORDS / SETTLE_WORDS / LOCK_WORDS
+     - 7:0 / 15:8 / 23:16 / 31:24
+     - 4 / 8 / 3 / 8
+     - RW
+   * - 0x01C
+     - REVERSALS
+     - CAL / TRAIN
+     - 3:0 / 7:4
+     - 4 / 6
+     - RW
+   * - 0x020
+     - RESET_LEVEL
+     - H1 / DLEV, signed
+     - 7:0 / 15:8
+     - 0 / 96
+     - RW
+   * - 0x024
+     - TRIM
+     - EH / EL / OH / OL, signed
+     - 5:0 / 13:8 / 21:16 / 29:24
+     - 0
+     - RW
+   * - 0x028
+     - THR_E
+     - EH / EL, signed
+     - 7:0 / 15:8
+     - 0
+     - RW
+   * - 0x02C
+     - THR_O
+     - OH / OL, signed
+     - 7:0 / 15:8
+     - 0
+     - RW
+   * - 0x030
+     - LEVEL_E
+     - S / D, signed
+     - 7:0 / 15:8
+     - 0
+     - RO
+   * - 0x034
+     - LEVEL_O
+     - S / D, signed
+     - 7:0 / 15:8
+     - 0
+     - RO
+   * - 0x038
+     - CYCLES
+     - word clocks from START to HOLD or FAIL, saturating
+     - 15:0
+     - 0
+     - RO
+   * - 0x03C
+     - PRBS
+     - ERRORS, saturating
+     - 15:0
+     - 0
+     - RO
+   * - 0x040
+     - MARGIN
+     - STEP / WORDS
+     - 7:0 / 23:8
+     - 8 / 64
+     - RW
+   * - 0x100 + 4i
+     - MARGIN_TABLE[i], i = 0 to 32
+     - errors at an offset of (i - 16) STEP codes, saturating
+     - 15:0
+     - 0
+     - RO
+
+TRIM, THR_E and THR_O hold the codes that drive the slice; a write overrides
+them until the sequencer writes them again. A write of -32 to a trim field
+or -128 to a thr field is stored as -31 or -127.
+
+Logic bench
+~~~~~~~~~~~
+
+``benches/logic/tb_logic.sv`` runs ``rx_logic`` with the models at the
+typical parameters of ``tests/cases/model_tt.txt`` (copied from a model bench
+run at tt_0p700v_25c) and checks each case itself. ``benches/logic/tb_reset.sv``
+checks in Icarus that no output of ``rx_logic`` is X or Z after reset with every
+input driven.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Case
+     - Checks
+   * - normal
+     - calibration and training reach HOLD within 10,000 word clocks; each
+       trim within one code of the one that cancels its slicer's offset
+   * - h1_reset_high, h1_reset_low
+     - RESET_LEVEL.H1 far above and far below the level; the trained thr_H of
+       each phase within one code of the model's midpoint of the (1,1) and
+       (1,0) class means
+   * - offset_positive, offset_negative
+     - offsets of each sign on the four slicers; each final trim has the
+       sign that cancels the offset and leaves less than one trim step
+   * - offset_out_of_range
+     - an offset beyond the trim range, where calibration cannot succeed;
+       FAIL with "offset out of range"
+   * - input_not_quiet
+     - the far end keeps sending during calibration and half of it leaks
+       through the cal gates; FAIL with "input not quiet"
+   * - trim_polarity
+     - the trim decodes its sign backwards; FAIL with "trim polarity"
+   * - threshold_out_of_range
+     - a class level beyond the thr DAC's full scale; FAIL with "threshold
+       out of range"
+   * - no_lock
+     - a pattern that is no PRBS; FAIL with "no lock" after LOCK_TIMEOUT
+   * - apb_errors
+     - writes to unmapped and read-only addresses return PSLVERR and change
+       no register; unmapped reads return PSLVERR
+   * - register_reset
+     - every register reads its reset value
+   * - prbs31
+     - PRBS31 from the far end: HOLD, lock, and one flipped bit counted once
+   * - margin_scan
+     - the margin table reads no errors at the trained codes and counts that
+       rise on both sides
+
 Block figures
 -------------
 
-These come from the benches named, at the corner named. The channel, clock
-path and DFE rows are from the sign-off run of commit a3d45a5
-(``signoff run signoff/agrrx.toml``, 2026-12-20); the others from the hand-run
-decks named, at the commit that added them.
+These come from the benches named, at the corner named. Rows marked CI are
+from the clean-clone ``bash .ci/run`` of commit 30e1927 (``signoff run
+signoff/agrrx.toml``, 2026-12-20): the channel, clock and dfe benches and the
+block runs of the model bench (``agrrx/blocks.py``). The others are hand runs
+of the decks named, on the circuits of the commit named. All are schematic.
 
 .. list-table::
    :header-rows: 1
@@ -103,162 +434,205 @@ decks named, at the commit that added them.
      - ss_0p665v_125c
      - ss_0p665v_m40c
      - ff_0p735v_m40c
-     - Bench
+     - Bench, run
    * - channel
      - SDD21 at 8 GHz
      - 14.26 dB
      - (bench part)
      -
      -
-     - ``benches/channel.sp``
+     - ``benches/channel.sp``, CI
    * - front end
-     - DC gain, pads to slicer input
-     - 5.93 dB
-     - 6.12 dB
-     - 6.14 dB
-     - 5.49 dB
-     - ``benches/frontend_ac.sp``
+     - DC gain, transmitter source to slicer input through the channel,
+       boost 0
+     - 0.762
+     - 0.742
+     - 0.746
+     - 0.739
+     - model bench DC sweep, CI
    * - front end
-     - peaking at boost 0 and 7
-     - 3.30, 9.81 dB
-     - 3.24, 8.41 dB
-     - 4.43, 10.14 dB
-     - 2.65, 9.83 dB
-     - ``benches/frontend_ac.sp``
+     - limit A of A tanh(x/A) at the slicer input (rms fit error)
+     - 172.9 mV (1.9%)
+     - 203.2 mV (1.1%)
+     - 126.8 mV (1.8%)
+     - 150.0 mV (2.1%)
+     - model bench DC sweep, CI
    * - front end
-     - residual at the slicer input with cal high and live data
-     - 3.4e-6 mV
-     - 3.3e-3 mV
+     - common mode at the slicer input
+     - 0.519 V
+     - 0.465 V
+     - 0.530 V
+     - 0.575 V
+     - model bench DC sweep, CI
+   * - front end
+     - DC gain, pads to slicer input, every boost (against half the source
+       voltage, the wave a matched load sees)
+     - 3.75 dB
+     - 4.03 dB
+     - 3.86 dB
+     - 3.31 dB
+     - ``benches/frontend_ac.sp``, 30e1927
+   * - front end
+     - peaking at 8 GHz over DC, boost 0 and 7
+     - 3.38, 9.90 dB
+     - 3.32, 8.49 dB
+     - 4.53, 10.24 dB
+     - 2.72, 9.91 dB
+     - ``benches/frontend_ac.sp``, 30e1927
+   * - front end
+     - residual at the slicer input with cal high and live data at the
+       pads, boost 7
+     - 2.6e-6 mV
+     - 2.6e-3 mV
      - 2.6e-7 mV
-     - 2.0e-7 mV
-     - ``benches/cal_residual.sp``
+     - 1.6e-7 mV
+     - ``benches/cal_residual.sp``, 30e1927
    * - slicer
-     - threshold at thr +8, +32, +64
-     - 24.9, 71.2, 127.4 mV
-     - 31.9, 83.5, 151.5 mV
-     - 24.9, 72.4, 136.2 mV
-     - 20.2, 57.1, 98.1 mV
-     - ``benches/slicer.sp``
+     - threshold at thr +64, +127
+     - 113.5, 270.5 mV
+     - 127.6, 297.5 mV
+     - 105.5, 270.4 mV
+     - 105.5, 254.9 mV
+     - model bench threshold search, CI
    * - slicer
      - threshold at trim +31
-     - 64.2 mV
-     - 80.6 mV
-     - 65.9 mV
+     - 65.7 mV
+     - 85.2 mV
      - 50.1 mV
-     - ``benches/slicer.sp``
+     - 53.5 mV
+     - model bench threshold search, CI
    * - DFE
-     - loop, CLK to latch output
-     - 33.4 ps
-     - 46.1 ps
-     - 39.2 ps
-     - 26.6 ps
-     - ``benches/dfe.sp``
+     - loop margin, one UI less CLK to D-latch output
+     - 28.9 ps
+     - 16.4 ps
+     - 22.9 ps
+     - 36.3 ps
+     - ``benches/dfe.sp``, CI
    * - clock path
-     - duty at the slicer pins
-     - 49.85%
-     - 49.79%
+     - duty at the slicer pins, worst phase
+     - 49.84%
+     - 49.78%
      - 49.95%
-     - 49.90%
-     - ``benches/clock.sp``
+     - 49.89%
+     - ``benches/clock.sp``, CI
    * - clock path
-     - insertion, far-end swing
-     - 45.5 ps, 250 mVpp
-     - 59.5 ps, 218 mVpp
-     - 55.8 ps, 220 mVpp
-     - 34.9 ps, 273 mVpp
-     - ``benches/clock.sp``
+     - insertion, power
+     - 45.5 ps, 218 uW
+     - 59.5 ps, 195 uW
+     - 55.8 ps, 177 uW
+     - 34.9 ps, 251 uW
+     - ``benches/clock.sp``, CI
    * - demux
      - clock to output, level 3
      - 24.0 ps
      - 30.4 ps
      - 27.5 ps
      - 19.4 ps
-     - ``benches/demux.sp``
+     - ``benches/demux.sp``, at the commit that added it
+
+The thresholds at negative codes mirror those at positive codes to the
+search's resolution; the slicer's residual offset at code 0 is 0.08 to
+0.37 mV. The thr DAC's step is not uniform: code 64 reaches 0.39 to 0.43 of
+code 127's threshold, and code 124 reaches as far as code 127 within 1 mV at
+three corners (row ``thr_top_codes`` in ``signoff/pending``).
 
 Lane figures
 ------------
 
-These come from ``bash .ci/run`` on a clean clone of commit a27e563
-(2026-12-20), which runs ``signoff run signoff/agrrx.toml`` whole: the lane
-bench ``agrrx/lane.py`` at each corner, 416 bits of PRBS7 sent and 408
-compared, schematic. "wf2" is the same corner with every wire capacitance
-doubled.
+These come from the same CI run of commit 30e1927: at each corner the lane
+bench ``agrrx/lane.py`` repeats the model bench's block runs and training,
+then runs the transistor lane on the codes that ``rx_logic`` trained, sends
+266 bits of PRBS7 and compares 258. The lane figures are schematic; the
+model's eye is the model's on the same bits. "wf2" is the same corner with
+every wire capacitance doubled.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Errors / bits
-     - Inner eye
+     - Inner eye, trained / DFE off
+     - Model's eye
      - Latency
      - Energy per bit
-     - Boost, h1, thr high / low
-     - First demux level samples after a change
+     - Training, codes: boost; thr H / L
    * - tt_0p700v_25c
-     - 0 / 408
-     - 422 mV, 0.864 UI
-     - 1.308 ns
-     - 0.130 pJ
-     - 7, 1.1 mV, +0 / +0
-     - 87.5 to 96.9 ps
+     - 0 / 258
+     - 293.3 / 293.7 mV, 0.864 UI
+     - 274.3 mV (6.5%)
+     - 1.307 ns
+     - 0.113 pJ
+     - 891 word clocks; 7; +0 / +0
    * - ss_0p665v_125c
-     - 0 / 408
-     - 375 mV, 0.848 UI
-     - 1.303 ns
-     - 0.122 pJ
-     - 7, 8.4 mV, +2 / -1
-     - 66.2 to 81.3 ps
+     - 0 / 258
+     - 289.3 / 287.3 mV, 0.864 UI
+     - 279.2 mV (3.5%)
+     - 1.304 ns
+     - 0.109 pJ
+     - 906 word clocks; 7; +2 / -2
    * - ss_0p665v_m40c
-     - 0 / 408
-     - 379 mV, 0.816 UI
+     - 0 / 258
+     - 241.3 / 241.5 mV, 0.832 UI
+     - 234.8 mV (2.7%)
      - 1.301 ns
-     - 0.085 pJ
-     - 7, 0.8 mV, +0 / +0
-     - 74.3 to 86.5 ps
+     - 0.074 pJ
+     - 1187 word clocks; 7; +0 / +0
    * - ff_0p735v_m40c
-     - 0 / 408
-     - 372 mV, 0.816 UI
+     - 0 / 258
+     - 259.1 / 260.5 mV, 0.832 UI
+     - 242.0 mV (6.6%)
      - 1.310 ns
-     - 0.143 pJ
-     - 7, 0.8 mV, +0 / +0
-     - 101.7 to 109.0 ps
+     - 0.125 pJ
+     - 1067 word clocks; 7; +1 / -1
    * - tt_0p700v_25c wf2
-     - 0 / 408
-     - 422 mV, 0.864 UI
-     - 1.294 ns
-     - 0.135 pJ
-     - 7, 1.2 mV, +0 / +0
-     - 64.4 to 81.6 ps
+     - 0 / 258
+     - 291.3 / 291.0 mV, 0.864 UI
+     - 277.0 mV (4.9%)
+     - 1.293 ns
+     - 0.118 pJ
+     - 647 word clocks; 7; +1 / -1 even, +0 / +0 odd
    * - ss_0p665v_125c wf2
-     - 0 / 408
-     - 378 mV, 0.848 UI
-     - 1.285 ns
-     - 0.127 pJ
-     - 7, 8.6 mV, +2 / -2
-     - 20.0 to 57.6 ps
+     - 0 / 258
+     - 292.9 / 283.3 mV, 0.864 UI
+     - 282.4 mV (3.6%)
+     - 1.286 ns
+     - 0.114 pJ
+     - 741 word clocks; 7; +3 / -3
    * - ss_0p665v_m40c wf2
-     - 0 / 408
-     - 379 mV, 0.816 UI
-     - 1.282 ns
-     - 0.089 pJ
-     - 7, 0.8 mV, +0 / +0
-     - 31.0 to 59.9 ps
+     - 0 / 258
+     - 241.0 / 241.1 mV, 0.816 UI
+     - 234.8 mV (2.6%)
+     - 1.284 ns
+     - 0.078 pJ
+     - 917 word clocks; 7; +0 / +0
    * - ff_0p735v_m40c wf2
-     - 0 / 408
-     - 372 mV, 0.816 UI
+     - 0 / 258
+     - 259.0 / 258.3 mV, 0.832 UI
+     - 242.3 mV (6.5%)
      - 1.299 ns
-     - 0.148 pJ
-     - 7, 0.8 mV, +0 / +0
-     - 84.3 to 97.1 ps
+     - 0.131 pJ
+     - 902 word clocks; 7; +1 / -1
 
-The codes are chosen by the lane bench from its own block runs (trim 0,
-thr at about +h1 and -h1, boost from a sweep of the predicted eye), not yet by
-the logic. The inner eye is measured at the slicer input against the unrolled
-thresholds; latency runs from the pads to the 16-bit demux output at the
-worst bit position; energy is the 0.7 V supply of the whole slice, clock
-path included, over the compared bits.
+Every trim trained to 0 on the model, whose slicers carry only the residual
+offset of the threshold search (no mismatch yet). The inner eye is measured
+at the slicer input against the trained thresholds and, for "DFE off",
+against zero; the percentage is ``lane.model_error_pct``, the model's eye
+height against the transistors'. Latency runs from the pads to the 16-bit
+demux output at the worst bit position; energy is the 0.7 V supply of the
+whole slice, clock path included, over the compared bits.
 
 .. image:: plots/eye_typical.png
 
 The eye at the slicer input at tt_0p700v_25c from the same run, drawn by
 ``doc/plots/eye_plot.py``; red traces follow a 1 and blue traces a 0.
+
+.. image:: plots/training_trace.png
+
+The trim and thr codes of the four slicers while ``rx_logic`` calibrates and
+trains on the model at tt_0p700v_25c, from the model bench's trace
+(``model_trace.txt``) of the same run, drawn by ``doc/plots/training_plot.py``
+(model). Calibration moves each trim to the ends of its range and then
+tracks it to 0. Training moves the H slicer of each phase between the two
+class levels after a 1, s (a 1 after a 1) and d (a 0 after a 1), in
+alternate windows from +96 and -96 codes, and they freeze at +80 and -80;
+HOLD then sets thr_H = (s+d)/2 and thr_L = -(s+d)/2, here 0.

@@ -253,9 +253,9 @@ Cost of a lane run
    on the slicer and a 4.5 ns clock run. The transmitter starts 2 ns before the
    3 ns settle ends, so the flight time overlaps it, 266 bits are sent (258
    compared) and the record ends 4.2 ns after the last bit. The whole lane
-   bench, model steps included, took 13.1 CPU-minutes at tt_0p700v_25c
-   (``signoff sim signoff/agrrx.toml lane --corner tt_0p700v_25c --at
-   wirefactor=1.0``).
+   bench, model steps included, took 15.4 CPU-minutes (14.2 minutes of
+   wall time) at tt_0p700v_25c on commit 30e1927 (``signoff sim
+   signoff/agrrx.toml lane --corner tt_0p700v_25c --at wirefactor=1.0``).
 
 Time step of the lane
    The same 272-bit lane at tt_0p700v_25c (boost 7, every code 0, with the

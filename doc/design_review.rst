@@ -107,7 +107,12 @@ covers it. "In place" means the run exists and is part of ``make test``;
        (1,1) class level lies beyond the thr DAC's reach at the fast corner,
        so training would stop with "threshold out of range".
      - high
-     - FIX_L1
+     - The gain stage's tails are cut to 0.36 mA (nf 9) behind a shared
+       150 ohm top resistor, and each thr unit is biased from a resistor to
+       vdd through an 8-fin diode. In the clean-clone CI run of commit
+       30e1927 the limit A is 127 to 203 mV over the four corners, 0.47 to 0.68 of the threshold
+       at thr 127 (255 to 297 mV), and the largest class level is 0.46 to
+       0.58 of it.
      - In place: row ``class_level_full_scale`` (model bench, every corner,
        every boost) and ``training_time`` at every corner; the model is a
        Wiener model whose limit comes from a DC sweep.
@@ -139,8 +144,9 @@ covers it. "In place" means the run exists and is part of ``make test``;
        bits at a 2 ps step; the transmitter starts during the settle; the kit
        flip-flops replaced by their pin load (design notes "Cost of a lane
        run", "Time step of the lane").
-     - In place: 13.1 CPU-minutes a lane run at tt_0p700v_25c; the README
-       states the clean-clone CI time.
+     - In place: 15.4 CPU-minutes a lane run at tt_0p700v_25c (``make
+       lane`` alone on commit 30e1927); the README states the clean-clone CI
+       time.
    * - L6
      - At boost 7 h1 is a few mV, so an inverted mux select would pass every
        lane row.

@@ -1,18 +1,27 @@
 # agrrx
 
 agrrx is a receiver slice for accelerator-to-accelerator links: one NRZ lane
-at 16 Gb/s, from the pads to sixteen bits at 1 GHz, on ASAP7 low-threshold
-FinFETs at 0.7 V. The pad signal is terminated, equalised by one RC-degenerated
-CML CTLE stage, amplified by a CML gain stage and sampled by a half-rate
-loop-unrolled one-tap DFE of four StrongARM slicers. Each half-rate stream is
-deserialised 1:8 in transistors. The 8 GHz half-rate clock reaches the slicers
-over a capacitively driven 200 um wire: pseudo-differential inverter drivers
-feed the wire through series capacitors, and self-biased inverters with
-cross-coupled buffers restore CMOS levels and duty cycle at the far end.
+at 16 Gb/s, from the pads to a 32-bit word at 500 MHz, on ASAP7 low-threshold
+FinFETs at 0.7 V. The pad signal is terminated, equalised by one
+RC-degenerated CML CTLE stage, amplified by a CML gain stage and sampled by a
+half-rate loop-unrolled one-tap DFE of four StrongARM slicers. Each half-rate
+stream is deserialised 1:8 in transistors. The 8 GHz half-rate clock reaches
+the slicers over a capacitively driven 200 um wire: pseudo-differential
+inverter drivers feed the wire through series capacitors, and self-biased
+inverters with cross-coupled buffers restore CMOS levels and duty cycle at the
+far end.
 
-The design is pre-layout. Every block is a hand-written SPICE subcircuit of
-`nmos_lvt` and `pmos_lvt` devices, simulated in ngspice with ideal resistors
-and capacitors scaled by the corner's spread and 0.15 fF on every local net.
+The logic beside the slice (`rtl/`, SystemVerilog) makes the last 2:1 step to
+the 32-bit word, checks PRBS7 and PRBS31, calibrates the slicer offsets,
+trains the DFE thresholds by sign-sign LMS and holds the codes, under an APB3
+register block. It trains on real-number models of the slice (`model/`)
+whose parameters come from transistor runs of the blocks at the same corner,
+and the transistor lane then runs on exactly the codes the logic found.
+
+The design is pre-layout. Every analog block is a hand-written SPICE
+subcircuit of `nmos_lvt` and `pmos_lvt` devices, simulated in ngspice with
+ideal resistors and capacitors scaled by the corner's spread and 0.15 fF on
+every local net.
 
 ## Block diagram
 
@@ -21,8 +30,10 @@ TX model -- board channel -- pads -- termination -- ctle -- gain --+-- slicer EH
  (bench)      (bench)                 |                             +-- slicer EL -- SR --+-- mux E -- latch E -- retime -- demux 1:8 --+
                               vcm, cal gates                        +-- slicer OH -- SR --+-- mux O -- latch O -- retime -- demux 1:8 --+-- 16 b @ 1 GHz
                                                                     +-- slicer OL -- SR --+                                              |
-CKP/CKN 8 GHz -- clock_driver -- Cc -- clock_wire (200 um M7) -- clock_receiver -- CLK/CLKB          gearbox register (kit DFFHQNx1)
-demux clocks 4, 2, 1 GHz from the bench, each at its own fixed delay to the 8 GHz source
+CKP/CKN 8 GHz -- clock_driver -- Cc -- clock_wire (200 um M7) -- clock_receiver -- CLK/CLKB                            rx_logic (RTL): gearbox,
+demux clocks 4, 2, 1 GHz from the bench, each at its own fixed delay to the 8 GHz source             PRBS checker, sequencer, margin scan,
+                                                                                                     APB3 registers -- 32 b @ 500 MHz
+                                      boost, cal, trim and thr codes, mux force  <-------------------'
 ```
 
 Each mux is selected by the other phase's D-latch. The even stream then
@@ -32,118 +43,182 @@ demux level.
 
 ## Results
 
-Every figure below is from one run: `bash .ci/run` (unit tests, then
-`signoff run signoff/agrrx.toml` whole) on a clean clone of commit a27e563,
-2026-12-20, which ended SIGNOFF OPEN. All are schematic: transistor-level
-ngspice on the ASAP7 models, pre-layout, with estimated wire loads. No figure
-comes from a model yet, and no layout exists. The lane figures are from 416
-bits of PRBS7 a run, of which 408 are compared; a run this short proves no low
-error rate, and ngspice adds no device noise in transient.
+Every figure below is from one run: `bash .ci/run` (unit tests, RTL lint,
+then `signoff run signoff/agrrx.toml` whole) on a clean clone of commit
+30e1927 with an empty HOME, 2026-12-20, which ended SIGNOFF OPEN with both
+faults caught. "Schematic" figures are transistor-level ngspice on the ASAP7
+models, pre-layout, with estimated wire loads; "model" figures come from
+`rx_logic` and the real-number models in Verilator, with the models'
+parameters measured by transistor runs of the blocks at the same corner. No
+layout exists. Each lane run sends 266 bits of PRBS7 and compares 258; a run
+this short proves no low error rate, and ngspice adds no device noise in
+transient.
 
 | Row | Limit | tt_0p700v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_m40c |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits compared | 0 / at least 254 | 0 / 408 | 0 / 408 | 0 / 408 | 0 / 408 |
-| Inner eye at the slicer input | 50 mV, 0.35 UI (slow corner) | 422 mV, 0.864 UI | 375 mV, 0.848 UI | 379 mV, 0.816 UI | 372 mV, 0.816 UI |
-| Latency, pad to demux output | 2.0 ns (slow corner) | 1.308 ns | 1.303 ns | 1.301 ns | 1.310 ns |
-| Energy per bit, clock path included | 0.6 pJ (typical) | 0.130 pJ | 0.122 pJ | 0.085 pJ | 0.143 pJ |
-| Slicer clock duty | 48 to 52% | 49.84% | 49.78% | 49.95% | 49.89% |
-| Clock insertion, far-end swing, power | none | 45.5 ps, 250 mV, 218 uW | 59.5 ps, 218 mV, 195 uW | 55.8 ps, 220 mV, 177 uW | 34.9 ps, 273 mV, 251 uW |
-| DFE errors, loop margin (own rows) | 0, at least 0 ps | 0, 29.1 ps | 0, 16.4 ps | 0, 23.3 ps | 0, 35.9 ps |
-| Retimed hold, even / odd (own rows) | at least 100 ps | 111.6 / 111.6 ps | 105.5 / 104.9 ps | 109.1 / 108.9 ps | 115.5 / 115.5 ps |
-| Codes: boost, h1, thr high / low | chosen by the lane bench | 7, 1.1 mV, +0 / +0 | 7, 8.4 mV, +2 / -1 | 7, 0.8 mV, +0 / +0 | 7, 0.8 mV, +0 / +0 |
+| PRBS7 errors / bits compared (schematic) | 0 / at least 254 | 0 / 258 | 0 / 258 | 0 / 258 | 0 / 258 |
+| Inner eye at the slicer input, trained thresholds (schematic) | 50 mV, 0.35 UI (slow corner) | 293.3 mV, 0.864 UI | 289.3 mV, 0.864 UI | 241.3 mV, 0.832 UI | 259.1 mV, 0.832 UI |
+| Inner eye, DFE off (schematic) | none | 293.7 mV, 0.864 UI | 287.3 mV, 0.880 UI | 241.5 mV, 0.832 UI | 260.5 mV, 0.832 UI |
+| Latency, pad to demux output (schematic) | 2.0 ns (slow corner) | 1.307 ns | 1.304 ns | 1.301 ns | 1.310 ns |
+| Energy per bit, clock path included (schematic) | 0.6 pJ (typical) | 0.113 pJ | 0.109 pJ | 0.074 pJ | 0.125 pJ |
+| Slicer clock duty, worst phase (schematic) | 48 to 52% | 49.84% | 49.78% | 49.95% | 49.89% |
+| Clock insertion, power (schematic) | none | 45.5 ps, 218 uW | 59.5 ps, 195 uW | 55.8 ps, 177 uW | 34.9 ps, 251 uW |
+| DFE errors, loop margin (schematic, own rows) | 0, at least 0 ps | 0, 28.9 ps | 0, 16.4 ps | 0, 22.9 ps | 0, 36.3 ps |
+| Retimed hold, even / odd (schematic, own rows) | at least 100 ps | 111.6 / 111.6 ps | 105.5 / 104.9 ps | 109.1 / 108.9 ps | 115.5 / 115.5 ps |
+| Model's eye against the transistors' on the same bits (`model_eye_agreement`) | at most 20% | 6.49% | 3.49% | 2.71% | 6.60% |
+| Model's eye on those bits, trained / DFE off (model) | none | 274.3 / 274.7 mV | 279.2 / 272.0 mV | 234.8 / 235.0 mV | 242.0 / 242.8 mV |
+| Calibration and training (`training_time`, model) | at most 10,000 word clocks | 891 | 906 | 1187 | 1067 |
+| Largest class level over thr full scale, every boost (own row, model) | at most 0.9 | 0.571 | 0.578 | 0.456 | 0.533 |
+| Codes the logic trained: boost; trim eh, el, oh, ol; thr H / L both phases (model) | none | 7; 0, 0, 0, 0; +0 / +0 | 7; 0, 0, 0, 0; +2 / -2 | 7; 0, 0, 0, 0; +0 / +0 | 7; 0, 0, 0, 0; +1 / -1 |
+| Class levels s / d, even phase, in thr codes (model) | none | +80 / -80 | +80 / -76 | +70 / -70 | +77 / -76 |
 
-With every wire capacitance doubled (wirefactor 2, stretch rows, which gate
-nothing) the same run gave 0 errors in 408 bits at all four corners, inner
-eyes of 372 to 422 mV and 0.816 to 0.864 UI, latency 1.282 to 1.299 ns,
-0.135 pJ a bit at typical, duty 49.79 to 50.01% and clock insertion 49.5 to
-84.3 ps. The channel gives 14.26 dB of loss at 8 GHz (limit 14.0 to 14.5 dB), a
-pulse check of 0.032% (limit 5%) and a step delay of 2.04 ns.
+The logic bench (model, typical parameters) ran 14 cases with 0 failures, and
+the Icarus reset test found 0 unknown output bits of `rx_logic`. With every
+wire capacitance doubled (wirefactor 2, stretch rows, which gate nothing) the
+same run gave 0 errors in 258 bits at all four corners, inner eyes of 241.0
+to 292.9 mV and 0.816 to 0.864 UI, latency 1.284 to 1.299 ns, 0.118 pJ a bit
+at typical and duty 49.79 to 50.01%; the lane bench's clock-path run gave an
+insertion of 49.7 to 84.3 ps there. The channel gives 14.26 dB of loss at
+8 GHz (limit 14.0 to 14.5 dB) and a pulse check of 0.032% (limit 5%).
 
-The CTLE takes its largest boost at every corner, which leaves h1 at 0.8 to
-8.6 mV over the eight runs and the unrolled thresholds within two thr steps of zero; the DFE does
-little on this channel at these codes. The codes are the lane bench's own
-choice, not yet the logic's (see below).
+The model picks boost 7 at every corner, which leaves h1 within about 2 thr
+codes of zero and both class levels nearly symmetric, so the trained
+thresholds stay within 3 codes of zero and the DFE changes the eye by less
+than 3%: on this channel the CTLE does the equalising. The channel's loss is
+locked by the specification, so this stays as it is; `doc/design_notes.rst`
+records the model run on a longer channel.
 
-`doc/plots/channel_loss.png` is drawn by `doc/plots/channel_plot.py` from the
-channel bench, and `doc/plots/eye_typical.png` by `doc/plots/eye_plot.py`
-from the lane at tt_0p700v_25c of the run above.
+Faults (each a patch applied to a copy, `tests/faults/`): `trim_direction`
+reverses the trim's move and was caught by `logic_bench_failures` (9 failures
+at typical); `gain_load` raises the gain stage's loads and was caught by
+`training_time`: at tt_0p700v_25c, ss_0p665v_m40c and ff_0p735v_m40c the
+class level reaches 1.10, 1.01 and 1.26 of the thr full scale and training
+stops with "threshold out of range", so no training time is printed; at
+ss_0p665v_125c it still trains (0.84 of full scale, 842 word clocks).
+
+`doc/plots/channel_loss.png` is drawn by `doc/plots/channel_plot.py` from
+the channel bench, `doc/plots/eye_typical.png` by `doc/plots/eye_plot.py`
+from the lane at tt_0p700v_25c, and `doc/plots/training_trace.png` by
+`doc/plots/training_plot.py` from the model bench's trace at tt_0p700v_25c,
+all of the run above.
+
+## How the lane gets its codes
+
+The model bench (`agrrx/modelbench.py`) measures the blocks at the corner and
+writes the model's parameters into its run folder:
+
+- one DC sweep and eight AC runs (one per boost) from the transmitter through
+  the channel, termination, CTLE and gain stage into four slicer loads. The
+  AC transfer times the transmitter's symbol gives the linear symbol response
+  of each boost, and the DC sweep gives the small-signal gain, the output
+  common mode and the limit A of y = A tanh(x/A);
+- a threshold search on the transistor slicer at thr codes 0, +-64, +-127 and
+  trim +-31, at the front end's output common mode: each slicer's input moves
+  once a cycle, up after a 0 and down after a 1, by a step that shrinks by 0.6
+  a cycle, and closes on the threshold;
+- the clock path into the DFE, for the insertion delay and duty at the slicer
+  pins.
+
+Verilator then runs `rx_logic` with the models (`benches/model/tb_model.sv`)
+from reset to HOLD. The boost comes from the model: it is the boost whose
+PRBS7 inner eye, against thresholds at the class midpoints, is the largest,
+and the sampling phase is that eye's best phase. The logic's sequencer then
+calibrates the offsets and trains the thresholds on the model, and the bench
+reads the codes back over APB3. The lane bench (`agrrx/lane.py`) repeats
+these steps (benches share no results), places the 8 GHz clock so that CLK
+reaches the slicers at the model's phase, and runs the transistor lane with
+exactly those codes. It compares 258 bits of PRBS7 and prints the eye at the
+slicer input against the trained thresholds and against zero (the DFE off),
+and the model's eye on the same bits.
 
 ## Running it
 
 Two commands set the project up and run it from a clone:
 
 ```
-make lane      # installs the Python packages, then runs the lane at tt_0p700v_25c and prints its figures
-make test      # unit tests, then `signoff run signoff/agrrx.toml` whole; prints signoff/pending
+make lane      # installs the Python packages, then trains on the model and runs the lane at tt_0p700v_25c
+make test      # unit tests and RTL lint, then `signoff run signoff/agrrx.toml` whole; prints signoff/pending
 ```
 
-`make lane CORNER=ss_0p665v_125c` runs another corner. `make channel` and
-`make clock` run those benches alone, and `make plots` redraws the plots from
-the last sign-off run. `bash .ci/run` is what CI runs: it installs what is
-missing and calls `make test`.
-`make test` took 59 minutes on 8 cores in the run above, and 39 minutes in a
-second clean-clone run of commit c1abc62 (which changed comments only and gave
-the same figures), against an aim of 30 minutes: the eight lane runs (four
-corners, each also with doubled wires) take 25 to 35 minutes each and run side
-by side, after the pulse and clock runs of each corner.
+`make lane CORNER=ss_0p665v_125c` runs another corner, and `make
+lane-wires2x` the same lane with every wire capacitance doubled. `make model`
+runs the model bench alone (block runs, then training, about 2 minutes) and
+prints the training figures and codes; `make logic` runs the logic bench;
+`make lint` lints and synthesises the RTL; `make channel` and `make clock` run
+those benches; `make model-params` refreshes the logic bench's typical
+parameters from a model bench run; `make plots` redraws the plots from the
+last sign-off run. `python3 model/budget.py tests/cases/model_tt.txt` prints
+the numpy budget. `bash .ci/run` is what CI runs: it installs what is missing
+and calls `make test`.
+
+`bash .ci/run` took 39 minutes on 8 cores (39 min 0 s wall, 268 CPU-minutes)
+on a clean clone of commit 30e1927 with an empty HOME, against an aim of 30
+minutes: 34 minutes of `[[spec]]` runs and 4.4 minutes of fault runs. Each
+lane run costs about 15.5 CPU-minutes (15 min 25 s, 14 min 10 s wall, for
+`make lane` alone at tt_0p700v_25c on commit 30e1927) and took 19 to 21.5
+minutes of wall time beside the others; the eight
+clock-bench runs, about 6 minutes each, come first and delay the
+doubled-wire lanes.
 
 The project needs these tools on the machine:
 
 | Tool | Use |
 |---|---|
-| ngspice 45 with OSDI | every simulation |
-| the ASAP7 kit in `$PDK_ROOT/asap7` | BSIM-CMG models and the `DFFHQNx1_ASAP7_75t_L` netlist |
+| ngspice 45 with OSDI | every circuit simulation |
+| the ASAP7 kit in `$PDK_ROOT/asap7` | BSIM-CMG models |
+| Verilator 5 | the model and logic benches, RTL lint |
+| Icarus Verilog 13 | the logic's reset test |
+| Yosys with `read_slang` | RTL synthesis check |
 | `signoff` | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
-| Python 3 with numpy, pytest and matplotlib | the lane script, its measurements, tests and plots |
+| Python 3 with numpy, pytest and matplotlib | the bench scripts, their measurements, tests and plots |
 
 `signoff run` ends with SIGNOFF OPEN while any row stands in
 `signoff/pending`. That is not a sign-off: the list holds every figure not met
 yet and every part of the specification not built yet, each with its reason.
 
-## The lane bench
+## Benches
 
-`agrrx/lane.py` is the lane bench. It takes the corner from `signoff`
-(`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`) and runs, in this order:
+| Bench | What it runs | Rows |
+|---|---|---|
+| channel | RLGC board channel, AC and pulse against the inverse FFT of its S21 | `channel_loss`, `channel_pulse_check` |
+| clock | clock path into real slicer and latch loads, bias block | `slicer_clock_duty`, clock insertion and power |
+| dfe | unrolled loop and retiming in the worst select pattern at h1 = 100 mV | `dfe_errors`, `dfe_loop_margin`, `dfe_hold_even`, `dfe_hold_odd` |
+| model | block runs, parameters, `rx_logic` trained on the model | `training_time`, `class_level_full_scale` |
+| lane | the model bench's steps, then the transistor lane on the logic's codes | PRBS7, eye, latency, energy, `model_eye_agreement` |
+| logic | self-checking Verilator bench of `rx_logic` around the model at typical, Icarus reset test | `logic_bench_failures`, `logic_bench_cases`, `logic_reset_unknown` |
 
-1. Pulse responses through the transmitter model, channel, pads,
-   termination, CTLE and gain stage, loaded by four slicers, for each of the
-   eight boost codes. Each run holds a second copy of the same path without the
-   pulse, and the difference is the symbol response.
-2. The PRBS7 eye of each response by superposition. The boost with the
-   largest inner eye is taken, and h1 and the sampling phase come from it.
-3. A threshold ramp on the transistor slicers at a few thr codes about +h1 and
-   -h1, and a clock-path run for its insertion delay.
-4. The whole transistor lane: 416 bits of PRBS7 (seed 0x7F) through the
-   channel, with the 8 GHz phase set so that CLK reaches the slicers at the
-   eye centre of step 2. The sixteen demux outputs drive sixteen
-   `DFFHQNx1_ASAP7_75t_L` cells clocked at 1 GHz, and the bits are read from
-   those registers.
-
-It prints `errors`, `bits` (compared from the eighth bit sent, once the
-flight time has passed, to the last whole word), `inner_eye_mv` and
+The lane bench prints `errors`, `bits` (compared from the eighth bit sent to
+the last, once the flight time has passed), `inner_eye_mv` and
 `inner_eye_ui` at the slicer input against the unrolled thresholds,
-`latency_ns` (pad to 16-bit demux output, worst bit position), `energy_pj`
-(0.7 V supply of the whole slice, clock path included, over the compared
-bits) and the codes it used.
+`inner_eye_dfe_off_mv` against zero, `latency_ns` (pad to 16-bit demux
+output, worst bit position), `energy_pj` (0.7 V supply of the whole slice,
+clock path included, over the compared bits), `model_error_pct` (the model's
+eye height against the transistors' on the same bits), the codes, and where
+the first demux level samples the retimed streams. Lane runs start from a
+200 ps supply ramp with `uic`, since the latches and cross-coupled stages have
+no reliable operating point, and the transmitter starts so that the first
+bits reach the pads as the bias and the clock wire's self-bias settle. The
+decks use KLU and a 2 ps maximum step.
 
-The codes are not yet the logic's. Until the sequencer trains them on the
-model, the lane bench chooses them itself from its block runs: trim 0 on every
-slicer, thr at +h1 and -h1 of the measured pulse response, and boost from the
-sweep of step 2. `signoff/pending` keeps a row for this.
-
-Runs start from a 200 ps supply ramp with `uic` and let the bias, vcm and the
-clock wire's self-bias settle for 3 ns before the first bit, because the
-latches and the cross-coupled stages have no reliable operating point. The
-lane decks use KLU, which is about 13 times faster than the default solver on
-the whole lane.
+The logic bench's cases are listed in the datasheet. `benches/slicer.sp`,
+`frontend_ac.sp`, `cal_residual.sp`, `demux.sp` and `frontend_offset.py` are
+block benches still run by hand; their figures in the datasheet name the
+commit that ran them. They run at typical from `benches/` with `ROOT` set to
+the clone and a `.spiceinit` there that loads the kit's BSIM-CMG OSDI model
+(a line `osdi` followed by the full path of
+`$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi`, as `agrrx/spice.py` writes it for
+the sign-off benches); another corner needs
+its model file, temperature and `.param` line edited in a copy.
 
 ## Repository
 
 | Path | Content |
 |---|---|
 | `circuits/` | one leaf block a file, and the levels `dfe.sp`, `demux.sp` and `rx_lane.sp` |
-| `benches/` | `channel.sp` and `clock.sp` (in sign-off), block benches run by hand, `parts/board_channel.sp` |
-| `agrrx/` | the lane bench, the channel post script and the measurements, in Python |
-| `tests/` | pytest tests of the measurements; inputs in `tests/cases/` |
+| `benches/` | sign-off decks `channel.sp`, `clock.sp`, `dfe.sp`; block benches run by hand; `model/` and `logic/` testbench tops and the harness they share in `common/`; `parts/board_channel.sp` |
+| `rtl/` | `rx_gearbox`, `rx_prbs`, `rx_sequencer`, `rx_margin`, `rx_regs`, `rx_logic` |
+| `model/` | real-number models of front end, slicers, clock path and slice; `budget.py` |
+| `agrrx/` | the lane, model and logic bench scripts, the channel post script and the measurements, in Python |
+| `tests/` | pytest tests of the measurements and scripts; inputs in `tests/cases/`, fault patches in `tests/faults/` |
 | `signoff/` | `agrrx.toml`, the locked `agrrx.limits.toml` and `pending` |
 | `doc/` | datasheet, design review table, design notes and plots |
