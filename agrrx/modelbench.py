@@ -10,7 +10,7 @@ from agrrx.spice import ROOT, SLICERS, UI, Corner, SimulationError, run_spice
 
 WORKERS = 2
 NOISE_MV = 1.0            # rms at the slicer input, assumed as in model/budget.py
-CAL_LEAK = 0.0            # the termination's residual with cal high is under 1e-5 of the input
+CAL_LEAK = 0.0            # with cal high the slicer input keeps under 2e-5 of the pad swing (cal_residual.sp)
 CLOCK_WINDOW = 1.5e-9
 MODEL_SOURCES = ("rtl/*.sv", "model/*.sv", "benches/common/rx_bench_pkg.sv", "benches/common/rx_bench_harness.sv",
                  "benches/model/tb_model.sv")

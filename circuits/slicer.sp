@@ -30,7 +30,7 @@ Cnloc nloc vss {20f*cfactor}
 * strongest at ff_0p735v_m40c, so full scale ran from 217 mV there to beyond the
 * input range at ss_0p665v_125c. The resistor gives 1.7 uA a fin at
 * ff_0p735v_m40c and 1.2 uA at ss_0p665v_125c.
-Rthr vdd nthr {39k*rfactor} $ 11 uA at typical, full scale 257 mV
+Rthr vdd nthr {39k*rfactor} $ 11 uA at typical, code 127 at 270 mV
 Nbdt nthr nthr vss vss nmos_lvt l=20n nfin=8 $ eight fins share 11 uA
 Cnthr nthr vss {20f*cfactor} $ matches Cnloc
 
