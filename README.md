@@ -153,7 +153,9 @@ and calls `make test`.
 
 `bash .ci/run` took 39 minutes on 8 cores (39 min 0 s wall, 268 CPU-minutes)
 on a clean clone of commit 30e1927 with an empty HOME, against an aim of 30
-minutes: 34 minutes of `[[spec]]` runs and 4.4 minutes of fault runs. Each
+minutes: 34 minutes of `[[spec]]` runs and 4.4 minutes of fault runs. A
+second clean-clone run, of commit 36867df (comments and docs changed since),
+took 34.9 minutes (242 CPU-minutes) and gave the same figures. Each
 lane run costs about 15.5 CPU-minutes (15 min 25 s, 14 min 10 s wall, for
 `make lane` alone at tt_0p700v_25c on commit 30e1927) and took 19 to 21.5
 minutes of wall time beside the others; the eight
