@@ -4,7 +4,8 @@ CORNER ?= tt_0p700v_25c
 SETUP := build/.setup
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: lane lane-wires2x model model-params logic lint channel clock unit signoff test plots lock clean
+.PHONY: lane lane-wires2x model model-params logic lint channel clock unit signoff test plots lock clean \
+	wires2x crossed
 
 $(SETUP): requirements.txt
 	@mkdir -p build
@@ -38,6 +39,15 @@ channel: $(SETUP)
 
 clock: $(SETUP)
 	signoff sim $(CONFIG) clock --corner $(CORNER)
+
+# The doubled-wire report reads the values of the last `make signoff`.
+wires2x: $(SETUP)
+	$(PYTHON) -m agrrx.wires2x
+
+# Each block's shortest bench at the crossed corners, outside CI, four ngspice
+# processes at a time; `$(PYTHON) -m agrrx.crossed --report-only` rewrites the report.
+crossed: $(SETUP)
+	$(PYTHON) -m agrrx.crossed
 
 unit: $(SETUP)
 	$(PYTHON) -m pytest -q tests

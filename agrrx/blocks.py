@@ -1,8 +1,8 @@
 import numpy as np
 
 from agrrx import measure
-from agrrx.spice import (TX_CM, TX_EDGE, TX_SWING, UI, clock_source, control, deck_head, lane_codes,
-                         slicer_codes, transmitter_load)
+from agrrx.spice import (CLOCK_EDGE, TX_CM, TX_EDGE, TX_SWING, UI, clock_source, control, deck_head,
+                         lane_codes, slicer_codes, transmitter_load)
 from agrrx.waves import crossings, sample
 
 SAMPLES_PER_UI = 64
@@ -13,12 +13,13 @@ AC_POINTS = 1001          # 0 to 50 GHz
 DC_SPAN = 0.8             # transmitter open-circuit differential, either sign
 DC_STEP = 0.01
 
-THR_POINTS = (-127, -64, 0, 64, 127)
+THR_POINTS = (-127, -96, -64, 0, 64, 96, 127)  # 96 follows the DAC's steepening top
 TRIM_POINTS = (-31, 31)
-SEARCH_SETTLE = 3e-9      # bias and the DAC's local references after power-up
-SEARCH_CYCLES = 24
-SEARCH_FIRST_STEP = 0.24  # volts; the steps sum to 0.6 V, beyond any threshold
-SEARCH_DECAY = 0.6
+SEARCH_START = 20e-12     # first clock rise after the operating point
+SEARCH_CYCLES = 16
+SEARCH_FIRST_STEP = 0.27  # volts; the steps sum to 0.6 V, beyond any threshold
+SEARCH_DECAY = 0.55
+SEARCH_LAST = 2           # clock edges averaged at the end of a search
 SEARCH_LIMIT = 0.55
 SEARCH_SPREAD = 1e-3
 
@@ -53,9 +54,10 @@ def front_end_deck(corner, trims=None, thresholds=None):
         "Xbias nbias vdd 0 bias",
         "Xctle tp tn cp cn boost2 boost1 boost0 nbias vdd 0 ctle",
         "Xgain cp cn sp sn nbias vdd 0 gain",
+        "Xref dacref vdd 0 slicer_ref",
     ]
     for index, thr in enumerate((16, -16, 16, -16)):
-        lines.append(f"Xload{index} sp sn vdd lo{index}p lo{index}n {slicer_codes(0, thr)} nbias vdd 0 slicer")
+        lines.append(f"Xload{index} sp sn vdd lo{index}p lo{index}n {slicer_codes(0, thr)} dacref vdd 0 slicer")
     low, high = TX_CM - DC_SPAN / 2, TX_CM + DC_SPAN / 2
     lines += [
         ".options rshunt=1e9",
@@ -180,27 +182,35 @@ def common_mode(table):
     return float(np.interp(0.0, table["vin"], table["vcm"]))
 
 
-def search_deck(corner, common_mode):
-    """One slicer per table point, each searching its own threshold.
+def search_deck(corner, common_mode, points=None):
+    """One slicer per point, each searching its own threshold.
 
     The bench moves each slicer's differential input once a cycle, while the
     clock is low, by a step that shrinks by SEARCH_DECAY a cycle: up after a
     decision 0 and down after a 1, read from the SR latch that follows the
     slicer. The input then closes on the threshold as in a successive
     approximation. The inputs sit at the front end's output common mode.
+
+    The run starts from the operating point with the clock low, where every
+    StrongARM is precharged, so bias and DAC reference need no settling time.
     """
+    points = search_points() if points is None else points
     period = 2 * UI
-    tstop = SEARCH_SETTLE + SEARCH_CYCLES * period
+    first_edge = SEARCH_START + CLOCK_EDGE / 2
+    tstop = first_edge + SEARCH_CYCLES * period
     lines = deck_head(corner, "slicer threshold search", levels=False)
-    lines.append("Xbias nbias vdd 0 bias")
-    lines += clock_source("clk", "clk", period, 0.1e-9)
+    lines[-1] = "Vdd vdd 0 {vdd}"
+    lines += ["Xbias nbias vdd 0 bias", "Xref dacref vdd 0 slicer_ref"]
+    lines += clock_source("clk", "clk", period, SEARCH_START)
     half = "0.5*{vdd}"
     vectors = ["v(clk)"]
-    for index, (kind, code) in enumerate(search_points()):
+    # the step's cycle number changes in the middle of each high phase
+    cycle = f"(floor((time-{first_edge:.6g})/{period:.6g}-0.25)+1)"
+    step = (f"1p*{SEARCH_FIRST_STEP}*pow({SEARCH_DECAY},{cycle}-1)/{period / 2:.6g}"
+            f"*(time>{first_edge:.6g})")
+    low_clock = f"(0.5-0.5*tanh((v(clk)-{half})/0.03))"
+    for index, (kind, code) in enumerate(points):
         trim, thr = (code, 0) if kind == "trim" else (0, code)
-        step = (f"1p*{SEARCH_FIRST_STEP}*pow({SEARCH_DECAY},max(time-{SEARCH_SETTLE:.4g},0)/{period:.4g})"
-                f"/{period / 2:.4g}*(time>{SEARCH_SETTLE:.4g})")
-        low_clock = f"(0.5-0.5*tanh((v(clk)-{half})/0.03))"
         direction = f"tanh(({half}-v(q{index}))/0.03)"
         lines += [
             f"Ctrack{index} track{index} 0 1p",
@@ -210,15 +220,29 @@ def search_deck(corner, common_mode):
             f"Bsn{index} ssn{index} 0 V={common_mode:.4f}-v(track{index})/2",
             f"Rsp{index} ssp{index} inp{index} 50",
             f"Rsn{index} ssn{index} inn{index} 50",
-            f"Xs{index} inp{index} inn{index} clk s{index}p s{index}n {slicer_codes(trim, thr)} nbias vdd 0 slicer",
+            f"Xs{index} inp{index} inn{index} clk s{index}p s{index}n {slicer_codes(trim, thr)} dacref vdd 0 slicer",
             f"Xl{index} s{index}n s{index}p q{index} qb{index} vdd 0 sr_latch",
+            f".nodeset v(q{index})=0 v(qb{index})={{vdd}} v(s{index}p)={{vdd}} v(s{index}n)={{vdd}}",
         ]
         vectors.append(f"v(track{index})")
-    lines += control(tstop, 1e-12, vectors, "search.txt")
+    # Source stepping finds the operating point at every corner. The first
+    # Newton iteration and gmin stepping meet a singular matrix on the
+    # model's internal nodes at ss_0p665v_m40c and stop the run.
+    lines += [
+        f".save {' '.join(vectors)}",
+        ".options reltol=1e-3 rshunt=1e9 klu noopiter gminsteps=0",
+        f".tran 1p {tstop:.6g} 0 1p",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata search.txt {' '.join(vectors)}",
+        ".endc",
+    ]
     return lines, "search.txt", tstop
 
 
-def thresholds_from_search(table, points, vdd, last=4):
+def thresholds_from_search(table, points, vdd, last=SEARCH_LAST):
     """Threshold of each point: the mean search input at the last clock edges.
 
     Returns {(kind, code): volts}.

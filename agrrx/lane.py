@@ -1,9 +1,10 @@
 import json
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from agrrx import blocks, measure, modelbench
+from agrrx import blocks, demux, measure, modelbench
 from agrrx.prbs import prbs7
 from agrrx.spice import (CLOCK_EDGE, SLICERS, TX_EDGE, UI, Corner, SimulationError, boost_bits, clock_source,
                          control, deck_head, lane_codes, run_spice, tie, transmitter)
@@ -25,12 +26,11 @@ GEARBOX_PIN = "0.59f"     # D pin of DFFHQNx1_ASAP7_75t_L, typical Liberty
 # the source edge at typical (45.7 ps insertion, 7.8 ps latch); at
 # ss_0p665v_125c with doubled wires the insertion is 84.4 ps, and with ck4 at
 # the typical centre the first level sampled 0.2 ps after a change (98 errors
-# in 408 bits, sign-off run of commit a3d45a5). ck4 comes 30 ps after the point
-# the demux bench centres at typical, so that the first level samples from
-# 20 ps (ss_0p665v_125c, doubled wires) to 109 ps (ff_0p735v_m40c) after a
-# change, inside the bench's window of about 57 ps either side of its centre;
-# ck2 follows 85 ps after the ck4 edge whose bits it takes and ck1 85 ps
-# after ck2.
+# in 408 bits, sign-off run of commit a3d45a5). ck4 comes 30 ps later, so that
+# the first level samples from 20 ps (ss_0p665v_125c, doubled wires) to 109 ps
+# (ff_0p735v_m40c) after a change; the bench prints what that leaves beyond
+# the level's setup and hold at the corner. ck2 follows 85 ps after the ck4
+# edge whose bits it takes and ck1 85 ps after ck2.
 DEMUX_DELAY = {"ck4": 275e-12, "ck2": 610e-12, "ck1": 1195e-12}
 
 
@@ -162,8 +162,15 @@ def main():
     start = SETTLE - FLIGHT_LEAD
     clock_delay = (start + phase - measured.insertion - CLOCK_EDGE / 2) % (2 * UI)
     lines, output, start, tstop = lane_deck(corner, bits, trims, thresholds, boost, clock_delay)
-    (table,) = run_spice(corner, "lane", lines, [output], tstop)
+
+    # the first demux level's setup and hold at this corner, beside the lane
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        lane_job = pool.submit(run_spice, corner, "lane", lines, [output], tstop)
+        level1_job = pool.submit(demux.run_level1, corner)
+        (table,) = lane_job.result()
+        setup, hold, _ = level1_job.result()
     figures = judge_lane(table, bits, start, corner.vdd, thr_high, thr_low)
+    figures.update(level1_figures(figures, setup, hold))
 
     eye = modelbench.model_eye(corner, binary, params, bits, figures["first_bit"], figures["last_bit"])
     figures["model_eye_mv"] = eye["lane_eye_mv"]
@@ -181,6 +188,13 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
+
+
+def level1_figures(figures, setup, hold):
+    """Setup and hold of the first demux level and its capture margin in the lane, in ps."""
+    margin = demux.capture_margin(1e-12 * figures["level1_after_change_ps_min"],
+                                  1e-12 * figures["level1_after_change_ps_max"], setup, hold)
+    return {"level1_setup_ps": 1e12 * setup, "level1_hold_ps": 1e12 * hold, "level1_margin_ps": 1e12 * margin}
 
 
 def model_error_pct(model_mv, transistor_mv):

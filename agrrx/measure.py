@@ -40,7 +40,8 @@ def inner_eye(samples, bits, thr_high, thr_low, phases, ui):
     sent. After a 1 the bit is judged against thr_high, after a 0 against
     thr_low. Height is twice the smaller distance of any sample to the
     threshold it meets, at the best phase; width is the span of phases
-    around it where that height stays positive.
+    around it where that height stays positive. thr_high may lie below
+    thr_low, as it does after training on a channel whose h1 is negative.
     Returns (height, width_ui, best_phase).
     """
     samples = np.asarray(samples, float)
@@ -48,8 +49,6 @@ def inner_eye(samples, bits, thr_high, thr_low, phases, ui):
     phases = np.asarray(phases, float)
     if samples.shape != (bits.size, phases.size):
         raise ValueError("samples must have one row per bit and one column per phase")
-    if thr_high < thr_low:
-        raise ValueError("thr_high lies below thr_low")
     previous, current = bits[:-1], bits[1:]
     rows = samples[1:]
     height = np.full(phases.size, np.inf)

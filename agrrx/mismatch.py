@@ -28,3 +28,32 @@ def with_threshold_offsets(text, rng, sigma_vt):
             line = f"{match.group(1)}{match.group(2)} delvtrand={offset:.6g}{match.group(3) or ''}"
         lines.append(line)
     return "\n".join(lines)
+
+
+def subcircuit(netlist, name):
+    """The text of one .subckt block of a netlist, from its .subckt line to its .ends line."""
+    lines = netlist.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name.lower()]]
+    if len(starts) != 1:
+        raise ValueError(f"{len(starts)} definitions of subcircuit {name} in the netlist")
+    for end in range(starts[0] + 1, len(lines)):
+        words = lines[end].lower().split()
+        if words[:1] == [".subckt"]:
+            raise ValueError(f"subcircuit {name} has no .ends before the next .subckt")
+        if words[:1] == [".ends"]:
+            if len(words) > 1 and words[1] != name.lower():
+                raise ValueError(f"subcircuit {name} ends with {lines[end].strip()!r}")
+            return "\n".join(lines[starts[0]:end + 1])
+    raise ValueError(f"subcircuit {name} has no .ends")
+
+
+def renamed(text, name):
+    """A subcircuit's text under another name; its own .subckt and .ends lines change, nothing else."""
+    lines = text.splitlines()
+    head = lines[0].split()
+    tail = lines[-1].split()
+    if head[0].lower() != ".subckt" or tail[0].lower() != ".ends":
+        raise ValueError("the text is not one subcircuit")
+    lines[0] = " ".join([head[0], name] + head[2:])
+    lines[-1] = f"{tail[0]} {name}"
+    return "\n".join(lines)

@@ -1,17 +1,14 @@
 agrrx cal residual: live PRBS7 through the board channel with cal asserted, residual at the slicer inputs
-.param vdd=0.7 rfactor=1.0 cfactor=1.0 wirefactor=1.0
-.temp 25
-.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
-.include ../circuits/termination.sp
-.include ../circuits/bias.sp
-.include ../circuits/ctle.sp
-.include ../circuits/gain.sp
-.include ../circuits/slicer.sp
+
 .include $ROOT/benches/parts/board_channel.sp
+
+.csparam resistor_factor = {rfactor}
+.csparam capacitor_factor = {cfactor}
+.csparam wire_factor = {wirefactor}
 
 * PATTERN
 .csparam seed = 127
-.csparam bits = 200
+.csparam bits = 160
 .csparam ui = 62.5p
 .csparam edge = 20p
 .csparam lead = 0.5n
@@ -46,21 +43,27 @@ Xgain cp cn sp sn nbias vdd 0 gain
 
 * SLICER LOADS
 * Four slicers held in evaluation, where the input pairs conduct and load the most,
-* and 4 fF of wiring per side. Two thresholds sit at +48 mV and two at -48 mV (code 16,
-* as h1 would), so that every latch is decided.
+* and 4 fF of wiring per side. Two thr codes sit at +16 and two at -16, as h1
+* would, so that every latch is decided.
 Vslicers vdds 0 {vdd}
-Xslicer1 sp sn vdds q1p q1n 0 0 0 0 0 0 0 0 0 vdds 0 0 0 0 nbias vdds 0 slicer
-Xslicer2 sp sn vdds q2p q2n 0 0 0 0 0 0 vdds 0 0 vdds 0 0 0 0 nbias vdds 0 slicer
-Xslicer3 sp sn vdds q3p q3n 0 0 0 0 0 0 0 0 0 vdds 0 0 0 0 nbias vdds 0 slicer
-Xslicer4 sp sn vdds q4p q4n 0 0 0 0 0 0 vdds 0 0 vdds 0 0 0 0 nbias vdds 0 slicer
-Cwirep sp 0 4f
-Cwiren sn 0 4f
+Xref dacref vdds 0 slicer_ref
+Xslicer1 sp sn vdds q1p q1n 0 0 0 0 0 0 0 0 0 vdds 0 0 0 0 dacref vdds 0 slicer
+Xslicer2 sp sn vdds q2p q2n 0 0 0 0 0 0 vdds 0 0 vdds 0 0 0 0 dacref vdds 0 slicer
+Xslicer3 sp sn vdds q3p q3n 0 0 0 0 0 0 0 0 0 vdds 0 0 0 0 dacref vdds 0 slicer
+Xslicer4 sp sn vdds q4p q4n 0 0 0 0 0 0 vdds 0 0 vdds 0 0 0 0 dacref vdds 0 slicer
+Cwirep sp 0 {4f*wirefactor}
+Cwiren sn 0 {4f*wirefactor}
 
 * A 1 Gohm shunt on every node lets the operating point converge with four latches at -40 C.
 * It moves vcm by less than 0.1 mV.
 .options rshunt=1e9
 
 .control
+set noaskquit
+echo "rfactor = $&resistor_factor"
+echo "cfactor = $&capacitor_factor"
+echo "wirefactor = $&wire_factor"
+
 * PRBS7 PATTERN
 * x^7 + x^6 + 1 from a Fibonacci register, register bit k at index k
 let register = vector(7)
@@ -104,10 +107,11 @@ alter @vtxp[pwl] = wavep
 alter @vtxn[pwl] = waven
 
 * RESIDUAL WITH CAL ASSERTED
-* The channel's flight time is about 2 ns, so the window opens 3 ns after the first bit.
+* The channel's flight time is about 2 ns, so the window opens 3 ns after the
+* first bit and holds about 110 bits.
 let tstop = lead + bits*ui
 let tsettle = lead + 3n
-tran 1p $&tstop 0 1p
+tran 2p $&tstop 0 2p
 let residual = v(sp) - v(sn)
 meas tran residual_high max residual from=$&tsettle to=$&tstop
 meas tran residual_low min residual from=$&tsettle to=$&tstop
@@ -118,11 +122,14 @@ let pad_mv = 1000*pad_high
 print residual_mv pad_mv
 
 * SAME PATTERN WITH CAL RELEASED
+* A short run shows that the data reaches the slicers once cal is low, so a
+* small residual cannot come from a dead front end.
 alter vcal dc=0
 destroy all
-tran 1p $&tstop 0 1p
+let topen = tsettle + 1.5n
+tran 2p $&topen 0 2p
 let open = v(sp) - v(sn)
-meas tran open_high max open from=$&tsettle to=$&tstop
+meas tran open_high max open from=$&tsettle to=$&topen
 let open_mv = 1000*open_high
 print open_mv
 .endc

@@ -3,6 +3,8 @@ agrrx dfe: unrolled loop, latches and retiming at inner-eye amplitude, worst sel
 .include $ROOT/circuits/dfe.sp
 
 .csparam vsupply = {vdd}
+.csparam resistor_factor = {rfactor}
+.csparam capacitor_factor = {cfactor}
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
@@ -17,13 +19,13 @@ Rclk clksrc clk 50
 Rclkb clkbsrc clkb 50
 
 * DATA, 16 GB/S, 50 OHM PER LEG
-* One post-cursor of h1 = 100 mV and a main cursor of 40 mV give the four
-* class levels +-140 mV and +-60 mV, so each slicer sees +-40 mV around its
-* own threshold. Bit n is flat from 8.75 ps + n*62.5 ps for 47.5 ps, centred
+* One post-cursor of h1 = 70 mV and a main cursor of 50 mV give the four
+* class levels +-120 mV and +-20 mV, so each slicer sees about +-40 mV around
+* its own threshold. Bit n is flat from 8.75 ps + n*62.5 ps for 47.5 ps, centred
 * 5 ps after its sampling clock. The 48 bits are a PRBS7 segment that holds
 * the select case of both phases at least twice: a bit between -h1 and +h1
 * followed by a clear bit of the other phase.
-.param main=0.04 h1=0.1
+.param main=0.05 h1=0.07
 .param l11={(h1+main)/2} l10={(h1-main)/2} l01={(main-h1)/2} l00={-(h1+main)/2}
 Vdatap srcp 0 pwl(
 + 0 {0.5+l00} 8.75p {0.5+l00} 56.25p {0.5+l00} 71.25p {0.5+l00} 118.75p {0.5+l00}
@@ -79,9 +81,10 @@ Rdatap srcp inp 50
 Rdatan srcn inn 50
 
 * CODES
-* H slicers take thr +56 and L slicers -56, with trim at 0. Code 56 lies
-* between the 62 mV of code 32 and the 109 mV of code 64 at the typical corner,
-* and the same code is kept at every corner.
+* H slicers take thr +56 and L slicers -56, with trim at 0. Code 56 sits at
+* 62 to 81 mV over the four corners, and the same code is kept at every
+* corner. Codes near the top of the thr DAC are avoided because its steps
+* grow there.
 .param hi={vdd} lo=0
 Vhi hi 0 {hi}
 Vlo lo 0 {lo}
@@ -278,6 +281,8 @@ if pdfe_uw le 0
   let failures = failures + 1
 end
 
+echo "rfactor = $&resistor_factor"
+echo "cfactor = $&capacitor_factor"
 echo "failures = $&failures"
 if failures gt 0
   quit 1

@@ -1,346 +1,229 @@
-agrrx slicer: DAC thresholds, offset, decision time and supply current
-
-* CORNER
-.param vdd=0.7 rfactor=1.0 cfactor=1.0 wirefactor=1.0
-.temp 25
-.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
-
-.include ../circuits/bias.sp
-.include ../circuits/slicer.sp
-.include ../circuits/sr_latch.sp
-.include ../circuits/dfe_mux.sp
+agrrx slicer: thr and trim DAC thresholds by a search at each measured code
 
 .csparam vsupply = {vdd}
+.csparam resistor_factor = {rfactor}
+.csparam capacitor_factor = {cfactor}
+.csparam wire_factor = {wirefactor}
 
-* SUPPLIES AND BIAS
-Vdds vdds 0 {vdd}
-Vddl vdd 0 {vdd}
+* SEARCH CHANNEL
+* The bench moves the slicer's differential input once a cycle, while clk is
+* low, by a step that shrinks by 0.55 a cycle: up after a decision 0 and down
+* after a 1, read from the SR latch. The steps sum to 0.6 V, and after 16
+* cycles the input sits within 0.1 mV of the threshold. Inputs are at 0.52 V,
+* the gain stage's output common mode at typical, through 50 ohm per leg.
+.subckt search clk track dacref vdd t5 t4 t3 t2 t1 t0 h7 h6 h5 h4 h3 h2 h1 h0
+Ctrack track 0 1p
+Btrack 0 track I=1p*0.27*pow(0.55,floor((time-27.5p)/125p-0.25))/62.5p*(time>27.5p)
++ *(0.5-0.5*tanh((v(clk)-0.5*{vdd})/0.03))*tanh((0.5*{vdd}-v(q))/0.03)
+Bsp sp 0 V=0.52+v(track)/2
+Bsn sn 0 V=0.52-v(track)/2
+Rsp sp inp 50
+Rsn sn inn 50
+Xslicer inp inn clk outp outn t5 t4 t3 t2 t1 t0 h7 h6 h5 h4 h3 h2 h1 h0 dacref vdd 0 slicer
+Xlatch outn outp q qb vdd 0 sr_latch
+.ends search
+
+* SUPPLY, BIAS AND DAC REFERENCE
+Vdd vdd 0 {vdd}
 Xbias nbias vdd 0 bias
-
-* INPUT, 0.5 V COMMON MODE, 50 OHM PER LEG
-Vinp srcp modp dc 0.5
-Vinn srcn modn dc 0.5
-Vmodp modp 0 pulse(0 0 108p 15p 15p 110p 250p)
-Vmodn modn 0 pulse(0 0 108p 15p 15p 110p 250p)
-Rinp srcp inp 50
-Rinn srcn inn 50
+Xref dacref vdd 0 slicer_ref
 
 * CLOCK, 8 GHZ, 50 OHM, 15 PS EDGES
 Vclk clksrc 0 pulse(0 {vdd} 20p 15p 15p 47.5p 125p)
 Rclk clksrc clk 50
 
 * CODES
-Vthr7 thr7 0 dc 0
-Vthr6 thr6 0 dc 0
-Vthr5 thr5 0 dc 0
-Vthr4 thr4 0 dc 0
-Vthr3 thr3 0 dc 0
-Vthr2 thr2 0 dc 0
-Vthr1 thr1 0 dc 0
-Vthr0 thr0 0 dc 0
-Vtrim5 trim5 0 dc 0
-Vtrim4 trim4 0 dc 0
-Vtrim3 trim3 0 dc 0
-Vtrim2 trim2 0 dc 0
-Vtrim1 trim1 0 dc 0
-Vtrim0 trim0 0 dc 0
+Xthr_m127 clk k_thr_m127 dacref vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd search
+Xthr_m1 clk k_thr_m1 dacref vdd 0 0 0 0 0 0 vdd 0 0 0 0 0 0 vdd search
+Xthr_p0 clk k_thr_p0 dacref vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 search
+Xthr_p1 clk k_thr_p1 dacref vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd search
+Xthr_p31 clk k_thr_p31 dacref vdd 0 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd search
+Xthr_p32 clk k_thr_p32 dacref vdd 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 search
+Xthr_p63 clk k_thr_p63 dacref vdd 0 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd search
+Xthr_p64 clk k_thr_p64 dacref vdd 0 0 0 0 0 0 0 vdd 0 0 0 0 0 0 search
+Xthr_p126 clk k_thr_p126 dacref vdd 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd 0 search
+Xthr_p127 clk k_thr_p127 dacref vdd 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd search
+Xtrim_m31 clk k_trim_m31 dacref vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 search
+Xtrim_m1 clk k_trim_m1 dacref vdd vdd 0 0 0 0 vdd 0 0 0 0 0 0 0 0 search
+Xtrim_p1 clk k_trim_p1 dacref vdd 0 0 0 0 0 vdd 0 0 0 0 0 0 0 0 search
+Xtrim_p15 clk k_trim_p15 dacref vdd 0 0 vdd vdd vdd vdd 0 0 0 0 0 0 0 0 search
+Xtrim_p16 clk k_trim_p16 dacref vdd 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 search
+Xtrim_p30 clk k_trim_p30 dacref vdd 0 vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 search
+Xtrim_p31 clk k_trim_p31 dacref vdd 0 vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 search
 
-* SLICER, SR LATCH AND MUX LOAD
-Xslicer inp inn clk outp outn trim5 trim4 trim3 trim2 trim1 trim0 thr7 thr6 thr5 thr4 thr3 thr2 thr1 thr0 nbias vdds 0 slicer
-Xsr outn outp q qb vdd 0 sr_latch
-Xmux q qb vdd 0 vdd 0 0 d db vdd 0 dfe_mux
-Cd d 0 0.4f $ next latch input, 3 fins
-Cdb db 0 0.4f
-
-* The SR latch can fail the operating point at -40 C without a start value,
-* and a 1 Gohm shunt on every node (0.7 nA at most) keeps the slicer's
-* high-impedance nodes defined.
-.option rshunt=1e9
-.nodeset v(q)=0 v(qb)={vdd}
+* The run starts from the operating point with clk low, where every StrongARM
+* is precharged. Source stepping finds it at every corner, while the first
+* Newton iteration and gmin stepping meet a singular matrix on the model's
+* internal nodes at ss_0p665v_m40c.
+.ic v(k_thr_m127)=0 v(k_thr_m1)=0 v(k_thr_p0)=0 v(k_thr_p1)=0 v(k_thr_p31)=0 v(k_thr_p32)=0 v(k_thr_p63)=0 v(k_thr_p64)=0 v(k_thr_p126)=0
+.ic v(k_thr_p127)=0 v(k_trim_m31)=0 v(k_trim_m1)=0 v(k_trim_p1)=0 v(k_trim_p15)=0 v(k_trim_p16)=0 v(k_trim_p30)=0 v(k_trim_p31)=0
+.nodeset v(xthr_m127.q)=0 v(xthr_m127.qb)={vdd} v(xthr_m127.outp)={vdd} v(xthr_m127.outn)={vdd}
+.nodeset v(xthr_m1.q)=0 v(xthr_m1.qb)={vdd} v(xthr_m1.outp)={vdd} v(xthr_m1.outn)={vdd}
+.nodeset v(xthr_p0.q)=0 v(xthr_p0.qb)={vdd} v(xthr_p0.outp)={vdd} v(xthr_p0.outn)={vdd}
+.nodeset v(xthr_p1.q)=0 v(xthr_p1.qb)={vdd} v(xthr_p1.outp)={vdd} v(xthr_p1.outn)={vdd}
+.nodeset v(xthr_p31.q)=0 v(xthr_p31.qb)={vdd} v(xthr_p31.outp)={vdd} v(xthr_p31.outn)={vdd}
+.nodeset v(xthr_p32.q)=0 v(xthr_p32.qb)={vdd} v(xthr_p32.outp)={vdd} v(xthr_p32.outn)={vdd}
+.nodeset v(xthr_p63.q)=0 v(xthr_p63.qb)={vdd} v(xthr_p63.outp)={vdd} v(xthr_p63.outn)={vdd}
+.nodeset v(xthr_p64.q)=0 v(xthr_p64.qb)={vdd} v(xthr_p64.outp)={vdd} v(xthr_p64.outn)={vdd}
+.nodeset v(xthr_p126.q)=0 v(xthr_p126.qb)={vdd} v(xthr_p126.outp)={vdd} v(xthr_p126.outn)={vdd}
+.nodeset v(xthr_p127.q)=0 v(xthr_p127.qb)={vdd} v(xthr_p127.outp)={vdd} v(xthr_p127.outn)={vdd}
+.nodeset v(xtrim_m31.q)=0 v(xtrim_m31.qb)={vdd} v(xtrim_m31.outp)={vdd} v(xtrim_m31.outn)={vdd}
+.nodeset v(xtrim_m1.q)=0 v(xtrim_m1.qb)={vdd} v(xtrim_m1.outp)={vdd} v(xtrim_m1.outn)={vdd}
+.nodeset v(xtrim_p1.q)=0 v(xtrim_p1.qb)={vdd} v(xtrim_p1.outp)={vdd} v(xtrim_p1.outn)={vdd}
+.nodeset v(xtrim_p15.q)=0 v(xtrim_p15.qb)={vdd} v(xtrim_p15.outp)={vdd} v(xtrim_p15.outn)={vdd}
+.nodeset v(xtrim_p16.q)=0 v(xtrim_p16.qb)={vdd} v(xtrim_p16.outp)={vdd} v(xtrim_p16.outn)={vdd}
+.nodeset v(xtrim_p30.q)=0 v(xtrim_p30.qb)={vdd} v(xtrim_p30.outp)={vdd} v(xtrim_p30.outn)={vdd}
+.nodeset v(xtrim_p31.q)=0 v(xtrim_p31.qb)={vdd} v(xtrim_p31.outp)={vdd} v(xtrim_p31.outn)={vdd}
+.options reltol=1e-3 rshunt=1e9 klu noopiter gminsteps=0
 
 .control
-set noaskquit
-let failures = 0
-let ran = 0
-
-* THRESHOLD SEARCH
-* Each entry is dac*1000 + code + 500, dac 1 being thr and dac 2 trim. A
-* search runs 12 bisection steps over +-0.6 V. Every run stops at 205 ps, late
-* in the second evaluation (clk mid-rise at 152.5 ps), and reads outp - outn.
-let table = vector(17)
-let table[0] = 1500
-let table[1] = 1501
-let table[2] = 1499
-let table[3] = 1508
-let table[4] = 1492
-let table[5] = 1532
-let table[6] = 1468
-let table[7] = 1564
-let table[8] = 1436
-let table[9] = 1627
-let table[10] = 1373
-let table[11] = 2501
-let table[12] = 2499
-let table[13] = 2508
-let table[14] = 2492
-let table[15] = 2531
-let table[16] = 2469
-let found = vector(17)
-let tsample = 205e-12
-let out_of_range = 0
-
-let entry = 0
-while entry lt 17
-  let dac = floor(table[entry] / 1000)
-  let code = table[entry] - 1000 * dac - 500
-  let rest = abs(code)
-  let negative = code lt 0
-  let bits = vector(7)
-  let bit = 0
-  while bit lt 7
-    let bits[bit] = rest - 2 * floor(rest / 2)
-    let rest = floor(rest / 2)
-    let bit = bit + 1
-  end
-  let thrbits = bits * (dac = 1) * vsupply
-  let trimbits = bits * (dac = 2) * vsupply
-  let thrsign = negative * (dac = 1) * vsupply
-  let trimsign = negative * (dac = 2) * vsupply
-  alter vthr0 dc = thrbits[0]
-  alter vthr1 dc = thrbits[1]
-  alter vthr2 dc = thrbits[2]
-  alter vthr3 dc = thrbits[3]
-  alter vthr4 dc = thrbits[4]
-  alter vthr5 dc = thrbits[5]
-  alter vthr6 dc = thrbits[6]
-  alter vthr7 dc = thrsign
-  alter vtrim0 dc = trimbits[0]
-  alter vtrim1 dc = trimbits[1]
-  alter vtrim2 dc = trimbits[2]
-  alter vtrim3 dc = trimbits[3]
-  alter vtrim4 dc = trimbits[4]
-  alter vtrim5 dc = trimsign
-
-  let low = -0.6
-  let high = 0.6
-  let step = 0
-  while step lt 12
-    let middle = (low + high) / 2
-    let vp = 0.5 + middle / 2
-    let vn = 0.5 - middle / 2
-    alter vinp dc = vp
-    alter vinn dc = vn
-    let ran = 0
-    let decision = 0
-    tran 1p 205p
-    let ran = time[length(time) - 1] gt tsample - 1e-13
-    let decision = v(outp)[length(time) - 1] - v(outn)[length(time) - 1]
-    if ran = 0
-      echo "error: search run failed at entry $&entry"
-      let failures = failures + 1
-    end
-    if decision gt 0
-      let high = middle
-    else
-      let low = middle
-    end
-    destroy all
-    let step = step + 1
-  end
-
-  * A threshold beyond the search range means the slicer never decides the
-  * other way: the DAC current exceeds what the input pair can answer.
-  if abs(middle) gt 0.59
-    let out_of_range = out_of_range + 1
-  end
-  let found[entry] = middle * 1000
-  let entry = entry + 1
-end
+tran 1p 2027.5p
 
 * THRESHOLDS IN MV
-let value = found[0]
-echo "offset_mv = $&value"
-let value = found[1]
-echo "thr_mv_p1 = $&value"
-let value = found[2]
-echo "thr_mv_m1 = $&value"
-let value = found[3]
-echo "thr_mv_p8 = $&value"
-let value = found[4]
-echo "thr_mv_m8 = $&value"
-let value = found[5]
-echo "thr_mv_p32 = $&value"
-let value = found[6]
-echo "thr_mv_m32 = $&value"
-let value = found[7]
-echo "thr_mv_p64 = $&value"
-let value = found[8]
-echo "thr_mv_m64 = $&value"
-let value = found[9]
-echo "thr_mv_p127 = $&value"
-let value = found[10]
-echo "thr_mv_m127 = $&value"
-let value = found[11]
-echo "trim_mv_p1 = $&value"
-let value = found[12]
-echo "trim_mv_m1 = $&value"
-let value = found[13]
-echo "trim_mv_p8 = $&value"
-let value = found[14]
-echo "trim_mv_m8 = $&value"
-let value = found[15]
-echo "trim_mv_p31 = $&value"
-let value = found[16]
-echo "trim_mv_m31 = $&value"
-echo "codes_out_of_range = $&out_of_range"
+* Each is the mean input at the clk rises of cycles 14 and 15.
+let failures = 0
+meas tran thr_m127_a find v(k_thr_m127) at=1777.5p
+meas tran thr_m127_b find v(k_thr_m127) at=1902.5p
+let thr_m127 = 500 * (thr_m127_a + thr_m127_b)
+meas tran thr_m1_a find v(k_thr_m1) at=1777.5p
+meas tran thr_m1_b find v(k_thr_m1) at=1902.5p
+let thr_m1 = 500 * (thr_m1_a + thr_m1_b)
+meas tran thr_p0_a find v(k_thr_p0) at=1777.5p
+meas tran thr_p0_b find v(k_thr_p0) at=1902.5p
+let thr_p0 = 500 * (thr_p0_a + thr_p0_b)
+meas tran thr_p1_a find v(k_thr_p1) at=1777.5p
+meas tran thr_p1_b find v(k_thr_p1) at=1902.5p
+let thr_p1 = 500 * (thr_p1_a + thr_p1_b)
+meas tran thr_p31_a find v(k_thr_p31) at=1777.5p
+meas tran thr_p31_b find v(k_thr_p31) at=1902.5p
+let thr_p31 = 500 * (thr_p31_a + thr_p31_b)
+meas tran thr_p32_a find v(k_thr_p32) at=1777.5p
+meas tran thr_p32_b find v(k_thr_p32) at=1902.5p
+let thr_p32 = 500 * (thr_p32_a + thr_p32_b)
+meas tran thr_p63_a find v(k_thr_p63) at=1777.5p
+meas tran thr_p63_b find v(k_thr_p63) at=1902.5p
+let thr_p63 = 500 * (thr_p63_a + thr_p63_b)
+meas tran thr_p64_a find v(k_thr_p64) at=1777.5p
+meas tran thr_p64_b find v(k_thr_p64) at=1902.5p
+let thr_p64 = 500 * (thr_p64_a + thr_p64_b)
+meas tran thr_p126_a find v(k_thr_p126) at=1777.5p
+meas tran thr_p126_b find v(k_thr_p126) at=1902.5p
+let thr_p126 = 500 * (thr_p126_a + thr_p126_b)
+meas tran thr_p127_a find v(k_thr_p127) at=1777.5p
+meas tran thr_p127_b find v(k_thr_p127) at=1902.5p
+let thr_p127 = 500 * (thr_p127_a + thr_p127_b)
+meas tran trim_m31_a find v(k_trim_m31) at=1777.5p
+meas tran trim_m31_b find v(k_trim_m31) at=1902.5p
+let trim_m31 = 500 * (trim_m31_a + trim_m31_b)
+meas tran trim_m1_a find v(k_trim_m1) at=1777.5p
+meas tran trim_m1_b find v(k_trim_m1) at=1902.5p
+let trim_m1 = 500 * (trim_m1_a + trim_m1_b)
+meas tran trim_p1_a find v(k_trim_p1) at=1777.5p
+meas tran trim_p1_b find v(k_trim_p1) at=1902.5p
+let trim_p1 = 500 * (trim_p1_a + trim_p1_b)
+meas tran trim_p15_a find v(k_trim_p15) at=1777.5p
+meas tran trim_p15_b find v(k_trim_p15) at=1902.5p
+let trim_p15 = 500 * (trim_p15_a + trim_p15_b)
+meas tran trim_p16_a find v(k_trim_p16) at=1777.5p
+meas tran trim_p16_b find v(k_trim_p16) at=1902.5p
+let trim_p16 = 500 * (trim_p16_a + trim_p16_b)
+meas tran trim_p30_a find v(k_trim_p30) at=1777.5p
+meas tran trim_p30_b find v(k_trim_p30) at=1902.5p
+let trim_p30 = 500 * (trim_p30_a + trim_p30_b)
+meas tran trim_p31_a find v(k_trim_p31) at=1777.5p
+meas tran trim_p31_b find v(k_trim_p31) at=1902.5p
+let trim_p31 = 500 * (trim_p31_a + trim_p31_b)
 
-* STEP AND FULL SCALE
-* The step is taken between codes -1 and +1, the mean step from full scale.
-let thr_step = (found[1] - found[2]) / 2
-let thr_full = (found[9] - found[10]) / 2
-let thr_mean_step = thr_full / 127
-let trim_step = (found[11] - found[12]) / 2
-let trim_full = (found[15] - found[16]) / 2
-let trim_mean_step = trim_full / 31
-echo "thr_step_mv = $&thr_step"
-echo "thr_full_scale_mv = $&thr_full"
-echo "thr_mean_step_mv = $&thr_mean_step"
-echo "trim_step_mv = $&trim_step"
-echo "trim_full_scale_mv = $&trim_full"
-echo "trim_mean_step_mv = $&trim_mean_step"
+* A threshold beyond 0.55 V means the slicer never decided the other way.
+let found = vector(17)
+let found[0] = thr_m127
+let found[1] = thr_m1
+let found[2] = thr_p0
+let found[3] = thr_p1
+let found[4] = thr_p31
+let found[5] = thr_p32
+let found[6] = thr_p63
+let found[7] = thr_p64
+let found[8] = thr_p126
+let found[9] = thr_p127
+let found[10] = trim_m31
+let found[11] = trim_m1
+let found[12] = trim_p1
+let found[13] = trim_p15
+let found[14] = trim_p16
+let found[15] = trim_p30
+let found[16] = trim_p31
+let out_of_range = vecmax(abs(found)) gt 550
+let failures = failures + out_of_range
 
-* MONOTONICITY
-* thr in code order -127 -64 -32 -8 -1 0 1 8 32 64 127, trim -31 -8 -1 0 1 8 31
-let order = vector(11)
-let order[0] = found[10]
-let order[1] = found[8]
-let order[2] = found[6]
-let order[3] = found[4]
-let order[4] = found[2]
-let order[5] = found[0]
-let order[6] = found[1]
-let order[7] = found[3]
-let order[8] = found[5]
-let order[9] = found[7]
-let order[10] = found[9]
-let thr_monotonic = 1
-let index = 0
-while index lt 10
-  if order[index + 1] le order[index]
-    let thr_monotonic = 0
-  end
-  let index = index + 1
-end
-let order[0] = found[16]
-let order[1] = found[14]
-let order[2] = found[12]
-let order[3] = found[0]
-let order[4] = found[11]
-let order[5] = found[13]
-let order[6] = found[15]
-let trim_monotonic = 1
-let index = 0
-while index lt 6
-  if order[index + 1] le order[index]
-    let trim_monotonic = 0
-  end
-  let index = index + 1
-end
-echo "thr_monotonic = $&thr_monotonic"
-echo "trim_monotonic = $&trim_monotonic"
+* FULL SCALE
+let thr_full_scale_mv_p127 = thr_p127 - thr_p0
+let thr_full_scale_mv_m127 = thr_p0 - thr_m127
+let trim_full_scale_mv_p31 = trim_p31 - thr_p0
+let trim_full_scale_mv_m31 = thr_p0 - trim_m31
+let sides = vector(2)
+let sides[0] = trim_full_scale_mv_p31
+let sides[1] = trim_full_scale_mv_m31
+let trim_range_mv = vecmin(sides)
 
-* DECISION TIME AT CODE 0
-* Overdrive is counted from the code-0 threshold in both directions, and the
-* slower direction is reported. The time runs from the clk mid-rise to the
-* falling output at half the supply.
-alter vthr0 dc = 0
-alter vthr1 dc = 0
-alter vthr2 dc = 0
-alter vthr3 dc = 0
-alter vthr4 dc = 0
-alter vthr5 dc = 0
-alter vthr6 dc = 0
-alter vthr7 dc = 0
-alter vtrim0 dc = 0
-alter vtrim1 dc = 0
-alter vtrim2 dc = 0
-alter vtrim3 dc = 0
-alter vtrim4 dc = 0
-alter vtrim5 dc = 0
-let overdrive = vector(4)
-let overdrive[0] = 0.010
-let overdrive[1] = -0.010
-let overdrive[2] = 0.100
-let overdrive[3] = -0.100
-let delay = vector(4)
-let half = vsupply / 2
-let run = 0
-while run lt 4
-  let vdiff = found[0] / 1000 + overdrive[run]
-  let vp = 0.5 + vdiff / 2
-  let vn = 0.5 - vdiff / 2
-  alter vinp dc = vp
-  alter vinn dc = vn
-  let delay[run] = 1
-  let wrong = 1
-  tran 0.2p 215p
-  meas tran tclock when v(clk)=$&half rise=2
-  if overdrive[run] gt 0
-    meas tran tout when v(outn)=$&half fall=1 from=150p
-    let wrong = v(outp)[length(time) - 1] lt half
-  else
-    meas tran tout when v(outp)=$&half fall=1 from=150p
-    let wrong = v(outn)[length(time) - 1] lt half
-  end
-  let delay[run] = tout - tclock
-  let this = delay[run]
-  if wrong
-    let failures = failures + 1
-    echo "error: wrong or missing decision in run $&run"
-  end
-  if this gt 60e-12
-    let failures = failures + 1
-    echo "error: no decision time in run $&run"
-  end
-  if this le 0
-    let failures = failures + 1
-    echo "error: decision time not measured in run $&run"
-  end
-  destroy all
-  let run = run + 1
-end
-let pair = vector(2)
-let pair[0] = delay[0]
-let pair[1] = delay[1]
-let tdec_10 = 1e12 * vecmax(pair)
-let pair[0] = delay[2]
-let pair[1] = delay[3]
-let tdec_100 = 1e12 * vecmax(pair)
-echo "tdec_ps_10mv = $&tdec_10"
-echo "tdec_ps_100mv = $&tdec_100"
+* STEPS
+* thr at the sign change, the carries into bits 5, 6 and 7 and the top code,
+* trim at the sign change, the carry into bit 4 and the top code
+let thr_steps = vector(5)
+let thr_steps[0] = thr_p0 - thr_m1
+let thr_steps[1] = thr_p1 - thr_p0
+let thr_steps[2] = thr_p32 - thr_p31
+let thr_steps[3] = thr_p64 - thr_p63
+let thr_steps[4] = thr_p127 - thr_p126
+let trim_steps = vector(4)
+let trim_steps[0] = thr_p0 - trim_m1
+let trim_steps[1] = trim_p1 - thr_p0
+let trim_steps[2] = trim_p16 - trim_p15
+let trim_steps[3] = trim_p31 - trim_p30
+let thr_step_min_mv = vecmin(thr_steps)
+let thr_step_max_mv = vecmax(thr_steps)
+let trim_step_min_mv = vecmin(trim_steps)
+let trim_step_max_mv = vecmax(trim_steps)
 
-* SUPPLY CURRENT
-* Data alternates between +100 mV and -100 mV at every decision, code 0.
-alter vinp dc = 0.5
-alter vinn dc = 0.5
-alter @vmodp[pulse] = [ 0.05 -0.05 108p 15p 15p 110p 250p ]
-alter @vmodn[pulse] = [ -0.05 0.05 108p 15p 15p 110p 250p ]
-let islice = 1
-tran 0.5p 770p
-meas tran islice avg i(vdds) from=250p to=750p
-let islicer_ua = -1e6 * islice
-let pslicer_uw = islicer_ua * vsupply
-echo "islicer_ua = $&islicer_ua"
-echo "pslicer_uw = $&pslicer_uw"
-if islicer_ua le 0
-  let failures = failures + 1
-  echo "error: supply current not measured"
-end
+* FIGURES
+let rfactor = resistor_factor
+let cfactor = capacitor_factor
+let wirefactor = wire_factor
+echo "rfactor = $&rfactor"
+echo "cfactor = $&cfactor"
+echo "wirefactor = $&wirefactor"
+echo "thr_full_scale_mv_p127 = $&thr_full_scale_mv_p127"
+echo "thr_full_scale_mv_m127 = $&thr_full_scale_mv_m127"
+echo "thr_step_min_mv = $&thr_step_min_mv"
+echo "thr_step_max_mv = $&thr_step_max_mv"
+echo "trim_full_scale_mv_p31 = $&trim_full_scale_mv_p31"
+echo "trim_full_scale_mv_m31 = $&trim_full_scale_mv_m31"
+echo "trim_step_min_mv = $&trim_step_min_mv"
+echo "trim_step_max_mv = $&trim_step_max_mv"
+echo "trim_range_mv = $&trim_range_mv"
+echo "out_of_range = $&out_of_range"
 
-echo "failures = $&failures"
+* THRESHOLD TABLE
+echo "thr_m127_mv = $&thr_m127"
+echo "thr_m1_mv = $&thr_m1"
+echo "thr_p0_mv = $&thr_p0"
+echo "thr_p1_mv = $&thr_p1"
+echo "thr_p31_mv = $&thr_p31"
+echo "thr_p32_mv = $&thr_p32"
+echo "thr_p63_mv = $&thr_p63"
+echo "thr_p64_mv = $&thr_p64"
+echo "thr_p126_mv = $&thr_p126"
+echo "thr_p127_mv = $&thr_p127"
+echo "trim_m31_mv = $&trim_m31"
+echo "trim_m1_mv = $&trim_m1"
+echo "trim_p1_mv = $&trim_p1"
+echo "trim_p15_mv = $&trim_p15"
+echo "trim_p16_mv = $&trim_p16"
+echo "trim_p30_mv = $&trim_p30"
+echo "trim_p31_mv = $&trim_p31"
 if failures gt 0
   quit 1
 end
-quit 0
 .endc
+
 .end

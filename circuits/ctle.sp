@@ -12,22 +12,22 @@ Ntail1 srcp nbias vss vss nmos_lvt l=20n nfin=2 nf=33 $ 0.6 mA at Vds 0.18 V
 Ntail2 srcn nbias vss vss nmos_lvt l=20n nfin=2 nf=33 $ 0.6 mA at Vds 0.18 V
 
 * DEGENERATION
-R3 srcp srcn {650*rfactor}
-C1 srcp srcn {46f*cfactor}
+R3 srcp srcn {650*rfactor} $ DC gain -0.25 dB across the CTLE at typical
+C1 srcp srcn {56f*cfactor} $ boost 0 peaks 3.5 dB at ff cold, the lowest corner
 
 * BOOST CAPACITORS
-C2 srcp cap0p {40f*cfactor}
-C3 srcn cap0n {40f*cfactor}
-Nsw0p cap0p boost0 vss vss nmos_lvt l=20n nfin=8 nf=16 $ 40 ohm against 40 fF
-Nsw0n cap0n boost0 vss vss nmos_lvt l=20n nfin=8 nf=16 $ 40 ohm against 40 fF
-C4 srcp cap1p {80f*cfactor}
-C5 srcn cap1n {80f*cfactor}
-Nsw1p cap1p boost1 vss vss nmos_lvt l=20n nfin=8 nf=32 $ 20 ohm against 80 fF
-Nsw1n cap1n boost1 vss vss nmos_lvt l=20n nfin=8 nf=32 $ 20 ohm against 80 fF
-C6 srcp cap2p {160f*cfactor}
-C7 srcn cap2n {160f*cfactor}
-Nsw2p cap2p boost2 vss vss nmos_lvt l=20n nfin=8 nf=64 $ 10 ohm against 160 fF
-Nsw2n cap2n boost2 vss vss nmos_lvt l=20n nfin=8 nf=64 $ 10 ohm against 160 fF
+C2 srcp cap0p {26f*cfactor} $ boost 7 peaks 9.7 dB at ss cold, the highest corner
+C3 srcn cap0n {26f*cfactor} $ boost 7 peaks 9.7 dB at ss cold, the highest corner
+Nsw0p cap0p boost0 vss vss nmos_lvt l=20n nfin=8 nf=10 $ 64 ohm against 26 fF
+Nsw0n cap0n boost0 vss vss nmos_lvt l=20n nfin=8 nf=10 $ 64 ohm against 26 fF
+C4 srcp cap1p {52f*cfactor} $ twice C2 for a binary code
+C5 srcn cap1n {52f*cfactor} $ twice C2 for a binary code
+Nsw1p cap1p boost1 vss vss nmos_lvt l=20n nfin=8 nf=20 $ 32 ohm against 52 fF
+Nsw1n cap1n boost1 vss vss nmos_lvt l=20n nfin=8 nf=20 $ 32 ohm against 52 fF
+C6 srcp cap2p {104f*cfactor} $ four times C2 for a binary code
+C7 srcn cap2n {104f*cfactor} $ four times C2 for a binary code
+Nsw2p cap2p boost2 vss vss nmos_lvt l=20n nfin=8 nf=40 $ 16 ohm against 104 fF
+Nsw2n cap2n boost2 vss vss nmos_lvt l=20n nfin=8 nf=40 $ 16 ohm against 104 fF
 
 * WIRES
 Cw1 outp vss {0.15f*wirefactor}

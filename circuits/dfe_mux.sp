@@ -1,41 +1,36 @@
 .subckt dfe_mux h hb l lb sel force1 force0 d db vdd vss
 
 * SELECT DECODE
-* sel settles one UI before the data it selects, so the decode sits
-* outside the critical path and only the pass gates carry data.
+* sel is the other phase's decision and arrives within a few ps of this phase's
+* clock edge at the slow corners, so it reaches the pass gates through one AOI
+* stage (pickl) and one inverter (pickh). force1 wins over force0.
 Nf0n force0b force0 vss vss nmos_lvt l=20n nfin=1 $ static
 Nf0p force0b force0 vdd vdd pmos_lvt l=20n nfin=1 $ static
-Nf1n force1b force1 vss vss nmos_lvt l=20n nfin=1 $ static
-Nf1p force1b force1 vdd vdd pmos_lvt l=20n nfin=1 $ static
-Nsxp selx sel vdd vdd pmos_lvt l=20n nfin=1 $ light load on the latch output
-Nsxq selx force0b vdd vdd pmos_lvt l=20n nfin=1 $ static input
-Nsxn selx sel sx vss nmos_lvt l=20n nfin=1 $ light load on the latch output
-Nsxm sx force0b vss vss nmos_lvt l=20n nfin=1 $ static input
-Nphp pickh selx vdd vdd pmos_lvt l=20n nfin=1 $ drives four pass gates
-Nphq pickh force1b vdd vdd pmos_lvt l=20n nfin=1 $ static input
-Nphn pickh selx ph vss nmos_lvt l=20n nfin=2 $ series pair
-Nphm ph force1b vss vss nmos_lvt l=20n nfin=2 $ series pair
-Npln pickl pickh vss vss nmos_lvt l=20n nfin=1 $ drives four pass gates
-Nplp pickl pickh vdd vdd pmos_lvt l=20n nfin=2 $ balances the rise
+Nsln pickl sel sn vss nmos_lvt l=20n nfin=4 $ drives four pass gates and the pickh inverter
+Nslm sn force0b vss vss nmos_lvt l=20n nfin=8 $ static gate, wide to shorten the stack
+Nslp pickl sel sp vdd pmos_lvt l=20n nfin=4 $ matches Nsln
+Nfhp sp force1 vdd vdd pmos_lvt l=20n nfin=8 $ static gate, wide to shorten the stack
+Nfhn pickl force1 vss vss nmos_lvt l=20n nfin=1 $ static
+Nflp pickl force0b sp vdd pmos_lvt l=20n nfin=1 $ static
+Nphn pickh pickl vss vss nmos_lvt l=20n nfin=4 $ drives four pass gates
+Nphp pickh pickl vdd vdd pmos_lvt l=20n nfin=4 $ drives four pass gates
 
 * PASS GATES
-Nhn h pickh d vss nmos_lvt l=20n nfin=2 $ SR latch drives the latch input directly
-Nhp h pickl d vdd pmos_lvt l=20n nfin=2 $ passes the high level
-Nln l pickl d vss nmos_lvt l=20n nfin=2 $ matches the H gate
-Nlp l pickh d vdd pmos_lvt l=20n nfin=2 $ matches the H gate
-Nhbn hb pickh db vss nmos_lvt l=20n nfin=2 $ matches the H gate
-Nhbp hb pickl db vdd pmos_lvt l=20n nfin=2 $ matches the H gate
-Nlbn lb pickl db vss nmos_lvt l=20n nfin=2 $ matches the H gate
-Nlbp lb pickh db vdd pmos_lvt l=20n nfin=2 $ matches the H gate
+Nhn h pickh d vss nmos_lvt l=20n nfin=3 $ low resistance into the 5-fin latch input and wire
+Nhp h pickl d vdd pmos_lvt l=20n nfin=3 $ matches Nhn
+Nln l pickl d vss nmos_lvt l=20n nfin=3 $ matches the H gate
+Nlp l pickh d vdd pmos_lvt l=20n nfin=3 $ matches the H gate
+Nhbn hb pickh db vss nmos_lvt l=20n nfin=3 $ matches the H gate
+Nhbp hb pickl db vdd pmos_lvt l=20n nfin=3 $ matches the H gate
+Nlbn lb pickl db vss nmos_lvt l=20n nfin=3 $ matches the H gate
+Nlbp lb pickh db vdd pmos_lvt l=20n nfin=3 $ matches the H gate
 
 * WIRE LOAD
 Cw1 d vss {0.15f*wirefactor}
 Cw2 db vss {0.15f*wirefactor}
 Cw3 force0b vss {0.15f*wirefactor}
-Cw4 force1b vss {0.15f*wirefactor}
-Cw5 selx vss {0.15f*wirefactor}
-Cw6 sx vss {0.15f*wirefactor}
-Cw7 pickh vss {0.15f*wirefactor}
-Cw8 ph vss {0.15f*wirefactor}
-Cw9 pickl vss {0.15f*wirefactor}
+Cw4 sn vss {0.15f*wirefactor}
+Cw5 sp vss {0.15f*wirefactor}
+Cw6 pickh vss {0.15f*wirefactor}
+Cw7 pickl vss {0.15f*wirefactor}
 .ends dfe_mux

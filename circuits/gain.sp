@@ -1,6 +1,6 @@
 .subckt gain inp inn outp outn nbias vdd vss
 * LOADS
-R1 vdd top {150*rfactor} $ holds the output common mode near 0.52 V at typical
+R1 vdd top {270*rfactor} $ holds the output common mode near 0.52 V at typical
 R2 top outn {240*rfactor}
 R3 top outp {240*rfactor}
 
@@ -9,8 +9,8 @@ Nin1 outn inp srcp vss nmos_lvt l=20n nfin=8 nf=28 $ weak inversion keeps the so
 Nin2 outp inn srcn vss nmos_lvt l=20n nfin=8 nf=28 $ weak inversion keeps the sources up
 
 * TAILS
-Ntail1 srcp nbias vss vss nmos_lvt l=20n nfin=4 nf=9 $ 0.36 mA keeps the limit inside the thr DAC's reach
-Ntail2 srcn nbias vss vss nmos_lvt l=20n nfin=4 nf=9 $ 0.36 mA keeps the limit inside the thr DAC's reach
+Ntail1 srcp nbias vss vss nmos_lvt l=20n nfin=4 nf=6 $ 0.24 mA keeps the limit inside the thr DAC's reach
+Ntail2 srcn nbias vss vss nmos_lvt l=20n nfin=4 nf=6 $ 0.24 mA keeps the limit inside the thr DAC's reach
 
 * DEGENERATION
 R4 srcp srcn {40*rfactor}

@@ -396,8 +396,8 @@ input driven.
      - an offset beyond the trim range, where calibration cannot succeed;
        FAIL with "offset out of range"
    * - input_not_quiet
-     - the far end keeps sending during calibration and half of it leaks
-       through the cal gates; FAIL with "input not quiet"
+     - the far end keeps sending during calibration and all of it passes
+       the cal gates, beyond the trim's range; FAIL with "input not quiet"
    * - trim_polarity
      - the trim decodes its sign backwards; FAIL with "trim polarity"
    * - threshold_out_of_range

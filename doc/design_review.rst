@@ -58,17 +58,16 @@ covers it. "In place" means the run exists and is part of ``make test``;
      - cal opens a series transmission gate and closes a shunt transmission
        gate to vcm; the link partner holds electrical idle.
      - In place: logic bench case ``input_not_quiet`` (a leak through the cal
-       gates with a live input). By hand: ``benches/cal_residual.sp`` reads
-       under 5 mV at every corner (datasheet); it moves into sign-off with
-       the mismatch bench.
+       gates with a live input); the cal_residual bench in sign-off at every
+       corner (rows ``cal_residual``, at most 5 mV, and ``cal_residual_live``).
    * - R6
      - Unstaggered demux clocks cost about 580 ps of latency.
      - medium
      - Each demux clock has its own fixed delay to the 8 GHz source, the
        same at every corner.
      - In place: ``lane.latency_ns`` and the first level's sampling
-       position at every corner. By hand: ``benches/demux.sp`` margins at
-       every corner (datasheet).
+       position at every corner; the demux bench in sign-off at every corner
+       (rows ``demux_errors``, ``demux_setup_margin``, ``demux_hold_margin``).
    * - R7
      - The clock wire budget had no 8 GHz transfer term.
      - low
@@ -94,14 +93,13 @@ covers it. "In place" means the run exists and is part of ``make test``;
      - The mismatch bench must draw threshold offsets for the CTLE, gain
        stage and bias devices too and calibrate through cal as the logic
        does; the trim range is then set from the total offset.
-     - Open and pending. ``benches/frontend_offset.py`` at tt_0p700v_25c
-       (16 seeds, cal high, 200 mV of live data at the pads) gives an offset
-       of 15.4 mV sigma and 31.9 mV worst at the slicer input from the CTLE,
-       gain stage and bias alone. The slicer's own pair (8 fins a side) adds
-       about 15 mV sigma by the threshold sigma of the limits file, not yet
-       simulated. Against the trim's 64 mV at typical and 50 mV at
-       ff_0p735v_m40c that leaves about three sigma, so some lanes cannot be
-       trimmed. The mismatch bench must include these devices.
+     - In place, unmet: the mismatch bench (16 seeds at every corner, every
+       device of termination, bias, CTLE, gain stage, DAC reference and the
+       four slicers drawn, calibration by ``rx_logic`` in Verilator on trim
+       tables measured on the transistors). The total offset is 19 to 26 mV
+       sigma and the trim covers 1.9 to 2.8 sigma of it, so
+       ``slicer_offset_trimmed``, ``trim_range`` and ``cal_failures`` stand in
+       ``signoff/pending``.
    * - L1
      - The gain stage limits the slicer input at about 250 to 290 mV, and the
        (1,1) class level lies beyond the thr DAC's reach at the fast corner,
@@ -120,22 +118,28 @@ covers it. "In place" means the run exists and is part of ``make test``;
      - Block benches fed nbias from an ideal 100 uA source, so they judged
        the blocks at currents the lane never has.
      - medium
-     - The bias block in ``benches/clock.sp``, ``dfe.sp`` and ``slicer.sp``.
-     - In place: the clock and dfe rows at every corner with the bias block.
+     - The bias block in every block bench, and the slicers' own DAC
+       reference where they have one.
+     - In place: the clock, dfe, slicer, frontend and cal_residual benches at
+       every corner with the bias block.
    * - L3
      - The slicer, front-end, cal-residual, demux and offset benches run by
        hand with their own corner, so CI does not rerun them.
      - medium
-     - They name the models through ``$PDK_ROOT`` now; each becomes a
-       sign-off bench with own rows.
-     - Pending: with the mismatch bench (the offset bench folds into it).
+     - Each becomes a sign-off bench with own rows; the offset bench folds
+       into the mismatch bench.
+     - In place: benches slicer, frontend, cal_residual, demux and mismatch
+       in sign-off at every corner; no deck keeps its own corner.
    * - L4
      - The first demux level's capture point is the lane's smallest timing
        margin (20 ps after a change at ss_0p665v_125c with doubled wires).
      - medium
-     - The lane prints where the level-1 latch samples at every corner and
-       at wirefactor 2; an own row and the doubled-wire report follow.
-     - Pending: row ``wires2x_report`` in ``signoff/pending``.
+     - The lane measures the level-1 latch's setup and hold at its corner and
+       prints the capture margin at every corner and at wirefactor 2; the
+       doubled-wire report and the crossed corners carry it.
+     - In place: row ``demux_capture_margin`` at wirefactor 1 and 2,
+       ``doc/wires2x.rst`` (``make wires2x``) and
+       ``doc/crossed_corners.rst`` (``make crossed``).
    * - L5
      - A lane run cost 55 to 60 CPU-minutes, and a CI run on a loaded
        machine passed the lane's 60-minute limit.
@@ -168,16 +172,20 @@ covers it. "In place" means the run exists and is part of ``make test``;
      - The trim DAC's 1-fin units are too small for the 10 mV row.
      - high
      - Unit devices sized for mismatch, a step of at most 4 mV over 4.5 sigma.
-     - Pending: ``slicer_offset_trimmed``, ``trim_range`` and the mismatch
-       bench.
+     - In place, unmet: 16-fin trim units over ideal source resistors; the
+       slicer bench's rows ``slicer_trim_step`` (4.7 to 6.3 mV at the top
+       code) and ``slicer_trim_rises``, and the mismatch bench's
+       ``trim_range``, stand in ``signoff/pending``.
    * - L9
      - Each slicer's DAC reference spreads its full scale by 25 to 50%, more
        than the thr headroom.
      - high
      - One DAC reference for the four slicers through large devices; thr full
        scale at least 1.25 times the largest class level.
-     - Pending: with the mismatch bench, which checks that each seed's H
-       slicers reach the trained levels.
+     - In place: ``slicer_ref`` feeds the four slicers; row
+       ``class_level_margin`` (at most 0.8, met at every corner). Unmet: the
+       mismatch bench's ``thr_reach_failures`` (8 to 10 of 32 H slicers, mostly
+       from the bias block's mismatch) stands in ``signoff/pending``.
    * - L10
      - "input not quiet" hid "offset out of range" when a slicer's offset
        passed the trim range.
@@ -193,5 +201,5 @@ covers it. "In place" means the run exists and is part of ``make test``;
      - medium
      - The model-row fault scales the gain stage's loads so that the limit
        passes the thr DAC's reach.
-     - In place: fault ``gain_load`` fails ``training_time`` on the patched
-       copy.
+     - In place: fault ``gain_load`` (loads three times their value) fails
+       ``training_time`` on the patched copy.

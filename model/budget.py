@@ -37,7 +37,7 @@ ENERGY_LIMIT_PJ = 0.6     # at typical
 # LATENCY
 WORD_BITS = 16
 RETIME_LATCH_PS = 7.8     # CLK to the retimed streams at tt_0p700v_25c, lane bench as agrrx/lane.py quotes it
-# Only level 3's clock to output is measured (benches/demux.sp at tt_0p700v_25c), so it
+# Only level 3's clock to output is measured (the demux bench at tt_0p700v_25c), so it
 # stands for levels 1 and 2 as well.
 DEMUX_OUTPUT_PS = 24.0
 

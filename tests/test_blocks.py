@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from agrrx import blocks
-from agrrx.spice import TX_EDGE, TX_SWING, UI
+from agrrx.spice import TX_EDGE, TX_SWING, UI, Corner
 
 VDD = 0.7
 
@@ -90,7 +90,7 @@ def test_limit_fit_rejects_bad_sweeps():
         blocks.limit_from_dc({"vin": vin})
 
 
-def search_record(targets, cycles=24):
+def search_record(targets, cycles=blocks.SEARCH_CYCLES):
     """Clock and search inputs that close on each target as the bench's search does."""
     period = 2 * UI
     t = np.arange(0, (cycles + 1) * period, 0.5e-12)
@@ -106,24 +106,54 @@ def search_record(targets, cycles=24):
 
 
 def test_search_reads_each_threshold():
-    targets = [-0.2, -0.1, 0.002, 0.1, 0.2, -0.06, 0.05]
+    targets = [-0.2, -0.15, -0.1, 0.002, 0.1, 0.15, 0.2, -0.06, 0.05]
     found = blocks.thresholds_from_search(search_record(targets), blocks.search_points(), VDD)
     for point, target in zip(blocks.search_points(), targets):
         assert found[point] == pytest.approx(target, abs=1e-4)
 
 
 def test_search_out_of_range_or_unsettled_fails():
-    targets = [-0.2, -0.1, 0.0, 0.1, 0.59, -0.06, 0.05]
+    targets = [-0.2, -0.15, -0.1, 0.0, 0.1, 0.15, 0.59, -0.06, 0.05]
     with pytest.raises(ValueError):
         blocks.thresholds_from_search(search_record(targets), blocks.search_points(), VDD)
     with pytest.raises(ValueError):
-        blocks.thresholds_from_search(search_record([-0.2, -0.1, 0.0, 0.1, 0.2, -0.06, 0.05], cycles=8),
+        blocks.thresholds_from_search(search_record([-0.2, -0.15, -0.1, 0.0, 0.1, 0.15, 0.2, -0.06, 0.05], cycles=8),
                                       blocks.search_points(), VDD)
 
 
+def test_search_schedule_reaches_and_resolves():
+    # the steps sum beyond the range check, and the last steps are finer than 0.1 mV
+    total = blocks.SEARCH_FIRST_STEP / (1 - blocks.SEARCH_DECAY)
+    assert total >= 0.6 > blocks.SEARCH_LIMIT
+    last = blocks.SEARCH_FIRST_STEP * blocks.SEARCH_DECAY ** (blocks.SEARCH_CYCLES - blocks.SEARCH_LAST)
+    assert last < 1e-4
+    targets = [0.3301, -0.0004, 0.0377, -0.2512, 0.1234, 0.0811, -0.1702, -0.5, 0.5]
+    found = blocks.thresholds_from_search(search_record(targets), blocks.search_points(), VDD)
+    for point, target in zip(blocks.search_points(), targets):
+        assert found[point] == pytest.approx(target, abs=1e-4)
+
+
+def test_search_deck_starts_from_the_operating_point(tmp_path):
+    corner = Corner("tt_0p700v_25c", VDD, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    lines, output, tstop = blocks.search_deck(corner, 0.52)
+    text = "\n".join(lines)
+    tran = [line for line in lines if line.startswith(".tran")]
+    assert len(tran) == 1 and "uic" not in tran[0]
+    assert "noopiter gminsteps=0" in text
+    assert "Vdd vdd 0 {vdd}" in lines and not any(line.startswith("Vdd vdd 0 PWL") for line in lines)
+    assert lines.count("Xref dacref vdd 0 slicer_ref") == 1
+    slicers = [line for line in lines if line.startswith("Xs")]
+    assert len(slicers) == len(blocks.search_points())
+    assert all(line.endswith(" dacref vdd 0 slicer") for line in slicers)
+    # thr -127 ties the sign and every magnitude bit high, trim untouched
+    assert slicers[0].split()[6:20] == ["0"] * 6 + ["vdd"] * 8
+    assert tstop == pytest.approx(blocks.SEARCH_START + 7.5e-12 + blocks.SEARCH_CYCLES * 2 * UI)
+    assert output == "search.txt"
+
+
 def test_tables_must_rise_and_compose():
-    found = {("thr", -127): -0.25, ("thr", -64): -0.13, ("thr", 0): 0.002, ("thr", 64): 0.13,
-             ("thr", 127): 0.25, ("trim", -31): -0.062, ("trim", 31): 0.066}
+    found = {("thr", -127): -0.25, ("thr", -96): -0.19, ("thr", -64): -0.13, ("thr", 0): 0.002, ("thr", 64): 0.13,
+             ("thr", 96): 0.19, ("thr", 127): 0.25, ("trim", -31): -0.062, ("trim", 31): 0.066}
     thr, trim = blocks.slicer_tables(found)
     assert trim == [(-31, -0.062), (0, 0.002), (31, 0.066)]
     assert blocks.slicer_threshold(thr, trim, 32, 0) == pytest.approx(0.066)

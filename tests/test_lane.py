@@ -111,3 +111,15 @@ def test_model_error_in_both_orders():
     assert lane.model_error_pct(250.0, 300.0) == pytest.approx(100 * 50 / 300)
     with pytest.raises(ValueError):
         lane.model_error_pct(100.0, 0.0)
+
+
+def test_level1_margin_from_the_lane_times():
+    table, bits, start = synthetic_lane()
+    figures = lane.judge_lane(table, bits, start, VDD, 0.05, -0.05)
+    # the synthetic ck4 edges come 60 ps after every change
+    result = lane.level1_figures(figures, 10e-12, 2e-12)
+    assert result["level1_setup_ps"] == pytest.approx(10.0)
+    assert result["level1_hold_ps"] == pytest.approx(2.0)
+    assert result["level1_margin_ps"] == pytest.approx(50.0, abs=1.5)
+    # with a long hold the later side limits
+    assert lane.level1_figures(figures, 10e-12, 60e-12)["level1_margin_ps"] == pytest.approx(5.0, abs=1.5)

@@ -74,9 +74,19 @@ def test_inner_eye_closed_and_bad_thresholds():
     height, width, _ = measure.inner_eye(samples, bits, 0.35, -0.05, phases, UI)
     assert height < 0 and width == 0
     with pytest.raises(ValueError):
-        measure.inner_eye(samples, bits, -0.10, 0.10, phases, UI)
-    with pytest.raises(ValueError):
         measure.inner_eye(samples[:-1], bits, 0.1, -0.1, phases, UI)
+
+
+def test_inner_eye_with_negative_h1():
+    bits = prbs7(127)
+    phases = np.array([0.0])
+    levels = {(1, 1): 0.10, (1, 0): -0.30, (0, 1): 0.30, (0, 0): -0.10}
+    samples = four_level_samples(levels, bits, phases, UI)
+    height, _, _ = measure.inner_eye(samples, bits, -0.10, 0.10, phases, UI)
+    assert height == pytest.approx(0.40)
+    # the same thresholds swapped judge every class against the wrong one
+    height, _, _ = measure.inner_eye(samples, bits, 0.10, -0.10, phases, UI)
+    assert height == pytest.approx(0.0, abs=1e-12)
 
 
 def test_worst_latency_in_both_orders():

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from agrrx.mismatch import fins, with_threshold_offsets
+from agrrx.mismatch import fins, renamed, subcircuit, with_threshold_offsets
 
 CELL = """.subckt pair a b t vdd vss
 Nleft a a t vss nmos_lvt l=20n nfin=4 $ pair
@@ -37,3 +37,35 @@ def test_comments_and_other_lines_survive():
     assert text.splitlines()[1].endswith("$ pair")
     with pytest.raises(ValueError):
         with_threshold_offsets(text, np.random.default_rng(1), 0.031)
+
+
+NETLIST = """* cells
+.subckt other x y
+R1 x y 1k
+.ends other
+""" + CELL + """
+.subckt pairs a b
+.ends pairs
+"""
+
+
+def test_one_subcircuit_is_cut_out_whole():
+    text = subcircuit(NETLIST, "pair")
+    assert text.splitlines()[0].startswith(".subckt pair a b")
+    assert text.splitlines()[-1] == ".ends pair"
+    assert "R1 a b 1k" in text and "other" not in text
+    with pytest.raises(ValueError):
+        subcircuit(NETLIST, "missing")
+    with pytest.raises(ValueError):
+        subcircuit(NETLIST + CELL, "pair")
+    with pytest.raises(ValueError):
+        subcircuit(NETLIST.replace(".ends pair", ""), "pair")
+
+
+def test_renaming_changes_only_the_name():
+    text = renamed(subcircuit(NETLIST, "pair"), "pair_m1000")
+    assert text.splitlines()[0] == ".subckt pair_m1000 a b t vdd vss"
+    assert text.splitlines()[-1] == ".ends pair_m1000"
+    assert text.splitlines()[1:-1] == CELL.splitlines()[1:-1]
+    with pytest.raises(ValueError):
+        renamed("R1 a b 1k", "x")

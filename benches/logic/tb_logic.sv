@@ -238,7 +238,7 @@ module tb_logic;
 
   task automatic case_offset_out_of_range();
     begin_case("offset_out_of_range");
-    // beyond the trim's reach of about 63 mV
+    // beyond the trim's reach of about 65 mV
     harness.slice.slicer_eh.offset_mv = 90.0;
     expect_failure(CauseOffsetRange, 0);
     end_case();
@@ -247,7 +247,8 @@ module tb_logic;
   task automatic case_input_not_quiet();
     begin_case("input_not_quiet");
     harness.send_during_cal = 1'b1;
-    harness.slice.frontend.cal_leak = 0.5;
+    // the whole live input passes, so it reaches beyond the trim's range at both ends
+    harness.slice.frontend.cal_leak = 1.0;
     expect_failure(CauseNotQuiet, -1);
     end_case();
   endtask
@@ -264,12 +265,15 @@ module tb_logic;
 
   task automatic case_threshold_out_of_range();
     real level[4];
+    real scale;
     begin_case("threshold_out_of_range");
-    harness.slice.slicer_eh.thr_scale = 0.5;
-    harness.slice.slicer_el.thr_scale = 0.5;
-    harness.slice.slicer_oh.thr_scale = 0.5;
-    harness.slice.slicer_ol.thr_scale = 0.5;
+    // the full scale shrinks to 0.8 of the (1,1) level
     harness.slice.levels_at(chosen_boost, harness.tau_ps, level);
+    scale = 0.8 * level[3] / harness.slice.slicer_eh.full_scale_mv();
+    harness.slice.slicer_eh.thr_scale = scale;
+    harness.slice.slicer_el.thr_scale = scale;
+    harness.slice.slicer_oh.thr_scale = scale;
+    harness.slice.slicer_ol.thr_scale = scale;
     check(level[3] > harness.slice.slicer_eh.full_scale_mv(),
           $sformatf("the (1,1) level %.1f mV lies inside the scaled full scale %.1f mV", level[3],
                     harness.slice.slicer_eh.full_scale_mv()));

@@ -190,7 +190,7 @@ module tb_model;
                                                     result_code(values, "trim_eh", result_path));
     thr_low = harness.slice.slicer_el.threshold_at(result_code(values, "thr_el", result_path),
                                                    result_code(values, "trim_el", result_path));
-    if (thr_high < thr_low) $fatal(1, "the trained H threshold lies below the L threshold");
+    // thr_high may lie below thr_low: training finds a negative h1 on a channel that has one
 
     // bits sent
     file = $fopen(bits_path, "r");

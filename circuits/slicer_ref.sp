@@ -1,0 +1,41 @@
+.subckt slicer_ref dacref vdd vss
+
+* DRIVE REPLICA
+* A stack with its gates at vdd copies the drive of the StrongARM's clocked
+* devices, whose integration gain falls as they get stronger. Trim full scale
+* spreads from 49 mV (ff_0p735v_m40c) to 70 mV (ss_0p665v_125c), where the
+* bias block's current spread it from 50 to 85 mV.
+Nrep1 rp vdd rs1 vss nmos_lvt l=20n nfin=16 $ 150 uA at typical through the stack
+Nrep2 rs1 vdd rs2 vss nmos_lvt l=20n nfin=16 $ matches Nrep1
+Nrep3 rs2 vdd rs3 vss nmos_lvt l=20n nfin=16 $ matches Nrep1
+Nrep4 rs3 vdd vss vss nmos_lvt l=20n nfin=16 $ matches Nrep1
+
+* MIRROR
+* 150 mV across the source resistors keeps the mirror's error near 1%.
+Rpd vdd pd {1k*rfactor}
+Npd rp rp pd vdd pmos_lvt l=20n nfin=64 $ mirror input
+Rpm vdd pm {1k*rfactor}
+Npm dacref rp pm vdd pmos_lvt l=20n nfin=64 $ matches Npd
+
+* DAC DIODE
+* The unit sources of all four slicers take their gates from this diode.
+* Their source resistors, smaller per fin than the diode's 416 kohm, run them
+* at 1.3 (thr) and 1.5 (trim) times its current density.
+Ndio dacref dacref ds vss nmos_lvt l=20n nfin=512 $ 0.29 uA a fin at typical
+Rdio ds vss {812*rfactor}
+
+* DECOUPLING
+* The line settles within 1 ns of power-up with four slicers' gate lines on
+* it, and the decoupling holds it against their switching.
+Cdec dacref vss {100f*cfactor}
+
+* WIRES
+Cw1 dacref vss {0.15f*wirefactor}
+Cw2 rp vss {0.15f*wirefactor}
+Cw3 rs1 vss {0.15f*wirefactor}
+Cw4 rs2 vss {0.15f*wirefactor}
+Cw5 rs3 vss {0.15f*wirefactor}
+Cw6 pd vss {0.15f*wirefactor}
+Cw7 pm vss {0.15f*wirefactor}
+Cw8 ds vss {0.15f*wirefactor}
+.ends slicer_ref

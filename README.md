@@ -112,10 +112,11 @@ writes the model's parameters into its run folder:
   AC transfer times the transmitter's symbol gives the linear symbol response
   of each boost, and the DC sweep gives the small-signal gain, the output
   common mode and the limit A of y = A tanh(x/A);
-- a threshold search on the transistor slicer at thr codes 0, +-64, +-127 and
-  trim +-31, at the front end's output common mode: each slicer's input moves
-  once a cycle, up after a 0 and down after a 1, by a step that shrinks by 0.6
-  a cycle, and closes on the threshold;
+- a threshold search on the transistor slicers at thr codes 0, +-64, +-96,
+  +-127 and trim +-31, at the front end's output common mode, from an
+  operating point with the clock low: each slicer's input moves once a cycle,
+  up after a 0 and down after a 1, by a step that starts at 0.27 V and
+  shrinks by 0.55 a cycle, and closes on the threshold in 16 cycles;
 - the clock path into the DFE, for the insertion delay and duty at the slicer
   pins.
 
@@ -184,9 +185,14 @@ yet and every part of the specification not built yet, each with its reason.
 |---|---|---|
 | channel | RLGC board channel, AC and pulse against the inverse FFT of its S21 | `channel_loss`, `channel_pulse_check` |
 | clock | clock path into real slicer and latch loads, bias block | `slicer_clock_duty`, clock insertion and power |
-| dfe | unrolled loop and retiming in the worst select pattern at h1 = 100 mV | `dfe_errors`, `dfe_loop_margin`, `dfe_hold_even`, `dfe_hold_odd` |
-| model | block runs, parameters, `rx_logic` trained on the model | `training_time`, `class_level_full_scale` |
-| lane | the model bench's steps, then the transistor lane on the logic's codes | PRBS7, eye, latency, energy, `model_eye_agreement` |
+| dfe | unrolled loop and retiming in the worst select pattern at h1 = 70 mV, about 40 mV either side of each threshold | `dfe_errors`, `dfe_loop_margin`, `dfe_hold_even`, `dfe_hold_odd`, and the same at wirefactor 2 |
+| slicer | threshold search on the slicer with the bias block and the shared DAC reference at 17 thr and trim codes | `slicer_trim_step`, `slicer_trim_rises`, `slicer_thr_rises` |
+| frontend | termination, CTLE and gain stage into four slicers: AC per boost, DC sweep and limit fit | `frontend_peaking_boost0`, `frontend_peaking_boost7`, `frontend_limit`, `frontend_dc_gain` |
+| cal_residual | PRBS7 through the channel with cal high, then low | `cal_residual`, `cal_residual_live` |
+| demux | level-1 setup and hold scan, then the 1:8 demux into the kit's flip-flops | `demux_errors`, `demux_register_errors`, `demux_setup_margin`, `demux_hold_margin`, `demux_latency` |
+| mismatch | 16 seeds with every device's threshold offset drawn, calibration by `rx_logic` on the measured trim tables, offset after trim on the transistors | `slicer_offset_trimmed`, `mismatch_seeds`, `trim_range`, `cal_failures`, `thr_reach_failures` |
+| model | block runs, parameters, `rx_logic` trained on the model | `training_time`, `class_level_full_scale`, `class_level_margin` |
+| lane | the model bench's steps and a level-1 demux setup and hold scan, then the transistor lane on the logic's codes | PRBS7, eye, latency, energy, `model_eye_agreement`, `demux_capture_margin` |
 | logic | self-checking Verilator bench of `rx_logic` around the model at typical, Icarus reset test | `logic_bench_failures`, `logic_bench_cases`, `logic_reset_unknown` |
 
 The lane bench prints `errors`, `bits` (compared from the eighth bit sent to
@@ -202,25 +208,22 @@ no reliable operating point, and the transmitter starts so that the first
 bits reach the pads as the bias and the clock wire's self-bias settle. The
 decks use KLU and a 2 ps maximum step.
 
-The logic bench's cases are listed in the datasheet. `benches/slicer.sp`,
-`frontend_ac.sp`, `cal_residual.sp`, `demux.sp` and `frontend_offset.py` are
-block benches still run by hand; their figures in the datasheet name the
-commit that ran them. They run at typical from `benches/` with `ROOT` set to
-the clone and a `.spiceinit` there that loads the kit's BSIM-CMG OSDI model
-(a line `osdi` followed by the full path of
-`$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi`, as `agrrx/spice.py` writes it for
-the sign-off benches); another corner needs
-its model file, temperature and `.param` line edited in a copy.
+The logic bench's cases are listed in the datasheet. Two longer studies run
+outside CI, and their generated reports are committed with their
+generators: `make crossed` runs each block's shortest bench at the crossed
+corners and writes `doc/crossed_corners.rst`, and `make wires2x` reads a
+sign-off run's `spec/values.csv` and writes `doc/wires2x.rst` with
+`doc/plots/wires2x.png`, every margin at wirefactor 1 and 2.
 
 ## Repository
 
 | Path | Content |
 |---|---|
 | `circuits/` | one leaf block a file, and the levels `dfe.sp`, `demux.sp` and `rx_lane.sp` |
-| `benches/` | sign-off decks `channel.sp`, `clock.sp`, `dfe.sp`; block benches run by hand; `model/` and `logic/` testbench tops and the harness they share in `common/`; `parts/board_channel.sp` |
+| `benches/` | sign-off decks `channel.sp`, `clock.sp`, `dfe.sp`, `slicer.sp`, `frontend.sp`, `cal_residual.sp`; `model/`, `logic/` and `mismatch/` testbench tops and the harness they share in `common/`; `parts/board_channel.sp` |
 | `rtl/` | `rx_gearbox`, `rx_prbs`, `rx_sequencer`, `rx_margin`, `rx_regs`, `rx_logic` |
 | `model/` | real-number models of front end, slicers, clock path and slice; `budget.py` |
-| `agrrx/` | the lane, model and logic bench scripts, the channel post script and the measurements, in Python |
+| `agrrx/` | the lane, model, logic, demux and mismatch bench scripts, the channel post script, the measurements, and the crossed-corner and doubled-wire report generators, in Python |
 | `tests/` | pytest tests of the measurements and scripts; inputs in `tests/cases/`, fault patches in `tests/faults/` |
 | `signoff/` | `agrrx.toml`, the locked `agrrx.limits.toml` and `pending` |
 | `doc/` | datasheet, design review table, design notes and plots |
