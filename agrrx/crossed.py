@@ -165,8 +165,12 @@ def parse_row(match, number):
 
 
 def parse_figures(text):
-    """{name: text} from 'a=1, b=2..3', or None when the text is a failure message."""
+    """{name: text} from 'a=1, b=2..3', or None when the text is a failure message.
+
+    signoff ends a long list with ' and N more'; those figures are in the run's log.
+    """
     figures = {}
+    text = re.sub(r" and \d+ more$", "", text)
     for part in text.split(", "):
         match = FIGURE.match(part)
         if not match:
@@ -570,7 +574,8 @@ def main(argv=None):
                for bench in BENCHES for crossing in CROSSINGS for factor in WIREFACTORS]
     report = ROOT / arguments.report
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(render(results, rows, BENCHES, CROSSINGS))
+    # logs quote absolute paths; the report keeps them relative to the project
+    report.write_text(render(results, rows, BENCHES, CROSSINGS).replace(f"{ROOT}/", ""))
     failed = [result for result in results if result.failed]
     for result in failed:
         print(f"crossed: {run_name(result.bench, result.crossing, result.wirefactor)} {result.state}: "

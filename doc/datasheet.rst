@@ -82,7 +82,7 @@ Clocks
      - 1195 ps
 
 The demux delays are the same at every corner. The ck4 edge sits 30 ps
-later than the point that ``benches/demux.sp`` centres at typical (192.5 ps
+later than the point that the demux bench centres at typical (192.5 ps
 after a change of the retimed streams), because the clock wire's insertion
 rises from 45.7 ps at typical to 84.4 ps at ss_0p665v_125c with doubled wires,
 and the streams change correspondingly later; each slower level follows 85 ps
@@ -418,6 +418,12 @@ input driven.
 
 Block figures
 -------------
+
+The block and lane figures in this section and the next are of the circuits
+of commit 30e1927. Commit 1125efb changed the slicer's DACs, the gain
+stage's limit, the CTLE's peaking range and the DFE loop's latches; the
+figures measured on those circuits so far are in the README, and
+``signoff/pending`` lists the rows they miss.
 
 These come from the benches named, at the corner named. Rows marked CI are
 from the clean-clone ``bash .ci/run`` of commit 30e1927 (``signoff run

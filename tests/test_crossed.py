@@ -165,3 +165,10 @@ def test_runner_records_a_run_that_cannot_start(tmp_path, monkeypatch):
     crossed.run_all([(DFE, SS_HOT, 1.0)], tmp_path, crossed.CONFIG, 2)
     result = crossed.load_result(tmp_path, DFE, SS_HOT, 1.0, {"ss_0p665v_125c": "ss"})
     assert result.state == "crashed" and "could not start" in result.reason
+
+
+def test_a_long_figure_list_ends_with_a_count():
+    figures = crossed.parse_figures("gain_low=0.91..0.92, peak_db_b6=6.2899 and 10 more")
+    assert figures == {"gain_low": "0.91..0.92", "peak_db_b6": "6.2899"}
+    assert crossed.parse_figures("ngspice: exit code 1; see run.log") is None
+    assert crossed.parse_figures("peak_db_b6=6.2899 and ten more") is None

@@ -43,10 +43,36 @@ demux level.
 
 ## Results
 
-Every figure below is from one run: `bash .ci/run` (unit tests, RTL lint,
-then `signoff run signoff/agrrx.toml` whole) on a clean clone of commit
-30e1927 with an empty HOME, 2026-12-20, which ended SIGNOFF OPEN with both
-faults caught. "Schematic" figures are transistor-level ngspice on the ASAP7
+Commit 1125efb changed the slicer's DACs (degenerated units on one shared
+reference, `slicer_ref`), the gain stage's limit (a third lower), the CTLE's
+peaking range and the DFE loop's latch, mux and SR latch, and added the
+mismatch, slicer, frontend, cal_residual and demux benches. No whole sign-off
+run of these circuits had finished when this was written. The figures
+measured on them so far, each from one `signoff sim` run of the bench named
+at the corner named (schematic unless marked model), are:
+
+| Figure | tt_0p700v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_m40c |
+|---|---|---|---|---|
+| Lane: errors / bits, inner eye, latency, energy | 0 / 258, 190.1 mV, 0.816 UI, 1.306 ns, 0.117 pJ | | | |
+| Lane with doubled wires: errors / bits, inner eye, level-1 capture margin | | 0 / 258, 199.6 mV, 0.832 UI, 8.7 ps | | |
+| Lane: model agreement, level-1 capture margin | 3.0%, 30.8 ps | | | |
+| Model: training (word clocks), largest class level over thr full scale (model) | 966, 0.354 | 894, 0.437 | 1161, 0.331 | 1176, 0.313 |
+| Model: limit A, thr full scale | 115.3 mV, 307.9 mV | 137.8 mV, 274.6 mV | 84.6 mV, 256.2 mV | 99.7 mV, 309.5 mV |
+| Slicer: thr at +127, trim at +31, largest trim step | 314.5, 66.0, 5.52 mV | 307.4, 72.6, 5.13 mV | 219.5, 58.8, 4.74 mV | 316.8, 60.4, 6.27 mV |
+| DFE: loop margin at wirefactor 1 / 2, errors | | 20.3 / 12.6 ps, 0 | | 37.5 / 33.9 ps, 0 |
+| Front end: peaking at boost 0 / 7 | 4.21 / 9.04 dB | 4.12 / 7.95 dB | 5.45 / 9.67 dB | 3.44 / 8.71 dB |
+| Mismatch, 16 seeds: worst offset after trim, offset sigma, least trim reach, calibration failures, H slicers short of their levels | | | 160.7 mV, 22.4 mV, 41.8 mV, 1, 8 | 12.9 mV, 23.6 mV, 49.1 mV, 0, 10 |
+
+The mismatch bench's binding row (`slicer_offset_trimmed`, at most 10 mV)
+is therefore missed at two corners, and the rows behind it stand in
+`signoff/pending`. `doc/crossed_corners.rst` holds the crossed-corner runs
+(`make crossed`, 98 runs on commit 1125efb). The table below is from the
+last whole run, of the earlier circuits.
+
+Every figure in the table below is from one run: `bash .ci/run` (unit tests,
+RTL lint, then `signoff run signoff/agrrx.toml` whole) on a clean clone of
+commit 30e1927 with an empty HOME, 2026-12-20, which ended SIGNOFF OPEN with
+both faults caught. "Schematic" figures are transistor-level ngspice on the ASAP7
 models, pre-layout, with estimated wire loads; "model" figures come from
 `rx_logic` and the real-number models in Verilator, with the models'
 parameters measured by transistor runs of the blocks at the same corner. No
