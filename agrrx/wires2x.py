@@ -42,7 +42,7 @@ MARGINS = (
     Margin("DFE loop margin", ("dfe_loop_margin",), ("dfe_loop_margin_wires2x",)),
     Margin("Retimed even hold", ("dfe_hold_even",), ("dfe_hold_even_wires2x",)),
     Margin("Retimed odd hold", ("dfe_hold_odd",), ("dfe_hold_odd_wires2x",)),
-    Margin("Level-1 demux capture margin", ("demux_capture_margin",), ("demux_capture_margin",)),
+    Margin("Level-1 demux capture margin", ("demux_capture_margin",), ("demux_capture_margin_wires2x",)),
     Margin("Slicer clock duty", ("slicer_clock_duty",), ("duty_wires2x",)),
     Margin("Training time", ("training_time",), ("training_time_wires2x",)),
 )

@@ -46,28 +46,50 @@ demux level.
 Commit 1125efb changed the slicer's DACs (degenerated units on one shared
 reference, `slicer_ref`), the gain stage's limit (a third lower), the CTLE's
 peaking range and the DFE loop's latch, mux and SR latch, and added the
-mismatch, slicer, frontend, cal_residual and demux benches. No whole sign-off
-run of these circuits had finished when this was written. The figures
-measured on them so far, each from one `signoff sim` run of the bench named
-at the corner named (schematic unless marked model), are:
+mismatch, slicer, frontend, cal_residual and demux benches. The table below
+is from one run of those circuits, `bash .ci/run` on a clean clone of commit
+1125efb with an empty HOME, 2026-12-20, which had not finished when this was
+written (see Running it); "not finished" marks a figure it had not printed by
+then.
 
-| Figure | tt_0p700v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_m40c |
-|---|---|---|---|---|
-| Lane: errors / bits, inner eye, latency, energy | 0 / 258, 190.1 mV, 0.816 UI, 1.306 ns, 0.117 pJ | | | |
-| Lane with doubled wires: errors / bits, inner eye, level-1 capture margin | | 0 / 258, 199.6 mV, 0.832 UI, 8.7 ps | | |
-| Lane: model agreement, level-1 capture margin | 3.0%, 30.8 ps | | | |
-| Model: training (word clocks), largest class level over thr full scale (model) | 966, 0.354 | 894, 0.437 | 1161, 0.331 | 1176, 0.313 |
-| Model: limit A, thr full scale | 115.3 mV, 307.9 mV | 137.8 mV, 274.6 mV | 84.6 mV, 256.2 mV | 99.7 mV, 309.5 mV |
-| Slicer: thr at +127, trim at +31, largest trim step | 314.5, 66.0, 5.52 mV | 307.4, 72.6, 5.13 mV | 219.5, 58.8, 4.74 mV | 316.8, 60.4, 6.27 mV |
-| DFE: loop margin at wirefactor 1 / 2, errors | | 20.3 / 12.6 ps, 0 | | 37.5 / 33.9 ps, 0 |
-| Front end: peaking at boost 0 / 7 | 4.21 / 9.04 dB | 4.12 / 7.95 dB | 5.45 / 9.67 dB | 3.44 / 8.71 dB |
-| Mismatch, 16 seeds: worst offset after trim, offset sigma, least trim reach, calibration failures, H slicers short of their levels | | | 160.7 mV, 22.4 mV, 41.8 mV, 1, 8 | 12.9 mV, 23.6 mV, 49.1 mV, 0, 10 |
+| Row | Limit | tt_0p700v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_m40c |
+|---|---|---|---|---|---|
+| PRBS7 errors / bits compared (schematic) | 0 / at least 254 | 0 / 258 | 0 / 258 | 0 / 258 | 0 / 258 |
+| Inner eye, trained thresholds (schematic) | 50 mV, 0.35 UI (slow corner) | 190.1 mV, 0.816 UI | 203.7 mV, 0.816 UI | 165.0 mV, 0.864 UI | 169.3 mV, 0.784 UI |
+| Inner eye, DFE off (schematic) | none | 193.4 mV, 0.816 UI | 201.2 mV, 0.832 UI | 164.3 mV, 0.864 UI | 168.0 mV, 0.784 UI |
+| Latency, pad to demux output (schematic) | 2.0 ns (slow corner) | 1.306 ns | 1.302 ns | 1.300 ns | 1.308 ns |
+| Energy per bit (schematic) | 0.6 pJ (typical) | 0.117 pJ | 0.110 pJ | 0.078 pJ | 0.134 pJ |
+| Level-1 demux capture margin (schematic, own row) | at least 0 ps | 30.8 ps | 52.4 ps | 42.6 ps | 18.4 ps |
+| Model's eye against the transistors' (`model_eye_agreement`) | at most 20% | 3.03% | 3.45% | 3.93% | 8.60% |
+| Training (`training_time`, model) | at most 10,000 word clocks | 966 | 894 | 1161 | 1176 |
+| Largest class level over thr full scale (own rows, model) | at most 0.8 | 0.354 | 0.437 | 0.331 | 0.313 |
+| Slicer clock duty, worst phase (schematic) | 48 to 52% | 49.91% | 49.75% | 50.08% | 49.99% |
+| DFE loop margin, errors (schematic, own rows) | at least 0 ps, 0 | not finished | not finished | not finished | not finished |
+| Retimed hold even / odd (schematic, own rows) | at least 100 ps | not finished | not finished | not finished | not finished |
+| Slicer thr +127, trim +31, largest trim step (schematic) | step at most 4 mV | not finished | not finished | not finished | not finished |
+| Front end peaking boost 0 / 7 (schematic, own rows) | 3 to 10 dB | 4.21 / 9.04 dB | 4.12 / 7.95 dB | 5.45 / 9.67 dB | 3.44 / 8.71 dB |
+| Cal residual, live input (schematic, own row) | at most 5 mV | 2.1e-06 mV | 0.002 mV | 1.8e-07 mV | 1.4e-07 mV |
+| Demux errors, setup / hold margin (schematic, own rows) | 0, at least 0 ps | 0, 50.5, 187.3 ps | 0, 38.9, 198.9 ps | 0, 42.0, 190.5 ps | 0, 55.1, 182.9 ps |
+| Offset after trim, worst of 16 seeds (`slicer_offset_trimmed`, schematic) | at most 10 mV | 12.9 mV | 12.7 mV | 160.7 mV | 12.9 mV |
+| Offset sigma before trim; trim range in sigma (schematic) | 4.5 sigma | 20.3 mV, 2.60 | 18.2 mV, 3.10 | 22.4 mV, 1.87 | 23.6 mV, 2.08 |
+| Calibration failures; H slicers short of their levels (schematic) | 0, 0 | 0, 4 | 0, 0 | 1, 8 | 0, 10 |
+| Doubled wires: errors, inner eye, capture margin (schematic, stretch) | 0, 50 mV, 0.30 UI | not finished | 0, 199.6 mV, 0.832 UI, 8.7 ps | not finished | not finished |
+| Doubled wires: DFE loop margin (schematic, stretch) | at least 0 ps | not finished | not finished | not finished | not finished |
+
+Hand runs (`signoff sim`, schematic) on the same circuits give the figures
+that run had not reached: dfe loop margin 20.3 / 12.6 ps at
+ss_0p665v_125c and 37.5 / 33.9 ps at ff_0p735v_m40c at wirefactor 1 / 2,
+0 errors; slicer thr +127 at 314.5, 307.4, 219.5 and 316.8 mV, trim +31 at
+66.0, 72.6, 58.8 and 60.4 mV and the largest trim step 5.52, 5.13, 4.74 and
+6.27 mV (tt_0p700v_25c, ss_0p665v_125c, ss_0p665v_m40c, ff_0p735v_m40c);
+the lane at ss_0p665v_125c with doubled wires 0 errors in 258 bits, 199.6 mV,
+0.832 UI and a level-1 capture margin of 8.7 ps.
 
 The mismatch bench's binding row (`slicer_offset_trimmed`, at most 10 mV)
 is therefore missed at two corners, and the rows behind it stand in
 `signoff/pending`. `doc/crossed_corners.rst` holds the crossed-corner runs
-(`make crossed`, 98 runs on commit 1125efb). The table below is from the
-last whole run, of the earlier circuits.
+(`make crossed`, 98 runs on commit 1125efb). The next table is from the
+last whole run of the earlier circuits.
 
 Every figure in the table below is from one run: `bash .ci/run` (unit tests,
 RTL lint, then `signoff run signoff/agrrx.toml` whole) on a clean clone of
@@ -178,7 +200,16 @@ last sign-off run. `python3 model/budget.py tests/cases/model_tt.txt` prints
 the numpy budget. `bash .ci/run` is what CI runs: it installs what is missing
 and calls `make test`.
 
-`bash .ci/run` took 39 minutes on 8 cores (39 min 0 s wall, 268 CPU-minutes)
+The clean-clone `bash .ci/run` of commit 1125efb (empty HOME, started at
+22:33) had run 69 minutes at 23:42 without finishing, far over the 45-minute
+limit. Three things made it long: the crossed-corner run (`make crossed`,
+niced to 19) shared the machine for its first 32 minutes; the row
+`demux_capture_margin` asked for the lane at wirefactor 1.0 and 2.0 by name,
+so signoff ran the lane three times a corner instead of twice (the next
+commit splits it into a plain row and a doubled-wire row); and the new
+mismatch bench costs about 14 CPU-minutes a corner. The next clean-clone run
+must measure the time again, and the mismatch bench's cost is the next thing
+to cut. Before these benches, `bash .ci/run` took 39 minutes on 8 cores (39 min 0 s wall, 268 CPU-minutes)
 on a clean clone of commit 30e1927 with an empty HOME, against an aim of 30
 minutes: 34 minutes of `[[spec]]` runs and 4.4 minutes of fault runs. A
 second clean-clone run, of commit 36867df (comments and docs changed since),
