@@ -200,8 +200,9 @@ The top codes saturate
    At full thr current the 8-fin cascode leaves the degenerated units in
    triode, so codes 126 and 127 reach the same threshold at three corners. A
    16-fin cascode raised the gain 1.5 times and pushed ss_0p665v_125c's top
-   code beyond 600 mV. A trim with a half more current than now left its top
-   steps flat at ss_0p665v_125c. Both stay open in ``signoff/pending``.
+   code beyond 600 mV. Before the gate lines were decoupled, a trim with 1.5
+   times its first current went flat between codes 15 and 16 at
+   ss_0p665v_125c. The thr top codes stay open in ``signoff/pending``.
 
 Operating-point search needs source stepping
    The first Newton iteration and gmin stepping hit singular matrices on the

@@ -173,9 +173,9 @@ covers it. "In place" means the run exists and is part of ``make test``;
      - high
      - Unit devices sized for mismatch, a step of at most 4 mV over 4.5 sigma.
      - In place, unmet: 16-fin trim units over ideal source resistors; the
-       slicer bench's rows ``slicer_trim_step`` (4.7 to 6.3 mV at the top
-       code) and ``slicer_trim_rises``, and the mismatch bench's
-       ``trim_range``, stand in ``signoff/pending``.
+       slicer bench's row ``slicer_trim_step`` (4.7 to 6.3 mV at the top
+       code) and the mismatch bench's ``trim_range`` stand in
+       ``signoff/pending``; every trim step rises (``slicer_trim_rises``).
    * - L9
      - Each slicer's DAC reference spreads its full scale by 25 to 50%, more
        than the thr headroom.

@@ -64,16 +64,16 @@ then.
 | Training (`training_time`, model) | at most 10,000 word clocks | 966 | 894 | 1161 | 1176 |
 | Largest class level over thr full scale (own rows, model) | at most 0.8 | 0.354 | 0.437 | 0.331 | 0.313 |
 | Slicer clock duty, worst phase (schematic) | 48 to 52% | 49.91% | 49.75% | 50.08% | 49.99% |
-| DFE loop margin, errors (schematic, own rows) | at least 0 ps, 0 | not finished | not finished | not finished | not finished |
-| Retimed hold even / odd (schematic, own rows) | at least 100 ps | not finished | not finished | not finished | not finished |
-| Slicer thr +127, trim +31, largest trim step (schematic) | step at most 4 mV | not finished | not finished | not finished | not finished |
+| DFE loop margin, errors (schematic, own rows) | at least 0 ps, 0 | 30.6 ps, 0 | 20.3 ps, 0 | 25.1 ps, 0 | 37.5 ps, 0 |
+| Retimed hold even / odd (schematic, own rows) | at least 100 ps | 116.5 / 116.5 ps | 113.5 / 113.4 ps | 114.8 / 114.8 ps | 118.3 / 118.4 ps |
+| Slicer thr +127, trim +31, largest trim step (schematic) | step at most 4 mV | 313.8, 63.9, 5.54 mV | 307.6, 72.8, 5.65 mV | not finished | not finished |
 | Front end peaking boost 0 / 7 (schematic, own rows) | 3 to 10 dB | 4.21 / 9.04 dB | 4.12 / 7.95 dB | 5.45 / 9.67 dB | 3.44 / 8.71 dB |
 | Cal residual, live input (schematic, own row) | at most 5 mV | 2.1e-06 mV | 0.002 mV | 1.8e-07 mV | 1.4e-07 mV |
 | Demux errors, setup / hold margin (schematic, own rows) | 0, at least 0 ps | 0, 50.5, 187.3 ps | 0, 38.9, 198.9 ps | 0, 42.0, 190.5 ps | 0, 55.1, 182.9 ps |
 | Offset after trim, worst of 16 seeds (`slicer_offset_trimmed`, schematic) | at most 10 mV | 12.9 mV | 12.7 mV | 160.7 mV | 12.9 mV |
 | Offset sigma before trim; trim range in sigma (schematic) | 4.5 sigma | 20.3 mV, 2.60 | 18.2 mV, 3.10 | 22.4 mV, 1.87 | 23.6 mV, 2.08 |
 | Calibration failures; H slicers short of their levels (schematic) | 0, 0 | 0, 4 | 0, 0 | 1, 8 | 0, 10 |
-| Doubled wires: errors, inner eye, capture margin (schematic, stretch) | 0, 50 mV, 0.30 UI | not finished | 0, 199.6 mV, 0.832 UI, 8.7 ps | not finished | not finished |
+| Doubled wires: errors, inner eye, capture margin (schematic, stretch) | 0, 50 mV, 0.30 UI | 0, 190.4 mV, 0.816 UI, 50.0 ps | 0, 199.6 mV, 0.832 UI, 8.7 ps | 0, 164.4 mV, 0.864 UI, 25.5 ps | 0, 166.3 mV, 0.784 UI, 39.1 ps |
 | Doubled wires: DFE loop margin (schematic, stretch) | at least 0 ps | not finished | not finished | not finished | not finished |
 
 Hand runs (`signoff sim`, schematic) on the same circuits give the figures
