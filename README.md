@@ -201,8 +201,10 @@ the numpy budget. `bash .ci/run` is what CI runs: it installs what is missing
 and calls `make test`.
 
 The clean-clone `bash .ci/run` of commit 1125efb (empty HOME, started at
-22:33) had run 69 minutes at 23:42 without finishing, far over the 45-minute
-limit. Three things made it long: the crossed-corner run (`make crossed`,
+22:33) spent 4537 s (75.6 minutes) in its spec check alone, far over the
+45-minute limit, and failed on one item only beyond the pending rows: the
+pending row `slicer_trim_rises`, under which nothing failed (removed in commit
+5a94edd). Three things made it long: the crossed-corner run (`make crossed`,
 niced to 19) shared the machine for its first 32 minutes; the row
 `demux_capture_margin` asked for the lane at wirefactor 1.0 and 2.0 by name,
 so signoff ran the lane three times a corner instead of twice (the next
