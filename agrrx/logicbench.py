@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -102,6 +103,8 @@ def main():
     print(f"failures = {failures}")
     print(f"cases = {cases}")
     print(f"reset_unknown = {reset_unknown}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
     return 0
 
 

@@ -128,6 +128,7 @@ alter vcal dc=0
 destroy all
 let topen = tsettle + 1.5n
 tran 2p $&topen 0 2p
+rusage time
 let open = v(sp) - v(sn)
 meas tran open_high max open from=$&tsettle to=$&topen
 let open_mv = 1000*open_high

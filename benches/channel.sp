@@ -38,6 +38,7 @@ meas ac sdd21_8g_db find vdb(sdd21) at=8g
 let dc_gain = real(sdd21[0]) / 2
 
 tran 1p 10n 0 1p
+rusage time
 let pulse_source = v(srcp) - v(srcn)
 let pulse_load = v(outp) - v(outn)
 let step_source = v(stepsrcp) - v(stepsrcn)

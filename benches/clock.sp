@@ -67,6 +67,7 @@ Clo3b lo3b 0 {0.3f*wirefactor}
 * every corner and at wirefactor 2 (duty within 0.01% and insertion within 0.05 ps of
 * the 10 to 20 ns window), so the run stops at 10 ns.
 tran 0.1p 10n 0 1p uic
+rusage time
 
 * STEADY STATE, 6 TO 10 NS
 let half = vsupply / 2

@@ -120,6 +120,7 @@ let failures = 0
 let half = vsupply / 2
 let ran = 0
 tran 0.5p 3150p
+rusage time
 let ran = time[length(time) - 1] gt 3.149e-9
 if ran eq 0
   echo "error: transient stopped early"

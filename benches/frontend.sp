@@ -69,6 +69,7 @@ let dc_gain_db_min = 1e3
 let dc_gain_db_max = -1e3
 foreach bits 0 1 2 3 4 5 6 7
   alterparam code = $bits
+  rusage time
   reset
   ac dec 40 1e6 100e9
   let gain_db = db((v(sp)-v(sn))/0.5)
@@ -97,8 +98,10 @@ print dc_gain_db_min dc_gain_db_max dc_gain_spread_db
 * Richardson's extrapolation of two central differences, A the least-squares
 * best on a grid from the largest output to three times it, then refined.
 alterparam code = 7
+rusage time
 reset
 dc vsp -0.4 0.4 0.005
+rusage time
 let vin = 2*v(srcp,mid)
 let vout = v(sp)-v(sn)
 let centre = 80
