@@ -8,16 +8,26 @@ Nin1 outn inp srcp vss nmos_lvt l=20n nfin=8 nf=60 $ weak inversion for gm, Vgs 
 Nin2 outp inn srcn vss nmos_lvt l=20n nfin=8 nf=60 $ weak inversion for gm, Vgs 0.27 V leaves tail headroom
 
 * TAILS
-Ntail1 srcp nbias vss vss nmos_lvt l=20n nfin=2 nf=33 $ 0.6 mA at Vds 0.18 V
-Ntail2 srcn nbias vss vss nmos_lvt l=20n nfin=2 nf=33 $ 0.6 mA at Vds 0.18 V
+* Each tail is a stack of three, three times as wide as a single 66-fin tail,
+* so it carries the same current from the same nbias with 2.5 times less
+* current error. The pair passes 85% of a tail's error on to its output,
+* because its gm times R3 is about 11.
+Ntail1 srcp nbias tail1b vss nmos_lvt l=20n nfin=6 nf=33 $ 0.6 mA at Vds 0.18 V
+Ntail1b tail1b nbias tail1c vss nmos_lvt l=20n nfin=6 nf=33
+Ntail1c tail1c nbias vss vss nmos_lvt l=20n nfin=6 nf=33
+Ntail2 srcn nbias tail2b vss nmos_lvt l=20n nfin=6 nf=33 $ 0.6 mA at Vds 0.18 V
+Ntail2b tail2b nbias tail2c vss nmos_lvt l=20n nfin=6 nf=33
+Ntail2c tail2c nbias vss vss nmos_lvt l=20n nfin=6 nf=33
 
 * DEGENERATION
-R3 srcp srcn {650*rfactor} $ DC gain -0.25 dB across the CTLE at typical
+* The stacked tails no longer shunt R3 with a low output resistance, so R3 is
+* 600 ohm instead of 650 to hold the DC gain.
+R3 srcp srcn {600*rfactor} $ DC gain -0.16 dB across the CTLE at typical
 C1 srcp srcn {56f*cfactor} $ boost 0 peaks 3.5 dB at ff cold, the lowest corner
 
 * BOOST CAPACITORS
-C2 srcp cap0p {26f*cfactor} $ boost 7 peaks 9.7 dB at ss cold, the highest corner
-C3 srcn cap0n {26f*cfactor} $ boost 7 peaks 9.7 dB at ss cold, the highest corner
+C2 srcp cap0p {26f*cfactor} $ boost 7 peaks 9.6 dB at ss cold, the highest corner
+C3 srcn cap0n {26f*cfactor} $ boost 7 peaks 9.6 dB at ss cold, the highest corner
 Nsw0p cap0p boost0 vss vss nmos_lvt l=20n nfin=8 nf=10 $ 64 ohm against 26 fF
 Nsw0n cap0n boost0 vss vss nmos_lvt l=20n nfin=8 nf=10 $ 64 ohm against 26 fF
 C4 srcp cap1p {52f*cfactor} $ twice C2 for a binary code
@@ -40,4 +50,8 @@ Cw7 cap1p vss {0.15f*wirefactor}
 Cw8 cap1n vss {0.15f*wirefactor}
 Cw9 cap2p vss {0.15f*wirefactor}
 Cw10 cap2n vss {0.15f*wirefactor}
+Cw11 tail1b vss {0.15f*wirefactor}
+Cw12 tail1c vss {0.15f*wirefactor}
+Cw13 tail2b vss {0.15f*wirefactor}
+Cw14 tail2c vss {0.15f*wirefactor}
 .ends ctle

@@ -9,8 +9,13 @@ Nin1 outn inp srcp vss nmos_lvt l=20n nfin=8 nf=28 $ weak inversion keeps the so
 Nin2 outp inn srcn vss nmos_lvt l=20n nfin=8 nf=28 $ weak inversion keeps the sources up
 
 * TAILS
-Ntail1 srcp nbias vss vss nmos_lvt l=20n nfin=4 nf=6 $ 0.24 mA keeps the limit inside the thr DAC's reach
-Ntail2 srcn nbias vss vss nmos_lvt l=20n nfin=4 nf=6 $ 0.24 mA keeps the limit inside the thr DAC's reach
+* Stacks of three, like the CTLE tails, so the mirror ratio holds at every corner.
+Ntail1 srcp nbias tail1b vss nmos_lvt l=20n nfin=4 nf=18 $ 0.24 mA keeps the limit inside the thr DAC's reach
+Ntail1b tail1b nbias tail1c vss nmos_lvt l=20n nfin=4 nf=18
+Ntail1c tail1c nbias vss vss nmos_lvt l=20n nfin=4 nf=18
+Ntail2 srcn nbias tail2b vss nmos_lvt l=20n nfin=4 nf=18 $ 0.24 mA keeps the limit inside the thr DAC's reach
+Ntail2b tail2b nbias tail2c vss nmos_lvt l=20n nfin=4 nf=18
+Ntail2c tail2c nbias vss vss nmos_lvt l=20n nfin=4 nf=18
 
 * DEGENERATION
 R4 srcp srcn {40*rfactor}
@@ -21,4 +26,8 @@ Cw2 outn vss {0.15f*wirefactor}
 Cw3 top vss {0.15f*wirefactor}
 Cw4 srcp vss {0.15f*wirefactor}
 Cw5 srcn vss {0.15f*wirefactor}
+Cw6 tail1b vss {0.15f*wirefactor}
+Cw7 tail1c vss {0.15f*wirefactor}
+Cw8 tail2b vss {0.15f*wirefactor}
+Cw9 tail2c vss {0.15f*wirefactor}
 .ends gain
