@@ -46,6 +46,7 @@ Xthr_p127 clk k_thr_p127 dacref vdd 0 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd se
 Xtrim_m31 clk k_trim_m31 dacref vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 search
 Xtrim_m1 clk k_trim_m1 dacref vdd vdd 0 0 0 0 vdd 0 0 0 0 0 0 0 0 search
 Xtrim_p1 clk k_trim_p1 dacref vdd 0 0 0 0 0 vdd 0 0 0 0 0 0 0 0 search
+Xtrim_p2 clk k_trim_p2 dacref vdd 0 0 0 0 vdd 0 0 0 0 0 0 0 0 0 search
 Xtrim_p15 clk k_trim_p15 dacref vdd 0 0 vdd vdd vdd vdd 0 0 0 0 0 0 0 0 search
 Xtrim_p16 clk k_trim_p16 dacref vdd 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 search
 Xtrim_p30 clk k_trim_p30 dacref vdd 0 vdd vdd vdd vdd 0 0 0 0 0 0 0 0 0 search
@@ -56,7 +57,7 @@ Xtrim_p31 clk k_trim_p31 dacref vdd 0 vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 search
 * Newton iteration and gmin stepping meet a singular matrix on the model's
 * internal nodes at ss_0p665v_m40c.
 .ic v(k_thr_m127)=0 v(k_thr_m1)=0 v(k_thr_p0)=0 v(k_thr_p1)=0 v(k_thr_p31)=0 v(k_thr_p32)=0 v(k_thr_p63)=0 v(k_thr_p64)=0 v(k_thr_p126)=0
-.ic v(k_thr_p127)=0 v(k_trim_m31)=0 v(k_trim_m1)=0 v(k_trim_p1)=0 v(k_trim_p15)=0 v(k_trim_p16)=0 v(k_trim_p30)=0 v(k_trim_p31)=0
+.ic v(k_thr_p127)=0 v(k_trim_m31)=0 v(k_trim_m1)=0 v(k_trim_p1)=0 v(k_trim_p2)=0 v(k_trim_p15)=0 v(k_trim_p16)=0 v(k_trim_p30)=0 v(k_trim_p31)=0
 .nodeset v(xthr_m127.q)=0 v(xthr_m127.qb)={vdd} v(xthr_m127.outp)={vdd} v(xthr_m127.outn)={vdd}
 .nodeset v(xthr_m1.q)=0 v(xthr_m1.qb)={vdd} v(xthr_m1.outp)={vdd} v(xthr_m1.outn)={vdd}
 .nodeset v(xthr_p0.q)=0 v(xthr_p0.qb)={vdd} v(xthr_p0.outp)={vdd} v(xthr_p0.outn)={vdd}
@@ -70,6 +71,7 @@ Xtrim_p31 clk k_trim_p31 dacref vdd 0 vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 search
 .nodeset v(xtrim_m31.q)=0 v(xtrim_m31.qb)={vdd} v(xtrim_m31.outp)={vdd} v(xtrim_m31.outn)={vdd}
 .nodeset v(xtrim_m1.q)=0 v(xtrim_m1.qb)={vdd} v(xtrim_m1.outp)={vdd} v(xtrim_m1.outn)={vdd}
 .nodeset v(xtrim_p1.q)=0 v(xtrim_p1.qb)={vdd} v(xtrim_p1.outp)={vdd} v(xtrim_p1.outn)={vdd}
+.nodeset v(xtrim_p2.q)=0 v(xtrim_p2.qb)={vdd} v(xtrim_p2.outp)={vdd} v(xtrim_p2.outn)={vdd}
 .nodeset v(xtrim_p15.q)=0 v(xtrim_p15.qb)={vdd} v(xtrim_p15.outp)={vdd} v(xtrim_p15.outn)={vdd}
 .nodeset v(xtrim_p16.q)=0 v(xtrim_p16.qb)={vdd} v(xtrim_p16.outp)={vdd} v(xtrim_p16.outn)={vdd}
 .nodeset v(xtrim_p30.q)=0 v(xtrim_p30.qb)={vdd} v(xtrim_p30.outp)={vdd} v(xtrim_p30.outn)={vdd}
@@ -121,6 +123,9 @@ let trim_m1 = 500 * (trim_m1_a + trim_m1_b)
 meas tran trim_p1_a find v(k_trim_p1) at=1777.5p
 meas tran trim_p1_b find v(k_trim_p1) at=1902.5p
 let trim_p1 = 500 * (trim_p1_a + trim_p1_b)
+meas tran trim_p2_a find v(k_trim_p2) at=1777.5p
+meas tran trim_p2_b find v(k_trim_p2) at=1902.5p
+let trim_p2 = 500 * (trim_p2_a + trim_p2_b)
 meas tran trim_p15_a find v(k_trim_p15) at=1777.5p
 meas tran trim_p15_b find v(k_trim_p15) at=1902.5p
 let trim_p15 = 500 * (trim_p15_a + trim_p15_b)
@@ -135,7 +140,7 @@ meas tran trim_p31_b find v(k_trim_p31) at=1902.5p
 let trim_p31 = 500 * (trim_p31_a + trim_p31_b)
 
 * A threshold beyond 0.55 V means the slicer never decided the other way.
-let found = vector(17)
+let found = vector(18)
 let found[0] = thr_m127
 let found[1] = thr_m1
 let found[2] = thr_p0
@@ -149,10 +154,11 @@ let found[9] = thr_p127
 let found[10] = trim_m31
 let found[11] = trim_m1
 let found[12] = trim_p1
-let found[13] = trim_p15
-let found[14] = trim_p16
-let found[15] = trim_p30
-let found[16] = trim_p31
+let found[13] = trim_p2
+let found[14] = trim_p15
+let found[15] = trim_p16
+let found[16] = trim_p30
+let found[17] = trim_p31
 let out_of_range = vecmax(abs(found)) gt 550
 let failures = failures + out_of_range
 
@@ -168,18 +174,19 @@ let trim_range_mv = vecmin(sides)
 
 * STEPS
 * thr at the sign change, the carries into bits 5, 6 and 7 and the top code,
-* trim at the sign change, the carry into bit 4 and the top code
+* trim at the sign change, 1 to 2, the carry into bit 4 and the top code
 let thr_steps = vector(5)
 let thr_steps[0] = thr_p0 - thr_m1
 let thr_steps[1] = thr_p1 - thr_p0
 let thr_steps[2] = thr_p32 - thr_p31
 let thr_steps[3] = thr_p64 - thr_p63
 let thr_steps[4] = thr_p127 - thr_p126
-let trim_steps = vector(4)
+let trim_steps = vector(5)
 let trim_steps[0] = thr_p0 - trim_m1
 let trim_steps[1] = trim_p1 - thr_p0
-let trim_steps[2] = trim_p16 - trim_p15
-let trim_steps[3] = trim_p31 - trim_p30
+let trim_steps[2] = trim_p2 - trim_p1
+let trim_steps[3] = trim_p16 - trim_p15
+let trim_steps[4] = trim_p31 - trim_p30
 let thr_step_min_mv = vecmin(thr_steps)
 let thr_step_max_mv = vecmax(thr_steps)
 let trim_step_min_mv = vecmin(trim_steps)
@@ -217,6 +224,7 @@ echo "thr_p127_mv = $&thr_p127"
 echo "trim_m31_mv = $&trim_m31"
 echo "trim_m1_mv = $&trim_m1"
 echo "trim_p1_mv = $&trim_p1"
+echo "trim_p2_mv = $&trim_p2"
 echo "trim_p15_mv = $&trim_p15"
 echo "trim_p16_mv = $&trim_p16"
 echo "trim_p30_mv = $&trim_p30"

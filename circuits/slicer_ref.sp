@@ -2,9 +2,9 @@
 
 * DRIVE REPLICA
 * A stack with its gates at vdd copies the drive of the StrongARM's clocked
-* devices, whose integration gain falls as they get stronger. Trim full scale
-* spreads from 49 mV (ff_0p735v_m40c) to 70 mV (ss_0p665v_125c), where the
-* bias block's current spread it from 50 to 85 mV.
+* devices, whose integration gain falls as they get stronger, so the thr
+* DAC's full scale spreads less over the corners than the bias block's
+* current would let it.
 Nrep1 rp vdd rs1 vss nmos_lvt l=20n nfin=16 $ 150 uA at typical through the stack
 Nrep2 rs1 vdd rs2 vss nmos_lvt l=20n nfin=16 $ matches Nrep1
 Nrep3 rs2 vdd rs3 vss nmos_lvt l=20n nfin=16 $ matches Nrep1
@@ -18,9 +18,9 @@ Rpm vdd pm {1k*rfactor}
 Npm dacref rp pm vdd pmos_lvt l=20n nfin=64 $ matches Npd
 
 * DAC DIODE
-* The unit sources of all four slicers take their gates from this diode.
+* The thr unit sources of all four slicers take their gates from this diode.
 * Their source resistors, smaller per fin than the diode's 416 kohm, run them
-* at 1.3 (thr) and 1.5 (trim) times its current density.
+* at 1.3 times its current density.
 Ndio dacref dacref ds vss nmos_lvt l=20n nfin=512 $ 0.29 uA a fin at typical
 Rdio ds vss {812*rfactor}
 
