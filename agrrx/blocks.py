@@ -16,15 +16,17 @@ DC_STEP = 0.01
 THR_POINTS = (-127, -96, -64, 0, 64, 96, 127)  # 96 follows the DAC's steepening top
 TRIM_POINTS = (-31, 31)
 SEARCH_START = 20e-12     # first clock rise after the operating point
-SEARCH_CYCLES = 16
-SEARCH_FIRST_STEP = 0.27  # volts; the steps sum to 0.6 V, beyond any threshold
+SEARCH_CYCLES = 14
+SEARCH_FIRST_STEP = 0.27  # volts; the steps sum to 0.6 V either side of a point's centre
 SEARCH_DECAY = 0.55
+SEARCH_REACH = 0.3        # centre of the thr code 127 search, about the DAC's full scale at typical
 SEARCH_LAST = 2           # clock edges averaged at the end of a search
 SEARCH_LIMIT = 0.55
 SEARCH_SPREAD = 1e-3
 
-CLOCK_SETTLE = 3e-9
-CLOCK_PERIODS = 12
+CLOCK_SETTLE = 3e-9       # at ss_0p665v_125c with doubled wires 2 ns left 0.8 ps and 1.2% of duty to settle
+CLOCK_PERIODS = 4
+CLOCK_DRIFT = 0.5e-12     # largest spread of the insertion over the measured periods
 
 
 # FRONT END: AC PER BOOST AND DC TRANSFER, FROM THE TRANSMITTER THROUGH THE CHANNEL
@@ -177,6 +179,21 @@ def search_points():
     return [("thr", code) for code in THR_POINTS] + [("trim", code) for code in TRIM_POINTS]
 
 
+def search_centre(point):
+    """Input at which a point's search starts: thr codes in proportion to SEARCH_REACH, trim codes at zero.
+
+    A search from zero at ss_0p665v_125c's process with fast passives ran
+    away to -0.6 V at thr code -127 while the threshold moved outwards, and a
+    search from -0.3 V met it at -0.435 V.
+    """
+    kind, code = point
+    if kind == "thr":
+        return SEARCH_REACH * code / 127
+    if kind == "trim":
+        return 0.0
+    raise ValueError(f"no search kind {kind}")
+
+
 def common_mode(table):
     """The front end's output common mode with no differential input."""
     return float(np.interp(0.0, table["vin"], table["vcm"]))
@@ -193,6 +210,10 @@ def search_deck(corner, common_mode, points=None):
 
     The run starts from the operating point with the clock low, where every
     StrongARM is precharged, so bias and DAC reference need no settling time.
+    Note that the thresholds at the top thr codes keep moving outwards once
+    the clock runs (thr 127 at tt_0p700v_25c: 275 to 308 mV in the first
+    2 ns, 526 mV when the steps start 1 ns later), so the table holds them
+    as they are in the first 2 ns.
     """
     points = search_points() if points is None else points
     period = 2 * UI
@@ -214,7 +235,7 @@ def search_deck(corner, common_mode, points=None):
         direction = f"tanh(({half}-v(q{index}))/0.03)"
         lines += [
             f"Ctrack{index} track{index} 0 1p",
-            f".ic v(track{index})=0",
+            f".ic v(track{index})={search_centre((kind, code)):.4f}",
             f"Btrack{index} 0 track{index} I={step}*{low_clock}*{direction}",
             f"Bsp{index} ssp{index} 0 V={common_mode:.4f}+v(track{index})/2",
             f"Bsn{index} ssn{index} 0 V={common_mode:.4f}-v(track{index})/2",
@@ -222,12 +243,15 @@ def search_deck(corner, common_mode, points=None):
             f"Rsn{index} ssn{index} inn{index} 50",
             f"Xs{index} inp{index} inn{index} clk s{index}p s{index}n {slicer_codes(trim, thr)} dacref vdd 0 slicer",
             f"Xl{index} s{index}n s{index}p q{index} qb{index} vdd 0 sr_latch",
-            f".nodeset v(q{index})=0 v(qb{index})={{vdd}} v(s{index}p)={{vdd}} v(s{index}n)={{vdd}}",
+            f".ic v(q{index})=0 v(qb{index})={{vdd}} v(s{index}p)={{vdd}} v(s{index}n)={{vdd}}",
         ]
         vectors.append(f"v(track{index})")
     # Source stepping finds the operating point at every corner. The first
     # Newton iteration and gmin stepping meet a singular matrix on the
-    # model's internal nodes at ss_0p665v_m40c and stop the run.
+    # model's internal nodes at ss_0p665v_m40c and stop the run. The SR
+    # latches are held by .ic through the operating point: with .nodeset
+    # alone, source stepping met a singular matrix at a latch output at
+    # ff_0p735v_m40c's process, 0.735 V, 125 C and slow passives.
     lines += [
         f".save {' '.join(vectors)}",
         ".options reltol=1e-3 rshunt=1e9 klu noopiter gminsteps=0",
@@ -254,7 +278,7 @@ def thresholds_from_search(table, points, vdd, last=SEARCH_LAST):
     result = {}
     for index, point in enumerate(points):
         values = sample(t, table[f"v(track{index})"], rising[-last:])
-        if np.max(np.abs(values)) > SEARCH_LIMIT:
+        if np.max(np.abs(values - search_centre(point))) > SEARCH_LIMIT:
             raise ValueError(f"the {point[0]} {point[1]} threshold lies beyond the search range")
         if np.ptp(values) > SEARCH_SPREAD:
             raise ValueError(f"the {point[0]} {point[1]} search has not settled")
@@ -313,10 +337,11 @@ def clock_deck(corner, trims, thresholds):
     return lines, "clock.txt", tstop
 
 
-def clock_figures(table, vdd, period, window):
+def clock_figures(table, vdd, period, window, drift=CLOCK_DRIFT):
     """Median insertion from the source's rising edges to CLK's, and CLK's duty in percent.
 
-    Both over the last window seconds of the record.
+    Both over the last window seconds of the record. The run is short, so an
+    insertion that still moves by more than drift over the window fails.
     """
     t = table["time"]
     begin = t[-1] - window
@@ -326,7 +351,11 @@ def clock_figures(table, vdd, period, window):
     source = source[(source > begin) & (source < t[-1] - period)]
     if source.size < 2:
         raise ValueError("too few source edges in the clock window")
-    insertion = float(np.median(measure.edge_offsets(rising, source, period)))
+    offsets = measure.edge_offsets(rising, source, period)
+    if np.ptp(offsets) > drift:
+        raise ValueError(f"the clock insertion still moves by {1e12 * np.ptp(offsets):.2f} ps over the window, "
+                         "so the clock path has not settled")
+    insertion = float(np.median(offsets))
     rising = rising[rising > begin]
     highs = []
     for edge in rising[:-1]:

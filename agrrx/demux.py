@@ -1,4 +1,5 @@
 import os
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -19,6 +20,17 @@ CAPTURES = 19
 READ_AFTER = 60e-12       # before level 2 samples in the lane, 85 ps after the ck4 edge
 LEVEL2_LAG = 335e-12      # ck2 after ck4 in the lane
 STEP = 2e-12
+
+# Setup and hold required of the first level at its pins. The lane holds
+# where its first level samples the retimed streams against these, and this
+# bench holds the stage's measured setup and hold under them, each in its own
+# row at every corner. Benches share no results, so the two rows meet only
+# in these numbers, and the lane needs no scan of its own. The scans gave
+# setups of 10 to 15 ps and holds of -5 to 0 ps over the corners, in steps
+# of SLIDE, and 25 ps of setup at ss_0p665v_125c with doubled wires, where
+# the lane's ck4 edges come 39.8 to 121.2 ps after a change.
+LEVEL1_SETUP = 27.5e-12
+LEVEL1_HOLD = 2.5e-12
 
 # Whole demux into the gearbox register. ck4 rises 67.5 ps after a change of
 # the data at the source, and each slower clock lags the faster by 85 ps, as
@@ -365,6 +377,15 @@ def margins(figures, setup, hold):
     return result
 
 
+def level1_spare(setup, hold, setup_required=LEVEL1_SETUP, hold_required=LEVEL1_HOLD):
+    """How far the first level's measured setup and hold stay under their requirement, in ps."""
+    values = np.array([setup, hold, setup_required, hold_required], float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a setup or hold time is not finite")
+    return {"level1_setup_spare_ps": 1e12 * (setup_required - setup),
+            "level1_hold_spare_ps": 1e12 * (hold_required - hold)}
+
+
 def run_level1(corner):
     lines, output, tstop = level1_deck(corner)
     (table,) = run_spice(corner, "level1", lines, [output], tstop)
@@ -384,11 +405,14 @@ def main():
         figures, (setup, hold, _) = [job.result() for job in jobs]
     figures["setup_ps"] = 1e12 * setup
     figures["hold_ps"] = 1e12 * hold
+    figures.update(level1_spare(setup, hold))
     figures.update(margins(figures, setup, hold))
     for name in ("RFACTOR", "CFACTOR", "WIREFACTOR"):
         print(f"{name.lower()} = {float(os.environ[f'SIGNOFF_{name}']):g}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
     return 0
 
 

@@ -1,6 +1,5 @@
 import json
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -13,12 +12,12 @@ from agrrx.waves import crossings, sample
 BIT_RATE = 1.0 / UI
 SETTLE = 3e-9             # power-up, bias, vcm and the clock wire's self-bias settle
 FLIGHT_LEAD = 2.0e-9      # the transmitter starts this much before the settle ends
-LANE_BITS = 266
+LANE_BITS = 264           # sixteen whole words after the first SETTLE_BITS
 SETTLE_BITS = 8
-TAIL = 4.2e-9             # flight, latency and half a word clock after the last bit
-FLIGHT_SEARCH = 4e-9
+TAIL = 4.0e-9             # flight, latency and half a word clock after the last bit
+FLIGHT_SEARCH = 3.5e-9    # longest flight searched; the channel's is 2.0 ns
 LEAST_BITS = 254
-TIME_STEP = 2e-12         # largest step that keeps the eye within 1% of the 1 ps run
+TIME_STEP = 2e-12         # 3 ps moved the eye by 1.7% against a 1 ps run
 GEARBOX_PIN = "0.59f"     # D pin of DFFHQNx1_ASAP7_75t_L, typical Liberty
 
 # Demux clock delays after the 8 GHz source's rising edge, fixed at every
@@ -26,11 +25,11 @@ GEARBOX_PIN = "0.59f"     # D pin of DFFHQNx1_ASAP7_75t_L, typical Liberty
 # the source edge at typical (45.7 ps insertion, 7.8 ps latch); at
 # ss_0p665v_125c with doubled wires the insertion is 84.4 ps, and with ck4 at
 # the typical centre the first level sampled 0.2 ps after a change (98 errors
-# in 408 bits, sign-off run of commit a3d45a5). ck4 comes 30 ps later, so that
-# the first level samples from 20 ps (ss_0p665v_125c, doubled wires) to 109 ps
-# (ff_0p735v_m40c) after a change; the bench prints what that leaves beyond
-# the level's setup and hold at the corner. ck2 follows 85 ps after the ck4
-# edge whose bits it takes and ck1 85 ps after ck2.
+# in 408 bits, sign-off run of commit a3d45a5). ck4 comes 30 ps later; at
+# ss_0p665v_125c with doubled wires the first level then samples 39.8 to
+# 121.2 ps after a change, and the bench prints what that leaves beyond the
+# level's required setup and hold. ck2 follows 85 ps after the ck4 edge whose
+# bits it takes and ck1 85 ps after ck2.
 DEMUX_DELAY = {"ck4": 275e-12, "ck2": 610e-12, "ck1": 1195e-12}
 
 
@@ -40,11 +39,14 @@ def lane_deck(corner, bits, trims, thresholds, boost, clock_delay):
     start = SETTLE - FLIGHT_LEAD
     tstop = start + bits.size * UI + TAIL
     lines = deck_head(corner, "agrrx lane, PRBS7 through the channel", channel=True)
-    lines += transmitter(bits, start)
-    lines += clock_source("ckp", "ckp", 2 * UI, clock_delay)
-    lines += clock_source("ckn", "ckn", 2 * UI, clock_delay, inverted=True)
+    # Sources without breakpoints. Each corner of a PULSE or PWL source cut
+    # the step to a tenth, which cost a quarter of the run; the waveforms and
+    # the 50 ohm are the same.
+    lines += transmitter(bits, start, breakpoints=False)
+    lines += clock_source("ckp", "ckp", 2 * UI, clock_delay, breakpoints=False)
+    lines += clock_source("ckn", "ckn", 2 * UI, clock_delay, inverted=True, breakpoints=False)
     for name, period in (("ck4", 4 * UI), ("ck2", 8 * UI), ("ck1", 16 * UI)):
-        lines += clock_source(name, name, period, clock_delay + DEMUX_DELAY[name])
+        lines += clock_source(name, name, period, clock_delay + DEMUX_DELAY[name], breakpoints=False)
     outputs = " ".join(f"d{i}" for i in range(16))
     lines.append(f"Xrx padp padn ckp ckn ck4 ck2 ck1 {outputs} {tie(boost_bits(boost))} 0 "
                  f"{lane_codes(trims, thresholds)} 0 0 0 0 vdd 0 rx_lane")
@@ -162,15 +164,11 @@ def main():
     start = SETTLE - FLIGHT_LEAD
     clock_delay = (start + phase - measured.insertion - CLOCK_EDGE / 2) % (2 * UI)
     lines, output, start, tstop = lane_deck(corner, bits, trims, thresholds, boost, clock_delay)
-
-    # the first demux level's setup and hold at this corner, beside the lane
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        lane_job = pool.submit(run_spice, corner, "lane", lines, [output], tstop)
-        level1_job = pool.submit(demux.run_level1, corner)
-        (table,) = lane_job.result()
-        setup, hold, _ = level1_job.result()
+    cpu_model = modelbench.cpu_minutes()
+    (table,) = run_spice(corner, "lane", lines, [output], tstop)
+    cpu_transient = modelbench.cpu_minutes() - cpu_model
     figures = judge_lane(table, bits, start, corner.vdd, thr_high, thr_low)
-    figures.update(level1_figures(figures, setup, hold))
+    figures.update(level1_figures(figures))
 
     eye = modelbench.model_eye(corner, binary, params, bits, figures["first_bit"], figures["last_bit"])
     figures["model_eye_mv"] = eye["lane_eye_mv"]
@@ -187,14 +185,18 @@ def main():
     print(f"lane_bits_sent = {bits.size}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"cpu_minutes_model = {cpu_model:.2f}")
+    print(f"cpu_minutes_transient = {cpu_transient:.2f}")
+    print(f"cpu_minutes = {modelbench.cpu_minutes():.2f}")
     return 0
 
 
-def level1_figures(figures, setup, hold):
-    """Setup and hold of the first demux level and its capture margin in the lane, in ps."""
+def level1_figures(figures, setup=demux.LEVEL1_SETUP, hold=demux.LEVEL1_HOLD):
+    """Capture margin of the first demux level in the lane against its setup and hold requirement, in ps."""
     margin = demux.capture_margin(1e-12 * figures["level1_after_change_ps_min"],
                                   1e-12 * figures["level1_after_change_ps_max"], setup, hold)
-    return {"level1_setup_ps": 1e12 * setup, "level1_hold_ps": 1e12 * hold, "level1_margin_ps": 1e12 * margin}
+    return {"level1_setup_required_ps": 1e12 * setup, "level1_hold_required_ps": 1e12 * hold,
+            "level1_margin_ps": 1e12 * margin}
 
 
 def model_error_pct(model_mv, transistor_mv):

@@ -1,4 +1,5 @@
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -11,7 +12,7 @@ from agrrx.spice import ROOT, SLICERS, UI, Corner, SimulationError, run_spice
 WORKERS = 2
 NOISE_MV = 1.0            # rms at the slicer input, assumed as in model/budget.py
 CAL_LEAK = 0.0            # with cal high the slicer input keeps under 2e-5 of the pad swing (cal_residual.sp)
-CLOCK_WINDOW = 1.5e-9
+CLOCK_WINDOW = blocks.CLOCK_PERIODS * 2 * UI
 MODEL_SOURCES = ("rtl/*.sv", "model/*.sv", "benches/common/rx_bench_pkg.sv", "benches/common/rx_bench_harness.sv",
                  "benches/model/tb_model.sv")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -136,8 +137,10 @@ def build_model(corner):
             raise SimulationError(f"no model source matches {pattern}")
         sources += [str(path) for path in found]
     folder = corner.folder / "verilator"
+    # Unoptimised C++ builds in 28 CPU-seconds instead of 46 at -Os, and
+    # each model run then takes about 4 seconds longer.
     command = [tool, "--binary", "--timing", "-Wall", "-j", "1", "--top-module", "tb_model",
-               "--Mdir", str(folder), "-o", "tb_model"] + sources
+               "-MAKEFLAGS", "OPT_FAST=-O0", "--Mdir", str(folder), "-o", "tb_model"] + sources
     log = corner.folder / "verilator.log"
     with open(log, "w") as handle:
         result = subprocess.run(command, cwd=corner.folder, stdout=handle, stderr=subprocess.STDOUT)
@@ -192,10 +195,17 @@ def report(measured, figures):
         print(f"{name} = {value:.6g}")
 
 
+def cpu_minutes():
+    """CPU time of every child process waited for so far: ngspice, Verilator and the model."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
 def main():
     corner = Corner.from_environ("model")
     measured, _, _, figures = train(corner)
     report(measured, figures)
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
     if figures["done"] != 1:
         print(f"model: training stopped with fail cause {int(figures['fail_cause'])}", file=sys.stderr)
     return 0

@@ -95,15 +95,22 @@ def deck_head(corner, title, levels=True, channel=False):
     return lines
 
 
-def transmitter(bits, start, tag=""):
+def transmitter(bits, start, tag="", breakpoints=True):
     """Bench transmitter: 50 ohm per leg, 20 ps edges, 150 fF at its pads."""
     high, low = TX_CM + TX_SWING / 2, TX_CM - TX_SWING / 2
     positive = nrz_pwl(bits, UI, TX_EDGE, low, high, start)
     negative = nrz_pwl(bits, UI, TX_EDGE, high, low, start)
-    return [
-        f"Vtxp{tag} txsp{tag} 0 PWL({pwl_text(positive)})",
-        f"Vtxn{tag} txsn{tag} 0 PWL({pwl_text(negative)})",
-    ] + transmitter_load(tag)
+    if breakpoints:
+        sources = [f"Vtxp{tag} txsp{tag} 0 PWL({pwl_text(positive)})",
+                   f"Vtxn{tag} txsn{tag} 0 PWL({pwl_text(negative)})"]
+    else:
+        sources = [f"Btxp{tag} txsp{tag} 0 V=pwl(time, {pwl_list(positive)})",
+                   f"Btxn{tag} txsn{tag} 0 V=pwl(time, {pwl_list(negative)})"]
+    return sources + transmitter_load(tag)
+
+
+def pwl_list(points):
+    return ", ".join(f"{t:.6g}, {v:.6g}" for t, v in points)
 
 
 def transmitter_load(tag=""):
@@ -118,13 +125,24 @@ def transmitter_load(tag=""):
     ]
 
 
-def clock_source(name, node, period, delay, inverted=False, vdd="{vdd}"):
-    """Square wave through a source resistor, 50% duty at the 50% level."""
+def clock_source(name, node, period, delay, inverted=False, vdd="{vdd}", breakpoints=True):
+    """Square wave through a source resistor, 50% duty at the 50% level.
+
+    Without breakpoints the same trapezoid comes from a B source. ngspice cuts
+    its step to a tenth after every corner of a PULSE source, and in the lane
+    those extra steps cost a quarter of the run.
+    """
     width = period / 2 - CLOCK_EDGE
     low, high = (vdd, 0) if inverted else (0, vdd)
-    return [f"V{name} {node}s 0 PULSE({low} {high} {delay:.6g} {CLOCK_EDGE:.3g} {CLOCK_EDGE:.3g} "
-            f"{width:.6g} {period:.6g})",
-            f"R{name} {node}s {node} {SOURCE_OHMS}"]
+    if breakpoints:
+        source = (f"V{name} {node}s 0 PULSE({low} {high} {delay:.6g} {CLOCK_EDGE:.3g} {CLOCK_EDGE:.3g} "
+                  f"{width:.6g} {period:.6g})")
+    else:
+        phase = f"(time-{delay:.6g}-{period:.6g}*floor((time-{delay:.6g})/{period:.6g}))"
+        shape = (f"max(0,min(min({phase}/{CLOCK_EDGE:.3g},1),"
+                 f"({period / 2 + CLOCK_EDGE:.6g}-{phase})/{CLOCK_EDGE:.3g}))")
+        source = f"B{name} {node}s 0 V=time<{delay:.6g} ? {low} : {low}+({high}-{low})*{shape}"
+    return [source, f"R{name} {node}s {node} {SOURCE_OHMS}"]
 
 
 def control(tstop, step, vectors, output):

@@ -96,7 +96,8 @@ def search_record(targets, cycles=blocks.SEARCH_CYCLES):
     t = np.arange(0, (cycles + 1) * period, 0.5e-12)
     table = {"time": t, "v(clk)": np.where((t % period) < period / 2, VDD, 0.0)}
     for index, target in enumerate(targets):
-        value, step, track = 0.0, blocks.SEARCH_FIRST_STEP, np.zeros_like(t)
+        value, step = blocks.search_centre(blocks.search_points()[index]), blocks.SEARCH_FIRST_STEP
+        track = np.full_like(t, value)
         for cycle in range(cycles + 1):
             track[t >= cycle * period + 0.75 * period] = value
             value += step if value < target else -step
@@ -109,28 +110,39 @@ def test_search_reads_each_threshold():
     targets = [-0.2, -0.15, -0.1, 0.002, 0.1, 0.15, 0.2, -0.06, 0.05]
     found = blocks.thresholds_from_search(search_record(targets), blocks.search_points(), VDD)
     for point, target in zip(blocks.search_points(), targets):
-        assert found[point] == pytest.approx(target, abs=1e-4)
+        assert found[point] == pytest.approx(target, abs=3e-4)
 
 
 def test_search_out_of_range_or_unsettled_fails():
-    targets = [-0.2, -0.15, -0.1, 0.0, 0.1, 0.15, 0.59, -0.06, 0.05]
-    with pytest.raises(ValueError):
-        blocks.thresholds_from_search(search_record(targets), blocks.search_points(), VDD)
+    # thr 127 starts at +0.3 V, so +0.89 V and -0.29 V lie beyond the check
+    for far in (0.89, -0.29):
+        targets = [-0.2, -0.15, -0.1, 0.0, 0.1, 0.15, far, -0.06, 0.05]
+        with pytest.raises(ValueError):
+            blocks.thresholds_from_search(search_record(targets), blocks.search_points(), VDD)
     with pytest.raises(ValueError):
         blocks.thresholds_from_search(search_record([-0.2, -0.15, -0.1, 0.0, 0.1, 0.15, 0.2, -0.06, 0.05], cycles=8),
                                       blocks.search_points(), VDD)
 
 
 def test_search_schedule_reaches_and_resolves():
-    # the steps sum beyond the range check, and the last steps are finer than 0.1 mV
+    # the steps sum beyond the range check, and the last steps are finer than 0.3 mV
     total = blocks.SEARCH_FIRST_STEP / (1 - blocks.SEARCH_DECAY)
     assert total >= 0.6 > blocks.SEARCH_LIMIT
     last = blocks.SEARCH_FIRST_STEP * blocks.SEARCH_DECAY ** (blocks.SEARCH_CYCLES - blocks.SEARCH_LAST)
-    assert last < 1e-4
-    targets = [0.3301, -0.0004, 0.0377, -0.2512, 0.1234, 0.0811, -0.1702, -0.5, 0.5]
+    assert last < 3e-4
+    # thr -127 at -0.65 V and thr 127 at +0.1 V, both inside a search from its centre
+    targets = [-0.65, -0.0004, 0.0377, -0.2512, 0.1234, 0.0811, 0.1, -0.5, 0.5]
     found = blocks.thresholds_from_search(search_record(targets), blocks.search_points(), VDD)
     for point, target in zip(blocks.search_points(), targets):
-        assert found[point] == pytest.approx(target, abs=1e-4)
+        assert found[point] == pytest.approx(target, abs=3e-4)
+
+
+def test_search_centres_follow_the_code():
+    assert blocks.search_centre(("thr", 127)) == pytest.approx(blocks.SEARCH_REACH)
+    assert blocks.search_centre(("thr", -64)) == pytest.approx(-blocks.SEARCH_REACH * 64 / 127)
+    assert blocks.search_centre(("trim", 31)) == 0.0
+    with pytest.raises(ValueError):
+        blocks.search_centre(("gain", 3))
 
 
 def test_search_deck_starts_from_the_operating_point(tmp_path):
@@ -148,6 +160,10 @@ def test_search_deck_starts_from_the_operating_point(tmp_path):
     # thr -127 ties the sign and every magnitude bit high, trim untouched
     assert slicers[0].split()[6:20] == ["0"] * 6 + ["vdd"] * 8
     assert tstop == pytest.approx(blocks.SEARCH_START + 7.5e-12 + blocks.SEARCH_CYCLES * 2 * UI)
+    # each search starts at its centre, thr -127 below zero and trim +31 at zero
+    assert ".ic v(track0)=-0.3000" in lines and ".ic v(track8)=0.0000" in lines
+    # the SR latches are held through the operating point, not merely started
+    assert ".ic v(q0)=0 v(qb0)={vdd} v(s0p)={vdd} v(s0n)={vdd}" in lines and ".nodeset" not in text
     assert output == "search.txt"
 
 
@@ -166,11 +182,13 @@ def test_tables_must_rise_and_compose():
         blocks.slicer_tables(found)
 
 
-def clock_record(delay, duty, periods=30):
+def clock_record(delay, duty, periods=30, drift=0.0):
+    """Source and CLK square waves; CLK's delay grows by drift a period."""
     period = 2 * UI
     t = np.arange(0, periods * period, 0.25e-12)
     source = np.where((t % period) < period / 2, VDD, 0.0)
-    clk = np.where(((t - delay) % period) < duty * period, VDD, 0.0)
+    shift = delay + drift * t / period
+    clk = np.where(((t - shift) % period) < duty * period, VDD, 0.0)
     return {"time": t, "v(ckps)": source, "v(clk)": clk}
 
 
@@ -181,6 +199,17 @@ def test_clock_figures_known_answers():
     insertion, duty = blocks.clock_figures(clock_record(70e-12, 0.52), VDD, 2 * UI, 2e-9)
     assert insertion == pytest.approx(70e-12, abs=0.5e-12)
     assert duty == pytest.approx(52.0, abs=0.3)
+
+
+def test_clock_figures_short_window_and_drift():
+    window = blocks.CLOCK_PERIODS * 2 * UI
+    insertion, duty = blocks.clock_figures(clock_record(45e-12, 0.5, periods=20, drift=0.05e-12), VDD, 2 * UI,
+                                           window)
+    assert insertion == pytest.approx(45e-12 + 18 * 0.05e-12, abs=0.5e-12)
+    assert duty == pytest.approx(50.0, abs=0.3)
+    # a path still settling by 0.3 ps a period moves about 0.6 ps over three source edges
+    with pytest.raises(ValueError):
+        blocks.clock_figures(clock_record(45e-12, 0.5, periods=20, drift=0.3e-12), VDD, 2 * UI, window)
 
 
 def test_clock_figures_need_enough_periods():

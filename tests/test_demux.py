@@ -258,3 +258,17 @@ def test_chain_figures_missing_vector_fails():
     del table["v(xdemux.bits26)"]
     with pytest.raises(KeyError):
         demux.chain_figures(table, bits, VDD)
+
+
+def test_level1_spare_in_both_orders():
+    spare = demux.level1_spare(11e-12, 2e-12, 15e-12, 10e-12)
+    assert spare["level1_setup_spare_ps"] == pytest.approx(4.0)
+    assert spare["level1_hold_spare_ps"] == pytest.approx(8.0)
+    spare = demux.level1_spare(2e-12, 11e-12, 15e-12, 10e-12)
+    assert spare["level1_setup_spare_ps"] == pytest.approx(13.0)
+    assert spare["level1_hold_spare_ps"] == pytest.approx(-1.0)
+
+
+def test_level1_spare_not_finite_fails():
+    with pytest.raises(ValueError):
+        demux.level1_spare(float("nan"), 2e-12)

@@ -17,10 +17,10 @@ def nrz(t, bits, start, delay, low, high, ramp=2e-12):
     return level
 
 
-def synthetic_lane(latency=1.3e-9, flight=2.0e-9, flips=(), current=2e-3, h0=0.2, h1=0.05):
+def synthetic_lane(latency=1.3e-9, flight=2.0e-9, flips=(), current=2e-3, h0=0.2, h1=0.05, tail=4.5e-9):
     bits = prbs7(lane.LANE_BITS)
     start = 0.2e-9
-    tstop = start + bits.size * UI + 4.5e-9
+    tstop = start + bits.size * UI + tail
     t = np.arange(0, tstop, 1e-12)
     half = lane.TX_EDGE / 2
     pad = nrz(t, bits, start, flight + half, -0.1, 0.1)
@@ -118,8 +118,28 @@ def test_level1_margin_from_the_lane_times():
     figures = lane.judge_lane(table, bits, start, VDD, 0.05, -0.05)
     # the synthetic ck4 edges come 60 ps after every change
     result = lane.level1_figures(figures, 10e-12, 2e-12)
-    assert result["level1_setup_ps"] == pytest.approx(10.0)
-    assert result["level1_hold_ps"] == pytest.approx(2.0)
+    assert result["level1_setup_required_ps"] == pytest.approx(10.0)
+    assert result["level1_hold_required_ps"] == pytest.approx(2.0)
     assert result["level1_margin_ps"] == pytest.approx(50.0, abs=1.5)
     # with a long hold the later side limits
     assert lane.level1_figures(figures, 10e-12, 60e-12)["level1_margin_ps"] == pytest.approx(5.0, abs=1.5)
+
+
+def test_level1_margin_against_the_stated_requirement():
+    figures = {"level1_after_change_ps_min": 20.0, "level1_after_change_ps_max": 109.0}
+    result = lane.level1_figures(figures)
+    assert result["level1_setup_required_ps"] == pytest.approx(1e12 * lane.demux.LEVEL1_SETUP)
+    assert result["level1_hold_required_ps"] == pytest.approx(1e12 * lane.demux.LEVEL1_HOLD)
+    expected = min(20.0 - 1e12 * lane.demux.LEVEL1_SETUP, 125.0 - 109.0 - 1e12 * lane.demux.LEVEL1_HOLD)
+    assert result["level1_margin_ps"] == pytest.approx(expected)
+    with pytest.raises(KeyError):
+        lane.level1_figures({"level1_after_change_ps_min": 20.0})
+
+
+def test_judge_lane_on_a_record_as_long_as_the_deck():
+    # the deck's tail must leave the flight search and the last word inside the record
+    table, bits, start = synthetic_lane(latency=1.31e-9, flight=2.03e-9, tail=lane.TAIL)
+    figures = lane.judge_lane(table, bits, start, VDD, 0.05, -0.05)
+    assert figures["errors"] == 0
+    assert figures["bits"] >= lane.LEAST_BITS
+    assert figures["last_bit"] == lane.LANE_BITS - 1

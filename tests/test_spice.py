@@ -1,3 +1,6 @@
+import math
+
+import numpy as np
 import pytest
 
 from agrrx import spice
@@ -54,3 +57,44 @@ def test_run_spice_fails_on_a_short_or_missing_record(tmp_path):
     broken[3] = "C1 b 0"
     with pytest.raises(spice.SimulationError):
         spice.run_spice(rc_corner(tmp_path), "rc", broken, ["rc.txt"], tstop=2e-9)
+
+
+def b_source_value(line, time, vdd=0.7):
+    """Value of a clock B source at a time, read from its expression."""
+    expression = line.split(" V=", 1)[1].replace("{vdd}", repr(vdd))
+    condition, rest = expression.split(" ? ", 1)
+    before, after = rest.split(" : ", 1)
+    names = {"time": time, "floor": math.floor, "max": max, "min": min}
+    return eval(before if eval(condition, names) else after, names)
+
+
+@pytest.mark.parametrize("inverted", [False, True])
+def test_clock_without_breakpoints_follows_the_pulse(inverted):
+    period, delay, edge = 125e-12, 20e-12, spice.CLOCK_EDGE
+    lines = spice.clock_source("ckp", "ckp", period, delay, inverted=inverted, breakpoints=False)
+    assert lines[0].startswith("Bckp ckps 0 V=") and lines[1] == "Rckp ckps ckp 50"
+    expected = {
+        0.0: 0.0,                                       # before the first edge
+        delay + edge / 2: 0.35,                         # half way up
+        delay + edge + 1e-12: 0.7,                      # high
+        delay + period / 2 + edge / 4: 0.7 * 0.75,      # a quarter down
+        delay + period / 2 + edge + 1e-12: 0.0,         # low
+        delay + 3 * period + edge / 2: 0.35,            # a later period
+    }
+    for time, value in expected.items():
+        if inverted:
+            value = 0.7 - value
+        assert b_source_value(lines[0], time) == pytest.approx(value, abs=1e-9)
+
+
+def test_transmitter_without_breakpoints_keeps_the_corners():
+    bits = np.array([0, 1, 1, 0, 1], dtype=np.int8)
+    with_breakpoints = spice.transmitter(bits, 1e-9)
+    without = spice.transmitter(bits, 1e-9, breakpoints=False)
+    assert with_breakpoints[2:] == without[2:]
+    for pulse, smooth in zip(with_breakpoints[:2], without[:2]):
+        corners = pulse.split("PWL(")[1].rstrip(")").split()
+        values = smooth.split("pwl(time, ")[1].rstrip(")").split(", ")
+        assert smooth.startswith("Btx") and values == corners
+    with pytest.raises(ValueError):
+        spice.transmitter(np.array([0, 2]), 1e-9, breakpoints=False)
