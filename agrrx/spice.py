@@ -160,6 +160,19 @@ def control(tstop, step, vectors, output):
     ]
 
 
+def log_failures(text):
+    """Failure words in an ngspice log, less a singular matrix printed as a warning.
+
+    A singular matrix met during gmin or source stepping is printed as a
+    warning, and the stepping that follows it either completes or prints its
+    own failure.
+    """
+    lines = [line for line in text.lower().splitlines()
+             if not (line.lstrip().startswith("warning") and "singular matrix" in line)]
+    body = "\n".join(lines)
+    return [word for word in FAILURES if word in body]
+
+
 def run_spice(corner, name, lines, outputs, tstop=None, reader=read_wrdata):
     deck = corner.folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n.end\n")
@@ -167,8 +180,7 @@ def run_spice(corner, name, lines, outputs, tstop=None, reader=read_wrdata):
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=handle,
                                 stderr=subprocess.STDOUT)
-    text = log.read_text().lower()
-    bad = [word for word in FAILURES if word in text.replace("warning", "")]
+    bad = log_failures(log.read_text())
     if result.returncode != 0 or bad:
         raise SimulationError(f"{deck.name} failed (exit {result.returncode}, {bad}); see {log}")
     tables = []

@@ -98,3 +98,13 @@ def test_transmitter_without_breakpoints_keeps_the_corners():
         assert smooth.startswith("Btx") and values == corners
     with pytest.raises(ValueError):
         spice.transmitter(np.array([0, 2]), 1e-9, breakpoints=False)
+
+
+def test_log_failures_skip_warnings_only():
+    stepped = "Note: Starting source stepping\nWarning: singular matrix:  check node q8\nNote: Source stepping completed\n"
+    assert spice.log_failures(stepped) == []
+    failed = "Error: singular matrix:  check node q8\ntran simulation(s) aborted\n"
+    assert spice.log_failures(failed) == ["error", "aborted", "singular matrix"]
+    assert spice.log_failures("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n") == ["timestep too small"]
+    assert spice.log_failures("Warning: 'c1 b 0' is not a valid capacitor instance line, ignored!") == ["not a valid"]
+    assert spice.log_failures("") == []
