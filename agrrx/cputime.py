@@ -5,6 +5,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = "build/signoff/agrrx"
+LOGS = ("command.log", "run.log")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # A command bench prints the CPU time of its children; a deck prints
 # ngspice's own analysis time through `rusage time`.
@@ -50,9 +51,11 @@ def label(parts):
 def table(folder):
     """{row: (runs, CPU-minutes)} over every run log below folder."""
     folder = Path(folder)
-    logs = sorted(folder.rglob("run.log"))
-    if not logs:
+    # a command bench writes command.log, a deck run.log
+    runs = sorted({log.parent for name in LOGS for log in folder.rglob(name)})
+    if not runs:
         raise CpuError(f"no run logs below {folder}")
+    logs = [next(run / name for name in LOGS if (run / name).is_file()) for run in runs]
     rows = {}
     for log in logs:
         parts = log.relative_to(folder).parts

@@ -1,3 +1,4 @@
+import hashlib
 import re
 
 import numpy as np
@@ -16,15 +17,31 @@ def fins(parameters):
     return values["nfin"] * values["nf"] * values["m"]
 
 
-def with_threshold_offsets(text, rng, sigma_vt):
+def device_draw(seed, role, device):
+    """A standard normal draw for one device, from a generator keyed by seed, block role and device name.
+
+    The key goes through SHA-256, so a device keeps its draw when other
+    devices or blocks are added, removed or reordered.
+    """
+    key = f"{seed}/{role}/{device}".encode()
+    state = int.from_bytes(hashlib.sha256(key).digest()[:8], "little")
+    return float(np.random.default_rng(state).standard_normal())
+
+
+def with_threshold_offsets(text, seed, role, sigma_vt):
     """Subcircuit text with a delvtrand drawn for every FinFET, sigma_vt per fin."""
     lines = []
+    names = set()
     for line in text.splitlines():
         match = DEVICE.match(line)
         if match:
             if "delvtrand" in match.group(2):
                 raise ValueError(f"device already carries an offset: {line!r}")
-            offset = rng.normal(0.0, sigma_vt / np.sqrt(fins(match.group(2))))
+            device = match.group(1).split()[0].lower()
+            if device in names:
+                raise ValueError(f"device {device} appears twice in {role}")
+            names.add(device)
+            offset = sigma_vt / np.sqrt(fins(match.group(2))) * device_draw(seed, role, device)
             line = f"{match.group(1)}{match.group(2)} delvtrand={offset:.6g}{match.group(3) or ''}"
         lines.append(line)
     return "\n".join(lines)

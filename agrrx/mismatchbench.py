@@ -12,12 +12,12 @@ import numpy as np
 from agrrx.mismatch import renamed, subcircuit, with_threshold_offsets
 from agrrx.modelbench import NOISE_MV
 from agrrx.spice import (CHANNEL, CLOCK_EDGE, PAD_CAP, ROOT, SLICERS, SOURCE_OHMS, TX_CM, TX_SWING, UI, Corner,
-                         SimulationError, boost_bits, clock_source, code_bits, tie)
+                         SimulationError, boost_bits, clock_source, code_bits, log_failures, tie)
 from agrrx.waves import read_wrdata, sample
 
 SEEDS = tuple(range(1000, 1016))
 WORKERS = 2
-BATCH = 8                 # seeds a deck
+DECK_GROUPS = 8           # front ends with their slicers in one deck
 
 # Every device of these blocks draws its own threshold offset for each seed.
 # The SR latches behind the slicers are not drawn: they act only after the
@@ -25,6 +25,7 @@ BATCH = 8                 # seeds a deck
 # and the search only reads their state. The clock path, muxes and demux are
 # not simulated; the bench drives CLK and CLKB.
 DRAWN = ("termination", "bias", "ctle", "gain", "slicer_ref", "slicer")
+STAGES = ("ctle", "gain")  # front-end stages whose tail currents are reported
 EVEN = ("eh", "el")       # sample on CLK, the odd slicers on CLKB
 HIGH = ("eh", "oh")       # the slicers that training places at the class levels
 BOOST = 7                 # the lane's boost; the boost capacitors carry no current at DC
@@ -38,32 +39,55 @@ FIRST_EDGE = 50e-12       # first rising edge of CLK, after the operating point
 WARMUP = 2
 DECISION_LEAD = 10e-12    # the SR latch is read this long before the next rising edge
 TRACK_CAP = 1e-12
-# The kit's OSDI model gives ngspice no truncation error, so the step is
-# TIME_STEP throughout and the thresholds move with it, about with its
-# square. On seed 1000 at tt_0p700v_25c (the slicer before its DAC redesign),
-# 2 ps moved the twelve table thresholds by up to 5.0 mV and the four at
-# trim 0 by up to 1.9 mV against a 0.5 ps run, and 1 ps by up to 1.8 mV.
-# A 1 ps step would cost 1.7 times as much.
-TIME_STEP = 2e-12
+
+# TIME STEPS
+# The kit's OSDI model gives ngspice no truncation error, so the step is the
+# maximum step throughout. The thresholds do not drift with the step but
+# jump by 0.6 to 3 mV on a few slicers. At the chosen codes of seeds 1000 to
+# 1003 (tt_0p700v_25c, current-steering trim), identical searches at 0.5 ps
+# and 0.25 ps agreed within 1 uV on 15 slicers of 16 and differed by 1.2 mV
+# on one, 1 ps differed from 0.5 ps by 1.8 and 0.6 mV on two, and 2 ps (a
+# wider search) by 0.6 to 3.0 mV on six. 4 ps stops with "timestep too
+# small". The calibration searches run at 2 ps, so the logic can settle one
+# code off the best, and the offset at the chosen codes is measured at
+# 0.5 ps.
+CAL_TIME_STEP = 2e-12
+FINAL_TIME_STEP = 0.5e-12
 
 # SEARCHES
 # Each search halves its step every cycle, so it reaches about 1.6 first
 # steps either side of its centre and brackets the threshold within 0.8 of
-# its last step. The table's brackets (+-1.8 mV) are no finer than the time
-# step's error; the final search's are +-0.2 mV.
-TABLE_TRIMS = (-31, 0, 31)
-TABLE_STEP = 72e-3
-TABLE_CENTER = 60e-3      # the ends of the table are searched about +-60 mV, near the trim's reach
-TABLE_DECISIONS = 6
-FINAL_STEP = 8e-3
-FINAL_DECISIONS = 6
+# its last step.
+ZERO_SEARCH = (72e-3, 6)  # trim 0 about the front end's output
+END_SEARCH = (32e-3, 4)   # trim +-31 about the trim-0 threshold plus or minus REACH_GUESS
+REACH_GUESS = 62e-3
+CODE_SEARCH = (8e-3, 4)   # other codes about their interpolated threshold
+FINAL_SEARCH = (3e-3, 4)  # chosen code about its calibration-step threshold
 WIDE_STEP = 160e-3        # a search that ran out of its range is repeated this wide
 WIDE_DECISIONS = 10
 REACH_DECISIONS = 1
 THR_FULL = 127
 TRIM_FULL = 31
 
+# CODE COVERAGE
+# The logic must see the transistors' decision at every code it visits, so
+# the tables are refined until it does. A code between two measured codes is
+# left to the table only when no measured step of the transfer falls by more
+# than FALL_TOLERANCE and both neighbours lie beyond COVER_MARGIN on the same
+# side of the cal level. The code's own threshold then lies on that side
+# too, unless the trim steps down there by more than COVER_MARGIN. At 2.5
+# noise sigmas over 97% of the decisions agree, so the logic's window (a
+# majority, or a density under 10% or over 90% at the ends) comes out the
+# same for the table's value and the transistors'. Every other visited code
+# is measured and the logic is run again. The tolerance covers the brackets
+# and the calibration step's error, which made neighbouring codes look
+# reversed by up to 1.2 mV.
+COVER_MARGIN = 2.5e-3
+FALL_TOLERANCE = 2e-3
+CAL_ROUNDS = 8
+
 RESULT = re.compile(r"^seed (\d+) status ([0-9a-f]{8}) trim (-?\d+) (-?\d+) (-?\d+) (-?\d+)$")
+VISIT = re.compile(r"^visit (\d+) ([0-3])((?: -?\d+)*)$")
 LOCK_STATE = 4            # calibration passed
 FAIL_STATE = 7
 
@@ -83,10 +107,10 @@ class Search:
 def drawn_cells(netlist, seed, sigma_vt):
     """Renamed copies of every drawn block for one seed, each slicer with its own draw.
 
-    Returns (subcircuit text, {role: subcircuit name}). The draws come in a
-    fixed order from one generator seeded by the seed alone.
+    Returns (subcircuit text, {role: subcircuit name}). Each device's draw
+    is keyed by the seed, its block's role (slicer_eh, bias, ...) and its
+    own name.
     """
-    rng = np.random.default_rng(seed)
     texts = []
     names = {}
     for cell in DRAWN:
@@ -94,7 +118,7 @@ def drawn_cells(netlist, seed, sigma_vt):
         source = subcircuit(netlist, cell)
         for role in roles:
             names[role] = f"{role}_m{seed}"
-            texts.append(with_threshold_offsets(renamed(source, names[role]), rng, sigma_vt))
+            texts.append(with_threshold_offsets(renamed(source, names[role]), seed, role, sigma_vt))
     return "\n".join(texts), names
 
 
@@ -118,9 +142,16 @@ def dfe_lines(tag, names, clocks, codes):
     return lines
 
 
-def front_end_lines(tag, names, cal, pads):
-    """Termination, bias, CTLE and gain stage; pads is (p, n) of the far end's open-circuit nodes."""
-    return [
+def front_end_lines(tag, names, cal, pads, meters=False):
+    """Termination, bias, CTLE and gain stage; pads is (p, n) of the far end's open-circuit nodes.
+
+    With meters, the CTLE and the gain stage take their supply through
+    zero-volt sources vmctle{tag} and vmgain{tag}, whose currents are the
+    stages' tail currents at DC.
+    """
+    ctle_vdd, gain_vdd = (f"vctle{tag}", f"vgain{tag}") if meters else ("vdd", "vdd")
+    lines = [f"Vmctle{tag} vdd {ctle_vdd} 0", f"Vmgain{tag} vdd {gain_vdd} 0"] if meters else []
+    return lines + [
         f"Rpp{tag} {pads[0]} padp{tag} {SOURCE_OHMS}",
         f"Rpn{tag} {pads[1]} padn{tag} {SOURCE_OHMS}",
         f"Cpp{tag} padp{tag} 0 {PAD_CAP}",
@@ -128,8 +159,8 @@ def front_end_lines(tag, names, cal, pads):
         f"Xterm{tag} padp{tag} padn{tag} tp{tag} tn{tag} vcm{tag} {cal} vdd 0 {names['termination']}",
         f"Xbias{tag} nbias{tag} vdd 0 {names['bias']}",
         f"Xctle{tag} tp{tag} tn{tag} cp{tag} cn{tag} {tie(boost_bits(BOOST))} "
-        f"nbias{tag} vdd 0 {names['ctle']}",
-        f"Xgain{tag} cp{tag} cn{tag} sp{tag} sn{tag} nbias{tag} vdd 0 {names['gain']}",
+        f"nbias{tag} {ctle_vdd} 0 {names['ctle']}",
+        f"Xgain{tag} cp{tag} cn{tag} sp{tag} sn{tag} nbias{tag} {gain_vdd} 0 {names['gain']}",
     ]
 
 
@@ -144,7 +175,8 @@ def levels_deck(corner, cells):
     """Front ends at DC: cal high behind an idle far end, and cal low after long runs of ones and zeros.
 
     The long runs come through the board channel, so its DC loss is in the
-    class levels.
+    class levels. The cal-high front end also gives the slicer common mode
+    and the tail currents.
     """
     lines = deck_start(corner, "front-end output with cal high and after long runs", cells)
     lines.append(f".include {ROOT / CHANNEL}")
@@ -152,7 +184,7 @@ def levels_deck(corner, cells):
     lines += [f"Vidle idle 0 {TX_CM}", f"Vone one 0 {high}", f"Vzero zero 0 {low}"]
     names = []
     for seed in sorted(cells):
-        lines += front_end_lines(f"{seed}c", cells[seed][1], "vdd", ("idle", "idle"))
+        lines += front_end_lines(f"{seed}c", cells[seed][1], "vdd", ("idle", "idle"), meters=True)
         for kind, legs in (("s", ("one", "zero")), ("d", ("zero", "one"))):
             tag = f"{seed}{kind}"
             lines += [
@@ -167,6 +199,10 @@ def levels_deck(corner, cells):
     lines += [".options rshunt=1e9 klu", ".control", "op"]
     lines += [f"let {name} = v(sp{name[2:]})-v(sn{name[2:]})" for name in names]
     lines += [f"print {name}" for name in names]
+    for seed in sorted(cells):
+        lines += [f"let cm{seed} = (v(sp{seed}c)+v(sn{seed}c))/2", f"print cm{seed}"]
+        lines += [f"let tail{seed}{stage} = i(vm{stage}{seed}c)" for stage in STAGES]
+        lines += [f"print tail{seed}{stage}" for stage in STAGES]
     lines.append(".endc")
     return lines
 
@@ -191,6 +227,42 @@ def front_end_levels(text, seeds):
             raise ValueError(f"seed {seed}: the levels {ones:.4f}, {cal:.4f}, {zeros:.4f} V are not in order")
         levels[seed] = (cal, ones, zeros)
     return levels
+
+
+def front_end_bias(text, seeds):
+    """{seed: (slicer common mode, {stage: tail current})} in volts and amperes from the levels deck's log."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^(cm|tail)(\d+)(ctle|gain)? = (\S+)$", line.strip())
+        if match:
+            key = (int(match.group(2)), match.group(3) or "cm")
+            if key in found:
+                raise ValueError(f"{match.group(1)}{match.group(2)}{match.group(3) or ''} printed twice")
+            found[key] = float(match.group(4))
+    result = {}
+    for seed in seeds:
+        missing = [name for name in ("cm",) + STAGES if (seed, name) not in found]
+        if missing:
+            raise ValueError(f"no {', '.join(missing)} for seed {seed}")
+        tails = {stage: found[(seed, stage)] for stage in STAGES}
+        if not all(current > 0 for current in tails.values()):
+            raise ValueError(f"seed {seed}: tail currents {tails} are not all positive")
+        result[seed] = (found[(seed, "cm")], tails)
+    return result
+
+
+def bias_figures(bias):
+    """Spread over the seeds: relative sigma of each stage's tail current in percent, common-mode sigma in mV."""
+    if len(bias) < 2:
+        raise ValueError("the spread needs at least two seeds")
+    figures = {}
+    for stage in STAGES:
+        currents = np.array([tails[stage] for _, tails in bias.values()])
+        figures[f"{stage}_tail_sigma_pct"] = 100 * float(np.std(currents, ddof=1) / np.mean(currents))
+    figures["tail_current_sigma_pct"] = max(figures[f"{stage}_tail_sigma_pct"] for stage in STAGES)
+    common = np.array([cm for cm, _ in bias.values()])
+    figures["slicer_cm_sigma_mv"] = 1e3 * float(np.std(common, ddof=1))
+    return figures
 
 
 def edge(slicer):
@@ -293,6 +365,10 @@ class OutOfRange(ValueError):
     pass
 
 
+class OperatingPointError(SimulationError):
+    pass
+
+
 def bracket(inputs, ones):
     """Threshold between the highest input decided 0 and the lowest decided 1.
 
@@ -313,25 +389,35 @@ def bracket(inputs, ones):
     return (low + high) / 2, (high - low) / 2
 
 
-def run_decks(corner, cells, groups, name, step=TIME_STEP):
-    """Runs the groups in decks of BATCH seeds, WORKERS at a time; returns {(seed, label): table}."""
-    seeds = sorted({seed for seed, _, _ in groups})
-    batches = [seeds[i:i + BATCH] for i in range(0, len(seeds), BATCH)]
+def run_decks(corner, cells, groups, name, step):
+    """Runs the groups in decks of at most DECK_GROUPS, WORKERS at a time; returns {(seed, label): table}.
 
-    def run(index):
-        chosen = [group for group in groups if group[0] in batches[index]]
-        deck = f"{name}{index}"
-        lines, tstop = search_deck(corner, {seed: cells[seed] for seed in batches[index]}, chosen, step,
-                                   f"{deck}.txt")
-        return simulate(corner, deck, lines, f"{deck}.txt", tstop)
+    A deck whose operating point fails is run again as two halves, down to
+    single groups. In a deck of 27 groups one slicer's thr DAC node, left
+    between two off devices at code 0, made gmin and source stepping fail
+    (tt_0p700v_25c), while 16 groups of the same kind had passed.
+    """
+    count = -(-len(groups) // DECK_GROUPS)
+    count = max(count, min(WORKERS, len(groups)))
+    decks = [groups[index::count] for index in range(count)]
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        tables = list(pool.map(run, range(len(batches))))
+    def run(index, chosen=None, suffix=""):
+        chosen = decks[index] if chosen is None else chosen
+        deck = f"{name}{index}{suffix}"
+        lines, tstop = search_deck(corner, {seed: cells[seed] for seed, _, _ in chosen}, chosen, step, f"{deck}.txt")
+        try:
+            table = simulate(corner, deck, lines, f"{deck}.txt", tstop)
+        except OperatingPointError:
+            if len(chosen) == 1:
+                raise
+            half = len(chosen) // 2
+            return run(index, chosen[:half], suffix + "a") | run(index, chosen[half:], suffix + "b")
+        return {(seed, label): table for seed, label, _ in chosen}
+
     result = {}
-    for index, table in enumerate(tables):
-        for seed, label, _ in groups:
-            if seed in batches[index]:
-                result[(seed, label)] = table
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for tables in pool.map(run, range(len(decks))):
+            result.update(tables)
     return result
 
 
@@ -344,12 +430,10 @@ def simulate(corner, name, lines, output, tstop=None):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=handle,
                                 stderr=subprocess.STDOUT)
     text = log.read_text()
-    # a singular matrix that gmin stepping resolves is reported as a warning line
-    lowered = "\n".join(line for line in text.lower().splitlines() if not line.startswith("warning"))
-    bad = [word for word in ("error", "aborted", "timestep too small", "singular matrix", "no convergence",
-                             "fatal", "unknown subckt", "could not find") if word in lowered]
+    bad = log_failures(text)
     if result.returncode != 0 or bad:
-        raise SimulationError(f"{deck.name} failed (exit {result.returncode}, {bad}); see {log}")
+        kind = OperatingPointError if "operating point could not be simulated" in text.lower() else SimulationError
+        raise kind(f"{deck.name} failed (exit {result.returncode}, {bad}); see {log}")
     if output is None:
         return text
     table = read_wrdata(corner.folder / output)
@@ -359,31 +443,33 @@ def simulate(corner, name, lines, output, tstop=None):
     return table
 
 
-def thresholds(corner, cells, groups, name):
+def thresholds(corner, cells, groups, name, step):
     """Threshold of every search, relative to the front end's output, in volts.
 
     A search that ran out of its range is run again from its old centre with
-    the wide step. Returns {(seed, label, slicer): (threshold, half width)}.
+    the wide step. Slicers held at a fixed input (step zero) only fill their
+    group and give no threshold. Returns {(seed, label, slicer): (threshold,
+    half width)}.
     """
-    tables = run_decks(corner, cells, groups, name)
+    tables = run_decks(corner, cells, groups, name, step)
     found = {}
     again = []
     for seed, label, searches in groups:
         retry = {}
         for slicer, search in searches.items():
+            if search.step == 0:
+                continue
             inputs, ones = decisions(tables[(seed, label)], f"{seed}{label}", slicer, search, corner.vdd)
             try:
                 found[(seed, label, slicer)] = bracket(inputs, ones)
             except OutOfRange:
-                if search.step == 0:
-                    raise
                 retry[slicer] = True
         if retry:
             wide = {slicer: replace(search, step=WIDE_STEP, decisions=WIDE_DECISIONS) if slicer in retry
                     else search for slicer, search in searches.items()}
             again.append((seed, label, wide))
     if again:
-        tables = run_decks(corner, cells, again, f"{name}_wide")
+        tables = run_decks(corner, cells, again, f"{name}_wide", step)
         for seed, label, searches in again:
             for slicer, search in searches.items():
                 if search.step == WIDE_STEP:
@@ -394,7 +480,7 @@ def thresholds(corner, cells, groups, name):
 
 def reach_decisions(corner, cells, groups, name):
     """Decisions of the held inputs: {(seed, label, slicer): decisions} for every search of step zero."""
-    tables = run_decks(corner, cells, groups, name)
+    tables = run_decks(corner, cells, groups, name, CAL_TIME_STEP)
     found = {}
     for seed, label, searches in groups:
         for slicer, search in searches.items():
@@ -406,15 +492,9 @@ def reach_decisions(corner, cells, groups, name):
 
 # TRIM TABLES AND CALIBRATION
 
-def trim_table(levels):
-    """(code, volts) points of one slicer's trim transfer, from its thresholds at TABLE_TRIMS.
-
-    The sign-magnitude DAC is taken as linear on each side of code 0, so the
-    table is exactly the measured points. Codes between them are interpolated
-    by the calibration and the final search shows what that missed.
-    """
-    table = [(code, levels[code]) for code in TABLE_TRIMS]
-    return table
+def trim_table(points):
+    """(code, volts) points of one slicer's trim transfer, every measured code in rising order."""
+    return sorted(points.items())
 
 
 def threshold_at(table, code):
@@ -424,8 +504,91 @@ def threshold_at(table, code):
     return float(np.interp(code, codes, [v for _, v in table]))
 
 
+def rises(points, tolerance=FALL_TOLERANCE):
+    """True when no measured threshold lies more than tolerance below that of a lower code."""
+    values = [volts for _, volts in sorted(points.items())]
+    return all(high > max(values[:index + 1]) - tolerance for index, high in enumerate(values[1:]))
+
+
+def crossing(points):
+    """The two adjacent codes about the table's crossing of the cal level, as the logic walks from code 0.
+
+    Below the cal level the slicer decides mostly ones and the logic steps
+    trim up, so a slicer below it at code 0 looks for the first code above,
+    and one above it for the first code below.
+    """
+    table = trim_table(points)
+    if points[0] < 0:
+        codes = range(1, TRIM_FULL + 1)
+        ahead = next((code for code in codes if threshold_at(table, code) > 0), TRIM_FULL)
+        return ahead - 1, ahead
+    codes = range(-1, -TRIM_FULL - 1, -1)
+    ahead = next((code for code in codes if threshold_at(table, code) < 0), -TRIM_FULL)
+    return ahead, ahead + 1
+
+
+def uncovered(points, visited, margin=COVER_MARGIN):
+    """The codes to measure next, so that the measured points settle every visited code.
+
+    A gap is a run of unmeasured codes between two measured ones. In a gap
+    that holds a visited code and is not settled, the two codes about the
+    interpolated crossing of the cal level are returned when its ends lie
+    on opposite sides, and otherwise the code interpolated nearest 1.5
+    margins beyond the cal level, so that one measurement usually settles
+    the rest. When the measured transfer falls, every unmeasured visited
+    code is returned.
+    """
+    measured = sorted(points)
+    outside = [code for code in visited if not measured[0] <= code <= measured[-1]]
+    if outside:
+        raise ValueError(f"visited codes {outside} lie outside the measured codes")
+    if not rises(points):
+        return sorted(code for code in visited if code not in points)
+    wanted = []
+    for low, high in zip(measured, measured[1:]):
+        if not any(low < code < high for code in visited):
+            continue
+        first, last = points[low], points[high]
+        if (first > margin and last > margin) or (first < -margin and last < -margin):
+            continue
+        inside = range(low + 1, high)
+        values = {code: first + (last - first) * (code - low) / (high - low) for code in range(low, high + 1)}
+        if (first < 0) != (last < 0):
+            turn = max(code for code in values if (values[code] < 0) == (first < 0))
+            wanted += [code for code in (turn, turn + 1) if code in inside]
+        else:
+            side = 1 if first > 0 else -1
+            wanted.append(min(inside, key=lambda code: abs(values[code] - side * 1.5 * margin)))
+    return wanted
+
+
+def planned(points, visited, margin=COVER_MARGIN):
+    """Every code to measure in one round: uncovered() repeated with each chosen code at its interpolated value.
+
+    The logic walks from code 0 to the table's crossing, so each code on
+    that path counts as visited too. Measuring the crossing pair and the
+    code that settles the path in one round saves the rounds in which the
+    logic would only have revealed them.
+    """
+    table = dict(points)
+    low, high = crossing(points)
+    path = set(range(min(0, low), max(0, high) + 1)) | set(visited)
+    wanted = []
+    for _ in range(2 * TRIM_FULL + 1):
+        more = [code for code in uncovered(table, path, margin) if code not in table]
+        if not more:
+            return sorted(wanted)
+        line = trim_table(table)
+        table.update({code: threshold_at(line, code) for code in more})
+        wanted += more
+    raise ValueError("the plan of codes to measure does not settle")
+
+
 def tables_text(tables):
-    """The calibration bench's input: one line a seed and slicer, 'seed index points code mV ...'."""
+    """The calibration bench's input: one line a seed and slicer, 'seed index points code mV ...'.
+
+    tables is {seed: {slicer: [(code, volts), ...]}}.
+    """
     lines = []
     for seed in sorted(tables):
         for index, slicer in enumerate(SLICERS):
@@ -444,7 +607,7 @@ def parse_calibration(text, seeds):
     found = {}
     for line in text.splitlines():
         line = line.strip()
-        if not line:
+        if not line or line.startswith("visit "):
             continue
         match = RESULT.match(line)
         if not match:
@@ -469,11 +632,34 @@ def parse_calibration(text, seeds):
     return found
 
 
+def parse_visits(text, seeds):
+    """{(seed, slicer): set of trim codes} that each slicer decided at while cal was high."""
+    found = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line.startswith("visit"):
+            continue
+        match = VISIT.match(line)
+        if not match:
+            raise ValueError(f"garbled visit line {line!r}")
+        key = (int(match.group(1)), SLICERS[int(match.group(2))])
+        if key in found:
+            raise ValueError(f"visits of seed {key[0]} slicer {key[1]} listed twice")
+        codes = {int(code) for code in match.group(3).split()}
+        if any(abs(code) > TRIM_FULL for code in codes):
+            raise ValueError(f"seed {key[0]} slicer {key[1]}: a visited code lies beyond +-{TRIM_FULL}")
+        found[key] = codes
+    missing = [(seed, slicer) for seed in seeds for slicer in SLICERS if (seed, slicer) not in found]
+    if missing or len(found) != len(seeds) * len(SLICERS):
+        raise ValueError(f"visits missing for {missing} or listed for other seeds")
+    return found
+
+
 CAL_SOURCES = ("rtl/*.sv", "benches/common/rx_bench_pkg.sv", "benches/mismatch/tb_mismatch.sv")
 
 
-def calibrate(corner, tables):
-    """rx_logic's offset calibration on slicers that follow the trim tables, under Verilator."""
+def build_calibration(corner):
+    """The calibration bench under Verilator; returns its binary."""
     tool = shutil.which("verilator")
     if tool is None:
         raise SimulationError("verilator is not installed")
@@ -492,15 +678,25 @@ def calibrate(corner, tables):
     binary = folder / "tb_mismatch"
     if result.returncode != 0 or not binary.is_file():
         raise SimulationError(f"the calibration build failed (exit {result.returncode}); see {log}")
-    path = corner.folder / "trim_tables.txt"
+    return binary
+
+
+def calibrate(corner, binary, tables, name):
+    """rx_logic's offset calibration on slicers that follow the trim tables.
+
+    Returns (parse_calibration's result, parse_visits' result).
+    """
+    path = corner.folder / f"{name}_tables.txt"
     path.write_text(tables_text(tables))
-    output = corner.folder / "calibration.txt"
+    output = corner.folder / f"{name}.txt"
+    output.unlink(missing_ok=True)
     result = subprocess.run([str(binary), f"+tables={path}", f"+result={output}", f"+noise_mv={NOISE_MV}"],
                             cwd=corner.folder, capture_output=True, text=True)
-    (corner.folder / "calibration.log").write_text(result.stdout + result.stderr)
+    (corner.folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not output.is_file():
-        raise SimulationError(f"the calibration run failed (exit {result.returncode}); see calibration.log")
-    return parse_calibration(output.read_text(), sorted(tables))
+        raise SimulationError(f"the calibration run failed (exit {result.returncode}); see {name}.log")
+    text = output.read_text()
+    return parse_calibration(text, sorted(tables)), parse_visits(text, sorted(tables))
 
 
 # FIGURES
@@ -540,36 +736,75 @@ def figures(before, table_points, final, reach, calibration):
     }
 
 
+def measure(corner, cells, requests, search, name, step):
+    """Thresholds at the requested codes: {(seed, slicer, code): volts}.
+
+    requests is {(seed, slicer): [codes]} and search(key, code) gives the
+    Search of one code. A seed gets as many groups as its longest list, and
+    a slicer with a shorter list is held at trim 0 in the others.
+    """
+    groups = []
+    for seed in sorted({seed for seed, _ in requests}):
+        lists = {slicer: list(requests.get((seed, slicer), [])) for slicer in SLICERS}
+        for index in range(max(len(codes) for codes in lists.values())):
+            searches = {slicer: search((seed, slicer), codes[index]) if index < len(codes) else Search(0, 0, 0.0, 0.0, 1)
+                        for slicer, codes in lists.items()}
+            groups.append((seed, f"{name[0]}{index}", searches))
+    if not groups:
+        return {}
+    found = thresholds(corner, cells, groups, name, step)
+    return {(seed, slicer, item.trim): found[(seed, label, slicer)][0]
+            for seed, label, searches in groups for slicer, item in searches.items() if item.step > 0}
+
+
 def main():
     corner = Corner.from_environ("mismatch")
     sigma_vt = environ_number("SIGNOFF_SIGMA_VT_MV") * 1e-3
     netlist = corner.netlist.read_text()
     cells = {seed: drawn_cells(netlist, seed, sigma_vt) for seed in SEEDS}
+    keys = [(seed, slicer) for seed in SEEDS for slicer in SLICERS]
 
-    # front-end levels
+    # front-end levels, tail currents and common mode
     text = simulate(corner, "levels", levels_deck(corner, cells), None)
     levels = front_end_levels(text, SEEDS)
+    spread = bias_figures(front_end_bias(text, SEEDS))
 
-    # trim transfer at three codes
-    labels = {"m": -TRIM_FULL, "z": 0, "p": TRIM_FULL}
-    groups = [(seed, label, {slicer: Search(code, 0, TABLE_CENTER * np.sign(code), TABLE_STEP, TABLE_DECISIONS)
-                             for slicer in SLICERS}) for seed in SEEDS for label, code in labels.items()]
-    found = thresholds(corner, cells, groups, "table")
-    points = {(seed, slicer): {code: found[(seed, label, slicer)][0] for label, code in labels.items()}
-              for seed in SEEDS for slicer in SLICERS}
-    tables = {seed: {slicer: trim_table(points[(seed, slicer)]) for slicer in SLICERS} for seed in SEEDS}
+    # trim 0, then the ends, then the codes about each table's crossing
+    points = {key: {} for key in keys}
 
-    # calibration by the logic
-    calibration = calibrate(corner, tables)
+    def add(found):
+        for (seed, slicer, code), volts in found.items():
+            points[(seed, slicer)][code] = volts
 
-    # offset at the chosen codes, searched about the table's value there
-    groups = []
-    for seed in SEEDS:
-        trims = calibration[seed][3]
-        groups.append((seed, "f", {slicer: Search(trims[slicer], 0, threshold_at(tables[seed][slicer], trims[slicer]),
-                                                  FINAL_STEP, FINAL_DECISIONS) for slicer in SLICERS}))
-    found = thresholds(corner, cells, groups, "final")
-    final = {(seed, slicer): found[(seed, "f", slicer)][0] for seed in SEEDS for slicer in SLICERS}
+    def interpolated(key, code):
+        return Search(code, 0, threshold_at(trim_table(points[key]), code), *CODE_SEARCH)
+
+    add(measure(corner, cells, {key: [0] for key in keys}, lambda key, code: Search(code, 0, 0.0, *ZERO_SEARCH),
+                "zero", CAL_TIME_STEP))
+    add(measure(corner, cells, {key: [-TRIM_FULL, TRIM_FULL] for key in keys},
+                lambda key, code: Search(code, 0, points[key][0] + np.sign(code) * REACH_GUESS, *END_SEARCH),
+                "ends", CAL_TIME_STEP))
+    add(measure(corner, cells, {key: planned(points[key], set()) for key in keys}, interpolated, "cross",
+                CAL_TIME_STEP))
+
+    # calibration by the logic until it visits no code the tables only interpolate
+    binary = build_calibration(corner)
+    for turn in range(CAL_ROUNDS):
+        tables = {seed: {slicer: trim_table(points[(seed, slicer)]) for slicer in SLICERS} for seed in SEEDS}
+        calibration, visits = calibrate(corner, binary, tables, f"calibration{turn}")
+        requests = {key: codes for key in keys if (codes := planned(points[key], visits[key]))}
+        if not requests:
+            break
+        add(measure(corner, cells, requests, interpolated, f"visited{turn}", CAL_TIME_STEP))
+    else:
+        raise ValueError(f"the logic still visits unmeasured codes after {CAL_ROUNDS} runs")
+
+    # offset at the chosen codes
+    chosen = {(seed, slicer): calibration[seed][3][slicer] for seed, slicer in keys}
+    found = measure(corner, cells, {key: [code] for key, code in chosen.items()},
+                    lambda key, code: Search(code, 0, threshold_at(trim_table(points[key]), code), *FINAL_SEARCH),
+                    "final", FINAL_TIME_STEP)
+    final = {key: found[key + (code,)] for key, code in chosen.items()}
 
     # thr reach of the H slicers at the chosen trim
     # The class levels are the front end's DC output after long runs of ones
@@ -589,6 +824,9 @@ def main():
 
     before = {key: values[0] for key, values in points.items()}
     result = figures(before, points, final, reach, calibration)
+    result.update(spread)
+    result["calibration_runs"] = turn + 1
+    result["codes_measured"] = sum(len(values) for values in points.values())
     (corner.folder / "slicers.txt").write_text(detail_text(points, final, calibration, reach))
     report(result, calibration, final)
     return 0
@@ -605,19 +843,21 @@ def environ_number(name):
 
 
 def detail_text(points, final, calibration, reach):
-    lines = ["# seed slicer thr_mv_trim_m31 thr_mv_trim_0 thr_mv_trim_31 trim offset_mv reach cause"]
+    lines = ["# seed slicer thr_mv_trim_m31 thr_mv_trim_0 thr_mv_trim_31 trim offset_mv reach cause measured(code:mV)"]
     for seed, slicer in sorted(points):
         table = points[(seed, slicer)]
+        measured = " ".join(f"{code}:{1e3 * volts:.2f}" for code, volts in sorted(table.items()))
         lines.append(f"{seed} {slicer} {1e3 * table[-TRIM_FULL]:.3f} {1e3 * table[0]:.3f} "
                      f"{1e3 * table[TRIM_FULL]:.3f} {calibration[seed][3][slicer]} "
                      f"{1e3 * final[(seed, slicer)]:.3f} {int(reach.get((seed, slicer), True))} "
-                     f"{calibration[seed][1]}")
+                     f"{calibration[seed][1]} {measured}")
     return "\n".join(lines) + "\n"
 
 
 def report(result, calibration, final):
     for name in ("offset_mv", "seeds", "offset_sigma_mv", "trim_range_sigma", "trim_reach_mv", "cal_failures",
-                 "reach_failures"):
+                 "reach_failures", "tail_current_sigma_pct", "ctle_tail_sigma_pct", "gain_tail_sigma_pct",
+                 "slicer_cm_sigma_mv", "calibration_runs", "codes_measured"):
         value = result[name]
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     for seed in sorted(calibration):

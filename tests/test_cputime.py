@@ -4,17 +4,18 @@ from agrrx import cputime
 from agrrx.cputime import CpuError
 
 
-def write(folder, relative, text):
-    path = folder / relative / "run.log"
+def write(folder, relative, text, name="run.log"):
+    path = folder / relative / name
     path.parent.mkdir(parents=True)
     path.write_text(text)
 
 
 def test_command_and_deck_minutes(tmp_path):
-    write(tmp_path, "spec/lane/tt_0p700v_25c", "errors = 0\ncpu_minutes = 7.50\n")
+    write(tmp_path, "spec/lane/tt_0p700v_25c", "errors = 0\ncpu_minutes = 7.50\n", "command.log")
     write(tmp_path, "spec/lane/tt_0p700v_25c_wirefactor2", "cpu_minutes = 2.5\n")
     write(tmp_path, "spec/slicer/tt_0p700v_25c",
           "Total analysis time (seconds) = 60\nTotal analysis time (seconds) = 30\n")
+    (tmp_path / "spec/slicer/tt_0p700v_25c/post.log").write_text("cpu_minutes = 99\n")
     write(tmp_path, "faults/trim_sign/spec/slicer/ff_0p735v_m40c", "Total analysis time (seconds) = 120\n")
     rows = cputime.table(tmp_path)
     assert rows["lane"] == (2, 10.0)

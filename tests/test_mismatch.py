@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from agrrx.mismatch import fins, renamed, subcircuit, with_threshold_offsets
+from agrrx.mismatch import device_draw, fins, renamed, subcircuit, with_threshold_offsets
 
 CELL = """.subckt pair a b t vdd vss
 Nleft a a t vss nmos_lvt l=20n nfin=4 $ pair
@@ -24,19 +24,37 @@ def test_fins_counts_every_factor():
 
 
 def test_offsets_scale_with_the_root_of_the_fins():
-    draws = np.array([offsets(with_threshold_offsets(CELL, np.random.default_rng(seed), 0.031))
-                      for seed in range(4000)])
+    draws = np.array([offsets(with_threshold_offsets(CELL, seed, "pair", 0.031)) for seed in range(4000)])
     assert draws.shape == (4000, 3)
     assert np.std(draws, axis=0) == pytest.approx([0.031 / 2, 0.031 / 8, 0.031 / 5], rel=0.05)
     assert abs(np.mean(draws[:, 0])) < 0.002
 
 
+def test_a_draw_follows_seed_role_and_name():
+    assert device_draw(1000, "slicer_eh", "ninp") == device_draw(1000, "slicer_eh", "ninp")
+    others = {device_draw(1001, "slicer_eh", "ninp"), device_draw(1000, "slicer_el", "ninp"),
+              device_draw(1000, "slicer_eh", "ninn")}
+    assert device_draw(1000, "slicer_eh", "ninp") not in others and len(others) == 3
+
+
+def test_a_device_keeps_its_draw_when_another_is_added_before_it():
+    text = with_threshold_offsets(CELL, 1000, "pair", 0.031)
+    added = CELL.replace("Nleft", "Nextra x x t vss nmos_lvt l=20n nfin=2\nNleft")
+    grown = with_threshold_offsets(added, 1000, "pair", 0.031)
+    assert len(offsets(grown)) == 4
+    assert offsets(grown)[1:] == offsets(text)
+    # the device's own name, not its place, picks the draw
+    assert offsets(with_threshold_offsets(CELL.replace("Nright", "Nother"), 1000, "pair", 0.031))[1] != offsets(text)[1]
+
+
 def test_comments_and_other_lines_survive():
-    text = with_threshold_offsets(CELL, np.random.default_rng(1), 0.031)
+    text = with_threshold_offsets(CELL, 1, "pair", 0.031)
     assert "R1 a b 1k" in text
     assert text.splitlines()[1].endswith("$ pair")
     with pytest.raises(ValueError):
-        with_threshold_offsets(text, np.random.default_rng(1), 0.031)
+        with_threshold_offsets(text, 1, "pair", 0.031)
+    with pytest.raises(ValueError):
+        with_threshold_offsets(CELL.replace("Nright", "Nleft"), 1, "pair", 0.031)
 
 
 NETLIST = """* cells

@@ -252,3 +252,170 @@ def test_figures_need_every_slicer():
     del reach[(1001, "oh")]
     with pytest.raises(ValueError):
         bench.figures(before, points, final, reach, calibration)
+
+
+# FRONT-END SPREAD
+
+def test_meters_feed_the_ctle_and_the_gain_stage():
+    _, names = bench.drawn_cells(NETLIST, 1000, 0.031)
+    lines = bench.front_end_lines("1000c", names, "vdd", ("idle", "idle"), meters=True)
+    assert "Vmctle1000c vdd vctle1000c 0" in lines and "Vmgain1000c vdd vgain1000c 0" in lines
+    assert [line for line in lines if line.startswith("Xctle")][0].split()[-3:] == ["vctle1000c", "0", "ctle_m1000"]
+    assert [line for line in lines if line.startswith("Xgain")][0].split()[-3:] == ["vgain1000c", "0", "gain_m1000"]
+    plain = bench.front_end_lines("1000s", names, "0", ("a", "b"))
+    assert not any(line.startswith("Vm") for line in plain)
+
+
+BIAS = "cm1000 = 5.2e-01\ntail1000ctle = 1.2e-03\ntail1000gain = 4.8e-04\n" \
+       "cm1001 = 5.4e-01\ntail1001ctle = 1.0e-03\ntail1001gain = 5.2e-04\n"
+
+
+def test_bias_lines_parse_into_spread_figures():
+    bias = bench.front_end_bias(BIAS, [1000, 1001])
+    assert bias[1000] == (0.52, {"ctle": 1.2e-3, "gain": 4.8e-4})
+    result = bench.bias_figures(bias)
+    assert result["ctle_tail_sigma_pct"] == pytest.approx(100 * np.std([1.2, 1.0], ddof=1) / 1.1)
+    assert result["gain_tail_sigma_pct"] == pytest.approx(100 * np.std([4.8, 5.2], ddof=1) / 5.0)
+    assert result["tail_current_sigma_pct"] == pytest.approx(result["ctle_tail_sigma_pct"])
+    assert result["slicer_cm_sigma_mv"] == pytest.approx(1e3 * np.std([0.52, 0.54], ddof=1))
+
+
+def test_the_larger_tail_spread_is_reported_either_way():
+    swapped = BIAS.replace("ctle", "stage").replace("gain", "ctle").replace("stage", "gain")
+    result = bench.bias_figures(bench.front_end_bias(swapped, [1000, 1001]))
+    assert result["tail_current_sigma_pct"] == pytest.approx(result["gain_tail_sigma_pct"])
+    assert result["tail_current_sigma_pct"] > 10
+
+
+@pytest.mark.parametrize("text", [
+    BIAS.replace("tail1001gain = 5.2e-04\n", ""),
+    BIAS + "cm1000 = 5.2e-01\n",
+    BIAS.replace("tail1000ctle = 1.2e-03", "tail1000ctle = -1.2e-03"),
+])
+def test_missing_or_garbled_bias_lines_fail(text):
+    with pytest.raises(ValueError):
+        bench.front_end_bias(text, [1000, 1001])
+
+
+def test_a_spread_needs_two_seeds():
+    with pytest.raises(ValueError):
+        bench.bias_figures(bench.front_end_bias(BIAS, [1000]))
+
+
+# CODE COVERAGE
+
+def test_visits_parse_per_seed_and_slicer():
+    text = CALIBRATION.splitlines()[0] + "\n" + "".join(
+        f"visit 1000 {index} -31 0 1 2 31\n" for index in range(4))
+    visits = bench.parse_visits(text, [1000])
+    assert visits[(1000, "oh")] == {-31, 0, 1, 2, 31}
+    assert bench.parse_calibration(text, [1000])[1000][0] == 4
+
+
+@pytest.mark.parametrize("text", [
+    "visit 1000 0 -31 0 31\nvisit 1000 1 -31 0 31\nvisit 1000 2 -31 0 31\n",
+    "".join(f"visit 1000 {index} -31 0 31\n" for index in range(4)) + "visit 1000 3 0\n",
+    "".join(f"visit 1000 {index} -31 0 x\n" for index in range(4)),
+    "".join(f"visit 1000 {index} -32 0 31\n" for index in range(4)),
+])
+def test_missing_or_garbled_visits_fail(text):
+    with pytest.raises(ValueError):
+        bench.parse_visits(text, [1000])
+
+
+def test_a_falling_transfer_is_caught_in_either_place():
+    assert bench.rises({-31: -0.060, 0: 0.0, 5: 0.009, 31: 0.060})
+    assert bench.rises({0: 0.0, 5: -0.001, 31: 0.060})          # within the tolerance
+    assert not bench.rises({0: 0.0, 5: -0.004, 31: 0.060})
+    assert not bench.rises({-31: -0.060, 0: 0.0, 5: 0.009, 6: 0.004, 31: 0.060})
+    assert not bench.rises({-31: 0.060, 0: 0.0, 31: -0.060})
+
+
+def test_crossing_follows_the_walk_from_code_zero():
+    assert bench.crossing({-31: -0.100, 0: -0.031, 31: 0.031}) == (15, 16)
+    assert bench.crossing({-31: -0.031, 0: 0.031, 31: 0.100}) == (-16, -15)
+    assert bench.crossing({-31: -0.100, 0: -0.090, 31: -0.010}) == (30, 31)
+
+
+def test_uncovered_settles_gaps_beyond_the_margin():
+    points = {-31: -0.100, 0: -0.031, 10: -0.0045, 12: -0.0006, 13: 0.001, 31: 0.030}
+    assert bench.uncovered(points, set(range(0, 14)) | {-31, 31}) == [11]
+    points[11] = -0.0024
+    assert bench.uncovered(points, set(range(0, 14)) | {-31, 31}) == []
+
+
+def test_uncovered_aims_at_the_crossing_and_the_margin():
+    points = {-31: -0.100, 0: -0.031, 15: 0.004, 31: 0.030}
+    assert bench.uncovered(points, set(range(0, 16)) | {-31, 31}) == [13, 14]
+    points = {-31: -0.100, 0: -0.031, 12: -0.0006, 13: 0.001, 31: 0.030}
+    assert bench.uncovered(points, set(range(0, 14)) | {-31, 31}, margin=0.004) == [10]
+    assert bench.uncovered(points, set(range(0, 14)) | {-31, 31}, margin=0.002) == [11]
+    # the same on the negative side
+    points = {-31: -0.030, -13: -0.001, -12: 0.0006, 0: 0.031, 31: 0.100}
+    assert bench.uncovered(points, set(range(-13, 1)) | {-31, 31}, margin=0.004) == [-10]
+
+
+def test_uncovered_measures_every_visited_code_of_a_falling_transfer():
+    points = {-31: 0.060, 0: 0.0, 31: -0.060}
+    assert bench.uncovered(points, {-31, -2, -1, 0, 3, 31}) == [-2, -1, 3]
+    with pytest.raises(ValueError):
+        bench.uncovered({0: 0.0, 31: 0.060}, {-1, 0})
+
+
+def test_measure_fills_each_seed_with_held_slicers(monkeypatch):
+    seen = []
+
+    def fake(corner, cells, groups, name, step):
+        seen.extend(groups)
+        return {(seed, label, slicer): (0.001 * item.trim, 0.0001)
+                for seed, label, searches in groups for slicer, item in searches.items() if item.step > 0}
+
+    monkeypatch.setattr(bench, "thresholds", fake)
+    requests = {(1000, "eh"): [3, 4], (1000, "ol"): [-2], (1001, "el"): [7]}
+    found = bench.measure(None, {}, requests, lambda key, code: Search(code, 0, 0.0, 0.008, 4), "visited", 2e-12)
+    assert found == {(1000, "eh", 3): 0.003, (1000, "eh", 4): 0.004, (1000, "ol", -2): -0.002, (1001, "el", 7): 0.007}
+    assert len(seen) == 3
+    held = [item for _, _, searches in seen for item in searches.values() if item.step == 0]
+    assert len(held) == 3 * 4 - 4
+    assert bench.measure(None, {}, {}, None, "none", 2e-12) == {}
+
+
+def test_a_plan_measures_the_crossing_and_every_code_near_the_cal_level():
+    points = {-31: -0.100, 0: -0.031, 31: 0.0286}
+    assert bench.planned(points, set()) == [14, 15, 16, 17]
+    # a slicer above the cal level walks down
+    assert bench.planned({-31: -0.050, 0: 0.020, 31: 0.099}, set()) == [-9, -8, -7]
+    # once measured, nothing is left
+    points.update({14: -0.0045, 15: -0.0021, 16: 0.0005, 17: 0.0031})
+    assert bench.planned(points, set(range(0, 17)) | {-31, 31}) == []
+
+
+def test_a_deck_whose_operating_point_fails_runs_again_in_halves(monkeypatch):
+    runs = []
+
+    def fake_deck(corner, cells, groups, step, output):
+        return [label for _, label, _ in groups], 1e-9
+
+    def fake_simulate(corner, name, lines, output, tstop):
+        runs.append((name, tuple(lines)))
+        if ("bad" in lines and len(lines) > 1) or "worse" in lines:
+            raise bench.OperatingPointError(f"{name}: the operating point could not be simulated")
+        return {"deck": name}
+
+    monkeypatch.setattr(bench, "search_deck", fake_deck)
+    monkeypatch.setattr(bench, "simulate", fake_simulate)
+    groups = [(1000 + index, "bad" if index == 3 else f"g{index}", {}) for index in range(6)]
+    tables = bench.run_decks(None, {seed: None for seed, _, _ in groups}, groups, "cross", 2e-12)
+    assert sorted(tables) == sorted((seed, label) for seed, label, _ in groups)
+    assert tables[(1003, "bad")]["deck"].startswith("cross1b")
+    assert tables[(1000, "g0")]["deck"] == "cross0"
+
+    # a single group that fails is not hidden
+    with pytest.raises(bench.OperatingPointError):
+        bench.run_decks(None, {1000: None, 1001: None}, [(1000, "worse", {}), (1001, "g1", {})], "one", 2e-12)
+
+
+def test_decks_hold_at_most_deck_groups():
+    groups = [(1000 + index, "z0", {}) for index in range(20)]
+    count = -(-len(groups) // bench.DECK_GROUPS)
+    assert count * bench.DECK_GROUPS >= 20 and bench.DECK_GROUPS <= 8

@@ -101,15 +101,21 @@ module tb_mismatch;
 
   // SLICERS
   // Each slicer's threshold follows its table in trim code, relative to the front end's output with cal high,
-  // and the input is the noise alone.
+  // and the input is the noise alone. Every code that a slicer decides at while cal is high is recorded, so
+  // that the bench can measure the codes its table only interpolates.
   int              points[Slicers];
   int              table_code[Slicers][MaxPoints];
   real             table_mv[Slicers][MaxPoints];
+  bit              visited[Slicers][63];       // trim -31 to 31
   real             noise_mv;
   longint unsigned noise_state;
 
+  function automatic int trim_code(logic [5:0] pins);
+    return pins[5] ? -int'(pins[4:0]) : int'(pins[4:0]);
+  endfunction
+
   function automatic real threshold_mv(int slicer, logic [5:0] pins);
-    int code = pins[5] ? -int'(pins[4:0]) : int'(pins[4:0]);
+    int code = trim_code(pins);
     if (code < table_code[slicer][0] || code > table_code[slicer][points[slicer] - 1])
       $fatal(1, "slicer %0d: trim code %0d lies outside its table", slicer, code);
     for (int i = 1; i < points[slicer]; i++)
@@ -145,6 +151,7 @@ module tb_mismatch;
       force_pins = i % 2 == 0 ? force_even : force_odd;
       pick_high = force_pins[1] || (!force_pins[0] && last);  // 11 acts as H
       slicer = (i % 2 == 0 ? 0 : 2) + (pick_high ? 0 : 1);
+      if (cal) visited[slicer][trim_code(trim_pins[slicer]) + 31] = 1'b1;
       decisions[i] = noise_mv * gaussian() > threshold_mv(slicer, trim_pins[slicer]);
       last = decisions[i];
     end
@@ -188,6 +195,7 @@ module tb_mismatch;
 
     @(negedge clk_word);
     rst_n = 1'b0;
+    foreach (visited[slicer, code]) visited[slicer][code] = 1'b0;
     noise_state = longint'(seed);
     word_clocks = 0;
     repeat (4) @(negedge clk_word);
@@ -208,6 +216,12 @@ module tb_mismatch;
     apb_access(1'b0, AddrTrim, '0, trim_value);
     $fdisplay(result_file, "seed %0d status %08h trim %0d %0d %0d %0d", seed, status, field(trim_value, 0, 6),
               field(trim_value, 8, 6), field(trim_value, 16, 6), field(trim_value, 24, 6));
+    for (int slicer = 0; slicer < Slicers; slicer++) begin
+      string codes = "";
+      for (int code = 0; code < 63; code++)
+        if (visited[slicer][code]) codes = {codes, $sformatf(" %0d", code - 31)};
+      $fdisplay(result_file, "visit %0d %0d%s", seed, slicer, codes);
+    end
   endtask
 
   // MAIN
