@@ -5,7 +5,7 @@ SETUP := build/.setup
 RTL := $(wildcard rtl/*.sv)
 
 .PHONY: lane lane-wires2x model model-params logic lint channel clock unit signoff test plots lock clean \
-	wires2x crossed
+	wires2x crossed cputime results
 
 $(SETUP): requirements.txt
 	@mkdir -p build
@@ -48,6 +48,13 @@ wires2x: $(SETUP)
 # processes at a time; `$(PYTHON) -m agrrx.crossed --report-only` rewrites the report.
 crossed: $(SETUP)
 	$(PYTHON) -m agrrx.crossed
+
+# CPU-minutes per bench and every row at every corner, from the last `make signoff`
+cputime: $(SETUP)
+	$(PYTHON) -m agrrx.cputime
+
+results: $(SETUP)
+	$(PYTHON) -m agrrx.results
 
 unit: $(SETUP)
 	$(PYTHON) -m pytest -q tests
