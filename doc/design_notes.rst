@@ -49,6 +49,80 @@ AC runs with real slicer loads
    vectors before each run, uses ``rshunt=1e9`` and holds the slicers in a
    decided state.
 
+Bias core of 4- and 16-fin devices
+   The beta multiplier ran a 4- and a 16-fin pair at 2.5 uA a fin with about
+   46 mV across R1, and its PMOS mirrors and the 4-fin Nref had no
+   degeneration. +10 mV on Ncore3 alone moved the tails by -24% and the
+   slicer common mode by +40 mV at tt_0p700v_25c, and over 16 mismatch seeds
+   the CTLE tail current spread by 45% sigma (nbias 0.307 to 0.524 V). The
+   core is now a 256- and 2048-fin pair in weak inversion (K = 8, about
+   60 mV across R1) at 40 uA, the PMOS mirrors and Nout have source
+   resistors (120 mV at typical), Nout has 256 fins, and Nref is a stack of
+   three 24-fin devices like the tails it sets. The block draws about
+   160 uA instead of 60 uA.
+
+   .. list-table:: Spread over seeds 1000 to 1015 with cal high (DC operating points, schematic)
+      :header-rows: 1
+
+      * - Corner
+        - CTLE tail current, before
+        - CTLE tail current, now
+        - Slicer common mode, before
+        - Slicer common mode, now
+      * - tt_0p700v_25c
+        - 44.7%
+        - 4.5%
+        - 62 mV
+        - 8.4 mV
+      * - ss_0p665v_125c
+        - 30.1%
+        - 2.6%
+        - 43 mV
+        - 3.0 mV
+      * - ss_0p665v_m40c
+        - 59.7%
+        - 6.2%
+        - 62 mV
+        - 8.9 mV
+      * - ff_0p735v_m40c
+        - 57.0%
+        - 5.9%
+        - 72 mV
+        - 9.2 mV
+
+   The tail currents now read 1.01, 1.03, 1.04 and 0.97 (CTLE) and 0.99,
+   1.02, 1.01 and 0.93 (gain stage) of the old block's at the four corners in
+   the order of the table. The new core follows temperature over R more
+   closely, so the gain stage's limit is 9% lower at ff_0p735v_m40c
+   (90.7 against 99.6 mV).
+
+Output mirror in triode at ss_0p665v_125c
+   With 5 kohm source resistors the output device had only 36 mV of Vsd at
+   ss_0p665v_125c and gave 1.75 instead of 2 times the core current. 3 kohm
+   and 1.5 kohm leave 91 mV.
+
+Start-up sense device too weak for the large core
+   A 128-fin Ncore1 sat at 0.20 V, where the 8-fin Nsense could not pull R3
+   down, and Nkick kept feeding the core. Nsense has 64 fins and holds kick
+   at 11 to 16 mV at every corner. Sweeping ncore from 0 to vdd gives
+   exactly one operating point at each corner.
+
+Slow start at ss_0p665v_m40c
+   With the core at 17.5 uA and 100 fF on nbias, nbias was 3.2 mV short of
+   its final value 3 ns after the supply ramp at ss_0p665v_m40c. The core
+   runs at 40 uA and the decoupling is 40 fF, since the tail stacks put
+   about 1,700 fins of gate on nbias. nbias is within 0.02 mV of its
+   operating point at 3 ns at every corner.
+
+CTLE tails set the front end's offset
+   Each 66-fin CTLE tail gave 6.4 mV sigma at the slicer input at
+   tt_0p700v_25c, because the pair's gm times R3 is about 11 and passes 85%
+   of a tail's current error on. A single larger tail at the same current
+   moves into weak inversion and is worse (264 fins: 8.6 mV). The tails are
+   now stacks of three 198-fin devices and the gain stage's tails stacks of
+   three 72-fin devices. The stacks no longer shunt R3, which raised the
+   peaking by about 0.5 dB, so R3 is 600 ohm instead of 650.
+
 Slicer
 ------
 
@@ -211,8 +285,275 @@ Operating-point search needs source stepping
    with the clock low instead of a 3 ns power-up, which cut its cost from
    139 to about 50 CPU-seconds.
 
+Trim on a second input pair
+---------------------------
+
+The current trim leaned on the StrongARM's integration: its largest steps
+were 0 to 1 and 1 to 2 (4.6 mV at typical), where one side starts to
+conduct, and its reach spread 1.23 times over the corners, lowest where the
+offset was largest. The trim is now a voltage on a trim pair inside the
+StrongARM (``Naxp`` and ``Naxn``, 7 fins, drains on the integrating nodes,
+sources on the clocked tail). Two R-2R ladders give one gate a voltage that
+falls by 4.8 mV a code and the other one that rises by the same amount, and
+four PMOS switches on trim5 pick which gate falls. The step is the ladder
+step times the ratio of the two pairs' gm. A static current through a
+resistor in series with each slicer input was not chosen, because its
+return current flows through the gain stage's 240 ohm loads and moves the
+other three slicers, which calibrate at other times. The slicer keeps 81
+devices. Figures below are schematic, from ``signoff sim`` runs and scratch
+threshold searches built from ``benches/slicer.sp``.
+
+Trim pair driven from one side
+   With one gate at a reference and the other pulled down, the pair
+   compressed (4 fins from 0.70 V: 20.1, 18.0, 15.2 and 10.9 mV per 50 mV of
+   pull at tt_0p700v_25c), and pulling one gate up from a low common mode
+   expanded (8 fins from 0.35 V: 5.4 to 51.2 mV per 50 mV). Both gates now
+   move by the same amount in opposite directions, which stayed linear within
+   the search's resolution up to 300 mV between the gates.
+
+Trim pair current raised the thr gain and the latch's offset
+   With the trim pair at the input common mode and a 24-fin tail, thr +127
+   read 448 mV at typical against 314 mV, and three thr codes left the
+   search range at ss_0p665v_125c. A 32-fin tail brought it back. The pair's
+   common-mode current also shortens the integration, so with its gates 40 mV
+   above the input common mode the latch NMOS moved the threshold by 1.06 mV
+   a mV against 0.74 with the pair off. The gates sit about 70 mV below the
+   input common mode at typical, where the latch gives 0.84 and the trim
+   pair 0.28.
+
+Precharge of the integrating nodes at full thr
+   With the 32-fin tail, thr +127 at ss_0p665v_125c read beyond the search
+   range in the full bench: din reached only 0.53 V during precharge and the
+   slicer decided 0 at every input. Node precharge devices of 6 fins instead
+   of 4 fixed it, at the cost of a lower thr full scale (150 to 200 mV over
+   the corners against 220 to 340 mV before). The largest class level stays
+   at 0.43 to 0.69 of it (``class_level_fs``, at most 0.8).
+
+Ladder driver resistance
+   With 200 kohm ladder units and 1-fin bit drivers the 15-to-16 carry was
+   0.85 LSB at ss_0p665v_125c, and the two ladders differed by 1.4 mV at code
+   0, which made the -1-to-0 step 1.36 times the 0-to-1 step. 400 kohm units
+   and 2-fin drivers give 0.97 LSB and 0.17 mV.
+
+Larger latch NMOS
+   With 20-fin latch NMOS, thr 63 and 64 gave the same threshold at both
+   slow corners and the top trim step read 4.61 mV at ss_0p665v_125c. 24 fins
+   cut the latch's share of the offset by only 5% at typical, because the
+   larger nodes lower the gain ahead of the latch. The latch stays at 12 fins.
+
+Trim reach spread with the common mode
+   With the ladders fed from vdd alone, the trim pair's gates sat 35 to
+   121 mV below the front end's output common mode over the corners (0.46 V
+   at ss_0p665v_125c to 0.59 V at ff_0p735v_m40c), and the pair's gm changes
+   by about 6% per 10 mV of that difference. The reach at the front end's
+   common mode (model bench's trim table) spread 1.62 times, from 61.5 mV at
+   ss_0p665v_m40c to 99.9 mV at ss_0p665v_125c. The ladders now take 0.38 of
+   the slicer's input common mode through 100 kohm taps on each input and
+   180 kohm to each ladder output, the gates sit 48 to 103 mV below the
+   inputs, and the reach spreads 1.35 times (66.6 mV at ss_0p665v_m40c,
+   71.2 at ff_0p735v_m40c, 80.0 at typical, 90.0 at ss_0p665v_125c). The
+   taps put 50 kohm across the gain stage's 480 ohm load.
+
+The slicer remembers its previous decision
+   With a constant input between -0.7 and +1.0 mV at ss_0p665v_125c the
+   slicer decides 1, 0, 1, 0, and each decision moves the next threshold by
+   about 1 mV. The searches then land anywhere in that band, so each
+   measured step carries up to about 1.25 mV of bench error, and the step
+   rows have only about 0.3 mV of margin at the top of the range.
+   Equalisers across the outputs or across tn and tp, and 200 fF on the trim
+   gates, did not remove it.
+
+Offset budget
+~~~~~~~~~~~~~
+
+Each device in turn got ``delvtrand`` of +10 mV and -10 mV, the
+threshold shift at the slicer input was measured (a threshold search for
+the slicer at thr and trim 0, a DC operating point with cal high for the
+front end), and its sigma is that shift per mV times 31 mV/sqrt(fins).
+Schematic, tt_0p700v_25c, one device of each pair or stack shown, totals by
+root sum of squares over every device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Fins
+     - Shift per mV
+     - Sigma, both sides
+   * - Slicer input pair ``Ninp``, ``Ninn``
+     - 16
+     - 1.03
+     - 11.3 mV
+   * - Slicer latch NMOS ``Nlatn``, ``Nlatp``
+     - 12
+     - 0.84
+     - 10.6 mV
+   * - Slicer trim pair ``Naxp``, ``Naxn``
+     - 7
+     - 0.28
+     - 4.6 mV
+   * - Slicer latch PMOS ``Nlpn``, ``Nlpp``
+     - 3
+     - 0.07 to 0.11
+     - 2.3 mV
+   * - Slicer node precharge ``Nprdp``, ``Nprdn``
+     - 6
+     - 0.13
+     - 2.2 mV
+   * - Slicer output precharge ``Nprn``, ``Nprp``
+     - 2
+     - 0 to 0.04
+     - 0.9 mV
+   * - Slicer, all
+     -
+     -
+     - 16.5 mV
+   * - Gain-stage input device
+     - 224
+     -
+     - 2.57 mV each
+   * - CTLE tail stack (top, middle, bottom)
+     - 3 x 198
+     -
+     - 2.20, 1.11, 0.77 mV each
+   * - CTLE input device
+     - 480
+     -
+     - 1.71 mV each
+   * - Gain-stage tail stack
+     - 3 x 72
+     -
+     - 0.11, 0.06, 0.04 mV each
+   * - Front end, all (termination and bias under 1 uV per 10 mV)
+     -
+     -
+     - 5.7 mV (5.4 to 6.2 mV over the corners)
+   * - Total
+     -
+     -
+     - 17.4 mV
+
+The front end's share fell from 10.1 to 5.7 mV with the stacked tails. The
+slicer's rose from 14.9 to 16.5 mV, since the trim pair adds 4.6 mV and its
+current raises the latch's share. The input pair and the latch NMOS are what
+is left, and both are limited by the load they put on the gain stage and the
+DFE loop.
+
+Trim range against the offset
+   The row ``trim_range`` asks for a reach of 4.5 sigma of the total offset
+   before trim, 78 mV at 17.4 mV. Every step must stay under 4 mV at every
+   corner, and 31 codes then give at most 124 mV with perfectly even steps.
+   Over the corners and codes the steps vary about 1.6 times (the smallest at
+   the weak corner against the largest at the strong one, with the slicer's
+   memory on top), which leaves about 31 x 4 / 1.6 = 78 mV, the same as the
+   need. Three trims have been tried: the degenerated current trim (1.9 to
+   3.1 sigma), the trim pair from vdd alone (4.38 sigma at typical and 3.70
+   at ss_0p665v_m40c, mismatch bench) and the trim pair with common-mode
+   tracking (the figures of the sign-off run in the README). The next levers
+   are a 32-fin input pair (about 8 mV instead of 11.3) and a slicer without
+   the decision memory, so that the step can grow by about 20%.
+
 Mismatch bench
 --------------
+
+Seed 1004 out of calibration range at ss_0p665v_m40c
+   The clean-clone run of 1125efb left 160.7 mV on one slicer at
+   ss_0p665v_m40c. Seed 1004 stopped with "offset out of range" on slicer
+   ol, whose threshold at trim 0 was -67.5 mV while trim +31 took it only to
+   -7.4 mV, and the sequencer stopped with el at trim 31, where its
+   threshold is 167 mV. All five core and reference devices of the old bias
+   block drew offsets that lower its current, none beyond 1.3 sigma, so
+   nbias fell from 0.387 to 0.305 V, the tails to 23% of their current and
+   the slicer common mode rose from 534 to 633 mV. Its thresholds with the
+   draws of one part set to zero (same search, schematic):
+
+   =======================================  ========  =======  ========  ========
+   Draws set to zero                        eh        el       oh        ol
+   =======================================  ========  =======  ========  ========
+   none                                     +53.9 mV  +8.3 mV  -43.2 mV  -67.5 mV
+   termination, ctle, gain or slicer_ref    +53.9     +8.3     -43.2     -67.5
+   bias                                     +29.6     -0.3     -21.0     -38.2
+   the four slicers                         -1.3      -1.3     +0.3      +0.3
+   =======================================  ========  =======  ========  ========
+
+   The offset is the slicers' own mismatch, raised 1.8 times by the common
+   mode that the bias block's spread put on them. No single bias device
+   explains it, and at typical the old block spread the tails by 51% sigma,
+   so this seed was an ordinary draw of the bias block. With the bias block
+   now sized for mismatch the same corner gives 0 calibration failures and
+   10.5 mV on the worst seed with the old trim (``signoff sim``, bias block
+   and stacked tails, current trim).
+
+Calibration on transistor decisions at every visited code
+   The bench measured each slicer at trim -31, 0 and +31 and let the logic
+   interpolate, and the bent trim made the chord up to 6 mV wrong where most
+   slicers land. The bench now refines each slicer's table until the logic
+   sees a transistor decision at every code it visits. After trim 0 and the
+   ends it measures the two codes about the table's crossing of the cal
+   level and every code on the walk from code 0 that lies within 2.5 mV of
+   it, runs rx_logic under Verilator, reads back every code each slicer
+   decided at, measures the visited codes the table still only
+   interpolates, and runs the logic again until none is left (at most 8
+   runs, or the bench fails). A code is left to the table only when both
+   measured neighbours lie more than 2.5 mV (2.5 noise sigmas) on the same
+   side of the cal level and no measured step falls by more than 2 mV, so
+   over 97% of its decisions agree with the transistors' and the logic's
+   majority and its 10% and 90% end tests come out the same. A bisection of
+   held decisions was not chosen because a held decision costs the same
+   warm-up as a search and gives no millivolts, which the logic's noise
+   model needs near the crossing.
+
+Thresholds jump with the time step
+   Identical final searches at the chosen codes of seeds 1000 to 1003 at
+   tt_0p700v_25c show jumps rather than a drift: most slicers agree to 1 uV
+   between steps and a few jump by a multiple of about 0.6 mV, deciding
+   differently from their first decision on.
+
+   ============  ===================================================
+   Step          Slicers off the 0.5 ps result (16 compared)
+   ============  ===================================================
+   0.25 ps       1 (1.21 mV), 15 within 0.001 mV
+   1 ps          2 (1.82 and 0.61 mV), 14 within 0.001 mV
+   2 ps          6 (0.6 to 3.0 mV), 10 within 0.01 mV
+   4 ps          stops with "timestep too small"
+   ============  ===================================================
+
+   The offset after trim is therefore measured at 0.5 ps, and the
+   calibration's searches run at 2 ps, which can make the logic settle on
+   the worse code of a pair (at most one trim step). The 0.25 ps comparison
+   shows that about 1.2 mV of numerical uncertainty remains on some
+   slicers. The cause of the jumps is not known.
+
+Operating point of a large deck
+   A deck of 27 front ends with their slicers failed its operating point on
+   a thr DAC node between two off devices, where decks of 16 had passed.
+   Decks hold at most 8 front ends, and a deck whose operating point fails
+   is run again as two halves, down to one front end, whose failure stops
+   the bench.
+
+Draws keyed by device name
+   Every delvtrand came from one generator per seed in netlist order, so a
+   device added to one block reshuffled every later draw. Each device now
+   draws from a generator seeded by a SHA-256 of the seed, the block's role
+   and the device's name. This reshuffled every seed once, so the seeds of
+   earlier notes are not the same samples.
+
+The better code of a pair saturates at a large step
+   With the old trim three slicers kept trim 0 with about 4 mV left, because
+   across its 8 mV sign change both windows were over 99% one-sided with
+   1 mV of noise and the two imbalances tied. The logic can tell the better
+   code only when one of the pair lies within about 2.5 noise sigmas, which
+   the trim pair's 2 to 3.7 mV steps give.
+
+Cost of the mismatch bench
+   The bench costs 26 to 34 CPU-minutes a corner on a loaded machine against
+   its budget of 12. At tt_0p700v_25c with the trim pair the 0.5 ps final
+   searches took 27% of the simulation, the codes about each crossing 24%,
+   the ends 15% and their wide retries 6%, trim 0 10%, the reach tests 9%
+   and the later rounds 9%. 12 CPU-minutes allow about 2,800 time points of
+   a front end with its four slicers a seed, while one 2 ps search is 517
+   and the 0.5 ps final 1,814, so the budget cannot hold the 0.5 ps final
+   for 64 slicers and a calibration on measured codes together.
 
 Trim range against the total offset
    With cal high the front end leaves 8 to 18 mV rms at the slicer inputs and
@@ -222,11 +563,12 @@ Trim range against the total offset
    end's offset come down.
 
 Bias block mismatch spreads the front end
-   The beta multiplier's core has 4- and 16-fin devices, whose threshold
+   The beta multiplier's core had 4- and 16-fin devices, whose threshold
    sigma (about 17 mV) is comparable to the 46 mV across its resistor. At
-   typical nbias is 0.307 V for seed 1000 and 0.450 V for seed 1001, and the
-   long-run levels at the slicer range from 52 to 218 mV, so many H slicers
-   cannot reach their own seed's levels. The core needs larger devices.
+   typical nbias was 0.307 V for seed 1000 and 0.450 V for seed 1001, and the
+   long-run levels at the slicer ranged from 52 to 218 mV, so many H slicers
+   could not reach their own seed's levels. The core is now sized for
+   mismatch (see Front end).
 
 Slicers settle for two cycles after an operating point
    With one discarded cycle, a slicer at trim 31 decided 9 mV away from its
@@ -234,9 +576,9 @@ Slicers settle for two cycles after an operating point
    bracket. The bench discards two.
 
 No truncation error from the OSDI model
-   The step stays at its maximum, and the thresholds move with about the
-   square of the step (up to 5.0 mV at 2 ps against 0.5 ps, 1.8 mV at 1 ps).
-   The bench keeps 2 ps for its cost and says so beside the step.
+   The step stays at its maximum. An early comparison read the thresholds
+   as moving with about the square of the step (up to 5.0 mV at 2 ps
+   against 0.5 ps); the later one above shows jumps instead.
 
 DFE loop
 --------
@@ -427,6 +769,103 @@ Kit flip-flops in the lane
    time an output holds after ck1 (``gearbox_hold_ps``, against the cell's
    hold time of under 2 ps in the typical Liberty) and the time left before
    the next edge (``gearbox_setup_ps``).
+
+Where a lane run spends its time
+   At bc7d1f0 a lane run cost about 16.5 CPU-minutes when its steps were
+   timed one by one at tt_0p700v_25c, and about 28 in the clean-clone CI run
+   with sixteen ngspice processes on eight cores. The transient spent 92% of
+   its time evaluating devices: 15,249 time points for 21.8 ns (the 2 ps limit
+   alone gives 10,900) at 3.6 Newton iterations a point. The demux holds 812
+   of the lane's 1,316 FinFETs, the DFE with its four slicers 448, the front
+   end 32 and the clock path 24, and a 4.5 ns run without the demux took 52
+   against 146 CPU-seconds.
+
+Source corners as breakpoints
+   ngspice puts a time point on every corner of a PULSE or PWL source and
+   then cuts the next step to a tenth of the maximum, and the lane has five
+   clock sources and a transmitter edge in about every other bit. The lane's
+   sources are now B sources with the same trapezoids through the same
+   50 ohm, which set no breakpoints. The transient at tt_0p700v_25c then took
+   10,928 time points and 575 CPU-seconds against 15,249 and 756.
+
+   ============================  ==========  ==============  ===========
+   Lane at tt_0p700v_25c         Eye (mV)    Against 1 ps    CPU-seconds
+   ============================  ==========  ==============  ===========
+   1 ps, PULSE and PWL sources   191.73      reference       1,151
+   2 ps, PULSE and PWL sources   190.13      -0.83%          756
+   2 ps, B sources               190.93      -0.42%          575
+   3 ps, B sources               188.40      -1.74%          417
+   ============================  ==========  ==============  ===========
+
+   The 3 ps run misses the 1% bound, so the lane stays at 2 ps. Looser abstol
+   and vntol saved 2% of the Newton iterations only.
+
+Length of the lane record
+   The lane sends 264 bits (256 compared after the eight skipped) and its
+   tail is 4.0 ns, so the record is 21.5 ns. A 2.5 ns settle changed only
+   the first compared bits, which carry the channel's start-up from the idle
+   level, so the settle stays at 3 ns.
+
+Block runs for the model
+   The clock run measures 4 periods after its 3 ns settle instead of 12, and
+   fails when the insertion still moves by more than 0.5 ps over them (a 2 ns
+   settle left 0.8 ps at ss_0p665v_125c with doubled wires). The threshold
+   search stops after 14 cycles instead of 16, at most 0.3 mV from where 16
+   would end, and Verilator builds the model unoptimised (28 against 46
+   CPU-seconds).
+
+Level-1 capture without a scan in the lane
+   The lane no longer scans the first demux level's setup and hold (49
+   CPU-seconds a run). The level's setup and hold are a stated requirement,
+   27.5 ps and 2.5 ps (``LEVEL1_SETUP`` and ``LEVEL1_HOLD`` in
+   ``agrrx/demux.py``). The demux bench's own scan must stay inside it at
+   wirefactor 1 and 2, and the lane's capture window must leave it on both
+   sides. The scans gave setup 10 to 15 ps and hold -5 to 0 ps over the
+   corners, and 25 ps of setup at ss_0p665v_125c with doubled wires, which
+   sets the requirement.
+
+Cost of a lane run now
+   CPU-seconds at tt_0p700v_25c, each step timed on its own with six to
+   eight of the machine's cores busy:
+
+   ==============================  ======================  ======================
+   Step                            bc7d1f0                 now
+   ==============================  ======================  ======================
+   front end, DC and 8 AC runs     about 12                about 12
+   threshold search, 9 slicers     55 (16 cycles)          56 (14 cycles)
+   clock run                       68 (4.5 ns)             60 (3.5 ns)
+   Verilator build, model runs     47                      37
+   level-1 setup and hold scan     49                      none (demux bench)
+   whole-lane transient            756 (21.8 ns)           603 (21.5 ns)
+   whole lane bench                about 990               749
+   ==============================  ======================  ======================
+
+   The lane bench's own ``cpu_minutes`` was 12.5 at tt_0p700v_25c and 11.1 at
+   ss_0p665v_125c with doubled wires, not the 10 aimed at. What is left is set
+   by the 2 ps step and the devices, two thirds of them in the demux.
+
+Threshold search at the crossed corners
+   At ff_0p735v_m40c's process, 0.735 V, 125 C and slow passives, source
+   stepping printed a singular matrix at one SR latch output of the search
+   as a warning and then completed, and the bench stopped on the word. The
+   latch and slicer outputs are now held by .ic through the operating
+   point, and a singular matrix printed as a warning no longer fails a run
+   (every other failure word still does). With the trim-pair slicer the
+   same warning came at a precharge node at ss_0p665v_m40c and
+   ff_0p735v_m40c, and the lane then ran to 0 errors at both. At
+   ss_0p665v_125c's process with fast passives a search from zero ran away
+   at thr -127 to -596 mV, beyond its range, while one started at -0.3 V met
+   the threshold at -435 mV. Each thr search now starts at 0.3 V times its
+   code over 127 and keeps 0.6 V of range either side.
+
+Top thr codes move while the slicer is clocked
+   The thresholds at the top thr codes keep moving outwards for nanoseconds
+   once the clock runs: at tt_0p700v_25c code 127 reads +-308 mV in a search
+   from the operating point and +-526 mV when the search starts after 1 ns
+   of clocking, while codes 0 and 64 and the trim codes move by under 4 mV.
+   The model's table therefore holds the top codes as they are in the first
+   2 ns of clocking, so ``class_level_fs`` uses the smaller, early full
+   scale. The cause is in the thr DAC and is not found yet.
 
 Logic and model
 ---------------
