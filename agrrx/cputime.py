@@ -52,7 +52,9 @@ def table(folder):
     """{row: (runs, CPU-minutes)} over every run log below folder."""
     folder = Path(folder)
     # a command bench writes command.log, a deck run.log
-    runs = sorted({log.parent for name in LOGS for log in folder.rglob(name)})
+    # a bench run's folder is spec/BENCH/CORNER, also below a fault's own run
+    runs = sorted({log.parent for name in LOGS for log in folder.rglob(name)
+                   if len(log.relative_to(folder).parts) >= 4 and log.relative_to(folder).parts[-4] == "spec"})
     if not runs:
         raise CpuError(f"no run logs below {folder}")
     logs = [next(run / name for name in LOGS if (run / name).is_file()) for run in runs]

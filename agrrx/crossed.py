@@ -49,7 +49,7 @@ BENCHES = (
     Bench("slicer", 1),
     Bench("frontend", 1),
     Bench("cal_residual", 1),
-    Bench("demux", 1),
+    Bench("demux", 2),
     Bench("model", 2, ("training_cycles", "class_level_fs", "eye_mv")),
 )
 

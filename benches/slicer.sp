@@ -80,6 +80,7 @@ Xtrim_p31 clk k_trim_p31 dacref vdd 0 vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 search
 
 .control
 tran 1p 2027.5p
+rusage time
 
 * THRESHOLDS IN MV
 * Each is the mean input at the clk rises of cycles 14 and 15.

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed by reading, before any circuit was designed, and a
 second reading of the plan and the specification followed (rows S1 and S2).
 The landed first lane was then read as a designer would, and the revised
-plan was read again by a reviewer who had no part in it (rows L1 to L11). Each finding is
+plan was read again by a reviewer who had no part in it (rows L1 to L11).
+The landed logic and model were read the same way (rows L12 to L25; L16 to
+L23 and L25 are not listed yet). Each finding is
 kept below with the case that fails, its severity, the fix, and the run that
 covers it. "In place" means the run exists and is part of ``make test``;
 "pending" means the run is not built yet and the item stands in
@@ -172,10 +174,11 @@ covers it. "In place" means the run exists and is part of ``make test``;
      - The trim DAC's 1-fin units are too small for the 10 mV row.
      - high
      - Unit devices sized for mismatch, a step of at most 4 mV over 4.5 sigma.
-     - In place, unmet: 16-fin trim units over ideal source resistors; the
-       slicer bench's row ``slicer_trim_step`` (4.7 to 6.3 mV at the top
-       code) and the mismatch bench's ``trim_range`` stand in
-       ``signoff/pending``; every trim step rises (``slicer_trim_rises``).
+     - In place: the trim is now a ladder-driven trim pair (L13), whose every
+       step is under 4 mV (``slicer_trim_step``) and rises
+       (``slicer_trim_rises``), and the offset after trim is under 10 mV
+       (``slicer_offset_trimmed``). Unmet: the mismatch bench's
+       ``trim_range`` (4.5 sigma) stands in ``signoff/pending``.
    * - L9
      - Each slicer's DAC reference spreads its full scale by 25 to 50%, more
        than the thr headroom.
@@ -183,9 +186,9 @@ covers it. "In place" means the run exists and is part of ``make test``;
      - One DAC reference for the four slicers through large devices; thr full
        scale at least 1.25 times the largest class level.
      - In place: ``slicer_ref`` feeds the four slicers; row
-       ``class_level_margin`` (at most 0.8, met at every corner). Unmet: the
-       mismatch bench's ``thr_reach_failures`` (8 to 10 of 32 H slicers, mostly
-       from the bias block's mismatch) stands in ``signoff/pending``.
+       ``class_level_margin`` (at most 0.8, met at every corner). The mismatch bench's
+       ``thr_reach_failures`` is met since the bias block was sized for
+       mismatch (L14).
    * - L10
      - "input not quiet" hid "offset out of range" when a slicer's offset
        passed the trim range.
@@ -203,3 +206,53 @@ covers it. "In place" means the run exists and is part of ``make test``;
        passes the thr DAC's reach.
      - In place: fault ``gain_load`` (loads three times their value) fails
        ``training_time`` on the patched copy.
+   * - L12
+     - The mismatch bench let the logic calibrate on a chord through trim
+       -31, 0 and +31, up to 6 mV off the bent trim, at a 2 ps step.
+     - high
+     - The trim table is refined until every code the logic visits is
+       measured on the transistors; the offset after trim is measured at
+       0.5 ps (the step comparison is in the design notes).
+     - In place: the mismatch bench at every corner (rows
+       ``slicer_offset_trimmed``, ``cal_failures``). Unmet: its cost (26 to
+       34 CPU-minutes a corner against 12) stands in ``signoff/pending``.
+   * - L13
+     - The current trim leaned on the StrongARM's integration: the largest
+       steps sat at the sign change and the reach spread 1.23 times over the
+       corners.
+     - high
+     - A trim pair inside the StrongARM driven by two R-2R ladders, whose
+       step is set by resistor ratios and the ratio of the pairs' gm; the
+       ladders take part of the input common mode.
+     - In place: slicer bench rows ``slicer_trim_step`` and
+       ``slicer_trim_rises`` (sign change, 1 to 2, the carry into bit 4 and
+       the top code) at every corner; fault ``trim_sign`` fails
+       ``slicer_trim_rises`` on the patched copy.
+   * - L14
+     - The bias block's 4- and 16-fin core spread the front end's tails by
+       tens of percent between seeds and put one seed's slicers out of the
+       trim's reach.
+     - high
+     - Bias core and mirrors sized for mismatch; the seed at ss_0p665v_m40c
+       explained in the design notes.
+     - In place: the mismatch bench prints the spread of the CTLE and gain
+       tails and of the slicer common mode; rows ``cal_failures`` and
+       ``thr_reach_failures`` at every corner.
+   * - L15
+     - The offset budget was dominated by the slicer and the CTLE tails, and
+       the pending reasons did not match the netlist.
+     - medium
+     - A per-device offset budget in the design notes; CTLE and gain tails
+       as stacks of three; pending reasons rewritten from measurements.
+     - In place: the budget table in the design notes. Unmet: ``trim_range``
+       (4.5 sigma) stands in ``signoff/pending`` with its analysis.
+   * - L24
+     - CI took 55 minutes: the lane's block runs and the mismatch bench's two
+       workers were the critical path.
+     - high
+     - Breakpoint-free sources, a shorter record and clock run, the level-1
+       scan in the demux bench; every bench prints its CPU time and
+       ``make cputime`` tables it.
+     - In place: the README's clean-clone time and CPU table. Unmet: the
+       lane (11 to 12.5 CPU-minutes) and mismatch budgets stand in
+       ``signoff/pending``.

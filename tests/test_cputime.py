@@ -6,7 +6,7 @@ from agrrx.cputime import CpuError
 
 def write(folder, relative, text, name="run.log"):
     path = folder / relative / name
-    path.parent.mkdir(parents=True)
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
 
 
@@ -16,7 +16,8 @@ def test_command_and_deck_minutes(tmp_path):
     write(tmp_path, "spec/slicer/tt_0p700v_25c",
           "Total analysis time (seconds) = 60\nTotal analysis time (seconds) = 30\n")
     (tmp_path / "spec/slicer/tt_0p700v_25c/post.log").write_text("cpu_minutes = 99\n")
-    write(tmp_path, "faults/trim_sign/spec/slicer/ff_0p735v_m40c", "Total analysis time (seconds) = 120\n")
+    write(tmp_path, "faults/trim_sign/run/spec/slicer/ff_0p735v_m40c", "Total analysis time (seconds) = 120\n")
+    write(tmp_path, "faults/trim_sign", "FAIL  spec  0 of 1 items passed\n")
     rows = cputime.table(tmp_path)
     assert rows["lane"] == (2, 10.0)
     assert rows["slicer"] == (1, 1.5)
@@ -45,5 +46,5 @@ def test_empty_folder_fails(tmp_path):
     with pytest.raises(CpuError, match="no run logs"):
         cputime.table(tmp_path)
     write(tmp_path, "other/x", "cpu_minutes = 1\n")
-    with pytest.raises(CpuError, match="neither"):
+    with pytest.raises(CpuError, match="no run logs"):
         cputime.table(tmp_path)

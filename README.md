@@ -162,11 +162,12 @@ writes the model's parameters into its run folder:
   common mode and the limit A of y = A tanh(x/A);
 - a threshold search on the transistor slicers at thr codes 0, +-64, +-96,
   +-127 and trim +-31, at the front end's output common mode, from an
-  operating point with the clock low: each slicer's input moves once a cycle,
-  up after a 0 and down after a 1, by a step that starts at 0.27 V and
-  shrinks by 0.55 a cycle, and closes on the threshold in 16 cycles;
+  operating point with the clock low: each slicer's input starts near its
+  code's threshold and moves once a cycle, up after a 0 and down after a 1,
+  by a step that starts at 0.27 V and shrinks by 0.55 a cycle, and closes on
+  the threshold in 14 cycles;
 - the clock path into the DFE, for the insertion delay and duty at the slicer
-  pins.
+  pins over 4 periods after a 3 ns settle.
 
 Verilator then runs `rx_logic` with the models (`benches/model/tb_model.sv`)
 from reset to HOLD. The boost comes from the model: it is the boost whose
@@ -176,7 +177,7 @@ calibrates the offsets and trains the thresholds on the model, and the bench
 reads the codes back over APB3. The lane bench (`agrrx/lane.py`) repeats
 these steps (benches share no results), places the 8 GHz clock so that CLK
 reaches the slicers at the model's phase, and runs the transistor lane with
-exactly those codes. It compares 258 bits of PRBS7 and prints the eye at the
+exactly those codes. It compares 256 bits of PRBS7 and prints the eye at the
 slicer input against the trained thresholds and against zero (the DFE off),
 and the model's eye on the same bits.
 
@@ -245,13 +246,13 @@ yet and every part of the specification not built yet, each with its reason.
 | channel | RLGC board channel, AC and pulse against the inverse FFT of its S21 | `channel_loss`, `channel_pulse_check` |
 | clock | clock path into real slicer and latch loads, bias block | `slicer_clock_duty`, clock insertion and power |
 | dfe | unrolled loop and retiming in the worst select pattern at h1 = 70 mV, about 40 mV either side of each threshold | `dfe_errors`, `dfe_loop_margin`, `dfe_hold_even`, `dfe_hold_odd`, and the same at wirefactor 2 |
-| slicer | threshold search on the slicer with the bias block and the shared DAC reference at 17 thr and trim codes | `slicer_trim_step`, `slicer_trim_rises`, `slicer_thr_rises` |
+| slicer | threshold search on the slicer with the bias block and the shared DAC reference at 18 thr and trim codes | `slicer_trim_step`, `slicer_trim_rises`, `slicer_thr_rises` |
 | frontend | termination, CTLE and gain stage into four slicers: AC per boost, DC sweep and limit fit | `frontend_peaking_boost0`, `frontend_peaking_boost7`, `frontend_limit`, `frontend_dc_gain` |
 | cal_residual | PRBS7 through the channel with cal high, then low | `cal_residual`, `cal_residual_live` |
-| demux | level-1 setup and hold scan, then the 1:8 demux into the kit's flip-flops | `demux_errors`, `demux_register_errors`, `demux_setup_margin`, `demux_hold_margin`, `demux_latency` |
-| mismatch | 16 seeds with every device's threshold offset drawn, calibration by `rx_logic` on the measured trim tables, offset after trim on the transistors | `slicer_offset_trimmed`, `mismatch_seeds`, `trim_range`, `cal_failures`, `thr_reach_failures` |
+| demux | level-1 setup and hold scan against the stated requirement, then the 1:8 demux into the kit's flip-flops, at wirefactor 1 and 2 | `demux_errors`, `demux_register_errors`, `demux_setup_margin`, `demux_hold_margin`, `demux_latency`, `demux_level1_setup`, `demux_level1_hold` |
+| mismatch | 16 seeds with every device's threshold offset drawn by device name, calibration by `rx_logic` on trim tables refined until every code it visits is measured, offset after trim on the transistors at a 0.5 ps step, spread of the tails and the slicer common mode | `slicer_offset_trimmed`, `mismatch_seeds`, `trim_range`, `cal_failures`, `thr_reach_failures` |
 | model | block runs, parameters, `rx_logic` trained on the model | `training_time`, `class_level_full_scale`, `class_level_margin` |
-| lane | the model bench's steps and a level-1 demux setup and hold scan, then the transistor lane on the logic's codes | PRBS7, eye, latency, energy, `model_eye_agreement`, `demux_capture_margin` |
+| lane | the model bench's steps, then the transistor lane on the logic's codes | PRBS7, eye, latency, energy, `model_eye_agreement`, `demux_capture_margin` |
 | logic | self-checking Verilator bench of `rx_logic` around the model at typical, Icarus reset test | `logic_bench_failures`, `logic_bench_cases`, `logic_reset_unknown` |
 
 The lane bench prints `errors`, `bits` (compared from the eighth bit sent to
@@ -265,7 +266,10 @@ the first demux level samples the retimed streams. Lane runs start from a
 200 ps supply ramp with `uic`, since the latches and cross-coupled stages have
 no reliable operating point, and the transmitter starts so that the first
 bits reach the pads as the bias and the clock wire's self-bias settle. The
-decks use KLU and a 2 ps maximum step.
+decks use KLU and a 2 ps maximum step, and the lane's clocks and transmitter
+are B sources through 50 ohm, which set no breakpoints. Every bench prints its
+own CPU time: command benches as `cpu_minutes`, decks as ngspice's analysis
+time, and `make cputime` tables them for the last `make signoff`.
 
 The logic bench's cases are listed in the datasheet. Two longer studies run
 outside CI, and their generated reports are committed with their
