@@ -41,8 +41,8 @@ class Crossing:
 
 
 # BENCHES
-# The shortest sign-off bench of each block. The model bench runs two ngspice
-# workers at once, so it takes two of the runner's slots.
+# The shortest sign-off bench of each block. The model and demux benches run
+# two ngspice workers at once, so each takes two of the runner's slots.
 BENCHES = (
     Bench("clock", 1, ("insertion_ps", "swing_mv", "power_uw")),
     Bench("dfe", 1, ("errors", "loop_ps", "pdfe_uw")),

@@ -339,7 +339,7 @@ def render(lines, rows, sources, config, plot_name):
         "Energy per bit is shown at the typical corner, where the specification binds",
         "it. Offset after trim is judged at wirefactor 1 only, to spare the mismatch",
         "bench's time. It draws 16 seeds at every corner and is the longest bench after",
-        "the lane, and a wirefactor-2 run would add about 12 CPU-minutes a corner to CI.",
+        "the lane, and a wirefactor-2 run would add about 28 CPU-minutes a corner to CI.",
         "",
         "Margins",
         "-------",

@@ -449,9 +449,17 @@ Trim range against the offset
    need. Three trims have been tried: the degenerated current trim (1.9 to
    3.1 sigma), the trim pair from vdd alone (4.38 sigma at typical and 3.70
    at ss_0p665v_m40c, mismatch bench) and the trim pair with common-mode
-   tracking (the figures of the sign-off run in the README). The next levers
-   are a 32-fin input pair (about 8 mV instead of 11.3) and a slicer without
-   the decision memory, so that the step can grow by about 20%.
+   tracking (3.60, 3.95, 4.40 and 5.28 sigma at ss_0p665v_m40c,
+   ff_0p735v_m40c, tt_0p700v_25c and ss_0p665v_125c in the clean-clone
+   sign-off run of 5e87662). The common-mode tracking narrowed the spread of
+   the reach at the front end's common mode in the model bench, but left the
+   least reach of the mismatch bench's 64 slicers where it was (58.8 mV at
+   ss_0p665v_m40c and 71.7 mV at typical in both runs): the ends are searched
+   to about 2 mV and trim 0 to about 1 mV, so each reach lands on a lattice
+   about 6.5 mV apart, and the least reach is biased low by up to about
+   3 mV, 0.2 sigma. The next levers are a 32-fin input pair (about 8 mV
+   instead of 11.3), a slicer without the decision memory, so that the step
+   can grow by about 20%, and finer end searches.
 
 Mismatch bench
 --------------

@@ -43,112 +43,124 @@ demux level.
 
 ## Results
 
-Commit 1125efb changed the slicer's DACs (degenerated units on one shared
-reference, `slicer_ref`), the gain stage's limit (a third lower), the CTLE's
-peaking range and the DFE loop's latch, mux and SR latch, and added the
-mismatch, slicer, frontend, cal_residual and demux benches. The table below
-is from one run of those circuits, `bash .ci/run` on a clean clone of commit
-1125efb with an empty HOME, 2026-12-20, which had not finished when this was
-written (see Running it); "not finished" marks a figure it had not printed by
-then.
+Every figure in the table below comes from one run: `bash .ci/run` (unit
+tests, RTL lint, then `signoff run signoff/agrrx.toml` whole) on a clean
+clone of commit 5e87662 with an empty HOME, 2026-12-21, which ended SIGNOFF
+OPEN with all three faults caught. The table is the output of `make results`
+on that run's `spec/values.csv`; where a row gives several values at a
+corner, the one nearest its limit is shown. Figures are schematic
+(transistor-level ngspice on the ASAP7 models, pre-layout, with estimated
+wire loads), except `training_time`, `class_level_*`, the logic rows and
+`model_eye_agreement`'s model side, which come from `rx_logic` and the
+real-number models in Verilator with parameters measured by transistor runs
+of the blocks at the same corner. No layout exists. Each lane run sends 264
+bits of PRBS7 and compares 256; a run this short proves no low error rate,
+and ngspice adds no device noise in transient.
 
 | Row | Limit | tt_0p700v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_m40c |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits compared (schematic) | 0 / at least 254 | 0 / 258 | 0 / 258 | 0 / 258 | 0 / 258 |
-| Inner eye, trained thresholds (schematic) | 50 mV, 0.35 UI (slow corner) | 190.1 mV, 0.816 UI | 203.7 mV, 0.816 UI | 165.0 mV, 0.864 UI | 169.3 mV, 0.784 UI |
-| Inner eye, DFE off (schematic) | none | 193.4 mV, 0.816 UI | 201.2 mV, 0.832 UI | 164.3 mV, 0.864 UI | 168.0 mV, 0.784 UI |
-| Latency, pad to demux output (schematic) | 2.0 ns (slow corner) | 1.306 ns | 1.302 ns | 1.300 ns | 1.308 ns |
-| Energy per bit (schematic) | 0.6 pJ (typical) | 0.117 pJ | 0.110 pJ | 0.078 pJ | 0.134 pJ |
-| Level-1 demux capture margin (schematic, own row) | at least 0 ps | 30.8 ps | 52.4 ps | 42.6 ps | 18.4 ps |
-| Model's eye against the transistors' (`model_eye_agreement`) | at most 20% | 3.03% | 3.45% | 3.93% | 8.60% |
-| Training (`training_time`, model) | at most 10,000 word clocks | 966 | 894 | 1161 | 1176 |
-| Largest class level over thr full scale (own rows, model) | at most 0.8 | 0.354 | 0.437 | 0.331 | 0.313 |
-| Slicer clock duty, worst phase (schematic) | 48 to 52% | 49.91% | 49.75% | 50.08% | 49.99% |
-| DFE loop margin, errors (schematic, own rows) | at least 0 ps, 0 | 30.6 ps, 0 | 20.3 ps, 0 | 25.1 ps, 0 | 37.5 ps, 0 |
-| Retimed hold even / odd (schematic, own rows) | at least 100 ps | 116.5 / 116.5 ps | 113.5 / 113.4 ps | 114.8 / 114.8 ps | 118.3 / 118.4 ps |
-| Slicer thr +127, trim +31, largest trim step (schematic) | step at most 4 mV | 313.8, 63.9, 5.54 mV | 307.6, 72.8, 5.65 mV | not finished | not finished |
-| Front end peaking boost 0 / 7 (schematic, own rows) | 3 to 10 dB | 4.21 / 9.04 dB | 4.12 / 7.95 dB | 5.45 / 9.67 dB | 3.44 / 8.71 dB |
-| Cal residual, live input (schematic, own row) | at most 5 mV | 2.1e-06 mV | 0.002 mV | 1.8e-07 mV | 1.4e-07 mV |
-| Demux errors, setup / hold margin (schematic, own rows) | 0, at least 0 ps | 0, 50.5, 187.3 ps | 0, 38.9, 198.9 ps | 0, 42.0, 190.5 ps | 0, 55.1, 182.9 ps |
-| Offset after trim, worst of 16 seeds (`slicer_offset_trimmed`, schematic) | at most 10 mV | 12.9 mV | 12.7 mV | 160.7 mV | 12.9 mV |
-| Offset sigma before trim; trim range in sigma (schematic) | 4.5 sigma | 20.3 mV, 2.60 | 18.2 mV, 3.10 | 22.4 mV, 1.87 | 23.6 mV, 2.08 |
-| Calibration failures; H slicers short of their levels (schematic) | 0, 0 | 0, 4 | 0, 0 | 1, 8 | 0, 10 |
-| Doubled wires: errors, inner eye, capture margin (schematic, stretch) | 0, 50 mV, 0.30 UI | 0, 190.4 mV, 0.816 UI, 50.0 ps | 0, 199.6 mV, 0.832 UI, 8.7 ps | 0, 164.4 mV, 0.864 UI, 25.5 ps | 0, 166.3 mV, 0.784 UI, 39.1 ps |
-| Doubled wires: DFE loop margin (schematic, stretch) | at least 0 ps | not finished | not finished | not finished | not finished |
+| channel_loss | at least 14 and at most 14.5 dB | 14.26 |  |  |  |
+| channel_pulse_check | at most 5 % | 0.0319 |  |  |  |
+| prbs7_errors_typical | at most 0 bits | 0 |  |  |  |
+| prbs7_errors | at most 0 bits | 0 | 0 | 0 | 0 |
+| prbs7_bits | at least 254 bits | 256 | 256 | 256 | 256 |
+| inner_eye_height | at least 50 mV |  | 203.9 | 165.3 |  |
+| inner_eye_width | at least 0.35 UI |  | 0.816 | 0.864 |  |
+| slicer_offset_trimmed | at most 10 mV | 2.911 | 3.38 | 2.292 | 3.424 |
+| mismatch_seeds | at least 16 seeds | 16 | 16 | 16 | 16 |
+| slicer_clock_duty | at least 48 and at most 52 % | 49.83 | 49.54 | 50.11 | 49.98 |
+| latency | at most 2 ns |  | 1.3 | 1.299 |  |
+| energy_per_bit | at most 0.6 pJ | 0.1233 |  |  |  |
+| model_eye_agreement | at most 20 % | 5.376 | 5.016 | 6.374 | 9.005 |
+| training_time | at most 10000 word clocks | 576 | 493 | 906 | 921 |
+| logic_bench_failures | at most 0 failures | 0 |  |  |  |
+| logic_bench_cases | at least 4 cases | 14 |  |  |  |
+| logic_reset_unknown | at most 0 outputs | 0 |  |  |  |
+| flow_word_clock | at most 2 ns | missing |  |  |  |
+| flow_derate | at least 5 % | missing |  |  |  |
+| flow_setup_slow | at least 0 ns | missing |  |  |  |
+| flow_hold_slow | at least 0 ns | missing |  |  |  |
+| flow_setup_fast | at least 0 ns | missing |  |  |  |
+| flow_hold_fast | at least 0 ns | missing |  |  |  |
+| flow_route_violations | at most 0 violations | missing |  |  |  |
+| latency_stretch | at most 1.5 ns (stretch) |  | 1.3 | 1.299 |  |
+| clock_insertion | none (stretch) | 47.36 | 61.95 | 57.5 | 36.31 |
+| clock_power | none (stretch) | 238.1 | 211.2 | 192.6 | 278.2 |
+| frontend_peaking_boost0 | at least 3 and at most 10 dB | 4.264 | 3.785 | 5.393 | 3.498 |
+| frontend_peaking_boost7 | at least 3 and at most 10 dB | 9.028 | 7.475 | 9.607 | 8.654 |
+| frontend_limit | at least 25 mV | 110.5 | 139 | 82.99 | 89.83 |
+| frontend_dc_gain | none (stretch) | 1.658 | 2.648 | 1.989 | 0.78 |
+| cal_residual | at most 5 mV | 2.029e-06 | 0.002111 | 1.502e-07 | 1.308e-07 |
+| cal_residual_live | at least 25 mV | 105.5 | 124.7 | 82.39 | 86.11 |
+| demux_errors | at most 0 bits | 0 | 0 | 0 | 0 |
+| demux_register_errors | at most 0 bits | 0 | 0 | 0 | 0 |
+| demux_setup_margin | at least 0 ps | 50.5 | 38.91 | 42 | 55.11 |
+| demux_hold_margin | at least 0 ps | 187.3 | 198.9 | 190.5 | 182.9 |
+| demux_latency | none (stretch) | 1136 | 1143 | 1140 | 1132 |
+| demux_level1_setup | at least 0 ps | 17.49 | 12.49 | 12.49 | 17.49 |
+| demux_level1_hold | at least 0 ps | 2.511 | 7.509 | 2.509 | 2.514 |
+| demux_capture_margin | at least 0 ps | 30.17 | 39.1 | 37.15 | 17.4 |
+| dfe_errors | at most 0 bits | 0 | 0 | 0 | 0 |
+| dfe_loop_margin | at least 0 ps | 32 | 22.42 | 26.5 | 38.59 |
+| dfe_hold_even | at least 100 ps | 116.5 | 113.5 | 114.8 | 118.3 |
+| dfe_hold_odd | at least 100 ps | 116.5 | 113.5 | 114.9 | 118.4 |
+| class_level_full_scale | at most 0.9 of full scale | 0.5913 | 0.6528 | 0.5384 | 0.454 |
+| class_level_margin | at most 0.8 of full scale | 0.5913 | 0.6528 | 0.5384 | 0.454 |
+| slicer_trim_step | at most 4 mV | 3.478 | 3.704 | 2.643 | 3.376 |
+| slicer_trim_rises | at least 0.1 mV | 1.681 | 1.623 | 2.325 | 2.699 |
+| slicer_thr_rises | at least 0.1 mV | 0.0008 (missed) | 1.623 | 0.0017 (missed) | 0.0273 (missed) |
+| trim_range | at least 4.5 sigma | 4.396 (missed) | 5.284 | 3.604 (missed) | 3.951 (missed) |
+| cal_failures | at most 0 seeds | 0 | 0 | 0 | 0 |
+| thr_reach_failures | at most 0 slicers | 0 | 0 | 0 | 0 |
+| eye_height_wires1x | at least 50 mV (stretch) | 191.6 |  |  | 158.6 |
+| eye_width_wires1x | at least 0.35 UI (stretch) | 0.816 |  |  | 0.784 |
+| latency_wires1x | at most 2 ns (stretch) | 1.305 |  |  | 1.309 |
+| eye_width_wires2x (wirefactor 2) | at least 0.3 UI (stretch) | 0.816 | 0.8 | 0.864 | 0.784 |
+| eye_height_wires2x (wirefactor 2) | at least 50 mV (stretch) | 188.1 | 201.6 | 163.6 | 157.7 |
+| errors_wires2x (wirefactor 2) | at most 0 bits (stretch) | 0 | 0 | 0 | 0 |
+| latency_wires2x (wirefactor 2) | at most 2 ns (stretch) | 1.29 | 1.282 | 1.28 | 1.297 |
+| energy_wires2x (wirefactor 2) | at most 0.6 pJ (stretch) | 0.1288 |  |  |  |
+| duty_wires2x (wirefactor 2) | at least 48 and at most 52 % (stretch) | 49.91 | 49.58 | 50.19 | 50.02 |
+| demux_level1_setup_wires2x (wirefactor 2) | at least 0 ps (stretch) | 12.49 | 2.491 | 7.492 | 17.49 |
+| demux_level1_hold_wires2x (wirefactor 2) | at least 0 ps (stretch) | 7.511 | 7.51 | 7.509 | 7.514 |
+| demux_capture_margin_wires2x (wirefactor 2) | at least 0 ps (stretch) | 35.75 | 2.417 | -0.6285 (missed) | 32.97 |
+| model_agreement_wires2x (wirefactor 2) | at most 20 % (stretch) | 3.795 | 4.392 | 4.089 | 8.803 |
+| dfe_loop_margin_wires2x (wirefactor 2) | at least 0 ps (stretch) | 27.1 | 15.22 | 20.55 | 35.23 |
+| dfe_hold_even_wires2x (wirefactor 2) | at least 100 ps (stretch) | 114.5 | 110.7 | 112.4 | 116.9 |
+| dfe_hold_odd_wires2x (wirefactor 2) | at least 100 ps (stretch) | 114.5 | 110 | 112.2 | 117 |
+| training_time_wires2x (wirefactor 2) | at most 10000 word clocks (stretch) | 541 | 546 | 786 | 946 |
 
-Hand runs (`signoff sim`, schematic) on the same circuits give the figures
-that run had not reached: dfe loop margin 20.3 / 12.6 ps at
-ss_0p665v_125c and 37.5 / 33.9 ps at ff_0p735v_m40c at wirefactor 1 / 2,
-0 errors; slicer thr +127 at 314.5, 307.4, 219.5 and 316.8 mV, trim +31 at
-66.0, 72.6, 58.8 and 60.4 mV and the largest trim step 5.52, 5.13, 4.74 and
-6.27 mV (tt_0p700v_25c, ss_0p665v_125c, ss_0p665v_m40c, ff_0p735v_m40c);
-the lane at ss_0p665v_125c with doubled wires 0 errors in 258 bits, 199.6 mV,
-0.832 UI and a level-1 capture margin of 8.7 ps.
+Rows marked missed stand in `signoff/pending` with their reasons:
+`trim_range` (the trim reaches 3.6 to 4.4 sigma of the offset before trim at
+three corners against 4.5), `slicer_thr_rises` (thr codes 126 and 127 read
+the same threshold at three corners), and the stretch row
+`demux_capture_margin_wires2x` at ss_0p665v_m40c. The flow rows are not built
+yet. The offset after trim is 2.3 to 3.4 mV on the worst of 64 slicers at
+every corner, with no calibration failure and every H slicer able to reach
+its seed's class levels.
 
-The mismatch bench's binding row (`slicer_offset_trimmed`, at most 10 mV)
-is therefore missed at two corners, and the rows behind it stand in
-`signoff/pending`. `doc/crossed_corners.rst` holds the crossed-corner runs
-(`make crossed`, 98 runs on commit 1125efb). The next table is from the
-last whole run of the earlier circuits.
+The slicer's trim is a second input pair on the StrongARM's integrating
+nodes, driven by two R-2R ladders, so every trim step is set by resistor
+ratios and the ratio of the two pairs' gm (1.6 to 3.7 mV over the four
+corners, sign change included). The bias block and the front end's tails are
+sized for threshold mismatch: the front end's offset with cal high is 5.4 to
+6.2 mV sigma, and the CTLE and gain tails spread 3 to 9% between seeds. The
+model picks boost 7 at every corner and the trained thresholds stay within a
+few codes of zero, so on this channel the CTLE does the equalising and the
+DFE changes the eye by a few percent.
 
-Every figure in the table below is from one run: `bash .ci/run` (unit tests,
-RTL lint, then `signoff run signoff/agrrx.toml` whole) on a clean clone of
-commit 30e1927 with an empty HOME, 2026-12-20, which ended SIGNOFF OPEN with
-both faults caught. "Schematic" figures are transistor-level ngspice on the ASAP7
-models, pre-layout, with estimated wire loads; "model" figures come from
-`rx_logic` and the real-number models in Verilator, with the models'
-parameters measured by transistor runs of the blocks at the same corner. No
-layout exists. Each lane run sends 266 bits of PRBS7 and compares 258; a run
-this short proves no low error rate, and ngspice adds no device noise in
-transient.
+Faults (each a patch applied to a copy, `tests/faults/`), all caught in the
+same run: `trim_direction` reverses the calibration's trim move and fails
+`logic_bench_failures`; `gain_load` raises the gain stage's loads so that
+training stops with "threshold out of range" and `training_time` gives no
+value at any corner; `trim_sign` swaps the trim's sign switches, so every
+trim step falls and `slicer_trim_rises` fails at every corner.
 
-| Row | Limit | tt_0p700v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_m40c |
-|---|---|---|---|---|---|
-| PRBS7 errors / bits compared (schematic) | 0 / at least 254 | 0 / 258 | 0 / 258 | 0 / 258 | 0 / 258 |
-| Inner eye at the slicer input, trained thresholds (schematic) | 50 mV, 0.35 UI (slow corner) | 293.3 mV, 0.864 UI | 289.3 mV, 0.864 UI | 241.3 mV, 0.832 UI | 259.1 mV, 0.832 UI |
-| Inner eye, DFE off (schematic) | none | 293.7 mV, 0.864 UI | 287.3 mV, 0.880 UI | 241.5 mV, 0.832 UI | 260.5 mV, 0.832 UI |
-| Latency, pad to demux output (schematic) | 2.0 ns (slow corner) | 1.307 ns | 1.304 ns | 1.301 ns | 1.310 ns |
-| Energy per bit, clock path included (schematic) | 0.6 pJ (typical) | 0.113 pJ | 0.109 pJ | 0.074 pJ | 0.125 pJ |
-| Slicer clock duty, worst phase (schematic) | 48 to 52% | 49.84% | 49.78% | 49.95% | 49.89% |
-| Clock insertion, power (schematic) | none | 45.5 ps, 218 uW | 59.5 ps, 195 uW | 55.8 ps, 177 uW | 34.9 ps, 251 uW |
-| DFE errors, loop margin (schematic, own rows) | 0, at least 0 ps | 0, 28.9 ps | 0, 16.4 ps | 0, 22.9 ps | 0, 36.3 ps |
-| Retimed hold, even / odd (schematic, own rows) | at least 100 ps | 111.6 / 111.6 ps | 105.5 / 104.9 ps | 109.1 / 108.9 ps | 115.5 / 115.5 ps |
-| Model's eye against the transistors' on the same bits (`model_eye_agreement`) | at most 20% | 6.49% | 3.49% | 2.71% | 6.60% |
-| Model's eye on those bits, trained / DFE off (model) | none | 274.3 / 274.7 mV | 279.2 / 272.0 mV | 234.8 / 235.0 mV | 242.0 / 242.8 mV |
-| Calibration and training (`training_time`, model) | at most 10,000 word clocks | 891 | 906 | 1187 | 1067 |
-| Largest class level over thr full scale, every boost (own row, model) | at most 0.9 | 0.571 | 0.578 | 0.456 | 0.533 |
-| Codes the logic trained: boost; trim eh, el, oh, ol; thr H / L both phases (model) | none | 7; 0, 0, 0, 0; +0 / +0 | 7; 0, 0, 0, 0; +2 / -2 | 7; 0, 0, 0, 0; +0 / +0 | 7; 0, 0, 0, 0; +1 / -1 |
-| Class levels s / d, even phase, in thr codes (model) | none | +80 / -80 | +80 / -76 | +70 / -70 | +77 / -76 |
-
-The logic bench (model, typical parameters) ran 14 cases with 0 failures, and
-the Icarus reset test found 0 unknown output bits of `rx_logic`. With every
-wire capacitance doubled (wirefactor 2, stretch rows, which gate nothing) the
-same run gave 0 errors in 258 bits at all four corners, inner eyes of 241.0
-to 292.9 mV and 0.816 to 0.864 UI, latency 1.284 to 1.299 ns, 0.118 pJ a bit
-at typical and duty 49.79 to 50.01%; the lane bench's clock-path run gave an
-insertion of 49.7 to 84.3 ps there. The channel gives 14.26 dB of loss at
-8 GHz (limit 14.0 to 14.5 dB) and a pulse check of 0.032% (limit 5%).
-
-The model picks boost 7 at every corner, which leaves h1 within about 2 thr
-codes of zero and both class levels nearly symmetric, so the trained
-thresholds stay within 3 codes of zero and the DFE changes the eye by less
-than 3%: on this channel the CTLE does the equalising. The channel's loss is
-locked by the specification, so this stays as it is; `doc/design_notes.rst`
-records the model run on a longer channel.
-
-Faults (each a patch applied to a copy, `tests/faults/`): `trim_direction`
-reverses the trim's move and was caught by `logic_bench_failures` (9 failures
-at typical); `gain_load` raises the gain stage's loads and was caught by
-`training_time`: at tt_0p700v_25c, ss_0p665v_m40c and ff_0p735v_m40c the
-class level reaches 1.10, 1.01 and 1.26 of the thr full scale and training
-stops with "threshold out of range", so no training time is printed; at
-ss_0p665v_125c it still trains (0.84 of full scale, 842 word clocks).
-
-`doc/plots/channel_loss.png` is drawn by `doc/plots/channel_plot.py` from
-the channel bench, `doc/plots/eye_typical.png` by `doc/plots/eye_plot.py`
-from the lane at tt_0p700v_25c, and `doc/plots/training_trace.png` by
-`doc/plots/training_plot.py` from the model bench's trace at tt_0p700v_25c,
-all of the run above.
+`doc/wires2x.rst` is the doubled-wire report of the same run (`make
+wires2x`), and `doc/crossed_corners.rst` the crossed-corner runs (`make
+crossed`). `doc/plots/channel_loss.png`, `eye_typical.png` and
+`training_trace.png` are from the run of commit 30e1927 and show the
+circuits before the slicer's trim and the bias block were redesigned.
 
 ## How the lane gets its codes
 
@@ -192,36 +204,50 @@ make test      # unit tests and RTL lint, then `signoff run signoff/agrrx.toml` 
 
 `make lane CORNER=ss_0p665v_125c` runs another corner, and `make
 lane-wires2x` the same lane with every wire capacitance doubled. `make model`
-runs the model bench alone (block runs, then training, about 2 minutes) and
-prints the training figures and codes; `make logic` runs the logic bench;
-`make lint` lints and synthesises the RTL; `make channel` and `make clock` run
-those benches; `make model-params` refreshes the logic bench's typical
-parameters from a model bench run; `make plots` redraws the plots from the
-last sign-off run. `python3 model/budget.py tests/cases/model_tt.txt` prints
-the numpy budget. `bash .ci/run` is what CI runs: it installs what is missing
-and calls `make test`.
+runs the model bench alone (block runs, then training, about 2.5
+CPU-minutes) and prints the training figures and codes; `make logic` runs the
+logic bench; `make lint` lints and synthesises the RTL; `make channel` and
+`make clock` run those benches; `make model-params` refreshes the logic
+bench's typical parameters from a model bench run; `make plots` redraws the
+plots from the last sign-off run; `make results` and `make cputime` print
+every row at every corner and the CPU-minutes per bench of the last `make
+signoff`. `python3 model/budget.py tests/cases/model_tt.txt` prints the numpy
+budget. `bash .ci/run` is what CI runs: it installs what is missing and calls
+`make test`.
 
-The clean-clone `bash .ci/run` of commit 1125efb (empty HOME, started at
-22:33) spent 4537 s (75.6 minutes) in its spec check alone, far over the
-45-minute limit, and failed on one item only beyond the pending rows: the
-pending row `slicer_trim_rises`, under which nothing failed (removed in commit
-5a94edd). Three things made it long: the crossed-corner run (`make crossed`,
-niced to 19) shared the machine for its first 32 minutes; the row
-`demux_capture_margin` asked for the lane at wirefactor 1.0 and 2.0 by name,
-so signoff ran the lane three times a corner instead of twice (the next
-commit splits it into a plain row and a doubled-wire row); and the new
-mismatch bench costs about 14 CPU-minutes a corner. The next clean-clone run
-must measure the time again, and the mismatch bench's cost is the next thing
-to cut. Before these benches, `bash .ci/run` took 39 minutes on 8 cores (39 min 0 s wall, 268 CPU-minutes)
-on a clean clone of commit 30e1927 with an empty HOME, against an aim of 30
-minutes: 34 minutes of `[[spec]]` runs and 4.4 minutes of fault runs. A
-second clean-clone run, of commit 36867df (comments and docs changed since),
-took 34.9 minutes (242 CPU-minutes) and gave the same figures. Each
-lane run costs about 15.5 CPU-minutes (15 min 25 s, 14 min 10 s wall, for
-`make lane` alone at tt_0p700v_25c on commit 30e1927) and took 19 to 21.5
-minutes of wall time beside the others; the eight
-clock-bench runs, about 6 minutes each, come first and delay the
-doubled-wire lanes.
+The clean-clone `bash .ci/run` of commit 5e87662 with an empty HOME took
+36.2 minutes (2,171 s) on 8 otherwise idle cores, against a limit of 45 and
+an aim of 30: 32.5 minutes of `[[spec]]` runs and 3.2 minutes of fault runs,
+the rest unit tests and lint. The benches and faults of that run cost about
+271 CPU-minutes against a budget of 240 (`make cputime`; the slicer bench's
+runs had no CPU figure yet in that commit, so their wall time is shown, which
+equals their CPU time for one ngspice process):
+
+| Bench or fault | Runs | CPU-minutes | Budget a run |
+|---|---|---|---|
+| lane | 8 | 83.6 (9.0 to 11.6 a run) | about 10 |
+| mismatch | 4 | 110.8 (24.2 to 29.6 a run) | 12 |
+| clock | 8 | 16.7 | 1.5 |
+| demux | 8 | 13.2 | 2.5 |
+| dfe | 8 | 9.4 | 2 |
+| model | 4 | 9.0 | 3 |
+| slicer | 4 | 5.8 (wall) | 2.5 |
+| cal_residual | 4 | 4.1 | 2.5 |
+| logic | 1 | 2.0 | 3.5 |
+| frontend | 4 | 0.4 | 2.5 |
+| channel | 1 | 0.1 | 1 |
+| fault gain_load (model bench) | 4 | 8.3 | |
+| fault trim_sign (slicer bench) | 4 | 6.3 (wall) | |
+| fault trim_direction (logic bench) | 1 | 1.9 | |
+| all | 63 | 271.4 | 240 |
+
+The mismatch bench is far over its budget (its cost is in the design notes),
+and the lane (11.6 CPU-minutes at ff_0p735v_m40c) and the clock bench (2.1
+CPU-minutes a run against 1.5) are over theirs. All three and the total
+stand in `signoff/pending`. Earlier clean-clone runs took 55 minutes (commit bc7d1f0,
+before the lane and its block runs were cut) and 39 minutes (commit 30e1927,
+before the mismatch, slicer, frontend, cal_residual and demux benches were in
+sign-off).
 
 The project needs these tools on the machine:
 
