@@ -419,11 +419,12 @@ input driven.
 Block figures
 -------------
 
-The block and lane figures in this section and the next are of the circuits
-of commit 30e1927. Commit 1125efb changed the slicer's DACs, the gain
-stage's limit, the CTLE's peaking range and the DFE loop's latches; the
-figures measured on those circuits so far are in the README, and
-``signoff/pending`` lists the rows they miss.
+The block figures in this section are of the circuits of commit 30e1927 and
+are kept for reference only. Later commits changed the slicer's DACs and
+trim, the bias block, the CTLE and gain-stage tails, the gain stage's limit
+and the DFE loop's latches. The README's results table holds every row at
+every corner from the clean-clone run of commit 5e87662, and the lane
+figures below are from that run.
 
 These come from the benches named, at the corner named. Rows marked CI are
 from the clean-clone ``bash .ci/run`` of commit 30e1927 (``signoff run
@@ -545,10 +546,11 @@ three corners (row ``thr_top_codes`` in ``signoff/pending``).
 Lane figures
 ------------
 
-These come from the same CI run of commit 30e1927: at each corner the lane
+These come from the clean-clone ``bash .ci/run`` of commit 5e87662
+(``signoff run signoff/agrrx.toml``, 2026-12-21): at each corner the lane
 bench ``agrrx/lane.py`` repeats the model bench's block runs and training,
 then runs the transistor lane on the codes that ``rx_logic`` trained, sends
-266 bits of PRBS7 and compares 258. The lane figures are schematic; the
+264 bits of PRBS7 and compares 256. The lane figures are schematic; the
 model's eye is the model's on the same bits. "wf2" is the same corner with
 every wire capacitance doubled.
 
@@ -563,69 +565,69 @@ every wire capacitance doubled.
      - Energy per bit
      - Training, codes: boost; thr H / L
    * - tt_0p700v_25c
-     - 0 / 258
-     - 293.3 / 293.7 mV, 0.864 UI
-     - 274.3 mV (6.5%)
-     - 1.307 ns
-     - 0.113 pJ
-     - 891 word clocks; 7; +0 / +0
+     - 0 / 256
+     - 191.6 / 193.0 mV, 0.816 UI
+     - 181.3 mV (5.4%)
+     - 1.305 ns
+     - 0.123 pJ
+     - 576 word clocks; 7; +1 / -1 even, +1 / -1 odd
    * - ss_0p665v_125c
-     - 0 / 258
-     - 289.3 / 287.3 mV, 0.864 UI
-     - 279.2 mV (3.5%)
-     - 1.304 ns
-     - 0.109 pJ
-     - 906 word clocks; 7; +2 / -2
+     - 0 / 256
+     - 203.9 / 199.1 mV, 0.816 UI
+     - 193.7 mV (5.0%)
+     - 1.300 ns
+     - 0.117 pJ
+     - 493 word clocks; 7; +2 / -2 even, +2 / -2 odd
    * - ss_0p665v_m40c
-     - 0 / 258
-     - 241.3 / 241.5 mV, 0.832 UI
-     - 234.8 mV (2.7%)
-     - 1.301 ns
-     - 0.074 pJ
-     - 1187 word clocks; 7; +0 / +0
-   * - ff_0p735v_m40c
-     - 0 / 258
-     - 259.1 / 260.5 mV, 0.832 UI
-     - 242.0 mV (6.6%)
-     - 1.310 ns
-     - 0.125 pJ
-     - 1067 word clocks; 7; +1 / -1
-   * - tt_0p700v_25c wf2
-     - 0 / 258
-     - 291.3 / 291.0 mV, 0.864 UI
-     - 277.0 mV (4.9%)
-     - 1.293 ns
-     - 0.118 pJ
-     - 647 word clocks; 7; +1 / -1 even, +0 / +0 odd
-   * - ss_0p665v_125c wf2
-     - 0 / 258
-     - 292.9 / 283.3 mV, 0.864 UI
-     - 282.4 mV (3.6%)
-     - 1.286 ns
-     - 0.114 pJ
-     - 741 word clocks; 7; +3 / -3
-   * - ss_0p665v_m40c wf2
-     - 0 / 258
-     - 241.0 / 241.1 mV, 0.816 UI
-     - 234.8 mV (2.6%)
-     - 1.284 ns
-     - 0.078 pJ
-     - 917 word clocks; 7; +0 / +0
-   * - ff_0p735v_m40c wf2
-     - 0 / 258
-     - 259.0 / 258.3 mV, 0.832 UI
-     - 242.3 mV (6.5%)
+     - 0 / 256
+     - 165.3 / 163.7 mV, 0.864 UI
+     - 154.7 mV (6.4%)
      - 1.299 ns
-     - 0.131 pJ
-     - 902 word clocks; 7; +1 / -1
+     - 0.084 pJ
+     - 906 word clocks; 7; -1 / +1 even, -1 / +1 odd
+   * - ff_0p735v_m40c
+     - 0 / 256
+     - 158.6 / 160.0 mV, 0.784 UI
+     - 144.3 mV (9.0%)
+     - 1.309 ns
+     - 0.136 pJ
+     - 921 word clocks; 7; +1 / -1 even, +1 / -1 odd
+   * - tt_0p700v_25c wf2
+     - 0 / 256
+     - 188.1 / 191.4 mV, 0.816 UI
+     - 180.9 mV (3.8%)
+     - 1.290 ns
+     - 0.129 pJ
+     - 541 word clocks; 7; +2 / -2 even, +2 / -2 odd
+   * - ss_0p665v_125c wf2
+     - 0 / 256
+     - 201.6 / 197.5 mV, 0.800 UI
+     - 192.8 mV (4.4%)
+     - 1.282 ns
+     - 0.122 pJ
+     - 546 word clocks; 7; +2 / -2 even, +2 / -2 odd
+   * - ss_0p665v_m40c wf2
+     - 0 / 256
+     - 163.6 / 163.2 mV, 0.864 UI
+     - 156.9 mV (4.1%)
+     - 1.280 ns
+     - 0.088 pJ
+     - 786 word clocks; 7; +0 / +0 even, -1 / +1 odd
+   * - ff_0p735v_m40c wf2
+     - 0 / 256
+     - 157.7 / 159.5 mV, 0.784 UI
+     - 143.8 mV (8.8%)
+     - 1.297 ns
+     - 0.142 pJ
+     - 946 word clocks; 7; +1 / -1 even, +1 / -1 odd
 
 Every trim trained to 0 on the model, whose slicers carry only the residual
-offset of the threshold search (no mismatch yet). The inner eye is measured
-at the slicer input against the trained thresholds and, for "DFE off",
-against zero; the percentage is ``lane.model_error_pct``, the model's eye
-height against the transistors'. Latency runs from the pads to the 16-bit
-demux output at the worst bit position; energy is the 0.7 V supply of the
-whole slice, clock path included, over the compared bits.
+offset of the threshold search (mismatch is the mismatch bench's). The inner
+eye is measured at the slicer input against the trained thresholds and, for
+"DFE off", against zero; the percentage is ``lane.model_error_pct``, the
+model's eye height against the transistors'. Latency runs from the pads to
+the 16-bit demux output at the worst bit position; energy is the 0.7 V supply
+of the whole slice, clock path included, over the compared bits.
 
 .. image:: plots/eye_typical.png
 
@@ -638,7 +640,7 @@ The trim and thr codes of the four slicers while ``rx_logic`` calibrates and
 trains on the model at tt_0p700v_25c, from the model bench's trace
 (``model_trace.txt``) of the same run, drawn by ``doc/plots/training_plot.py``
 (model). Calibration moves each trim to the ends of its range and then
-tracks it to 0. Training moves the H slicer of each phase between the two
-class levels after a 1, s (a 1 after a 1) and d (a 0 after a 1), in
-alternate windows from +96 and -96 codes, and they freeze at +80 and -80;
-HOLD then sets thr_H = (s+d)/2 and thr_L = -(s+d)/2, here 0.
+tracks it to its final code. Training moves the H slicer of each phase
+between the two class levels after a 1, s (a 1 after a 1) and d (a 0 after a
+1), in alternate windows, until each has reversed a set number of times;
+HOLD then sets thr_H = (s+d)/2 and thr_L = -(s+d)/2.

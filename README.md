@@ -159,8 +159,8 @@ trim step falls and `slicer_trim_rises` fails at every corner.
 `doc/wires2x.rst` is the doubled-wire report of the same run (`make
 wires2x`), and `doc/crossed_corners.rst` the crossed-corner runs (`make
 crossed`). `doc/plots/channel_loss.png`, `eye_typical.png` and
-`training_trace.png` are from the run of commit 30e1927 and show the
-circuits before the slicer's trim and the bias block were redesigned.
+`training_trace.png` are drawn by the scripts beside them (`make plots`) from
+the same run's channel, lane and model benches at tt_0p700v_25c.
 
 ## How the lane gets its codes
 
