@@ -1,16 +1,12 @@
 import argparse
 import sys
 
+from agrrx import wires2x
 from agrrx.wires2x import CONFIG, VALUES, ReportError, load_config, number, read_values, slack, worst
 
 
 def limit_text(row):
-    parts = []
-    if row.minimum is not None:
-        parts.append(f"at least {number(row.minimum)}")
-    if row.maximum is not None:
-        parts.append(f"at most {number(row.maximum)}")
-    text = f"{' and '.join(parts)} {row.unit}".strip() if parts else "none"
+    text = wires2x.limit_text(row) if (row.minimum, row.maximum) != (None, None) else "none"
     return f"{text} (stretch)" if row.stretch else text
 
 

@@ -24,7 +24,7 @@ def test_worst_value_in_both_orders():
     lines = rendered()
     assert lines[0] == "| Row | Limit | tt_0p700v_25c | ss_0p665v_125c |"
     # 49.0 comes first at tt and last at ss; 51.5 lies nearer its limit than 49.0
-    assert line(lines, "duty") == ["duty", "at least 48 and at most 52 %", "51.5", "51.5"]
+    assert line(lines, "duty") == ["duty", "at least 48, at most 52 %", "51.5", "51.5"]
 
 
 def test_missed_and_doubled_rows():

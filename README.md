@@ -59,7 +59,7 @@ and ngspice adds no device noise in transient.
 
 | Row | Limit | tt_0p700v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_m40c |
 |---|---|---|---|---|---|
-| channel_loss | at least 14 and at most 14.5 dB | 14.26 |  |  |  |
+| channel_loss | at least 14, at most 14.5 dB | 14.26 |  |  |  |
 | channel_pulse_check | at most 5 % | 0.0319 |  |  |  |
 | prbs7_errors_typical | at most 0 bits | 0 |  |  |  |
 | prbs7_errors | at most 0 bits | 0 | 0 | 0 | 0 |
@@ -68,7 +68,7 @@ and ngspice adds no device noise in transient.
 | inner_eye_width | at least 0.35 UI |  | 0.816 | 0.864 |  |
 | slicer_offset_trimmed | at most 10 mV | 2.911 | 3.38 | 2.292 | 3.424 |
 | mismatch_seeds | at least 16 seeds | 16 | 16 | 16 | 16 |
-| slicer_clock_duty | at least 48 and at most 52 % | 49.83 | 49.54 | 50.11 | 49.98 |
+| slicer_clock_duty | at least 48, at most 52 % | 49.83 | 49.54 | 50.11 | 49.98 |
 | latency | at most 2 ns |  | 1.3 | 1.299 |  |
 | energy_per_bit | at most 0.6 pJ | 0.1233 |  |  |  |
 | model_eye_agreement | at most 20 % | 5.376 | 5.016 | 6.374 | 9.005 |
@@ -86,8 +86,8 @@ and ngspice adds no device noise in transient.
 | latency_stretch | at most 1.5 ns (stretch) |  | 1.3 | 1.299 |  |
 | clock_insertion | none (stretch) | 47.36 | 61.95 | 57.5 | 36.31 |
 | clock_power | none (stretch) | 238.1 | 211.2 | 192.6 | 278.2 |
-| frontend_peaking_boost0 | at least 3 and at most 10 dB | 4.264 | 3.785 | 5.393 | 3.498 |
-| frontend_peaking_boost7 | at least 3 and at most 10 dB | 9.028 | 7.475 | 9.607 | 8.654 |
+| frontend_peaking_boost0 | at least 3, at most 10 dB | 4.264 | 3.785 | 5.393 | 3.498 |
+| frontend_peaking_boost7 | at least 3, at most 10 dB | 9.028 | 7.475 | 9.607 | 8.654 |
 | frontend_limit | at least 25 mV | 110.5 | 139 | 82.99 | 89.83 |
 | frontend_dc_gain | none (stretch) | 1.658 | 2.648 | 1.989 | 0.78 |
 | cal_residual | at most 5 mV | 2.029e-06 | 0.002111 | 1.502e-07 | 1.308e-07 |
@@ -120,7 +120,7 @@ and ngspice adds no device noise in transient.
 | errors_wires2x (wirefactor 2) | at most 0 bits (stretch) | 0 | 0 | 0 | 0 |
 | latency_wires2x (wirefactor 2) | at most 2 ns (stretch) | 1.29 | 1.282 | 1.28 | 1.297 |
 | energy_wires2x (wirefactor 2) | at most 0.6 pJ (stretch) | 0.1288 |  |  |  |
-| duty_wires2x (wirefactor 2) | at least 48 and at most 52 % (stretch) | 49.91 | 49.58 | 50.19 | 50.02 |
+| duty_wires2x (wirefactor 2) | at least 48, at most 52 % (stretch) | 49.91 | 49.58 | 50.19 | 50.02 |
 | demux_level1_setup_wires2x (wirefactor 2) | at least 0 ps (stretch) | 12.49 | 2.491 | 7.492 | 17.49 |
 | demux_level1_hold_wires2x (wirefactor 2) | at least 0 ps (stretch) | 7.511 | 7.51 | 7.509 | 7.514 |
 | demux_capture_margin_wires2x (wirefactor 2) | at least 0 ps (stretch) | 35.75 | 2.417 | -0.6285 (missed) | 32.97 |
