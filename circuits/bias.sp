@@ -21,8 +21,8 @@ Nkick pbias kick ncore vss nmos_lvt l=20n nfin=1 $ forces current into Ncore1 fr
 R6 vdd pc {1.5k*rfactor} $ the same drop as R4 at twice the current
 Nout nbias pbias pc vdd pmos_lvt l=20n nfin=8 nf=32 $ twice the core current
 Nref1 nbias nbias ref2 vss nmos_lvt l=20n nfin=4 nf=6 $ a stack of three like the tails it sets
-Nref2 ref2 nbias ref3 vss nmos_lvt l=20n nfin=4 nf=6
-Nref3 ref3 nbias vss vss nmos_lvt l=20n nfin=4 nf=6
+Nref2 ref2 nbias ref3 vss nmos_lvt l=20n nfin=4 nf=6 $ matches Nref1
+Nref3 ref3 nbias vss vss nmos_lvt l=20n nfin=4 nf=6 $ matches Nref1
 
 * DECOUPLING
 * The tail stacks put about 1,700 fins of gate on nbias, so 40 fF is enough.

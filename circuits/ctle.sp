@@ -13,11 +13,11 @@ Nin2 outp inn srcn vss nmos_lvt l=20n nfin=8 nf=60 $ weak inversion for gm, Vgs 
 * current error. The pair passes 85% of a tail's error on to its output,
 * because its gm times R3 is about 11.
 Ntail1 srcp nbias tail1b vss nmos_lvt l=20n nfin=6 nf=33 $ 0.6 mA at Vds 0.18 V
-Ntail1b tail1b nbias tail1c vss nmos_lvt l=20n nfin=6 nf=33
-Ntail1c tail1c nbias vss vss nmos_lvt l=20n nfin=6 nf=33
+Ntail1b tail1b nbias tail1c vss nmos_lvt l=20n nfin=6 nf=33 $ stack device, matches Ntail1
+Ntail1c tail1c nbias vss vss nmos_lvt l=20n nfin=6 nf=33 $ stack device, matches Ntail1
 Ntail2 srcn nbias tail2b vss nmos_lvt l=20n nfin=6 nf=33 $ 0.6 mA at Vds 0.18 V
-Ntail2b tail2b nbias tail2c vss nmos_lvt l=20n nfin=6 nf=33
-Ntail2c tail2c nbias vss vss nmos_lvt l=20n nfin=6 nf=33
+Ntail2b tail2b nbias tail2c vss nmos_lvt l=20n nfin=6 nf=33 $ stack device, matches Ntail2
+Ntail2c tail2c nbias vss vss nmos_lvt l=20n nfin=6 nf=33 $ stack device, matches Ntail2
 
 * DEGENERATION
 * The stacked tails no longer shunt R3 with a low output resistance, so R3 is

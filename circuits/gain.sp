@@ -11,11 +11,11 @@ Nin2 outp inn srcn vss nmos_lvt l=20n nfin=8 nf=28 $ weak inversion keeps the so
 * TAILS
 * Stacks of three, like the CTLE tails, so the mirror ratio holds at every corner.
 Ntail1 srcp nbias tail1b vss nmos_lvt l=20n nfin=4 nf=18 $ 0.24 mA keeps the limit inside the thr DAC's reach
-Ntail1b tail1b nbias tail1c vss nmos_lvt l=20n nfin=4 nf=18
-Ntail1c tail1c nbias vss vss nmos_lvt l=20n nfin=4 nf=18
+Ntail1b tail1b nbias tail1c vss nmos_lvt l=20n nfin=4 nf=18 $ stack device, matches Ntail1
+Ntail1c tail1c nbias vss vss nmos_lvt l=20n nfin=4 nf=18 $ stack device, matches Ntail1
 Ntail2 srcn nbias tail2b vss nmos_lvt l=20n nfin=4 nf=18 $ 0.24 mA keeps the limit inside the thr DAC's reach
-Ntail2b tail2b nbias tail2c vss nmos_lvt l=20n nfin=4 nf=18
-Ntail2c tail2c nbias vss vss nmos_lvt l=20n nfin=4 nf=18
+Ntail2b tail2b nbias tail2c vss nmos_lvt l=20n nfin=4 nf=18 $ stack device, matches Ntail2
+Ntail2c tail2c nbias vss vss nmos_lvt l=20n nfin=4 nf=18 $ stack device, matches Ntail2
 
 * DEGENERATION
 R4 srcp srcn {40*rfactor}
