@@ -363,6 +363,16 @@ The slicer remembers its previous decision
    Equalisers across the outputs or across tn and tp, and 200 fF on the trim
    gates, did not remove it.
 
+The thr full scale at hot fast crossings
+   With the trim pair sharing the tail and 6-fin node precharge, thr +127
+   reaches about 148 mV at ff's process, 125 C and slow passives, where the
+   gain stage's limit is 146 to 155 mV. The largest class level is then 0.90
+   and 0.95 of the full scale at 0.665 and 0.735 V (``make crossed`` on commit
+   e99abab), over the 0.8 that leaves room for the thr DAC's mismatch, while
+   training still finishes. At the locked corners it is 0.45 to 0.65. The thr
+   units' current needs to rise by about a fifth, or the gain stage's limit to
+   fall, and either must keep the step rows of the thr DAC.
+
 Offset budget
 ~~~~~~~~~~~~~
 
@@ -851,6 +861,17 @@ Cost of a lane run now
    The lane bench's own ``cpu_minutes`` was 12.5 at tt_0p700v_25c and 11.1 at
    ss_0p665v_125c with doubled wires, not the 10 aimed at. What is left is set
    by the 2 ps step and the devices, two thirds of them in the demux.
+
+Level-1 capture with doubled wires
+   In the clean-clone run of 5e87662 the first demux level sampled the
+   retimed streams 0.63 ps inside its stated 2.5 ps hold at ss_0p665v_m40c
+   with every wire capacitance doubled, and left 2.4 ps at ss_0p665v_125c
+   (stretch row ``demux_capture_margin_wires2x``); at wirefactor 1 the
+   margin is 17 to 39 ps. The clock wire's insertion grows by about 20 ps
+   with doubled wires while the demux clocks keep their fixed delay to the
+   source. No bit was lost (errors_wires2x 0 at every corner). The fix is the
+   one the plan names: ck4 retimed or divided from the far-end clock inside
+   the IP.
 
 Threshold search at the crossed corners
    At ff_0p735v_m40c's process, 0.735 V, 125 C and slow passives, source
