@@ -214,8 +214,9 @@ covers it. "In place" means the run exists and is part of ``make test``;
        measured on the transistors; the offset after trim is measured at
        0.5 ps (the step comparison is in the design notes).
      - In place: the mismatch bench at every corner (rows
-       ``slicer_offset_trimmed``, ``cal_failures``). Unmet: its cost (26 to
-       34 CPU-minutes a corner against 12) stands in ``signoff/pending``.
+       ``slicer_offset_trimmed``, ``cal_failures``). Unmet: its cost (23.7 to
+       28.1 CPU-minutes a corner against 12 in the clean-clone run of 1d9ca99)
+       stands in ``signoff/pending``.
    * - L13
      - The current trim leaned on the StrongARM's integration: the largest
        steps sat at the sign change and the reach spread 1.23 times over the
@@ -253,6 +254,7 @@ covers it. "In place" means the run exists and is part of ``make test``;
      - Breakpoint-free sources, a shorter record and clock run, the level-1
        scan in the demux bench; every bench prints its CPU time and
        ``make cputime`` tables it.
-     - In place: the README's clean-clone time and CPU table. Unmet: the
-       lane (11 to 12.5 CPU-minutes) and mismatch budgets stand in
+     - In place: the README's clean-clone time and CPU table. The clean-clone run of 1d9ca99 took 34.7
+       minutes. Unmet: the lane (8.7 to 11.0 CPU-minutes), clock and mismatch
+       budgets and the 240 CPU-minute sum (260.8) stand in
        ``signoff/pending``.

@@ -227,35 +227,35 @@ signoff`. `python3 model/budget.py tests/cases/model_tt.txt` prints the numpy
 budget. `bash .ci/run` is what CI runs: it installs what is missing and calls
 `make test`.
 
-The clean-clone `bash .ci/run` of commit 5e87662 with an empty HOME took
-36.2 minutes (2,171 s) on 8 otherwise idle cores, against a limit of 45 and
-an aim of 30: 32.5 minutes of `[[spec]]` runs and 3.2 minutes of fault runs,
-the rest unit tests and lint. The benches and faults of that run cost about
-271 CPU-minutes against a budget of 240 (`make cputime`; the slicer bench's
-runs had no CPU figure yet in that commit, so their wall time is shown, which
-equals their CPU time for one ngspice process):
+The clean-clone `bash .ci/run` of commit 1d9ca99 with an empty HOME took
+34.7 minutes (2,081 s) on 8 otherwise idle cores, against a limit of 45 and
+an aim of 30: 31.4 minutes of `[[spec]]` runs and 2.8 minutes of fault runs,
+the rest unit tests and lint. It gave exactly the figures of the run of
+5e87662 above (same circuits and benches; 36.2 minutes). Its benches and
+faults cost 260.8 CPU-minutes against a budget of 240 (`make cputime` on that
+run):
 
 | Bench or fault | Runs | CPU-minutes | Budget a run |
 |---|---|---|---|
-| lane | 8 | 83.6 (9.0 to 11.6 a run) | about 10 |
-| mismatch | 4 | 110.8 (24.2 to 29.6 a run) | 12 |
-| clock | 8 | 16.7 | 1.5 |
-| demux | 8 | 13.2 | 2.5 |
-| dfe | 8 | 9.4 | 2 |
-| model | 4 | 9.0 | 3 |
-| slicer | 4 | 5.8 (wall) | 2.5 |
-| cal_residual | 4 | 4.1 | 2.5 |
-| logic | 1 | 2.0 | 3.5 |
-| frontend | 4 | 0.4 | 2.5 |
+| lane | 8 | 80.3 (8.7 to 11.0 a run) | about 10 |
+| mismatch | 4 | 105.7 (23.7 to 28.1 a run) | 12 |
+| clock | 8 | 16.8 | 1.5 |
+| demux | 8 | 13.4 | 2.5 |
+| model | 4 | 9.9 | 3 |
+| dfe | 8 | 8.9 | 2 |
+| slicer | 4 | 5.9 | 2.5 |
+| cal_residual | 4 | 4.0 | 2.5 |
+| logic | 1 | 1.9 | 3.5 |
+| frontend | 4 | 0.5 | 2.5 |
 | channel | 1 | 0.1 | 1 |
-| fault gain_load (model bench) | 4 | 8.3 | |
-| fault trim_sign (slicer bench) | 4 | 6.3 (wall) | |
-| fault trim_direction (logic bench) | 1 | 1.9 | |
-| all | 63 | 271.4 | 240 |
+| fault gain_load (model bench) | 4 | 6.9 | |
+| fault trim_sign (slicer bench) | 4 | 5.1 | |
+| fault trim_direction (logic bench) | 1 | 1.4 | |
+| all | 63 | 260.8 | 240 |
 
 The mismatch bench is far over its budget (its cost is in the design notes),
-and the lane (11.6 CPU-minutes at ff_0p735v_m40c) and the clock bench (2.1
-CPU-minutes a run against 1.5) are over theirs. All three and the total
+and the lane (11.0 CPU-minutes at its dearest corner) and the clock bench
+(2.1 CPU-minutes a run against 1.5) are over theirs. All three and the total
 stand in `signoff/pending`. Earlier clean-clone runs took 55 minutes (commit bc7d1f0,
 before the lane and its block runs were cut) and 39 minutes (commit 30e1927,
 before the mismatch, slicer, frontend, cal_residual and demux benches were in
