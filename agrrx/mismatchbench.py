@@ -17,7 +17,6 @@ from agrrx.waves import read_wrdata, sample
 
 SEEDS = tuple(range(1000, 1016))
 WORKERS = 2
-DECK_GROUPS = 8           # front ends with their slicers in one deck
 
 # Every device of these blocks draws its own threshold offset for each seed.
 # The SR latches behind the slicers are not drawn: they act only after the
@@ -32,42 +31,59 @@ BOOST = 7                 # the lane's boost; the boost capacitors carry no curr
 
 PERIOD = 2 * UI
 FIRST_EDGE = 50e-12       # first rising edge of CLK, after the operating point
-# The decisions of the first cycles after the operating point are not used.
-# With one such cycle a slicer of seed 1014 at trim 31 still decided 9 mV
-# away from its threshold in the next cycle; two, four and eight agreed
-# within one bracket (tt_0p700v_25c).
-WARMUP = 2
+# The decision of the first cycle after the operating point is not used.
+# Ramps at trim -31 and +31 and at the chosen codes of seeds 1000 to 1003
+# (tt_0p700v_25c) found the same band edges within one 0.5 mV ramp step
+# with one such cycle and with two.
+WARMUP = 1
 DECISION_LEAD = 10e-12    # the SR latch is read this long before the next rising edge
 TRACK_CAP = 1e-12
 
-# TIME STEPS
+# TIME STEP
 # The kit's OSDI model gives ngspice no truncation error, so the step is the
-# maximum step throughout. The thresholds do not drift with the step but
-# jump by 0.6 to 3 mV on a few slicers. At the chosen codes of seeds 1000 to
-# 1003 (tt_0p700v_25c, current-steering trim), identical searches at 0.5 ps
-# and 0.25 ps agreed within 1 uV on 15 slicers of 16 and differed by 1.2 mV
-# on one, 1 ps differed from 0.5 ps by 1.8 and 0.6 mV on two, and 2 ps (a
-# wider search) by 0.6 to 3.0 mV on six. 4 ps stops with "timestep too
-# small". The calibration searches run at 2 ps, so the logic can settle one
-# code off the best, and the offset at the chosen codes is measured at
-# 0.5 ps.
-CAL_TIME_STEP = 2e-12
-FINAL_TIME_STEP = 0.5e-12
+# maximum step throughout. Every deck holds one front end with its four
+# slicers: eight in one deck cost 1.6 times as much a front end and time
+# point, because every point iterates until the whole deck converges. The
+# clocks are B sources, which set no breakpoints.
+TIME_STEP = 2e-12
 
 # SEARCHES
-# Each search halves its step every cycle, so it reaches about 1.6 first
-# steps either side of its centre and brackets the threshold within 0.8 of
-# its last step.
+# A halving search halves its step every cycle, so it reaches about 1.6
+# first steps either side of its centre and brackets the threshold within
+# 0.8 of its last step.
 ZERO_SEARCH = (72e-3, 6)  # trim 0 about the front end's output
 END_SEARCH = (32e-3, 4)   # trim +-31 about the trim-0 threshold plus or minus REACH_GUESS
 REACH_GUESS = 62e-3
 CODE_SEARCH = (8e-3, 4)   # other codes about their interpolated threshold
-FINAL_SEARCH = (3e-3, 4)  # chosen code about its calibration-step threshold
 WIDE_STEP = 160e-3        # a search that ran out of its range is repeated this wide
 WIDE_DECISIONS = 10
-REACH_DECISIONS = 1
+# The top thr codes' thresholds still move outwards in the first cycles
+# after the operating point, so a held input is judged on its second
+# decision.
+REACH_DECISIONS = 2
 THR_FULL = 127
 TRIM_FULL = 31
+
+# HYSTERESIS
+# A slicer's threshold after a decision 1 lies above its threshold after a
+# 0, by about 1.25 mV at the chosen codes at a 0.5 ps step and up to 3.75 mV
+# at 2 ps, and by more at the trim ends (tt_0p700v_25c). Between the two it
+# alternates, so a halving search can end on a 0 above a 1 and its result
+# lies anywhere in that band. A bracket may cross by up to HYSTERESIS_LIMIT
+# before the search counts as garbled. The offset after trim comes from a
+# ramp that rises through the band at the chosen code and finds both edges,
+# the threshold after a 0 and after a 1, and is the band's middle.
+HYSTERESIS_LIMIT = 8e-3
+# The 1 ps band lay 3.7 mV below to 6 mV above the calibration's 2 ps
+# threshold at the chosen code (tt_0p700v_25c), so the ramp starts 4.5 mV
+# below it.
+FINAL_RAMP = (-4.5e-3, 0.75e-3, 15)  # start about the calibration threshold, step, cycles
+WIDE_RAMP = (-12e-3, 1.5e-3, 16)     # a band that did not close is measured again this wide
+
+# The ramps at 1 ps found the band's middle within 0.25 mV (their step) of
+# ramps at 0.5 ps on 32 slicers at their chosen codes (seeds 1000 to 1007,
+# tt_0p700v_25c), and at 2 ps up to 1.0 mV away.
+FINAL_TIME_STEP = 1e-12
 
 # CODE COVERAGE
 # The logic must see the transistors' decision at every code it visits, so
@@ -94,12 +110,17 @@ FAIL_STATE = 7
 
 @dataclass(frozen=True)
 class Search:
-    """One slicer's codes and the input it sweeps, relative to the front end's output."""
+    """One slicer's codes and the input it sweeps, relative to the front end's output.
+
+    A halving search starts at center and steps by step, halved every
+    cycle; a ramp starts at center and rises by step every cycle.
+    """
     trim: int
     thr: int
     center: float
     step: float           # first step in volts; zero holds the input at center
     decisions: int
+    ramp: bool = False
 
 
 # DEVICE DRAWS
@@ -273,19 +294,21 @@ def edge(slicer):
 def search_lines(tag, slicer, search):
     """Input of one slicer: the front end's output plus the centre and the search track.
 
-    The track moves while the slicer's clock is below a tenth of vdd, by a
-    step that halves every cycle: down after a decision 1, read from the SR
-    latch, and up after a 0. The input pair is off while the track moves, so
-    the slicer samples the value read at mid-cycle. The series sources pass
-    the slicer's kickback on to the front end.
+    The track moves while the slicer's clock is below a tenth of vdd. In a
+    halving search it moves by a step that halves every cycle, down after a
+    decision 1, read from the SR latch, and up after a 0; in a ramp it rises
+    by the same step every cycle. The input pair is off while the track
+    moves, so the slicer samples the value read at mid-cycle. The series
+    sources pass the slicer's kickback on to the front end.
     """
     clock = f"ck{tag}" if slicer in EVEN else f"ckb{tag}"
     track = f"tr{slicer}{tag}"
     start = edge(slicer) + PERIOD / 4
-    step = (f"{TRACK_CAP:.3g}*{search.step:.6g}*pow(0.5,floor((time-{start:.6g})/{PERIOD:.6g}))"
-            f"/{PERIOD / 2:.6g}*(time>{start:.6g})")
+    size = f"{search.step:.6g}" if search.ramp else \
+        f"{search.step:.6g}*pow(0.5,floor((time-{start:.6g})/{PERIOD:.6g}))"
+    step = f"{TRACK_CAP:.3g}*{size}/{PERIOD / 2:.6g}*(time>{start:.6g})"
     low = f"(0.5-0.5*tanh((v({clock})-0.1*{{vdd}})/0.01))"
-    direction = f"tanh((0.5*{{vdd}}-v(q{slicer}{tag}))/0.03)"
+    direction = "1" if search.ramp else f"tanh((0.5*{{vdd}}-v(q{slicer}{tag}))/0.03)"
     lines = [f"C{track} {track} 0 {TRACK_CAP:.3g}"]
     if search.step > 0:
         lines.append(f"B{track} 0 {track} I={step}*{low}*{direction}")
@@ -303,8 +326,9 @@ def group_lines(tag, names, searches):
     carry only DC and is left out.
     """
     lines = front_end_lines(tag, names, "vdd", ("idle", "idle"))
-    lines += clock_source(f"ck{tag}", f"ck{tag}", PERIOD, FIRST_EDGE - CLOCK_EDGE / 2)
-    lines += clock_source(f"ckb{tag}", f"ckb{tag}", PERIOD, FIRST_EDGE + PERIOD / 2 - CLOCK_EDGE / 2)
+    lines += clock_source(f"ck{tag}", f"ck{tag}", PERIOD, FIRST_EDGE - CLOCK_EDGE / 2, breakpoints=False)
+    lines += clock_source(f"ckb{tag}", f"ckb{tag}", PERIOD, FIRST_EDGE + PERIOD / 2 - CLOCK_EDGE / 2,
+                          breakpoints=False)
     vectors = []
     clocks = {}
     for slicer in SLICERS:
@@ -321,7 +345,7 @@ def search_stop(groups):
 
 
 def search_deck(corner, cells, groups, step, output):
-    """Searches of several seeds in one deck, from an operating point with both clocks low.
+    """Searches of one or more front ends in one deck, from an operating point with both clocks low.
 
     cells is {seed: (subcircuit text, names)}, groups a list of
     (seed, label, {slicer: Search}).
@@ -365,15 +389,13 @@ class OutOfRange(ValueError):
     pass
 
 
-class OperatingPointError(SimulationError):
-    pass
-
-
 def bracket(inputs, ones):
     """Threshold between the highest input decided 0 and the lowest decided 1.
 
     Returns (threshold, half width). A search whose decisions all agree
-    raises OutOfRange; one whose bounds cross raises ValueError.
+    raises OutOfRange. Bounds that cross by less than HYSTERESIS_LIMIT lie
+    in the slicer's hysteresis band and give its middle; beyond that the
+    search raises ValueError.
     """
     inputs = np.asarray(inputs, float)
     ones = np.asarray(ones, bool)
@@ -384,41 +406,62 @@ def bracket(inputs, ones):
         raise OutOfRange(f"every input lay {side} the threshold")
     low = inputs[~ones].max()
     high = inputs[ones].min()
-    if low >= high:
+    if low - high >= HYSTERESIS_LIMIT:
         raise ValueError(f"decision 0 at {1e3 * low:.3f} mV lies above decision 1 at {1e3 * high:.3f} mV")
-    return (low + high) / 2, (high - low) / 2
+    return (low + high) / 2, abs(high - low) / 2
+
+
+def band(inputs, ones):
+    """Thresholds after a decision 0 and after a decision 1, from a ramp.
+
+    Each decision after the first bounds the threshold that its predecessor
+    set: a 1 at x puts it below x, a 0 above. Returns (after 0, after 1),
+    each the middle of its bounds. Inside the band the slicer alternates, so
+    the threshold after a 1 is tested only every other cycle and its bounds
+    lie two steps apart. When the band is narrower than a step, no 0
+    follows a 1, and the threshold after a 1 takes the lower bound of the
+    one after a 0. A threshold left without a bound on
+    either side raises OutOfRange, and bounds that cross by more than the
+    ramp's step raise ValueError.
+    """
+    inputs = np.asarray(inputs, float)
+    ones = np.asarray(ones, bool)
+    if inputs.shape != ones.shape or inputs.size < 3:
+        raise ValueError("a band needs at least three decisions of equal length")
+    steps = np.diff(inputs)
+    if np.any(steps <= 0):
+        raise ValueError("the ramp does not rise every cycle")
+    bounds = {}
+    for before in (False, True):
+        follow = ones[:-1] == before
+        above = inputs[1:][follow & ones[1:]]
+        below = inputs[1:][follow & ~ones[1:]]
+        bounds[before] = [below.max() if below.size else None, above.min() if above.size else None]
+    # a band narrower than a step shows no 0 after a 1
+    if bounds[True][0] is None and None not in bounds[False]:
+        bounds[True][0] = bounds[False][0]
+    edges = []
+    for before, (low, high) in sorted(bounds.items()):
+        name = "1" if before else "0"
+        if low is None or high is None:
+            raise OutOfRange(f"the threshold after a {name} has no bound on one side")
+        if low - high > steps.max() * 1.001:
+            raise ValueError(f"after a {name}, decision 0 at {1e3 * low:.3f} mV lies above "
+                             f"decision 1 at {1e3 * high:.3f} mV")
+        edges.append((low + high) / 2)
+    return tuple(edges)
 
 
 def run_decks(corner, cells, groups, name, step):
-    """Runs the groups in decks of at most DECK_GROUPS, WORKERS at a time; returns {(seed, label): table}.
+    """Runs every group in a deck of its own, WORKERS at a time; returns {(seed, label): table}."""
+    def run(index):
+        seed, label, searches = groups[index]
+        deck = f"{name}{index}"
+        lines, tstop = search_deck(corner, {seed: cells[seed]}, [groups[index]], step, f"{deck}.txt")
+        return (seed, label), simulate(corner, deck, lines, f"{deck}.txt", tstop)
 
-    A deck whose operating point fails is run again as two halves, down to
-    single groups. In a deck of 27 groups one slicer's thr DAC node, left
-    between two off devices at code 0, made gmin and source stepping fail
-    (tt_0p700v_25c), while 16 groups of the same kind had passed.
-    """
-    count = -(-len(groups) // DECK_GROUPS)
-    count = max(count, min(WORKERS, len(groups)))
-    decks = [groups[index::count] for index in range(count)]
-
-    def run(index, chosen=None, suffix=""):
-        chosen = decks[index] if chosen is None else chosen
-        deck = f"{name}{index}{suffix}"
-        lines, tstop = search_deck(corner, {seed: cells[seed] for seed, _, _ in chosen}, chosen, step, f"{deck}.txt")
-        try:
-            table = simulate(corner, deck, lines, f"{deck}.txt", tstop)
-        except OperatingPointError:
-            if len(chosen) == 1:
-                raise
-            half = len(chosen) // 2
-            return run(index, chosen[:half], suffix + "a") | run(index, chosen[half:], suffix + "b")
-        return {(seed, label): table for seed, label, _ in chosen}
-
-    result = {}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        for tables in pool.map(run, range(len(decks))):
-            result.update(tables)
-    return result
+        return dict(pool.map(run, range(len(groups))))
 
 
 def simulate(corner, name, lines, output, tstop=None):
@@ -432,8 +475,7 @@ def simulate(corner, name, lines, output, tstop=None):
     text = log.read_text()
     bad = log_failures(text)
     if result.returncode != 0 or bad:
-        kind = OperatingPointError if "operating point could not be simulated" in text.lower() else SimulationError
-        raise kind(f"{deck.name} failed (exit {result.returncode}, {bad}); see {log}")
+        raise SimulationError(f"{deck.name} failed (exit {result.returncode}, {bad}); see {log}")
     if output is None:
         return text
     table = read_wrdata(corner.folder / output)
@@ -480,7 +522,7 @@ def thresholds(corner, cells, groups, name, step):
 
 def reach_decisions(corner, cells, groups, name):
     """Decisions of the held inputs: {(seed, label, slicer): decisions} for every search of step zero."""
-    tables = run_decks(corner, cells, groups, name, CAL_TIME_STEP)
+    tables = run_decks(corner, cells, groups, name, TIME_STEP)
     found = {}
     for seed, label, searches in groups:
         for slicer, search in searches.items():
@@ -736,6 +778,58 @@ def figures(before, table_points, final, reach, calibration):
     }
 
 
+def final_bands(corner, cells, centers):
+    """Band edges at the chosen codes: {(seed, slicer): (after 0, after 1)} in volts.
+
+    centers is {(seed, slicer): (trim, volts)}, volts a threshold from the
+    calibration's tables. The four slicers of a front end ramp together. A
+    band that did not close inside FINAL_RAMP is measured again over
+    WIDE_RAMP with its seed's other slicers on their first ramps.
+    """
+    found = {}
+    wide = set()
+    for label in ("f", "w"):
+        seeds = sorted({seed for seed, _ in (centers if label == "f" else wide)})
+        if not seeds:
+            break
+        groups = []
+        for seed in seeds:
+            searches = {}
+            for slicer in SLICERS:
+                trim, volts = centers[(seed, slicer)]
+                start, step, cycles = WIDE_RAMP if (seed, slicer) in wide else FINAL_RAMP
+                searches[slicer] = Search(trim, 0, volts + start, step, cycles, ramp=True)
+            groups.append((seed, label, searches))
+        tables = run_decks(corner, cells, groups, f"final_{label}", FINAL_TIME_STEP)
+        for seed, _, searches in groups:
+            for slicer, search in searches.items():
+                key = (seed, slicer)
+                if label == "w" and key not in wide:
+                    continue
+                inputs, ones = decisions(tables[(seed, label)], f"{seed}{label}", slicer, search, corner.vdd)
+                try:
+                    found[key] = band(inputs, ones)
+                except OutOfRange:
+                    if label == "w":
+                        raise
+                    wide.add(key)
+    return found
+
+
+def band_figures(bands):
+    """Worst hysteresis and worst band edge in mV over {(seed, slicer): (after 0, after 1)}."""
+    if not bands:
+        raise ValueError("no band edges")
+    for key, (after_zero, after_one) in bands.items():
+        if after_one < after_zero - HYSTERESIS_LIMIT:
+            raise ValueError(f"{key}: the threshold after a 1 lies {1e3 * (after_zero - after_one):.1f} mV "
+                             "below that after a 0")
+    return {
+        "hysteresis_mv": 1e3 * max(after_one - after_zero for after_zero, after_one in bands.values()),
+        "offset_edge_mv": 1e3 * max(max(abs(edge) for edge in pair) for pair in bands.values()),
+    }
+
+
 def measure(corner, cells, requests, search, name, step):
     """Thresholds at the requested codes: {(seed, slicer, code): volts}.
 
@@ -780,12 +874,12 @@ def main():
         return Search(code, 0, threshold_at(trim_table(points[key]), code), *CODE_SEARCH)
 
     add(measure(corner, cells, {key: [0] for key in keys}, lambda key, code: Search(code, 0, 0.0, *ZERO_SEARCH),
-                "zero", CAL_TIME_STEP))
+                "zero", TIME_STEP))
     add(measure(corner, cells, {key: [-TRIM_FULL, TRIM_FULL] for key in keys},
                 lambda key, code: Search(code, 0, points[key][0] + np.sign(code) * REACH_GUESS, *END_SEARCH),
-                "ends", CAL_TIME_STEP))
+                "ends", TIME_STEP))
     add(measure(corner, cells, {key: planned(points[key], set()) for key in keys}, interpolated, "cross",
-                CAL_TIME_STEP))
+                TIME_STEP))
 
     # calibration by the logic until it visits no code the tables only interpolate
     binary = build_calibration(corner)
@@ -795,16 +889,15 @@ def main():
         requests = {key: codes for key in keys if (codes := planned(points[key], visits[key]))}
         if not requests:
             break
-        add(measure(corner, cells, requests, interpolated, f"visited{turn}", CAL_TIME_STEP))
+        add(measure(corner, cells, requests, interpolated, f"visited{turn}", TIME_STEP))
     else:
         raise ValueError(f"the logic still visits unmeasured codes after {CAL_ROUNDS} runs")
 
-    # offset at the chosen codes
+    # offset at the chosen codes, the middle of each hysteresis band
     chosen = {(seed, slicer): calibration[seed][3][slicer] for seed, slicer in keys}
-    found = measure(corner, cells, {key: [code] for key, code in chosen.items()},
-                    lambda key, code: Search(code, 0, threshold_at(trim_table(points[key]), code), *FINAL_SEARCH),
-                    "final", FINAL_TIME_STEP)
-    final = {key: found[key + (code,)] for key, code in chosen.items()}
+    bands = final_bands(corner, cells, {key: (code, threshold_at(trim_table(points[key]), code))
+                                        for key, code in chosen.items()})
+    final = {key: (after_zero + after_one) / 2 for key, (after_zero, after_one) in bands.items()}
 
     # thr reach of the H slicers at the chosen trim
     # The class levels are the front end's DC output after long runs of ones
@@ -819,15 +912,16 @@ def main():
                 slicer: Search(trims[slicer], thr, level - cal, 0.0, REACH_DECISIONS) if slicer in HIGH
                 else Search(trims[slicer], 0, final[(seed, slicer)], 0.0, REACH_DECISIONS) for slicer in SLICERS}))
     held = reach_decisions(corner, cells, groups, "reach")
-    reach = {(seed, slicer): bool(not held[(seed, "s", slicer)].any() and held[(seed, "d", slicer)].all())
+    reach = {(seed, slicer): bool(not held[(seed, "s", slicer)][-1] and held[(seed, "d", slicer)][-1])
              for seed in SEEDS for slicer in HIGH}
 
     before = {key: values[0] for key, values in points.items()}
     result = figures(before, points, final, reach, calibration)
     result.update(spread)
+    result.update(band_figures(bands))
     result["calibration_runs"] = turn + 1
     result["codes_measured"] = sum(len(values) for values in points.values())
-    (corner.folder / "slicers.txt").write_text(detail_text(points, final, calibration, reach))
+    (corner.folder / "slicers.txt").write_text(detail_text(points, bands, calibration, reach))
     report(result, calibration, final)
     return 0
 
@@ -842,22 +936,24 @@ def environ_number(name):
         raise SystemExit(f"mismatch: {name} = {value!r} is not a number") from None
 
 
-def detail_text(points, final, calibration, reach):
-    lines = ["# seed slicer thr_mv_trim_m31 thr_mv_trim_0 thr_mv_trim_31 trim offset_mv reach cause measured(code:mV)"]
+def detail_text(points, bands, calibration, reach):
+    lines = ["# seed slicer thr_mv_trim_m31 thr_mv_trim_0 thr_mv_trim_31 trim offset_mv after_0_mv after_1_mv "
+             "reach cause measured(code:mV)"]
     for seed, slicer in sorted(points):
         table = points[(seed, slicer)]
+        after_zero, after_one = bands[(seed, slicer)]
         measured = " ".join(f"{code}:{1e3 * volts:.2f}" for code, volts in sorted(table.items()))
         lines.append(f"{seed} {slicer} {1e3 * table[-TRIM_FULL]:.3f} {1e3 * table[0]:.3f} "
                      f"{1e3 * table[TRIM_FULL]:.3f} {calibration[seed][3][slicer]} "
-                     f"{1e3 * final[(seed, slicer)]:.3f} {int(reach.get((seed, slicer), True))} "
-                     f"{calibration[seed][1]} {measured}")
+                     f"{1e3 * (after_zero + after_one) / 2:.3f} {1e3 * after_zero:.3f} {1e3 * after_one:.3f} "
+                     f"{int(reach.get((seed, slicer), True))} {calibration[seed][1]} {measured}")
     return "\n".join(lines) + "\n"
 
 
 def report(result, calibration, final):
     for name in ("offset_mv", "seeds", "offset_sigma_mv", "trim_range_sigma", "trim_reach_mv", "cal_failures",
                  "reach_failures", "tail_current_sigma_pct", "ctle_tail_sigma_pct", "gain_tail_sigma_pct",
-                 "slicer_cm_sigma_mv", "calibration_runs", "codes_measured"):
+                 "slicer_cm_sigma_mv", "hysteresis_mv", "offset_edge_mv", "calibration_runs", "codes_measured"):
         value = result[name]
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     for seed in sorted(calibration):
