@@ -522,32 +522,56 @@ Calibration on transistor decisions at every visited code
    model needs near the crossing.
 
 Thresholds jump with the time step
-   Identical final searches at the chosen codes of seeds 1000 to 1003 at
-   tt_0p700v_25c show jumps rather than a drift: most slicers agree to 1 uV
-   between steps and a few jump by a multiple of about 0.6 mV, deciding
-   differently from their first decision on.
+   Identical halving searches at the chosen codes of seeds 1000 to 1003 at
+   tt_0p700v_25c agreed to 1 uV between time steps on most slicers and
+   jumped by 0.6 to 3 mV on a few, which decided differently from their first
+   decision on. The jumps are the slicer's hysteresis (next note): a search
+   that takes another path ends elsewhere in the band.
 
-   ============  ===================================================
-   Step          Slicers off the 0.5 ps result (16 compared)
-   ============  ===================================================
-   0.25 ps       1 (1.21 mV), 15 within 0.001 mV
-   1 ps          2 (1.82 and 0.61 mV), 14 within 0.001 mV
-   2 ps          6 (0.6 to 3.0 mV), 10 within 0.01 mV
-   4 ps          stops with "timestep too small"
-   ============  ===================================================
+Hysteresis of the slicer
+   A ramp of 0.25 mV a cycle through the threshold gives decisions 0 up to
+   the threshold after a 0, then 0101 over a band, then 1 from the
+   threshold after a 1 on. Over the 32 slicers of seeds 1000 to 1007 at
+   their chosen codes (tt_0p700v_25c, all four slicers of a front end
+   ramping together) the band is 0.75 to 1.75 mV wide at a 0.5 ps step and
+   0.75 to 3.75 mV at 2 ps, and 3.5 to 5.5 mV or more at trim -31 and +31
+   (2 ps). Without the SR latches' 45 aF balance capacitors it fell to 0.5
+   to 1.5 mV at the chosen codes (seeds 1000 and 1001), so they carry part
+   of it. A halving search lands anywhere in the band, so the bench now
+   takes the offset after trim from a ramp, as the middle of the band, and
+   prints the widest band (``hysteresis_mv``) and the farthest edge
+   (``offset_edge_mv``). A bracket whose decisions cross by less than 8 mV
+   is read as lying in the band.
 
-   The offset after trim is therefore measured at 0.5 ps, and the
-   calibration's searches run at 2 ps, which can make the logic settle on
-   the worse code of a pair (at most one trim step). The 0.25 ps comparison
-   shows that about 1.2 mV of numerical uncertainty remains on some
-   slicers. The cause of the jumps is not known.
+Time step of the offset after trim
+   Ramps of 0.25 mV a cycle at the same 32 chosen codes:
 
-Operating point of a large deck
-   A deck of 27 front ends with their slicers failed its operating point on
-   a thr DAC node between two off devices, where decks of 16 had passed.
-   Decks hold at most 8 front ends, and a deck whose operating point fails
-   is run again as two halves, down to one front end, whose failure stops
-   the bench.
+   =========  ===================================  ==================
+   Step       Middle of the band against 0.5 ps    Edges against 0.5 ps
+   =========  ===================================  ==================
+   1 ps       0.25 mV at most                      0.25 and 0.50 mV
+   2 ps       1.00 mV at most (0.75 on four)        0.75 and 2.00 mV
+   =========  ===================================  ==================
+
+   The 2 ps runs widen the band upwards. The offset after trim is measured at
+   1 ps; the calibration's searches stay at 2 ps.
+
+One front end a deck
+   Eight front ends in one deck cost 16 ms a front end and time point, one
+   front end alone 8 to 12 ms (zero searches at tt_0p700v_25c, 665 time
+   points), because every point iterates until the whole deck converges. The
+   bench now runs every front end with its four slicers in a deck of its
+   own, which also ended the operating-point failures of large decks. The
+   clocks are B sources, which set no breakpoints, so a 4-decision search
+   takes 369 time points instead of 517.
+
+One cycle after the operating point
+   Ramps at trim -31 and +31 found the same band edges within one 0.5 mV
+   step with one discarded cycle and with two (seeds 1000 to 1003,
+   tt_0p700v_25c), so the searches discard one. The reach test of the thr
+   DAC still judges the second decision: with one discarded cycle two H
+   slicers missed the long-run levels at tt_0p700v_25c, because the top
+   codes' thresholds still move outwards in the first cycles.
 
 Draws keyed by device name
    Every delvtrand came from one generator per seed in netlist order, so a
@@ -588,15 +612,10 @@ Bias block mismatch spreads the front end
    could not reach their own seed's levels. The core is now sized for
    mismatch (see Front end).
 
-Slicers settle for two cycles after an operating point
-   With one discarded cycle, a slicer at trim 31 decided 9 mV away from its
-   threshold; two, four and eight discarded cycles agreed within one
-   bracket. The bench discards two.
-
 No truncation error from the OSDI model
    The step stays at its maximum. An early comparison read the thresholds
    as moving with about the square of the step (up to 5.0 mV at 2 ps
-   against 0.5 ps); the later one above shows jumps instead.
+   against 0.5 ps); the ramps above show a hysteresis band instead.
 
 DFE loop
 --------
