@@ -320,8 +320,8 @@ def clock_deck(corner, trims, thresholds):
     period = 2 * UI
     tstop = CLOCK_SETTLE + CLOCK_PERIODS * period
     lines = deck_head(corner, "clock path insertion and duty")
-    lines += clock_source("ckp", "ckp", period, 0.0)
-    lines += clock_source("ckn", "ckn", period, 0.0, inverted=True)
+    lines += clock_source("ckp", "ckp", period, 0.0, breakpoints=False)
+    lines += clock_source("ckn", "ckn", period, 0.0, inverted=True, breakpoints=False)
     lines += [
         "Xbias nbias vdd 0 bias",
         "Vcm cm 0 0.5",

@@ -14,9 +14,10 @@ SETTLE = 3e-9             # power-up, bias, vcm and the clock wire's self-bias s
 FLIGHT_LEAD = 2.0e-9      # the transmitter starts this much before the settle ends
 LANE_BITS = 264           # sixteen whole words after the first SETTLE_BITS
 SETTLE_BITS = 8
-TAIL = 4.0e-9             # flight, latency and half a word clock after the last bit
+TAIL = 4.0e-9             # from the end of the last bit sent to the end of the record
 FLIGHT_SEARCH = 3.5e-9    # longest flight searched; the channel's is 2.0 ns
 LEAST_BITS = 254
+PRBS_PERIOD = 127
 TIME_STEP = 2e-12         # 3 ps moved the eye by 1.7% against a 1 ps run
 GEARBOX_PIN = "0.59f"     # D pin of DFFHQNx1_ASAP7_75t_L, typical Liberty
 
@@ -37,6 +38,8 @@ def lane_deck(corner, bits, trims, thresholds, boost, clock_delay):
     # the transmitter starts before the settle ends, so the first bits reach
     # the pads as the bias and the clock wire's self-bias settle
     start = SETTLE - FLIGHT_LEAD
+    # The last word holds bits 256 to 263 and is read half a word clock after
+    # it is valid, 3.32 to 3.34 ns after the last bit is sent at every corner.
     tstop = start + bits.size * UI + TAIL
     lines = deck_head(corner, "agrrx lane, PRBS7 through the channel", channel=True)
     # Sources without breakpoints. Each corner of a PULSE or PWL source cut
@@ -68,7 +71,12 @@ def judge_lane(table, bits, start, vdd, thr_high, thr_low):
     # The pads' eye is closed by the channel, so the flight time is taken at
     # clean edges: transitions with three equal bits before and two after,
     # found near the delay that best correlates the pads with the bits sent.
-    rough = measure.correlation_delay(t, pad, bits, start, UI, FLIGHT_SEARCH)
+    # The record ends soon after the last word is read, so the search only
+    # takes the bits that arrive inside it at the longest flight searched.
+    usable = min(bits.size, int(np.floor((t[-1] - start - FLIGHT_SEARCH) / UI - 1e-6)))
+    if usable < PRBS_PERIOD:
+        raise ValueError("the record is too short to find the flight time")
+    rough = measure.correlation_delay(t, pad, bits[:usable], start, UI, FLIGHT_SEARCH)
     change = np.nonzero(np.diff(bits))[0] + 1
     clean = [k for k in change if k >= 3 and k + 2 <= bits.size
              and len(set(bits[k - 3:k])) == 1 and len(set(bits[k:k + 2])) == 1]

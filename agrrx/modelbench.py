@@ -138,9 +138,10 @@ def build_model(corner):
         sources += [str(path) for path in found]
     folder = corner.folder / "verilator"
     # Unoptimised C++ builds in 28 CPU-seconds instead of 46 at -Os, and
-    # each model run then takes about 4 seconds longer.
+    # each model run then takes about 4 seconds longer. Verilator's own
+    # runtime library is built unoptimised too, which saves about 5 more.
     command = [tool, "--binary", "--timing", "-Wall", "-j", "1", "--top-module", "tb_model",
-               "-MAKEFLAGS", "OPT_FAST=-O0", "--Mdir", str(folder), "-o", "tb_model"] + sources
+               "-MAKEFLAGS", "OPT_FAST=-O0 OPT_GLOBAL=-O0", "--Mdir", str(folder), "-o", "tb_model"] + sources
     log = corner.folder / "verilator.log"
     with open(log, "w") as handle:
         result = subprocess.run(command, cwd=corner.folder, stdout=handle, stderr=subprocess.STDOUT)

@@ -7,13 +7,16 @@ agrrx clock path: 8 GHz over the capacitively driven wire to the slicer and latc
 * SUPPLIES
 * Both ramp in 200 ps and the run starts from uic, because the slicers and latches
 * fail the operating point at -40 C. The clock path has its own supply so that its
-* power excludes what the loads draw inside.
-Vclock vddclock 0 PWL(0 0 200p {vdd})
-Vload vddload 0 PWL(0 0 200p {vdd})
+* power excludes what the loads draw inside. The corner at 5 ns puts a time point
+* exactly where the duty window starts.
+Vclock vddclock 0 PWL(0 0 200p {vdd} 5n {vdd})
+Vload vddload 0 PWL(0 0 200p {vdd} 5n {vdd})
 
 * CLOCK SOURCE, 50 OHM PER LEG, 15 PS EDGES
-Vsourcep sourcep 0 PULSE(0 {vdd} 100p 15p 15p 47.5p 125p)
-Vsourcen sourcen 0 PULSE({vdd} 0 100p 15p 15p 47.5p 125p)
+* B sources draw the same trapezoids as PULSE sources but set no breakpoints, so the
+* step is not cut after every edge.
+Bsourcep sourcep 0 V=time<100p ? 0 : {vdd}*max(0,min(min((time-100p-125p*floor((time-100p)/125p))/15p,1),(77.5p-(time-100p-125p*floor((time-100p)/125p)))/15p))
+Bsourcen sourcen 0 V=time<100p ? {vdd} : {vdd}-{vdd}*max(0,min(min((time-100p-125p*floor((time-100p)/125p))/15p,1),(77.5p-(time-100p-125p*floor((time-100p)/125p)))/15p))
 Rsourcep sourcep ckp 50
 Rsourcen sourcen ckn 50
 
@@ -62,24 +65,27 @@ Clo2b lo2b 0 {0.3f*wirefactor}
 Clo3 lo3 0 {0.3f*wirefactor}
 Clo3b lo3b 0 {0.3f*wirefactor}
 
+.options klu
+
 .control
-* The receiver's self-bias and the wire's coupling capacitors settle within 5 ns at
-* every corner and at wirefactor 2 (duty within 0.01% and insertion within 0.05 ps of
-* the 10 to 20 ns window), so the run stops at 10 ns.
-tran 0.1p 10n 0 1p uic
+* The receiver's self-bias and the wire's coupling capacitors settle slowest at
+* ss_0p665v_125c with doubled wires, where the duty of a period is 0.045% above its
+* final value at 4 ns and 0.008% at 5 ns, so the figures come from 16 periods after 5 ns.
+* A 1.5 ps step moved the duty by 0.037% at ss_0p665v_m40c, so the step stays at 1 ps.
+tran 0.1p 7n 0 1p uic
 rusage time
 
-* STEADY STATE, 6 TO 10 NS
+* STEADY STATE, 5 TO 7 NS
 let half = vsupply / 2
-meas tran farp_mean avg v(farp) from=6n to=10n
-meas tran farp_pp pp v(farp) from=6n to=10n
-meas tran farn_pp pp v(farn) from=6n to=10n
-meas tran clock_current avg i(vclock) from=6n to=10n
+meas tran farp_mean avg v(farp) from=5n to=7n
+meas tran farp_pp pp v(farp) from=5n to=7n
+meas tran farn_pp pp v(farn) from=5n to=7n
+meas tran clock_current avg i(vclock) from=5n to=7n
 
 * INSERTION AND SKEW
 * The path is timed in two steps through the far end. Each step is shorter than a period,
 * so the matching clk edge is found even when the total passes 125 ps.
-meas tran source_rise when v(ckp)=$&half rise=1 td=6n
+meas tran source_rise when v(ckp)=$&half rise=1 td=5n
 meas tran far_fall when v(farp)=$&farp_mean fall=1 td=$&source_rise
 meas tran clk_rise when v(clk)=$&half rise=1 td=$&far_fall
 meas tran clk_fall when v(clk)=$&half fall=1 td=$&clk_rise
@@ -88,11 +94,11 @@ meas tran clkb_fall when v(clkb)=$&half fall=1 td=$&early
 let early = clk_fall - 40p
 meas tran clkb_rise when v(clkb)=$&half rise=1 td=$&early
 
-* DUTY CYCLE OVER 32 PERIODS
+* DUTY CYCLE OVER 16 PERIODS
 * Each time step counts by the share of it spent above vdd/2 on a straight line between
 * its points, so the result does not snap to the time step.
 let last = length(time) - 1
-let step = (time[1,last] - time[0,last - 1]) * (time[0,last - 1] ge 6n)
+let step = (time[1,last] - time[0,last - 1]) * (time[0,last - 1] ge 5n)
 let left = v(clk)[0,last - 1] - half
 let right = v(clk)[1,last] - half
 let above = (left + right + abs(right - left)) / (2 * abs(right - left) + 1e-12)

@@ -677,6 +677,50 @@ Clock bench length
    doubled wires gave the same duty within 0.01% and insertion within
    0.05 ps from 4 ns on, so it now runs 10 ns and measures from 6 ns.
 
+Clock bench sources and solver
+   The clock bench ran 10 ns at a 1 ps step with PULSE sources and the
+   default sparse solver: 10,894 time points, 35,178 Newton iterations and
+   128 CPU-seconds at tt_0p700v_25c. The run is 92% device evaluation, so
+   ``.options klu`` saved only 6%. The clock sources are now B sources with
+   the same trapezoids, as in the lane, which set no breakpoints, and the
+   deck uses KLU.
+
+Duty window of the clock bench
+   A 6 ns run measured from 4 ns put the duty of clkb 0.025% above the 10 ns
+   deck at ss_0p665v_125c with doubled wires. There the duty of a single
+   period, edge to edge, is still 0.045% above its final value at 4 ns,
+   0.008% at 5 ns and 0.001% at 6 ns (10 ns run with B sources). A second
+   error came from the window's start: the time-share integral begins at the
+   first time point after the window opens, up to one step late, which moves
+   the duty of a 2 ns window by up to 0.025%. The supplies' PWL now holds a
+   corner at 5 ns, so a time point falls exactly there, and the bench runs to
+   7 ns and measures the 16 periods from 5 ns.
+
+Step of the clock bench
+   A 1.5 ps step took 50 against 72 CPU-seconds and kept the figures at
+   ss_0p665v_125c, but moved the duty by 0.037% and the insertion by
+   0.076 ps at ss_0p665v_m40c. The step stays at 1 ps.
+
+   ==========================  ================  ================  ==========  ==========
+   Clock bench                 Duty (%)          Change (%)        Insertion   Change
+                               clk, clkb         clk, clkb         (ps)        (ps)
+   ==========================  ================  ================  ==========  ==========
+   tt_0p700v_25c               49.838, 49.838    -0.005, +0.007    47.360      +0.003
+   tt, wirefactor 2            49.915, 49.918    -0.009, +0.006    66.624      +0.008
+   ss_0p665v_125c              49.549, 49.548    -0.006, +0.006    61.952      +0.004
+   ss_0p665v_125c, wf 2        49.590, 49.589    +0.010, -0.005    86.718      -0.001
+   ss_0p665v_m40c              50.097, 50.107    -0.015, +0.007    57.519      +0.016
+   ss_0p665v_m40c, wf 2        50.175, 50.181    -0.001, -0.008    82.231      +0.014
+   ff_0p735v_m40c              49.991, 49.988    -0.004, +0.006    36.315      +0.001
+   ff_0p735v_m40c, wf 2        50.006, 50.008    -0.009, +0.005    50.945      +0.001
+   ==========================  ================  ================  ==========  ==========
+
+   Changes are against the clean-clone run of 1d9ca99 (``signoff sim
+   signoff/agrrx.toml clock --corner C``, schematic).
+   Skew moved by 0.01 ps or less, swing by 0.06 mV or less and power by
+   0.07 uW or less. At ss_0p665v_m40c the operating point still comes from
+   the supply ramp and ``uic``, which are unchanged.
+
 Demux
 -----
 
@@ -837,11 +881,39 @@ Source corners as breakpoints
    The 3 ps run misses the 1% bound, so the lane stays at 2 ps. Looser abstol
    and vntol saved 2% of the Newton iterations only.
 
+Solver options for the lane
+   The transient sits on its 2 ps limit from start to end and takes 3.8
+   Newton iterations a point, 92% of its time in device evaluation. The
+   lane's own deck at tt_0p700v_25c with doubled wires, cut to 21 ns, with
+   one change each:
+
+   ====================================  ==========  ==========  ===========  ===============
+   Transient, 21 ns                      Points      Iterations  Eye          Eye, DFE off
+   ====================================  ==========  ==========  ===========  ===============
+   present options, 2 ps                 10,515      39,857      188.09 mV    191.40 mV
+   ``reltol=2e-3``                       10,515      38,923      -0.08%       -0.68%
+   ``method=gear``                       10,520      40,584      -0.02%       -2.03%
+   2.25 ps step                          9,348       36,298      -0.49%       -0.15%
+   2.5 ps step                           8,415       33,355      -0.07%       -1.01%
+   ====================================  ==========  ==========  ===========  ===============
+
+   Whole lane runs at 2.25 ps moved the eye by -0.64% at tt_0p700v_25c,
+   -0.48% at tt with doubled wires and +0.18% at ss_0p665v_125c with doubled
+   wires against 2 ps. With the 0.42% that 2 ps already differs from 1 ps,
+   2.25 ps leaves no room under the 1% bound, so the lane stays at 2 ps.
+   ``bypass=1`` changed no iteration count. The eye's change with the step
+   is not monotonic, because the inner eye is set by a single sample.
+
 Length of the lane record
    The lane sends 264 bits (256 compared after the eight skipped) and its
    tail is 4.0 ns, so the record is 21.5 ns. A 2.5 ns settle changed only
    the first compared bits, which carry the channel's start-up from the idle
-   level, so the settle stays at 3 ns.
+   level, so the settle stays at 3 ns. The word that holds the last compared
+   bits (256 to 263) is read 3.32 to 3.34 ns after the last bit is sent in
+   all eight lane runs of 1d9ca99, and the flight search correlates only the
+   bits that arrive inside the record at its longest flight (3.5 ns). The
+   tail stays at 4.0 ns, since 3.5 ns saved 2% of the run and left 0.16 ns
+   between the last word and the record's end.
 
 Block runs for the model
    The clock run measures 4 periods after its 3 ns settle instead of 12, and
@@ -849,7 +921,11 @@ Block runs for the model
    settle left 0.8 ps at ss_0p665v_125c with doubled wires). The threshold
    search stops after 14 cycles instead of 16, at most 0.3 mV from where 16
    would end, and Verilator builds the model unoptimised (28 against 46
-   CPU-seconds).
+   CPU-seconds), its runtime library too (another 5 CPU-seconds). The clock
+   run's sources are B sources, which moved the insertion by 0.004 ps and
+   the duty by 0.001%. The threshold search keeps its PULSE clock: B sources
+   there moved thresholds by up to 1.6 mV (thr codes -127, 96 and 127),
+   because the StrongARM's decision moves with where the time points fall.
 
 Level-1 capture without a scan in the lane
    The lane no longer scans the first demux level's setup and hold (49

@@ -167,6 +167,17 @@ def test_search_deck_starts_from_the_operating_point(tmp_path):
     assert output == "search.txt"
 
 
+def test_clock_deck_sources_set_no_breakpoints(tmp_path):
+    corner = Corner("tt_0p700v_25c", VDD, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    zero = {name: 0 for name in ("eh", "el", "oh", "ol")}
+    lines, output, tstop = blocks.clock_deck(corner, zero, zero)
+    assert not any("PULSE" in line for line in lines)
+    assert any(line.startswith("Bckp ckps 0 V=") for line in lines)
+    assert any(line.startswith("Bckn ckns 0 V=") for line in lines)
+    assert tstop == pytest.approx(blocks.CLOCK_SETTLE + blocks.CLOCK_PERIODS * 2 * UI)
+    assert output == "clock.txt"
+
+
 def test_tables_must_rise_and_compose():
     found = {("thr", -127): -0.25, ("thr", -96): -0.19, ("thr", -64): -0.13, ("thr", 0): 0.002, ("thr", 64): 0.13,
              ("thr", 96): 0.19, ("thr", 127): 0.25, ("trim", -31): -0.062, ("trim", 31): 0.066}

@@ -143,3 +143,12 @@ def test_judge_lane_on_a_record_as_long_as_the_deck():
     assert figures["errors"] == 0
     assert figures["bits"] >= lane.LEAST_BITS
     assert figures["last_bit"] == lane.LANE_BITS - 1
+
+
+def test_judge_lane_short_record_fails_the_flight_search():
+    table, bits, start = synthetic_lane(latency=1.31e-9, flight=2.03e-9, tail=lane.TAIL)
+    # the search needs a whole PRBS7 period that arrives inside the record at the longest flight
+    end = start + lane.FLIGHT_SEARCH + 120 * UI
+    short = {name: values[table["time"] <= end] for name, values in table.items()}
+    with pytest.raises(ValueError, match="flight"):
+        lane.judge_lane(short, bits, start, VDD, 0.05, -0.05)
