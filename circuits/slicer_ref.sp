@@ -20,13 +20,14 @@ Npm dacref rp pm vdd pmos_lvt l=20n nfin=64 $ matches Npd
 * DAC DIODE
 * The thr unit sources of all four slicers take their gates from this diode.
 * Their source resistors, smaller per fin than the diode's 416 kohm, run them
-* at 1.3 times its current density.
+* at twice its current density.
 Ndio dacref dacref ds vss nmos_lvt l=20n nfin=512 $ 0.29 uA a fin at typical
 Rdio ds vss {812*rfactor}
 
 * DECOUPLING
-* The line settles within 1 ns of power-up with four slicers' gate lines on
-* it, and the decoupling holds it against their switching.
+* The decoupling holds the line against the four slicers' switching. Each
+* slicer's gate line adds 2 pF behind its decode switches, so the line takes
+* longer to settle at power-up than the diode alone would.
 Cdec dacref vss {100f*cfactor}
 
 * WIRES

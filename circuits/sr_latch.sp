@@ -12,14 +12,14 @@ Nbp qb q vdd vdd pmos_lvt l=20n nfin=1 $ feedback only
 Nbn qb q nqb vss nmos_lvt l=20n nfin=4 $ matches Nfn
 Nrn nqb r vss vss nmos_lvt l=20n nfin=3 $ matches Nsn
 
-* KICKBACK BALANCE
-* When the mux switches to this latch, the latch input shares its charge with q
-* or qb, and the step reaches the slicer output through the drain overlap of
-* Nsp or Nrp while the slicer is still deciding. An equal capacitance onto the
-* other slicer output makes the step common mode. Without it a 4-fin Nsp
-* missed +-20 mV bits.
-Ckq q r {0.045f*cfactor} $ drain overlap of Nsp, 42 to 48 aF over the corners
-Ckqb qb s {0.045f*cfactor} $ matches Ckq
+* NO KICKBACK BALANCE
+* The drain overlap of Nsp and Nrp is left unbalanced. A 45 aF capacitor from
+* each output to the opposite slicer output cancelled the mux's select step
+* when it fell inside the slicer's evaluation, but the low output also moves
+* with the slicer's common-mode dip every cycle, and through that capacitor
+* the slicer's threshold followed its previous decision by 1 to 2 mV. The
+* select decode now switches at least 6 ps before the clock's mid-rise at
+* ss_0p665v_125c with doubled wires.
 
 * WIRE LOAD
 Cw1 q vss {0.15f*wirefactor}
