@@ -210,10 +210,6 @@ def search_deck(corner, common_mode, points=None):
 
     The run starts from the operating point with the clock low, where every
     StrongARM is precharged, so bias and DAC reference need no settling time.
-    Note that the thresholds at the top thr codes keep moving outwards once
-    the clock runs (thr 127 at tt_0p700v_25c: 275 to 308 mV in the first
-    2 ns, 526 mV when the steps start 1 ns later), so the table holds them
-    as they are in the first 2 ns.
     """
     points = search_points() if points is None else points
     period = 2 * UI

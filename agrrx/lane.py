@@ -18,7 +18,12 @@ TAIL = 4.0e-9             # from the end of the last bit sent to the end of the 
 FLIGHT_SEARCH = 3.5e-9    # longest flight searched; the channel's is 2.0 ns
 LEAST_BITS = 254
 PRBS_PERIOD = 127
-TIME_STEP = 2e-12         # 3 ps moved the eye by 1.7% against a 1 ps run
+# A whole number of steps a UI. The sources set no breakpoints and the step
+# stays at its maximum, so every clock edge then meets the same grid phase;
+# at 2 ps (31.25 a UI) the 8 GHz edges fell on two phases in turn and the
+# slicers' thresholds moved between them. 3 ps moved the eye by 1.7% against
+# a 1 ps run.
+TIME_STEP = UI / 32
 GEARBOX_PIN = "0.59f"     # D pin of DFFHQNx1_ASAP7_75t_L, typical Liberty
 
 # Demux clock delays after the 8 GHz source's rising edge, fixed at every

@@ -33,7 +33,7 @@ PERIOD = 2 * UI
 FIRST_EDGE = 50e-12       # first rising edge of CLK, after the operating point
 # The decision of the first cycle after the operating point is not used.
 # Ramps at trim -31 and +31 and at the chosen codes of seeds 1000 to 1003
-# (tt_0p700v_25c) found the same band edges within one 0.5 mV ramp step
+# (tt_0p700v_25c) found the same thresholds within one 0.5 mV ramp step
 # with one such cycle and with two.
 WARMUP = 1
 DECISION_LEAD = 10e-12    # the SR latch is read this long before the next rising edge
@@ -44,8 +44,11 @@ TRACK_CAP = 1e-12
 # maximum step throughout. Every deck holds one front end with its four
 # slicers: eight in one deck cost 1.6 times as much a front end and time
 # point, because every point iterates until the whole deck converges. The
-# clocks are B sources, which set no breakpoints.
-TIME_STEP = 2e-12
+# clocks are B sources, which set no breakpoints, so the period holds a whole
+# number of steps and every clock edge meets the same grid phase. At 2 ps
+# (62.5 a period) the edges fell on two phases in turn, and a slicer's
+# threshold alternated between them like a hysteresis.
+TIME_STEP = PERIOD / 64
 
 # SEARCHES
 # A halving search halves its step every cycle, so it reaches about 1.6
@@ -64,25 +67,15 @@ REACH_DECISIONS = 2
 THR_FULL = 127
 TRIM_FULL = 31
 
-# HYSTERESIS
-# A slicer's threshold after a decision 1 lies above its threshold after a
-# 0, by about 1.25 mV at the chosen codes at a 0.5 ps step and up to 3.75 mV
-# at 2 ps, and by more at the trim ends (tt_0p700v_25c). Between the two it
-# alternates, so a halving search can end on a 0 above a 1 and its result
-# lies anywhere in that band. A bracket may cross by up to HYSTERESIS_LIMIT
-# before the search counts as garbled. The offset after trim comes from a
-# ramp that rises through the band at the chosen code and finds both edges,
-# the threshold after a 0 and after a 1, and is the band's middle.
-HYSTERESIS_LIMIT = 8e-3
-# The 1 ps band lay 3.7 mV below to 6 mV above the calibration's 2 ps
-# threshold at the chosen code (tt_0p700v_25c), so the ramp starts 4.5 mV
-# below it.
-FINAL_RAMP = (-4.5e-3, 0.75e-3, 15)  # start about the calibration threshold, step, cycles
-WIDE_RAMP = (-12e-3, 1.5e-3, 16)     # a band that did not close is measured again this wide
-
-# The ramps at 1 ps found the band's middle within 0.25 mV (their step) of
-# ramps at 0.5 ps on 32 slicers at their chosen codes (seeds 1000 to 1007,
-# tt_0p700v_25c), and at 2 ps up to 1.0 mV away.
+# OFFSET AFTER TRIM
+# Near its threshold a slicer's decisions at the calibration's step are not
+# monotone in the input: ramps of 0.25 mV a cycle at 1.95 ps crossed back
+# and forth over up to 1 mV, where ramps at 1 ps and 0.5 ps crossed once
+# and agreed within one ramp step at 32 chosen codes (seeds 1000 to 1007,
+# tt_0p700v_25c). A bracket may cross by up to CROSSING_LIMIT before the
+# search counts as garbled, and the offset after trim is searched at 1 ps.
+CROSSING_LIMIT = 3e-3
+FINAL_SEARCH = (3e-3, 5)  # chosen code about its calibration threshold
 FINAL_TIME_STEP = 1e-12
 
 # CODE COVERAGE
@@ -110,17 +103,12 @@ FAIL_STATE = 7
 
 @dataclass(frozen=True)
 class Search:
-    """One slicer's codes and the input it sweeps, relative to the front end's output.
-
-    A halving search starts at center and steps by step, halved every
-    cycle; a ramp starts at center and rises by step every cycle.
-    """
+    """One slicer's codes and the input it sweeps, relative to the front end's output."""
     trim: int
     thr: int
     center: float
     step: float           # first step in volts; zero holds the input at center
     decisions: int
-    ramp: bool = False
 
 
 # DEVICE DRAWS
@@ -294,21 +282,19 @@ def edge(slicer):
 def search_lines(tag, slicer, search):
     """Input of one slicer: the front end's output plus the centre and the search track.
 
-    The track moves while the slicer's clock is below a tenth of vdd. In a
-    halving search it moves by a step that halves every cycle, down after a
-    decision 1, read from the SR latch, and up after a 0; in a ramp it rises
-    by the same step every cycle. The input pair is off while the track
-    moves, so the slicer samples the value read at mid-cycle. The series
-    sources pass the slicer's kickback on to the front end.
+    The track moves while the slicer's clock is below a tenth of vdd, by a
+    step that halves every cycle: down after a decision 1, read from the SR
+    latch, and up after a 0. The input pair is off while the track moves, so
+    the slicer samples the value read at mid-cycle. The series sources pass
+    the slicer's kickback on to the front end.
     """
     clock = f"ck{tag}" if slicer in EVEN else f"ckb{tag}"
     track = f"tr{slicer}{tag}"
     start = edge(slicer) + PERIOD / 4
-    size = f"{search.step:.6g}" if search.ramp else \
-        f"{search.step:.6g}*pow(0.5,floor((time-{start:.6g})/{PERIOD:.6g}))"
-    step = f"{TRACK_CAP:.3g}*{size}/{PERIOD / 2:.6g}*(time>{start:.6g})"
+    step = (f"{TRACK_CAP:.3g}*{search.step:.6g}*pow(0.5,floor((time-{start:.6g})/{PERIOD:.6g}))"
+            f"/{PERIOD / 2:.6g}*(time>{start:.6g})")
     low = f"(0.5-0.5*tanh((v({clock})-0.1*{{vdd}})/0.01))"
-    direction = "1" if search.ramp else f"tanh((0.5*{{vdd}}-v(q{slicer}{tag}))/0.03)"
+    direction = f"tanh((0.5*{{vdd}}-v(q{slicer}{tag}))/0.03)"
     lines = [f"C{track} {track} 0 {TRACK_CAP:.3g}"]
     if search.step > 0:
         lines.append(f"B{track} 0 {track} I={step}*{low}*{direction}")
@@ -393,9 +379,8 @@ def bracket(inputs, ones):
     """Threshold between the highest input decided 0 and the lowest decided 1.
 
     Returns (threshold, half width). A search whose decisions all agree
-    raises OutOfRange. Bounds that cross by less than HYSTERESIS_LIMIT lie
-    in the slicer's hysteresis band and give its middle; beyond that the
-    search raises ValueError.
+    raises OutOfRange. Bounds that cross by less than CROSSING_LIMIT give
+    their middle; beyond that the search raises ValueError.
     """
     inputs = np.asarray(inputs, float)
     ones = np.asarray(ones, bool)
@@ -406,50 +391,9 @@ def bracket(inputs, ones):
         raise OutOfRange(f"every input lay {side} the threshold")
     low = inputs[~ones].max()
     high = inputs[ones].min()
-    if low - high >= HYSTERESIS_LIMIT:
+    if low - high >= CROSSING_LIMIT:
         raise ValueError(f"decision 0 at {1e3 * low:.3f} mV lies above decision 1 at {1e3 * high:.3f} mV")
     return (low + high) / 2, abs(high - low) / 2
-
-
-def band(inputs, ones):
-    """Thresholds after a decision 0 and after a decision 1, from a ramp.
-
-    Each decision after the first bounds the threshold that its predecessor
-    set: a 1 at x puts it below x, a 0 above. Returns (after 0, after 1),
-    each the middle of its bounds. Inside the band the slicer alternates, so
-    the threshold after a 1 is tested only every other cycle and its bounds
-    lie two steps apart. When the band is narrower than a step, no 0
-    follows a 1, and the threshold after a 1 takes the lower bound of the
-    one after a 0. A threshold left without a bound on
-    either side raises OutOfRange, and bounds that cross by more than the
-    ramp's step raise ValueError.
-    """
-    inputs = np.asarray(inputs, float)
-    ones = np.asarray(ones, bool)
-    if inputs.shape != ones.shape or inputs.size < 3:
-        raise ValueError("a band needs at least three decisions of equal length")
-    steps = np.diff(inputs)
-    if np.any(steps <= 0):
-        raise ValueError("the ramp does not rise every cycle")
-    bounds = {}
-    for before in (False, True):
-        follow = ones[:-1] == before
-        above = inputs[1:][follow & ones[1:]]
-        below = inputs[1:][follow & ~ones[1:]]
-        bounds[before] = [below.max() if below.size else None, above.min() if above.size else None]
-    # a band narrower than a step shows no 0 after a 1
-    if bounds[True][0] is None and None not in bounds[False]:
-        bounds[True][0] = bounds[False][0]
-    edges = []
-    for before, (low, high) in sorted(bounds.items()):
-        name = "1" if before else "0"
-        if low is None or high is None:
-            raise OutOfRange(f"the threshold after a {name} has no bound on one side")
-        if low - high > steps.max() * 1.001:
-            raise ValueError(f"after a {name}, decision 0 at {1e3 * low:.3f} mV lies above "
-                             f"decision 1 at {1e3 * high:.3f} mV")
-        edges.append((low + high) / 2)
-    return tuple(edges)
 
 
 def run_decks(corner, cells, groups, name, step):
@@ -778,58 +722,6 @@ def figures(before, table_points, final, reach, calibration):
     }
 
 
-def final_bands(corner, cells, centers):
-    """Band edges at the chosen codes: {(seed, slicer): (after 0, after 1)} in volts.
-
-    centers is {(seed, slicer): (trim, volts)}, volts a threshold from the
-    calibration's tables. The four slicers of a front end ramp together. A
-    band that did not close inside FINAL_RAMP is measured again over
-    WIDE_RAMP with its seed's other slicers on their first ramps.
-    """
-    found = {}
-    wide = set()
-    for label in ("f", "w"):
-        seeds = sorted({seed for seed, _ in (centers if label == "f" else wide)})
-        if not seeds:
-            break
-        groups = []
-        for seed in seeds:
-            searches = {}
-            for slicer in SLICERS:
-                trim, volts = centers[(seed, slicer)]
-                start, step, cycles = WIDE_RAMP if (seed, slicer) in wide else FINAL_RAMP
-                searches[slicer] = Search(trim, 0, volts + start, step, cycles, ramp=True)
-            groups.append((seed, label, searches))
-        tables = run_decks(corner, cells, groups, f"final_{label}", FINAL_TIME_STEP)
-        for seed, _, searches in groups:
-            for slicer, search in searches.items():
-                key = (seed, slicer)
-                if label == "w" and key not in wide:
-                    continue
-                inputs, ones = decisions(tables[(seed, label)], f"{seed}{label}", slicer, search, corner.vdd)
-                try:
-                    found[key] = band(inputs, ones)
-                except OutOfRange:
-                    if label == "w":
-                        raise
-                    wide.add(key)
-    return found
-
-
-def band_figures(bands):
-    """Worst hysteresis and worst band edge in mV over {(seed, slicer): (after 0, after 1)}."""
-    if not bands:
-        raise ValueError("no band edges")
-    for key, (after_zero, after_one) in bands.items():
-        if after_one < after_zero - HYSTERESIS_LIMIT:
-            raise ValueError(f"{key}: the threshold after a 1 lies {1e3 * (after_zero - after_one):.1f} mV "
-                             "below that after a 0")
-    return {
-        "hysteresis_mv": 1e3 * max(after_one - after_zero for after_zero, after_one in bands.values()),
-        "offset_edge_mv": 1e3 * max(max(abs(edge) for edge in pair) for pair in bands.values()),
-    }
-
-
 def measure(corner, cells, requests, search, name, step):
     """Thresholds at the requested codes: {(seed, slicer, code): volts}.
 
@@ -893,11 +785,12 @@ def main():
     else:
         raise ValueError(f"the logic still visits unmeasured codes after {CAL_ROUNDS} runs")
 
-    # offset at the chosen codes, the middle of each hysteresis band
+    # offset at the chosen codes
     chosen = {(seed, slicer): calibration[seed][3][slicer] for seed, slicer in keys}
-    bands = final_bands(corner, cells, {key: (code, threshold_at(trim_table(points[key]), code))
-                                        for key, code in chosen.items()})
-    final = {key: (after_zero + after_one) / 2 for key, (after_zero, after_one) in bands.items()}
+    found = measure(corner, cells, {key: [code] for key, code in chosen.items()},
+                    lambda key, code: Search(code, 0, threshold_at(trim_table(points[key]), code), *FINAL_SEARCH),
+                    "final", FINAL_TIME_STEP)
+    final = {key: found[key + (code,)] for key, code in chosen.items()}
 
     # thr reach of the H slicers at the chosen trim
     # The class levels are the front end's DC output after long runs of ones
@@ -918,10 +811,9 @@ def main():
     before = {key: values[0] for key, values in points.items()}
     result = figures(before, points, final, reach, calibration)
     result.update(spread)
-    result.update(band_figures(bands))
     result["calibration_runs"] = turn + 1
     result["codes_measured"] = sum(len(values) for values in points.values())
-    (corner.folder / "slicers.txt").write_text(detail_text(points, bands, calibration, reach))
+    (corner.folder / "slicers.txt").write_text(detail_text(points, final, calibration, reach))
     report(result, calibration, final)
     return 0
 
@@ -936,24 +828,22 @@ def environ_number(name):
         raise SystemExit(f"mismatch: {name} = {value!r} is not a number") from None
 
 
-def detail_text(points, bands, calibration, reach):
-    lines = ["# seed slicer thr_mv_trim_m31 thr_mv_trim_0 thr_mv_trim_31 trim offset_mv after_0_mv after_1_mv "
-             "reach cause measured(code:mV)"]
+def detail_text(points, final, calibration, reach):
+    lines = ["# seed slicer thr_mv_trim_m31 thr_mv_trim_0 thr_mv_trim_31 trim offset_mv reach cause measured(code:mV)"]
     for seed, slicer in sorted(points):
         table = points[(seed, slicer)]
-        after_zero, after_one = bands[(seed, slicer)]
         measured = " ".join(f"{code}:{1e3 * volts:.2f}" for code, volts in sorted(table.items()))
         lines.append(f"{seed} {slicer} {1e3 * table[-TRIM_FULL]:.3f} {1e3 * table[0]:.3f} "
                      f"{1e3 * table[TRIM_FULL]:.3f} {calibration[seed][3][slicer]} "
-                     f"{1e3 * (after_zero + after_one) / 2:.3f} {1e3 * after_zero:.3f} {1e3 * after_one:.3f} "
-                     f"{int(reach.get((seed, slicer), True))} {calibration[seed][1]} {measured}")
+                     f"{1e3 * final[(seed, slicer)]:.3f} {int(reach.get((seed, slicer), True))} "
+                     f"{calibration[seed][1]} {measured}")
     return "\n".join(lines) + "\n"
 
 
 def report(result, calibration, final):
     for name in ("offset_mv", "seeds", "offset_sigma_mv", "trim_range_sigma", "trim_reach_mv", "cal_failures",
                  "reach_failures", "tail_current_sigma_pct", "ctle_tail_sigma_pct", "gain_tail_sigma_pct",
-                 "slicer_cm_sigma_mv", "hysteresis_mv", "offset_edge_mv", "calibration_runs", "codes_measured"):
+                 "slicer_cm_sigma_mv", "calibration_runs", "codes_measured"):
         value = result[name]
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     for seed in sorted(calibration):

@@ -276,7 +276,56 @@ The top codes saturate
    16-fin cascode raised the gain 1.5 times and pushed ss_0p665v_125c's top
    code beyond 600 mV. Before the gate lines were decoupled, a trim with 1.5
    times its first current went flat between codes 15 and 16 at
-   ss_0p665v_125c. The thr top codes stay open in ``signoff/pending``.
+   ss_0p665v_125c. The cause was a drift of the unit gate line, not the
+   cascode (next note).
+
+The thr top codes ran away from the search
+   At tt_0p700v_25c thr 126 and 127 read 178.98 mV both. From the sixth cycle
+   on both slicers decided 0 at every step, so both searches ran to the end
+   of their reach from the same point: their thresholds moved outwards
+   faster than the search's steps shrank. In every evaluation din falls to
+   ground within 20 ps, tn follows it through the cascode, and every
+   switched unit's drain and source collapse (the 64-unit source from 143 to
+   1 mV). Through the units' gate capacitance this kicked thgn down by 90 mV
+   at thr 127 on its 50 fF. The 1-fin decode switches hold only the line's
+   mean at dacref, so in precharge the line sat about half a kick above it.
+   After the operating point thgn crept from 339.7 to 382.3 mV during the
+   2 ns search and the 64-unit current rose from 280 to 356 uA. Started 4 ns
+   later, the same searches read 231.96 and 239.02 mV at thr 126 and 127.
+   The trim gates drifted the same way on a smaller scale (1.5 mV in common
+   mode over 2 ns on 20 fF behind the 90 kohm ladders), which moved the top
+   thr codes by several mV. Each gate line now has 2 pF behind 4-fin decode
+   switches, and each trim gate 200 fF. The kick is 3.8 mV at thr 127 and
+   thgn drifts by 0.65 mV in the first 2 ns (tt_0p700v_25c, copies of the
+   slicer bench deck, schematic). The line settles with a time constant of
+   about 5 ns, so a thr sign change settles to 1% in about 20 ns.
+
+The first thr step is a turn-on
+   The step from thr 0 to 1 and the step at the sign change are 2.7 to
+   6.6 mV at every corner against a mean step of about 2.3 mV. At code 0 no
+   current flows in either cascode, and tn and tp both float up to 0.57 V in
+   precharge. At code 1 tn sits at 0.513 V and tp at 0.555 V
+   (tt_0p700v_25c), and the two nodes hand back different charge to the
+   integrating nodes in evaluation. A 16-fin cascode doubled the first step
+   (8.9 mV). Training finds its codes on data, so this is left as it is.
+
+Thr DAC current
+   The DAC draws its code's units from vdd all the time, dumped or not. With
+   the gate line held at dacref the old unit current gave a full scale of
+   only 121 mV at tt_0p700v_25c, since the creep had carried part of it. The
+   unit resistors are now 0.54 of their old values (13.93 kohm for one
+   unit), and a unit carries 7.1 uA at typical with 99 mV across its
+   resistor. At the codes the model bench trains at typical (thr +1 and -1,
+   since the CTLE leaves h1 near zero) the four slicers draw 28 uA, 11 uA
+   more than before, and a slicer measuring a class level at code 76 draws
+   0.54 mA instead of 0.33 mA. Driven harder, the 6-fin node precharge let
+   din droop by 114 mV at thr 127 and ss_0p665v_125c with a 54 mV top step,
+   so the node precharge devices are now 8 fins. A 96-fin dump kept the
+   droop down as well but lowered the full scale to 121 mV at ff's process,
+   0.735 V, 125 C and slow passives, because much of the DAC's gain comes
+   from the ninth of its current that reaches the node in precharge. The
+   transfer now steepens towards the top at every corner (last step 7 to
+   17 mV against 1.4 to 2.5 mV at the carries into bits 5 and 6).
 
 Operating-point search needs source stepping
    The first Newton iteration and gmin stepping hit singular matrices on the
@@ -354,24 +403,44 @@ Trim reach spread with the common mode
    71.2 at ff_0p735v_m40c, 80.0 at typical, 90.0 at ss_0p665v_125c). The
    taps put 50 kohm across the gain stage's 480 ohm load.
 
-The slicer remembers its previous decision
-   With a constant input between -0.7 and +1.0 mV at ss_0p665v_125c the
-   slicer decides 1, 0, 1, 0, and each decision moves the next threshold by
-   about 1 mV. The searches then land anywhere in that band, so each
-   measured step carries up to about 1.25 mV of bench error, and the step
-   rows have only about 0.3 mV of margin at the top of the range.
-   Equalisers across the outputs or across tn and tp, and 200 fF on the trim
-   gates, did not remove it.
+The slicer remembered its previous decision
+   With a slow ramp through the threshold the slicer decided 0 up to the
+   threshold after a 0, alternated over a band and decided 1 from the
+   threshold after a 1 on. The band was 1.25 to 1.75 mV on one nominal
+   slicer with its SR latch and 0.75 to 1.75 mV on the mismatch bench's
+   slicers at 0.5 ps. Most of it came from the SR latch's 45 aF
+   kickback-balance capacitors. In every evaluation both slicer outputs dip
+   in common mode (to about 0.35 V at tt_0p700v_25c) before they part, so
+   the latch's set or reset PMOS starts to conduct and its low side moves.
+   Through the capacitor that movement reached the slicer output opposite
+   the latch's last set input and helped the slicer decide the other way.
+   Without the capacitors the band is at most 0.5 mV (0.25 mV, the ramp's
+   step, on 36 of 48 slicer codes at the chosen codes and trim +-31, seeds
+   1000 to 1003). Output precharge, node precharge, the trim gates and the
+   DAC's steering nodes were each strengthened or removed in turn and did
+   not shrink the band. The mux's select step, which the capacitors had
+   balanced, now switches at least 6.1 ps before the clock mid-rise at
+   ss_0p665v_125c with doubled wires, and the dfe bench passes at the four
+   corners with 0.5 ps more loop margin.
+
+A 2 ps step without clock breakpoints alternates the threshold
+   The period of 125 ps is 62.5 steps of 2 ps, so clocks from B sources,
+   which set no breakpoints, meet the time grid at two phases in turn, and
+   a threshold that differs between them shows as a band like a memory. At
+   trim +31 (seed 1000, capacitors removed) the band read 3.5 mV at 2 ps
+   without breakpoints and 0.5 mV at 2 ps with them and at 1 or 0.5 ps
+   without them. The lane and the mismatch bench now run at a whole number
+   of steps a period.
 
 The thr full scale at hot fast crossings
    With the trim pair sharing the tail and 6-fin node precharge, thr +127
-   reaches about 148 mV at ff's process, 125 C and slow passives, where the
-   gain stage's limit is 146 to 155 mV. The largest class level is then 0.90
-   and 0.95 of the full scale at 0.665 and 0.735 V (``make crossed`` on commit
-   e99abab), over the 0.8 that leaves room for the thr DAC's mismatch, while
-   training still finishes. At the locked corners it is 0.45 to 0.65. The thr
-   units' current needs to rise by about a fifth, or the gain stage's limit to
-   fall, and either must keep the step rows of the thr DAC.
+   reached about 148 mV at ff's process, 125 C and slow passives, and the
+   largest class level was 0.90 and 0.95 of the full scale at 0.665 and
+   0.735 V (``make crossed`` on commit e99abab). With the gate line fixed
+   and the units at 0.54 of their resistors the full scale there is 201.1
+   and 197.6 mV and the class level 0.657 and 0.708 of it (model bench at
+   the two crossings, schematic), and 0.22 to 0.43 at the locked corners.
+   Unit resistors at 0.6 of the old values gave 0.82 at 0.735 V.
 
 Offset budget
 ~~~~~~~~~~~~~
@@ -525,36 +594,30 @@ Thresholds jump with the time step
    Identical halving searches at the chosen codes of seeds 1000 to 1003 at
    tt_0p700v_25c agreed to 1 uV between time steps on most slicers and
    jumped by 0.6 to 3 mV on a few, which decided differently from their first
-   decision on. The jumps are the slicer's hysteresis (next note): a search
-   that takes another path ends elsewhere in the band.
-
-Hysteresis of the slicer
-   A ramp of 0.25 mV a cycle through the threshold gives decisions 0 up to
-   the threshold after a 0, then 0101 over a band, then 1 from the
-   threshold after a 1 on. Over the 32 slicers of seeds 1000 to 1007 at
-   their chosen codes (tt_0p700v_25c, all four slicers of a front end
-   ramping together) the band is 0.75 to 1.75 mV wide at a 0.5 ps step and
-   0.75 to 3.75 mV at 2 ps, and 3.5 to 5.5 mV or more at trim -31 and +31
-   (2 ps). Without the SR latches' 45 aF balance capacitors it fell to 0.5
-   to 1.5 mV at the chosen codes (seeds 1000 and 1001), so they carry part
-   of it. A halving search lands anywhere in the band, so the bench now
-   takes the offset after trim from a ramp, as the middle of the band, and
-   prints the widest band (``hysteresis_mv``) and the farthest edge
-   (``offset_edge_mv``). A bracket whose decisions cross by less than 8 mV
-   is read as lying in the band.
+   decision on. Slow ramps through the threshold (0.25 mV a cycle, all four
+   slicers of a front end together, 32 slicers of seeds 1000 to 1007) showed
+   why: the slicer remembered its last decision over a band of 0.75 to
+   1.75 mV (see Slicer), and with B-source clocks at 2 ps the band widened
+   to 3.75 mV because the clock edges met the time grid at two phases in
+   turn. A search that takes another path ends elsewhere in such a band.
 
 Time step of the offset after trim
-   Ramps of 0.25 mV a cycle at the same 32 chosen codes:
+   With the SR latch's balance capacitors removed, the same ramps on the
+   present circuits show no band wider than their step. Against ramps at
+   0.5 ps:
 
-   =========  ===================================  ==================
-   Step       Middle of the band against 0.5 ps    Edges against 0.5 ps
-   =========  ===================================  ==================
-   1 ps       0.25 mV at most                      0.25 and 0.50 mV
-   2 ps       1.00 mV at most (0.75 on four)        0.75 and 2.00 mV
-   =========  ===================================  ==================
+   ===================  ====================================
+   Step                 Threshold against 0.5 ps (32 codes)
+   ===================  ====================================
+   1 ps                 0.25 mV at most (one ramp step)
+   1.95 ps (64 a        1.0 mV at most, and decisions that
+   period)              cross back and forth on 9 of 32
+   ===================  ====================================
 
-   The 2 ps runs widen the band upwards. The offset after trim is measured at
-   1 ps; the calibration's searches stay at 2 ps.
+   The calibration's searches run at 1.95 ps, a whole number of steps a
+   period, and their brackets may cross by up to 3 mV. The offset after
+   trim is a halving search at 1 ps, 3 mV first step and five decisions,
+   about the calibration's threshold at the chosen code.
 
 One front end a deck
    Eight front ends in one deck cost 16 ms a front end and time point, one
@@ -563,15 +626,16 @@ One front end a deck
    bench now runs every front end with its four slicers in a deck of its
    own, which also ended the operating-point failures of large decks. The
    clocks are B sources, which set no breakpoints, so a 4-decision search
-   takes 369 time points instead of 517.
+   takes about 370 time points instead of 517.
 
 One cycle after the operating point
-   Ramps at trim -31 and +31 found the same band edges within one 0.5 mV
+   Ramps at trim -31 and +31 found the same thresholds within one 0.5 mV
    step with one discarded cycle and with two (seeds 1000 to 1003,
    tt_0p700v_25c), so the searches discard one. The reach test of the thr
-   DAC still judges the second decision: with one discarded cycle two H
-   slicers missed the long-run levels at tt_0p700v_25c, because the top
-   codes' thresholds still move outwards in the first cycles.
+   DAC judges the second decision: with one discarded cycle two H slicers
+   missed the long-run levels at tt_0p700v_25c while the top codes'
+   thresholds still ran outwards in the first cycles, before the gate lines
+   had 2 pF.
 
 Draws keyed by device name
    Every delvtrand came from one generator per seed in netlist order, so a
@@ -636,7 +700,10 @@ Mux switching kicks the slicer through the SR latch
    latch's input overlap, so the slicer tended to repeat its last decision.
    A 45 aF capacitor from each SR output to the opposite slicer output
    equals that overlap and makes the step common mode. A PMOS used for the
-   same balance made the operating point fail at ff_0p735v_m40c.
+   same balance made the operating point fail at ff_0p735v_m40c. The
+   capacitors were later removed, because they gave the slicer a memory of
+   its last decision (see Slicer), and the faster loop keeps the select step
+   out of the evaluation.
 
 dfe bench codes follow the DAC
    The dfe bench keeps one thr code at every corner, and each DAC change
@@ -988,8 +1055,9 @@ Top thr codes move while the slicer is clocked
    from the operating point and +-526 mV when the search starts after 1 ns
    of clocking, while codes 0 and 64 and the trim codes move by under 4 mV.
    The model's table therefore holds the top codes as they are in the first
-   2 ns of clocking, so ``class_level_fs`` uses the smaller, early full
-   scale. The cause is in the thr DAC and is not found yet.
+   2 ns of clocking, so ``class_level_fs`` used the smaller, early full
+   scale. The cause was the thr gate line's kick (see Slicer), and with 2 pF
+   on each line the top codes no longer run away.
 
 Logic and model
 ---------------

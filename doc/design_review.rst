@@ -211,9 +211,9 @@ covers it. "In place" means the run exists and is part of ``make test``;
        -31, 0 and +31, up to 6 mV off the bent trim, at a 2 ps step.
      - high
      - The trim table is refined until every code the logic visits is
-       measured on the transistors; the offset after trim is the middle of
-       each slicer's hysteresis band at its chosen code, from a ramp at 1 ps,
-       within 0.25 mV of the same ramp at 0.5 ps (design notes).
+       measured on the transistors; the offset after trim is searched at
+       1 ps, where ramps through the threshold agree within 0.25 mV with
+       ramps at 0.5 ps (design notes).
      - In place: the mismatch bench at every corner (rows
        ``slicer_offset_trimmed``, ``cal_failures``). Unmet: its cost (23.7 to
        28.1 CPU-minutes a corner against 12 in the clean-clone run of 1d9ca99)

@@ -90,16 +90,6 @@ def test_search_input_adds_centre_and_track_about_the_front_end():
     assert clock == "ckb1000s" and not any(line.startswith("Btr") for line in held)
 
 
-def test_a_ramp_rises_by_a_fixed_step_whatever_the_decision():
-    lines, _ = bench.search_lines("1000f", "eh", Search(3, 0, -0.004, 0.0005, 16, ramp=True))
-    source = next(line for line in lines if line.startswith("Btreh1000f"))
-    assert "pow(" not in source and "v(qeh1000f)" not in source
-    # the track charges upwards, as after a decision 0
-    assert source.startswith("Btreh1000f 0 treh1000f I=") and source.endswith("*1")
-    halving, _ = bench.search_lines("1000f", "eh", Search(3, 0, -0.004, 0.0005, 16))
-    assert any("pow(0.5" in line and "v(qeh1000f)" in line for line in halving)
-
-
 def test_levels_parse_and_check_their_order():
     text = "fe1000c = 1.0e-03\nfe1000s = 2.0e-01\nfe1000d = -1.9e-01\nnoise\n"
     assert bench.front_end_levels(text, [1000]) == {1000: (1e-3, 0.2, -0.19)}
@@ -160,60 +150,12 @@ def test_bracket_fails_out_of_range_crossed_or_empty():
         bench.bracket([], [])
 
 
-def test_a_bracket_crossed_inside_the_hysteresis_gives_its_middle():
-    threshold, half = bench.bracket([0.0, 0.002, 0.003], [1, 1, 0])
-    assert threshold == pytest.approx(0.0015)
-    assert half == pytest.approx(0.0015)
-
-
-def test_band_finds_the_threshold_after_each_decision():
-    # after a 0 the threshold is 1.2 mV, after a 1 it is 3.1 mV
-    inputs = -0.004 + 0.0005 * np.arange(24)
-    ones, last = [], False
-    for x in inputs:
-        last = x > (0.0031 if last else 0.0012)
-        ones.append(last)
-    after_zero, after_one = bench.band(inputs, ones)
-    assert after_zero == pytest.approx(0.00125, abs=0.00026)
-    # inside the band a 1 is tested only every other cycle
-    assert after_one == pytest.approx(0.0031, abs=0.00051)
-    # the other sign, a narrower band
-    ones, last = [], False
-    for x in inputs:
-        last = x > (-0.0021 if last else -0.0030)
-        ones.append(last)
-    after_zero, after_one = bench.band(inputs, ones)
-    assert after_zero == pytest.approx(-0.0030, abs=0.00026)
-    assert after_one == pytest.approx(-0.0021, abs=0.00051)
-
-
-def test_band_fails_open_falling_or_crossed():
-    inputs = 0.001 * np.arange(6)
-    with pytest.raises(bench.OutOfRange):
-        bench.band(inputs, [0, 0, 0, 0, 0, 0])
-    with pytest.raises(bench.OutOfRange):
-        bench.band(inputs, [0, 0, 1, 0, 1, 0])  # never a 1 after a 1
+def test_a_bracket_crossed_by_less_than_the_limit_gives_its_middle():
+    threshold, half = bench.bracket([0.0, 0.001, 0.0015], [1, 1, 0])
+    assert threshold == pytest.approx(0.00075)
+    assert half == pytest.approx(0.00075)
     with pytest.raises(ValueError):
-        bench.band(inputs[::-1], [0, 0, 0, 1, 1, 1])
-    with pytest.raises(ValueError):
-        bench.band(inputs, [0, 1, 1, 0, 0, 1])  # a 0 after a 0 above a 1 after a 0
-    with pytest.raises(ValueError):
-        bench.band(inputs[:2], [0, 1])
-
-
-def test_band_figures_take_the_worst_of_either_order():
-    bands = {(1000, "eh"): (-0.001, 0.002), (1000, "el"): (0.0045, 0.0050)}
-    figures = bench.band_figures(bands)
-    assert figures["hysteresis_mv"] == pytest.approx(3.0)
-    assert figures["offset_edge_mv"] == pytest.approx(5.0)
-    swapped = {(1000, "eh"): (0.0045, 0.0050), (1000, "el"): (-0.006, -0.002)}
-    figures = bench.band_figures(swapped)
-    assert figures["hysteresis_mv"] == pytest.approx(4.0)
-    assert figures["offset_edge_mv"] == pytest.approx(6.0)
-    with pytest.raises(ValueError):
-        bench.band_figures({})
-    with pytest.raises(ValueError):
-        bench.band_figures({(1000, "eh"): (0.010, -0.010)})
+        bench.bracket([0.0, 0.001, 0.0035], [1, 1, 0])
 
 
 # TABLES AND CALIBRATION
@@ -479,40 +421,3 @@ def test_every_group_runs_in_a_deck_of_its_own(monkeypatch):
     # a group that fails is not hidden
     with pytest.raises(bench.SimulationError):
         bench.run_decks(None, {1000: None, 1001: None}, [(1000, "bad", {}), (1001, "g1", {})], "one", 2e-12)
-
-
-def test_final_bands_repeat_an_open_band_wider(monkeypatch):
-    # thresholds after a 0 and after a 1, relative to the calibration's value
-    truth = {(1000, slicer): (0.0005, 0.0020) for slicer in bench.SLICERS}
-    truth[(1000, "oh")] = (0.0070, 0.0080)  # above the first ramp
-    rounds = []
-
-    def fake_run_decks(corner, cells, groups, name, step):
-        rounds.append((name, step, sorted(seed for seed, _, _ in groups)))
-        return {(seed, label): searches for seed, label, searches in groups}
-
-    def fake_decisions(table, tag, slicer, search, vdd):
-        inputs = search.center + search.step * np.arange(search.decisions)
-        ones, last = [], False
-        for x in inputs:
-            after_zero, after_one = truth[(1000, slicer)]
-            last = bool(x > (after_one if last else after_zero))
-            ones.append(last)
-        return inputs, np.array(ones)
-
-    monkeypatch.setattr(bench, "run_decks", fake_run_decks)
-    monkeypatch.setattr(bench, "decisions", fake_decisions)
-    corner = type("C", (), {"vdd": 0.7})()
-    centers = {(1000, slicer): (3, 0.0) for slicer in bench.SLICERS}
-    bands = bench.final_bands(corner, None, centers)
-    assert [name for name, _, _ in rounds] == ["final_f", "final_w"]
-    assert all(step == bench.FINAL_TIME_STEP for _, step, _ in rounds)
-    assert bands[(1000, "eh")][0] == pytest.approx(0.0005, abs=0.0004)
-    assert bands[(1000, "eh")][1] == pytest.approx(0.0020, abs=0.0008)
-    assert bands[(1000, "oh")][0] == pytest.approx(0.0070, abs=0.0008)
-    assert bands[(1000, "oh")][1] == pytest.approx(0.0080, abs=0.0016)
-
-    # a band beyond the wide ramp too fails
-    truth[(1000, "oh")] = (0.030, 0.031)
-    with pytest.raises(bench.OutOfRange):
-        bench.final_bands(corner, None, centers)

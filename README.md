@@ -288,7 +288,7 @@ yet and every part of the specification not built yet, each with its reason.
 | frontend | termination, CTLE and gain stage into four slicers: AC per boost, DC sweep and limit fit | `frontend_peaking_boost0`, `frontend_peaking_boost7`, `frontend_limit`, `frontend_dc_gain` |
 | cal_residual | PRBS7 through the channel with cal high, then low | `cal_residual`, `cal_residual_live` |
 | demux | level-1 setup and hold scan against the stated requirement, then the 1:8 demux into the kit's flip-flops, at wirefactor 1 and 2 | `demux_errors`, `demux_register_errors`, `demux_setup_margin`, `demux_hold_margin`, `demux_latency`, `demux_level1_setup`, `demux_level1_hold` |
-| mismatch | 16 seeds with every device's threshold offset drawn by device name, calibration by `rx_logic` on trim tables refined until every code it visits is measured, offset after trim as the middle of each slicer's hysteresis band from a ramp at a 1 ps step, spread of the tails and the slicer common mode | `slicer_offset_trimmed`, `mismatch_seeds`, `trim_range`, `cal_failures`, `thr_reach_failures` |
+| mismatch | 16 seeds with every device's threshold offset drawn by device name, calibration by `rx_logic` on trim tables refined until every code it visits is measured, offset after trim searched on the transistors at a 1 ps step, spread of the tails and the slicer common mode | `slicer_offset_trimmed`, `mismatch_seeds`, `trim_range`, `cal_failures`, `thr_reach_failures` |
 | model | block runs, parameters, `rx_logic` trained on the model | `training_time`, `class_level_full_scale`, `class_level_margin` |
 | lane | the model bench's steps, then the transistor lane on the logic's codes | PRBS7, eye, latency, energy, `model_eye_agreement`, `demux_capture_margin` |
 | logic | self-checking Verilator bench of `rx_logic` around the model at typical, Icarus reset test | `logic_bench_failures`, `logic_bench_cases`, `logic_reset_unknown` |
