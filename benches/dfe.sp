@@ -82,7 +82,7 @@ Rdatan srcn inn 50
 
 * CODES
 * H slicers take thr +56 and L slicers -56, with trim at 0. Code 56 sits at
-* 62 to 81 mV over the four corners, and the same code is kept at every
+* 74 to 87 mV over the four corners, and the same code is kept at every
 * corner. Codes near the top of the thr DAC are avoided because its steps
 * grow there.
 .param hi={vdd} lo=0
