@@ -157,20 +157,16 @@ value at any corner; `trim_sign` swaps the trim's sign switches, so every
 trim step falls and `slicer_trim_rises` fails at every corner.
 
 `doc/wires2x.rst` is the doubled-wire report of the same run (`make
-wires2x`). With every wire capacitance doubled the first demux level samples
-0.63 ps inside its stated hold at ss_0p665v_m40c (a stretch row), because the
-demux clocks keep a fixed delay to the source while the clock wire's
-insertion grows. `doc/crossed_corners.rst` holds the crossed-corner runs of
-commit e99abab, whose circuits are those of the run above (`make crossed`, 98
-runs, every one with a result). At every crossing the model bench trains to
+wires2x`). `doc/crossed_corners.rst` holds the crossed-corner runs of commit
+496a8fa, whose circuits are those of the run above (`make crossed`, 98 runs,
+96 with a result). At every crossing with a result the model bench trains to
 boost 7 with a model eye of 131 to 263 mV, and the clock, dfe, demux and
-cal_residual benches hold every row. Three things miss there and stand in
-`signoff/pending`: the CTLE's boost 0 peaks 1.7 to 2.6 dB with fast passives
-and boost 7 10.6 to 10.9 dB at ff with slow passives at -40 C; at ff, 125 C
-and slow passives the largest class level reaches 0.90 to 0.95 of the thr
-full scale (row `class_level_margin` asks for 0.8), since the trim pair
-lowered the thr DAC's full scale; and at ff, 0.665 V, 125 C and fast passives
-the slicer bench's largest trim step is 4.35 mV. `doc/plots/channel_loss.png`, `eye_typical.png` and
+cal_residual benches hold every row. Two things miss there and stand in
+`signoff/pending`: the CTLE's boost 0 peaks 1.6 to 2.6 dB with fast passives
+and boost 7 10.5 to 10.9 dB at ff with slow passives at -40 C; and at ss's
+process with fast passives the thr DAC's top codes outrun the slicer's input
+pair, so at -40 C the slicer and model benches end without a result and at
+125 C codes 126 and 127 read the same. `doc/plots/channel_loss.png`, `eye_typical.png` and
 `training_trace.png` are drawn by the scripts beside them (`make plots`) from
 the same run's channel, lane and model benches at tt_0p700v_25c.
 
