@@ -1074,8 +1074,11 @@ Cost of a lane run now
    ==============================  ======================  ======================
 
    The lane bench's own ``cpu_minutes`` was 12.5 at tt_0p700v_25c and 11.1 at
-   ss_0p665v_125c with doubled wires, not the 10 aimed at. What is left is set
-   by the 2 ps step and the devices, two thirds of them in the demux.
+   ss_0p665v_125c with doubled wires, not the 10 aimed at. In the clean-clone
+   run of b6707af, at 32 steps a UI and with ten slicer devices fewer, the
+   eight runs took 9.6 to 11.6 CPU-minutes, 2.2 to 2.5 of them in the block
+   runs and Verilator and 7.3 to 9.1 in the transient. What is left is set by
+   the step and the devices, two thirds of them in the demux.
 
 Level-1 capture with doubled wires
    In the clean-clone run of 5e87662 the first demux level sampled the
@@ -1086,7 +1089,10 @@ Level-1 capture with doubled wires
    with doubled wires while the demux clocks keep their fixed delay to the
    source. No bit was lost (errors_wires2x 0 at every corner). The fix is the
    one the plan names: ck4 retimed or divided from the far-end clock inside
-   the IP.
+   the IP. In the clean-clone run of b6707af the margin with doubled wires
+   is 9.7 to 35.1 ps at every corner (15.6 ps at ss_0p665v_m40c). That run
+   changed the lane's step to 32 a UI, the slicer's DACs and the SR latch
+   together, and which of them moved the capture was not measured.
 
 Threshold search at the crossed corners
    At ff_0p735v_m40c's process, 0.735 V, 125 C and slow passives, source
