@@ -423,7 +423,7 @@ The block figures in this section are of the circuits of commit 30e1927 and
 are kept for reference only. Later commits changed the slicer's DACs and
 trim, the bias block, the CTLE and gain-stage tails, the gain stage's limit
 and the DFE loop's latches. The README's results table holds every row at
-every corner from the clean-clone run of commit 5e87662, and the lane
+every corner from the clean-clone run of commit fa911aa, and the lane
 figures below are from that run.
 
 These come from the benches named, at the corner named. Rows marked CI are
@@ -541,12 +541,14 @@ The thresholds at negative codes mirror those at positive codes to the
 search's resolution; the slicer's residual offset at code 0 is 0.08 to
 0.37 mV. The thr DAC's step is not uniform: code 64 reaches 0.39 to 0.43 of
 code 127's threshold, and code 124 reaches as far as code 127 within 1 mV at
-three corners (row ``thr_top_codes`` in ``signoff/pending``).
+three corners. The present thr DAC reaches 275 to 382 mV at code 127 over
+the four corners (slicer bench in the clean-clone run of fa911aa), and its
+steps grow towards the top.
 
 Lane figures
 ------------
 
-These come from the clean-clone ``bash .ci/run`` of commit 5e87662
+These come from the clean-clone ``bash .ci/run`` of commit fa911aa
 (``signoff run signoff/agrrx.toml``, 2026-12-21): at each corner the lane
 bench ``agrrx/lane.py`` repeats the model bench's block runs and training,
 then runs the transistor lane on the codes that ``rx_logic`` trained, sends
@@ -566,60 +568,60 @@ every wire capacitance doubled.
      - Training, codes: boost; thr H / L
    * - tt_0p700v_25c
      - 0 / 256
-     - 191.6 / 193.0 mV, 0.816 UI
-     - 181.3 mV (5.4%)
-     - 1.305 ns
-     - 0.123 pJ
-     - 576 word clocks; 7; +1 / -1 even, +1 / -1 odd
+     - 191.6 / 194.9 mV, 0.816 UI
+     - 180.4 mV (5.8%)
+     - 1.304 ns
+     - 0.124 pJ
+     - 1292 word clocks; 7; +1 / -1 even, +1 / -1 odd
    * - ss_0p665v_125c
      - 0 / 256
-     - 203.9 / 199.1 mV, 0.816 UI
-     - 193.7 mV (5.0%)
+     - 207.0 / 200.8 mV, 0.800 UI
+     - 195.1 mV (5.7%)
      - 1.300 ns
-     - 0.117 pJ
-     - 493 word clocks; 7; +2 / -2 even, +2 / -2 odd
+     - 0.118 pJ
+     - 1141 word clocks; 7; +2 / -2 even, +3 / -3 odd
    * - ss_0p665v_m40c
      - 0 / 256
-     - 165.3 / 163.7 mV, 0.864 UI
-     - 154.7 mV (6.4%)
-     - 1.299 ns
+     - 162.5 / 163.1 mV, 0.864 UI
+     - 156.7 mV (3.6%)
+     - 1.298 ns
      - 0.084 pJ
-     - 906 word clocks; 7; -1 / +1 even, -1 / +1 odd
+     - 1551 word clocks; 7; +0 / +0 even, +0 / +0 odd
    * - ff_0p735v_m40c
      - 0 / 256
-     - 158.6 / 160.0 mV, 0.784 UI
-     - 144.3 mV (9.0%)
-     - 1.309 ns
+     - 160.8 / 161.2 mV, 0.784 UI
+     - 143.9 mV (10.5%)
+     - 1.308 ns
      - 0.136 pJ
-     - 921 word clocks; 7; +1 / -1 even, +1 / -1 odd
+     - 1591 word clocks; 7; +1 / -1 even, +1 / -1 odd
    * - tt_0p700v_25c wf2
      - 0 / 256
-     - 188.1 / 191.4 mV, 0.816 UI
-     - 180.9 mV (3.8%)
+     - 190.9 / 193.9 mV, 0.816 UI
+     - 180.9 mV (5.3%)
      - 1.290 ns
      - 0.129 pJ
-     - 541 word clocks; 7; +2 / -2 even, +2 / -2 odd
+     - 1217 word clocks; 7; +1 / -1 even, +1 / -1 odd
    * - ss_0p665v_125c wf2
      - 0 / 256
-     - 201.6 / 197.5 mV, 0.800 UI
-     - 192.8 mV (4.4%)
+     - 205.9 / 199.3 mV, 0.816 UI
+     - 195.3 mV (5.1%)
      - 1.282 ns
      - 0.122 pJ
-     - 546 word clocks; 7; +2 / -2 even, +2 / -2 odd
+     - 1097 word clocks; 7; +2 / -2 even, +2 / -2 odd
    * - ss_0p665v_m40c wf2
      - 0 / 256
-     - 163.6 / 163.2 mV, 0.864 UI
-     - 156.9 mV (4.1%)
+     - 163.3 / 163.5 mV, 0.864 UI
+     - 157.0 mV (3.8%)
      - 1.280 ns
      - 0.088 pJ
-     - 786 word clocks; 7; +0 / +0 even, -1 / +1 odd
+     - 1472 word clocks; 7; +0 / +0 even, +0 / +0 odd
    * - ff_0p735v_m40c wf2
      - 0 / 256
-     - 157.7 / 159.5 mV, 0.784 UI
-     - 143.8 mV (8.8%)
+     - 159.1 / 160.0 mV, 0.784 UI
+     - 143.5 mV (9.8%)
      - 1.297 ns
      - 0.142 pJ
-     - 946 word clocks; 7; +1 / -1 even, +1 / -1 odd
+     - 1524 word clocks; 7; +1 / -1 even, +1 / -1 odd
 
 Every trim trained to 0 on the model, whose slicers carry only the residual
 offset of the threshold search (mismatch is the mismatch bench's). The inner

@@ -685,7 +685,8 @@ Cost of the mismatch bench
    PULSE clocks, two discarded cycles and a final search at 0.5 ps. With one
    front end a deck, B-source clocks at 64 steps a period, one discarded
    cycle and the final search at 1 ps it cost 12.9 to 14.6 CPU-minutes a
-   corner in the clean-clone run of b6707af, against its budget of 12. At
+   corner in the clean-clone run of b6707af and 12.7 to 16.0 in that of
+   fa911aa, against its budget of 12. At
    tt_0p700v_25c the decks held about 64,000 front-end time points: trim 0
    8,000, the ends 13,500, the codes about the crossings and the later
    rounds 24,000, the final searches at 1 ps 14,000 and the reach tests

@@ -215,9 +215,10 @@ covers it. "In place" means the run exists and is part of ``make test``;
        1 ps, where ramps through the threshold agree within 0.25 mV with
        ramps at 0.5 ps (design notes).
      - In place: the mismatch bench at every corner (rows
-       ``slicer_offset_trimmed``, ``cal_failures``). Unmet: its cost (23.7 to
-       28.1 CPU-minutes a corner against 12 in the clean-clone run of 1d9ca99)
-       stands in ``signoff/pending``.
+       ``slicer_offset_trimmed``, ``cal_failures``); offset after trim 2.6 to
+       4.7 mV in the clean-clone run of fa911aa. Unmet: its cost (12.7 to
+       16.0 CPU-minutes a corner against 12 in that run) stands in
+       ``signoff/pending``.
    * - L13
      - The current trim leaned on the StrongARM's integration: the largest
        steps sat at the sign change and the reach spread 1.23 times over the
@@ -255,7 +256,7 @@ covers it. "In place" means the run exists and is part of ``make test``;
      - Breakpoint-free sources, a shorter record and clock run, the level-1
        scan in the demux bench; every bench prints its CPU time and
        ``make cputime`` tables it.
-     - In place: the README's clean-clone time and CPU table. The clean-clone run of 1d9ca99 took 34.7
-       minutes. Unmet: the lane (8.7 to 11.0 CPU-minutes), clock and mismatch
-       budgets and the 240 CPU-minute sum (260.8) stand in
-       ``signoff/pending``.
+     - In place: the README's clean-clone time and CPU table. The clean-clone
+       run of fa911aa took 29.9 minutes and 219.9 CPU-minutes. Unmet: the
+       lane (10.0 to 11.1 CPU-minutes a run) and mismatch (12.7 to 16.0 a
+       corner) budgets stand in ``signoff/pending``.

@@ -45,7 +45,7 @@ demux level.
 
 Every figure in the table below comes from one run: `bash .ci/run` (unit
 tests, RTL lint, then `signoff run signoff/agrrx.toml` whole) on a clean
-clone of commit 5e87662 with an empty HOME, 2026-12-21, which ended SIGNOFF
+clone of commit fa911aa with an empty HOME, 2026-12-21, which ended SIGNOFF
 OPEN with all three faults caught. The table is the output of `make results`
 on that run's `spec/values.csv`; where a row gives several values at a
 corner, the one nearest its limit is shown. Figures are schematic
@@ -64,15 +64,15 @@ and ngspice adds no device noise in transient.
 | prbs7_errors_typical | at most 0 bits | 0 |  |  |  |
 | prbs7_errors | at most 0 bits | 0 | 0 | 0 | 0 |
 | prbs7_bits | at least 254 bits | 256 | 256 | 256 | 256 |
-| inner_eye_height | at least 50 mV |  | 203.9 | 165.3 |  |
-| inner_eye_width | at least 0.35 UI |  | 0.816 | 0.864 |  |
-| slicer_offset_trimmed | at most 10 mV | 2.911 | 3.38 | 2.292 | 3.424 |
+| inner_eye_height | at least 50 mV |  | 207 | 162.5 |  |
+| inner_eye_width | at least 0.35 UI |  | 0.8 | 0.864 |  |
+| slicer_offset_trimmed | at most 10 mV | 2.55 | 2.815 | 3.999 | 4.704 |
 | mismatch_seeds | at least 16 seeds | 16 | 16 | 16 | 16 |
-| slicer_clock_duty | at least 48, at most 52 % | 49.83 | 49.54 | 50.11 | 49.98 |
-| latency | at most 2 ns |  | 1.3 | 1.299 |  |
-| energy_per_bit | at most 0.6 pJ | 0.1233 |  |  |  |
-| model_eye_agreement | at most 20 % | 5.376 | 5.016 | 6.374 | 9.005 |
-| training_time | at most 10000 word clocks | 576 | 493 | 906 | 921 |
+| slicer_clock_duty | at least 48, at most 52 % | 49.67 | 49.36 | 49.93 | 49.84 |
+| latency | at most 2 ns |  | 1.3 | 1.298 |  |
+| energy_per_bit | at most 0.6 pJ | 0.1237 |  |  |  |
+| model_eye_agreement | at most 20 % | 5.84 | 5.737 | 3.554 | 10.53 |
+| training_time | at most 10000 word clocks | 1292 | 1141 | 1551 | 1591 |
 | logic_bench_failures | at most 0 failures | 0 |  |  |  |
 | logic_bench_cases | at least 4 cases | 14 |  |  |  |
 | logic_reset_unknown | at most 0 outputs | 0 |  |  |  |
@@ -83,14 +83,14 @@ and ngspice adds no device noise in transient.
 | flow_setup_fast | at least 0 ns | missing |  |  |  |
 | flow_hold_fast | at least 0 ns | missing |  |  |  |
 | flow_route_violations | at most 0 violations | missing |  |  |  |
-| latency_stretch | at most 1.5 ns (stretch) |  | 1.3 | 1.299 |  |
-| clock_insertion | none (stretch) | 47.36 | 61.95 | 57.5 | 36.31 |
-| clock_power | none (stretch) | 238.1 | 211.2 | 192.6 | 278.2 |
+| latency_stretch | at most 1.5 ns (stretch) |  | 1.3 | 1.298 |  |
+| clock_insertion | none (stretch) | 47.79 | 62.49 | 57.95 | 36.68 |
+| clock_power | none (stretch) | 242 | 214.4 | 195.6 | 283.2 |
 | frontend_peaking_boost0 | at least 3, at most 10 dB | 4.264 | 3.785 | 5.393 | 3.498 |
 | frontend_peaking_boost7 | at least 3, at most 10 dB | 9.028 | 7.475 | 9.607 | 8.654 |
 | frontend_limit | at least 25 mV | 110.5 | 139 | 82.99 | 89.83 |
 | frontend_dc_gain | none (stretch) | 1.658 | 2.648 | 1.989 | 0.78 |
-| cal_residual | at most 5 mV | 2.029e-06 | 0.002111 | 1.502e-07 | 1.308e-07 |
+| cal_residual | at most 5 mV | 2.027e-06 | 0.002111 | 1.966e-07 | 1.211e-07 |
 | cal_residual_live | at least 25 mV | 105.5 | 124.7 | 82.39 | 86.11 |
 | demux_errors | at most 0 bits | 0 | 0 | 0 | 0 |
 | demux_register_errors | at most 0 bits | 0 | 0 | 0 | 0 |
@@ -99,61 +99,63 @@ and ngspice adds no device noise in transient.
 | demux_latency | none (stretch) | 1136 | 1143 | 1140 | 1132 |
 | demux_level1_setup | at least 0 ps | 17.49 | 12.49 | 12.49 | 17.49 |
 | demux_level1_hold | at least 0 ps | 2.511 | 7.509 | 2.509 | 2.514 |
-| demux_capture_margin | at least 0 ps | 30.17 | 39.1 | 37.15 | 17.4 |
+| demux_capture_margin | at least 0 ps | 30.59 | 38.42 | 42.53 | 17.87 |
 | dfe_errors | at most 0 bits | 0 | 0 | 0 | 0 |
-| dfe_loop_margin | at least 0 ps | 32 | 22.42 | 26.5 | 38.59 |
+| dfe_loop_margin | at least 0 ps | 31.66 | 22.04 | 26.31 | 38.48 |
 | dfe_hold_even | at least 100 ps | 116.5 | 113.5 | 114.8 | 118.3 |
-| dfe_hold_odd | at least 100 ps | 116.5 | 113.5 | 114.9 | 118.4 |
-| class_level_full_scale | at most 0.9 of full scale | 0.5913 | 0.6528 | 0.5384 | 0.454 |
-| class_level_margin | at most 0.8 of full scale | 0.5913 | 0.6528 | 0.5384 | 0.454 |
-| slicer_trim_step | at most 4 mV | 3.478 | 3.704 | 2.643 | 3.376 |
-| slicer_trim_rises | at least 0.1 mV | 1.681 | 1.623 | 2.325 | 2.699 |
-| slicer_thr_rises | at least 0.1 mV | 0.0008 (missed) | 1.623 | 0.0017 (missed) | 0.0273 (missed) |
-| trim_range | at least 4.5 sigma | 4.396 (missed) | 5.284 | 3.604 (missed) | 3.951 (missed) |
+| dfe_hold_odd | at least 100 ps | 116.5 | 113.4 | 114.9 | 118.4 |
+| class_level_full_scale | at most 0.9 of full scale | 0.3495 | 0.4167 | 0.229 | 0.208 |
+| class_level_margin | at most 0.8 of full scale | 0.3495 | 0.4167 | 0.229 | 0.208 |
+| slicer_trim_step | at most 4 mV | 2.855 | 2.645 | 2.314 | 3.259 |
+| slicer_trim_rises | at least 0.1 mV | 2.526 | 2.491 | 2.044 | 2.545 |
+| slicer_thr_rises | at least 0.1 mV | 2.268 | 2.678 | 2 | 1.749 |
+| trim_range | at least 4.5 sigma | 4.694 | 5.324 | 3.488 (missed) | 3.964 (missed) |
 | cal_failures | at most 0 seeds | 0 | 0 | 0 | 0 |
 | thr_reach_failures | at most 0 slicers | 0 | 0 | 0 | 0 |
-| eye_height_wires1x | at least 50 mV (stretch) | 191.6 |  |  | 158.6 |
+| eye_height_wires1x | at least 50 mV (stretch) | 191.6 |  |  | 160.8 |
 | eye_width_wires1x | at least 0.35 UI (stretch) | 0.816 |  |  | 0.784 |
-| latency_wires1x | at most 2 ns (stretch) | 1.305 |  |  | 1.309 |
-| eye_width_wires2x (wirefactor 2) | at least 0.3 UI (stretch) | 0.816 | 0.8 | 0.864 | 0.784 |
-| eye_height_wires2x (wirefactor 2) | at least 50 mV (stretch) | 188.1 | 201.6 | 163.6 | 157.7 |
+| latency_wires1x | at most 2 ns (stretch) | 1.304 |  |  | 1.308 |
+| eye_width_wires2x (wirefactor 2) | at least 0.3 UI (stretch) | 0.816 | 0.816 | 0.864 | 0.784 |
+| eye_height_wires2x (wirefactor 2) | at least 50 mV (stretch) | 190.9 | 205.9 | 163.3 | 159.1 |
 | errors_wires2x (wirefactor 2) | at most 0 bits (stretch) | 0 | 0 | 0 | 0 |
 | latency_wires2x (wirefactor 2) | at most 2 ns (stretch) | 1.29 | 1.282 | 1.28 | 1.297 |
 | energy_wires2x (wirefactor 2) | at most 0.6 pJ (stretch) | 0.1288 |  |  |  |
-| duty_wires2x (wirefactor 2) | at least 48, at most 52 % (stretch) | 49.91 | 49.58 | 50.19 | 50.02 |
+| duty_wires2x (wirefactor 2) | at least 48, at most 52 % (stretch) | 49.76 | 49.41 | 50.01 | 49.86 |
 | demux_level1_setup_wires2x (wirefactor 2) | at least 0 ps (stretch) | 12.49 | 2.491 | 7.492 | 17.49 |
 | demux_level1_hold_wires2x (wirefactor 2) | at least 0 ps (stretch) | 7.511 | 7.51 | 7.509 | 7.514 |
-| demux_capture_margin_wires2x (wirefactor 2) | at least 0 ps (stretch) | 35.75 | 2.417 | -0.6285 (missed) | 32.97 |
-| model_agreement_wires2x (wirefactor 2) | at most 20 % (stretch) | 3.795 | 4.392 | 4.089 | 8.803 |
-| dfe_loop_margin_wires2x (wirefactor 2) | at least 0 ps (stretch) | 27.1 | 15.22 | 20.55 | 35.23 |
+| demux_capture_margin_wires2x (wirefactor 2) | at least 0 ps (stretch) | 35.14 | 9.657 | 15.59 | 33.34 |
+| model_agreement_wires2x (wirefactor 2) | at most 20 % (stretch) | 5.261 | 5.149 | 3.839 | 9.772 |
+| dfe_loop_margin_wires2x (wirefactor 2) | at least 0 ps (stretch) | 26.83 | 14.87 | 20.54 | 35.08 |
 | dfe_hold_even_wires2x (wirefactor 2) | at least 100 ps (stretch) | 114.5 | 110.7 | 112.4 | 116.9 |
-| dfe_hold_odd_wires2x (wirefactor 2) | at least 100 ps (stretch) | 114.5 | 110 | 112.2 | 117 |
-| training_time_wires2x (wirefactor 2) | at most 10000 word clocks (stretch) | 541 | 546 | 786 | 946 |
+| dfe_hold_odd_wires2x (wirefactor 2) | at least 100 ps (stretch) | 114.5 | 110.1 | 112.2 | 117 |
+| training_time_wires2x (wirefactor 2) | at most 10000 word clocks (stretch) | 1217 | 1097 | 1472 | 1524 |
 
 Rows marked missed stand in `signoff/pending` with their reasons:
-`trim_range` (the trim reaches 3.6 to 4.4 sigma of the offset before trim at
-three corners against 4.5), `slicer_thr_rises` (thr codes 126 and 127 read
-the same threshold at three corners), and the stretch row
-`demux_capture_margin_wires2x` at ss_0p665v_m40c. The flow rows are not built
-yet. The offset after trim is 2.3 to 3.4 mV on the worst of 64 slicers at
-every corner, with no calibration failure and every H slicer able to reach
-its seed's class levels.
+`trim_range` (the trim reaches 3.5 and 4.0 sigma of the offset before trim
+at ss_0p665v_m40c and ff_0p735v_m40c against 4.5). The flow rows are not
+built yet. The offset after trim is 2.6 to 4.7 mV on the worst of 64 slicers
+at every corner, with no calibration failure and every H slicer able to
+reach its seed's class levels.
 
 The slicer's trim is a second input pair on the StrongARM's integrating
 nodes, driven by two R-2R ladders, so every trim step is set by resistor
-ratios and the ratio of the two pairs' gm (1.6 to 3.7 mV over the four
-corners, sign change included). The bias block and the front end's tails are
-sized for threshold mismatch: the front end's offset with cal high is 5.4 to
-6.2 mV sigma, and the CTLE and gain tails spread 3 to 9% between seeds. The
-model picks boost 7 at every corner and the trained thresholds stay within a
-few codes of zero, so on this channel the CTLE does the equalising and the
-DFE changes the eye by a few percent.
+ratios and the ratio of the two pairs' gm (2.0 to 3.3 mV over the four
+corners, sign change included). The thr DAC's units are degenerated by
+resistors and take their gates from a line with 2 pF behind the sign
+decode, which reaches 275 to 382 mV at code 127. The SR latch behind each
+slicer has no kickback-balance capacitors, so a slicer's threshold does not
+depend on its last decision (band under 0.5 mV). The bias block and the
+front end's tails are sized for threshold mismatch: the front end's offset
+with cal high is 5.4 to 6.2 mV sigma, and the CTLE and gain tails spread 3
+to 9% between seeds. The model picks boost 7 at every corner and the trained
+thresholds stay within a few codes of zero, so on this channel the CTLE does
+the equalising and the DFE changes the eye by a few percent.
 
 Faults (each a patch applied to a copy, `tests/faults/`), all caught in the
 same run: `trim_direction` reverses the calibration's trim move and fails
-`logic_bench_failures`; `gain_load` raises the gain stage's loads so that
-training stops with "threshold out of range" and `training_time` gives no
-value at any corner; `trim_sign` swaps the trim's sign switches, so every
+`logic_bench_failures`; `gain_load` raises the gain stage's loads, so that
+the largest class level passes 0.8 of the thr DAC's full scale and
+`class_level_margin` fails at three corners; `trim_sign` swaps the trim's sign switches, so every
 trim step falls and `slicer_trim_rises` fails at every corner.
 
 `doc/wires2x.rst` is the doubled-wire report of the same run (`make
@@ -223,39 +225,37 @@ signoff`. `python3 model/budget.py tests/cases/model_tt.txt` prints the numpy
 budget. `bash .ci/run` is what CI runs: it installs what is missing and calls
 `make test`.
 
-The clean-clone `bash .ci/run` of commit 1d9ca99 with an empty HOME took
-34.7 minutes (2,081 s) on 8 otherwise idle cores, against a limit of 45 and
-an aim of 30: 31.4 minutes of `[[spec]]` runs and 2.8 minutes of fault runs,
-the rest unit tests and lint. It gave exactly the figures of the run of
-5e87662 above (same circuits and benches; 36.2 minutes). Its benches and
-faults cost 260.8 CPU-minutes against a budget of 240 (`make cputime` on that
-run):
+The clean-clone `bash .ci/run` of commit fa911aa with an empty HOME took
+29.9 minutes (1,795 s) on 8 otherwise idle cores, against a limit of 45 and
+an aim of 30. Its benches and faults cost 219.9 CPU-minutes against a budget
+of 240 (`make cputime` on that run):
 
 | Bench or fault | Runs | CPU-minutes | Budget a run |
 |---|---|---|---|
-| lane | 8 | 80.3 (8.7 to 11.0 a run) | about 10 |
-| mismatch | 4 | 105.7 (23.7 to 28.1 a run) | 12 |
-| clock | 8 | 16.8 | 1.5 |
-| demux | 8 | 13.4 | 2.5 |
-| model | 4 | 9.9 | 3 |
-| dfe | 8 | 8.9 | 2 |
-| slicer | 4 | 5.9 | 2.5 |
-| cal_residual | 4 | 4.0 | 2.5 |
-| logic | 1 | 1.9 | 3.5 |
+| lane | 8 | 85.2 (10.0 to 11.1 a run) | about 10 |
+| mismatch | 4 | 55.3 (12.7 to 16.0 a run) | 12 |
+| demux | 8 | 17.0 | 2.5 |
+| dfe | 8 | 11.2 | 2 |
+| clock | 8 | 10.9 | 1.5 |
+| model | 4 | 9.0 | 3 |
+| slicer | 4 | 7.4 | 2.5 |
+| cal_residual | 4 | 5.2 | 2.5 |
+| logic | 1 | 2.0 | 3.5 |
 | frontend | 4 | 0.5 | 2.5 |
 | channel | 1 | 0.1 | 1 |
-| fault gain_load (model bench) | 4 | 6.9 | |
-| fault trim_sign (slicer bench) | 4 | 5.1 | |
-| fault trim_direction (logic bench) | 1 | 1.4 | |
-| all | 63 | 260.8 | 240 |
+| fault gain_load (model bench) | 4 | 7.7 | |
+| fault trim_sign (slicer bench) | 4 | 6.7 | |
+| fault trim_direction (logic bench) | 1 | 1.9 | |
+| all | 63 | 219.9 | 240 |
 
-The mismatch bench is far over its budget (its cost is in the design notes),
-and the lane (11.0 CPU-minutes at its dearest corner) and the clock bench
-(2.1 CPU-minutes a run against 1.5) are over theirs. All three and the total
-stand in `signoff/pending`. Earlier clean-clone runs took 55 minutes (commit bc7d1f0,
-before the lane and its block runs were cut) and 39 minutes (commit 30e1927,
-before the mismatch, slicer, frontend, cal_residual and demux benches were in
-sign-off).
+The mismatch bench (12.7 to 16.0 CPU-minutes a corner against 12) and the
+lane (10.0 to 11.1 against about 10) are over their budgets and stand in
+`signoff/pending`; their costs are in the design notes. Earlier clean-clone
+runs took 55 minutes (commit bc7d1f0, before the lane and its block runs
+were cut), 34.7 minutes (commit 1d9ca99, 260.8 CPU-minutes, before the
+mismatch bench ran one front end a deck) and 39 minutes (commit 30e1927,
+before the mismatch, slicer, frontend, cal_residual and demux benches were
+in sign-off).
 
 The project needs these tools on the machine:
 
@@ -300,8 +300,9 @@ the first demux level samples the retimed streams. Lane runs start from a
 200 ps supply ramp with `uic`, since the latches and cross-coupled stages have
 no reliable operating point, and the transmitter starts so that the first
 bits reach the pads as the bias and the clock wire's self-bias settle. The
-decks use KLU and a 2 ps maximum step, and the lane's clocks and transmitter
-are B sources through 50 ohm, which set no breakpoints. Every bench prints its
+decks use KLU and a maximum step of 1.95 ps, 32 to a UI, and the lane's
+clocks and transmitter are B sources through 50 ohm, which set no
+breakpoints, so every clock edge meets the same phase of the time grid. Every bench prints its
 own CPU time: command benches as `cpu_minutes`, decks as ngspice's analysis
 time, and `make cputime` tables them for the last `make signoff`.
 
