@@ -44,7 +44,8 @@ def lane_deck(corner, bits, trims, thresholds, boost, clock_delay):
     # the pads as the bias and the clock wire's self-bias settle
     start = SETTLE - FLIGHT_LEAD
     # The last word holds bits 256 to 263 and is read half a word clock after
-    # it is valid, 3.32 to 3.34 ns after the last bit is sent at every corner.
+    # it is valid, 3.32 to 3.34 ns after the last bit is sent (the eight lane
+    # runs of 1d9ca99).
     tstop = start + bits.size * UI + TAIL
     lines = deck_head(corner, "agrrx lane, PRBS7 through the channel", channel=True)
     # Sources without breakpoints. Each corner of a PULSE or PWL source cut

@@ -60,21 +60,20 @@ REACH_GUESS = 62e-3
 CODE_SEARCH = (8e-3, 4)   # other codes about their interpolated threshold
 WIDE_STEP = 160e-3        # a search that ran out of its range is repeated this wide
 WIDE_DECISIONS = 10
-# The top thr codes' thresholds still move outwards in the first cycles
-# after the operating point, so a held input is judged on its second
-# decision.
+# A held input is judged on its second decision. Judged on the first, two H
+# slicers missed the long-run levels at tt_0p700v_25c while the thr gate
+# lines had 50 fF and the top codes still crept outwards after the
+# operating point.
 REACH_DECISIONS = 2
 THR_FULL = 127
 TRIM_FULL = 31
 
 # OFFSET AFTER TRIM
 # Near its threshold a slicer's decisions at the calibration's step are not
-# monotone in the input: ramps of 0.25 mV a cycle at 1.95 ps crossed back
-# and forth over up to 1 mV, where ramps at 1 ps and 0.5 ps crossed once
-# and agreed within one ramp step at 32 chosen codes (seeds 1000 to 1007,
-# tt_0p700v_25c). A bracket may cross by up to CROSSING_LIMIT before the
-# search counts as garbled, and the offset after trim is searched at 1 ps.
-CROSSING_LIMIT = 3e-3
+# always monotone in the input: ramps of 0.25 mV a cycle at 1.95 ps crossed
+# back and forth over up to 1 mV, where ramps at 1 ps and 0.5 ps crossed
+# once and agreed within one ramp step at 32 chosen codes (seeds 1000 to
+# 1007, tt_0p700v_25c). The offset after trim is therefore searched at 1 ps.
 FINAL_SEARCH = (3e-3, 5)  # chosen code about its calibration threshold
 FINAL_TIME_STEP = 1e-12
 
@@ -379,8 +378,7 @@ def bracket(inputs, ones):
     """Threshold between the highest input decided 0 and the lowest decided 1.
 
     Returns (threshold, half width). A search whose decisions all agree
-    raises OutOfRange. Bounds that cross by less than CROSSING_LIMIT give
-    their middle; beyond that the search raises ValueError.
+    raises OutOfRange; one whose bounds cross raises ValueError.
     """
     inputs = np.asarray(inputs, float)
     ones = np.asarray(ones, bool)
@@ -391,9 +389,9 @@ def bracket(inputs, ones):
         raise OutOfRange(f"every input lay {side} the threshold")
     low = inputs[~ones].max()
     high = inputs[ones].min()
-    if low - high >= CROSSING_LIMIT:
+    if low >= high:
         raise ValueError(f"decision 0 at {1e3 * low:.3f} mV lies above decision 1 at {1e3 * high:.3f} mV")
-    return (low + high) / 2, abs(high - low) / 2
+    return (low + high) / 2, (high - low) / 2
 
 
 def run_decks(corner, cells, groups, name, step):

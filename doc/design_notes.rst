@@ -644,9 +644,10 @@ Time step of the offset after trim
    ===================  ====================================
 
    The calibration's searches run at 1.95 ps, a whole number of steps a
-   period, and their brackets may cross by up to 3 mV. The offset after
-   trim is a halving search at 1 ps, 3 mV first step and five decisions,
-   about the calibration's threshold at the chosen code.
+   period, and a search whose decisions cross still fails the bench (none
+   of 886 searches crossed at tt_0p700v_25c and ss_0p665v_m40c). The offset
+   after trim is a halving search at 1 ps, 3 mV first step and five
+   decisions, about the calibration's threshold at the chosen code.
 
 One front end a deck
    Eight front ends in one deck cost 16 ms a front end and time point, one

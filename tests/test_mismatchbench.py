@@ -150,14 +150,6 @@ def test_bracket_fails_out_of_range_crossed_or_empty():
         bench.bracket([], [])
 
 
-def test_a_bracket_crossed_by_less_than_the_limit_gives_its_middle():
-    threshold, half = bench.bracket([0.0, 0.001, 0.0015], [1, 1, 0])
-    assert threshold == pytest.approx(0.00075)
-    assert half == pytest.approx(0.00075)
-    with pytest.raises(ValueError):
-        bench.bracket([0.0, 0.001, 0.0035], [1, 1, 0])
-
-
 # TABLES AND CALIBRATION
 
 def test_table_interpolates_each_side_of_zero():
