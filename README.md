@@ -248,6 +248,11 @@ of 240 (`make cputime` on that run):
 | fault trim_direction (logic bench) | 1 | 1.9 | |
 | all | 63 | 219.9 | 240 |
 
+A second clean-clone run, of commit 880f469 (the mismatch bench's bracket
+check as before, comments), took 27.1 minutes (1,623 s) and 200.2
+CPU-minutes with the same figures in every row: the mismatch bench 13.8 to
+17.1 CPU-minutes a corner and the lane 7.9 to 11.4 a run, so one bench's
+CPU time moves by up to about a quarter between runs on the same machine.
 The mismatch bench (12.7 to 16.0 CPU-minutes a corner against 12) and the
 lane (10.0 to 11.1 against about 10) are over their budgets and stand in
 `signoff/pending`; their costs are in the design notes. Earlier clean-clone
