@@ -28,22 +28,36 @@ CLOCK_SETTLE = 3e-9       # at ss_0p665v_125c with doubled wires 2 ns left 0.8 p
 CLOCK_PERIODS = 4
 CLOCK_DRIFT = 0.5e-12     # largest spread of the insertion over the measured periods
 
+CAL_LEAK_BOOST = 7        # the largest high-frequency gain behind the cal gates
+CAL_LEAK_BAND = 8e9       # Nyquist, where the channel already loses 14 dB
+CAL_LEAK_POINTS = 161     # 0 to 8 GHz at AC_STEP
+
+# The gain stage's output runs past the four slicers' input pairs, placed in
+# a row at about 5.5 um a slicer: 22 um of route per side at the platform's
+# 0.173 fF/um for signal wires. circuits/dfe.sp holds the same value.
+SLICER_WIRE = "3.8f"
+
+
+def slicer_wire(positive, negative):
+    """The route from the gain stage to the four slicers' inputs, as circuits/dfe.sp places it."""
+    return [f"Cwire{positive} {positive} 0 {{{SLICER_WIRE}*wirefactor}}",
+            f"Cwire{negative} {negative} 0 {{{SLICER_WIRE}*wirefactor}}"]
+
 
 # FRONT END: AC PER BOOST AND DC TRANSFER, FROM THE TRANSMITTER THROUGH THE CHANNEL
 
-def front_end_deck(corner, trims=None, thresholds=None):
-    """Transmitter, channel, termination, CTLE and gain loaded by four slicers.
+def front_end(corner, title, code=0, cal="0"):
+    """Transmitter, channel, termination, CTLE and gain loaded by four slicers and their route.
 
     The slicers sit in evaluation with thresholds of +-16 codes, so every latch
     is decided and the operating point exists. The transmitter's n leg follows
     its p leg about the common mode, so one DC sweep moves the differential
     input and one AC source drives it.
     """
-    lines = deck_head(corner, "front end transfer, transmitter to slicer input", levels=False,
-                      channel=True)
+    lines = deck_head(corner, title, levels=False, channel=True)
     lines[-1] = "Vdd vdd 0 {vdd}"
     lines += [
-        ".param code=0",
+        f".param code={code}",
         "Vb2 boost2 0 {vdd*floor(code/4)}",
         "Vb1 boost1 0 {vdd*(floor(code/2)-2*floor(code/4))}",
         "Vb0 boost0 0 {vdd*(code-2*floor(code/2))}",
@@ -52,7 +66,7 @@ def front_end_deck(corner, trims=None, thresholds=None):
     ]
     lines += transmitter_load()
     lines += [
-        "Xterm padp padn tp tn vcm 0 vdd 0 termination",
+        f"Xterm padp padn tp tn vcm {cal} vdd 0 termination",
         "Xbias nbias vdd 0 bias",
         "Xctle tp tn cp cn boost2 boost1 boost0 nbias vdd 0 ctle",
         "Xgain cp cn sp sn nbias vdd 0 gain",
@@ -60,6 +74,13 @@ def front_end_deck(corner, trims=None, thresholds=None):
     ]
     for index, thr in enumerate((16, -16, 16, -16)):
         lines.append(f"Xload{index} sp sn vdd lo{index}p lo{index}n {slicer_codes(0, thr)} dacref vdd 0 slicer")
+    lines += slicer_wire("sp", "sn")
+    return lines
+
+
+def front_end_deck(corner, trims=None, thresholds=None):
+    """DC transfer and AC per boost of the front end with cal low."""
+    lines = front_end(corner, "front end transfer, transmitter to slicer input")
     low, high = TX_CM - DC_SPAN / 2, TX_CM + DC_SPAN / 2
     lines += [
         ".options rshunt=1e9",
@@ -173,6 +194,74 @@ def limit_from_dc(table):
     return gain, limit, float(np.sqrt(errors[best]) / limit)
 
 
+# CAL LEAK: THE FRONT END WITH CAL HIGH AGAINST CAL LOW
+
+def cal_leak_deck(corner):
+    """AC of the front end at CAL_LEAK_BOOST over the band, first with cal high, then with cal low."""
+    lines = front_end(corner, "front end with cal high and low", code=CAL_LEAK_BOOST, cal="cal")
+    lines += [
+        "Vcal cal 0 {vdd}",
+        ".options rshunt=1e9",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    for state in ("high", "low"):
+        if state == "low":
+            lines.append("alter vcal dc=0")
+        lines += [
+            f"ac lin {CAL_LEAK_POINTS} 0 {AC_STEP * (CAL_LEAK_POINTS - 1):.6g}",
+            "let hre = real(v(sp)-v(sn))",
+            "let him = imag(v(sp)-v(sn))",
+            f"wrdata cal_{state}.txt hre him",
+            "destroy all",
+        ]
+    lines.append(".endc")
+    return lines, ["cal_high.txt", "cal_low.txt"]
+
+
+def cal_leak(high, low, band=CAL_LEAK_BAND):
+    """Largest share of the open signal at the slicer input that passes with cal high, over 0 to band.
+
+    high and low are the AC tables of the same sweep with cal high and low.
+    """
+    for table in (high, low):
+        missing = [name for name in ("hre", "him") if name not in table]
+        if missing:
+            raise ValueError(f"a cal sweep has no {', '.join(missing)}")
+    freq, closed = transfer_from_ac(high)
+    low_freq, opened = transfer_from_ac(low)
+    if low_freq.size != freq.size or np.any(low_freq != freq):
+        raise ValueError("the cal-high and cal-low sweeps are not the same")
+    if freq[-1] < band * (1 - 1e-9):
+        raise ValueError(f"the sweep ends at {freq[-1]:.4g} Hz, short of the {band:.4g} Hz band")
+    inside = freq <= band * (1 + 1e-9)
+    closed, opened = np.abs(closed[inside]), np.abs(opened[inside])
+    if not (np.all(np.isfinite(closed)) and np.all(np.isfinite(opened))):
+        raise ValueError("the cal sweeps hold a value that is not finite")
+    if np.min(opened) <= 0:
+        raise ValueError("the front end passes nothing with cal low")
+    leak = float(np.max(closed / opened))
+    if leak > 1:
+        raise ValueError(f"cal high passes {leak:.3g} of the open signal, so the cal gates do not open")
+    return leak
+
+
+def compression(response, limit):
+    """The main cursor over what the limit y = A tanh(x/A) leaves of it.
+
+    The residual with cal high is far too small to be limited, while the open
+    signal is limited, so a small-signal leak times this is the share of the
+    limited open signal that the model applies.
+    """
+    main = float(np.max(response))
+    if not (np.isfinite(main) and main > 0):
+        raise ValueError("the response has no positive main cursor")
+    if not (np.isfinite(limit) and limit > 0):
+        raise ValueError(f"the limit {limit} is not positive")
+    return main / (limit * np.tanh(main / limit))
+
+
 # SLICER THRESHOLDS: A BINARY SEARCH ON THE TRANSISTOR SLICER
 
 def search_points():
@@ -237,6 +326,7 @@ def search_deck(corner, common_mode, points=None):
             f"Bsn{index} ssn{index} 0 V={common_mode:.4f}-v(track{index})/2",
             f"Rsp{index} ssp{index} inp{index} 50",
             f"Rsn{index} ssn{index} inn{index} 50",
+            *slicer_wire(f"inp{index}", f"inn{index}"),
             f"Xs{index} inp{index} inn{index} clk s{index}p s{index}n {slicer_codes(trim, thr)} dacref vdd 0 slicer",
             f"Xl{index} s{index}n s{index}p q{index} qb{index} vdd 0 sr_latch",
             f".ic v(q{index})=0 v(qb{index})={{vdd}} v(s{index}p)={{vdd}} v(s{index}n)={{vdd}}",

@@ -9,6 +9,7 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
+from agrrx.blocks import slicer_wire
 from agrrx.mismatch import renamed, subcircuit, with_threshold_offsets
 from agrrx.modelbench import NOISE_MV
 from agrrx.spice import (CHANNEL, CLOCK_EDGE, PAD_CAP, ROOT, SLICERS, SOURCE_OHMS, TX_CM, TX_SWING, UI, Corner,
@@ -311,6 +312,7 @@ def group_lines(tag, names, searches):
     carry only DC and is left out.
     """
     lines = front_end_lines(tag, names, "vdd", ("idle", "idle"))
+    lines += slicer_wire(f"sp{tag}", f"sn{tag}")
     lines += clock_source(f"ck{tag}", f"ck{tag}", PERIOD, FIRST_EDGE - CLOCK_EDGE / 2, breakpoints=False)
     lines += clock_source(f"ckb{tag}", f"ckb{tag}", PERIOD, FIRST_EDGE + PERIOD / 2 - CLOCK_EDGE / 2,
                           breakpoints=False)

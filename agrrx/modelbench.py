@@ -11,7 +11,6 @@ from agrrx.spice import ROOT, SLICERS, UI, Corner, SimulationError, run_spice
 
 WORKERS = 2
 NOISE_MV = 1.0            # rms at the slicer input, assumed as in model/budget.py
-CAL_LEAK = 0.0            # with cal high the slicer input keeps under 2e-5 of the pad swing (cal_residual.sp)
 CLOCK_WINDOW = blocks.CLOCK_PERIODS * 2 * UI
 MODEL_SOURCES = ("rtl/*.sv", "model/*.sv", "benches/common/rx_bench_pkg.sv", "benches/common/rx_bench_harness.sv",
                  "benches/model/tb_model.sv")
@@ -37,6 +36,7 @@ class Blocks:
     trim_table: list
     insertion: float
     duty: float
+    cal_leak: float
     offset: float = field(init=False)
 
     def __post_init__(self):
@@ -44,19 +44,18 @@ class Blocks:
 
 
 def block_runs(corner):
-    """Front end AC and DC, the slicer's threshold search and the clock path, at the corner.
+    """Front end AC and DC, the cal leak, the slicer's threshold search and the clock path, at the corner.
 
-    The search runs at the front end's output common mode, so the front end comes first.
+    The search runs at the front end's output common mode, so the front end
+    comes first. The cal leak's AC run needs nothing measured, so it runs
+    beside the front end, and the front end's compression then scales it.
     """
     zero = {name: 0 for name in SLICERS}
-    lines, outputs = blocks.front_end_deck(corner)
-    tables = run_spice(corner, "front_end", lines, outputs)
-    sweep = tables[0]["vin"]
-    if sweep[0] > -0.99 * blocks.DC_SPAN or sweep[-1] < 0.99 * blocks.DC_SPAN:
-        raise SimulationError("the front end's DC sweep ended early")
-    gain, limit, error = blocks.limit_from_dc(tables[0])
-    start, waves = blocks.responses(tables[1:])
-    common_mode = blocks.common_mode(tables[0])
+
+    def leak():
+        lines, outputs = blocks.cal_leak_deck(corner)
+        high, low = run_spice(corner, "cal_leak", lines, outputs)
+        return blocks.cal_leak(high, low)
 
     def search():
         lines, output, tstop = blocks.search_deck(corner, common_mode)
@@ -70,9 +69,19 @@ def block_runs(corner):
         return blocks.clock_figures(table, corner.vdd, 2 * UI, CLOCK_WINDOW)
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        leak_job = pool.submit(leak)
+        lines, outputs = blocks.front_end_deck(corner)
+        tables = run_spice(corner, "front_end", lines, outputs)
+        sweep = tables[0]["vin"]
+        if sweep[0] > -0.99 * blocks.DC_SPAN or sweep[-1] < 0.99 * blocks.DC_SPAN:
+            raise SimulationError("the front end's DC sweep ended early")
+        gain, limit, error = blocks.limit_from_dc(tables[0])
+        start, waves = blocks.responses(tables[1:])
+        common_mode = blocks.common_mode(tables[0])
         jobs = [pool.submit(job) for job in (search, clock)]
         (thr, trim), (insertion, duty) = [job.result() for job in jobs]
-    return Blocks(start, waves, gain, limit, error, common_mode, thr, trim, insertion, duty)
+        cal_leak = leak_job.result() * blocks.compression(waves[blocks.CAL_LEAK_BOOST], limit)
+    return Blocks(start, waves, gain, limit, error, common_mode, thr, trim, insertion, duty, cal_leak)
 
 
 def parameter_text(corner_name, measured):
@@ -80,6 +89,8 @@ def parameter_text(corner_name, measured):
     def table(pairs):
         return f"{len(pairs)} " + " ".join(f"{code} {1e3 * level:.4f}" for code, level in pairs)
 
+    if not 0 <= measured.cal_leak <= 1:
+        raise ValueError(f"a cal leak of {measured.cal_leak} is not a share of the open signal")
     lines = [
         f"# agrrx model parameters at {corner_name}, written by agrrx/modelbench.py from its block runs",
         f"corner {corner_name}",
@@ -98,7 +109,7 @@ def parameter_text(corner_name, measured):
         f"slicer_offset_mv {offset:.4f} {offset:.4f} {offset:.4f} {offset:.4f}",
         f"clock_insertion_ps {1e12 * measured.insertion:.3f}",
         f"clock_duty_pct {measured.duty:.3f}",
-        f"cal_leak {CAL_LEAK}",
+        f"cal_leak {measured.cal_leak:.6g}",
         f"noise_mv {NOISE_MV}",
     ]
     return "\n".join(lines) + "\n"
@@ -192,6 +203,7 @@ def report(measured, figures):
     print(f"thr_full_scale_mv = {1e3 * (measured.thr_table[-1][1] - measured.offset):.2f}")
     print(f"clock_insertion_ps = {1e12 * measured.insertion:.2f}")
     print(f"clock_duty_pct = {measured.duty:.3f}")
+    print(f"cal_leak = {measured.cal_leak:.6g}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

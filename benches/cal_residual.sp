@@ -43,16 +43,16 @@ Xgain cp cn sp sn nbias vdd 0 gain
 
 * SLICER LOADS
 * Four slicers held in evaluation, where the input pairs conduct and load the most,
-* and 4 fF of wiring per side. Two thr codes sit at +16 and two at -16, as h1
-* would, so that every latch is decided.
+* and the lane's 3.8 fF of wiring per side (circuits/dfe.sp). Two thr codes sit at
+* +16 and two at -16, as h1 would, so that every latch is decided.
 Vslicers vdds 0 {vdd}
 Xref dacref vdds 0 slicer_ref
 Xslicer1 sp sn vdds q1p q1n 0 0 0 0 0 0 0 0 0 vdds 0 0 0 0 dacref vdds 0 slicer
 Xslicer2 sp sn vdds q2p q2n 0 0 0 0 0 0 vdds 0 0 vdds 0 0 0 0 dacref vdds 0 slicer
 Xslicer3 sp sn vdds q3p q3n 0 0 0 0 0 0 0 0 0 vdds 0 0 0 0 dacref vdds 0 slicer
 Xslicer4 sp sn vdds q4p q4n 0 0 0 0 0 0 vdds 0 0 vdds 0 0 0 0 dacref vdds 0 slicer
-Cwirep sp 0 {4f*wirefactor}
-Cwiren sn 0 {4f*wirefactor}
+Cwirep sp 0 {3.8f*wirefactor}
+Cwiren sn 0 {3.8f*wirefactor}
 
 * A 1 Gohm shunt on every node lets the operating point converge with four latches at -40 C.
 * It moves vcm by less than 0.1 mV.
@@ -121,6 +121,25 @@ let residual_mv = 1000*max(abs(residual_high), abs(residual_low))
 let pad_mv = 1000*pad_high
 print residual_mv pad_mv
 
+* RESIDUAL PER LEG
+* Each slicer input against its own quiet level, taken before the first bit
+* reaches the pads. A leak that moves both legs alike cancels in the
+* difference above and shows here.
+let tquiet = lead + 1n
+meas tran quiet_p avg v(sp) from=0 to=$&tquiet
+meas tran quiet_n avg v(sn) from=0 to=$&tquiet
+let leg_p = v(sp) - quiet_p
+let leg_n = v(sn) - quiet_n
+meas tran leg_p_high max leg_p from=$&tsettle to=$&tstop
+meas tran leg_p_low min leg_p from=$&tsettle to=$&tstop
+meas tran leg_n_high max leg_n from=$&tsettle to=$&tstop
+meas tran leg_n_low min leg_n from=$&tsettle to=$&tstop
+let residual_leg_p_mv = 1000*max(abs(leg_p_high), abs(leg_p_low))
+let residual_leg_n_mv = 1000*max(abs(leg_n_high), abs(leg_n_low))
+let residual_leg_mv = max(residual_leg_p_mv, residual_leg_n_mv)
+print residual_leg_p_mv residual_leg_n_mv residual_leg_mv
+set closed = "$&residual_mv"
+
 * SAME PATTERN WITH CAL RELEASED
 * A short run shows that the data reaches the slicers once cal is low, so a
 * small residual cannot come from a dead front end.
@@ -133,5 +152,9 @@ let open = v(sp) - v(sn)
 meas tran open_high max open from=$&tsettle to=$&topen
 let open_mv = 1000*open_high
 print open_mv
+
+* The share of the open signal left with cal high, as the model applies it
+let cal_leak = $closed/open_mv
+print cal_leak
 .endc
 .end

@@ -32,16 +32,16 @@ Xgain cp cn sp sn nbias vdd 0 gain
 
 * SLICER LOADS
 * Four slicers held in evaluation, where the input pairs conduct and load the
-* most, and 4 fF of wiring per side. Two thr codes sit at +16 and two at
-* -16, as h1 would, so that every latch is decided.
+* most, and the lane's 3.8 fF of wiring per side (circuits/dfe.sp). Two thr
+* codes sit at +16 and two at -16, as h1 would, so that every latch is decided.
 Vslicers vdds 0 {vdd}
 Xref dacref vdds 0 slicer_ref
 Xslicer1 sp sn vdds q1p q1n 0 0 0 0 0 0 0 0 0 vdds 0 0 0 0 dacref vdds 0 slicer
 Xslicer2 sp sn vdds q2p q2n 0 0 0 0 0 0 vdds 0 0 vdds 0 0 0 0 dacref vdds 0 slicer
 Xslicer3 sp sn vdds q3p q3n 0 0 0 0 0 0 0 0 0 vdds 0 0 0 0 dacref vdds 0 slicer
 Xslicer4 sp sn vdds q4p q4n 0 0 0 0 0 0 vdds 0 0 vdds 0 0 0 0 dacref vdds 0 slicer
-Cwirep sp 0 {4f*wirefactor}
-Cwiren sn 0 {4f*wirefactor}
+Cwirep sp 0 {3.8f*wirefactor}
+Cwiren sn 0 {3.8f*wirefactor}
 
 * A 1 Gohm shunt on every node lets the operating point converge with four
 * latches at -40 C. It moves vcm by less than 0.1 mV.

@@ -10,7 +10,8 @@ agrrx slicer: thr and trim DAC thresholds by a search at each measured code
 * low, by a step that shrinks by 0.55 a cycle: up after a decision 0 and down
 * after a 1, read from the SR latch. The steps sum to 0.6 V, and after 16
 * cycles the input sits within 0.1 mV of the threshold. Inputs are at 0.52 V,
-* the gain stage's output common mode at typical, through 50 ohm per leg.
+* the gain stage's output common mode at typical, through 50 ohm per leg, with
+* the lane's 3.8 fF of wiring per side (circuits/dfe.sp).
 .subckt search clk track dacref vdd t5 t4 t3 t2 t1 t0 h7 h6 h5 h4 h3 h2 h1 h0
 Ctrack track 0 1p
 Btrack 0 track I=1p*0.27*pow(0.55,floor((time-27.5p)/125p-0.25))/62.5p*(time>27.5p)
@@ -19,6 +20,8 @@ Bsp sp 0 V=0.52+v(track)/2
 Bsn sn 0 V=0.52-v(track)/2
 Rsp sp inp 50
 Rsn sn inn 50
+Cwirep inp 0 {3.8f*wirefactor}
+Cwiren inn 0 {3.8f*wirefactor}
 Xslicer inp inn clk outp outn t5 t4 t3 t2 t1 t0 h7 h6 h5 h4 h3 h2 h1 h0 dacref vdd 0 slicer
 Xlatch outn outp q qb vdd 0 sr_latch
 .ends search

@@ -22,6 +22,13 @@ Xsol inp inn clkb sol_p sol_n
 + trim_ol5 trim_ol4 trim_ol3 trim_ol2 trim_ol1 trim_ol0 thr_ol7 thr_ol6 thr_ol5 thr_ol4 thr_ol3 thr_ol2 thr_ol1 thr_ol0
 + dacref vdd vss slicer
 
+* INPUT ROUTE
+* The gain stage's output runs past the four slicers' input pairs, placed in a
+* row at about 5.5 um a slicer, so each side is about 22 um of signal wire at
+* the platform's 0.173 fF/um.
+Cwirep inp vss {3.8f*wirefactor}
+Cwiren inn vss {3.8f*wirefactor}
+
 * SR LATCHES
 Xreh seh_n seh_p eh ehb vdd vss sr_latch
 Xrel sel_n sel_p el elb vdd vss sr_latch

@@ -1,8 +1,11 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from agrrx import blocks
-from agrrx.spice import TX_EDGE, TX_SWING, UI, Corner
+from agrrx import blocks, mismatchbench
+from agrrx.spice import SLICERS, TX_EDGE, TX_SWING, UI, Corner
 
 VDD = 0.7
 
@@ -234,3 +237,100 @@ def test_common_mode_at_zero_input():
     assert blocks.common_mode(table) == pytest.approx(0.52, abs=1e-6)
     with pytest.raises(KeyError):
         blocks.common_mode({"vin": vin, "vout": vin})
+
+
+def cal_tables(leak, points=blocks.CAL_LEAK_POINTS):
+    """AC tables with cal high and low; the high one is the low one times leak(f)."""
+    freq = np.arange(points) * blocks.AC_STEP
+    low = low_pass(freq, 0.45, 2.4e-9, 6e9)
+    return ac_table(freq, low * leak(freq)), ac_table(freq, low)
+
+
+def test_cal_leak_of_a_capacitive_path():
+    # a capacitor across the off gates: the leak rises with frequency to the band's edge
+    high, low = cal_tables(lambda f: 2.3e-3j * f / blocks.CAL_LEAK_BAND)
+    assert blocks.cal_leak(high, low) == pytest.approx(2.3e-3, rel=1e-9)
+    doubled, _ = cal_tables(lambda f: 4.6e-3j * f / blocks.CAL_LEAK_BAND)
+    assert blocks.cal_leak(doubled, low) == pytest.approx(4.6e-3, rel=1e-9)
+
+
+def test_cal_leak_is_the_largest_ratio_inside_the_band():
+    def bump(f):
+        return np.exp(-((f - 3e9) / 0.5e9) ** 2)
+
+    def ramp(f):
+        return f / blocks.CAL_LEAK_BAND
+
+    high, low = cal_tables(lambda f: 4e-3 * bump(f) + 1e-3 * ramp(f))
+    assert blocks.cal_leak(high, low) == pytest.approx(4e-3 + 1e-3 * 3 / 8, rel=0.01)
+    high, low = cal_tables(lambda f: 1e-3 * bump(f) + 4e-3 * ramp(f))
+    assert blocks.cal_leak(high, low) == pytest.approx(4e-3, rel=1e-6)
+    # a longer sweep that climbs far above the band changes nothing
+    high, low = cal_tables(lambda f: 2e-3 * ramp(f) + 0.5 * (f > 1.5 * blocks.CAL_LEAK_BAND),
+                           points=2 * blocks.CAL_LEAK_POINTS)
+    assert blocks.cal_leak(high, low) == pytest.approx(2e-3, rel=1e-6)
+
+
+def test_cal_leak_refuses_swapped_short_or_garbled_sweeps():
+    high, low = cal_tables(lambda f: 2e-3 * (1 + f / blocks.CAL_LEAK_BAND))
+    with pytest.raises(ValueError):
+        blocks.cal_leak(low, high)
+    short_high, short_low = cal_tables(lambda f: 2e-3 + 0 * f, points=blocks.CAL_LEAK_POINTS - 40)
+    with pytest.raises(ValueError):
+        blocks.cal_leak(short_high, short_low)
+    with pytest.raises(ValueError):
+        blocks.cal_leak(high, short_low)
+    with pytest.raises(ValueError):
+        blocks.cal_leak({"frequency": high["frequency"], "hre": high["hre"]}, low)
+    garbled = dict(high, hre=np.where(np.arange(high["hre"].size) == 20, np.nan, high["hre"]))
+    with pytest.raises(ValueError):
+        blocks.cal_leak(garbled, low)
+    dead = dict(low, hre=0 * low["hre"], him=0 * low["him"])
+    with pytest.raises(ValueError):
+        blocks.cal_leak(high, dead)
+
+
+def test_compression_of_the_main_cursor():
+    wave = np.concatenate((np.zeros(10), [0.05, 0.2, 0.08], np.zeros(10)))
+    assert blocks.compression(wave, 0.1) == pytest.approx(2 / np.tanh(2), rel=1e-12)
+    assert blocks.compression(wave, 0.2) == pytest.approx(1 / np.tanh(1), rel=1e-12)
+    # far below the limit nothing is compressed
+    assert blocks.compression(wave, 100.0) == pytest.approx(1.0, abs=1e-5)
+    for bad_wave, bad_limit in ((-wave, 0.1), (wave, 0.0), (wave, -0.1), (wave, float("nan"))):
+        with pytest.raises(ValueError):
+            blocks.compression(bad_wave, bad_limit)
+
+
+def test_cal_leak_deck_runs_cal_high_then_low_at_the_top_boost(tmp_path):
+    corner = Corner("tt_0p700v_25c", VDD, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    lines, outputs = blocks.cal_leak_deck(corner)
+    assert f".param code={blocks.CAL_LEAK_BOOST}" in lines
+    assert "Xterm padp padn tp tn vcm cal vdd 0 termination" in lines
+    assert "Vcal cal 0 {vdd}" in lines
+    sweeps = [index for index, line in enumerate(lines) if line.startswith("ac lin")]
+    assert len(sweeps) == 2
+    assert lines.index("alter vcal dc=0") > sweeps[0]
+    assert lines.index("alter vcal dc=0") < sweeps[1]
+    assert lines[sweeps[0]].split()[2:] == [str(blocks.CAL_LEAK_POINTS), "0", "8e+09"]
+    assert outputs == ["cal_high.txt", "cal_low.txt"]
+    assert lines.index("wrdata cal_high.txt hre him") < lines.index("alter vcal dc=0")
+
+
+WIRE = re.compile(r"^Cwire\w*\s+\S+\s+(?:0|vss)\s+\{([0-9.]+f)\*wirefactor\}", re.M)
+
+
+def test_every_deck_loads_the_slicer_inputs_with_the_lanes_route(tmp_path):
+    root = Path(blocks.__file__).resolve().parent.parent
+    for name in ("circuits/dfe.sp", "benches/frontend.sp", "benches/cal_residual.sp", "benches/slicer.sp"):
+        found = WIRE.findall((root / name).read_text())
+        assert found == [blocks.SLICER_WIRE] * 2, name
+    corner = Corner("tt_0p700v_25c", VDD, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    for lines in (blocks.front_end_deck(corner)[0], blocks.cal_leak_deck(corner)[0]):
+        assert WIRE.findall("\n".join(lines)) == [blocks.SLICER_WIRE] * 2
+    lines = blocks.search_deck(corner, 0.52)[0]
+    assert WIRE.findall("\n".join(lines)) == [blocks.SLICER_WIRE] * 2 * len(blocks.search_points())
+    names = {role: role for role in ("termination", "bias", "ctle", "gain", "slicer_ref")}
+    names.update({f"slicer_{name}": "slicer" for name in SLICERS})
+    searches = {name: mismatchbench.Search(0, 0, 0.0, 0.01, 8) for name in SLICERS}
+    lines, _ = mismatchbench.group_lines("1000a", names, searches)
+    assert WIRE.findall("\n".join(lines)) == [blocks.SLICER_WIRE] * 2

@@ -8,7 +8,7 @@ def measured():
     waves = [np.linspace(0, 0.2, 3072) * (boost + 1) for boost in range(8)]
     thr = [(-127, -0.25), (-64, -0.13), (0, 0.001), (64, 0.13), (127, 0.25)]
     trim = [(-31, -0.06), (0, 0.001), (31, 0.062)]
-    return modelbench.Blocks(1.5e-9, waves, 0.98, 0.28, 0.02, 0.52, thr, trim, 45.5e-12, 49.8)
+    return modelbench.Blocks(1.5e-9, waves, 0.98, 0.28, 0.02, 0.52, thr, trim, 45.5e-12, 49.8, 2.3e-3)
 
 
 def test_parameter_file_has_every_item_once():
@@ -27,6 +27,15 @@ def test_parameter_file_has_every_item_once():
     assert [row[1] for row in responses] == [str(boost) for boost in range(8)]
     assert all(len(row) == 2 + 3072 for row in responses)
     assert float(responses[1][-1]) == pytest.approx(400.0)
+    assert lines["cal_leak"] == ["0.0023"]
+
+
+def test_parameter_file_refuses_a_cal_leak_beyond_its_range():
+    for leak in (-1e-3, 1.5, float("nan")):
+        blocks = measured()
+        blocks.cal_leak = leak
+        with pytest.raises(ValueError):
+            modelbench.parameter_text("tt_0p700v_25c", blocks)
 
 
 def test_figures_parse_strictly():
