@@ -5,7 +5,7 @@ SETUP := build/.setup
 RTL := $(wildcard rtl/*.sv)
 
 .PHONY: lane lane-wires2x model model-params logic lint channel clock unit signoff test plots lock clean \
-	wires2x crossed cputime results
+	wires2x crossed cputime results budget clock-divider
 
 $(SETUP): requirements.txt
 	@mkdir -p build
@@ -55,6 +55,19 @@ cputime: $(SETUP)
 
 results: $(SETUP)
 	$(PYTHON) -m agrrx.results
+
+# Energy and latency from the block benches of the last `make signoff`, beside the lane's
+budget: $(SETUP)
+	$(PYTHON) model/budget.py --runs build/signoff/agrrx
+
+# Power of a divider chain for the demux and word clocks, an estimate outside sign-off
+clock-divider:
+	@mkdir -p build/clock_divider
+	printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s\n' "$$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" \
+	  > build/clock_divider/.spiceinit
+	cd build/clock_divider && ROOT=$(CURDIR) ngspice -b $(CURDIR)/benches/clock_divider.sp > run.log 2>&1; \
+	  status=$$?; grep -E '^(edges_|error|[a-z_]+_uw|energy_pj|failures)' run.log; \
+	  test $$status -eq 0 && grep -q '^failures = 0$$' run.log
 
 unit: $(SETUP)
 	$(PYTHON) -m pytest -q tests

@@ -127,6 +127,14 @@ echo "skew_ps = $&skew_rise"
 echo "skew_ps = $&skew_fall"
 echo "rfactor = $&resistor_factor"
 echo "cfactor = $&capacitor_factor"
+
+* SOURCE POWER
+* What the bench's 8 GHz source delivers through its 50 ohm into the
+* drivers' inputs. It is left out of power_uw and of the lane's energy per bit.
+let source_power = (v(sourcep) * (v(sourcep) - v(ckp)) + v(sourcen) * (v(sourcen) - v(ckn))) / 50
+meas tran source_average avg source_power from=5n to=7n
+let source_uw = 1e6 * source_average
+echo "source_power_uw = $&source_uw"
 .endc
 
 .end

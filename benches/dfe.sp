@@ -271,6 +271,48 @@ let loop_margin = 62.5 - loop_ps
 echo "loop_ps = $&loop_ps"
 echo "loop_margin_ps = $&loop_margin"
 
+* RETIMED STREAMS
+* From the CLK mid-rise at the pin to the next crossing of each retimed
+* stream, worst case after 600 ps. The lane's latency budget adds this to the
+* clock insertion.
+let retime = vector(2)
+let stream = 0
+while stream lt 2
+  let longest = 0
+  let crossings = 0
+  let m = 1
+  while m lt 60
+    let crossing = -1
+    if stream eq 0
+      meas tran crossing when v(even)=$&half cross=$&m
+    else
+      meas tran crossing when v(odd)=$&half cross=$&m
+    end
+    if crossing lt 0
+      break
+    end
+    if crossing gt 600e-12
+      let periods = floor((crossing - clock_start) / 125e-12)
+      let delay = crossing - clock_start - periods * 125e-12
+      if delay gt longest
+        let longest = delay
+      end
+      let crossings = crossings + 1
+    end
+    let m = m + 1
+  end
+  if crossings lt 4
+    echo "error: too few transitions to time retimed stream $&stream"
+    let failures = failures + 1
+  end
+  let retime[stream] = longest * 1e12
+  let stream = stream + 1
+end
+let value = retime[0]
+echo "retime_ps_even = $&value"
+let value = retime[1]
+echo "retime_ps_odd = $&value"
+
 * POWER
 * Whole dfe level from vdd over the compared bits, bias reference excluded.
 let supply = 1
@@ -279,6 +321,44 @@ let pdfe_uw = -1e6 * supply * vsupply
 echo "pdfe_uw = $&pdfe_uw"
 if pdfe_uw le 0
   echo "error: supply current not measured"
+  let failures = failures + 1
+end
+
+* BIAS BLOCK
+* The bias block has its own supply here, so its current adds to pdfe_uw
+* without overlap. The front end bench counts it again inside front_current_ma.
+let bias_supply = 1
+meas tran bias_supply avg i(vbias) from=737.5p to=3112.5p
+let bias_current_ua = -1e6 * bias_supply
+echo "bias_current_ua = $&bias_current_ua"
+if bias_current_ua le 0
+  echo "error: bias current not measured"
+  let failures = failures + 1
+end
+
+* THR DAC
+* The thr units draw their code's current from vdd all the time, so the
+* slicers here draw more at codes +-56 than the lane's at its trained codes.
+* Each unit's current is its source node over its resistor (slicer.sp's
+* 13.93 kohm over 2^bit, times rfactor), summed over every bit and both sides
+* of the four slicers. An operating point at code 0 would need no resistor
+* values, but it fails at ss_0p665v_m40c.
+let dac = 0 * time
+foreach slicer seh sel soh sol
+  foreach side n p
+    foreach bit 0 1 2 3 4 5 6
+      let dac = dac + v(xdfe.x{$slicer}.th{$side}{$bit}s) * 2^$bit / (13.93e3 * resistor_factor)
+    end
+  end
+end
+let dac_average = 0
+meas tran dac_average avg dac from=737.5p to=3112.5p
+let dac_current_ua = 1e6 * dac_average
+let dac_units = 4 * 56
+echo "dac_units = $&dac_units"
+echo "dac_current_ua = $&dac_current_ua"
+if dac_current_ua le 0
+  echo "error: thr DAC current not measured"
   let failures = failures + 1
 end
 

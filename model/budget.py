@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from agrrx.lane import DEMUX_DELAY  # noqa: E402
 from agrrx.prbs import prbs7  # noqa: E402
+from agrrx.spice import TX_EDGE, UI  # noqa: E402
 
 BOOSTS = 8
 SLICERS = 4
@@ -24,22 +25,44 @@ INTEGER = re.compile(r"[-+]?\d+")
 NOISE_MV = 1.0            # rms at the slicer input, the Gaussian noise the model adds (its noise_mv)
 JITTER_PS = 0.5           # rms random jitter of CLK at the slicer pins, assumed because no run measures any
 
-# SUPPLY CURRENTS AT TT_0P700V_25C
-# Both come from the sign-off run of commit a27e563 on a clean clone, schematic. The lane
-# measures the whole slice only, so everything but the clock path stays one figure, and it
-# also carries any difference between the clock bench's loads and the lane's.
-VDD = 0.7
+# ENERGY AND LATENCY
 BIT_RATE_GBPS = 16.0
-CLOCK_PATH_UA = 218.0 / VDD                                   # 218 uW, clock bench
-REST_UA = 0.130 * BIT_RATE_GBPS * 1e3 / VDD - CLOCK_PATH_UA   # lane bench, 0.130 pJ/bit with the clock path
+UI_PS = 1e12 * UI
 ENERGY_LIMIT_PJ = 0.6     # at typical
-
-# LATENCY
 WORD_BITS = 16
-RETIME_LATCH_PS = 7.8     # CLK to the retimed streams at tt_0p700v_25c, lane bench as agrrx/lane.py quotes it
-# Only level 3's clock to output is measured (the demux bench at tt_0p700v_25c), so it
-# stands for levels 1 and 2 as well.
-DEMUX_OUTPUT_PS = 24.0
+STREAMS = 2               # one 1:8 demux each for the even and odd streams
+CORNER = "tt_0p700v_25c"
+CHANNEL_CORNER = "tt_0p700v_25c"   # the channel bench runs at typical only, and no corner moves it
+
+# Figures each block bench prints, by bench. The front end's current holds the
+# bias block, the termination's common-mode divider, the CTLE and the gain
+# stage. The dfe bench's pdfe_uw holds the slicers, their DAC reference and thr
+# units, the SR latches, muxes, D-latches and retiming latches, with the bias
+# block on its own supply, and the clock bench's power holds the clock path
+# without its loads. So each block is counted once, and the dfe bench's bias
+# current only splits the front end's figure.
+#
+# The thr units draw their code's current all the time, and the dfe bench
+# holds every slicer at 56 units where training leaves a few, so the DAC's
+# share is taken out at the bench's codes and put back at the codes the model
+# bench trains. The model bench's phase is where the lane places CLK after a
+# symbol starts at the transmitter, and the channel's flight time takes the
+# pads' share out of it.
+BLOCK_FIGURES = {
+    "frontend": ("front_current_ma",),
+    "dfe": ("pdfe_uw", "bias_current_ua", "dac_current_ua", "dac_units", "retime_ps_even", "retime_ps_odd"),
+    "clock": ("power_uw", "insertion_ps"),
+    "demux": ("demux_current_ua", "setup_ps", "clk_to_q_ps_l1", "clk_to_q_ps_l2", "clk_to_q_ps_l3"),
+    "model": ("phase_ps", "thr_eh", "thr_el", "thr_oh", "thr_ol"),
+}
+CHANNEL_FIGURES = ("flight_ns",)
+LANE_FIGURES = ("energy_pj", "latency_ns")
+LOGS = ("command.log", "run.log", "post.log")  # a command bench's log, a deck's, a deck's post script's
+HEADERS = ("header.spice", "run.sp")
+
+
+class BudgetError(ValueError):
+    pass
 
 
 # PARAMETER FILE
@@ -291,37 +314,186 @@ def scientific(log10_value):
     return f"{mantissa:.2f}e{exponent:d}"
 
 
+# RUN FOLDERS
+def run_folder(folders, bench, corner):
+    """The one run folder of bench at corner and wirefactor 1 below the sign-off folders given.
+
+    A run without settings is named by its corner, and `--at wirefactor=1.0`
+    adds the setting to the name.
+    """
+    found = []
+    for folder in folders:
+        base = Path(folder) / "spec" / bench
+        found += [base / name for name in (corner, f"{corner}_wirefactor_1.0") if (base / name).is_dir()]
+    if not found:
+        searched = ", ".join(str(folder) for folder in folders)
+        raise BudgetError(f"no run of bench {bench} at {corner} in {searched}")
+    if len(found) > 1:
+        raise BudgetError(f"bench {bench} ran more than once at {corner}: {', '.join(map(str, found))}")
+    return found[0]
+
+
+def run_logs(folder):
+    logs = [folder / name for name in LOGS if (folder / name).is_file()]
+    if not logs:
+        raise BudgetError(f"{folder} holds no {', '.join(LOGS)}")
+    return logs
+
+
+def read_figures(paths, names):
+    """{name: value} of figures printed once each as 'name = number' in a run's logs."""
+    values = {}
+    for path in paths:
+        for line_number, line in enumerate(Path(path).read_text(errors="replace").splitlines(), 1):
+            name, equals, rest = line.partition("=")
+            name = name.strip()
+            if not equals or name not in names:
+                continue
+            word = rest.strip()
+            if not NUMBER.fullmatch(word) or not math.isfinite(float(word)):
+                raise BudgetError(f"{path} line {line_number}: {name} = '{word}' is not a finite number")
+            if name in values:
+                raise BudgetError(f"{path} line {line_number}: {name} is printed twice")
+            values[name] = float(word)
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BudgetError(f"{', '.join(map(str, paths))} print no {', '.join(missing)}")
+    return values
+
+
+def read_vdd(folder):
+    for name in HEADERS:
+        path = folder / name
+        if path.is_file():
+            for line in path.read_text(errors="replace").splitlines():
+                words = line.split()
+                if len(words) == 2 and words[0].lower() == ".param" and words[1].startswith("vdd="):
+                    value = words[1][len("vdd="):]
+                    if not NUMBER.fullmatch(value):
+                        raise BudgetError(f"{path}: vdd '{value}' is not a number")
+                    return float(value)
+            raise BudgetError(f"{path} sets no vdd")
+    raise BudgetError(f"{folder} holds no {' or '.join(HEADERS)}")
+
+
+def bench_figures(folders, bench, names, corner):
+    """Figures of one bench's run at corner, and the supply of that run."""
+    folder = run_folder(folders, bench, corner)
+    return read_figures(run_logs(folder), names), read_vdd(folder)
+
+
 # ENERGY
 def energy_pj_per_bit(currents_ua, vdd, bit_rate_gbps):
     return sum(currents_ua) * 1e-6 * vdd / (bit_rate_gbps * 1e9) * 1e12
 
 
+def block_powers_uw(figures, vdd):
+    """Supply power of each block group in uW from the block benches' figures."""
+    dfe = figures["dfe"]
+    if dfe["dac_units"] < 1:
+        raise BudgetError(f"the dfe bench's DAC holds {dfe['dac_units']} units")
+    unit_ua = dfe["dac_current_ua"] / dfe["dac_units"]
+    trained_units = sum(abs(figures["model"][f"thr_{name}"]) for name in ("eh", "el", "oh", "ol"))
+    front = 1e3 * figures["frontend"]["front_current_ma"] * vdd
+    bias = dfe["bias_current_ua"] * vdd
+    powers = {
+        "bias": bias,
+        "front_end": front - bias,
+        "slicers_latches": dfe["pdfe_uw"] - dfe["dac_current_ua"] * vdd,
+        "thr_dac": trained_units * unit_ua * vdd,
+        "clock_path": figures["clock"]["power_uw"],
+        "demux": STREAMS * figures["demux"]["demux_current_ua"] * vdd,
+    }
+    negative = [name for name, power in powers.items() if power < 0 or (power == 0 and name != "thr_dac")]
+    if negative:
+        raise BudgetError(f"supply power of {', '.join(negative)} is not positive, so a sign or figure is wrong")
+    return powers
+
+
 # LATENCY
 def next_edge(time_ps, edge_ps, spacing_ps):
     """First edge at or after time_ps of a clock with edges at edge_ps + k spacing_ps."""
-    return edge_ps + spacing_ps * math.ceil((time_ps - edge_ps) / spacing_ps)
+    return edge_ps + spacing_ps * math.ceil((time_ps - edge_ps) / spacing_ps - 1e-9)
 
 
-def latency_ps(ui_ps, insertion_ps, latch_ps, demux_ps, output_ps):
-    """First bit of a word from its sampling instant to the demux output.
+def demux_level(arrival_ps, rise_ps, period_ps, setup_ps, clock_to_output_ps):
+    """Output time of one demux level for a bit that reaches its input at arrival_ps.
 
-    Times run from an 8 GHz source edge. The first bit waits 15 UI for the
-    rest of its word, and the last (odd) bit then goes through the retiming
-    latch and the three demux levels. Each level takes the data at its first
-    clock edge after the level before has delivered it (ck4 and ck2 on both
-    edges, ck1 on its rising edge). The word ends with the pair that reaches
-    a ck1 edge soonest, so every pair position in the 1 ns cycle is tried.
+    The stage takes the bit at the first edge of either sense that leaves its
+    setup, and both outputs change after the rising edge at or after it.
+    """
+    taken = next_edge(arrival_ps + setup_ps, rise_ps, period_ps / 2)
+    return next_edge(taken, rise_ps, period_ps) + clock_to_output_ps
+
+
+def latency_ps(ui_ps, insertion_ps, retime_ps, demux_ps, clock_to_output_ps, setup_ps, pads_to_sample_ps):
+    """First bit of a word from the pads to the demux output.
+
+    Times run from an 8 GHz source edge. The last (odd) bit of a pair is
+    sampled on CLKB, and both bits leave the retiming latches after the next
+    CLK edge. The word ends with the pair that reaches its ck1 edge soonest
+    after it is sampled, so every pair position in the 1 ns cycle is tried,
+    and the first bit of the word arrived 15 UI before that pair's odd bit.
     """
     best = math.inf
     for pair in range(WORD_BITS // 2):
         source = 2.0 * ui_ps * pair
         sampled = source + insertion_ps + ui_ps
-        retimed = source + insertion_ps + 2.0 * ui_ps + latch_ps
-        level1 = next_edge(retimed, demux_ps["ck4"], 2.0 * ui_ps)
-        level2 = next_edge(level1 + output_ps, demux_ps["ck2"], 4.0 * ui_ps)
-        level3 = next_edge(level2 + output_ps, demux_ps["ck1"], 16.0 * ui_ps)
-        best = min(best, level3 + output_ps - sampled)
-    return (WORD_BITS - 1) * ui_ps + best
+        retimed = source + insertion_ps + 2.0 * ui_ps + retime_ps
+        level1 = demux_level(retimed, demux_ps["ck4"], 4.0 * ui_ps, setup_ps, clock_to_output_ps[0])
+        level2 = demux_level(level1, demux_ps["ck2"], 8.0 * ui_ps, setup_ps, clock_to_output_ps[1])
+        level3 = demux_level(level2, demux_ps["ck1"], 16.0 * ui_ps, setup_ps, clock_to_output_ps[2])
+        best = min(best, level3 - sampled)
+    return (WORD_BITS - 1) * ui_ps + pads_to_sample_ps + best
+
+
+def difference_pct(budget_value, lane_value):
+    if lane_value <= 0:
+        raise BudgetError(f"the lane's figure {lane_value} is not positive")
+    return 100.0 * (budget_value - lane_value) / lane_value
+
+
+def pads_to_sample_ps(phase_ps, flight_ns):
+    """From a bit's edge crossing at the pads to its sampling instant at the slicer pins."""
+    return phase_ps - 1e3 * flight_ns - 1e12 * TX_EDGE / 2
+
+
+def block_budget(folders, corner=CORNER):
+    """Energy per bit and latency from the block benches' runs, beside the lane's own figures."""
+    figures, supplies = {}, {}
+    for bench, names in BLOCK_FIGURES.items():
+        figures[bench], supplies[bench] = bench_figures(folders, bench, names, corner)
+    channel, _ = bench_figures(folders, "channel", CHANNEL_FIGURES, CHANNEL_CORNER)
+    lane, supplies["lane"] = bench_figures(folders, "lane", LANE_FIGURES, corner)
+    if len(set(supplies.values())) != 1:
+        raise BudgetError(f"the runs were made at different supplies: {supplies}")
+    vdd = supplies["lane"]
+
+    powers = block_powers_uw(figures, vdd)
+    energy = energy_pj_per_bit([power / vdd for power in powers.values()], vdd, BIT_RATE_GBPS)
+    demux_ps = {name: 1e12 * delay for name, delay in DEMUX_DELAY.items()}
+    dfe, demux = figures["dfe"], figures["demux"]
+    retime = max(dfe["retime_ps_even"], dfe["retime_ps_odd"])
+    pads_to_sample = pads_to_sample_ps(figures["model"]["phase_ps"], channel["flight_ns"])
+    latency = latency_ps(UI_PS, figures["clock"]["insertion_ps"], retime, demux_ps,
+                         [demux[f"clk_to_q_ps_l{level}"] for level in (1, 2, 3)], demux["setup_ps"],
+                         pads_to_sample)
+
+    result = {"corner": corner, "vdd": vdd}
+    result.update({f"power_uw_{name}": power for name, power in powers.items()})
+    result.update({
+        "budget_energy_pj": energy,
+        "lane_energy_pj": lane["energy_pj"],
+        "energy_difference_pct": difference_pct(energy, lane["energy_pj"]),
+        "energy_headroom_pj": ENERGY_LIMIT_PJ - energy,
+        "pads_to_sample_ps": pads_to_sample,
+        "retime_ps": retime,
+        "latency_floor_ns": (WORD_BITS - 1) * UI_PS / 1e3,
+        "budget_latency_ns": latency / 1e3,
+        "lane_latency_ns": lane["latency_ns"],
+        "latency_difference_pct": difference_pct(latency / 1e3, lane["latency_ns"]),
+    })
+    return result
 
 
 # REPORT
@@ -332,7 +504,6 @@ def budget(params, boost=None):
     eye = max(eyes, key=lambda e: (e.height_mv, -e.boost))
     pre, main, post = cursors(params.responses[eye.boost], eye.index, params.samples_per_ui)
     error_log10 = bit_errors_log10(params, eye, bits)
-    demux_ps = {name: 1e12 * delay for name, delay in DEMUX_DELAY.items()}
 
     figures = {
         "boost": eye.boost,
@@ -354,34 +525,36 @@ def budget(params, boost=None):
         "ber_estimate": scientific(error_log10),
         "ber_estimate_log10": error_log10,
     }
-    energy = energy_pj_per_bit((CLOCK_PATH_UA, REST_UA), VDD, BIT_RATE_GBPS)
-    figures["energy_pj_per_bit"] = energy
-    figures["energy_headroom_pj_per_bit"] = ENERGY_LIMIT_PJ - energy
-
-    # The lane measured 1.308 ns at typical in the sign-off run of commit a27e563,
-    # against 1.298 ns here. The budget leaves out the front end's delay from the
-    # pads to the sampling instant, which no run measures on its own.
-    figures["latency_floor_ns"] = (WORD_BITS - 1) * params.ui_ps / 1e3
-    figures["latency_budget_ns"] = latency_ps(params.ui_ps, params.clock_insertion_ps, RETIME_LATCH_PS,
-                                              demux_ps, DEMUX_OUTPUT_PS) / 1e3
     return figures
 
 
-def main():
-    parser = argparse.ArgumentParser(description="eye, error rate, energy and latency of a parameter file")
-    parser.add_argument("params", type=Path)
-    parser.add_argument("--boost", type=int, choices=range(BOOSTS))
-    arguments = parser.parse_args()
-
-    params = read_params(arguments.params)
-    if params.noise_mv != NOISE_MV:
-        print(f"budget: the file's noise_mv is {params.noise_mv}, the error estimate assumes {NOISE_MV}",
-              file=sys.stderr)
-    for name, value in budget(params, arguments.boost).items():
+def show(figures):
+    for name, value in figures.items():
         if isinstance(value, (str, int)):
             print(f"{name} = {value}")
         else:
             print(f"{name} = {value:.6g}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="eye and error rate of a parameter file; energy and latency "
+                                                 "from the block benches of sign-off run folders")
+    parser.add_argument("params", type=Path, nargs="?", help="model parameter file")
+    parser.add_argument("--boost", type=int, choices=range(BOOSTS))
+    parser.add_argument("--runs", type=Path, nargs="+", help="sign-off run folders (build/signoff/agrrx)")
+    parser.add_argument("--corner", default=CORNER)
+    arguments = parser.parse_args()
+    if arguments.params is None and not arguments.runs:
+        parser.error("give a parameter file, run folders or both")
+
+    if arguments.params is not None:
+        params = read_params(arguments.params)
+        if params.noise_mv != NOISE_MV:
+            print(f"budget: the file's noise_mv is {params.noise_mv}, the error estimate assumes {NOISE_MV}",
+                  file=sys.stderr)
+        show(budget(params, arguments.boost))
+    if arguments.runs:
+        show(block_budget(arguments.runs, arguments.corner))
     return 0
 
 

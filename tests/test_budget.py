@@ -131,20 +131,164 @@ def test_scientific_reaches_past_a_float():
 
 
 # ENERGY AND LATENCY
+DEMUX = {"ck4": 275.0, "ck2": 610.0, "ck1": 1195.0}
+
+
 def test_energy_of_a_known_current():
     assert budget.energy_pj_per_bit([1000.0], 0.7, 16.0) == pytest.approx(0.04375)
     assert budget.energy_pj_per_bit([300.0, 700.0], 0.7, 16.0) == pytest.approx(0.04375)
 
 
+def test_demux_level_takes_either_edge_and_launches_on_the_rising_edge():
+    # edges every 125 ps from a rising edge at 25 ps, 10 ps of setup, 20 ps to the output
+    assert budget.demux_level(0.0, 25.0, 250.0, 10.0, 20.0) == pytest.approx(45.0)
+    # taken on the falling edge at 150 ps, out after the rising edge at 275 ps
+    assert budget.demux_level(30.0, 25.0, 250.0, 10.0, 20.0) == pytest.approx(295.0)
+    # taken on the rising edge at 275 ps itself
+    assert budget.demux_level(141.0, 25.0, 250.0, 10.0, 20.0) == pytest.approx(295.0)
+    assert budget.demux_level(266.0, 25.0, 250.0, 10.0, 20.0) == pytest.approx(545.0)
+
+
 def test_latency_of_the_staggered_demux_clocks():
-    demux = {"ck4": 275.0, "ck2": 610.0, "ck1": 1195.0}
-    # odd bit sampled 108 ps after the source edge, retimed at 178.3, then ck4 96.7 later, ck2 and ck1
-    # each 85 ps after, and 24 ps to the output: 361 ps after 15 UI
-    assert budget.latency_ps(62.5, 45.5, 7.8, demux, 24.0) == pytest.approx(937.5 + 361.0)
-    # a retiming latch that misses its ck4 edge costs one ck4 edge spacing
-    assert budget.latency_ps(62.5, 45.5, 7.8 + 125.0, demux, 24.0) == pytest.approx(937.5 + 361.0 + 125.0)
+    # pairs 0 to 6 leave level 3 after the ck1 edge at 1195 ps; pair 6's odd bit is
+    # sampled at 857.5 ps, so the word's first bit takes 15 UI + 60 + 357.5 ps
+    latency = budget.latency_ps(62.5, 45.0, 8.0, DEMUX, [20.0, 20.0, 20.0], 10.0, 60.0)
+    assert latency == pytest.approx(937.5 + 60.0 + 357.5)
+    # a retiming latch that misses its ck4 edge moves every pair one ck4 edge later
+    late = budget.latency_ps(62.5, 45.0, 8.0 + 125.0, DEMUX, [20.0, 20.0, 20.0], 10.0, 60.0)
+    assert late != pytest.approx(latency)
     together = {"ck4": 275.0, "ck2": 275.0, "ck1": 275.0}
-    assert budget.latency_ps(62.5, 45.5, 7.8, together, 24.0) > 937.5 + 361.0 + 200.0
+    assert budget.latency_ps(62.5, 45.0, 8.0, together, [20.0, 20.0, 20.0], 10.0, 60.0) > latency + 100.0
+
+
+# RUN FOLDERS
+BLOCK_LOGS = {
+    "frontend": ("run.log", "front_current_ma = 1.000000e+00\nvcm_v = 4.499300e-01\n"),
+    "dfe": ("run.log", "pdfe_uw = 300\nbias_current_ua = 100\ndac_units = 224\ndac_current_ua = 112\n"
+                       "retime_ps_even = 8\nretime_ps_odd = 8\n"),
+    "clock": ("run.log", "power_uw = 200\ninsertion_ps = 45\nclock_current = -2.9e-04 from= 5e-09 to= 7e-09\n"),
+    "demux": ("command.log", "demux_current_ua = 50\nsetup_ps = 10\nclk_to_q_ps_l1 = 20\nclk_to_q_ps_l2 = 20\n"
+                             "clk_to_q_ps_l3 = 20\n"),
+    "model": ("command.log", "boost = 7\nphase_ps = 2071.25\nthr_eh = 3\nthr_el = -1\nthr_oh = 2\nthr_ol = -2\n"),
+    "channel": ("post.log", "loss_db = 14.2\nflight_ns = 2.0000\n"),
+    "lane": ("command.log", "energy_pj = 0.0635\nlatency_ns = 1.25\n"),
+}
+
+
+def write_runs(folder, logs=BLOCK_LOGS, vdd="0.7", name="tt_0p700v_25c"):
+    for bench, (log, text) in logs.items():
+        run = folder / "spec" / bench / name
+        run.mkdir(parents=True, exist_ok=True)
+        (run / log).write_text("Note: No compatibility mode selected!\n" + text)
+        header = "header.spice" if log == "command.log" else "run.sp"
+        if log == "post.log":
+            (run / "run.log").write_text("step_delay_ns = 2.0402\n")
+        (run / header).write_text(f"* run\n.param vdd={vdd}\n.param rfactor=1.0\n")
+    return folder
+
+
+def test_energy_and_latency_from_block_runs(tmp_path):
+    figures = budget.block_budget([write_runs(tmp_path)])
+    # 0.7 V: bias 70, front end 630, dfe 300 less 78.4 of DAC at 224 units, 8 units
+    # at 0.5 uA put back (2.8), clock path 200, two demuxes 70 uW
+    assert figures["power_uw_bias"] == pytest.approx(70.0)
+    assert figures["power_uw_front_end"] == pytest.approx(630.0)
+    assert figures["power_uw_slicers_latches"] == pytest.approx(221.6)
+    assert figures["power_uw_thr_dac"] == pytest.approx(2.8)
+    assert figures["power_uw_demux"] == pytest.approx(70.0)
+    assert figures["budget_energy_pj"] == pytest.approx(1194.4 / 16e3)
+    assert figures["lane_energy_pj"] == pytest.approx(0.0635)
+    assert figures["energy_difference_pct"] == pytest.approx(100 * (1194.4 / 16e3 / 0.0635 - 1))
+    # 2071.25 ps from the symbol's start, less 2 ns of flight and half the 20 ps edge
+    assert figures["pads_to_sample_ps"] == pytest.approx(61.25)
+    assert figures["budget_latency_ns"] == pytest.approx((937.5 + 61.25 + 357.5) / 1e3)
+    assert figures["latency_difference_pct"] == pytest.approx(100 * (1.35625 / 1.25 - 1))
+
+
+def test_runs_may_sit_in_several_folders_and_carry_their_setting(tmp_path):
+    logs = dict(BLOCK_LOGS)
+    lane = {"lane": logs.pop("lane")}
+    write_runs(tmp_path / "blocks", logs)
+    write_runs(tmp_path / "lane", lane, name="tt_0p700v_25c_wirefactor_1.0")
+    figures = budget.block_budget([tmp_path / "blocks", tmp_path / "lane"])
+    assert figures["budget_energy_pj"] == pytest.approx(1194.4 / 16e3)
+
+
+@pytest.mark.parametrize("even, odd", [(8.0, 100.0), (100.0, 8.0)])
+def test_the_slower_retimed_stream_sets_the_latency(tmp_path, even, odd):
+    logs = dict(BLOCK_LOGS)
+    logs["dfe"] = ("run.log", f"pdfe_uw = 300\nbias_current_ua = 100\ndac_units = 224\ndac_current_ua = 112\n"
+                              f"retime_ps_even = {even}\nretime_ps_odd = {odd}\n")
+    figures = budget.block_budget([write_runs(tmp_path, logs)])
+    expected = budget.latency_ps(62.5, 45.0, 100.0, DEMUX, [20.0, 20.0, 20.0], 10.0, 61.25)
+    assert figures["retime_ps"] == 100.0
+    assert figures["budget_latency_ns"] == pytest.approx(expected / 1e3)
+    assert expected != pytest.approx(937.5 + 61.25 + 357.5)
+
+
+@pytest.mark.parametrize("bench, old, new", [
+    ("clock", "power_uw = 200\n", ""),
+    ("clock", "power_uw = 200", "power_uw = nan"),
+    ("clock", "power_uw = 200", "power_uw = 2x0"),
+    ("clock", "power_uw = 200", "power_uw ="),
+    ("dfe", "retime_ps_odd = 8\n", "retime_ps_odd = 8\nretime_ps_odd = 9\n"),
+    ("model", "phase_ps", "phase"),
+    ("channel", "flight_ns = 2.0000", "flight_ns = 2.0000 ns"),
+    ("lane", "energy_pj = 0.0635", "energy_pj = 0"),
+    ("dfe", "bias_current_ua = 100", "bias_current_ua = 1000"),
+    ("dfe", "dac_units = 224", "dac_units = 0"),
+    ("dfe", "dac_current_ua = 112", "dac_current_ua = 500"),
+    ("model", "thr_ol = -2\n", ""),
+    ("channel", "loss_db = 14.2", "flight_ns = 2.0"),
+])
+def test_a_missing_or_garbled_figure_fails(tmp_path, bench, old, new):
+    logs = dict(BLOCK_LOGS)
+    log, text = logs[bench]
+    assert old in text
+    logs[bench] = (log, text.replace(old, new, 1))
+    with pytest.raises(budget.BudgetError):
+        budget.block_budget([write_runs(tmp_path, logs)])
+
+
+def test_the_channel_run_comes_from_typical_at_every_corner(tmp_path):
+    logs = dict(BLOCK_LOGS)
+    channel = {"channel": logs.pop("channel")}
+    write_runs(tmp_path, logs, vdd="0.665", name="ss_0p665v_125c")
+    write_runs(tmp_path, channel)
+    figures = budget.block_budget([tmp_path], "ss_0p665v_125c")
+    assert figures["vdd"] == 0.665
+    assert figures["power_uw_bias"] == pytest.approx(66.5)
+    write_runs(tmp_path / "no_channel", logs, vdd="0.665", name="ss_0p665v_125c")
+    with pytest.raises(budget.BudgetError, match="channel"):
+        budget.block_budget([tmp_path / "no_channel"], "ss_0p665v_125c")
+
+
+def test_a_missing_run_or_log_fails(tmp_path):
+    with pytest.raises(budget.BudgetError, match="no run of bench"):
+        budget.block_budget([tmp_path / "nothing"])
+    logs = dict(BLOCK_LOGS)
+    del logs["demux"]
+    with pytest.raises(budget.BudgetError, match="demux"):
+        budget.block_budget([write_runs(tmp_path / "no_demux", logs)])
+    folder = write_runs(tmp_path / "no_log")
+    (folder / "spec/clock/tt_0p700v_25c/run.log").unlink()
+    with pytest.raises(budget.BudgetError, match="holds no"):
+        budget.block_budget([folder])
+    folder = write_runs(tmp_path / "deck_log")
+    (folder / "spec/clock/tt_0p700v_25c/run.log").write_text("Note: no figures\n")
+    with pytest.raises(budget.BudgetError, match="print no power_uw, insertion_ps"):
+        budget.block_budget([folder])
+
+
+def test_a_run_found_twice_or_at_another_supply_fails(tmp_path):
+    folder = write_runs(tmp_path / "twice")
+    write_runs(folder, {"clock": BLOCK_LOGS["clock"]}, name="tt_0p700v_25c_wirefactor_1.0")
+    with pytest.raises(budget.BudgetError, match="more than once"):
+        budget.block_budget([folder])
+    folder = write_runs(tmp_path / "supply")
+    write_runs(folder, {"demux": BLOCK_LOGS["demux"]}, vdd="0.665")
+    with pytest.raises(budget.BudgetError, match="different supplies"):
+        budget.block_budget([folder])
 
 
 # PARAMETER FILE
@@ -196,5 +340,3 @@ def test_budget_of_the_typical_case_file():
     assert chosen["inner_eye_mv"] > 0
     for boost in range(budget.BOOSTS):
         assert budget.budget(params, boost)["inner_eye_mv"] <= chosen["inner_eye_mv"]
-    assert chosen["latency_floor_ns"] == pytest.approx(0.9375)
-    assert chosen["energy_pj_per_bit"] == pytest.approx(0.130)
