@@ -41,7 +41,8 @@ module rx_logic (
   // A new code reaches the checker's output after the slice register, the
   // gearbox's demux and word registers and the checker's own register. The
   // sequencer and the margin scan add these words to SETTLE_WORDS, which then
-  // covers the slice alone.
+  // covers the slice alone, and the sequencer one more for its registered
+  // word values.
   localparam int unsigned PipeWords = 4;
 
   function automatic logic [5:0] trim_to_pin(input logic [5:0] code);
@@ -92,6 +93,7 @@ module rx_logic (
   logic            prbs_sel;
   logic            margin_start;
   logic            prbs_clear_write;
+  logic            prbs_clear_q;
   logic [2:0]      boost;
   logic [15:0]     cal_timeout;
   logic [15:0]     lock_timeout;
@@ -124,6 +126,9 @@ module rx_logic (
   logic [31:0]     gen_word;
   logic [7:0]      lock_words_sampled;
   logic            sequencer_clear;
+  logic            count_clear;
+  logic            running;
+  logic            busy;
   logic [2:0]      state;
   logic            done;
   logic            fail;
@@ -174,6 +179,7 @@ module rx_logic (
     .thr_e_we_o        (thr_e_we),
     .thr_o_we_o        (thr_o_we),
     .thr_wd_o          (thr_wd),
+    .busy_i            (busy),
     .state_i           (state),
     .done_i            (done),
     .fail_i            (fail),
@@ -192,11 +198,21 @@ module rx_logic (
   );
 
   // PRBS CHECKER
+  // PRBS_CLEAR is registered to keep the APB decode out of the error count's path.
+  always_ff @(posedge clk_word_i or negedge rst_word_n) begin
+    if (!rst_word_n) begin
+      prbs_clear_q <= 1'b0;
+    end else begin
+      prbs_clear_q <= prbs_clear_write;
+    end
+  end
+
   rx_prbs u_prbs (
     .clk_i           (clk_word_i),
     .rst_ni          (rst_word_n),
     .sel_i           (prbs_sel),
-    .clear_i         (prbs_clear_write || sequencer_clear),
+    .clear_i         (prbs_clear_q || sequencer_clear),
+    .count_clear_i   (count_clear),
     .lock_words_i    (lock_words_sampled),
     .word_i          (word_o),
     .word_q_o        (prbs_word),
@@ -242,6 +258,8 @@ module rx_logic (
     .expected_prev_i   (expected_prev),
     .lock_i            (lock),
     .prbs_clear_o      (sequencer_clear),
+    .count_clear_o     (count_clear),
+    .running_o         (running),
     .state_o           (state),
     .done_o            (done),
     .fail_o            (fail),
@@ -274,6 +292,8 @@ module rx_logic (
     .done_o         (margin_done),
     .thr_o          (margin_thr)
   );
+
+  assign busy = running || margin_busy;
 
   // SLICE OUTPUTS
   always_ff @(posedge clk_word_i or negedge rst_word_n) begin

@@ -4,6 +4,7 @@ module rx_prbs (
   input  logic        rst_ni,
   input  logic        sel_i,            // 0 PRBS7, 1 PRBS31
   input  logic        clear_i,
+  input  logic        count_clear_i,    // clears the error count and keeps lock
   input  logic [7:0]  lock_words_i,
   input  logic [31:0] word_i,
   output logic [31:0] word_q_o,
@@ -63,7 +64,9 @@ module rx_prbs (
   assign expected  = locked ? reference : predicted;
   assign clean     = (word_i == predicted) && (word_i != '0) && (word_i != '1);
   assign err_bits  = locked ? popcount(word_i ^ expected) : '0;
-  assign err_sum   = {1'b0, err_count_q} + {11'b0, err_bits};
+  // The count adds the registered error bits, a word late, to keep the
+  // reference's shift and the popcount out of its path.
+  assign err_sum   = {1'b0, err_count_q} + {11'b0, err_bits_o};
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
@@ -83,7 +86,11 @@ module rx_prbs (
         // The reference runs free after lock, so the expected bits stay known
         // while training corrupts the data.
         reference_q <= reference[31:1];
-        err_count_q <= err_sum[16] ? 16'hffff : err_sum[15:0];
+        if (count_clear_i) begin
+          err_count_q <= '0;
+        end else begin
+          err_count_q <= err_sum[16] ? 16'hffff : err_sum[15:0];
+        end
       end else if (!clean) begin
         clean_count_q <= '0;
       end else if ({1'b0, clean_count_q} + 9'd1 >= {1'b0, lock_words_i}) begin

@@ -41,6 +41,7 @@ module rx_regs (
   output logic [1:0][7:0] thr_wd_o,
 
   // STATUS
+  input  logic            busy_i,          // sequence or margin scan running
   input  logic [2:0]      state_i,
   input  logic            done_i,
   input  logic            fail_i,
@@ -75,6 +76,7 @@ module rx_regs (
   localparam logic [11:0] AddrCycles       = 12'h038;
   localparam logic [11:0] AddrPrbs         = 12'h03c;
   localparam logic [11:0] AddrMargin       = 12'h040;
+  localparam logic [11:0] AddrPrbsSel      = 12'h044;
   localparam logic [3:0]  TablePage        = 4'h1;
   localparam logic [5:0]  TableLast        = 6'd32;
 
@@ -135,7 +137,6 @@ module rx_regs (
     case (paddr_i)
       AddrCtrl: begin
         writable = 1'b1;
-        rdata    = {30'b0, prbs_sel_q, 1'b0};
       end
       AddrStatus: begin
         rdata = status_word;
@@ -196,6 +197,11 @@ module rx_regs (
         writable = 1'b1;
         rdata    = {8'b0, margin_words_q, margin_step_q};
       end
+      // The checker's polynomial must not change under a sequence or a scan.
+      AddrPrbsSel: begin
+        writable = !busy_i;
+        rdata    = {31'b0, prbs_sel_q};
+      end
       default: begin
         if (table_hit) begin
           rdata = {16'b0, table_data_i};
@@ -227,7 +233,6 @@ module rx_regs (
       margin_words_q  <= 16'd64;
     end else if (write) begin
       case (paddr_i)
-        AddrCtrl:         prbs_sel_q      <= pwdata_i[1];
         AddrBoost:        boost_q         <= pwdata_i[2:0];
         AddrCalTimeout:   cal_timeout_q   <= pwdata_i[15:0];
         AddrLockTimeout:  lock_timeout_q  <= pwdata_i[15:0];
@@ -239,15 +244,18 @@ module rx_regs (
           margin_step_q  <= pwdata_i[7:0];
           margin_words_q <= pwdata_i[23:8];
         end
+        AddrPrbsSel:      prbs_sel_q      <= pwdata_i[0];
         default: ;
       endcase
     end
   end
 
   // write-1 pulses, in the access phase
+  // PRBS_CLEAR would drop the lock that training and the margin scan count on,
+  // so it is ignored while either runs.
   assign start_o        = write && (paddr_i == AddrCtrl) && pwdata_i[0];
   assign margin_start_o = write && (paddr_i == AddrCtrl) && pwdata_i[2];
-  assign prbs_clear_o   = write && (paddr_i == AddrCtrl) && pwdata_i[3];
+  assign prbs_clear_o   = write && (paddr_i == AddrCtrl) && pwdata_i[3] && !busy_i;
 
   // code overrides, stored by the sequencer
   assign trim_we_o  = write && (paddr_i == AddrTrim);

@@ -35,8 +35,10 @@ module rx_sequencer #(
   input  logic            expected_prev_i,
   input  logic            lock_i,
   output logic            prbs_clear_o,
+  output logic            count_clear_o,   // clears the error count and keeps lock
 
   // STATUS
+  output logic            running_o,
   output logic [2:0]      state_o,
   output logic            done_o,
   output logic            fail_o,
@@ -64,11 +66,13 @@ module rx_sequencer #(
     StFail       = 3'd7
   } state_e;
 
-  typedef enum logic [1:0] {
-    PhSettle  = 2'd0,
-    PhMeasure = 2'd1,
-    PhClear   = 2'd2,
-    PhWait    = 2'd3
+  typedef enum logic [2:0] {
+    PhSettle  = 3'd0,
+    PhMeasure = 3'd1,
+    PhDecide  = 3'd2,
+    PhClear   = 3'd3,
+    PhWait    = 3'd4,
+    PhRelease = 3'd5
   } phase_e;
 
   localparam logic [1:0] DensityLow  = 2'd0;  // under 10% ones
@@ -88,7 +92,8 @@ module rx_sequencer #(
   localparam logic [5:0] TrimMin  = -6'sd31;
   localparam logic [7:0] LevelMax = 8'sd127;
   localparam logic [7:0] LevelMin = -8'sd127;
-  localparam logic [8:0] Pipe     = 9'(PipeWords);
+  // one more word for the registered word values
+  localparam logic [8:0] Pipe     = 9'(PipeWords + 1);
 
   // HELPERS
   function automatic logic [4:0] count16(input logic [15:0] bits);
@@ -179,7 +184,8 @@ module rx_sequencer #(
   logic [3:0]       cal_reversals_q, train_reversals_q;
   logic [7:0]       h1_q, dlev_q;
 
-  // window sums, one a phase
+  // word values and window sums, one a phase
+  logic [1:0][5:0]  word_value_q;
   logic [1:0][12:0] sum_q, sum_d;
 
   // calibration, one a phase
@@ -237,7 +243,7 @@ module rx_sequencer #(
       logic signed [5:0]  value;
       logic signed [13:0] wide;
       sum   = sum_q[p];
-      value = word_value[p];
+      value = word_value_q[p];
       wide  = 14'(sum) + 14'(value);
       if (wide > 14'sd4095) begin
         sum_next[p] = 13'sd4095;
@@ -250,15 +256,22 @@ module rx_sequencer #(
   end
 
   // WINDOW TIMING
+  // A window's codes are decided one word after its last word is summed, from
+  // the registered sums, to keep the ones counts and the sum out of the
+  // decision's path.
   logic [8:0] settle_len;
   logic [7:0] measure_len;
   logic       settle_end;
-  logic       window_end;
+  logic       measure_end;
+  logic       decide;
+  logic       release_end;
 
   assign settle_len  = {1'b0, settle_words_q} + Pipe;
   assign measure_len = (state_q == StTrain) ? train_words_q : cal_words_q;
   assign settle_end  = (phase_q == PhSettle) && (count_q + 9'd1 >= settle_len);
-  assign window_end  = (phase_q == PhMeasure) && (count_q + 9'd1 >= {1'b0, measure_len});
+  assign measure_end = (phase_q == PhMeasure) && (count_q + 9'd1 >= {1'b0, measure_len});
+  assign decide      = (phase_q == PhDecide);
+  assign release_end = (phase_q == PhRelease) && (count_q >= settle_len);
 
   // NEXT STATE
   logic       running;
@@ -266,9 +279,9 @@ module rx_sequencer #(
 
   always_comb begin
     case (state_q)
-      StCalLowEnd, StCalHighEnd, StCalTrack: timeout = timer_q >= cal_timeout_q;
-      StLock:                                timeout = timer_q >= lock_timeout_q;
-      StTrain:                               timeout = timer_q >= train_timeout_q;
+      StCalLowEnd, StCalHighEnd, StCalTrack: timeout = {1'b0, timer_q} + 17'd1 >= {1'b0, cal_timeout_q};
+      StLock:                                timeout = {1'b0, timer_q} + 17'd1 >= {1'b0, lock_timeout_q};
+      StTrain:                               timeout = {1'b0, timer_q} + 17'd1 >= {1'b0, train_timeout_q};
       default:                               timeout = 1'b0;
     endcase
   end
@@ -332,7 +345,14 @@ module rx_sequencer #(
           count_d = count_q + 9'd1;
         end
       end else if (phase_q == PhMeasure) begin
-        sum_d   = sum_next;
+        sum_d = sum_next;
+        if (measure_end) begin
+          phase_d = PhDecide;
+          count_d = '0;
+        end else begin
+          count_d = count_q + 9'd1;
+        end
+      end else if (phase_q == PhRelease) begin
         count_d = count_q + 9'd1;
       end
     end
@@ -363,9 +383,9 @@ module rx_sequencer #(
 
       // OFFSET CALIBRATION
       StCalLowEnd: begin
-        if (window_end) begin
+        if (decide) begin
           for (int p = 0; p < 2; p++) begin
-            low_end_d[p] = density(12'(sum_next[p]), cal_words_q);
+            low_end_d[p] = density(12'(sum_q[p]), cal_words_q);
             trim_d[2 * p + int'(pair_q)] = TrimMax;
           end
           state_d = StCalHighEnd;
@@ -376,7 +396,7 @@ module rx_sequencer #(
       end
 
       StCalHighEnd: begin
-        if (window_end) begin
+        if (decide) begin
           logic [2:0] cause;
           logic [1:0] slicer;
           cause  = CauseNone;
@@ -384,7 +404,7 @@ module rx_sequencer #(
           // odd first, so that a cause of the even slicer wins
           for (int p = 1; p >= 0; p--) begin
             logic [2:0] phase_cause;
-            phase_cause = end_cause(low_end_q[p], density(12'(sum_next[p]), cal_words_q));
+            phase_cause = end_cause(low_end_q[p], density(12'(sum_q[p]), cal_words_q));
             if (phase_cause != CauseNone) begin
               cause  = phase_cause;
               slicer = 2'(2 * p) | {1'b0, pair_q};
@@ -412,7 +432,7 @@ module rx_sequencer #(
       end
 
       StCalTrack: begin
-        if (window_end) begin
+        if (decide) begin
           for (int p = 0; p < 2; p++) begin
             logic [12:0] twice_ones;
             logic [12:0] total;
@@ -420,7 +440,7 @@ module rx_sequencer #(
             logic        up;
             logic        reversal;
             logic [5:0]  code;
-            twice_ones = {12'(sum_next[p]), 1'b0};
+            twice_ones = {12'(sum_q[p]), 1'b0};
             total      = {1'b0, cal_words_q, 4'b0};
             up         = twice_ones > total;
             imbalance  = up ? twice_ones - total : total - twice_ones;
@@ -502,7 +522,16 @@ module rx_sequencer #(
 
       // THRESHOLD TRAINING
       StTrain: begin
-        if (window_end) begin
+        if (phase_q == PhRelease) begin
+          for (int p = 0; p < 2; p++) begin
+            thr_d[2 * p]     = level_mean(level_pair_q[2 * p], level_pair_q[2 * p + 1]);
+            thr_d[2 * p + 1] = -thr_d[2 * p];
+          end
+          if (release_end) begin
+            state_d = StHold;
+            done_d  = 1'b1;
+          end
+        end else if (decide) begin
           logic       out_of_range;
           logic [1:0] out_slicer;
           logic       next_class;
@@ -514,7 +543,7 @@ module rx_sequencer #(
             logic               up;
             logic               reversal;
             index    = 2 * p + int'(class_q);
-            sum      = sum_next[p];
+            sum      = sum_q[p];
             up       = sum > 0;
             reversal = level_moved_q[index] && (up != level_up_q[index]);
             if (!level_frozen_q[index] && sum != 0) begin
@@ -557,13 +586,10 @@ module rx_sequencer #(
             cause_d  = CauseThrRange;
             slicer_d = out_slicer;
           end else if (level_frozen_d == '1) begin
-            state_d = StHold;
+            // held codes from the next word, then a settle before HOLD, so that
+            // the error count cleared there holds none of the training's errors
+            phase_d = PhRelease;
             force_d = 2'b00;
-            done_d  = 1'b1;
-            for (int p = 0; p < 2; p++) begin
-              thr_d[2 * p]     = level_mean(level_pair_d[2 * p], level_pair_d[2 * p + 1]);
-              thr_d[2 * p + 1] = -thr_d[2 * p];
-            end
           end else begin
             for (int p = 0; p < 2; p++) begin
               thr_d[2 * p] = level_d[2 * p + int'(next_class)];
@@ -603,6 +629,20 @@ module rx_sequencer #(
         end
       endcase
     end
+
+    // LOST LOCK
+    // Checked after the time-outs, so that a lock lost on the word a time-out
+    // falls on is named as the cause.
+    if (state_q == StTrain && !lock_i) begin
+      state_d  = StFail;
+      phase_d  = PhSettle;
+      force_d  = 2'b00;
+      fail_d   = 1'b1;
+      thr_d    = thr_q;
+      level_d  = level_q;
+      cause_d  = CauseNoLock;
+      slicer_d = '0;
+    end
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
@@ -623,6 +663,7 @@ module rx_sequencer #(
       trim_q                <= '0;
       thr_q                 <= '0;
       level_q               <= '0;
+      word_value_q          <= '0;
       sum_q                 <= '0;
       low_end_q             <= '0;
       trim_up_q             <= '0;
@@ -654,6 +695,7 @@ module rx_sequencer #(
       trim_q                <= trim_d;
       thr_q                 <= thr_d;
       level_q               <= level_d;
+      word_value_q          <= word_value;
       sum_q                 <= sum_d;
       low_end_q             <= low_end_d;
       trim_up_q             <= trim_up_d;
@@ -702,19 +744,21 @@ module rx_sequencer #(
   end
 
   // OUTPUTS
-  assign lock_words_o = lock_words_q;
-  assign prbs_clear_o = clear_q;
-  assign state_o      = state_q;
-  assign done_o       = done_q;
-  assign fail_o       = fail_q;
-  assign cause_o      = cause_q;
-  assign slicer_o     = slicer_q;
-  assign cycles_o     = cycles_q;
-  assign level_o      = level_q;
-  assign cal_o        = cal_q;
-  assign force_e_o    = force_q;
-  assign force_o_o    = force_q;
-  assign trim_o       = trim_q;
-  assign thr_o        = thr_q;
+  assign lock_words_o  = lock_words_q;
+  assign prbs_clear_o  = clear_q;
+  assign count_clear_o = (state_q == StTrain) && release_end;
+  assign running_o     = running;
+  assign state_o       = state_q;
+  assign done_o        = done_q;
+  assign fail_o        = fail_q;
+  assign cause_o       = cause_q;
+  assign slicer_o      = slicer_q;
+  assign cycles_o      = cycles_q;
+  assign level_o       = level_q;
+  assign cal_o         = cal_q;
+  assign force_e_o     = force_q;
+  assign force_o_o     = force_q;
+  assign trim_o        = trim_q;
+  assign thr_o         = thr_q;
 
 endmodule

@@ -1,3 +1,5 @@
+import importlib.util
+
 import pytest
 
 from agrrx import logicbench
@@ -78,3 +80,65 @@ def test_missing_harness_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(logicbench, "HARNESS", (logicbench.ROOT / "benches" / "common" / "nothing.sv",))
     with pytest.raises(BenchError, match="nothing.sv is missing"):
         logicbench.main()
+
+
+# MUTANT RUNNER
+def load_mutant_runner():
+    spec = importlib.util.spec_from_file_location("mutant_run", logicbench.ROOT / "tests" / "mutants" / "run.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+MUTANT = """This is a deliberate test bug, applied to a copy by tests/mutants/run.py: a known bug.
+Expected: case margin_scan fails
+Expected: reset_unknown above 0
+
+--- a/rtl/rx_logic.sv
++++ b/rtl/rx_logic.sv
+Expected: case normal fails
+"""
+
+
+def test_mutant_expectations():
+    runner = load_mutant_runner()
+    assert runner.expectations(MUTANT) == ["margin_scan", "reset_unknown"]
+
+
+def test_mutant_without_header_or_expectation_fails():
+    runner = load_mutant_runner()
+    with pytest.raises(BenchError, match="deliberate test bug"):
+        runner.expectations(MUTANT.replace("This is a deliberate test bug", "A bug"))
+    with pytest.raises(BenchError, match="names no check"):
+        runner.expectations(MUTANT.replace("Expected: case margin_scan fails\nExpected: reset_unknown above 0\n", ""))
+    with pytest.raises(BenchError, match="garbled expectation"):
+        runner.expectations(MUTANT.replace("case margin_scan fails", "case margin_scan passes"))
+
+
+def test_mutant_verdicts():
+    runner = load_mutant_runner()
+    output = GOOD + "reset_unknown = 0\n"
+    assert runner.verdicts(["no_lock", "normal"], output) == {"no_lock": True, "normal": False}
+    assert runner.verdicts(["reset_unknown"], output) == {"reset_unknown": False}
+    assert runner.verdicts(["reset_unknown"], GOOD + "reset_unknown = 3\n") == {"reset_unknown": True}
+
+
+def test_mutant_verdict_needs_its_check():
+    runner = load_mutant_runner()
+    with pytest.raises(BenchError, match="no line for case margin_scan"):
+        runner.verdicts(["margin_scan"], GOOD)
+    with pytest.raises(BenchError, match="no 'reset_unknown = N' line"):
+        runner.verdicts(["reset_unknown"], GOOD)
+
+
+def test_mutant_that_does_not_apply_fails(tmp_path):
+    runner = load_mutant_runner()
+    patch = tmp_path / "stale.patch"
+    patch.write_text(MUTANT.split("--- ")[0] + """--- a/rtl/rx_logic.sv
++++ b/rtl/rx_logic.sv
+@@ -1,1 +1,1 @@
+-// a line that is not in the file
++// another
+""")
+    with pytest.raises(BenchError, match="does not apply"):
+        runner.try_mutant(patch, tmp_path / "work")

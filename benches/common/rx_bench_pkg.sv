@@ -22,6 +22,7 @@ package rx_bench_pkg;
     AddrCycles       = 12'h038,
     AddrPrbs         = 12'h03C,
     AddrMargin       = 12'h040,
+    AddrPrbsSel      = 12'h044,
     AddrTable        = 12'h100
   } address_e;
 

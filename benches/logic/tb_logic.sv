@@ -98,15 +98,51 @@ module tb_logic;
                      status.cause, status.slicer);
   endfunction
 
+  // STATE MONITOR
+  // Word clocks from the edge that starts a sequence, counted as CYCLES counts them, and the
+  // clock at which each state was last entered (-1 for none)
+  int monitor_state;
+  int monitor_clock;
+  int entered[8];
+
+  initial begin
+    int state_now;
+    monitor_state = StateIdle;
+    monitor_clock = 0;
+    foreach (entered[i]) entered[i] = -1;
+    forever begin
+      @(negedge harness.clk_word);
+      state_now = int'(harness.dut.state);
+      monitor_clock++;
+      if (state_now != monitor_state) begin
+        if (state_now == StateCalLowEnd &&
+            (monitor_state == StateIdle || monitor_state == StateHold || monitor_state == StateFail)) begin
+          monitor_clock = 0;
+          foreach (entered[i]) entered[i] = -1;
+        end
+        entered[state_now] = monitor_clock;
+        monitor_state = state_now;
+      end
+    end
+  end
+
   // SEQUENCE
   task automatic wait_words(int count);
     repeat (count) @(negedge harness.clk_word);
   endtask
 
-  // START, then wait for DONE or FAIL; returns STATUS
-  task automatic run_sequence(input logic [31:0] control, output status_t status);
+  task automatic wait_for_state(int state, int limit);
     int words = 0;
-    write_register(AddrCtrl, control);
+    while (monitor_state != state && words < limit) begin
+      @(negedge harness.clk_word);
+      words++;
+    end
+    check(monitor_state == state, $sformatf("state %0d not reached in %0d word clocks", state, limit));
+  endtask
+
+  // wait for DONE or FAIL; returns STATUS
+  task automatic wait_sequence(output status_t status);
+    int words = 0;
     while (!harness.done && !harness.fail && words < WordClockLimit) begin
       @(negedge harness.clk_word);
       words++;
@@ -114,6 +150,43 @@ module tb_logic;
     read_status(status);
     check(harness.done || harness.fail,
           $sformatf("neither DONE nor FAIL after %0d word clocks, %s", words, describe(status)));
+  endtask
+
+  task automatic run_sequence(input logic [31:0] control, output status_t status);
+    write_register(AddrCtrl, control);
+    wait_sequence(status);
+  endtask
+
+  task automatic wait_margin_done(output status_t status);
+    int words = 0;
+    do begin
+      read_status(status);
+      words += 3;
+    end while (!status.margin_done && words < WordClockLimit);
+    check(status.margin_done, $sformatf("no MARGIN_DONE after %0d word clocks", words));
+  endtask
+
+  // Codes on the slice's pins, in register order
+  task automatic read_pins(output int trim[4], output int thr[4]);
+    trim[0] = from_sign_magnitude({2'b00, harness.trim_eh}, 6);
+    trim[1] = from_sign_magnitude({2'b00, harness.trim_el}, 6);
+    trim[2] = from_sign_magnitude({2'b00, harness.trim_oh}, 6);
+    trim[3] = from_sign_magnitude({2'b00, harness.trim_ol}, 6);
+    thr[0] = from_sign_magnitude(harness.thr_eh, 8);
+    thr[1] = from_sign_magnitude(harness.thr_el, 8);
+    thr[2] = from_sign_magnitude(harness.thr_oh, 8);
+    thr[3] = from_sign_magnitude(harness.thr_ol, 8);
+  endtask
+
+  // The slice's pins after a margin scan against the codes trained before it
+  task automatic check_pins_restored(int trim[4], int thr[4]);
+    int trim_pins[4];
+    int thr_pins[4];
+    read_pins(trim_pins, thr_pins);
+    foreach (trim[i]) begin
+      check(trim_pins[i] == trim[i], $sformatf("trim pins of slicer %0d at %0d, trained %0d", i, trim_pins[i], trim[i]));
+      check(thr_pins[i] == thr[i], $sformatf("thr pins of slicer %0d at %0d, trained %0d", i, thr_pins[i], thr[i]));
+    end
   endtask
 
   task automatic expect_failure(cause_e cause, int slicer_index);
@@ -291,14 +364,14 @@ module tb_logic;
   endtask
 
   task automatic case_apb_errors();
-    logic [11:0] read_write[12] = '{AddrCtrl, AddrBoost, AddrCalTimeout, AddrLockTimeout, AddrTrainTimeout,
+    logic [11:0] read_write[13] = '{AddrCtrl, AddrBoost, AddrCalTimeout, AddrLockTimeout, AddrTrainTimeout,
                                     AddrWindow, AddrReversals, AddrResetLevel, AddrTrim, AddrThrE, AddrThrO,
-                                    AddrMargin};
+                                    AddrMargin, AddrPrbsSel};
     logic [11:0] read_only[8] = '{AddrStatus, AddrLevelE, AddrLevelO, AddrCycles, AddrPrbs, AddrTable,
                                   AddrTable + 12'h040, AddrTable + 12'h080};
-    logic [11:0] unmapped[6] = '{12'h044, 12'h048, 12'h0FC, 12'h184, 12'h800, 12'hFFC};
-    logic [31:0] saved[12];
-    logic [31:0] again[12];
+    logic [11:0] unmapped[6] = '{12'h048, 12'h04C, 12'h0FC, 12'h184, 12'h800, 12'hFFC};
+    logic [31:0] saved[13];
+    logic [31:0] again[13];
     logic [31:0] read_only_before[8];
     logic [31:0] value;
     logic        error;
@@ -333,13 +406,14 @@ module tb_logic;
   endtask
 
   task automatic case_register_reset();
-    logic [11:0] address[18] = '{AddrCtrl, AddrStatus, AddrBoost, AddrCalTimeout, AddrLockTimeout,
+    logic [11:0] address[19] = '{AddrCtrl, AddrStatus, AddrBoost, AddrCalTimeout, AddrLockTimeout,
                                  AddrTrainTimeout, AddrWindow, AddrReversals, AddrResetLevel, AddrTrim,
                                  AddrThrE, AddrThrO, AddrLevelE, AddrLevelO, AddrCycles, AddrPrbs, AddrMargin,
-                                 AddrTable + 12'h040};
-    logic [31:0] expected[18] = '{32'h0, 32'h0, 32'h4, 32'd1024, 32'd512, 32'd6144, 32'h0803_0804, 32'h64,
-                                  32'h6000, 32'h0, 32'h0, 32'h0, 32'h0, 32'h0, 32'h0, 32'h0, 32'h0000_4008, 32'h0};
-    logic [31:0] mask[18];
+                                 AddrPrbsSel, AddrTable + 12'h040};
+    logic [31:0] expected[19] = '{32'h0, 32'h0, 32'h4, 32'd1024, 32'd512, 32'd6144, 32'h0803_0804, 32'h64,
+                                  32'h6000, 32'h0, 32'h0, 32'h0, 32'h0, 32'h0, 32'h0, 32'h0, 32'h0000_4008, 32'h0,
+                                  32'h0};
+    logic [31:0] mask[19];
     logic [31:0] value;
     begin_case("register_reset", PatternPrbs7, 1'b0);
     foreach (mask[i]) mask[i] = '1;
@@ -358,13 +432,13 @@ module tb_logic;
     int      errors;
     int      words;
     begin_case("prbs31", PatternPrbs31);
-    write_register(AddrCtrl, 32'h2);
-    run_sequence(32'h3, status);
+    write_register(AddrPrbsSel, 32'h1);
+    run_sequence(32'h1, status);
     check(status.done && status.state == StateHold, describe(status));
     check(status.lock, "no PRBS lock in HOLD");
 
     // clear the count, lock again, then one flipped bit
-    write_register(AddrCtrl, 32'hA);
+    write_register(AddrCtrl, 32'h8);
     words = 0;
     do begin
       read_status(status);
@@ -388,9 +462,6 @@ module tb_logic;
     int          errors[33];
     int          trim[4];
     int          thr[4];
-    int          trim_after[4];
-    int          thr_after[4];
-    int          words;
     string       table_text = "";
     begin_case("margin_scan");
     run_sequence(32'h1, status);
@@ -398,12 +469,7 @@ module tb_logic;
     read_codes(trim, thr);
 
     write_register(AddrCtrl, 32'h4);
-    words = 0;
-    do begin
-      read_status(status);
-      words += 3;
-    end while (!status.margin_done && words < WordClockLimit);
-    check(status.margin_done, $sformatf("no MARGIN_DONE after %0d word clocks", words));
+    wait_margin_done(status);
 
     foreach (errors[i]) begin
       read_count(AddrTable + 12'(4 * i), errors[i]);
@@ -420,9 +486,115 @@ module tb_logic;
       check(errors[i] + spare_bits >= errors[i - 1], $sformatf("errors fall from offset %0d to %0d", i - 17, i - 16));
     for (int i = 15; i >= 0; i--)
       check(errors[i] + spare_bits >= errors[i + 1], $sformatf("errors fall from offset %0d to %0d", i - 15, i - 16));
-    read_codes(trim_after, thr_after);
-    check(thr_after == thr && trim_after == trim, "the trained codes were not restored");
+    check_pins_restored(trim, thr);
     if (case_notes != "") case_notes = {case_notes, "; table", table_text};
+    end_case();
+  endtask
+
+  task automatic case_cal_timeout(int timeout);
+    int cycles;
+    begin_case("cal_timeout");
+    // the L pair is cut short with el stopped and ol still tracking its offset
+    set_offsets(0.0, 0.0, 0.0, 40.0);
+    write_register(AddrCalTimeout, 32'(timeout));
+    expect_failure(CauseCalTimeout, 3);
+    read_count(AddrCycles, cycles);
+    check(cycles == entered[StateFail], $sformatf("CYCLES %0d, FAIL at word clock %0d", cycles, entered[StateFail]));
+    check(entered[StateCalLowEnd] > 0, "the L slicers' calibration never started");
+    check(entered[StateFail] - entered[StateCalLowEnd] == timeout,
+          $sformatf("FAIL %0d word clocks after the L slicers' calibration started, CAL_TIMEOUT %0d",
+                    entered[StateFail] - entered[StateCalLowEnd], timeout));
+    end_case();
+  endtask
+
+  task automatic case_train_timeout(int timeout);
+    int cycles;
+    begin_case("train_timeout");
+    write_register(AddrTrainTimeout, 32'(timeout));
+    expect_failure(CauseTrainTimeout, 0);
+    read_count(AddrCycles, cycles);
+    check(cycles == entered[StateFail], $sformatf("CYCLES %0d, FAIL at word clock %0d", cycles, entered[StateFail]));
+    check(entered[StateTrain] > 0 && entered[StateFail] - entered[StateTrain] == timeout,
+          $sformatf("FAIL %0d word clocks after TRAIN, TRAIN_TIMEOUT %0d", entered[StateFail] - entered[StateTrain],
+                    timeout));
+    end_case();
+  endtask
+
+  task automatic case_prbs_count_at_done();
+    status_t status;
+    int      errors;
+    begin_case("prbs_count_at_done");
+    run_sequence(32'h1, status);
+    check(status.done && status.lock, describe(status));
+    read_count(AddrPrbs, errors);
+    check(errors == 0, $sformatf("PRBS.ERRORS %0d at DONE", errors));
+    harness.flip_edge = harness.tx_edge + 4;
+    wait_words(200);
+    read_count(AddrPrbs, errors);
+    check(errors == 1, $sformatf("PRBS.ERRORS %0d after one flipped bit", errors));
+    end_case();
+  endtask
+
+  task automatic case_margin_scan_prbs31();
+    status_t     status;
+    logic [31:0] value;
+    logic        error;
+    int          errors[33];
+    int          trim[4];
+    int          thr[4];
+    begin_case("margin_scan_prbs31", PatternPrbs31);
+    write_register(AddrPrbsSel, 32'h1);
+    write_register(AddrCtrl, 32'h1);
+    harness.apb_access(1'b1, AddrPrbsSel, 32'h0, value, error);
+    check(error, "write to PRBS_SEL in a sequence returned no PSLVERR");
+    wait_sequence(status);
+    check(status.done, describe(status));
+    read_codes(trim, thr);
+
+    write_register(AddrCtrl, 32'h4);
+    harness.apb_access(1'b1, AddrPrbsSel, 32'h0, value, error);
+    check(error, "write to PRBS_SEL in a margin scan returned no PSLVERR");
+    wait_margin_done(status);
+    read_register(AddrPrbsSel, value);
+    check(value == 32'h1, $sformatf("PRBS_SEL reads 0x%08h after the scan", value));
+    foreach (errors[i]) read_count(AddrTable + 12'(4 * i), errors[i]);
+    check(errors[16] == 0, $sformatf("%0d errors at the trained codes", errors[16]));
+    check(errors[0] > 0 && errors[32] > 0, $sformatf("%0d and %0d errors at the ends of the scan", errors[0],
+                                                     errors[32]));
+    check_pins_restored(trim, thr);
+    end_case();
+  endtask
+
+  task automatic case_prbs_clear_in_training();
+    status_t status;
+    begin_case("prbs_clear_in_training");
+    write_register(AddrCtrl, 32'h1);
+    wait_for_state(StateTrain, WordClockLimit);
+    wait_words(20);
+    write_register(AddrCtrl, 32'h8);
+    wait_sequence(status);
+    check(status.done && status.lock, describe(status));
+    end_case();
+  endtask
+
+  // The checker's lock output is forced low for two word clocks, as if the checker had lost lock.
+  task automatic case_lost_lock_in_training();
+    status_t status;
+    int      cycles;
+    int      lost_at;
+    begin_case("lost_lock_in_training");
+    write_register(AddrCtrl, 32'h1);
+    wait_for_state(StateTrain, WordClockLimit);
+    wait_words(20);
+    lost_at = monitor_clock;
+    force harness.dut.lock = 1'b0;
+    wait_words(2);
+    release harness.dut.lock;
+    wait_sequence(status);
+    check(status.fail && status.cause == CauseNoLock && status.slicer == 0, describe(status));
+    read_count(AddrCycles, cycles);
+    check(cycles == entered[StateFail] && entered[StateFail] - lost_at <= 2,
+          $sformatf("CYCLES %0d, lock lost at word clock %0d, FAIL at %0d", cycles, lost_at, entered[StateFail]));
     end_case();
   endtask
 
@@ -459,6 +631,12 @@ module tb_logic;
     case_register_reset();
     case_prbs31();
     case_margin_scan();
+    case_cal_timeout(200);
+    case_train_timeout(150);
+    case_prbs_count_at_done();
+    case_margin_scan_prbs31();
+    case_prbs_clear_in_training();
+    case_lost_lock_in_training();
 
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);

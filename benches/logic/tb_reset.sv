@@ -5,6 +5,9 @@ module tb_reset;
   localparam int ResetWords   = 4;
   localparam int RunWords     = 8;
   localparam int OutputBits   = 133;
+  localparam int LastRegister = 12'h044;
+  localparam int TableFirst   = 12'h100;
+  localparam int TableLast    = 12'h180;
 
   logic        clk_demux;
   logic        clk_word;
@@ -82,8 +85,11 @@ module tb_reset;
   // by flops that start unknown. The outputs are looked at once before the next
   // clock edge, which needs the reset to act asynchronously, and once after the
   // release and a few word clocks. A bit unknown at either look counts once.
+  // Then every mapped register and the whole margin table are read over APB,
+  // and every unknown bit of PRDATA and PSLVERR counts.
   logic [OutputBits-1:0] unknown_bits;
   int                    unknown;
+  int                    apb_unknown;
 
   function automatic logic [OutputBits-1:0] unknown_now(input logic [OutputBits-1:0] values);
     logic [OutputBits-1:0] flags;
@@ -92,6 +98,26 @@ module tb_reset;
     end
     return flags;
   endfunction
+
+  // Unknown bits of PRDATA and PSLVERR in the access phase of one read
+  task automatic apb_read_unknown(input logic [11:0] address, output int count);
+    logic [32:0] response;
+    @(negedge clk_word);
+    psel    = 1'b1;
+    penable = 1'b0;
+    pwrite  = 1'b0;
+    paddr   = address;
+    @(negedge clk_word);
+    penable = 1'b1;
+    #250 response = {prdata, pslverr};
+    count = 0;
+    for (int i = 0; i < 33; i++) begin
+      count += int'((response[i] !== 1'b0) && (response[i] !== 1'b1));
+    end
+    @(negedge clk_word);
+    psel    = 1'b0;
+    penable = 1'b0;
+  endtask
 
   initial begin
     rst_n = 1'b1;
@@ -103,11 +129,25 @@ module tb_reset;
     repeat (RunWords) @(posedge clk_word);
     #250 unknown_bits = unknown_bits | unknown_now(outputs);
 
+    apb_unknown = 0;
+    for (int address = 0; address <= LastRegister; address += 4) begin
+      int count;
+      apb_read_unknown(12'(address), count);
+      apb_unknown += count;
+    end
+    for (int address = TableFirst; address <= TableLast; address += 4) begin
+      int count;
+      apb_read_unknown(12'(address), count);
+      apb_unknown += count;
+    end
+
     unknown = 0;
     for (int i = 0; i < OutputBits; i++) begin
       unknown += int'(unknown_bits[i]);
     end
-    $display("reset_unknown = %0d", unknown);
+    $display("output_unknown = %0d", unknown);
+    $display("apb_unknown = %0d", apb_unknown);
+    $display("reset_unknown = %0d", unknown + apb_unknown);
     $finish(0);
   end
 
