@@ -166,9 +166,12 @@ from -31 to +31); the outputs convert to the slice's sign-magnitude.
 Sequence
 ~~~~~~~~
 
-CTRL.START runs the sequence below. Every window length counts word clocks,
-and every wait after a code change covers SETTLE_WORDS plus four words of the
-logic's own pipeline (slice register, gearbox, word register, checker).
+CTRL.START runs the sequence below. Every window length counts word clocks.
+Each window has three parts: a settle of SETTLE_WORDS plus five words after
+the codes change (four words of the logic's pipeline, which are the slice
+register, the gearbox, the word register and the checker, and one word for
+the registered word values), the measurement of CAL_WORDS or TRAIN_WORDS
+words, and one word in which the new codes are decided.
 
 1. Offset calibration, first of the H slicers (both muxes forced to H), then
    of the L slicers, two slicers at a time. cal is high, every thr code is 0,
@@ -178,7 +181,7 @@ logic's own pipeline (slice register, gearbox, word register, checker).
    same side at both ends with "offset out of range", and a density between
    10% and 90% at either end with "input not quiet".
 2. Trim tracking from 0: one code up when ones outnumber zeros over
-   CAL_WORDS words, one down otherwise, until CAL_REVERSALS reversals; the
+   CAL_WORDS words, one down otherwise, until CAL_REVERSALS reversals. The
    better code of the last pair is kept.
 3. Lock: cal and force are released, thr is set to +H1 and -H1 of
    RESET_LEVEL in both phases, and the PRBS checker restarts and must lock
@@ -188,15 +191,25 @@ logic's own pipeline (slice register, gearbox, word register, checker).
    a 1 and are 0, by sign-sign LMS in alternate windows of TRAIN_WORDS words,
    each one code a window, from H1 + DLEV and H1 - DLEV. A level freezes after
    TRAIN_REVERSALS reversals and keeps the sum of the two codes it dithers
-   between. Then thr_H = (s + d)/2 and thr_L = -thr_H in each phase (halves
-   away from zero), force is released and the codes are held (HOLD, DONE).
+   between.
+5. Release: when every level has frozen, force is released and the next
+   word sets thr_H = (s + d)/2 and thr_L = -thr_H in each phase (halves away
+   from zero). After SETTLE_WORDS plus five words the sequence enters HOLD,
+   raises DONE and clears PRBS.ERRORS. Lock is kept, so the count from then
+   on holds only errors at the held codes.
 
 The checker's reference runs free after lock, so the expected bits stay known
-while training corrupts the data. A level that must pass +-127 stops with
-"threshold out of range". CTRL.MARGIN_START runs the margin scan from HOLD:
-all four thresholds move together by (i - 16) times MARGIN.STEP codes for i
-from 0 to 32, and the PRBS errors over MARGIN.WORDS words at each offset go
-into MARGIN_TABLE.
+while training corrupts the data. The checker drops lock only when it is
+cleared. A level that must pass +-127 stops with "threshold out of range".
+A lock lost in TRAIN stops the sequence with "no lock" at the first word
+clock that sees it.
+
+A state that has run for its time-out in word clocks ends in FAIL on that
+word clock. The calibration timer restarts when the L slicers' calibration
+starts, so CAL_TIMEOUT holds for each pair of slicers. CYCLES counts the word
+clocks from the edge that takes START to the edge that enters HOLD or FAIL.
+A calibration time-out of the H slicers, for example, reads CYCLES equal to
+CAL_TIMEOUT.
 
 .. list-table::
    :header-rows: 1
@@ -218,7 +231,7 @@ into MARGIN_TABLE.
      - LOCK_TIMEOUT (512)
      - 5 no lock
    * - 5
-     - TRAIN
+     - TRAIN, release included
      - TRAIN_TIMEOUT (6144)
      - 7 training time-out
    * - 6
@@ -231,16 +244,24 @@ into MARGIN_TABLE.
      -
 
 The other fail causes are 1 trim polarity, 2 offset out of range, 3 input
-not quiet and 6 threshold out of range. STATUS.SLICER names the slicer (0 eh,
-1 el, 2 oh, 3 ol) for causes 1 to 4 and 6. FAIL releases cal and force and
-keeps the codes; START runs the sequence again from HOLD or FAIL.
+not quiet, 5 no lock (a lock lost in TRAIN) and 6 threshold out of range.
+STATUS.SLICER names the slicer (0 eh, 1 el, 2 oh, 3 ol) for causes 1 to 4
+and 6, and reads 0 for causes 5 and 7. On a calibration time-out it names
+the even slicer of the pair, or the odd one when only the even one has
+stopped tracking. FAIL releases cal and force and keeps the codes. START
+runs the sequence again from HOLD or FAIL.
+
+CTRL.MARGIN_START runs the margin scan from HOLD. All four thresholds move
+together by (i - 16) times MARGIN.STEP codes for i from 0 to 32, and the
+PRBS errors over MARGIN.WORDS words at each offset go into MARGIN_TABLE.
+The slice's thr pins return to the THR codes when the scan ends.
 
 Registers
 ~~~~~~~~~
 
 Access RW is read-write, RO read-only and W1P a pulse on writing 1 (reads 0).
 A write to an unmapped or read-only address, or a misaligned one, returns
-PSLVERR and changes nothing; a read of an unmapped address returns 0 and
+PSLVERR and changes nothing. A read of an unmapped address returns 0 and
 PSLVERR. Time-outs, windows, reversals and reset levels are taken when the
 sequence starts.
 
@@ -256,10 +277,10 @@ sequence starts.
      - Access
    * - 0x000
      - CTRL
-     - START / PRBS_SEL (1: PRBS31) / MARGIN_START / PRBS_CLEAR
-     - 0 / 1 / 2 / 3
+     - START / MARGIN_START / PRBS_CLEAR
+     - 0 / 2 / 3
      - 0
-     - W1P / RW / W1P / W1P
+     - W1P
    * - 0x004
      - STATUS
      - STATE / DONE / FAIL / CAUSE / SLICER / LOCK / MARGIN_BUSY / MARGIN_DONE
@@ -356,6 +377,12 @@ sequence starts.
      - 7:0 / 23:8
      - 8 / 64
      - RW
+   * - 0x044
+     - PRBS_SEL
+     - SEL (0 PRBS7, 1 PRBS31)
+     - 0
+     - 0
+     - RW
    * - 0x100 + 4i
      - MARGIN_TABLE[i], i = 0 to 32
      - errors at an offset of (i - 16) STEP codes, saturating
@@ -363,7 +390,16 @@ sequence starts.
      - 0
      - RO
 
-TRIM, THR_E and THR_O hold the codes that drive the slice; a write overrides
+PRBS_SEL selects the polynomial of the checker and the generator. It is
+held while a sequence or a margin scan runs: a write in that time returns
+PSLVERR and changes nothing, and a read returns the held value.
+
+PRBS.ERRORS counts the bit errors from lock on. PRBS_CLEAR clears it and
+restarts lock one word clock after the write. PRBS_CLEAR is ignored while a
+sequence or a margin scan runs, because both count on the lock. Entering
+HOLD clears the count and keeps lock.
+
+TRIM, THR_E and THR_O hold the codes that drive the slice. A write overrides
 them until the sequencer writes them again. A write of -32 to a trim field
 or -128 to a thr field is stored as -31 or -127.
 
@@ -372,9 +408,11 @@ Logic bench
 
 ``benches/logic/tb_logic.sv`` runs ``rx_logic`` with the models at the
 typical parameters of ``tests/cases/model_tt.txt`` (copied from a model bench
-run at tt_0p700v_25c) and checks each case itself. ``benches/logic/tb_reset.sv``
-checks in Icarus that no output of ``rx_logic`` is X or Z after reset with every
-input driven.
+run at tt_0p700v_25c) and checks each case itself. ``benches/logic/tb_reset.sv`` checks in
+Icarus that no output of ``rx_logic`` is X or Z after reset with every input
+driven, then reads every mapped register and the whole margin table over APB. ``reset_unknown``
+counts the unknown output bits and the unknown bits of PRDATA and PSLVERR in
+those reads.
 
 .. list-table::
    :header-rows: 1
@@ -414,7 +452,30 @@ input driven.
      - PRBS31 from the far end: HOLD, lock, and one flipped bit counted once
    * - margin_scan
      - the margin table reads no errors at the trained codes and counts that
-       rise on both sides
+       rise on both sides; after the scan the slice's trim and thr pins carry
+       the trained codes
+   * - cal_timeout
+     - CAL_TIMEOUT of 200 with 40 mV of offset on slicer ol; FAIL with
+       "calibration time-out" on slicer 3 (el stopped, ol still tracking),
+       exactly 200 word clocks after the L slicers' calibration started, and
+       CYCLES equal to the word clocks from START to FAIL
+   * - train_timeout
+     - TRAIN_TIMEOUT of 150; FAIL with "training time-out" on slicer 0,
+       exactly 150 word clocks after TRAIN was entered, and CYCLES equal to
+       the word clocks from START to FAIL
+   * - prbs_count_at_done
+     - PRBS.ERRORS reads 0 at DONE, and 1 after one flipped bit
+   * - margin_scan_prbs31
+     - PRBS31 selected: a write to PRBS_SEL during the sequence and during
+       the margin scan returns PSLVERR, PRBS_SEL still reads 1 after the
+       scan, the table reads no errors at the trained codes and some at both
+       ends, and the slice's pins carry the trained codes
+   * - prbs_clear_in_training
+     - PRBS_CLEAR written 20 word clocks into TRAIN; the sequence still
+       reaches HOLD with lock
+   * - lost_lock_in_training
+     - the checker's lock output held low for two word clocks, 20 word clocks
+       into TRAIN; FAIL with "no lock" on slicer 0 within two word clocks
 
 Block figures
 -------------

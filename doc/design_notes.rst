@@ -1161,3 +1161,669 @@ Rounding on the response grid
    of the record and was dropped, which moved that phase's eye by 0.4 mV and
    the chosen phase by one grid step. Positions within 1e-6 of a grid point
    now count as on it.
+
+Logic sequence and checks
+-------------------------
+
+Time-outs that no case reached
+   With the calibration and training time-outs forced never to fire, every
+   logic case still passed, because only the no_lock case ever ran into a
+   time-out. The bench now has a case for each. cal_timeout puts 40 mV of
+   offset on slicer ol and sets CAL_TIMEOUT to 200, so the L pair is cut
+   short after el has stopped (about 78 word clocks into the pair) and well
+   before ol would (about 338). It expects "calibration time-out" on slicer
+   3. train_timeout sets TRAIN_TIMEOUT to 150 and expects "training
+   time-out" on slicer 0. Both compare CYCLES with the word clock of FAIL
+   seen by a monitor in the bench, and FAIL with the time-out counted from
+   the state where its timer starts.
+
+   These cases showed that every time-out fired one word clock late. The
+   timer was compared with the time-out before its increment, so a state
+   ran for TIMEOUT + 1 word clocks. The compare now uses the incremented
+   timer, and a state that has run for its time-out ends in FAIL on that word
+   clock. The logic fault now plants a training time-out that never fires
+   (``tests/faults/training_timeout.patch``), and train_timeout fails on it.
+
+Training's errors in the PRBS count
+   The error count runs from lock, and training forces the H slicers and so
+   corrupts the data on purpose. The new bench on the old RTL read 10,393
+   errors at DONE. Clearing the count on the word that enters HOLD is not
+   enough, because the words then in the pipeline still carry forced
+   decisions. Training now ends in a release phase: force is released, the
+   next word writes the held thr codes, and after SETTLE_WORDS plus five
+   words the sequence enters HOLD, raises DONE and clears the count while
+   lock is kept. prbs_count_at_done reads 0 at DONE and exactly 1 after one
+   flipped bit.
+
+PRBS select in CTRL
+   PRBS_SEL was bit 1 of CTRL, so the write that started the margin scan
+   (CTRL = 0x4) also selected PRBS7, and a PRBS31 link read about a thousand
+   errors at the trained codes. PRBS_SEL now has its own register at 0x044.
+   It is held while a sequence or a margin scan runs, and a write in that
+   time returns PSLVERR and changes nothing. We chose PSLVERR over a silent
+   ignore so that firmware sees the refused write.
+
+PRBS_CLEAR and lost lock in training
+   A PRBS_CLEAR during training dropped lock, and the run ended thousands of
+   words later with "training time-out". PRBS_CLEAR is now ignored while a
+   sequence or a margin scan runs, because both count on the lock. The
+   checker drops lock only when it is cleared, so a lost lock in TRAIN can no
+   longer come from the bus. The sequencer still checks lock in every
+   training word and stops with "no lock" at the first word clock that sees
+   it low. lost_lock_in_training holds the checker's lock output low for two
+   word clocks with a force in the bench, which is the only way left to lose
+   lock, and expects "no lock" within two word clocks.
+
+Logic checks that could not fail
+   The margin case compared the TRIM and THR registers before and after the
+   scan. The scan drives the slice through the pin mux and never writes those
+   registers, so a mux left at the last offset passed. The case now decodes
+   the slice's trim and thr pins after the scan and compares them with the
+   trained codes, and so does margin_scan_prbs31.
+
+   The Icarus reset test looked only at the pins. It now also reads every
+   mapped address (0x000 to 0x044) and the whole margin table over APB after
+   the release, and reset_unknown adds every unknown bit of PRDATA and
+   PSLVERR in those reads. With the resets of the cycle counter and the level
+   registers removed it reads 48 (16 bits each of CYCLES, LEVEL_E and
+   LEVEL_O).
+
+Depth of the training path
+   The stock flow at the slow corner left -0.3 to -0.4 ns of setup slack on
+   clk_word, on the path from the class register through two 16-bit ones
+   counts, the saturating window sum and the threshold update. Yosys
+   (``read_slang rtl/*.sv --top rx_logic; synth -top rx_logic; ltp -noff``)
+   gave that path 104 cells on the RTL of c2bb9a4, the longest in rx_logic.
+   The path is now cut in three places:
+
+   - the word values of both phases are registered, and the settle before
+     each window has one word more to cover the register;
+   - each window's codes are decided one word after its last word is summed,
+     from the registered sums;
+   - the held thr codes are computed in the release phase from the registered
+     pair sums.
+
+   The same yosys run now gives 40 cells as the longest path in rx_logic
+   (from CAL_WORDS through the trim imbalance to the trim register). Two
+   paths of 57 and 52 cells that then led the list were cut as well. The
+   APB decode of PRBS_CLEAR reached the error count through the checker's
+   expected bits, so PRBS_CLEAR is registered and acts one word clock after
+   the write. The error count added the checker's unregistered error bits
+   after the reference's shift and a 32-bit popcount, so it now adds the
+   registered error bits, one word later. rx_sequencer alone goes from 103
+   to 40 cells.
+
+   Each calibration and training window is two words longer. The model bench
+   (``signoff sim signoff/agrrx.toml model --corner tt_0p700v_25c``) trained
+   to DONE in 1,497 word clocks, against 1,292 in the README's clean-clone
+   run of the old RTL. The mismatch bench, whose calibration runs on the same
+   sequencer, gave at tt_0p700v_25c a worst trimmed offset of 2.47 mV (2.55
+   in that run), no calibration failures and no reach failures (``signoff
+   sim signoff/agrrx.toml mismatch --corner tt_0p700v_25c``, 10.7
+   CPU-minutes).
+
+   As a rough check of the slack we mapped both netlists with yosys and abc
+   onto the kit's LVT SS NLDM libraries and ran OpenSTA with ideal clocks,
+   no wire load and no buffering (clk_word 2,000 ps, clk_demux 1,000 ps,
+   APB inputs and outputs at 400 ps). The worst clk_word register path went
+   from -1,164 ps to +276 ps. Both paths begin with about 770 ps on an
+   unbuffered high-fanout register output that a placed design would
+   buffer, so only the difference is meaningful. The stock flow was not run.
+
+Records of the new checks
+   Each check was run on the RTL before the repair or on a mutant, and on
+   the repaired RTL. The mutants are patches in ``tests/mutants/``, each
+   headed as a deliberate test bug. ``python3 tests/mutants/run.py --jobs 2``
+   copies agrrx/, benches/, model/, rtl/ and tests/cases/ for each one,
+   applies the patch with ``git apply``, runs ``python3 -m agrrx.logicbench``
+   in the copy, and reported every named check failing (``mutants_missed =
+   0``). The old-RTL runs used the same copy with rtl/ taken from commit
+   c2bb9a4 (``git archive c2bb9a4 rtl``) and gave failures = 9, cases = 20,
+   reset_unknown = 0. Three of those nine (apb_errors, register_reset,
+   prbs31) fail only because PRBS_SEL moved to 0x044. The fault ran the same
+   way with ``tests/faults/training_timeout.patch`` applied (failures = 1,
+   train_timeout). The runs after the repair are ``signoff sim
+   signoff/agrrx.toml logic`` (failures = 0, cases = 20, reset_unknown = 0,
+   2.28 CPU-minutes).
+
+   ==========================  ============================  ===========================================  ======
+   Case or check               Mutant or old RTL             Before                                       After
+   ==========================  ============================  ===========================================  ======
+   cal_timeout                 old RTL                       FAIL 201 word clocks after the L pair's      pass
+                                                             start, CAL_TIMEOUT 200
+   cal_timeout                 cal_timeout_never             FAIL, HOLD after 1,362 word clocks           pass
+   train_timeout               old RTL                       FAIL 151 word clocks after TRAIN,            pass
+                                                             TRAIN_TIMEOUT 150
+   train_timeout               fault training_timeout        FAIL, HOLD after 1,161 word clocks           pass
+   prbs_count_at_done          old RTL                       FAIL, 10,393 at DONE, 10,394 after one       pass
+                                                             flipped bit
+   prbs_count_at_done          count_kept_at_hold            FAIL, 11,786 at DONE, 11,787 after one       pass
+                                                             flipped bit
+   margin_scan_prbs31          old RTL                       FAIL, 0x044 unmapped, no lock                pass
+   margin_scan_prbs31          prbs_sel_written_busy         FAIL, no PSLVERR on either write, the        pass
+                                                             first switched the checker to PRBS7 and
+                                                             LOCK ended with "no lock"
+   prbs_clear_in_training      old RTL                       FAIL, "training time-out"                    pass
+   prbs_clear_in_training      prbs_clear_busy               FAIL, "no lock"                              pass
+   lost_lock_in_training       old RTL                       FAIL, HOLD and DONE                          pass
+   lost_lock_in_training       lost_lock_ignored             FAIL, HOLD and DONE                          pass
+   margin_scan (pins)          old RTL                       pass                                         pass
+   margin_scan (pins)          margin_mux_left               FAIL, thr pins at 127, trained 1 and -1      pass
+   margin_scan_prbs31 (pins)   margin_mux_left               FAIL, thr pins at 127, trained 1 and -1      pass
+   reset_unknown               old RTL                       0                                            0
+   reset_unknown               unreset_cycles_levels         48                                           0
+   ==========================  ============================  ===========================================  ======
+
+   The old RTL restores the pins after the scan and resets every register,
+   so the pin check and the APB reads are shown only by their mutants. With
+   unreset_cycles_levels the Verilator bench's register_reset case failed as
+   well, because CYCLES kept 0x2b6 from the case before. No mutant failed a
+   case other than those named here.
+
+Cal gates, cal leak and slicer-input wiring
+-------------------------------------------
+
+With cal high the termination's series transmission gates are off and its
+shunt gates hold the CTLE inputs at vcm. A live input can then reach the
+slicers only through the off series gates. The device model carries no
+drain-to-source capacitance, so until now that path was subthreshold leakage
+alone, and the cal residual read 1e-7 to 2e-3 mV. We now add an estimated
+drain-to-source capacitance across every cal gate, measure the residual per
+leg as well as differentially, and take the model's cal leak from a block run
+at the corner. All figures below are schematic.
+
+Drain-to-source capacitance of the cal gates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We read the following in the kit and the flow platform:
+
+* The ASAP7 model cards (``$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm``, SS
+  and FF alike) set ``cgeomod = 0``, ``cfs = cfd = 0`` and
+  ``cgso = cgdo = 1.6e-10`` F/m, and leave ``cdsp`` at its default of zero
+  (``$PDK_ROOT/asap7/bsimcmg/bsimcmg_parameters.include``: "Constant
+  drain-to-source fringe capacitance"). With ``hfin`` 32 nm and ``tfin``
+  6.5 nm the gate-to-drain overlap and fringe is 11.3 aF a fin, and nothing
+  couples drain to source.
+* The design rules (``$PDK_ROOT/asap7/docs/asap7_drm.pdf``) give a gate pitch
+  of 54 nm (GATE.S.1), a gate length of 20 nm (GATE.W.1), a fin pitch of
+  27 nm (FIN.S.1) and a least LISD width of 24 nm (LISD.W.1). An 8-fin
+  finger therefore has two contact bars 216 nm long facing each other across
+  the gate, and M1 straps above them 36 nm apart.
+* The kit's extracted low-threshold cells
+  (``$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_L.sp``, Calibre xACT 3D,
+  typical) hold coupling capacitors between nets. We scanned every transistor
+  whose drain and source are both signal nets and summed the coupling between
+  those two nets over the fins of the gates between them. Of 763 such net
+  pairs, 181 carry a coupling capacitor, at 1.2, 1.5, 3.0, 4.1 and 4.4 aF a
+  fin at the 10th, 25th, 50th, 75th and 90th percentiles. The other pairs are
+  mostly uncontacted diffusion inside a stack, which the cal gates do not
+  have. The sums include some routing, so the median leans high.
+* The platform's OpenRCX rules (``$FLOW_HOME/platforms/asap7/rcx_patterns.rules``,
+  ``Metal 1 OVER 0``) give 0.055 fF/um between M1 lines 36 nm apart, or 12 aF
+  for two 216 nm straps. The contact bars across the gate top make the rest.
+
+We take 3 aF a fin, the median, or 0.024 fF a finger of 8 fins, about a
+quarter of the gate's own fringe to the drain. ``circuits/termination.sp``
+places nf times this across each of the eight cal gates (12 fingers for the
+PMOS, 4 for the NMOS), 0.384 fF across each series transmission gate.
+
+The capacitance is a layout parasitic of the contacts and first metal, like
+the 0.15 fF on every local net, so it is scaled by ``wirefactor`` and not by
+``cfactor``, which spreads the drawn capacitors. The doubled-wire study then
+also doubles it.
+
+The shunt gates get the same capacitance. With cal high they are on, so it
+does nothing there. With cal low it loads each CTLE input with 0.384 fF to
+vcm, small against the gate of the CTLE's 480-fin input device. The frontend
+bench at tt_0p700v_25c (``signoff sim signoff/agrrx.toml frontend``, with the
+new wiring load too) gives 4.260 and 9.021 dB of peaking at boost 0 and 7,
+against 4.264 and 9.028 dB in the README's clean-clone run of fa911aa.
+
+Cal residual per leg and differentially
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cal_residual bench now also takes each slicer input's level with cal high
+before the first bit reaches the pads, and prints the larger excursion of
+either leg from its own quiet level over the same window as the differential
+residual (``residual_leg_mv``). A leak that moves both legs alike cancels in
+the difference and shows in this figure. The new row ``cal_residual_leg``
+holds it to the differential row's 5 mV, because the calibration reads every
+slicer at its quiet level.
+
+"Before" is the bench with the per-leg measure on a copy of c2bb9a4 (no
+drain-to-source capacitance, 4 fF of slicer-input wiring). "After" is this
+change. Each figure comes from one ``signoff sim signoff/agrrx.toml
+cal_residual --corner NAME`` run, 50 to 60 CPU-seconds each.
+
+.. list-table:: Cal residual with live PRBS7 through the channel, boost 7, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Differential before
+     - Per leg before
+     - Differential after
+     - Per leg after
+     - Open signal after
+   * - tt_0p700v_25c
+     - 2.03e-6 mV
+     - 0.020 mV
+     - 0.380 mV
+     - 0.210 mV
+     - 105.5 mV
+   * - ss_0p665v_125c
+     - 2.11e-3 mV
+     - 0.023 mV
+     - 0.522 mV
+     - 0.282 mV
+     - 124.7 mV
+   * - ss_0p665v_m40c
+     - 1.97e-7 mV
+     - 0.010 mV
+     - 0.523 mV
+     - 0.272 mV
+     - 82.4 mV
+   * - ff_0p735v_m40c
+     - 1.21e-7 mV
+     - 0.024 mV
+     - 0.223 mV
+     - 0.135 mV
+     - 86.1 mV
+
+Every row is met at every corner, with about ten times margin, so the switch
+was left as drawn. With every wire and coupling capacitance doubled
+(``--at wirefactor=2.0``) at ss_0p665v_m40c the residual is 1.03 mV
+differentially and 0.53 mV per leg. The residual now scales with the
+capacitance and barely with temperature (0.522 and 0.523 mV at the two slow
+corners), where before it rose a thousandfold from 25 to 125 C.
+
+Before the change the per-leg figure was a common-mode step of 10 to 24 uV
+that held through the whole window (the largest and smallest excursion had
+the same sign), so the per-leg measure reads a common-mode shift that the
+differential one cannot. After the change each leg carries half the
+differential residual plus that step.
+
+The per-leg residual of 0.135 mV at ff_0p735v_m40c is under a thirtieth of
+its 5 mV limit, and signoff read it as a value printed without its prefix.
+The bench lists both residuals in ``as_printed``.
+
+Cal leak in the model
+~~~~~~~~~~~~~~~~~~~~~
+
+``model/rx_frontend_model.sv`` multiplies the limited front-end output by
+``cal_leak`` while cal is high, so ``cal_leak`` is the residual over the open
+signal at the slicer input. It was typed as zero in ``agrrx/modelbench.py``.
+The model bench's block runs now measure it at the corner:
+
+* An AC run of the front end at boost 7 (``blocks.cal_leak_deck``), 161
+  points from 0 to 8 GHz, first with cal high and then with cal low. The
+  largest ratio of the two slicer-input transfers over that band is the
+  small-signal leak. It rises with frequency, as through a capacitor, and
+  peaks at 8 GHz at every corner. Above Nyquist the channel has already lost
+  more than 14 dB.
+* The residual is far too small to be limited, while the open signal is
+  limited by the gain stage. The small-signal leak is therefore multiplied by
+  the main cursor of the boost-7 symbol response over what A tanh(x/A) leaves
+  of it (``blocks.compression``), from the same corner's front-end runs. The
+  model's cal-high output at the main cursor then equals the linear leak of
+  the main cursor.
+
+We compared this with the cal_residual bench's own transient (residual over
+open signal, printed as ``cal_residual.cal_leak``). The AC figures come from
+the same functions as the model bench, called at each corner outside signoff
+with signoff's corner headers and this change's netlists. At tt_0p700v_25c
+the model bench itself wrote the same value.
+
+.. list-table:: Cal leak at boost 7, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Small-signal leak (8 GHz)
+     - Compression
+     - cal_leak (model)
+     - Transient ratio
+   * - tt_0p700v_25c
+     - 2.29e-3
+     - 1.715
+     - 3.93e-3
+     - 3.61e-3
+   * - ss_0p665v_125c
+     - 3.35e-3
+     - 1.488
+     - 4.98e-3
+     - 4.19e-3
+   * - ss_0p665v_m40c
+     - 2.79e-3
+     - 2.416
+     - 6.74e-3
+     - 6.34e-3
+   * - ff_0p735v_m40c
+     - 1.55e-3
+     - 1.780
+     - 2.75e-3
+     - 2.59e-3
+
+The model's figure is 6 to 19% above the transient's at every corner, so it
+errs on the side of a larger leak. The small-signal ratio alone would be 1.25
+to 2.3 times low. The AC run costs 1.0 to 2.7 CPU-seconds a corner (under
+0.05 CPU-minutes) against 7.6 to 18.9 CPU-seconds for the front end's own
+runs and about 52 for the cal_residual transient. It runs beside the front end's deck, which
+the model bench already waits for, so it adds no wall time. In the model
+bench run at tt_0p700v_25c the cal-leak deck finished in 1.9 s of the front
+end's 12.3 s.
+
+The model bench at tt_0p700v_25c (``signoff sim signoff/agrrx.toml model
+--corner tt_0p700v_25c``) wrote ``cal_leak 0.00392609`` and gave
+``training_cycles`` 1292, ``done`` 1 and ``cpu_minutes`` 2.26 (1 minute 45
+seconds of wall time). The bench holds the transmitter idle while cal is
+high, so the leak moves no training figure.
+
+Slicer-input wiring load
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gain stage's output runs past the four slicers' input pairs. We place the
+slicers in a row beside the gain stage. Each slicer holds 3,501 fins, which
+at 27 nm by three gate pitches (162 nm, for the gate, its contacts and a
+diffusion break) is 15.3 um2, or about 30 um2 with its routing. That gives a
+pitch of about 5.5 um, and with the line capacitors and the shared DAC
+reference placed beside the row the route is about four pitches, 22 um a
+side. At the platform's signal-wire capacitance of 0.173 fF/um
+(``$FLOW_HOME/platforms/asap7/setRC.tcl``, ``set_wire_rc -signal``) that is
+3.8 fF a side, scaled by wirefactor. ``circuits/dfe.sp``, the level that
+connects the four slicers, now carries it, so the lane, the dfe bench and the
+model's clock run have it from there. Every other deck places the same value
+beside its slicers, and a unit test checks that they agree.
+
+.. list-table:: Wiring capacitance at each slicer input, per side, at wirefactor 1
+   :header-rows: 1
+
+   * - Deck
+     - Before
+     - After
+   * - Lane (``circuits/rx_lane.sp`` through ``circuits/dfe.sp``)
+     - 0.15 fF (gain stage's local net)
+     - 0.15 + 3.8 fF
+   * - Model block run, front end (``blocks.front_end_deck``)
+     - 0.15 fF
+     - 0.15 + 3.8 fF
+   * - Model block run, cal leak (``blocks.cal_leak_deck``)
+     - (new)
+     - 0.15 + 3.8 fF
+   * - Model block run, threshold search (``blocks.search_deck``)
+     - none (50 ohm source)
+     - 3.8 fF
+   * - Model block run, clock path (``blocks.clock_deck``)
+     - none (50 ohm source)
+     - 3.8 fF
+   * - ``benches/frontend.sp``
+     - 0.15 + 4 fF
+     - 0.15 + 3.8 fF
+   * - ``benches/cal_residual.sp``
+     - 0.15 + 4 fF
+     - 0.15 + 3.8 fF
+   * - ``benches/slicer.sp``
+     - none (50 ohm source)
+     - 3.8 fF
+   * - ``benches/dfe.sp`` (through ``circuits/dfe.sp``)
+     - none (50 ohm source)
+     - 3.8 fF
+   * - Mismatch bench, search decks
+     - 0.15 fF
+     - 0.15 + 3.8 fF
+   * - Mismatch bench, levels deck (DC only, no slicers)
+     - 0.15 fF
+     - 0.15 fF
+
+Before this change the lane and the model's front-end run carried only the
+gain stage's 0.15 fF local net, while the frontend and cal_residual benches
+added 4 fF that no placement backed. The benches without a gain stage carry
+the route alone, since the 0.15 fF belongs to the gain stage's own output.
+
+Design failures found
+~~~~~~~~~~~~~~~~~~~~~
+
+The cal residual could not fail
+   Cause: the device model has no drain-to-source capacitance and the two
+   legs are matched and driven antisymmetrically, so with cal high only
+   subthreshold leakage reached the slicers, and the model's cal leak was set
+   to zero from that result. Fix: an estimated 0.024 fF a finger across every
+   cal gate, scaled by wirefactor, the residual measured per leg as well as
+   differentially with its own row, and the model's cal leak measured at the
+   corner. The residual is now 0.22 to 0.52 mV, a tenth of its limit.
+
+A small-signal cal leak understates the model's
+   Cause: the model scales the limited output, while the AC ratio compares
+   the residual with the linear open signal. At ss_0p665v_m40c, where the
+   gain stage limits hardest, the plain ratio is 2.3 times below the
+   transient's. Fix: the AC ratio times the front end's compression at the
+   main cursor, 6 to 19% above the transient's ratio at every corner.
+
+The slicer-input wiring differed between the lane and its benches
+   Cause: the frontend and cal_residual benches added 4 fF a side that the
+   lane and the model's block runs did not have, and the slicer, dfe and
+   mismatch benches had none. Fix: one value, 3.8 fF a side from the slicers'
+   placement, in ``circuits/dfe.sp`` and in every deck that places the
+   slicers itself.
+
+Other benches with the new wiring load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At tt_0p700v_25c, one run each: the dfe bench gives 31.66 ps of loop margin
+and 116.46 and 116.50 ps of hold, and the slicer bench a largest trim step of
+2.854 mV and smallest trim and thr steps of 2.526 and 2.267 mV, each within
+0.01 of the README's clean-clone run of fa911aa. The model bench's clock
+insertion is 47.98 ps against 47.79 ps there.
+
+The lane and the mismatch bench were not run with the new wiring load, and
+the frontend, dfe, slicer and model benches only at tt_0p700v_25c.
+
+Energy and latency budget
+-------------------------
+
+``model/budget.py`` composes the lane's energy per bit and latency from the
+block benches' own figures and prints them beside the lane's
+``lane.energy_pj`` and ``lane.latency_ns`` from the same sign-off run, with
+the difference in percent. No lane figure enters the sum, so the budget can
+disagree with the lane it checks (design-review finding L23). It is a report
+tool run after a sign-off run, like ``agrrx/wires2x.py``, and not a sign-off
+bench: ``make budget`` reads ``build/signoff/agrrx``, and
+``python3 model/budget.py --runs FOLDER...`` reads any ``signoff sim``
+folders. Each run is found as ``spec/BENCH/CORNER`` (or
+``CORNER_wirefactor_1.0``) below a folder, and its figures are read from
+``command.log``, ``run.log`` and ``post.log``. A missing run, log or figure,
+a figure printed twice or not a finite number, and runs made at different
+supplies all stop the report with a message.
+
+Method
+~~~~~~
+
+Energy is the sum of the block powers over 16 Gb/s. Each block is counted
+once:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Figure
+     - What it holds
+   * - Bias, front end
+     - ``frontend.front_current_ma`` times vdd
+     - Bias block, the termination's common-mode divider, CTLE and gain
+       stage at their operating point. The slicer loads sit on their own
+       supply.
+   * - Bias alone
+     - ``dfe.bias_current_ua`` times vdd
+     - The bias block on its own supply in the dfe bench. It only splits the
+       front end's figure.
+   * - Slicers and latches
+     - ``dfe.pdfe_uw`` less ``dfe.dac_current_ua`` times vdd
+     - Slicers, DAC reference, SR latches, muxes, D-latches, retiming and
+       dummy latches over 19 clock periods of the dfe bench's PRBS segment,
+       clocks from the bench, thr units taken out.
+   * - Thr DAC
+     - ``dac_current_ua`` over ``dac_units``, times the trained units
+     - The thr units at the codes the model bench trains (``model.thr_eh``
+       to ``thr_ol``).
+   * - Clock path
+     - ``clock.power_uw``
+     - Drivers, wires and receiver on their own supply. The slicer and latch
+       loads draw from another supply, so their inner power stays in the dfe
+       bench's figure.
+   * - Demux
+     - ``demux.demux_current_ua`` times vdd, two streams
+     - One stream's 1:8 demux with its internal clock buffers, clocks and
+       register from the bench.
+
+The dfe bench holds every slicer at thr +56 or -56, where training leaves
++1 and -1 at typical, and the thr units draw their code's current all the
+time. The bench now prints the current of its 224 units (each unit's source
+node over its resistor, summed over both sides of the four slicers), and the
+budget puts back the trained codes' units at the same current per unit.
+
+Latency follows the first bit of a word from its crossing at the pads to the
+demux output. The pads' share is ``model.phase_ps`` (where the lane places
+CLK after a symbol starts at the transmitter) less ``channel.flight_ns`` and
+half the 20 ps transmitter edge. From the 8 GHz source edge the odd bit of a
+pair is sampled at the clock insertion plus one UI
+(``clock.insertion_ps``), and both bits leave the retiming latches
+``max(dfe.retime_ps_even, dfe.retime_ps_odd)`` after the next CLK edge.
+Each demux level takes a bit at the first edge of either sense that leaves
+the stage's setup (``demux.setup_ps``), and both its outputs change
+``demux.clk_to_q_ps_lN`` after the following rising edge. The demux clocks
+sit at ``DEMUX_DELAY`` of ``agrrx/lane.py``. Every pair position in the 1 ns
+cycle is tried, the word ends with the pair that reaches its ck1 edge
+soonest, and its first bit arrived 15 UI before that pair's odd bit.
+
+Bench additions:
+
+- ``benches/dfe.sp``: ``retime_ps_even`` and ``retime_ps_odd`` (CLK mid-rise
+  at the pin to the retimed streams' crossings, worst after 600 ps),
+  ``bias_current_ua``, ``dac_units`` and ``dac_current_ua``.
+- ``benches/clock.sp``: ``source_power_uw``, what the bench's 8 GHz source
+  delivers through its 50 ohm into the drivers' inputs.
+
+Figures at typical
+~~~~~~~~~~~~~~~~~~
+
+Schematic, tt_0p700v_25c, wirefactor 1. One ``signoff sim`` run of each of
+the frontend, dfe, clock, demux, model, channel and lane benches on c2bb9a4
+with the changes above (the lane with ``--at wirefactor=1.0``: 0 errors,
+191.6 mV inner eye, 10.1 CPU-minutes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power (uW)
+   * - Bias block
+     - 111.4
+   * - Termination divider, CTLE and gain stage
+     - 1170.6
+   * - Slicers, DAC reference and latches
+     - 472.8
+   * - Thr DAC at +1 and -1 (4 units of 3.56 uA)
+     - 10.0
+   * - Clock path
+     - 242.0
+   * - Demux, two streams
+     - 63.9
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - Lane
+     - Difference
+   * - Energy per bit
+     - 0.1294 pJ
+     - 0.1237 pJ
+     - +4.7%
+   * - Latency, worst bit
+     - 1.288 ns
+     - 1.304 ns
+     - -1.3%
+
+The budget leaves 0.47 pJ/bit under the 0.6 pJ/bit limit. Its latency
+inputs were: pads to sampling instant -8.2 ps, clock insertion 47.8 ps,
+retiming 20.7 ps, demux setup 10.0 ps, clock to output 24.5, 24.5 and
+23.9 ps.
+
+Notes from the budget
+~~~~~~~~~~~~~~~~~~~~~
+
+The dfe bench's power holds the thr DAC at codes +-56
+   A budget that took ``pdfe_uw`` as the slicers' power read 0.164 pJ/bit,
+   32% over the lane. The four slicers' 224 units draw 798 uA at
+   tt_0p700v_25c (559 uW), while the lane's slicers sit at +1 and -1. An
+   operating point at code 0 gave 783 uA as well, but failed at
+   ss_0p665v_m40c, so the bench now sums the unit resistors' currents over
+   the transient instead. The current per unit at 56 units (3.56 uA) is
+   about half the 7.1 uA a unit carries at the low codes (design notes, thr
+   DAC current), so the 4 trained
+   units may draw about 10 uW more than the budget counts (0.0006 pJ/bit).
+   The bench reads the unit resistors as slicer.sp's 13.93 kohm over 2^bit,
+   so a change to those resistors must be followed in the bench.
+
+Retiming delay
+   The old budget typed 7.8 ps for CLK to the retimed streams. The dfe bench
+   measures 20.7 ps from CLK's mid-rise at the pin at tt_0p700v_25c (24.9 ps
+   at ss_0p665v_m40c). The lane's own level-1 figures, with the clock
+   bench's insertion, put the retimed changes 10.3 to 17.8 ps after CLK, so
+   the bench's figure is 3 to 10 ps longer. We have not traced why. Its
+   clocks are 15 ps ramps through 50 ohm, where the lane's come from the
+   clock receiver. The first demux level samples at least 80 ps after the
+   change either way, so the latency does not move.
+
+The channel's flight is not the lane's arrival
+   The channel bench's flight is the 50% point of a full step (2040.2 ps),
+   and the lane takes each bit's arrival at the pads' crossing of edges
+   after three equal bits (2024.8 ps in the lane run). The budget's latency
+   is therefore 16 ps short of the lane's. With the lane's flight it would
+   be 1.3034 ns against 1.3043 ns. We keep the channel bench's figure
+   because the budget takes no lane result, and state the difference here.
+
+The energy gap was not traced
+   The budget reads 4.7% above the lane. The front end's figure is an
+   operating point and the dfe bench's inputs are a 48-bit segment at inner
+   eye amplitude, while the lane runs PRBS7 through the channel at boost 7.
+   We have not run the blocks at the lane's signal to split the 92 uW.
+
+Clock divider estimate
+~~~~~~~~~~~~~~~~~~~~~~
+
+The bench supplies the 8 GHz source, the demux clocks (4, 2 and 1 GHz) and
+the word clock, and the energy per bit counts none of them. We estimated a
+divider chain from a short ngspice run, ``benches/clock_divider.sp``
+(``make clock-divider``), a plain deck at typical models, 0.7 V and 25 C,
+schematic. Each of four dividers is a ``demux_stage`` whose input is its own
+inverted q0, so q0 toggles after every rising edge: 8 to 4, 4 to 2, 2 to
+1 GHz and 1 GHz to 500 MHz. Two inverters buffer each divided clock into its
+loads: level 1 of both streams on ck4, level 2 on ck2 and level 3 on ck1
+(real ``demux_stage`` instances on their own supply, 2, 4 and 8 of them),
+the next divider, and 20 um of clock wire a net at the platform's
+0.1445 fF/um. The word clock's tree in the logic is not counted. Over two
+word-clock periods (4 to 8 ns) every net divided by two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Power (uW)
+   * - Four dividers and their loop inverters
+     - 50.1
+   * - Buffers, routes and demux clock pins
+     - 19.1
+   * - 8 GHz into the first divider's pin
+     - 0.3
+   * - All
+     - 69.5
+
+This is 0.0043 pJ/bit, 0.7% of the 0.6 pJ/bit limit, an estimate (1.5
+CPU-minutes). It errs high in one way, because a ``demux_stage`` also
+toggles its second output and is larger than a toggle flip-flop. It errs low
+in another: the schematic's gates carry no layout capacitance beyond 0.15 fF
+a net, as in every other figure here, and the 8 GHz pin's six fins present
+about 0.07 fF in this run (its 0.27 uW over V^2 f) where the kit's Liberty gives 0.64 fF for the six
+fins of INVx1. Nine times the whole figure would still be 0.039 pJ/bit, 6.5%
+of the limit. The clock bench's source delivers a further 5.6 uW into the
+drivers' inputs (0.0003 pJ/bit).
