@@ -5,7 +5,7 @@ SETUP := build/.setup
 RTL := $(wildcard rtl/*.sv)
 
 .PHONY: lane lane-wires2x model model-params logic lint channel clock unit signoff test plots lock clean \
-	wires2x crossed cputime results budget clock-divider
+	wires2x crossed cputime results budget clock-divider mutants
 
 $(SETUP): requirements.txt
 	@mkdir -p build
@@ -68,6 +68,10 @@ clock-divider:
 	cd build/clock_divider && ROOT=$(CURDIR) ngspice -b $(CURDIR)/benches/clock_divider.sp > run.log 2>&1; \
 	  status=$$?; grep -E '^(edges_|error|[a-z_]+_uw|energy_pj|failures)' run.log; \
 	  test $$status -eq 0 && grep -q '^failures = 0$$' run.log
+
+# The logic bench on a copy with each patch of tests/mutants applied, outside CI
+mutants: $(SETUP)
+	$(PYTHON) tests/mutants/run.py --jobs 4
 
 unit: $(SETUP)
 	$(PYTHON) -m pytest -q tests

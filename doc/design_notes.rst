@@ -1273,11 +1273,14 @@ Depth of the training path
 Records of the new checks
    Each check was run on the RTL before the repair or on a mutant, and on
    the repaired RTL. The mutants are patches in ``tests/mutants/``, each
-   headed as a deliberate test bug. ``python3 tests/mutants/run.py --jobs 2``
+   headed as a deliberate test bug. ``make mutants`` (``tests/mutants/run.py``)
    copies agrrx/, benches/, model/, rtl/ and tests/cases/ for each one,
    applies the patch with ``git apply``, runs ``python3 -m agrrx.logicbench``
    in the copy, and reported every named check failing (``mutants_missed =
-   0``). The old-RTL runs used the same copy with rtl/ taken from commit
+   0``, eight mutants, 23.5 CPU-minutes). Inside the repository's build/
+   folder ``git apply`` first skipped every path without an error, so the
+   runner now stops git's search for a repository at the copy's parent and
+   fails unless git reports the patch applied. The old-RTL runs used the same copy with rtl/ taken from commit
    c2bb9a4 (``git archive c2bb9a4 rtl``) and gave failures = 9, cases = 20,
    reset_unknown = 0. Three of those nine (apb_errors, register_reset,
    prbs31) fail only because PRBS_SEL moved to 0x044. The fault ran the same
@@ -1312,6 +1315,7 @@ Records of the new checks
    margin_scan_prbs31 (pins)   margin_mux_left               FAIL, thr pins at 127, trained 1 and -1      pass
    reset_unknown               old RTL                       0                                            0
    reset_unknown               unreset_cycles_levels         48                                           0
+   offset_positive, _negative  trim_direction                FAIL, both                                   pass
    ==========================  ============================  ===========================================  ======
 
    The old RTL restores the pins after the scan and resets every register,

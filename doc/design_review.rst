@@ -168,8 +168,8 @@ covers it. "In place" means the run exists and is part of ``make test``;
      - high
      - Trim moves up when ones outnumber zeros.
      - In place: logic bench cases ``offset_positive`` and
-       ``offset_negative``; fault ``trim_direction`` reverses it and fails
-       ``logic_bench_failures``.
+       ``offset_negative``; the mutant ``tests/mutants/trim_direction.patch``
+       reverses it and both cases fail (``make mutants``, outside CI).
    * - L8
      - The trim DAC's 1-fin units are too small for the 10 mV row.
      - high
@@ -249,6 +249,58 @@ covers it. "In place" means the run exists and is part of ``make test``;
        as stacks of three; pending reasons rewritten from measurements.
      - In place: the budget table in the design notes. Unmet: ``trim_range``
        (4.5 sigma) stands in ``signoff/pending`` with its analysis.
+   * - L18
+     - The cal residual could not fail: the device model has no
+       drain-to-source capacitance and the legs cancel, so only leakage
+       reached the slicers, and the model's cal leak was a typed zero.
+     - medium
+     - 0.024 fF a finger across every cal gate, scaled by wirefactor; the
+       residual per leg with its own row; the model's cal leak measured at
+       the corner by an AC run with cal high against cal low.
+     - In place: rows ``cal_residual`` and ``cal_residual_leg`` at every
+       corner (0.22 to 0.52 mV and 0.14 to 0.28 mV in the runs of the design
+       notes); ``cal_leak`` in every model parameter file.
+   * - L19
+     - No case reached the calibration or training time-out.
+     - medium
+     - Cases ``cal_timeout`` and ``train_timeout``, each expecting its cause,
+       slicer and cycle count. They showed every time-out firing one word
+       clock late, which is mended.
+     - In place: ``logic_bench_failures``; the logic fault
+       ``training_timeout`` (a training time-out that never fires) fails it.
+   * - L20
+     - PRBS.ERRORS at DONE held the training's own errors (10,393).
+     - high
+     - A release phase after training, then HOLD clears the count and keeps
+       lock.
+     - In place: case ``prbs_count_at_done`` (0 at DONE, 1 after one flipped
+       bit); mutant ``count_kept_at_hold``.
+   * - L21
+     - A CTRL write switched the PRBS select, and a lost lock in training
+       was reported as a time-out.
+     - high
+     - PRBS_SEL in its own register, refused while busy; PRBS_CLEAR ignored
+       while the sequencer or scan runs; a lost lock in TRAIN stops with
+       "no lock".
+     - In place: cases ``margin_scan_prbs31``, ``prbs_clear_in_training``
+       and ``lost_lock_in_training``, each failing on the old RTL and on its
+       mutant (design notes).
+   * - L22
+     - The margin case compared registers the scan never writes, and the
+       reset test never read over APB.
+     - medium
+     - The margin cases compare the slice's pins with the trained codes; the
+       reset test reads every address and the margin table and counts
+       unknown bits of PRDATA and PSLVERR.
+     - In place: ``logic_bench_failures`` and ``logic_reset_unknown``;
+       mutants ``margin_mux_left`` and ``unreset_cycles_levels`` fail them.
+   * - L23
+     - The budget copied the lane's energy and a latch delay.
+     - low
+     - ``model/budget.py`` sums block benches' currents and delays from a
+       sign-off run and prints the lane's figures beside its own.
+     - In place: ``make budget`` after ``make signoff``; its figures against
+       the lane's in the README.
    * - L24
      - CI took 55 minutes: the lane's block runs and the mismatch bench's two
        workers were the critical path.

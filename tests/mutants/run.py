@@ -77,8 +77,12 @@ def try_mutant(patch, work):
     folder = work / patch.stem
     expected = expectations(patch.read_text())
     copy_project(folder)
-    applied = subprocess.run(["git", "apply", str(patch)], cwd=folder, capture_output=True, text=True)
-    if applied.returncode != 0:
+    # Inside a repository git apply silently skips paths outside the working
+    # directory, so the search for one stops at the copy's parent.
+    environment = dict(os.environ, GIT_CEILING_DIRECTORIES=str(folder.resolve().parent))
+    applied = subprocess.run(["git", "apply", "--verbose", str(patch.resolve())], cwd=folder, env=environment,
+                             capture_output=True, text=True)
+    if applied.returncode != 0 or "Skipped" in applied.stderr or "Applied patch" not in applied.stderr:
         raise BenchError(f"{patch.name} does not apply: {applied.stderr.strip()}")
     return verdicts(expected, run_bench(folder))
 
