@@ -64,7 +64,7 @@ def front_end(corner, title, code=0, cal="0"):
         f"Vtxp txsp 0 dc {TX_CM} ac 0.5",
         f"Btxn txsn 0 v={2 * TX_CM}-v(txsp)",
     ]
-    lines += transmitter_load()
+    lines += transmitter_load(channel=corner.channel)
     lines += [
         f"Xterm padp padn tp tn vcm {cal} vdd 0 termination",
         "Xbias nbias vdd 0 bias",

@@ -33,25 +33,26 @@ def eye_samples(t, v, bit_times, phases):
     return sample(t, v, at.ravel()).reshape(at.shape)
 
 
-def inner_eye(samples, bits, thr_high, thr_low, phases, ui):
-    """Inner eye of a loop-unrolled one-tap DFE against its two thresholds.
+def eye_heights(samples, bits, thr_high, thr_low):
+    """Inner eye height of a loop-unrolled one-tap DFE at each column of samples.
 
-    samples[k, p] is the slicer input for bit k at phase p, bits[k] the bit
+    samples[k, p] is the slicer input for bit k at column p, bits[k] the bit
     sent. After a 1 the bit is judged against thr_high, after a 0 against
-    thr_low. Height is twice the smaller distance of any sample to the
-    threshold it meets, at the best phase; width is the span of phases
-    around it where that height stays positive. thr_high may lie below
-    thr_low, as it does after training on a channel whose h1 is negative.
-    Returns (height, width_ui, best_phase).
+    thr_low; the first bit only serves as the previous one. The height at a
+    column is twice the smaller distance of any sample to the threshold it
+    meets, negative where a sample lies on the wrong side. thr_high may lie
+    below thr_low, as it does after training on a channel whose h1 is
+    negative.
     """
     samples = np.asarray(samples, float)
     bits = _bits(bits, "bits")
-    phases = np.asarray(phases, float)
-    if samples.shape != (bits.size, phases.size):
+    if samples.ndim != 2 or samples.shape[0] != bits.size:
         raise ValueError("samples must have one row per bit and one column per phase")
+    if not np.all(np.isfinite(samples)):
+        raise ValueError("a sample is not finite")
     previous, current = bits[:-1], bits[1:]
     rows = samples[1:]
-    height = np.full(phases.size, np.inf)
+    height = np.full(samples.shape[1], np.inf)
     for prior, threshold in ((1, thr_high), (0, thr_low)):
         for now, sign in ((1, 1.0), (0, -1.0)):
             chosen = (previous == prior) & (current == now)
@@ -59,18 +60,100 @@ def inner_eye(samples, bits, thr_high, thr_low, phases, ui):
                 raise ValueError(f"no bit of class ({prior},{now}) to judge the eye")
             margin = sign * (rows[chosen] - threshold)
             height = np.minimum(height, 2.0 * margin.min(axis=0))
-    best = int(np.argmax(height))
-    if height[best] <= 0:
-        return float(height[best]), 0.0, float(phases[best])
-    low = best
-    while low > 0 and height[low - 1] > 0:
+    return height
+
+
+def open_width(heights, phases, index, ui):
+    """Span of phases about index where the height stays positive, in UI; zero where it is closed at index."""
+    heights = np.asarray(heights, float)
+    phases = np.asarray(phases, float)
+    if heights.shape != phases.shape or not 0 <= index < phases.size:
+        raise ValueError("one height per phase, and the index inside them")
+    if heights[index] <= 0:
+        return 0.0
+    low = index
+    while low > 0 and heights[low - 1] > 0:
         low -= 1
-    high = best
-    while high < phases.size - 1 and height[high + 1] > 0:
+    high = index
+    while high < phases.size - 1 and heights[high + 1] > 0:
         high += 1
     step = np.diff(phases).mean() if phases.size > 1 else 0.0
-    width = phases[high] - phases[low] + step
-    return float(height[best]), float(width / ui), float(phases[best])
+    return float((phases[high] - phases[low] + step) / ui)
+
+
+def inner_eye(samples, bits, thr_high, thr_low, phases, ui):
+    """Inner eye at the best phase of a scan: (height, width in UI about that phase, best phase)."""
+    phases = np.asarray(phases, float)
+    if np.shape(samples)[1:] != phases.shape:
+        raise ValueError("samples must have one row per bit and one column per phase")
+    height = eye_heights(samples, bits, thr_high, thr_low)
+    best = int(np.argmax(height))
+    return float(height[best]), open_width(height, phases, best, ui), float(phases[best])
+
+
+def eye_centre(heights, phases, fraction=0.5):
+    """Middle of the opening about the tallest phase where the height stays above fraction of its largest.
+
+    The span's ends are interpolated between scan points, and both must lie
+    inside the scan.
+    """
+    heights = np.asarray(heights, float)
+    phases = np.asarray(phases, float)
+    if heights.ndim != 1 or heights.shape != phases.shape or heights.size < 3:
+        raise ValueError("one height per phase, at least three")
+    if not (np.all(np.isfinite(heights)) and np.all(np.isfinite(phases))):
+        raise ValueError("a height or phase is not finite")
+    if np.any(np.diff(phases) <= 0):
+        raise ValueError("the phases must rise")
+    if not 0 < fraction < 1:
+        raise ValueError("the fraction must lie between 0 and 1")
+    best = int(np.argmax(heights))
+    if heights[best] <= 0:
+        raise ValueError("the eye is closed at every phase")
+    level = fraction * heights[best]
+    ends = []
+    for step in (-1, +1):
+        index = best
+        while 0 <= index + step < heights.size and heights[index + step] > level:
+            index += step
+        outside = index + step
+        if not 0 <= outside < heights.size:
+            raise ValueError("the opening reaches the end of the scan")
+        share = (heights[index] - level) / (heights[index] - heights[outside])
+        ends.append(phases[index] + share * (phases[outside] - phases[index]))
+    return float(0.5 * (ends[0] + ends[1]))
+
+
+def eye_at(samples, bits, thr_high, thr_low, offsets, ui):
+    """Inner eye at the sampling instant: (height at offset zero, width in UI of the opening about it).
+
+    Column p of samples holds each bit at its own sampling instant moved by
+    offsets[p]; exactly one offset is zero.
+    """
+    offsets = np.asarray(offsets, float)
+    if np.shape(samples)[1:] != offsets.shape:
+        raise ValueError("samples must have one row per bit and one column per offset")
+    zero = np.nonzero(offsets == 0.0)[0]
+    if zero.size != 1:
+        raise ValueError("the offsets must hold zero exactly once")
+    height = eye_heights(samples, bits, thr_high, thr_low)
+    return float(height[zero[0]]), open_width(height, offsets, int(zero[0]), ui)
+
+
+def nearest_edges(edges, times, window):
+    """For each time the nearest edge, which must lie within window of it."""
+    edges = np.sort(np.asarray(edges, float))
+    times = np.asarray(times, float)
+    if edges.size == 0:
+        raise ValueError("no clock edge to sample with")
+    index = np.clip(np.searchsorted(edges, times), 1, max(edges.size - 1, 1))
+    before = edges[index - 1]
+    after = edges[np.minimum(index, edges.size - 1)]
+    nearest = np.where(np.abs(after - times) < np.abs(times - before), after, before)
+    far = np.abs(nearest - times) > window
+    if far.any():
+        raise ValueError(f"no clock edge within {1e12 * window:.1f} ps of {int(far.sum())} sampling instants")
+    return nearest
 
 
 def clock_to_output(clock_edges, output_edges, period):

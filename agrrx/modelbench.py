@@ -21,7 +21,8 @@ TRAINING_FIGURES = ("boost", "phase_ps", "done", "fail_cause", "class_level_fs",
                     "trim_eh", "trim_el", "trim_oh", "trim_ol", "thr_eh", "thr_el", "thr_oh", "thr_ol",
                     "level_s_e", "level_d_e", "level_s_o", "level_d_o",
                     "eye_mv", "eye_ui", "eye_dfe_off_mv", "eye_dfe_off_ui")
-EYE_FIGURES = ("lane_eye_mv", "lane_eye_ui", "lane_eye_dfe_off_mv")
+EYE_FIGURES = ("lane_eye_mv", "lane_eye_ui", "lane_eye_dfe_off_mv", "lane_eye_dfe_off_ui",
+               "steady_eye_mv", "steady_eye_ui", "steady_eye_dfe_off_mv")
 
 
 @dataclass
@@ -186,7 +187,8 @@ def train(corner):
 
 
 def model_eye(corner, binary, params, bits, first, last):
-    """The model's eye over bits first..last of the sequence sent, with the trained codes."""
+    """The model's eye at its own sampling phase over bits first..last of the bits sent from time zero,
+    after an idle line, with the trained codes; and its periodic PRBS7 eye, the steady state."""
     path = corner.folder / "lane_bits.txt"
     path.write_text("\n".join(str(int(bit)) for bit in bits) + "\n")
     output = run_model(corner, binary, [f"+params={params}", "+mode=eye",

@@ -18,6 +18,12 @@ POWER_RAMP = 200e-12
 
 LEVELS = ("circuits/dfe.sp", "circuits/demux.sp", "circuits/rx_lane.sp")
 CHANNEL = "benches/parts/board_channel.sp"
+# files to include and the subcircuit the transmitter drives; the long channel
+# reuses the board channel's section
+CHANNELS = {
+    "board": ((CHANNEL,), "board_channel"),
+    "long": ((CHANNEL, "benches/parts/long_channel.sp"), "long_channel"),
+}
 SLICERS = ("eh", "el", "oh", "ol")
 FAILURES = ("error", "aborted", "timestep too small", "singular matrix", "no convergence",
             "simulation interrupted", "fatal", "not a valid", "unknown subckt", "could not find")
@@ -34,6 +40,7 @@ class Corner:
     header: Path
     netlist: Path
     folder: Path
+    channel: str = "board"
 
     @classmethod
     def from_environ(cls, bench):
@@ -88,14 +95,20 @@ def deck_head(corner, title, levels=True, channel=False):
     if levels:
         lines += [f".include {ROOT / level}" for level in LEVELS]
     if channel:
-        lines.append(f".include {ROOT / CHANNEL}")
+        lines += [f".include {ROOT / path}" for path in channel_parts(corner.channel)[0]]
     # power-up ramp: every run starts from zero with uic, so no operating point
     # of the latches and cross-coupled stages is needed
     lines.append(f"Vdd vdd 0 PWL(0 0 {POWER_RAMP:.3g} {{vdd}})")
     return lines
 
 
-def transmitter(bits, start, tag="", breakpoints=True):
+def channel_parts(channel):
+    if channel not in CHANNELS:
+        raise ValueError(f"no channel {channel!r}; the channels are {', '.join(CHANNELS)}")
+    return CHANNELS[channel]
+
+
+def transmitter(bits, start, tag="", breakpoints=True, channel="board"):
     """Bench transmitter: 50 ohm per leg, 20 ps edges, 150 fF at its pads."""
     high, low = TX_CM + TX_SWING / 2, TX_CM - TX_SWING / 2
     positive = nrz_pwl(bits, UI, TX_EDGE, low, high, start)
@@ -106,20 +119,21 @@ def transmitter(bits, start, tag="", breakpoints=True):
     else:
         sources = [f"Btxp{tag} txsp{tag} 0 V=pwl(time, {pwl_list(positive)})",
                    f"Btxn{tag} txsn{tag} 0 V=pwl(time, {pwl_list(negative)})"]
-    return sources + transmitter_load(tag)
+    return sources + transmitter_load(tag, channel)
 
 
 def pwl_list(points):
     return ", ".join(f"{t:.6g}, {v:.6g}" for t, v in points)
 
 
-def transmitter_load(tag=""):
+def transmitter_load(tag="", channel="board"):
+    subcircuit = channel_parts(channel)[1]
     return [
         f"Rtxp{tag} txsp{tag} txp{tag} {SOURCE_OHMS}",
         f"Rtxn{tag} txsn{tag} txn{tag} {SOURCE_OHMS}",
         f"Ctxp{tag} txp{tag} 0 {PAD_CAP}",
         f"Ctxn{tag} txn{tag} 0 {PAD_CAP}",
-        f"Xchannel{tag} txp{tag} txn{tag} padp{tag} padn{tag} board_channel",
+        f"Xchannel{tag} txp{tag} txn{tag} padp{tag} padn{tag} {subcircuit}",
         f"Cpadp{tag} padp{tag} 0 {PAD_CAP}",
         f"Cpadn{tag} padn{tag} 0 {PAD_CAP}",
     ]

@@ -271,13 +271,45 @@ package rx_analog_pkg;
     return height;
   endfunction
 
+  // Height at one column, and width over the columns about it where the height stays positive
+  function automatic void eye_at(const ref real samples[][], const ref bit bits[], input real thr_high,
+                                 input real thr_low, input real offsets[], input int column, input real ui_ps,
+                                 output real height_mv, output real width_ui);
+    real height[] = new[offsets.size()];
+    int  low;
+    int  high;
+    real step_ps;
+
+    if (samples.size() != bits.size() || bits.size() < 2 || column < 0 || column >= offsets.size())
+      $fatal(1, "the eye needs one row of samples per bit, at least two bits and a column inside the offsets");
+    check_classes(samples, bits, offsets.size());
+    foreach (height[p]) height[p] = eye_height(samples, bits, p, thr_high, thr_low);
+    height_mv = height[column];
+    width_ui = 0.0;
+    if (height[column] <= 0.0) return;
+    low = column;
+    while (low > 0 && height[low - 1] > 0.0) low--;
+    high = column;
+    while (high < offsets.size() - 1 && height[high + 1] > 0.0) high++;
+    step_ps = offsets.size() > 1 ? (offsets[offsets.size() - 1] - offsets[0]) / real'(offsets.size() - 1) : 0.0;
+    width_ui = (offsets[high] - offsets[low] + step_ps) / ui_ps;
+  endfunction
+
+  function automatic void check_classes(const ref real samples[][], const ref bit bits[], input int columns);
+    bit found[4] = '{0, 0, 0, 0};
+    foreach (samples[k])
+      if (samples[k].size() != columns) $fatal(1, "the eye needs one sample per phase in each row");
+    for (int k = 1; k < bits.size(); k++) found[2 * int'(bits[k - 1]) + int'(bits[k])] = 1;
+    foreach (found[i])
+      if (!found[i]) $fatal(1, "no bit of class (%0d,%0d) to judge the eye", i / 2, i % 2);
+  endfunction
+
   // Height at the best phase, and width over the phases about it where the height stays positive
   function automatic void inner_eye(const ref real samples[][], const ref bit bits[], input real thr_high,
                                     input real thr_low, input real phases[], input real ui_ps,
                                     output real height_mv, output real width_ui,
                                     output real best_phase_ps);
     real height[] = new[phases.size()];
-    bit  found[4] = '{0, 0, 0, 0};
     int  best = 0;
     int  low;
     int  high;
@@ -285,11 +317,7 @@ package rx_analog_pkg;
 
     if (samples.size() != bits.size() || bits.size() < 2 || phases.size() < 1)
       $fatal(1, "the eye needs one row of samples per bit, at least two bits and one phase");
-    foreach (samples[k])
-      if (samples[k].size() != phases.size()) $fatal(1, "the eye needs one sample per phase in each row");
-    for (int k = 1; k < bits.size(); k++) found[2 * int'(bits[k - 1]) + int'(bits[k])] = 1;
-    foreach (found[i])
-      if (!found[i]) $fatal(1, "no bit of class (%0d,%0d) to judge the eye", i / 2, i % 2);
+    check_classes(samples, bits, phases.size());
 
     foreach (height[p]) height[p] = eye_height(samples, bits, p, thr_high, thr_low);
     foreach (height[p]) if (height[p] > height[best]) best = p;

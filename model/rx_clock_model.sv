@@ -22,7 +22,11 @@ module rx_clock_model
   endtask
 
   // SAMPLING INSTANTS
+  function automatic real odd_phase_ps(real tau_ps);
+    return tau_ps + (duty_pct / 100.0 - 0.5) * 2.0 * ui_ps;
+  endfunction
+
   assign even_ps_o = tau_ps_i;
-  assign odd_ps_o = tau_ps_i + (duty_pct / 100.0 - 0.5) * 2.0 * ui_ps;
+  assign odd_ps_o = odd_phase_ps(tau_ps_i);
 
 endmodule

@@ -168,8 +168,9 @@ module rx_frontend_model
 
   // PATTERN INPUT
   // Noiseless slicer input of bits first to last of a pattern sent from time zero, each sampled
-  // phase_ps after its start. A periodic pattern repeats both ways; otherwise the line holds the
-  // first bit before the pattern and the last bit after it.
+  // phase_ps after its start. A periodic pattern repeats both ways. Otherwise the line is idle
+  // (no differential signal) before the pattern, as the lane's channel is before its transmitter
+  // starts, and holds the last bit after it.
   function automatic void pattern_inputs(input int boost, input bit bits[], input real phase_ps, input bit periodic,
                                          input int first, input int last, output real inputs_mv[]);
     int  tap_first;
@@ -182,9 +183,13 @@ module rx_frontend_model
       int  k = first + row - tap_first;
       int  position = ((k % count) + count) % count;
       foreach (tap_mv[i]) begin
-        if (!periodic) position = k - i < 0 ? 0 : (k - i >= count ? count - 1 : k - i);
-        linear_mv += bits[position] ? tap_mv[i] : -tap_mv[i];
-        position = position == 0 ? count - 1 : position - 1;
+        if (periodic) begin
+          linear_mv += bits[position] ? tap_mv[i] : -tap_mv[i];
+          position = position == 0 ? count - 1 : position - 1;
+        end else if (k - i >= 0) begin
+          position = k - i >= count ? count - 1 : k - i;
+          linear_mv += bits[position] ? tap_mv[i] : -tap_mv[i];
+        end
       end
       inputs_mv[row] = limit(linear_mv);
     end

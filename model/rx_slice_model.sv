@@ -195,28 +195,57 @@ module rx_slice_model
     inner_eye(samples, bits, thr_high, thr_low, phases, ui_ps, height_mv, width_ui, phase_ps);
   endfunction
 
-  // Bits first to last of a sequence sent once, not repeated
-  function automatic void sequence_eye(input int boost, input bit sent[], input int first, input int last,
-                                       input real thr_high, input real thr_low, output real height_mv,
-                                       output real width_ui, output real phase_ps);
-    real phases[];
-    real samples[][];
-    bit  bits[];
-    if (first < 0 || last >= sent.size() || last - first < 1)
-      $fatal(1, "bits %0d to %0d do not lie inside the %0d bits sent", first, last, sent.size());
-    cursor_grid(boost, phases);
+  // Bits first to last of a pattern, each sampled at its own phase's instant for a CLK rise tau_ps
+  // after the even symbols start, moved by each offset. Symbol n is even when n is even, as in
+  // decide_next; a periodic pattern of odd length meets both phases in turn.
+  function automatic void sampling_samples(input int boost, input bit pattern[], input bit periodic,
+                                           input int first, input int last, input real tau_ps,
+                                           input real offsets_ps[], output real samples[][], output bit bits[]);
+    int count = pattern.size();
+    if (!periodic && (first < 0 || last >= count))
+      $fatal(1, "bits %0d to %0d do not lie inside the %0d bits sent", first, last, count);
+    if (last - first < 1) $fatal(1, "the eye needs at least two bits, not %0d to %0d", first, last);
     samples = new[last - first + 1];
     bits = new[last - first + 1];
-    foreach (bits[row]) begin
-      bits[row] = sent[first + row];
-      samples[row] = new[phases.size()];
+    for (int row = 0; row < last - first + 1; row++) begin
+      int symbol = first + row;
+      // the position is kept in its own signed variable: Verilator took the remainder of a
+      // negative symbol as unsigned when the expression stood inside the index
+      int position = ((symbol % count) + count) % count;
+      bits[row] = pattern[position];
+      samples[row] = new[offsets_ps.size()];
     end
-    foreach (phases[p]) begin
-      real column[];
-      frontend.pattern_inputs(boost, sent, phases[p], 1'b0, first, last, column);
-      foreach (column[row]) samples[row][p] = column[row];
+    foreach (offsets_ps[p]) begin
+      real even_column[];
+      real odd_column[];
+      frontend.pattern_inputs(boost, pattern, tau_ps + offsets_ps[p], periodic, first, last, even_column);
+      frontend.pattern_inputs(boost, pattern, clock_path.odd_phase_ps(tau_ps) + offsets_ps[p], periodic, first, last,
+                              odd_column);
+      foreach (bits[row]) samples[row][p] = (first + row) % 2 == 0 ? even_column[row] : odd_column[row];
     end
-    inner_eye(samples, bits, thr_high, thr_low, phases, ui_ps, height_mv, width_ui, phase_ps);
+  endfunction
+
+  // Offsets of one UI either side of the sampling instant on the response grid; the middle one is zero
+  function automatic void sampling_offsets(output real offsets_ps[], output int centre);
+    centre = frontend.samples_per_ui;
+    offsets_ps = new[2 * centre + 1];
+    foreach (offsets_ps[p]) offsets_ps[p] = real'(p - centre) * frontend.step_ps;
+  endfunction
+
+  // Bits first to last of the sequence sent from time zero, at the sampling instants, against two
+  // pairs of thresholds (the trained pair, then the pair for the eye without the DFE)
+  function automatic void sampling_eye(input int boost, input bit pattern[], input bit periodic, input int first,
+                                       input int last, input real tau_ps, input real thresholds_mv[4],
+                                       output real heights_mv[2], output real widths_ui[2]);
+    real offsets_ps[];
+    int  centre;
+    real samples[][];
+    bit  bits[];
+    sampling_offsets(offsets_ps, centre);
+    sampling_samples(boost, pattern, periodic, first, last, tau_ps, offsets_ps, samples, bits);
+    for (int pair = 0; pair < 2; pair++)
+      eye_at(samples, bits, thresholds_mv[2 * pair], thresholds_mv[2 * pair + 1], offsets_ps, centre, ui_ps,
+             heights_mv[pair], widths_ui[pair]);
   endfunction
 
 endmodule

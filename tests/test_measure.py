@@ -169,3 +169,103 @@ def test_correlation_delay_rejects_an_inverted_or_short_record():
         measure.correlation_delay(t, -v, bits, 1e-9, UI, 1.5e-9)
     with pytest.raises(ValueError):
         measure.correlation_delay(t, v, bits, 1e-9, UI, 4e-9)
+
+
+def test_eye_at_the_instant_known_answer():
+    bits = prbs7(127)
+    offsets = np.arange(-40e-12, 40e-12 + 1e-13, 1e-12)
+    offsets[np.argmin(np.abs(offsets))] = 0.0
+    levels = {(1, 1): 0.30, (1, 0): -0.10, (0, 1): 0.10, (0, 0): -0.30}
+    # the eye peaks 5 ps after the instant
+    samples = four_level_samples(levels, bits, offsets - 5e-12, UI)
+    height, width = measure.eye_at(samples, bits, 0.05, -0.05, offsets, UI)
+    # at the instant the triangle is down to 0.84, and (1,0) and (0,1) lie nearest their thresholds
+    assert height == pytest.approx(2 * (0.10 * 0.84 + 0.05), abs=1e-9)
+    assert width == pytest.approx(5 / 6, abs=1.5e-12 / UI)
+    best_height, _, best = measure.inner_eye(samples, bits, 0.05, -0.05, offsets, UI)
+    assert best == pytest.approx(5e-12)
+    assert best_height == pytest.approx(0.30, abs=1e-9)
+
+
+def test_eye_at_a_closed_instant_has_no_width():
+    bits = prbs7(127)
+    offsets = np.arange(-60e-12, 60e-12 + 1e-13, 1e-12)
+    offsets[np.argmin(np.abs(offsets))] = 0.0
+    levels = {(1, 1): 0.30, (1, 0): -0.10, (0, 1): 0.10, (0, 0): -0.30}
+    # open about +45 ps, closed at the instant
+    samples = four_level_samples(levels, bits, offsets - 45e-12, UI)
+    height, width = measure.eye_at(samples, bits, 0.05, -0.05, offsets, UI)
+    assert height < 0 and width == 0.0
+    assert measure.inner_eye(samples, bits, 0.05, -0.05, offsets, UI)[0] == pytest.approx(0.30, abs=1e-9)
+
+
+def test_eye_at_needs_exactly_one_zero_offset():
+    bits = prbs7(127)
+    offsets = np.array([-2e-12, -1e-12, 1e-12])
+    levels = {(1, 1): 0.30, (1, 0): -0.10, (0, 1): 0.10, (0, 0): -0.30}
+    samples = four_level_samples(levels, bits, offsets, UI)
+    with pytest.raises(ValueError, match="zero"):
+        measure.eye_at(samples, bits, 0.05, -0.05, offsets, UI)
+    with pytest.raises(ValueError):
+        measure.eye_at(samples[:, :2], bits, 0.05, -0.05, offsets, UI)
+    samples[3, 0] = np.nan
+    with pytest.raises(ValueError, match="finite"):
+        measure.eye_at(samples, bits, 0.05, -0.05, np.array([0.0, -1e-12, 1e-12]), UI)
+
+
+def test_open_width_about_an_index():
+    phases = np.arange(10.0)
+    heights = np.array([-1, 1, 2, 3, -1, 1, 1, 1, 1, -1], float)
+    assert measure.open_width(heights, phases, 2, 1.0) == pytest.approx(3.0)
+    assert measure.open_width(heights, phases, 6, 1.0) == pytest.approx(4.0)
+    assert measure.open_width(heights, phases, 4, 1.0) == 0.0
+    with pytest.raises(ValueError):
+        measure.open_width(heights, phases, 10, 1.0)
+
+
+def test_nearest_edges_in_either_order():
+    edges = [10.0, 0.0, 20.0]
+    assert measure.nearest_edges(edges, [1.0, 9.0, 14.0, 16.0], 5.0) == pytest.approx([0.0, 10.0, 10.0, 20.0])
+    assert measure.nearest_edges(edges, [21.0], 5.0) == pytest.approx([20.0])
+    with pytest.raises(ValueError, match="no clock edge within"):
+        measure.nearest_edges(edges, [27.0], 5.0)
+    with pytest.raises(ValueError, match="no clock edge"):
+        measure.nearest_edges([], [1.0], 5.0)
+
+
+# EYE CENTRE
+def test_eye_centre_of_an_asymmetric_eye():
+    phases = np.arange(0.0, 61.0)
+    heights = np.where(phases <= 20, 10.0 * (phases - 10), 100.0 - 2.0 * (phases - 20))
+    # half height 50 at 15 on the steep side and at 45 on the slow one, where the peak is at 20
+    assert measure.eye_centre(heights, phases) == pytest.approx(30.0)
+    assert measure.eye_centre(heights[::-1], -phases[::-1]) == pytest.approx(-30.0)
+
+
+def test_eye_centre_stays_put_under_a_notch_beside_the_peak():
+    phases = np.arange(0.0, 81.0)
+    heights = 100.0 - 0.2 * (phases - 40.0) ** 2 / 4
+    heights[38:43] -= 12.0
+    heights[46] += 3.0
+    assert phases[np.argmax(heights)] != 40.0
+    assert measure.eye_centre(heights, phases) == pytest.approx(40.0, abs=0.01)
+
+
+def test_eye_centre_interpolates_between_points():
+    phases = np.array([0.0, 10.0, 20.0, 30.0, 40.0])
+    heights = np.array([0.0, 40.0, 100.0, 80.0, 0.0])
+    # 50 lies at 11.67 and at 33.75
+    assert measure.eye_centre(heights, phases) == pytest.approx((11.0 + 2.0 / 3.0 + 33.75) / 2)
+
+
+@pytest.mark.parametrize("heights, phases", [
+    ([-1.0, -2.0, -1.0], [0.0, 1.0, 2.0]),
+    ([90.0, 100.0, 90.0], [0.0, 1.0, 2.0]),
+    ([10.0, np.nan, 10.0], [0.0, 1.0, 2.0]),
+    ([10.0, 100.0, 10.0], [0.0, 2.0, 1.0]),
+    ([10.0, 100.0], [0.0, 1.0]),
+    ([10.0, 100.0, 10.0], [0.0, 1.0]),
+])
+def test_eye_centre_refuses_a_closed_open_ended_or_garbled_scan(heights, phases):
+    with pytest.raises(ValueError):
+        measure.eye_centre(heights, phases)

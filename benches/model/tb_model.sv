@@ -159,18 +159,18 @@ module tb_model;
     string values[string];
     bit    sent[$];
     bit    sent_bits[];
+    bit    pattern[];
     int    trained_boost;
-    real   thr_high;
-    real   thr_low;
-    real   height_mv;
-    real   width_ui;
-    real   unused_phase_ps;
+    real   tau_ps;
+    real   thresholds_mv[4];
+    real   heights_mv[2];
+    real   widths_ui[2];
 
     if (!$value$plusargs("bits=%s", bits_path)) $fatal(1, "+bits=FILE is missing");
     if (!$value$plusargs("first=%d", first)) $fatal(1, "+first=K is missing");
     if (!$value$plusargs("last=%d", last)) $fatal(1, "+last=M is missing");
 
-    // trained codes
+    // trained codes and the sampling phase
     file = $fopen(result_path, "r");
     if (file == 0) $fatal(1, "cannot open the result file '%s'", result_path);
     while ($fgets(line, file) > 0) begin
@@ -186,13 +186,17 @@ module tb_model;
     trained_boost = result_code(values, "boost", result_path);
     if (trained_boost < 0 || trained_boost >= Boosts)
       $fatal(1, "%s: boost %0d is not 0 to 7", result_path, trained_boost);
-    thr_high = harness.slice.slicer_eh.threshold_at(result_code(values, "thr_eh", result_path),
-                                                    result_code(values, "trim_eh", result_path));
-    thr_low = harness.slice.slicer_el.threshold_at(result_code(values, "thr_el", result_path),
-                                                   result_code(values, "trim_el", result_path));
+    if (!values.exists("phase_ps")) $fatal(1, "%s: phase_ps is missing", result_path);
+    tau_ps = number_of(values["phase_ps"], result_path);
     // thr_high may lie below thr_low: training finds a negative h1 on a channel that has one
+    thresholds_mv[0] = harness.slice.slicer_eh.threshold_at(result_code(values, "thr_eh", result_path),
+                                                            result_code(values, "trim_eh", result_path));
+    thresholds_mv[1] = harness.slice.slicer_el.threshold_at(result_code(values, "thr_el", result_path),
+                                                            result_code(values, "trim_el", result_path));
+    thresholds_mv[2] = 0.0;
+    thresholds_mv[3] = 0.0;
 
-    // bits sent
+    // bits sent from time zero
     file = $fopen(bits_path, "r");
     if (file == 0) $fatal(1, "cannot open the bits file '%s'", bits_path);
     line_number = 0;
@@ -207,13 +211,19 @@ module tb_model;
     sent_bits = new[sent.size()];
     foreach (sent[i]) sent_bits[i] = sent[i];
 
-    harness.slice.sequence_eye(trained_boost, sent_bits, first, last, thr_high, thr_low, height_mv, width_ui,
-                               unused_phase_ps);
-    $display("lane_eye_mv = %.2f", height_mv);
-    $display("lane_eye_ui = %.4f", width_ui);
-    harness.slice.sequence_eye(trained_boost, sent_bits, first, last, 0.0, 0.0, height_mv, width_ui,
-                               unused_phase_ps);
-    $display("lane_eye_dfe_off_mv = %.2f", height_mv);
+    // the lane's bits after the idle line, then the periodic PRBS7 over two periods, so that every
+    // bit meets both phases
+    harness.slice.sampling_eye(trained_boost, sent_bits, 1'b0, first, last, tau_ps, thresholds_mv, heights_mv,
+                               widths_ui);
+    $display("lane_eye_mv = %.3f", heights_mv[0]);
+    $display("lane_eye_ui = %.4f", widths_ui[0]);
+    $display("lane_eye_dfe_off_mv = %.3f", heights_mv[1]);
+    $display("lane_eye_dfe_off_ui = %.4f", widths_ui[1]);
+    prbs7(127, 'h7F, pattern);
+    harness.slice.sampling_eye(trained_boost, pattern, 1'b1, -1, 253, tau_ps, thresholds_mv, heights_mv, widths_ui);
+    $display("steady_eye_mv = %.3f", heights_mv[0]);
+    $display("steady_eye_ui = %.4f", widths_ui[0]);
+    $display("steady_eye_dfe_off_mv = %.3f", heights_mv[1]);
   endtask
 
   // MAIN
