@@ -1831,3 +1831,336 @@ about 0.07 fF in this run (its 0.27 uW over V^2 f) where the kit's Liberty gives
 fins of INVx1. Nine times the whole figure would still be 0.039 pJ/bit, 6.5%
 of the limit. The clock bench's source delivers a further 5.6 uW into the
 drivers' inputs (0.0003 pJ/bit).
+
+The eye at the sampling instant, in steady state, on two channels
+-----------------------------------------------------------------
+
+The lane has no CDR. The bench places the rising edge of CLK at the slicer
+pins at the phase the model chooses at the corner, so the eye that matters is
+the one the slicers see at that instant, with the channel already carrying
+the pattern's history. The lane bench now measures exactly that, and runs a
+second time on a lossier channel where the gain stage's limit no longer hides
+the model's linear part.
+
+Figures below are schematic (transistor-level ngspice, ASAP7 models) unless
+they are called model figures, which come from the real-number models in
+Verilator with parameters from the same run's block runs.
+
+Eye at the sampling instant
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lane deck records CLK and CLKB at the slicer pins (``xrx.clk`` and
+``xrx.clkb``). Each compared bit is sampled at the rising crossing of its own
+phase's clock at VDD/2, CLK for even bits and CLKB for odd ones, the crossing
+nearest the bit's start plus the model's phase. A bit with no crossing
+within one UI fails the run. The model samples each bit at its own phase in
+the same way: even bits at its phase and odd bits at that phase moved by the
+measured duty, as the model's DFE does when it decides.
+
+* ``inner_eye_mv`` is the inner eye height at the sampling instant, against
+  the trained thresholds.
+* ``inner_eye_ui`` is the width of the opening about the sampling instant,
+  found by moving every bit's sample by the same offset from its own clock
+  edge (1 ps steps, one UI either side) and keeping the span over which the
+  height stays positive. It is zero when the eye is closed at the instant.
+* ``best_eye_mv``, ``best_eye_ui`` and ``best_phase_ps`` are the eye of a
+  scan of phases from the transmitter's bit starts, as before.
+* ``eye_centre_ps`` is the middle of that scan's opening at half its
+  largest height, and ``phase_error_ui`` its distance from the model's
+  phase, in UI (row ``model_phase``, at most 0.1 UI).
+* ``sampling_offset_even_ps`` and ``sampling_offset_odd_ps`` are where CLK
+  and CLKB actually rose, less the model's phase (median over the bits).
+
+We keep the locked rows ``inner_eye_height`` and ``inner_eye_width`` on the
+eye at the sampling instant. A SerDes designer reads inner eye height as the
+vertical opening where the slicer decides and the width as the horizontal
+opening at the thresholds, and with no CDR the slicer decides at the instant
+the bench's clock reaches it, not at the best phase of a scan. The best-phase
+eye would hide a wrong phase from the model or a clock path slower than its
+model, which is what design-review finding L16 found. ``model_eye_agreement`` compares the model at
+its own phase with the transistors at the sampling instant, on the same bits.
+
+Kickback at the sampling instant
+   The slicer input dips at every clock edge: at tt_0p700v_25c on the board
+   channel the mean (1,1) level falls from 104.3 mV 2 ps before the CLK
+   crossing to 100.7 mV at it and 94.4 mV 2 ps after, and recovers by 5 ps.
+   This is the four StrongARMs' kickback into the gain stage's output. The
+   eye at the instant is therefore 191.8 mV against 199.7 mV 2 ps earlier,
+   and a scan of the recorded slicer input finds its best phase just ahead of
+   the dip. The same dip, about 10 mV in the (1,1) level 2 ps after the edge,
+   shows at ss_0p665v_125c and on the long channel. Because the
+   kickback moves with the clock, a scan of one record can be pushed off the
+   edge by a few picoseconds: the tallest phase of the scan lies 2.7 ps
+   (0.043 UI) before the model's on the board channel at tt. The model has
+   no kickback.
+
+Phase figures at tt_0p700v_25c
+   From ``signoff sim signoff/agrrx.toml lane --corner tt_0p700v_25c --at
+   wirefactor=1.0`` (board channel) and ``signoff sim signoff/agrrx.toml
+   lane_long`` (long channel), schematic:
+
+   ===========================  ===============  ===============
+   Figure                       Board channel    Long channel
+   ===========================  ===============  ===============
+   model's phase                2041.99 ps       2087.89 ps
+   CLK, CLKB against it         +0.13, +0.13 ps  +0.13, +0.13 ps
+   transistors' best phase      2039.28 ps       2094.32 ps
+   transistors' eye centre      2041.9 ps        2092.4 ps
+   ``phase_error_ui``           0.001            0.073
+   eye at the instant           191.8 mV         84.9 mV
+   eye at the best phase        199.9 mV         94.2 mV
+   ===========================  ===============  ===============
+
+   The clock path's model places CLK within 0.13 ps of where the model
+   expects it on both channels. At ss_0p665v_125c on the board channel
+   (``signoff sim signoff/agrrx.toml lane --corner ss_0p665v_125c --at
+   wirefactor=1.0``) the model's phase is 2045.9 ps, CLK and CLKB rise 0.14
+   ps after it, the transistors' best phase is 2043.6 ps and their eye
+   centre 2047.0 ps (``phase_error_ui`` 0.017), and the eye is 211.4 mV and
+   0.912 UI at the instant against 215.8 mV at the best phase; the model
+   gives 213.7 mV at its phase (``model_eye_agreement`` 1.07%, 5.74% in the
+   clean-clone run of fa911aa). At ff_0p735v_m40c (``signoff sim
+   signoff/agrrx.toml lane --corner ff_0p735v_m40c --at wirefactor=1.0``)
+   the model's phase is 2039.06 ps, CLK and CLKB rise 0.16 ps after it, the
+   transistors' best phase is 2045.62 ps and their eye centre 2039.6 ps
+   (``phase_error_ui`` 0.009), and the eye is 152.5 mV and 0.880 UI at the
+   instant against 167.3 mV at the best phase; the model gives 155.8 mV at
+   its phase (``model_eye_agreement`` 2.19%, 10.53% in the clean-clone run
+   of fa911aa).
+
+Steady-state eye
+~~~~~~~~~~~~~~~~
+
+The transmitter used to hold its first bit from the start of the run until
+1 ns, and the eye was taken from the eighth bit sent, so behind the first
+compared bits lay 8 bits of pattern, 16 UI of the first bit's level and the
+channel's start from zero, all inside the channel's memory. Now the
+transmitter starts at t = 0 and sends the PRBS7 bits that precede the
+compared ones in the pattern, and the first compared bit is the 25th sent
+(index 24). That bit reaches the pads
+3.51 ns into the run, after the 3 ns settle, exactly when the old first
+compared bit did, so the transient is as long as before (21.5 ns, 280 bits
+sent, 256 compared). Before t = 0 the channel holds no differential signal
+(the run starts from zero with ``uic``), and the model's lane eye now takes
+the line as idle before the first bit sent instead of holding that bit, so
+it sees exactly the bits and history the transistor lane sees. Errors are
+still counted over every compared bit.
+
+History length
+   We chose the history from the model at tt_0p700v_25c (parameters from the
+   block runs of ``signoff sim signoff/agrrx.toml model``, and the same block
+   runs with the long channel). For each history length H, bits H to H+255
+   of PRBS7 sent from time zero after an idle line were judged at the model's
+   sampling phase with the trained thresholds, against the periodic PRBS7
+   eye over two periods (both phases meet every bit), model figures:
+
+   ==============  =====================  =====================
+   History (bits)  Board channel (mV)     Long channel (mV)
+   ==============  =====================  =====================
+   0               191.02 (-0.89%)        83.12 (-12.9%)
+   8               191.02 (-0.89%)        83.12 (-12.9%)
+   16              191.07 (-0.87%)        83.12 (-12.9%)
+   20              not run                95.46 (0.0%)
+   24              192.74 (0.0%)          95.46 (0.0%)
+   32, 48, 64      192.74                 95.46
+   127             192.74                 95.46
+   steady state    192.74                 95.46
+   ==============  =====================  =====================
+
+   On the long channel 4 and 12 bits also gave 83.12 mV. From 24 bits on,
+   the eye over the 256 compared bits equals the steady state on both
+   channels, so 24 bits cost no transient time and meet the 1% bound.
+   The bound is met on the eye, not on every bit. The eye is set by a
+   few worst patterns, and the compared bits from the 104th sent on (176 of
+   them) have more history than the response's 104 UI of tail, so they are
+   in steady state and hold every pattern position. A single bit's input
+   moves by at most the sum of the response's magnitudes beyond its history,
+   which at the model's phase is 14.7 mV (7.6% of the eye) after 24 bits on
+   the board channel and 19.5 mV (20%) on the long one, and falls under 1% of
+   the eye only after about 70 and 90 bits. Each lane run therefore prints
+   ``model_history_pct``, the model's eye on the lane's bits less its
+   steady-state eye, so a corner where 24 bits fall short shows up in its own
+   run. It read 0 in all four lane runs below.
+
+Cost of the idle level
+   Model figures at tt_0p700v_25c, eye at the sampling phase:
+
+   * The old sequence (first bit held for 16 UI after an idle line, compared
+     from the old eighth bit): 185.7 mV against 192.7 mV on the board
+     channel (-3.6%) and 61.4 mV against 95.5 mV on the long one (-36%).
+   * An idle line straight before the first compared bit (no history):
+     -0.9% on the board channel and -12.9% on the long one.
+
+   The held level costs more than the idle line because it is a whole
+   symbol's worth of DC in every tap of the tail.
+
+Before and after at tt_0p700v_25c, board channel
+   Before (clean-clone run of fa911aa, the same figures in that of 880f469):
+   inner eye 191.6 mV and 0.816 UI at the best phase over the old bits,
+   ``model_eye_agreement`` 5.84%. After (``signoff sim signoff/agrrx.toml
+   lane --corner tt_0p700v_25c --at wirefactor=1.0``): 191.8 mV and
+   0.896 UI at the sampling instant, 199.9 mV and 0.896 UI at the best phase,
+   model 192.74 mV at its phase on the lane's bits and 192.74 mV in steady
+   state, ``model_eye_agreement`` 0.47%. On the board channel the limit
+   dominates, so the history moved the eye little; it widened by 0.08 UI.
+
+Long channel
+~~~~~~~~~~~~
+
+``benches/parts/long_channel.sp`` is the board channel lengthened from 16 to
+24 of its own sections (300 to 450 mm of loss) ahead of the same lossless
+lines, which keep the 1.9 ns flight so the lane's timing is unchanged. The
+lane bench runs on it as bench ``lane_long`` (``python3 -m agrrx.lane
+--channel long``): the model bench's block runs on that channel, training of
+``rx_logic`` on the model, and the transistor lane on the trained codes. Its
+rows are limited to tt_0p700v_25c and have no ``at`` variant, so ``signoff
+sim signoff/agrrx.toml lane_long`` with no corner given ran it once, at
+tt_0p700v_25c and wirefactor 1. The lane bench also measures the loss of its
+own channel from an AC run of the channel alone (``channel_loss_db``): 14.26
+dB on the board channel, as the channel bench gives, and 21.39 dB on the
+long one.
+
+Out of compression
+   Model figures at tt_0p700v_25c, boost 7, periodic PRBS7 eye at the
+   model's phase with the trained thresholds:
+
+   ==================================  ===============  ===============
+   Figure                              Board channel    Long channel
+   ==================================  ===============  ===============
+   main cursor against the limit A     174.4 / 110.6    107.2 / 110.6
+   eye                                 192.7 mV         95.5 mV
+   eye without the limit               288.3 mV         97.3 mV
+   eye with the response times 1.3     +7.8%            +18.3%
+   ==================================  ===============  ===============
+
+   On the board channel the limit takes a third of the linear eye and a 30%
+   error in the linear response moves the eye by 7.8%. On the long channel
+   the limit takes 1.9% of the eye and the same error moves it by 18.3%, so
+   the 20% agreement row now tests the channel and front-end response.
+
+Figures of the long channel at tt_0p700v_25c
+   From ``signoff sim signoff/agrrx.toml lane_long``, schematic: 0 errors in
+   256 bits, boost 7, thr codes +-11 (16.33 and -16.11 mV), inner eye
+   84.9 mV and 0.704 UI at the sampling instant, 52.7 mV and 0.576 UI with
+   the DFE off, 94.2 mV and 0.720 UI at the best phase. The model gives
+   95.46 mV and 0.719 UI at its phase on the lane's bits (95.46 mV in steady
+   state, 63.24 mV with the DFE off), so ``model_error_pct`` is 12.5%. At
+   design-review finding L25 a lane on a 21.4 dB ladder with one PRBS7 period ahead gave 93.4 mV
+   and 0.72 UI at the best phase (64.7 mV with the DFE off) against 95.4 mV
+   in the model; the best-phase figures here agree with it.
+
+Design failures found
+~~~~~~~~~~~~~~~~~~~~~
+
+The model's phase is early on the long channel
+   The tallest phase of the transistors' scan lies 6.4 ps (0.103 UI) after
+   the model's phase on the long channel at tt_0p700v_25c, and their eye
+   centre 4.5 ps (0.073 UI) after it. The transistors' eye rises by about 3 mV a picosecond through the
+   sampling instant there, so most of the 9.3 mV between their eye at the
+   instant and at the best phase, and of the 12.5% model error, comes from
+   the phase; the transistors' eye at their best phase is 1.3% under the
+   model's. Two parts make the
+   6.4 ps. The model picks its phase before training, as the best phase of the eye
+   against thresholds at the class-level midpoints of each phase, while the
+   model's own eye at the trained thresholds peaks 3.5 ps later on the long
+   channel (97.9 against 95.5 mV at the phase; on the board channel the two
+   coincide within 1 ps). The other 2.9 ps lie between the model and the
+   transistors, and part of it is the kickback bias of the scan described
+   above. A fix is to place CLK at the best phase of the model's eye at the
+   trained thresholds once training ends (the model bench already computes
+   that eye), and to train once more if the levels move. It changes the
+   lane's phase at every corner, so it was not made here.
+
+Kickback splits the eye at the clock edge
+   With ``phase_error_ui`` first taken from the tallest phase of the scan,
+   the row ``model_phase`` (at most 0.1 UI) read 0.105 UI at
+   ff_0p735v_m40c. There the transistors'
+   eye about the sampling instant has two lobes: 162.4 mV 2 ps before the
+   CLK crossing, 142.3 mV 1 ps after it, and 167.5 mV 6 ps after it. The
+   (1,1) level falls from 86.3 to 77.1 mV 2 ps after the edge and rises to
+   91.7 mV at 6 ps, so the dip is the slicers' kickback and the scan's best
+   phase jumps to the far side of it. The model's own eye at the trained
+   thresholds peaks 1 to 3 ps after its phase at ff (155.9 against 155.8 mV
+   at the phase), so the model's phase sits about where the eye would peak
+   without the dip. The dip takes about 10 mV from the (1,1) level 2 ps
+   after every clock edge at all three corners and on both channels, and 13
+   to 23 mV from the board channel's eye, just while the StrongARMs decide.
+   It is the kickback of the four slicers' input pairs into the gain stage's
+   resistive output. Three 5 ns runs at tt_0p700v_25c (the lane's block
+   netlists, boost 7, a static input that gives 107.8 mV at the slicer
+   input, the DFE clocked by bench sources at 8 GHz; scratch decks, not
+   project benches) gave: clocks running, the slicer input swings from 95.4
+   to 113.4 mV at every edge; clocks held low, it stays at 107.83 mV; DFE
+   on its own bias block, the same 95.4 to 113.4 mV. So the coupling is
+   through the slicer inputs, not the shared bias. A fix in the slicer or its
+   driver (for example
+   neutralising capacitors across the input pair sized to its gate-drain
+   capacitance, or a buffer between the gain stage and the slicers) would
+   remove both the loss at the instant and the phase row's jump; neither
+   was tried, and the slicer is unchanged. The tallest phase of a scan
+   whose record holds the notch at the clock is no measure of where the eye
+   is best, so ``phase_error_ui`` now takes the middle of the opening at half
+   the largest height (``measure.eye_centre``, with the tallest phase still
+   printed). Over the same four records the eye centre lies 0.001, 0.017,
+   0.009 and 0.073 UI from the model's phase (tt, ss_0p665v_125c and
+   ff_0p735v_m40c on the board channel, and the long channel), and the
+   middle of the opening at 80% of the height gives the same figures within
+   0.002 UI. The limit is unchanged.
+
+Verilator takes a negative remainder as unsigned inside an index
+   The periodic steady-state eye starts one bit before the pattern, and the
+   bit index ``pattern[((n % count) + count) % count]`` with n = -1 picked
+   element 15 instead of 126 (2^32 - 1 modulo 127), while the same
+   expression printed 126. The steady-state eye on the long channel read
+   48.0 mV against 95.5 mV. The position is now computed into its own
+   signed variable first; a small Verilator case showed the same pick, and
+   the model eye tests compare the steady-state eye with a numpy evaluation
+   of the model's equations.
+
+ngspice's first time point follows zero
+   The first lane run with the transmitter at t = 0 failed after its
+   transient: the flight search sampled the pads from t = 0, and ngspice's
+   record starts at 1.95e-14 s. The search now starts at the first whole bit
+   inside the record, and a test judges a record whose first point follows
+   zero.
+
+The model's lane eye held the first bit before the pattern
+   The model's eye on the lane's bits assumed the line held the first bit
+   before the first bit sent, while the transistor lane's channel holds no
+   differential signal before its transmitter starts. The model now takes
+   the line as idle before the pattern, which is exact for a transmitter
+   that starts at t = 0.
+
+Not changed
+   Both eyes are still judged against thresholds read from the model's
+   slicer tables (the same transistor search), so an error in those tables
+   cancels between the model and the transistors (design-review finding
+   L16). Measuring the
+   transistor slicers' thresholds at the trained codes would need a search
+   at those codes in the lane bench.
+
+Runs and cost
+~~~~~~~~~~~~~
+
+=====================================================  =========  ===============  ===========
+Run                                                    Wall       ``cpu_minutes``  Transient
+=====================================================  =========  ===============  ===========
+lane, tt_0p700v_25c, wirefactor 1, board channel       8.3 min    8.67             6.79
+lane_long, tt_0p700v_25c                               8.1 min    8.45             6.54
+lane, ss_0p665v_125c, wirefactor 1, board channel      10.7 min   11.14            9.08
+lane, ff_0p735v_m40c, wirefactor 1, board channel      8.9 min    9.41             6.88
+=====================================================  =========  ===============  ===========
+
+The last column is the transient's share of ``cpu_minutes``. A lane run
+stays near its budget of about 10 CPU-minutes: 8.5 to 8.7 at
+tt_0p700v_25c, 9.41 at ff_0p735v_m40c and 11.14 at ss_0p665v_125c, where
+the clean-clone run of fa911aa gave
+10.0 to 11.1 over its eight lane runs. The transient is as long
+as before (21.5 ns), the model's eye run took 3.7 CPU-seconds, and the
+channel's AC run was not timed on its own. ``lane_long`` adds one such
+run to CI, about 8.5 CPU-minutes against the 20 left under 240 in the
+clean-clone run of fa911aa.
+
+These runs were made before the slicer-input wiring load of 3.8 fF a side
+(section Cal gates, cal leak and slicer-input wiring) reached the lane; the
+clean-clone run in the README has both.

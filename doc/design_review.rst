@@ -5,8 +5,7 @@ The plan was reviewed by reading, before any circuit was designed, and a
 second reading of the plan and the specification followed (rows S1 and S2).
 The landed first lane was then read as a designer would, and the revised
 plan was read again by a reviewer who had no part in it (rows L1 to L11).
-The landed logic and model were read the same way (rows L12 to L25; L16 to
-L23 and L25 are not listed yet). Each finding is
+The landed logic and model were read the same way (rows L12 to L25). Each finding is
 kept below with the case that fails, its severity, the fix, and the run that
 covers it. "In place" means the run exists and is part of ``make test``;
 "pending" means the run is not built yet and the item stands in
@@ -249,6 +248,27 @@ covers it. "In place" means the run exists and is part of ``make test``;
        as stacks of three; pending reasons rewritten from measurements.
      - In place: the budget table in the design notes. Unmet: ``trim_range``
        (4.5 sigma) stands in ``signoff/pending`` with its analysis.
+   * - L16
+     - The model's eye was compared with the transistors' at each one's best
+       phase, so a model timing error did not show.
+     - high
+     - The transistor eye at the instant CLK and CLKB rise at the slicer
+       pins, the model's at its own phase; the distance of the transistors'
+       eye centre from the model's phase as its own row. Both eyes still use
+       the model's slicer tables for their thresholds, so a table error still
+       cancels; the lane's error count is the check on the thresholds.
+     - In place: rows ``model_eye_agreement`` and ``model_phase`` at every
+       corner, ``model_phase_wires2x``; the kickback notch that moves the
+       scan's tallest phase is in the design notes.
+   * - L17
+     - On the specification's channel the limiter hides the model's linear
+       part.
+     - high
+     - ``benches/parts/long_channel.sp``, 24 sections (21.4 dB at 8 GHz), and
+       bench ``lane_long`` at typical, trained on the model on that channel.
+     - In place: rows ``long_channel_errors``, ``long_channel_bits`` and
+       ``long_channel_model_agreement``, stretch rows for its eye, DFE-off
+       eye, phase and loss.
    * - L18
      - The cal residual could not fail: the device model has no
        drain-to-source capacitance and the legs cancel, so only leakage
@@ -312,3 +332,11 @@ covers it. "In place" means the run exists and is part of ``make test``;
        run of fa911aa took 29.9 minutes and 219.9 CPU-minutes. Unmet: the
        lane (10.0 to 11.1 CPU-minutes a run) and mismatch (12.7 to 16.0 a
        corner) budgets stand in ``signoff/pending``.
+   * - L25
+     - The lane's eye included the channel's start-up from the idle level.
+     - medium
+     - The transmitter sends the 24 PRBS7 bits that precede the compared ones
+       from the start of the run, and the model's eye sees the same bits;
+       each lane run prints the model's steady-state eye and the difference.
+     - In place: ``model_history_pct`` and ``model_steady_eye_mv`` in every
+       lane run; rows ``inner_eye_height`` and ``model_eye_agreement``.
