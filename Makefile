@@ -4,7 +4,7 @@ CORNER ?= tt_0p700v_25c
 SETUP := build/.setup
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: lane lane-wires2x model model-params logic lint channel clock unit signoff test plots lock clean \
+.PHONY: lane lane-wires2x lane-long model model-params logic lint channel clock unit signoff test plots lock clean \
 	wires2x crossed cputime results budget clock-divider mutants
 
 $(SETUP): requirements.txt
@@ -17,6 +17,10 @@ lane: $(SETUP)
 
 lane-wires2x: $(SETUP)
 	signoff sim $(CONFIG) lane --corner $(CORNER) --at wirefactor=2.0
+
+# The lane on the 24-section channel, at tt_0p700v_25c only
+lane-long: $(SETUP)
+	signoff sim $(CONFIG) lane_long
 
 model: $(SETUP)
 	signoff sim $(CONFIG) model --corner $(CORNER)

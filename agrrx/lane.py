@@ -38,9 +38,8 @@ TIME_STEP = UI / 32
 GEARBOX_PIN = "0.59f"     # D pin of DFFHQNx1_ASAP7_75t_L, typical Liberty
 
 # Demux clock delays after the 8 GHz source's rising edge, fixed at every
-# corner (design-review finding R6). The retimed streams change 54 ps after
-# the source edge at typical (45.7 ps insertion, 7.8 ps latch); at
-# ss_0p665v_125c with doubled wires the insertion is 84.4 ps, and with ck4 at
+# corner (design-review finding R6). At ss_0p665v_125c with doubled wires
+# the clock insertion is 84.4 ps, and with ck4 at
 # the typical centre the first level sampled 0.2 ps after a change (98 errors
 # in 408 bits, sign-off run of commit a3d45a5). ck4 comes 30 ps later; at
 # ss_0p665v_125c with doubled wires the first level then samples 39.8 to
