@@ -93,6 +93,17 @@ module tb_logic;
     count = int'(value & 32'hFFFF);
   endtask
 
+  // PRBS.ERRORS reads 0, then counts one flipped bit exactly once
+  task automatic check_one_flipped_bit(string when);
+    int errors;
+    read_count(AddrPrbs, errors);
+    check(errors == 0, $sformatf("PRBS.ERRORS %0d %s", errors, when));
+    harness.flip_edge = harness.tx_edge + 4;
+    wait_words(200);
+    read_count(AddrPrbs, errors);
+    check(errors == 1, $sformatf("PRBS.ERRORS %0d after one flipped bit", errors));
+  endtask
+
   function automatic string describe(status_t status);
     return $sformatf("state %0d, DONE %0d, FAIL %0d, cause %0d, slicer %0d", status.state, status.done, status.fail,
                      status.cause, status.slicer);
@@ -429,7 +440,6 @@ module tb_logic;
 
   task automatic case_prbs31();
     status_t status;
-    int      errors;
     int      words;
     begin_case("prbs31", PatternPrbs31);
     write_register(AddrPrbsSel, 32'h1);
@@ -446,12 +456,7 @@ module tb_logic;
     end while (!status.lock && words < 2000);
     check(status.lock, "no lock after PRBS_CLEAR");
     wait_words(200);
-    read_count(AddrPrbs, errors);
-    check(errors == 0, $sformatf("%0d errors before the flipped bit", errors));
-    harness.flip_edge = harness.tx_edge + 4;
-    wait_words(200);
-    read_count(AddrPrbs, errors);
-    check(errors == 1, $sformatf("%0d errors for one flipped bit", errors));
+    check_one_flipped_bit("before the flipped bit");
     end_case();
   endtask
 
@@ -522,16 +527,10 @@ module tb_logic;
 
   task automatic case_prbs_count_at_done();
     status_t status;
-    int      errors;
     begin_case("prbs_count_at_done");
     run_sequence(32'h1, status);
     check(status.done && status.lock, describe(status));
-    read_count(AddrPrbs, errors);
-    check(errors == 0, $sformatf("PRBS.ERRORS %0d at DONE", errors));
-    harness.flip_edge = harness.tx_edge + 4;
-    wait_words(200);
-    read_count(AddrPrbs, errors);
-    check(errors == 1, $sformatf("PRBS.ERRORS %0d after one flipped bit", errors));
+    check_one_flipped_bit("at DONE");
     end_case();
   endtask
 
