@@ -692,6 +692,20 @@ model's eye height against the transistors'. Latency runs from the pads to
 the 16-bit demux output at the worst bit position; energy is the 0.7 V supply
 of the whole slice, clock path included, over the compared bits.
 
+Energy per bit
+~~~~~~~~~~~~~~
+
+The energy per bit is the 0.7 V supply of the analog slice, measured on the
+transistors while data flows after training, with the 8 GHz clock path from
+the CKP and CKN pins to the slicers included. It leaves out what the
+testbench supplies: the 8 GHz clock itself and the charge into the clock
+drivers' inputs (5.6 uW at typical), and the 4, 2 and 1 GHz demux clocks
+and the 500 MHz word clock, whose divider and buffers we estimate at
+70 uW (0.004 pJ/bit) at typical before layout. It also leaves out the logic
+(gearbox, PRBS checker, sequencer and registers on the word clock), the
+transmitter's power in the termination, which the link partner supplies,
+and calibration and training, which run before data flows.
+
 .. image:: plots/eye_typical.png
 
 The eye at the slicer input at tt_0p700v_25c from the same run, drawn by
@@ -706,4 +720,4 @@ trains on the model at tt_0p700v_25c, from the model bench's trace
 tracks it to its final code. Training moves the H slicer of each phase
 between the two class levels after a 1, s (a 1 after a 1) and d (a 0 after a
 1), in alternate windows, until each has reversed a set number of times;
-HOLD then sets thr_H = (s+d)/2 and thr_L = -(s+d)/2.
+the release then sets thr_H = (s+d)/2 and thr_L = -(s+d)/2 before HOLD.

@@ -1617,8 +1617,20 @@ and 116.46 and 116.50 ps of hold, and the slicer bench a largest trim step of
 0.01 of the README's clean-clone run of fa911aa. The model bench's clock
 insertion is 47.98 ps against 47.79 ps there.
 
-The lane and the mismatch bench were not run with the new wiring load, and
-the frontend, dfe, slicer and model benches only at tt_0p700v_25c.
+The clean-clone run of 3dac0e3 ran every bench with the new wiring load.
+The trim's least reach over the 64 slicers fell from 71.8 to 65.3 mV at
+ff_0p735v_m40c, and ``trim_range`` from 3.96 to 3.64 sigma there and from
+4.69 to 4.35 sigma at tt_0p700v_25c, so the row now misses at three corners.
+A copy of that commit without the 3.8 fF in the mismatch bench's decks gave
+71.8 mV and 3.96 sigma at ff_0p735v_m40c again (``signoff sim
+signoff/agrrx.toml mismatch --corner ff_0p735v_m40c``), so the wiring load
+alone moves it. The load is the lane's, so the lower figures stand. The
+offset after trim stayed under 4.5 mV at every corner.
+
+Three copies of that run's tt_0p700v_25c lane deck, run side by side with
+ngspice alone, took 8.8 CPU-minutes each for the transient with the
+drain-to-source capacitors and the wiring load, without the capacitors and
+without the load, so neither costs the lane any time.
 
 Energy and latency budget
 -------------------------

@@ -53,9 +53,11 @@ corner, the one nearest its limit is shown. Figures are schematic
 wire loads), except `training_time`, `class_level_*`, the logic rows and
 `model_eye_agreement`'s model side, which come from `rx_logic` and the
 real-number models in Verilator with parameters measured by transistor runs
-of the blocks at the same corner. No layout exists. Each lane run sends 264
-bits of PRBS7 and compares 256; a run this short proves no low error rate,
-and ngspice adds no device noise in transient.
+of the blocks at the same corner. No layout exists. Each lane run sends 280
+bits of PRBS7 from the start of the run, the first 24 only to fill the
+channel with the pattern's history, and compares the other 256; a run this
+short proves no low error rate, and ngspice adds no device noise in
+transient.
 
 | Row | Limit | tt_0p700v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_m40c |
 |---|---|---|---|---|---|
@@ -199,9 +201,17 @@ calibrates the offsets and trains the thresholds on the model, and the bench
 reads the codes back over APB3. The lane bench (`agrrx/lane.py`) repeats
 these steps (benches share no results), places the 8 GHz clock so that CLK
 reaches the slicers at the model's phase, and runs the transistor lane with
-exactly those codes. It compares 256 bits of PRBS7 and prints the eye at the
-slicer input against the trained thresholds and against zero (the DFE off),
-and the model's eye on the same bits.
+exactly those codes. The transmitter sends PRBS7 from the start of the run,
+so the 24 bits ahead of the first compared one fill the channel's memory
+during the settle. The bench compares 256 bits and takes every bit's sample
+at the instant its own clock (CLK or CLKB) rises at the slicer pins. It
+prints the eye there against the trained thresholds and against zero (the
+DFE off), the model's eye at its own phase on the same bits and in steady
+state, and the distance of the transistors' eye centre from the model's
+phase. Bench `lane_long` does the same on a 24-section channel (21.4 dB at
+8 GHz, `benches/parts/long_channel.sp`) at tt_0p700v_25c, where the slicer
+input stays out of the gain stage's limit, so the model's linear part is
+compared as well.
 
 ## Running it
 
@@ -212,8 +222,9 @@ make lane      # installs the Python packages, then trains on the model and runs
 make test      # unit tests and RTL lint, then `signoff run signoff/agrrx.toml` whole; prints signoff/pending
 ```
 
-`make lane CORNER=ss_0p665v_125c` runs another corner, and `make
-lane-wires2x` the same lane with every wire capacitance doubled. `make model`
+`make lane CORNER=ss_0p665v_125c` runs another corner, `make
+lane-wires2x` the same lane with every wire capacitance doubled, and `make
+lane-long` the lane on the 24-section channel. `make model`
 runs the model bench alone (block runs, then training, about 2.5
 CPU-minutes) and prints the training figures and codes; `make logic` runs the
 logic bench; `make lint` lints and synthesises the RTL; `make channel` and
@@ -221,8 +232,13 @@ logic bench; `make lint` lints and synthesises the RTL; `make channel` and
 bench's typical parameters from a model bench run; `make plots` redraws the
 plots from the last sign-off run; `make results` and `make cputime` print
 every row at every corner and the CPU-minutes per bench of the last `make
-signoff`. `python3 model/budget.py tests/cases/model_tt.txt` prints the numpy
-budget. `bash .ci/run` is what CI runs: it installs what is missing and calls
+signoff`. `make budget` prints the numpy budget's energy and latency,
+summed from the block benches of the last `make signoff`, beside the lane's
+figures of the same run (`python3 model/budget.py tests/cases/model_tt.txt`
+prints its eye and error-rate part). `make mutants` runs the logic bench on
+copies with each deliberate bug of `tests/mutants/` applied, outside CI
+(about 24 CPU-minutes), and `make clock-divider` estimates a divider chain
+for the demux clocks. `bash .ci/run` is what CI runs: it installs what is missing and calls
 `make test`.
 
 The clean-clone `bash .ci/run` of commit fa911aa with an empty HOME took
@@ -323,10 +339,10 @@ sign-off run's `spec/values.csv` and writes `doc/wires2x.rst` with
 | Path | Content |
 |---|---|
 | `circuits/` | one leaf block a file, and the levels `dfe.sp`, `demux.sp` and `rx_lane.sp` |
-| `benches/` | sign-off decks `channel.sp`, `clock.sp`, `dfe.sp`, `slicer.sp`, `frontend.sp`, `cal_residual.sp`; `model/`, `logic/` and `mismatch/` testbench tops and the harness they share in `common/`; `parts/board_channel.sp` |
+| `benches/` | sign-off decks `channel.sp`, `clock.sp`, `dfe.sp`, `slicer.sp`, `frontend.sp`, `cal_residual.sp`; `model/`, `logic/` and `mismatch/` testbench tops and the harness they share in `common/`; `parts/board_channel.sp` and `parts/long_channel.sp`; `clock_divider.sp`, a divider estimate outside sign-off |
 | `rtl/` | `rx_gearbox`, `rx_prbs`, `rx_sequencer`, `rx_margin`, `rx_regs`, `rx_logic` |
 | `model/` | real-number models of front end, slicers, clock path and slice; `budget.py` |
 | `agrrx/` | the lane, model, logic, demux and mismatch bench scripts, the channel post script, the measurements, and the crossed-corner and doubled-wire report generators, in Python |
-| `tests/` | pytest tests of the measurements and scripts; inputs in `tests/cases/`, fault patches in `tests/faults/` |
+| `tests/` | pytest tests of the measurements and scripts; inputs in `tests/cases/`, fault patches in `tests/faults/`, the logic's mutants and their runner in `tests/mutants/` |
 | `signoff/` | `agrrx.toml`, the locked `agrrx.limits.toml` and `pending` |
 | `doc/` | datasheet, design review table, design notes and plots |
