@@ -484,7 +484,7 @@ The block figures in this section are of the circuits of commit 30e1927 and
 are kept for reference only. Later commits changed the slicer's DACs and
 trim, the bias block, the CTLE and gain-stage tails, the gain stage's limit
 and the DFE loop's latches. The README's results table holds every row at
-every corner from the clean-clone run of commit fa911aa, and the lane
+every corner from the clean-clone run of commit 719d298, and the lane
 figures below are from that run.
 
 These come from the benches named, at the corner named. Rows marked CI are
@@ -602,93 +602,117 @@ The thresholds at negative codes mirror those at positive codes to the
 search's resolution; the slicer's residual offset at code 0 is 0.08 to
 0.37 mV. The thr DAC's step is not uniform: code 64 reaches 0.39 to 0.43 of
 code 127's threshold, and code 124 reaches as far as code 127 within 1 mV at
-three corners. The present thr DAC reaches 275 to 382 mV at code 127 over
-the four corners (slicer bench in the clean-clone run of fa911aa), and its
+three corners. The present thr DAC reaches 275 to 387 mV at code 127 over
+the four corners (slicer bench in the clean-clone run of 719d298), and its
 steps grow towards the top.
 
 Lane figures
 ------------
 
-These come from the clean-clone ``bash .ci/run`` of commit fa911aa
+These come from the clean-clone ``bash .ci/run`` of commit 719d298
 (``signoff run signoff/agrrx.toml``, 2026-12-21): at each corner the lane
 bench ``agrrx/lane.py`` repeats the model bench's block runs and training,
-then runs the transistor lane on the codes that ``rx_logic`` trained, sends
-264 bits of PRBS7 and compares 256. The lane figures are schematic; the
-model's eye is the model's on the same bits. "wf2" is the same corner with
-every wire capacitance doubled.
+then runs the transistor lane on the codes that ``rx_logic`` trained. The
+transmitter sends 280 bits of PRBS7 from the start of the run, and the last
+256 are compared, so the channel holds 24 bits of the pattern's history
+before the first compared bit. The lane figures are schematic; the model's
+eye is the model's at its own phase on the same bits. "wf2" is the same
+corner with every wire capacitance doubled, and "long channel" is bench
+``lane_long`` on the 24-section channel (21.4 dB at 8 GHz).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Errors / bits
-     - Inner eye, trained / DFE off
-     - Model's eye
+     - Inner eye at the sampling instant, trained / DFE off
+     - Model's eye at its phase
+     - Eye centre from the model's phase
      - Latency
      - Energy per bit
      - Training, codes: boost; thr H / L
    * - tt_0p700v_25c
      - 0 / 256
-     - 191.6 / 194.9 mV, 0.816 UI
-     - 180.4 mV (5.8%)
-     - 1.304 ns
+     - 192.9 / 192.6 mV, 0.896 UI
+     - 192.2 mV (0.4%)
+     - 0.002 UI
+     - 1.305 ns
      - 0.124 pJ
-     - 1292 word clocks; 7; +1 / -1 even, +1 / -1 odd
+     - 1429 word clocks; 7; +1 / -1 even, +1 / -1 odd
    * - ss_0p665v_125c
      - 0 / 256
-     - 207.0 / 200.8 mV, 0.800 UI
-     - 195.1 mV (5.7%)
+     - 212.7 / 206.7 mV, 0.912 UI
+     - 215.6 mV (1.4%)
+     - 0.015 UI
      - 1.300 ns
      - 0.118 pJ
-     - 1141 word clocks; 7; +2 / -2 even, +3 / -3 odd
+     - 1281 word clocks; 7; +3 / -3 even, +3 / -3 odd
    * - ss_0p665v_m40c
      - 0 / 256
-     - 162.5 / 163.1 mV, 0.864 UI
-     - 156.7 mV (3.6%)
-     - 1.298 ns
+     - 159.4 / 159.8 mV, 0.880 UI
+     - 159.3 mV (0.1%)
+     - 0.015 UI
+     - 1.299 ns
      - 0.084 pJ
-     - 1551 word clocks; 7; +0 / +0 even, +0 / +0 odd
+     - 1773 word clocks; 7; +0 / +0 even, +0 / +0 odd
    * - ff_0p735v_m40c
      - 0 / 256
-     - 160.8 / 161.2 mV, 0.784 UI
-     - 143.9 mV (10.5%)
-     - 1.308 ns
+     - 154.6 / 151.8 mV, 0.880 UI
+     - 155.2 mV (0.4%)
+     - 0.022 UI
+     - 1.307 ns
      - 0.136 pJ
-     - 1591 word clocks; 7; +1 / -1 even, +1 / -1 odd
+     - 1791 word clocks; 7; +1 / -1 even, +1 / -1 odd
    * - tt_0p700v_25c wf2
      - 0 / 256
-     - 190.9 / 193.9 mV, 0.816 UI
-     - 180.9 mV (5.3%)
-     - 1.290 ns
+     - 194.8 / 193.5 mV, 0.896 UI
+     - 191.6 mV (1.6%)
+     - 0.001 UI
+     - 1.291 ns
      - 0.129 pJ
-     - 1217 word clocks; 7; +1 / -1 even, +1 / -1 odd
+     - 1451 word clocks; 7; +1 / -1 even, +1 / -1 odd
    * - ss_0p665v_125c wf2
      - 0 / 256
-     - 205.9 / 199.3 mV, 0.816 UI
-     - 195.3 mV (5.1%)
-     - 1.282 ns
+     - 213.0 / 206.3 mV, 0.912 UI
+     - 211.4 mV (0.7%)
+     - 0.024 UI
+     - 1.284 ns
      - 0.122 pJ
-     - 1097 word clocks; 7; +2 / -2 even, +2 / -2 odd
+     - 1306 word clocks; 7; +2 / -2 even, +2 / -2 odd
    * - ss_0p665v_m40c wf2
      - 0 / 256
-     - 163.3 / 163.5 mV, 0.864 UI
-     - 157.0 mV (3.8%)
-     - 1.280 ns
+     - 159.6 / 159.9 mV, 0.880 UI
+     - 159.5 mV (0.0%)
+     - 0.002 UI
+     - 1.282 ns
      - 0.088 pJ
-     - 1472 word clocks; 7; +0 / +0 even, +0 / +0 odd
+     - 1684 word clocks; 7; +0 / +0 even, +0 / +0 odd
    * - ff_0p735v_m40c wf2
      - 0 / 256
-     - 159.1 / 160.0 mV, 0.784 UI
-     - 143.5 mV (9.8%)
+     - 156.2 / 153.7 mV, 0.880 UI
+     - 154.5 mV (1.1%)
+     - 0.019 UI
      - 1.297 ns
      - 0.142 pJ
-     - 1524 word clocks; 7; +1 / -1 even, +1 / -1 odd
+     - 1808 word clocks; 7; +1 / -1 even, +2 / -2 odd
+   * - tt_0p700v_25c long channel
+     - 0 / 256
+     - 85.1 / 52.9 mV, 0.704 UI
+     - 94.6 mV (11.1%)
+     - 0.071 UI
+     - 1.286 ns
+     - 0.127 pJ
+     - 2024 word clocks; 7; +11 / -11 even, +11 / -11 odd
 
 Every trim trained to 0 on the model, whose slicers carry only the residual
 offset of the threshold search (mismatch is the mismatch bench's). The inner
-eye is measured at the slicer input against the trained thresholds and, for
-"DFE off", against zero; the percentage is ``lane.model_error_pct``, the
-model's eye height against the transistors'. Latency runs from the pads to
+eye is measured at the slicer input, each bit at the instant its own clock
+(CLK or CLKB) rises at the slicer pins, against the trained thresholds and,
+for "DFE off", against zero. Its width is the span of a common shift of
+those instants over which the eye stays open. The percentage is
+``lane.model_error_pct``, the model's eye height against the transistors'.
+The eye centre is the middle of a phase scan's opening at half its largest
+height, and its distance from the model's phase is ``lane.phase_error_ui``. Latency runs from the pads to
 the 16-bit demux output at the worst bit position; energy is the 0.7 V supply
 of the whole slice, clock path included, over the compared bits.
 
@@ -701,7 +725,8 @@ the CKP and CKN pins to the slicers included. It leaves out what the
 testbench supplies: the 8 GHz clock itself and the charge into the clock
 drivers' inputs (5.6 uW at typical), and the 4, 2 and 1 GHz demux clocks
 and the 500 MHz word clock, whose divider and buffers we estimate at
-70 uW (0.004 pJ/bit) at typical before layout. It also leaves out the logic
+70 uW (0.004 pJ/bit) at typical before layout (``make clock-divider``,
+schematic, an estimate; the design notes give the method). It also leaves out the logic
 (gearbox, PRBS checker, sequencer and registers on the word clock), the
 transmitter's power in the termination, which the link partner supplies,
 and calibration and training, which run before data flows.
@@ -709,7 +734,9 @@ and calibration and training, which run before data flows.
 .. image:: plots/eye_typical.png
 
 The eye at the slicer input at tt_0p700v_25c from the same run, drawn by
-``doc/plots/eye_plot.py``; red traces follow a 1 and blue traces a 0.
+``doc/plots/eye_plot.py`` (schematic). Each bit is drawn against the time
+after its own clock edge at the slicer pins; red traces follow a 1 and blue
+traces a 0. The notch just after the edge is the four slicers' kickback.
 
 .. image:: plots/training_trace.png
 

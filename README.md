@@ -45,7 +45,7 @@ demux level.
 
 Every figure in the table below comes from one run: `bash .ci/run` (unit
 tests, RTL lint, then `signoff run signoff/agrrx.toml` whole) on a clean
-clone of commit fa911aa with an empty HOME, 2026-12-21, which ended SIGNOFF
+clone of commit 719d298 with an empty HOME, 2026-12-21, which ended SIGNOFF
 OPEN with all three faults caught. The table is the output of `make results`
 on that run's `spec/values.csv`; where a row gives several values at a
 corner, the one nearest its limit is shown. Figures are schematic
@@ -66,17 +66,17 @@ transient.
 | prbs7_errors_typical | at most 0 bits | 0 |  |  |  |
 | prbs7_errors | at most 0 bits | 0 | 0 | 0 | 0 |
 | prbs7_bits | at least 254 bits | 256 | 256 | 256 | 256 |
-| inner_eye_height | at least 50 mV |  | 207 | 162.5 |  |
-| inner_eye_width | at least 0.35 UI |  | 0.8 | 0.864 |  |
-| slicer_offset_trimmed | at most 10 mV | 2.55 | 2.815 | 3.999 | 4.704 |
+| inner_eye_height | at least 50 mV |  | 212.7 | 159.4 |  |
+| inner_eye_width | at least 0.35 UI |  | 0.912 | 0.88 |  |
+| slicer_offset_trimmed | at most 10 mV | 2.138 | 2.789 | 2.847 | 4.474 |
 | mismatch_seeds | at least 16 seeds | 16 | 16 | 16 | 16 |
 | slicer_clock_duty | at least 48, at most 52 % | 49.67 | 49.36 | 49.93 | 49.84 |
-| latency | at most 2 ns |  | 1.3 | 1.298 |  |
+| latency | at most 2 ns |  | 1.3 | 1.299 |  |
 | energy_per_bit | at most 0.6 pJ | 0.1237 |  |  |  |
-| model_eye_agreement | at most 20 % | 5.84 | 5.737 | 3.554 | 10.53 |
-| training_time | at most 10000 word clocks | 1292 | 1141 | 1551 | 1591 |
+| model_eye_agreement | at most 20 % | 0.3553 | 1.372 | 0.05261 | 0.3598 |
+| training_time | at most 10000 word clocks | 1429 | 1281 | 1773 | 1791 |
 | logic_bench_failures | at most 0 failures | 0 |  |  |  |
-| logic_bench_cases | at least 4 cases | 14 |  |  |  |
+| logic_bench_cases | at least 4 cases | 20 |  |  |  |
 | logic_reset_unknown | at most 0 outputs | 0 |  |  |  |
 | flow_word_clock | at most 2 ns | missing |  |  |  |
 | flow_derate | at least 5 % | missing |  |  |  |
@@ -85,14 +85,22 @@ transient.
 | flow_setup_fast | at least 0 ns | missing |  |  |  |
 | flow_hold_fast | at least 0 ns | missing |  |  |  |
 | flow_route_violations | at most 0 violations | missing |  |  |  |
-| latency_stretch | at most 1.5 ns (stretch) |  | 1.3 | 1.298 |  |
+| latency_stretch | at most 1.5 ns (stretch) |  | 1.3 | 1.299 |  |
 | clock_insertion | none (stretch) | 47.79 | 62.49 | 57.95 | 36.68 |
 | clock_power | none (stretch) | 242 | 214.4 | 195.6 | 283.2 |
-| frontend_peaking_boost0 | at least 3, at most 10 dB | 4.264 | 3.785 | 5.393 | 3.498 |
-| frontend_peaking_boost7 | at least 3, at most 10 dB | 9.028 | 7.475 | 9.607 | 8.654 |
+| long_channel_errors | at most 0 bits | 0 |  |  |  |
+| long_channel_bits | at least 254 bits | 256 |  |  |  |
+| long_channel_model_agreement | at most 20 % | 11.13 |  |  |  |
+| long_channel_eye_height | at least 50 mV (stretch) | 85.11 |  |  |  |
+| long_channel_eye_dfe_off | none (stretch) | 52.89 |  |  |  |
+| long_channel_phase | at most 0.1 UI (stretch) | 0.0712 |  |  |  |
+| long_channel_loss | at least 20 dB (stretch) | 21.39 |  |  |  |
+| frontend_peaking_boost0 | at least 3, at most 10 dB | 4.26 | 3.773 | 5.385 | 3.497 |
+| frontend_peaking_boost7 | at least 3, at most 10 dB | 9.021 | 7.46 | 9.595 | 8.651 |
 | frontend_limit | at least 25 mV | 110.5 | 139 | 82.99 | 89.83 |
 | frontend_dc_gain | none (stretch) | 1.658 | 2.648 | 1.989 | 0.78 |
-| cal_residual | at most 5 mV | 2.027e-06 | 0.002111 | 1.966e-07 | 1.211e-07 |
+| cal_residual | at most 5 mV | 0.3802 | 0.5219 | 0.5227 | 0.2234 |
+| cal_residual_leg | at most 5 mV | 0.2104 | 0.2824 | 0.2716 | 0.1353 |
 | cal_residual_live | at least 25 mV | 105.5 | 124.7 | 82.39 | 86.11 |
 | demux_errors | at most 0 bits | 0 | 0 | 0 | 0 |
 | demux_register_errors | at most 0 bits | 0 | 0 | 0 | 0 |
@@ -101,50 +109,65 @@ transient.
 | demux_latency | none (stretch) | 1136 | 1143 | 1140 | 1132 |
 | demux_level1_setup | at least 0 ps | 17.49 | 12.49 | 12.49 | 17.49 |
 | demux_level1_hold | at least 0 ps | 2.511 | 7.509 | 2.509 | 2.514 |
-| demux_capture_margin | at least 0 ps | 30.59 | 38.42 | 42.53 | 17.87 |
+| demux_capture_margin | at least 0 ps | 30.6 | 38.42 | 42.33 | 17.87 |
 | dfe_errors | at most 0 bits | 0 | 0 | 0 | 0 |
-| dfe_loop_margin | at least 0 ps | 31.66 | 22.04 | 26.31 | 38.48 |
+| dfe_loop_margin | at least 0 ps | 31.66 | 22.04 | 26.3 | 38.47 |
 | dfe_hold_even | at least 100 ps | 116.5 | 113.5 | 114.8 | 118.3 |
 | dfe_hold_odd | at least 100 ps | 116.5 | 113.4 | 114.9 | 118.4 |
-| class_level_full_scale | at most 0.9 of full scale | 0.3495 | 0.4167 | 0.229 | 0.208 |
-| class_level_margin | at most 0.8 of full scale | 0.3495 | 0.4167 | 0.229 | 0.208 |
-| slicer_trim_step | at most 4 mV | 2.855 | 2.645 | 2.314 | 3.259 |
-| slicer_trim_rises | at least 0.1 mV | 2.526 | 2.491 | 2.044 | 2.545 |
-| slicer_thr_rises | at least 0.1 mV | 2.268 | 2.678 | 2 | 1.749 |
-| trim_range | at least 4.5 sigma | 4.694 | 5.324 | 3.488 (missed) | 3.964 (missed) |
+| class_level_full_scale | at most 0.9 of full scale | 0.3493 | 0.4166 | 0.2289 | 0.2081 |
+| class_level_margin | at most 0.8 of full scale | 0.3493 | 0.4166 | 0.2289 | 0.2081 |
+| slicer_trim_step | at most 4 mV | 2.854 | 2.674 | 2.314 | 3.286 |
+| slicer_trim_rises | at least 0.1 mV | 2.526 | 2.481 | 2.044 | 2.571 |
+| slicer_thr_rises | at least 0.1 mV | 2.267 | 2.678 | 2 | 1.56 |
+| trim_range | at least 4.5 sigma | 4.348 (missed) | 4.934 | 3.498 (missed) | 3.636 (missed) |
 | cal_failures | at most 0 seeds | 0 | 0 | 0 | 0 |
 | thr_reach_failures | at most 0 slicers | 0 | 0 | 0 | 0 |
-| eye_height_wires1x | at least 50 mV (stretch) | 191.6 |  |  | 160.8 |
-| eye_width_wires1x | at least 0.35 UI (stretch) | 0.816 |  |  | 0.784 |
-| latency_wires1x | at most 2 ns (stretch) | 1.304 |  |  | 1.308 |
-| eye_width_wires2x (wirefactor 2) | at least 0.3 UI (stretch) | 0.816 | 0.816 | 0.864 | 0.784 |
-| eye_height_wires2x (wirefactor 2) | at least 50 mV (stretch) | 190.9 | 205.9 | 163.3 | 159.1 |
+| eye_height_wires1x | at least 50 mV (stretch) | 192.9 |  |  | 154.6 |
+| eye_width_wires1x | at least 0.35 UI (stretch) | 0.896 |  |  | 0.88 |
+| latency_wires1x | at most 2 ns (stretch) | 1.305 |  |  | 1.307 |
+| model_phase | at most 0.1 UI | 0.001908 | 0.01532 | 0.01515 | 0.02156 |
+| eye_width_wires2x (wirefactor 2) | at least 0.3 UI (stretch) | 0.896 | 0.912 | 0.88 | 0.88 |
+| eye_height_wires2x (wirefactor 2) | at least 50 mV (stretch) | 194.8 | 213 | 159.6 | 156.2 |
 | errors_wires2x (wirefactor 2) | at most 0 bits (stretch) | 0 | 0 | 0 | 0 |
-| latency_wires2x (wirefactor 2) | at most 2 ns (stretch) | 1.29 | 1.282 | 1.28 | 1.297 |
+| latency_wires2x (wirefactor 2) | at most 2 ns (stretch) | 1.291 | 1.284 | 1.282 | 1.297 |
 | energy_wires2x (wirefactor 2) | at most 0.6 pJ (stretch) | 0.1288 |  |  |  |
 | duty_wires2x (wirefactor 2) | at least 48, at most 52 % (stretch) | 49.76 | 49.41 | 50.01 | 49.86 |
 | demux_level1_setup_wires2x (wirefactor 2) | at least 0 ps (stretch) | 12.49 | 2.491 | 7.492 | 17.49 |
 | demux_level1_hold_wires2x (wirefactor 2) | at least 0 ps (stretch) | 7.511 | 7.51 | 7.509 | 7.514 |
-| demux_capture_margin_wires2x (wirefactor 2) | at least 0 ps (stretch) | 35.14 | 9.657 | 15.59 | 33.34 |
-| model_agreement_wires2x (wirefactor 2) | at most 20 % (stretch) | 5.261 | 5.149 | 3.839 | 9.772 |
-| dfe_loop_margin_wires2x (wirefactor 2) | at least 0 ps (stretch) | 26.83 | 14.87 | 20.54 | 35.08 |
+| demux_capture_margin_wires2x (wirefactor 2) | at least 0 ps (stretch) | 35.14 | 9.653 | 15.59 | 33.32 |
+| model_agreement_wires2x (wirefactor 2) | at most 20 % (stretch) | 1.65 | 0.7484 | 0.02209 | 1.127 |
+| dfe_loop_margin_wires2x (wirefactor 2) | at least 0 ps (stretch) | 26.83 | 14.87 | 20.54 | 35.07 |
 | dfe_hold_even_wires2x (wirefactor 2) | at least 100 ps (stretch) | 114.5 | 110.7 | 112.4 | 116.9 |
 | dfe_hold_odd_wires2x (wirefactor 2) | at least 100 ps (stretch) | 114.5 | 110.1 | 112.2 | 117 |
-| training_time_wires2x (wirefactor 2) | at most 10000 word clocks (stretch) | 1217 | 1097 | 1472 | 1524 |
+| training_time_wires2x (wirefactor 2) | at most 10000 word clocks (stretch) | 1451 | 1306 | 1684 | 1808 |
+| model_phase_wires2x (wirefactor 2) | at most 0.1 UI (stretch) | 0.001236 | 0.02396 | 0.001615 | 0.01883 |
 
 Rows marked missed stand in `signoff/pending` with their reasons:
-`trim_range` (the trim reaches 3.5 and 4.0 sigma of the offset before trim
-at ss_0p665v_m40c and ff_0p735v_m40c against 4.5). The flow rows are not
-built yet. The offset after trim is 2.6 to 4.7 mV on the worst of 64 slicers
-at every corner, with no calibration failure and every H slicer able to
-reach its seed's class levels.
+`trim_range` (the trim reaches 4.35, 3.50 and 3.64 sigma of the offset before
+trim at tt_0p700v_25c, ss_0p665v_m40c and ff_0p735v_m40c against 4.5; the
+3.8 fF of slicer-input wiring that the lane carries, now in the mismatch
+bench too, lowered it from 4.69 and 3.96 at the first and last). The flow
+rows are not built yet. The offset after trim is 2.1 to 4.5 mV on the worst
+of 64 slicers at every corner, with no calibration failure and every H
+slicer able to reach its seed's class levels.
+
+The eye rows are taken at the instant CLK and CLKB rise at the slicer pins,
+with the pattern's history in the channel, and the model's eye at its own
+phase agrees with them within 1.4% on the specification's channel. The
+transistors' eye centre lies 0.002 to 0.022 UI from the model's phase
+(`model_phase`). On the 24-section channel (21.4 dB at 8 GHz), where the
+slicer input stays out of the gain stage's limit, the lane has no error in
+256 bits, an eye of 85.1 mV (52.9 mV with the DFE off) and the model agrees
+within 11.1%. The slicers' kickback takes about 10 mV from the (1,1) level
+just after each clock edge, so the eye at the sampling instant is a few
+percent under the best phase of a scan (design notes).
 
 The slicer's trim is a second input pair on the StrongARM's integrating
 nodes, driven by two R-2R ladders, so every trim step is set by resistor
 ratios and the ratio of the two pairs' gm (2.0 to 3.3 mV over the four
 corners, sign change included). The thr DAC's units are degenerated by
 resistors and take their gates from a line with 2 pF behind the sign
-decode, which reaches 275 to 382 mV at code 127. The SR latch behind each
+decode, which reaches 275 to 387 mV at code 127. The SR latch behind each
 slicer has no kickback-balance capacitors, so a slicer's threshold does not
 depend on its last decision (band under 0.5 mV). The bias block and the
 front end's tails are sized for threshold mismatch: the front end's offset
@@ -154,16 +177,25 @@ thresholds stay within a few codes of zero, so on this channel the CTLE does
 the equalising and the DFE changes the eye by a few percent.
 
 Faults (each a patch applied to a copy, `tests/faults/`), all caught in the
-same run: `trim_direction` reverses the calibration's trim move and fails
-`logic_bench_failures`; `gain_load` raises the gain stage's loads, so that
+same run: `training_timeout` leaves the training time-out unable to fire,
+so the logic bench's `train_timeout` case ends in HOLD and
+`logic_bench_failures` fails; `gain_load` raises the gain stage's loads, so that
 the largest class level passes 0.8 of the thr DAC's full scale and
 `class_level_margin` fails at three corners; `trim_sign` swaps the trim's sign switches, so every
 trim step falls and `slicer_trim_rises` fails at every corner.
 
+`make budget` on the same run sums the block benches' currents and delays
+to 0.129 pJ/bit and 1.289 ns at tt_0p700v_25c, against the lane's 0.124
+pJ/bit (+4.7%) and 1.305 ns (-1.2%). The energy per bit leaves out the
+bench's 8 GHz source and the demux and word clocks; a divider chain and its
+buffers for those clocks are estimated at 70 uW (0.004 pJ/bit) at typical
+(`make clock-divider`, datasheet).
+
 `doc/wires2x.rst` is the doubled-wire report of the same run (`make
 wires2x`). `doc/crossed_corners.rst` holds the crossed-corner runs of commit
-496a8fa, whose circuits are those of the run above (`make crossed`, 98 runs,
-96 with a result). At every crossing with a result the model bench trains to
+496a8fa (`make crossed`, 98 runs, 96 with a result), whose circuits are
+those of the run above without the cal gates' drain-to-source capacitors
+and the 3.8 fF of slicer-input wiring added since. At every crossing with a result the model bench trains to
 boost 7 with a model eye of 131 to 263 mV, and the clock, dfe, demux and
 cal_residual benches hold every row. Two things miss there and stand in
 `signoff/pending`: the CTLE's boost 0 peaks 1.6 to 2.6 dB with fast passives
@@ -241,42 +273,44 @@ copies with each deliberate bug of `tests/mutants/` applied, outside CI
 for the demux clocks. `bash .ci/run` is what CI runs: it installs what is missing and calls
 `make test`.
 
-The clean-clone `bash .ci/run` of commit fa911aa with an empty HOME took
-29.9 minutes (1,795 s) on 8 otherwise idle cores, against a limit of 45 and
-an aim of 30. Its benches and faults cost 219.9 CPU-minutes against a budget
+The clean-clone `bash .ci/run` of commit 719d298 with an empty HOME took
+38.0 minutes (2,281 s) on 8 otherwise idle cores, against a limit of 45 and
+an aim of 30. Its benches and faults cost 266.1 CPU-minutes against a budget
 of 240 (`make cputime` on that run):
 
 | Bench or fault | Runs | CPU-minutes | Budget a run |
 |---|---|---|---|
-| lane | 8 | 85.2 (10.0 to 11.1 a run) | about 10 |
-| mismatch | 4 | 55.3 (12.7 to 16.0 a run) | 12 |
-| demux | 8 | 17.0 | 2.5 |
-| dfe | 8 | 11.2 | 2 |
-| clock | 8 | 10.9 | 1.5 |
-| model | 4 | 9.0 | 3 |
-| slicer | 4 | 7.4 | 2.5 |
-| cal_residual | 4 | 5.2 | 2.5 |
-| logic | 1 | 2.0 | 3.5 |
+| lane | 8 | 95.5 (11.2 to 12.7 a run) | about 10 |
+| lane_long | 1 | 12.8 | about 10 |
+| mismatch | 4 | 62.0 (14.5 to 17.0 a run) | 12 |
+| demux | 8 | 18.7 | 2.5 |
+| clock | 8 | 12.0 | 1.5 |
+| dfe | 8 | 11.9 | 2 |
+| model | 4 | 10.2 | 3 |
+| slicer | 4 | 7.5 | 2.5 |
+| cal_residual | 4 | 5.9 | 2.5 |
+| logic | 1 | 3.0 | 3.5 |
 | frontend | 4 | 0.5 | 2.5 |
 | channel | 1 | 0.1 | 1 |
-| fault gain_load (model bench) | 4 | 7.7 | |
-| fault trim_sign (slicer bench) | 4 | 6.7 | |
-| fault trim_direction (logic bench) | 1 | 1.9 | |
-| all | 63 | 219.9 | 240 |
+| fault gain_load (model bench) | 4 | 12.9 | |
+| fault trim_sign (slicer bench) | 4 | 9.2 | |
+| fault training_timeout (logic bench) | 1 | 3.8 | |
+| all | 64 | 266.1 | 240 |
 
-A second clean-clone run, of commit 880f469 (the mismatch bench's bracket
-check as before, comments), took 27.1 minutes (1,623 s) and 200.2
-CPU-minutes with the same figures in every row: the mismatch bench 13.8 to
-17.1 CPU-minutes a corner and the lane 7.9 to 11.4 a run, so one bench's
-CPU time moves by up to about a quarter between runs on the same machine.
-The mismatch bench (12.7 to 16.0 CPU-minutes a corner against 12) and the
-lane (10.0 to 11.1 against about 10) are over their budgets and stand in
-`signoff/pending`; their costs are in the design notes. Earlier clean-clone
-runs took 55 minutes (commit bc7d1f0, before the lane and its block runs
-were cut), 34.7 minutes (commit 1d9ca99, 260.8 CPU-minutes, before the
-mismatch bench ran one front end a deck) and 39 minutes (commit 30e1927,
-before the mismatch, slicer, frontend, cal_residual and demux benches were
-in sign-off).
+The run before it, of commit 3dac0e3, gave the same figure in every row but
+took 46.3 minutes (2,779 s) and 265.8 CPU-minutes: the long-channel lane's
+rows stood last in the configuration, and its lane started only after every
+other bench had ended. With those rows first it started 20 minutes into the
+run, beside the doubled-wire lanes. The long-channel lane added about 12
+CPU-minutes to the run, and every lane run costs a little more than before
+(8.8 CPU-minutes of transient alone on an idle machine), so the lane, the
+mismatch bench and the whole run are over their budgets and stand in
+`signoff/pending` (`lane_bench_cost`, `mismatch_bench_cost`); their costs
+are in the design notes. Earlier clean-clone runs took 27.1 minutes (commit
+880f469, 200.2 CPU-minutes, before the long channel, the sampling-instant
+eye and the logic's repairs), 29.9 minutes (fa911aa), 55 minutes (bc7d1f0,
+before the lane and its block runs were cut), 34.7 minutes (1d9ca99) and 39
+minutes (30e1927).
 
 The project needs these tools on the machine:
 
