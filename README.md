@@ -223,7 +223,10 @@ writes the model's parameters into its run folder:
   by a step that starts at 0.27 V and shrinks by 0.55 a cycle, and closes on
   the threshold in 14 cycles;
 - the clock path into the DFE, for the insertion delay and duty at the slicer
-  pins over 4 periods after a 3 ns settle.
+  pins over 4 periods after a 3 ns settle;
+- an AC run of the front end at boost 7 with cal high and then low, whose
+  largest ratio up to 8 GHz, times the gain stage's compression of the main
+  cursor, is the model's cal leak.
 
 Verilator then runs `rx_logic` with the models (`benches/model/tb_model.sv`)
 from reset to HOLD. The boost comes from the model: it is the boost whose
@@ -337,24 +340,30 @@ yet and every part of the specification not built yet, each with its reason.
 | dfe | unrolled loop and retiming in the worst select pattern at h1 = 70 mV, about 40 mV either side of each threshold | `dfe_errors`, `dfe_loop_margin`, `dfe_hold_even`, `dfe_hold_odd`, and the same at wirefactor 2 |
 | slicer | threshold search on the slicer with the bias block and the shared DAC reference at 18 thr and trim codes | `slicer_trim_step`, `slicer_trim_rises`, `slicer_thr_rises` |
 | frontend | termination, CTLE and gain stage into four slicers: AC per boost, DC sweep and limit fit | `frontend_peaking_boost0`, `frontend_peaking_boost7`, `frontend_limit`, `frontend_dc_gain` |
-| cal_residual | PRBS7 through the channel with cal high, then low | `cal_residual`, `cal_residual_live` |
+| cal_residual | PRBS7 through the channel with cal high, then low | `cal_residual`, `cal_residual_leg`, `cal_residual_live` |
 | demux | level-1 setup and hold scan against the stated requirement, then the 1:8 demux into the kit's flip-flops, at wirefactor 1 and 2 | `demux_errors`, `demux_register_errors`, `demux_setup_margin`, `demux_hold_margin`, `demux_latency`, `demux_level1_setup`, `demux_level1_hold` |
 | mismatch | 16 seeds with every device's threshold offset drawn by device name, calibration by `rx_logic` on trim tables refined until every code it visits is measured, offset after trim searched on the transistors at a 1 ps step, spread of the tails and the slicer common mode | `slicer_offset_trimmed`, `mismatch_seeds`, `trim_range`, `cal_failures`, `thr_reach_failures` |
 | model | block runs, parameters, `rx_logic` trained on the model | `training_time`, `class_level_full_scale`, `class_level_margin` |
-| lane | the model bench's steps, then the transistor lane on the logic's codes | PRBS7, eye, latency, energy, `model_eye_agreement`, `demux_capture_margin` |
+| lane | the model bench's steps, then the transistor lane on the logic's codes | PRBS7, eye, latency, energy, `model_eye_agreement`, `model_phase`, `demux_capture_margin` |
+| lane_long | the lane on the 24-section channel at tt_0p700v_25c | `long_channel_errors`, `long_channel_bits`, `long_channel_model_agreement` and stretch rows |
 | logic | self-checking Verilator bench of `rx_logic` around the model at typical, Icarus reset test | `logic_bench_failures`, `logic_bench_cases`, `logic_reset_unknown` |
 
-The lane bench prints `errors`, `bits` (compared from the eighth bit sent to
-the last, once the flight time has passed), `inner_eye_mv` and
-`inner_eye_ui` at the slicer input against the unrolled thresholds,
-`inner_eye_dfe_off_mv` against zero, `latency_ns` (pad to 16-bit demux
+The lane bench prints `errors`, `bits` (compared from the 25th bit sent to
+the last), `inner_eye_mv` and `inner_eye_ui` at the slicer input at the
+instant each bit's clock rises at the slicer pins, against the unrolled
+thresholds, `inner_eye_dfe_off_mv` against zero, `best_eye_mv` and
+`eye_centre_ps` of a phase scan, `phase_error_ui`, `latency_ns` (pad to 16-bit demux
 output, worst bit position), `energy_pj` (0.7 V supply of the whole slice,
 clock path included, over the compared bits), `model_error_pct` (the model's
-eye height against the transistors' on the same bits), the codes, and where
+eye height at its own phase against the transistors' on the same bits),
+`model_steady_eye_mv` and `model_history_pct` (the model's periodic PRBS7
+eye and how far the lane's bits fall from it), `channel_loss_db`, the codes,
+and where
 the first demux level samples the retimed streams. Lane runs start from a
 200 ps supply ramp with `uic`, since the latches and cross-coupled stages have
-no reliable operating point, and the transmitter starts so that the first
-bits reach the pads as the bias and the clock wire's self-bias settle. The
+no reliable operating point, and the transmitter starts at the start of the
+run, so the 24 bits ahead of the first compared one reach the pads as the
+bias and the clock wire's self-bias settle. The
 decks use KLU and a maximum step of 1.95 ps, 32 to a UI, and the lane's
 clocks and transmitter are B sources through 50 ohm, which set no
 breakpoints, so every clock edge meets the same phase of the time grid. Every bench prints its
