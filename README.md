@@ -302,8 +302,8 @@ of 240 (`make cputime` on that run):
 
 A clean-clone run of commit d3ef049, which changed only documents since,
 took 39.5 minutes (2,369 s) and 275.9 CPU-minutes with the same figure in
-every row. The run
-before 719d298, of commit 3dac0e3, gave the same figure in every row but
+every row. The run before 719d298, of commit 3dac0e3, gave the same figure
+in every row but
 took 46.3 minutes (2,779 s) and 265.8 CPU-minutes: the long-channel lane's
 rows stood last in the configuration, and its lane started only after every
 other bench had ended. With those rows first it started 20 minutes into the
