@@ -53,6 +53,30 @@ def parse_reset(text):
     return count_line(text, "reset_unknown")
 
 
+MARGIN_LINE = re.compile(r"^margin_table: thr_eh (-?\d+), step (\d+), words (\d+), errors((?: \d+)+)$")
+MARGIN_POINTS = 33
+UNLOCKED = 0xFFFF
+
+
+def parse_margin_table(text):
+    """The margin scan printed by the margin_scan case: thr_eh, step, words and 33 error counts."""
+    lines = [line.strip() for line in text.splitlines() if line.startswith("margin_table")]
+    if len(lines) != 1:
+        raise BenchError(f"{len(lines)} margin_table lines in the output, not one")
+    match = MARGIN_LINE.match(lines[0])
+    if match is None:
+        raise BenchError(f"garbled margin_table line '{lines[0]}'")
+    errors = [int(word) for word in match.group(4).split()]
+    if len(errors) != MARGIN_POINTS:
+        raise BenchError(f"the margin table holds {len(errors)} points, not {MARGIN_POINTS}")
+    step, words = int(match.group(2)), int(match.group(3))
+    if step == 0 or words == 0:
+        raise BenchError("a margin scan needs a nonzero step and word count")
+    if any(count > UNLOCKED for count in errors):
+        raise BenchError("a margin count exceeds 16 bits")
+    return {"thr_eh": int(match.group(1)), "step": step, "words": words, "errors": errors}
+
+
 def run(command, folder, log_name):
     tool = shutil.which(command[0])
     if tool is None:

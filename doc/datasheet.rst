@@ -183,15 +183,19 @@ words, and one word in which the new codes are decided.
 2. Trim tracking from 0: one code up when ones outnumber zeros over
    CAL_WORDS words, one down otherwise, until CAL_REVERSALS reversals. The
    better code of the last pair is kept.
-3. Lock: cal and force are released, thr is set to +H1 and -H1 of
-   RESET_LEVEL in both phases, and the PRBS checker restarts and must lock
-   within LOCK_TIMEOUT.
+3. Lock: cal and force are released, thr is set to +h1 and -h1 in both
+   phases, starting from h1 = RESET_LEVEL.H1, and the PRBS checker restarts
+   and must lock within LOCK_TIMEOUT. When it does not, h1 steps up by
+   RESET_LEVEL.H1_STEP (at most to 127) and the checker restarts after a
+   settle, so that a channel whose eye only the DFE opens still locks.
+   "No lock" stands only after the attempt at 127 has timed out. H1_STEP = 0
+   leaves one attempt.
 4. Training with both muxes forced to H. Each phase trains the class level
    s of bits that follow a 1 and are 1, and the level d of bits that follow
    a 1 and are 0, by sign-sign LMS in alternate windows of TRAIN_WORDS words,
-   each one code a window, from H1 + DLEV and H1 - DLEV. A level freezes after
-   TRAIN_REVERSALS reversals and keeps the sum of the two codes it dithers
-   between.
+   each one code a window, from h1 + DLEV and h1 - DLEV, with the h1 that
+   locked. A level freezes after TRAIN_REVERSALS reversals and keeps the sum
+   of the two codes it dithers between.
 5. Release: when every level has frozen, force is released and the next
    word sets thr_H = (s + d)/2 and thr_L = -thr_H in each phase (halves away
    from zero). After SETTLE_WORDS plus five words the sequence enters HOLD,
@@ -204,12 +208,22 @@ cleared. A level that must pass +-127 stops with "threshold out of range".
 A lock lost in TRAIN stops the sequence with "no lock" at the first word
 clock that sees it.
 
+A lock succeeds only while both thresholds lie inside the channel's eye, so
+H1_STEP must be smaller than the range of h1 that locks. On the logic
+bench's channel whose eye only the DFE opens (main cursor 181 mV, h1 199 mV
+at the sampling phase, model at typical) the checker locks for every even h1
+from 38 to 70 and for none outside, a range of 33 codes, and H1_STEP = 16 is
+under half of it.
+
 A state that has run for its time-out in word clocks ends in FAIL on that
-word clock. The calibration timer restarts when the L slicers' calibration
-starts, so CAL_TIMEOUT holds for each pair of slicers. CYCLES counts the word
-clocks from the edge that takes START to the edge that enters HOLD or FAIL.
-A calibration time-out of the H slicers, for example, reads CYCLES equal to
-CAL_TIMEOUT.
+word clock, and FAIL clears DONE, also when the time-out falls on the word
+that would have entered HOLD. The calibration timer restarts when the L
+slicers' calibration starts, so CAL_TIMEOUT holds for each pair of slicers,
+and the lock timer restarts at each h1 step. CYCLES counts the word clocks
+from the edge that takes START to the edge that enters HOLD or FAIL. A
+calibration time-out of the H slicers, for example, reads CYCLES equal to
+CAL_TIMEOUT, and with the reset values "no lock" comes 9 x 512 = 4,608
+word clocks after LOCK is entered (h1 of 0, 16, ..., 112 and 127).
 
 .. list-table::
    :header-rows: 1
@@ -228,8 +242,9 @@ CAL_TIMEOUT.
      - 4 calibration time-out
    * - 4
      - LOCK
-     - LOCK_TIMEOUT (512)
-     - 5 no lock
+     - LOCK_TIMEOUT (512) for each h1 step, from H1 up to 127 by H1_STEP
+       (9 steps, 4,608 in all)
+     - 5 no lock, after the last step
    * - 5
      - TRAIN, release included
      - TRAIN_TIMEOUT (6144)
@@ -253,8 +268,12 @@ runs the sequence again from HOLD or FAIL.
 
 CTRL.MARGIN_START runs the margin scan from HOLD. All four thresholds move
 together by (i - 16) times MARGIN.STEP codes for i from 0 to 32, and the
-PRBS errors over MARGIN.WORDS words at each offset go into MARGIN_TABLE.
-The slice's thr pins return to the THR codes when the scan ends.
+PRBS errors over MARGIN.WORDS words at each offset go into MARGIN_TABLE. A
+point with any word measured without the checker's lock reads 0xFFFF, as a
+saturated count does, because the checker counts no errors without lock. After the last point the slice's thr pins return to the THR
+codes, and after SETTLE_WORDS plus four words PRBS.ERRORS is cleared with
+lock kept and MARGIN_DONE rises, so the count from then on holds only
+errors at the held codes.
 
 Registers
 ~~~~~~~~~
@@ -325,9 +344,9 @@ sequence starts.
      - RW
    * - 0x020
      - RESET_LEVEL
-     - H1 / DLEV, signed
-     - 7:0 / 15:8
-     - 0 / 96
+     - H1 / DLEV, signed; H1_STEP
+     - 7:0 / 15:8 / 23:16
+     - 0 / 96 / 16
      - RW
    * - 0x024
      - TRIM
@@ -385,23 +404,31 @@ sequence starts.
      - RW
    * - 0x100 + 4i
      - MARGIN_TABLE[i], i = 0 to 32
-     - errors at an offset of (i - 16) STEP codes, saturating
+     - errors at an offset of (i - 16) STEP codes, saturating; 0xFFFF
+       also for a point measured without lock
      - 15:0
      - 0
      - RO
 
-PRBS_SEL selects the polynomial of the checker and the generator. It is
-held while a sequence or a margin scan runs: a write in that time returns
-PSLVERR and changes nothing, and a read returns the held value.
+BOOST, TRIM, THR_E, THR_O and PRBS_SEL are held while a sequence or a
+margin scan runs: a write in that time returns PSLVERR and changes nothing,
+and a read returns the held value (for TRIM and THR, the codes the sequencer
+drives).
+
+PRBS_SEL selects the polynomial of the checker and the generator. A write
+that changes it clears the checker one word clock later, so that it locks
+again on the new polynomial.
 
 PRBS.ERRORS counts the bit errors from lock on. PRBS_CLEAR clears it and
 restarts lock one word clock after the write. PRBS_CLEAR is ignored while a
-sequence or a margin scan runs, because both count on the lock. Entering
-HOLD clears the count and keeps lock.
+sequence or a margin scan runs, because both count on the lock, and so is a
+PRBS_CLEAR written together with START or MARGIN_START. Entering HOLD and
+the end of a margin scan clear the count and keep lock.
 
-TRIM, THR_E and THR_O hold the codes that drive the slice. A write overrides
-them until the sequencer writes them again. A write of -32 to a trim field
-or -128 to a thr field is stored as -31 or -127.
+TRIM, THR_E and THR_O hold the codes that drive the slice. A write outside a
+sequence or scan overrides them until the sequencer writes them again. A
+write of -32 to a trim field or -128 to a thr field is stored as -31 or
+-127.
 
 Logic bench
 ~~~~~~~~~~~
@@ -442,7 +469,9 @@ those reads.
      - a class level beyond the thr DAC's full scale; FAIL with "threshold
        out of range"
    * - no_lock
-     - a pattern that is no PRBS; FAIL with "no lock" after LOCK_TIMEOUT
+     - a pattern that is no PRBS; the thr pins step through h1 = 0, 16, ...,
+       112, 127, and FAIL with "no lock" comes exactly 9 x LOCK_TIMEOUT word
+       clocks after LOCK was entered
    * - apb_errors
      - writes to unmapped and read-only addresses return PSLVERR and change
        no register; unmapped reads return PSLVERR
@@ -476,6 +505,38 @@ those reads.
    * - lost_lock_in_training
      - the checker's lock output held low for two word clocks, 20 word clocks
        into TRAIN; FAIL with "no lock" on slicer 0 within two word clocks
+   * - dfe_only
+     - a channel whose eye only the DFE opens (each response plus 1.1 times
+       itself one UI later, main cursor 181 mV and h1 199 mV); the (1,0) and
+       (0,1) classes lie on the wrong sides of zero, the lock search locks at
+       h1 = 48, and the sequence reaches HOLD with thr_H of each phase within
+       one code of the model's midpoint of the (1,1) and (1,0) class means
+   * - margin_start_with_clear
+     - CTRL = 0xC in HOLD (MARGIN_START with PRBS_CLEAR); lock never drops
+       during the scan, the table reads no errors at the trained codes and
+       real counts at both ends, and the pins carry the trained codes after it
+   * - margin_unlocked
+     - PRBS_CLEAR, then MARGIN_START at once; the points measured before the
+       checker locks again read 0xFFFF, and the trained codes read 0
+   * - busy_write_boost, busy_write_trim, busy_write_thr_e, busy_write_thr_o
+     - a write to BOOST or TRIM in TRAIN, or to THR_E or THR_O in calibration,
+       returns PSLVERR, and the sequence ends with the normal case's codes and
+       CYCLES
+   * - timeout_at_release
+     - TRAIN_TIMEOUT equal to the run's TRAIN-to-HOLD span; FAIL with
+       "training time-out" and DONE low
+   * - settle_zero
+     - SETTLE_WORDS = 0; every word summed at trim -31 and +31 carries only
+       decisions made at that code (16 ones and no ones in each phase), and
+       the sequence reaches HOLD with each trim within one code of the one
+       that cancels its slicer's offset
+   * - count_after_scan
+     - a margin scan from HOLD; after it PRBS.ERRORS reads 0 with lock, and 1
+       after one flipped bit
+   * - prbs_sel_in_hold
+     - the far end changes to PRBS31 in HOLD and PRBS_SEL is written; lock
+       drops and returns, PRBS.ERRORS then reads 0 and counts one flipped bit
+       once
 
 Block figures
 -------------

@@ -1324,6 +1324,130 @@ Records of the new checks
    well, because CYCLES kept 0x2b6 from the case before. No mutant failed a
    case other than those named here.
 
+Lock search and the second logic repairs
+----------------------------------------
+
+Lock on a channel whose eye only the DFE opens
+   The sequencer set thr to +-h1 at RESET_LEVEL.H1 (0) and waited for lock
+   before training. On a channel whose first post-cursor exceeds its main
+   cursor the (1,0) class lies above zero and the (0,1) class below, so no
+   word is clean at h1 = 0 and the sequence stopped with "no lock". The logic
+   bench's case dfe_only builds such a channel from the model at typical:
+   each boost's symbol response plus 1.1 times itself one UI later, which
+   gives a main cursor of 181.2 mV and h1 of 198.6 mV at the even sampling
+   phase (linear, before the limit).
+
+   We measured the range of h1 that locks on this channel with a scratch
+   copy of the bench (not committed) that ran the whole sequence from reset
+   with H1_STEP = 0 and RESET_LEVEL.H1 = 0, 2, 4, ..., 126. It locked and
+   reached HOLD for every h1 from 38 to 70 and for none outside, and always
+   trained thr_eh to 44. The range is 33 codes wide and lies above the
+   trained code, because the (1,1) class, which limits near 110 mV, leaves
+   more room than the (1,0) class with its inter-symbol interference.
+
+   The sequencer now searches: at each lock time-out h1 steps up by
+   RESET_LEVEL.H1_STEP (reset value 16, under half of the 33-code range),
+   both phases' thr follow, and after a settle the checker restarts. The last
+   attempt is at 127, and "no lock" stands only after it has timed out.
+   Training starts from the h1 that locked. On dfe_only the search locks at
+   h1 = 48 after 0, 16 and 32 failed, and trains thr_eh and thr_oh to 44,
+   within one code of the model's midpoint of the (1,1) and (1,0) means (43
+   at the trained trim). With the reset values "no lock" now comes 9 x 512 =
+   4,608 word clocks after LOCK is entered, and the no_lock case checks that
+   count exactly and the thr pins' walk 0, 16, ..., 112, 127. On the
+   specification's channel the first attempt locks, so the training time is
+   unchanged.
+
+PRBS_CLEAR with MARGIN_START, and a scan without lock
+   CTRL = 0xC (MARGIN_START and PRBS_CLEAR) was taken whole, because busy was
+   still low at the write. The registered clear reached the checker on the
+   scan's first word, the checker counted no errors until it relocked, and
+   the margin table read 0 where errors were never counted. rx_logic now
+   holds back a registered clear while the sequencer or the scan runs, so a
+   clear written with START or MARGIN_START never reaches the checker.
+
+   A scan can still start while the checker relocks (PRBS_CLEAR, then
+   MARGIN_START at once). rx_margin now marks a point whose measurement saw
+   any word without lock, from the lock of the word its error bits describe
+   as well as the present one, and the table reads 0xFFFF there, as a
+   saturated count does.
+
+Writes while a sequence runs
+   BOOST, TRIM, THR_E and THR_O were writable at any time and the sequencer
+   applied a code override in any state. They now refuse writes with PSLVERR
+   while a sequence or scan runs, as PRBS_SEL does. The four busy_write cases
+   write during a sequence and expect PSLVERR and a run that ends with the
+   normal case's codes and CYCLES, which holds only if the write changed
+   nothing, because the model and the transmitter are restarted with the
+   same seeds for each case.
+
+DONE and FAIL together
+   A time-out on the word that ends the release set DONE from the release
+   and FAIL from the time-out. Every path to FAIL now clears DONE. The case
+   timeout_at_release takes the run's TRAIN-to-HOLD span from a first run
+   with the same register write ahead of START (a first version took the
+   span from the normal case, whose data meets the sequence three word
+   clocks earlier, and passed on the old RTL because its span differed).
+
+Counting after the scan and a new polynomial
+   The scan left its own errors in PRBS.ERRORS (18,180 after a scan at the
+   held codes). After its last point the scan now returns the trained codes,
+   waits SETTLE_WORDS plus four words, and clears the count with lock kept
+   before MARGIN_DONE rises. A PRBS_SEL write that changes the polynomial
+   now clears the checker one word clock later, so it relocks on the new
+   polynomial instead of counting against the old one.
+
+   margin_scan now also writes THR_E after the scan and checks that the pins
+   follow. Since the scan returns to the trained codes, a pin mux left on the
+   scan (mutant margin_mux_left) no longer shows at the end of the scan, only
+   when a later write does not reach the pins.
+
+Records of the second repairs
+   Each new case was run on the RTL of ad4bbbe (rtl/ from ``git show
+   ad4bbbe:rtl/...`` in a copy of agrrx/, benches/, model/ and tests/cases/,
+   then ``python3 -m agrrx.logicbench``: failures = 11, cases = 31,
+   reset_unknown = 0) and on the mutants of ``tests/mutants/``, and passes on
+   the repaired RTL (``signoff sim signoff/agrrx.toml logic``: failures = 0,
+   cases = 31, reset_unknown = 0, 3.43 CPU-minutes beside other runs).
+   ``python3 tests/mutants/run.py`` on the repaired RTL caught all eleven
+   mutants (``mutants_missed = 0``, in two runs: the first found three
+   mutants whose context had changed, which were written again on the new
+   RTL, and margin_mux_left, which the scan's return made invisible at the
+   end of the scan and which the THR write after the scan now catches).
+   register_reset also fails on the old RTL, because RESET_LEVEL gained
+   H1_STEP. timeout_at_release was run on the old RTL in the scratch copy
+   above.
+
+   ========================  ========================  ============================================  ======
+   Case                      Old RTL or mutant         Before                                        After
+   ========================  ========================  ============================================  ======
+   dfe_only                  old RTL                   FAIL, "no lock", thr 0                        pass
+   no_lock                   old RTL                   FAIL, one attempt at h1 = 0, none at 127      pass
+   no_lock                   lock_timeout_doubled      FAIL 9,216 word clocks after LOCK, 9 steps    pass
+                                                       of 512
+   margin_start_with_clear   old RTL                   FAIL, lock low 579 word clocks of the scan,   pass
+                                                       table 0 on the low side
+   margin_start_with_clear   clear_with_start          FAIL, lock low 579 word clocks, table 0xFFFF  pass
+                                                       on the low side
+   margin_unlocked           old RTL                   FAIL, table 0 before the relock               pass
+   busy_write_boost          old RTL                   FAIL, no PSLVERR, thr +-8 for +-1, CYCLES     pass
+                                                       2,058 for 1,463
+   busy_write_trim           old RTL                   FAIL, no PSLVERR, trim 5 for 0                pass
+   busy_write_thr_e          old RTL                   FAIL, no PSLVERR, trim -11 for 0              pass
+   busy_write_thr_o          old RTL                   FAIL, no PSLVERR, trim -11 for 0              pass
+   timeout_at_release        old RTL                   FAIL, TRAIN_TIMEOUT 1,267, DONE 1 and FAIL 1  pass
+   settle_zero               old RTL                   pass                                          pass
+   settle_zero               settle_short              FAIL, "input not quiet", 2 of 8 words stale   pass
+   count_after_scan          old RTL                   FAIL, 18,180 after the scan                   pass
+   prbs_sel_in_hold          old RTL                   FAIL, lock kept, 35,423 errors                pass
+   margin_scan (THR write)   margin_mux_left           FAIL, pins at 1 and -1 after THR 4 and -4     pass
+   ========================  ========================  ============================================  ======
+
+   The old RTL already has a settle that covers the word-value register, so
+   settle_zero is shown only by its mutant, on which the first window at
+   each end of the trim range counts a word of the codes before and
+   calibration stops with "input not quiet".
+
 Cal gates, cal leak and slicer-input wiring
 -------------------------------------------
 

@@ -93,6 +93,7 @@ module rx_logic (
   logic            prbs_sel;
   logic            margin_start;
   logic            prbs_clear_write;
+  logic            prbs_sel_changed;
   logic            prbs_clear_q;
   logic [2:0]      boost;
   logic [15:0]     cal_timeout;
@@ -105,6 +106,7 @@ module rx_logic (
   logic [3:0]      cal_reversals;
   logic [3:0]      train_reversals;
   logic [7:0]      h1_reset;
+  logic [7:0]      h1_step;
   logic [7:0]      dlev_reset;
   logic [7:0]      margin_step;
   logic [15:0]     margin_words;
@@ -126,7 +128,8 @@ module rx_logic (
   logic [31:0]     gen_word;
   logic [7:0]      lock_words_sampled;
   logic            sequencer_clear;
-  logic            count_clear;
+  logic            sequencer_count_clear;
+  logic            margin_count_clear;
   logic            running;
   logic            busy;
   logic [2:0]      state;
@@ -146,64 +149,68 @@ module rx_logic (
   logic [3:0][7:0] margin_thr;
 
   rx_regs u_regs (
-    .clk_i             (clk_word_i),
-    .rst_ni            (rst_word_n),
-    .psel_i            (psel_i),
-    .penable_i         (penable_i),
-    .pwrite_i          (pwrite_i),
-    .paddr_i           (paddr_i),
-    .pwdata_i          (pwdata_i),
-    .prdata_o          (prdata_o),
-    .pready_o          (pready_o),
-    .pslverr_o         (pslverr_o),
-    .start_o           (start),
-    .prbs_sel_o        (prbs_sel),
-    .margin_start_o    (margin_start),
-    .prbs_clear_o      (prbs_clear_write),
-    .boost_o           (boost),
-    .cal_timeout_o     (cal_timeout),
-    .lock_timeout_o    (lock_timeout),
-    .train_timeout_o   (train_timeout),
-    .cal_words_o       (cal_words),
-    .train_words_o     (train_words),
-    .settle_words_o    (settle_words),
-    .lock_words_o      (lock_words_window),
-    .cal_reversals_o   (cal_reversals),
-    .train_reversals_o (train_reversals),
-    .h1_reset_o        (h1_reset),
-    .dlev_reset_o      (dlev_reset),
-    .margin_step_o     (margin_step),
-    .margin_words_o    (margin_words),
-    .trim_we_o         (trim_we),
-    .trim_wd_o         (trim_wd),
-    .thr_e_we_o        (thr_e_we),
-    .thr_o_we_o        (thr_o_we),
-    .thr_wd_o          (thr_wd),
-    .busy_i            (busy),
-    .state_i           (state),
-    .done_i            (done),
-    .fail_i            (fail),
-    .cause_i           (cause),
-    .slicer_i          (slicer),
-    .lock_i            (lock),
-    .margin_busy_i     (margin_busy),
-    .margin_done_i     (margin_done),
-    .trim_i            (trim),
-    .thr_i             (thr),
-    .level_i           (level),
-    .cycles_i          (cycles),
-    .prbs_errors_i     (err_count),
-    .table_index_o     (table_index),
-    .table_data_i      (table_data)
+    .clk_i              (clk_word_i),
+    .rst_ni             (rst_word_n),
+    .psel_i             (psel_i),
+    .penable_i          (penable_i),
+    .pwrite_i           (pwrite_i),
+    .paddr_i            (paddr_i),
+    .pwdata_i           (pwdata_i),
+    .prdata_o           (prdata_o),
+    .pready_o           (pready_o),
+    .pslverr_o          (pslverr_o),
+    .start_o            (start),
+    .prbs_sel_o         (prbs_sel),
+    .margin_start_o     (margin_start),
+    .prbs_clear_o       (prbs_clear_write),
+    .prbs_sel_changed_o (prbs_sel_changed),
+    .boost_o            (boost),
+    .cal_timeout_o      (cal_timeout),
+    .lock_timeout_o     (lock_timeout),
+    .train_timeout_o    (train_timeout),
+    .cal_words_o        (cal_words),
+    .train_words_o      (train_words),
+    .settle_words_o     (settle_words),
+    .lock_words_o       (lock_words_window),
+    .cal_reversals_o    (cal_reversals),
+    .train_reversals_o  (train_reversals),
+    .h1_reset_o         (h1_reset),
+    .h1_step_o          (h1_step),
+    .dlev_reset_o       (dlev_reset),
+    .margin_step_o      (margin_step),
+    .margin_words_o     (margin_words),
+    .trim_we_o          (trim_we),
+    .trim_wd_o          (trim_wd),
+    .thr_e_we_o         (thr_e_we),
+    .thr_o_we_o         (thr_o_we),
+    .thr_wd_o           (thr_wd),
+    .busy_i             (busy),
+    .state_i            (state),
+    .done_i             (done),
+    .fail_i             (fail),
+    .cause_i            (cause),
+    .slicer_i           (slicer),
+    .lock_i             (lock),
+    .margin_busy_i      (margin_busy),
+    .margin_done_i      (margin_done),
+    .trim_i             (trim),
+    .thr_i              (thr),
+    .level_i            (level),
+    .cycles_i           (cycles),
+    .prbs_errors_i      (err_count),
+    .table_index_o      (table_index),
+    .table_data_i       (table_data)
   );
 
   // PRBS CHECKER
-  // PRBS_CLEAR is registered to keep the APB decode out of the error count's path.
+  // PRBS_CLEAR and a new PRBS_SEL are registered to keep the APB decode out of
+  // the error count's path. A clear written with START or MARGIN_START arrives
+  // when the sequence or scan already runs, so it is dropped there.
   always_ff @(posedge clk_word_i or negedge rst_word_n) begin
     if (!rst_word_n) begin
       prbs_clear_q <= 1'b0;
     end else begin
-      prbs_clear_q <= prbs_clear_write;
+      prbs_clear_q <= prbs_clear_write || prbs_sel_changed;
     end
   end
 
@@ -211,8 +218,8 @@ module rx_logic (
     .clk_i           (clk_word_i),
     .rst_ni          (rst_word_n),
     .sel_i           (prbs_sel),
-    .clear_i         (prbs_clear_q || sequencer_clear),
-    .count_clear_i   (count_clear),
+    .clear_i         ((prbs_clear_q && !busy) || sequencer_clear),
+    .count_clear_i   (sequencer_count_clear || margin_count_clear),
     .lock_words_i    (lock_words_sampled),
     .word_i          (word_o),
     .word_q_o        (prbs_word),
@@ -246,6 +253,7 @@ module rx_logic (
     .cal_reversals_i   (cal_reversals),
     .train_reversals_i (train_reversals),
     .h1_reset_i        (h1_reset),
+    .h1_step_i         (h1_step),
     .dlev_reset_i      (dlev_reset),
     .lock_words_o      (lock_words_sampled),
     .trim_we_i         (trim_we),
@@ -258,7 +266,7 @@ module rx_logic (
     .expected_prev_i   (expected_prev),
     .lock_i            (lock),
     .prbs_clear_o      (sequencer_clear),
-    .count_clear_o     (count_clear),
+    .count_clear_o     (sequencer_count_clear),
     .running_o         (running),
     .state_o           (state),
     .done_o            (done),
@@ -286,10 +294,12 @@ module rx_logic (
     .settle_words_i (settle_words),
     .thr_i          (thr),
     .err_bits_i     (err_bits),
+    .lock_i         (lock),
     .table_index_i  (table_index),
     .table_data_o   (table_data),
     .busy_o         (margin_busy),
     .done_o         (margin_done),
+    .count_clear_o  (margin_count_clear),
     .thr_o          (margin_thr)
   );
 

@@ -10,20 +10,26 @@ module rx_margin #(
   input  logic [7:0]      settle_words_i,
   input  logic [3:0][7:0] thr_i,
   input  logic [5:0]      err_bits_i,
+  input  logic            lock_i,
   input  logic [5:0]      table_index_i,
   output logic [15:0]     table_data_o,
   output logic            busy_o,
   output logic            done_o,
+  output logic            count_clear_o,  // clears the error count and keeps lock
   output logic [3:0][7:0] thr_o
 );
 
   localparam int unsigned Points    = 33;
   localparam logic [5:0]  LastPoint = 6'(Points - 1);
   localparam logic [8:0]  Pipe      = 9'(PipeWords);
+  localparam logic [15:0] Unlocked  = 16'hffff;  // table entry of a point measured without lock
 
   logic            busy_q;
   logic            done_q;
   logic            measure_q;
+  logic            returning_q;              // trained codes back, settling before the end
+  logic            locked_q;                 // lock of the word that err_bits_i counts
+  logic            unlocked_q;               // lock missing in this point's measurement
   logic [5:0]      point_q;                  // k + 16
   logic [12:0]     offset_q;                 // k * STEP, signed
   logic [7:0]      step_q;
@@ -44,12 +50,18 @@ module rx_margin #(
   assign settle_end  = !measure_q && (count_q + 16'd1 >= {7'b0, settle_len_q});
   assign point_end   = measure_q && ({1'b0, count_q} + 17'd1 >= {1'b0, words_q});
 
+  // The checker counts no errors without lock, so such a point is marked.
+  logic lock_missing;
+  assign lock_missing = !lock_i || !locked_q;
+
   // SCAN
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       busy_q       <= 1'b0;
       done_q       <= 1'b0;
       measure_q    <= 1'b0;
+      returning_q  <= 1'b0;
+      unlocked_q   <= 1'b0;
       point_q      <= '0;
       offset_q     <= '0;
       step_q       <= '0;
@@ -66,6 +78,8 @@ module rx_margin #(
         busy_q       <= 1'b1;
         done_q       <= 1'b0;
         measure_q    <= 1'b0;
+        returning_q  <= 1'b0;
+        unlocked_q   <= 1'b0;
         point_q      <= '0;
         offset_q     <= -{1'b0, step_i, 4'b0};
         step_q       <= step_i;
@@ -78,17 +92,23 @@ module rx_margin #(
           table_q[i] <= '0;
         end
       end
+    end else if (settle_end && returning_q) begin
+      busy_q      <= 1'b0;
+      done_q      <= 1'b1;
+      returning_q <= 1'b0;
     end else if (settle_end) begin
-      measure_q <= 1'b1;
-      count_q   <= '0;
+      measure_q  <= 1'b1;
+      count_q    <= '0;
+      unlocked_q <= 1'b0;
     end else if (point_end) begin
-      table_q[point_q] <= errors_next;
+      table_q[point_q] <= (unlocked_q || lock_missing) ? Unlocked : errors_next;
       measure_q        <= 1'b0;
       count_q          <= '0;
       errors_q         <= '0;
       if (point_q == LastPoint) begin
-        busy_q <= 1'b0;
-        done_q <= 1'b1;
+        // the trained codes return and settle before the count is cleared
+        returning_q <= 1'b1;
+        offset_q    <= '0;
       end else begin
         point_q  <= point_q + 6'd1;
         offset_q <= offset_q + {5'b0, step_q};
@@ -96,8 +116,17 @@ module rx_margin #(
     end else begin
       count_q <= count_q + 16'd1;
       if (measure_q) begin
-        errors_q <= errors_next;
+        errors_q   <= errors_next;
+        unlocked_q <= unlocked_q || lock_missing;
       end
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      locked_q <= 1'b0;
+    end else begin
+      locked_q <= lock_i;
     end
   end
 
@@ -119,8 +148,9 @@ module rx_margin #(
   end
 
   // TABLE READ
-  assign table_data_o = (table_index_i <= LastPoint) ? table_q[table_index_i] : '0;
-  assign busy_o       = busy_q;
-  assign done_o       = done_q;
+  assign table_data_o  = (table_index_i <= LastPoint) ? table_q[table_index_i] : '0;
+  assign busy_o        = busy_q;
+  assign done_o        = done_q;
+  assign count_clear_o = busy_q && returning_q && settle_end;
 
 endmodule

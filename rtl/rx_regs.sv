@@ -18,6 +18,7 @@ module rx_regs (
   output logic            prbs_sel_o,
   output logic            margin_start_o,
   output logic            prbs_clear_o,
+  output logic            prbs_sel_changed_o,
   output logic [2:0]      boost_o,
   output logic [15:0]     cal_timeout_o,
   output logic [15:0]     lock_timeout_o,
@@ -29,6 +30,7 @@ module rx_regs (
   output logic [3:0]      cal_reversals_o,
   output logic [3:0]      train_reversals_o,
   output logic [7:0]      h1_reset_o,
+  output logic [7:0]      h1_step_o,
   output logic [7:0]      dlev_reset_o,
   output logic [7:0]      margin_step_o,
   output logic [15:0]     margin_words_o,
@@ -97,7 +99,7 @@ module rx_regs (
   logic [15:0] train_timeout_q;
   logic [31:0] window_q;
   logic [7:0]  reversals_q;
-  logic [15:0] reset_level_q;
+  logic [23:0] reset_level_q;
   logic [7:0]  margin_step_q;
   logic [15:0] margin_words_q;
 
@@ -141,8 +143,10 @@ module rx_regs (
       AddrStatus: begin
         rdata = status_word;
       end
+      // The slice's codes, its boost and the checker's polynomial must not
+      // change under a sequence or a scan.
       AddrBoost: begin
-        writable = 1'b1;
+        writable = !busy_i;
         rdata    = {29'b0, boost_q};
       end
       AddrCalTimeout: begin
@@ -167,18 +171,18 @@ module rx_regs (
       end
       AddrResetLevel: begin
         writable = 1'b1;
-        rdata    = {16'b0, reset_level_q};
+        rdata    = {8'b0, reset_level_q};
       end
       AddrTrim: begin
-        writable = 1'b1;
+        writable = !busy_i;
         rdata    = trim_word;
       end
       AddrThrE: begin
-        writable = 1'b1;
+        writable = !busy_i;
         rdata    = thr_e_word;
       end
       AddrThrO: begin
-        writable = 1'b1;
+        writable = !busy_i;
         rdata    = thr_o_word;
       end
       AddrLevelE: begin
@@ -197,7 +201,6 @@ module rx_regs (
         writable = 1'b1;
         rdata    = {8'b0, margin_words_q, margin_step_q};
       end
-      // The checker's polynomial must not change under a sequence or a scan.
       AddrPrbsSel: begin
         writable = !busy_i;
         rdata    = {31'b0, prbs_sel_q};
@@ -228,7 +231,7 @@ module rx_regs (
       train_timeout_q <= 16'd6144;
       window_q        <= {8'd8, 8'd3, 8'd8, 8'd4};
       reversals_q     <= {4'd6, 4'd4};
-      reset_level_q   <= {8'd96, 8'd0};
+      reset_level_q   <= {8'd16, 8'd96, 8'd0};
       margin_step_q   <= 8'd8;
       margin_words_q  <= 16'd64;
     end else if (write) begin
@@ -239,7 +242,7 @@ module rx_regs (
         AddrTrainTimeout: train_timeout_q <= pwdata_i[15:0];
         AddrWindow:       window_q        <= pwdata_i;
         AddrReversals:    reversals_q     <= pwdata_i[7:0];
-        AddrResetLevel:   reset_level_q   <= pwdata_i[15:0];
+        AddrResetLevel:   reset_level_q   <= pwdata_i[23:0];
         AddrMargin: begin
           margin_step_q  <= pwdata_i[7:0];
           margin_words_q <= pwdata_i[23:8];
@@ -252,10 +255,14 @@ module rx_regs (
 
   // write-1 pulses, in the access phase
   // PRBS_CLEAR would drop the lock that training and the margin scan count on,
-  // so it is ignored while either runs.
+  // so it is ignored while either runs; rx_logic also holds back a clear
+  // written together with START or MARGIN_START.
   assign start_o        = write && (paddr_i == AddrCtrl) && pwdata_i[0];
   assign margin_start_o = write && (paddr_i == AddrCtrl) && pwdata_i[2];
   assign prbs_clear_o   = write && (paddr_i == AddrCtrl) && pwdata_i[3] && !busy_i;
+
+  // a new polynomial needs a new lock
+  assign prbs_sel_changed_o = write && (paddr_i == AddrPrbsSel) && (pwdata_i[0] != prbs_sel_q);
 
   // code overrides, stored by the sequencer
   assign trim_we_o  = write && (paddr_i == AddrTrim);
@@ -285,6 +292,7 @@ module rx_regs (
   assign train_reversals_o = reversals_q[7:4];
   assign h1_reset_o        = reset_level_q[7:0];
   assign dlev_reset_o      = reset_level_q[15:8];
+  assign h1_step_o         = reset_level_q[23:16];
   assign margin_step_o     = margin_step_q;
   assign margin_words_o    = margin_words_q;
 

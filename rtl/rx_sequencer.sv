@@ -19,6 +19,7 @@ module rx_sequencer #(
   input  logic [3:0]      cal_reversals_i,
   input  logic [3:0]      train_reversals_i,
   input  logic [7:0]      h1_reset_i,
+  input  logic [7:0]      h1_step_i,       // lock search step, 0 for one attempt
   input  logic [7:0]      dlev_reset_i,
   output logic [7:0]      lock_words_o,
 
@@ -177,12 +178,13 @@ module rx_sequencer #(
   logic [3:0][5:0]  trim_q, trim_d;
   logic [3:0][7:0]  thr_q, thr_d;
   logic [3:0][7:0]  level_q, level_d;
+  logic [7:0]       search_h1_q, search_h1_d;     // h1 of the present lock attempt
 
   // sampled configuration
   logic [15:0]      cal_timeout_q, lock_timeout_q, train_timeout_q;
   logic [7:0]       cal_words_q, train_words_q, settle_words_q, lock_words_q;
   logic [3:0]       cal_reversals_q, train_reversals_q;
-  logic [7:0]       h1_q, dlev_q;
+  logic [7:0]       h1_q, h1_step_q, dlev_q;
 
   // word values and window sums, one a phase
   logic [1:0][5:0]  word_value_q;
@@ -288,6 +290,10 @@ module rx_sequencer #(
 
   assign running = (state_q != StIdle) && (state_q != StHold) && (state_q != StFail);
 
+  // another lock attempt is left while h1 is short of full scale
+  logic lock_retry;
+  assign lock_retry = (state_q == StLock) && (h1_step_q != '0) && ($signed(search_h1_q) < $signed(LevelMax));
+
   always_comb begin
     state_d               = state_q;
     phase_d               = phase_q;
@@ -305,6 +311,7 @@ module rx_sequencer #(
     trim_d                = trim_q;
     thr_d                 = thr_q;
     level_d               = level_q;
+    search_h1_d           = search_h1_q;
     sum_d                 = sum_q;
     low_end_d             = low_end_q;
     trim_up_d             = trim_up_q;
@@ -416,6 +423,7 @@ module rx_sequencer #(
             state_d  = StFail;
             cal_d    = 1'b0;
             force_d  = 2'b00;
+            done_d   = 1'b0;
             fail_d   = 1'b1;
             cause_d  = cause;
             slicer_d = slicer;
@@ -481,13 +489,14 @@ module rx_sequencer #(
             trim_d[1] = TrimMin;
             trim_d[3] = TrimMin;
           end else if (trim_stopped_d == 2'b11) begin
-            state_d  = StLock;
-            timer_d  = '0;
-            cal_d    = 1'b0;
-            force_d  = 2'b00;
+            state_d     = StLock;
+            timer_d     = '0;
+            cal_d       = 1'b0;
+            force_d     = 2'b00;
+            search_h1_d = level_sat(9'($signed(h1_q)));
             for (int p = 0; p < 2; p++) begin
-              thr_d[2 * p]     = level_sat(9'($signed(h1_q)));
-              thr_d[2 * p + 1] = level_sat(-9'($signed(h1_q)));
+              thr_d[2 * p]     = search_h1_d;
+              thr_d[2 * p + 1] = -search_h1_d;
             end
           end
         end
@@ -512,9 +521,10 @@ module rx_sequencer #(
           level_moved_d     = '0;
           level_frozen_d    = '0;
           level_reversals_d = '0;
+          // training starts from the h1 that locked
           for (int p = 0; p < 2; p++) begin
-            level_d[2 * p]     = level_sat(9'($signed(h1_q)) + 9'($signed(dlev_q)));
-            level_d[2 * p + 1] = level_sat(9'($signed(h1_q)) - 9'($signed(dlev_q)));
+            level_d[2 * p]     = level_sat(9'($signed(search_h1_q)) + 9'($signed(dlev_q)));
+            level_d[2 * p + 1] = level_sat(9'($signed(search_h1_q)) - 9'($signed(dlev_q)));
             thr_d[2 * p]       = level_d[2 * p];
           end
         end
@@ -582,6 +592,7 @@ module rx_sequencer #(
             level_d  = level_q;
             state_d  = StFail;
             force_d  = 2'b00;
+            done_d   = 1'b0;
             fail_d   = 1'b1;
             cause_d  = CauseThrRange;
             slicer_d = out_slicer;
@@ -604,11 +615,29 @@ module rx_sequencer #(
     endcase
 
     // TIME-OUTS
-    if (running && timeout) begin
+    // A lock time-out steps h1 up by H1_STEP and tries again, up to full
+    // scale, because a channel whose eye only the DFE opens never locks at
+    // thresholds far from its own h1.
+    if (running && timeout && lock_retry) begin
+      logic signed [9:0] stepped;
+      stepped     = 10'($signed(search_h1_q)) + 10'(h1_step_q);
+      state_d     = StLock;
+      phase_d     = PhSettle;
+      count_d     = '0;
+      timer_d     = '0;
+      force_d     = 2'b00;
+      level_d     = level_q;
+      search_h1_d = (stepped > 10'sd127) ? LevelMax : 8'(stepped);
+      for (int p = 0; p < 2; p++) begin
+        thr_d[2 * p]     = search_h1_d;
+        thr_d[2 * p + 1] = -search_h1_d;
+      end
+    end else if (running && timeout) begin
       state_d = StFail;
       phase_d = PhSettle;
       cal_d   = 1'b0;
       force_d = 2'b00;
+      done_d  = 1'b0;
       fail_d  = 1'b1;
       trim_d  = trim_q;
       thr_d   = thr_q;
@@ -637,6 +666,7 @@ module rx_sequencer #(
       state_d  = StFail;
       phase_d  = PhSettle;
       force_d  = 2'b00;
+      done_d   = 1'b0;
       fail_d   = 1'b1;
       thr_d    = thr_q;
       level_d  = level_q;
@@ -663,6 +693,7 @@ module rx_sequencer #(
       trim_q                <= '0;
       thr_q                 <= '0;
       level_q               <= '0;
+      search_h1_q           <= '0;
       word_value_q          <= '0;
       sum_q                 <= '0;
       low_end_q             <= '0;
@@ -695,6 +726,7 @@ module rx_sequencer #(
       trim_q                <= trim_d;
       thr_q                 <= thr_d;
       level_q               <= level_d;
+      search_h1_q           <= search_h1_d;
       word_value_q          <= word_value;
       sum_q                 <= sum_d;
       low_end_q             <= low_end_d;
@@ -727,6 +759,7 @@ module rx_sequencer #(
       cal_reversals_q   <= 4'd4;
       train_reversals_q <= 4'd6;
       h1_q              <= 8'd0;
+      h1_step_q         <= 8'd16;
       dlev_q            <= 8'd96;
     end else if (!running) begin
       cal_timeout_q     <= cal_timeout_i;
@@ -739,6 +772,7 @@ module rx_sequencer #(
       cal_reversals_q   <= at_least_one4(cal_reversals_i);
       train_reversals_q <= at_least_one4(train_reversals_i);
       h1_q              <= h1_reset_i;
+      h1_step_q         <= h1_step_i;
       dlev_q            <= dlev_reset_i;
     end
   end

@@ -3,7 +3,7 @@ import importlib.util
 import pytest
 
 from agrrx import logicbench
-from agrrx.logicbench import BenchError, parse_logic, parse_reset
+from agrrx.logicbench import BenchError, parse_logic, parse_margin_table, parse_reset
 
 GOOD = """model: boost 7, phase 1998.047 ps, largest class level 172.2 mV
 case normal: pass
@@ -142,3 +142,35 @@ def test_mutant_that_does_not_apply_fails(tmp_path):
 """)
     with pytest.raises(BenchError, match="does not apply"):
         runner.try_mutant(patch, tmp_path / "work")
+
+
+MARGIN = ("case prbs31: pass\nmargin_table: thr_eh 1, step 8, words 64, errors "
+          + " ".join(["1040", "65535"] + ["0"] * 30 + ["12"]) + "\ncase margin_scan: pass\n")
+
+
+def test_margin_table_known_answer():
+    scan = parse_margin_table(MARGIN)
+    assert (scan["thr_eh"], scan["step"], scan["words"]) == (1, 8, 64)
+    assert scan["errors"][0] == 1040 and scan["errors"][1] == 65535 and scan["errors"][32] == 12
+    assert len(scan["errors"]) == 33 and sum(scan["errors"][2:32]) == 0
+    assert parse_margin_table(MARGIN.replace("thr_eh 1,", "thr_eh -3,"))["thr_eh"] == -3
+
+
+def test_margin_table_missing_or_repeated():
+    with pytest.raises(BenchError, match="0 margin_table lines"):
+        parse_margin_table(GOOD)
+    with pytest.raises(BenchError, match="2 margin_table lines"):
+        parse_margin_table(MARGIN + MARGIN)
+
+
+def test_margin_table_garbled():
+    with pytest.raises(BenchError, match="32 points"):
+        parse_margin_table(MARGIN.replace(" 12\n", "\n"))
+    with pytest.raises(BenchError, match="garbled"):
+        parse_margin_table(MARGIN.replace(" 1040 ", " 1e3 "))
+    with pytest.raises(BenchError, match="garbled"):
+        parse_margin_table(MARGIN.replace("words 64", "words"))
+    with pytest.raises(BenchError, match="nonzero step"):
+        parse_margin_table(MARGIN.replace("step 8", "step 0"))
+    with pytest.raises(BenchError, match="16 bits"):
+        parse_margin_table(MARGIN.replace(" 65535 ", " 65536 "))

@@ -13,6 +13,11 @@ module tb_logic;
   string         case_name;
   string         case_notes;
 
+  // the normal case's results, against which a refused write must change nothing
+  int            normal_trim[4];
+  int            normal_thr[4];
+  int            normal_cycles;
+
   task automatic check(bit condition, string note);
     if (!condition) case_notes = case_notes == "" ? note : {case_notes, "; ", note};
   endtask
@@ -31,6 +36,10 @@ module tb_logic;
   task automatic begin_case(string name, pattern_e kind = PatternPrbs7, bit set_boost = 1'b1);
     case_name = name;
     case_notes = "";
+    restart(kind, set_boost);
+  endtask
+
+  task automatic restart(pattern_e kind = PatternPrbs7, bit set_boost = 1'b1);
     harness.hold_reset();
     harness.slice.load(params);
     harness.pattern = kind;
@@ -115,9 +124,13 @@ module tb_logic;
   int monitor_state;
   int monitor_clock;
   int entered[8];
+  int lock_thr[$];                             // thr_eh pin codes met in LOCK, in order
+  int end_words;                               // words summed at the ends of the trim range
+  int stale_words;                             // of those, words with another trim's decisions
 
   initial begin
     int state_now;
+    int code;
     monitor_state = StateIdle;
     monitor_clock = 0;
     foreach (entered[i]) entered[i] = -1;
@@ -130,12 +143,34 @@ module tb_logic;
             (monitor_state == StateIdle || monitor_state == StateHold || monitor_state == StateFail)) begin
           monitor_clock = 0;
           foreach (entered[i]) entered[i] = -1;
+          lock_thr.delete();
+          end_words = 0;
+          stale_words = 0;
         end
         entered[state_now] = monitor_clock;
         monitor_state = state_now;
       end
+      if (state_now == StateLock) begin
+        code = from_sign_magnitude(harness.thr_eh, 8);
+        if (lock_thr.size() == 0 || lock_thr[$] != code) lock_thr.push_back(code);
+      end
+      check_end_word(state_now);
     end
   end
+
+  // With the input quiet every decision of the pair under calibration is 1 at trim -31 and 0 at
+  // +31, so a summed word with any other count still carries decisions from the codes before.
+  task automatic check_end_word(int state_now);
+    logic [1:0][5:0] value = harness.dut.u_sequencer.word_value_q;
+    if (harness.dut.u_sequencer.phase_q != 3'd1) return;
+    if (state_now != StateCalLowEnd && state_now != StateCalHighEnd) return;
+    end_words++;
+    for (int p = 0; p < 2; p++)
+      if (int'(value[p]) != (state_now == StateCalLowEnd ? 16 : 0)) begin
+        stale_words++;
+        break;
+      end
+  endtask
 
   // SEQUENCE
   task automatic wait_words(int count);
@@ -260,11 +295,15 @@ module tb_logic;
     int      unused_thr[4];
     string   names[4] = '{"eh", "el", "oh", "ol"};
     begin_case("normal");
+    normal_cycles = -1;
     run_sequence(32'h1, status);
     check(status.done && status.state == StateHold, describe(status));
     read_count(AddrCycles, cycles);
     check(cycles < 10000, $sformatf("training_cycles %0d", cycles));
     read_codes(trim, unused_thr);
+    normal_trim = trim;
+    normal_thr = unused_thr;
+    normal_cycles = cycles;
     foreach (trim[i]) begin
       int target = cancelling_trim(i);
       check(trim[i] - target <= 1 && target - trim[i] <= 1,
@@ -365,12 +404,79 @@ module tb_logic;
     end_case();
   endtask
 
+  // h1 codes of the lock search from the reset h1 up to full scale
+  function automatic void lock_steps(int h1, int step, output int steps[$]);
+    steps.delete();
+    steps.push_back(h1);
+    while (step > 0 && h1 < 127) begin
+      h1 = h1 + step > 127 ? 127 : h1 + step;
+      steps.push_back(h1);
+    end
+  endfunction
+
   task automatic case_no_lock();
-    int cycles;
+    int          cycles;
+    int          timeout;
+    int          steps[$];
+    logic [31:0] value;
+    string       walk = "";
     begin_case("no_lock", Pattern0011);
+    read_register(AddrLockTimeout, value);
+    timeout = int'(value & 32'hFFFF);
+    read_register(AddrResetLevel, value);
+    lock_steps(field(value, 0, 8), int'((value >> 16) & 32'hFF), steps);
     expect_failure(CauseNoLock, -1);
     read_count(AddrCycles, cycles);
-    check(cycles > 512, $sformatf("failed after %0d word clocks, inside LOCK_TIMEOUT", cycles));
+    check(cycles == entered[StateFail], $sformatf("CYCLES %0d, FAIL at word clock %0d", cycles, entered[StateFail]));
+    check(entered[StateFail] - entered[StateLock] == steps.size() * timeout,
+          $sformatf("FAIL %0d word clocks after LOCK, %0d steps of LOCK_TIMEOUT %0d", entered[StateFail] -
+                    entered[StateLock], steps.size(), timeout));
+    foreach (lock_thr[i]) walk = {walk, $sformatf(" %0d", lock_thr[i])};
+    check(lock_thr.size() == steps.size() && lock_thr[$] == 127,
+          $sformatf("thr_eh pins in LOCK:%s, %0d steps to full scale", walk, steps.size()));
+    end_case();
+  endtask
+
+  // Each boost's response plus gain times itself one UI later, so that h1 exceeds the main cursor
+  task automatic add_echo(real gain);
+    int step = harness.slice.frontend.samples_per_ui;
+    foreach (harness.slice.frontend.response_mv[b])
+      for (int i = harness.slice.frontend.samples - 1; i >= step; i--)
+        harness.slice.frontend.response_mv[b][i] += gain * harness.slice.frontend.response_mv[b][i - step];
+    harness.slice.frontend.cached = '{1'b0, 1'b0};
+  endtask
+
+  // A channel whose eye only the DFE opens: at h1 = 0 the (1,0) class lies above the threshold
+  task automatic case_dfe_only();
+    status_t status;
+    real     level[4];
+    real     main_mv;
+    real     h1_mv;
+    real     tap_mv[];
+    int      first;
+    int      trim[4];
+    int      thr[4];
+    int      target_even;
+    int      target_odd;
+    begin_case("dfe_only");
+    add_echo(1.1);
+    harness.slice.frontend.taps(chosen_boost, harness.slice.even_ps, first, tap_mv);
+    main_mv = tap_mv[-first];
+    h1_mv = tap_mv[1 - first];
+    harness.slice.levels_at(chosen_boost, harness.slice.even_ps, level);
+    check(level[2] > 0.0 && level[1] < 0.0,
+          $sformatf("the eye is open without the DFE: (1,0) at %.1f mV, (0,1) at %.1f mV", level[2], level[1]));
+    run_sequence(32'h1, status);
+    check(status.done && status.state == StateHold, describe(status));
+    read_codes(trim, thr);
+    target_even = midpoint_code(0, trim[0], harness.slice.even_ps);
+    target_odd = midpoint_code(2, trim[2], harness.slice.odd_ps);
+    check(thr[0] - target_even <= 1 && target_even - thr[0] <= 1,
+          $sformatf("thr_eh %0d, model midpoint code %0d", thr[0], target_even));
+    check(thr[2] - target_odd <= 1 && target_odd - thr[2] <= 1,
+          $sformatf("thr_oh %0d, model midpoint code %0d", thr[2], target_odd));
+    $display("dfe_only: main cursor %.1f mV, h1 %.1f mV, locked at thr %0d, trained thr_eh %0d thr_oh %0d",
+             main_mv, h1_mv, lock_thr.size() > 0 ? lock_thr[$] : 0, thr[0], thr[2]);
     end_case();
   endtask
 
@@ -422,7 +528,7 @@ module tb_logic;
                                  AddrThrE, AddrThrO, AddrLevelE, AddrLevelO, AddrCycles, AddrPrbs, AddrMargin,
                                  AddrPrbsSel, AddrTable + 12'h040};
     logic [31:0] expected[19] = '{32'h0, 32'h0, 32'h4, 32'd1024, 32'd512, 32'd6144, 32'h0803_0804, 32'h64,
-                                  32'h6000, 32'h0, 32'h0, 32'h0, 32'h0, 32'h0, 32'h0, 32'h0, 32'h0000_4008, 32'h0,
+                                  32'h10_6000, 32'h0, 32'h0, 32'h0, 32'h0, 32'h0, 32'h0, 32'h0, 32'h0000_4008, 32'h0,
                                   32'h0};
     logic [31:0] mask[19];
     logic [31:0] value;
@@ -467,7 +573,7 @@ module tb_logic;
     int          errors[33];
     int          trim[4];
     int          thr[4];
-    string       table_text = "";
+    string       table_text;
     begin_case("margin_scan");
     run_sequence(32'h1, status);
     check(status.done, describe(status));
@@ -476,21 +582,27 @@ module tb_logic;
     write_register(AddrCtrl, 32'h4);
     wait_margin_done(status);
 
-    foreach (errors[i]) begin
-      read_count(AddrTable + 12'(4 * i), errors[i]);
-      table_text = {table_text, $sformatf(" %0d", errors[i])};
-    end
+    read_table(errors, table_text);
+    read_register(AddrMargin, value);
+    $display("margin_table: thr_eh %0d, step %0d, words %0d, errors%s", thr[0], int'(value & 32'hFF),
+             int'((value >> 8) & 32'hFFFF), table_text);
     check(errors[16] == 0, $sformatf("%0d errors at the trained codes", errors[16]));
     check(errors[0] > 0 && errors[32] > 0, "no errors at an end of the scan");
 
     // A window holds whole PRBS7 periods plus a few bits, and where it starts moves a count by
     // up to that many bits, so a count may dip by as much from one offset to the next.
-    read_register(AddrMargin, value);
     spare_bits = (int'((value >> 8) & 32'hFFFF) * 32) % 127;
     for (int i = 17; i <= 32; i++)
       check(errors[i] + spare_bits >= errors[i - 1], $sformatf("errors fall from offset %0d to %0d", i - 17, i - 16));
     for (int i = 15; i >= 0; i--)
       check(errors[i] + spare_bits >= errors[i + 1], $sformatf("errors fall from offset %0d to %0d", i - 15, i - 16));
+    check_pins_restored(trim, thr);
+
+    // THR written in HOLD after the scan reaches the pins
+    thr[0] = thr[0] + 3;
+    thr[1] = thr[1] - 3;
+    write_register(AddrThrE, {16'b0, 8'(thr[1]), 8'(thr[0])});
+    wait_words(4);
     check_pins_restored(trim, thr);
     if (case_notes != "") case_notes = {case_notes, "; table", table_text};
     end_case();
@@ -597,6 +709,183 @@ module tb_logic;
     end_case();
   endtask
 
+  // Word clocks with the checker's lock low while the margin scan runs
+  int scan_unlocked;
+
+  initial begin
+    forever begin
+      @(negedge harness.clk_word);
+      if (harness.dut.margin_busy && !harness.dut.lock) scan_unlocked++;
+    end
+  end
+
+  task automatic read_table(output int errors[33], output string text);
+    text = "";
+    foreach (errors[i]) begin
+      read_count(AddrTable + 12'(4 * i), errors[i]);
+      text = {text, $sformatf(" %0d", errors[i])};
+    end
+  endtask
+
+  // MARGIN_START and PRBS_CLEAR in one write: the clear must not reach the checker under the scan
+  task automatic case_margin_start_with_clear();
+    status_t status;
+    int      errors[33];
+    int      trim[4];
+    int      thr[4];
+    string   table_text;
+    begin_case("margin_start_with_clear");
+    run_sequence(32'h1, status);
+    check(status.done && status.lock, describe(status));
+    read_codes(trim, thr);
+    scan_unlocked = 0;
+    write_register(AddrCtrl, 32'hC);
+    wait_margin_done(status);
+    check(scan_unlocked == 0, $sformatf("lock low for %0d word clocks of the scan", scan_unlocked));
+    read_table(errors, table_text);
+    check(errors[16] == 0, $sformatf("%0d errors at the trained codes", errors[16]));
+    check(errors[0] > 0 && errors[0] < 'hFFFF && errors[32] > 0 && errors[32] < 'hFFFF,
+          $sformatf("ends of the table read %0d and %0d", errors[0], errors[32]));
+    check_pins_restored(trim, thr);
+    if (case_notes != "") case_notes = {case_notes, "; table", table_text};
+    end_case();
+  endtask
+
+  // A scan started while the checker relocks: the points measured without lock read 0xFFFF, never 0
+  task automatic case_margin_unlocked();
+    status_t status;
+    int      errors[33];
+    string   table_text;
+    int      first_locked;
+    begin_case("margin_unlocked");
+    run_sequence(32'h1, status);
+    check(status.done && status.lock, describe(status));
+    write_register(AddrCtrl, 32'h8);
+    write_register(AddrCtrl, 32'h4);
+    wait_margin_done(status);
+    read_table(errors, table_text);
+    first_locked = 0;
+    while (first_locked < 33 && errors[first_locked] == 'hFFFF) first_locked++;
+    check(first_locked > 0, "the first point, measured before the checker relocked, reads as counted");
+    check(first_locked <= 16 && errors[16] == 0, $sformatf("%0d errors at the trained codes", errors[16]));
+    if (case_notes != "") case_notes = {case_notes, "; table", table_text};
+    end_case();
+  endtask
+
+  // A write to a code or BOOST register while the sequence runs is refused and changes nothing,
+  // so the run ends exactly as the normal case did
+  task automatic case_busy_write(string name, logic [11:0] address, logic [31:0] value, int state);
+    status_t     status;
+    logic [31:0] unused_read_value;
+    logic        error;
+    int          cycles;
+    int          trim[4];
+    int          thr[4];
+    begin_case(name);
+    check(normal_cycles > 0, "the normal case left no reference run");
+    write_register(AddrCtrl, 32'h1);
+    wait_for_state(state, WordClockLimit);
+    wait_words(20);
+    harness.apb_access(1'b1, address, value, unused_read_value, error);
+    check(error, $sformatf("write to 0x%03h in state %0d returned no PSLVERR", address, state));
+    wait_sequence(status);
+    check(status.done && status.state == StateHold, describe(status));
+    read_count(AddrCycles, cycles);
+    read_codes(trim, thr);
+    check(cycles == normal_cycles, $sformatf("CYCLES %0d, normal case %0d", cycles, normal_cycles));
+    foreach (trim[i]) begin
+      check(trim[i] == normal_trim[i], $sformatf("trim %0d of slicer %0d, normal case %0d", trim[i], i,
+                                                 normal_trim[i]));
+      check(thr[i] == normal_thr[i], $sformatf("thr %0d of slicer %0d, normal case %0d", thr[i], i, normal_thr[i]));
+    end
+    read_register(AddrBoost, unused_read_value);
+    check(unused_read_value == 32'(chosen_boost), $sformatf("BOOST reads %0d", unused_read_value));
+    end_case();
+  endtask
+
+  // TRAIN_TIMEOUT on the word that ends the release: FAIL, and DONE cleared with it. The span is
+  // taken from a first run with the same register write ahead of START, so that both runs see the
+  // same data.
+  task automatic case_timeout_at_release();
+    status_t     status;
+    logic [31:0] value;
+    int          span;
+    begin_case("timeout_at_release");
+    read_register(AddrTrainTimeout, value);
+    write_register(AddrTrainTimeout, value);
+    run_sequence(32'h1, status);
+    check(status.done, describe(status));
+    span = entered[StateHold] - entered[StateTrain];
+    restart();
+    write_register(AddrTrainTimeout, 32'(span));
+    run_sequence(32'h1, status);
+    check(status.fail && !status.done && status.cause == CauseTrainTimeout,
+          $sformatf("TRAIN_TIMEOUT %0d: %s", span, describe(status)));
+    check(entered[StateFail] - entered[StateTrain] == span,
+          $sformatf("FAIL %0d word clocks after TRAIN, TRAIN_TIMEOUT %0d", entered[StateFail] - entered[StateTrain],
+                    span));
+    end_case();
+  endtask
+
+  // SETTLE_WORDS = 0: the first word counted at each end of the trim range carries only decisions
+  // made at that end's code
+  task automatic case_settle_zero();
+    status_t status;
+    int      trim[4];
+    int      unused_thr[4];
+    begin_case("settle_zero");
+    write_register(AddrWindow, 32'h0800_0804);
+    run_sequence(32'h1, status);
+    check(status.done && status.state == StateHold, describe(status));
+    // four windows (two ends, two pairs) of CAL_WORDS words
+    check(end_words == 16, $sformatf("%0d words summed at the ends of the trim range, not 16", end_words));
+    check(stale_words == 0, $sformatf("%0d of %0d words summed at the ends of the trim range carry earlier codes",
+                                      stale_words, end_words));
+    read_codes(trim, unused_thr);
+    foreach (trim[i]) begin
+      int target = cancelling_trim(i);
+      check(trim[i] - target <= 1 && target - trim[i] <= 1,
+            $sformatf("trim of slicer %0d at %0d, cancelling code %0d", i, trim[i], target));
+    end
+    end_case();
+  endtask
+
+  // The scan's own errors leave PRBS.ERRORS when it returns the trained codes, and lock is kept
+  task automatic case_count_after_scan();
+    status_t status;
+    begin_case("count_after_scan");
+    run_sequence(32'h1, status);
+    check(status.done && status.lock, describe(status));
+    write_register(AddrCtrl, 32'h4);
+    wait_margin_done(status);
+    check(status.lock, "no lock after the scan");
+    check_one_flipped_bit("after the margin scan");
+    end_case();
+  endtask
+
+  // PRBS_SEL written in HOLD when the far end changes to PRBS31: lock drops, then relocks on PRBS31
+  task automatic case_prbs_sel_in_hold();
+    status_t status;
+    int      words;
+    bit      dropped;
+    begin_case("prbs_sel_in_hold");
+    run_sequence(32'h1, status);
+    check(status.done && status.lock, describe(status));
+    harness.pattern = PatternPrbs31;
+    write_register(AddrPrbsSel, 32'h1);
+    dropped = 1'b0;
+    for (words = 0; words < 2000; words++) begin
+      @(negedge harness.clk_word);
+      if (!harness.dut.lock) dropped = 1'b1;
+      if (dropped && harness.dut.lock) break;
+    end
+    check(dropped, "lock never dropped after the new PRBS_SEL");
+    check(harness.dut.lock, $sformatf("no lock %0d word clocks after the new PRBS_SEL", words));
+    wait_words(200);
+    check_one_flipped_bit("after relock on PRBS31");
+    end_case();
+  endtask
+
   // MAIN
   initial begin
     string path;
@@ -636,6 +925,17 @@ module tb_logic;
     case_margin_scan_prbs31();
     case_prbs_clear_in_training();
     case_lost_lock_in_training();
+    case_dfe_only();
+    case_margin_start_with_clear();
+    case_margin_unlocked();
+    case_busy_write("busy_write_boost", AddrBoost, 32'h0, StateTrain);
+    case_busy_write("busy_write_trim", AddrTrim, 32'h0505_0505, StateTrain);
+    case_busy_write("busy_write_thr_e", AddrThrE, 32'h0000_1414, StateCalTrack);
+    case_busy_write("busy_write_thr_o", AddrThrO, 32'h0000_1414, StateCalTrack);
+    case_timeout_at_release();
+    case_settle_zero();
+    case_count_after_scan();
+    case_prbs_sel_in_hold();
 
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);
