@@ -5,8 +5,11 @@ The plan was reviewed by reading, before any circuit was designed, and a
 second reading of the plan and the specification followed (rows S1 and S2).
 The landed first lane was then read as a designer would, and the revised
 plan was read again by a reviewer who had no part in it (rows L1 to L11).
-The landed logic and model were read the same way (rows L12 to L25). Each finding is
-kept below with the case that fails, its severity, the fix, and the run that
+The landed logic and model were read the same way (rows L12 to L25), and so
+were the trim, the model at the sampling phase and the logic's repairs
+(rows L26 to L40, of which L36 to L40 on the logic are answered here and
+L26 to L35 on the slicer DACs, the trim and the clock's place in the eye
+stand open in ``signoff/pending``). Each finding is kept below with the case that fails, its severity, the fix, and the run that
 covers it. "In place" means the run exists and is part of ``make test``;
 "pending" means the run is not built yet and the item stands in
 ``signoff/pending``.
@@ -94,13 +97,13 @@ covers it. "In place" means the run exists and is part of ``make test``;
      - The mismatch bench must draw threshold offsets for the CTLE, gain
        stage and bias devices too and calibrate through cal as the logic
        does; the trim range is then set from the total offset.
-     - In place, unmet: the mismatch bench (16 seeds at every corner, every
-       device of termination, bias, CTLE, gain stage, DAC reference and the
-       four slicers drawn, calibration by ``rx_logic`` in Verilator on trim
-       tables measured on the transistors). The total offset is 19 to 26 mV
-       sigma and the trim covers 1.9 to 2.8 sigma of it, so
-       ``slicer_offset_trimmed``, ``trim_range`` and ``cal_failures`` stand in
-       ``signoff/pending``.
+     - In place: the mismatch bench (16 seeds at every corner, every device
+       of termination, bias, CTLE, gain stage, DAC reference and the four
+       slicers drawn, calibration by ``rx_logic`` in Verilator on trim tables
+       measured on the transistors). ``slicer_offset_trimmed`` (2.1 to 4.5 mV
+       against 10) and ``cal_failures`` (none) are met at every corner.
+       Unmet: ``trim_range``, 3.50 to 4.93 sigma of the total offset against
+       4.5, stands in ``signoff/pending``.
    * - L1
      - The gain stage limits the slicer input at about 250 to 290 mV, and the
        (1,1) class level lies beyond the thr DAC's reach at the fast corner,
@@ -203,8 +206,9 @@ covers it. "In place" means the run exists and is part of ``make test``;
      - medium
      - The model-row fault scales the gain stage's loads so that the limit
        passes the thr DAC's reach.
-     - In place: fault ``gain_load`` (loads three times their value) fails
-       ``training_time`` on the patched copy.
+     - In place: fault ``gain_load`` (loads three times their value) lifts
+       the largest class level past 0.8 of the thr DAC's full scale, so
+       ``class_level_margin`` fails at three corners on the patched copy.
    * - L12
      - The mismatch bench let the logic calibrate on a chord through trim
        -31, 0 and +31, up to 6 mV off the bent trim, at a 2 ps step.
@@ -340,3 +344,44 @@ covers it. "In place" means the run exists and is part of ``make test``;
        each lane run prints the model's steady-state eye and the difference.
      - In place: ``model_history_pct`` and ``model_steady_eye_mv`` in every
        lane run; rows ``inner_eye_height`` and ``model_eye_agreement``.
+   * - L36
+     - Lock came before training at h1 = 0, so a channel whose eye only the
+       DFE opens (h1 199 mV, main cursor 181 mV) ended in "no lock".
+     - high
+     - A lock search: at each lock time-out h1 steps up by H1_STEP (16, under
+       half the 33 codes of h1 that lock on that channel) to full scale, and
+       training starts from the h1 that locked.
+     - In place: cases ``dfe_only`` (HOLD, thr_H within one code of the
+       model's midpoint) and ``no_lock`` (FAIL exactly 9 x LOCK_TIMEOUT after
+       LOCK); mutant ``lock_timeout_doubled``.
+   * - L37
+     - CTRL = 0xC dropped lock under the margin scan, and points measured
+       without lock read 0 errors.
+     - high
+     - A registered PRBS_CLEAR is held back while the sequencer or scan
+       runs; a point measured without lock reads 0xFFFF.
+     - In place: cases ``margin_start_with_clear`` and ``margin_unlocked``;
+       mutants ``clear_with_start`` and ``prbs_clear_busy``.
+   * - L38
+     - BOOST, TRIM, THR_E and THR_O took writes while a sequence ran.
+     - medium
+     - They return PSLVERR and change nothing while a sequence or scan runs.
+     - In place: cases ``busy_write_boost``, ``busy_write_trim``,
+       ``busy_write_thr_e`` and ``busy_write_thr_o``.
+   * - L39
+     - A training time-out on the release's last word set DONE and FAIL.
+     - medium
+     - Every path to FAIL clears DONE.
+     - In place: case ``timeout_at_release``.
+   * - L40
+     - A doubled lock time-out and a settle short of the word-value register
+       passed the bench; the scan left its errors in PRBS.ERRORS; a new
+       PRBS_SEL in HOLD kept the old lock.
+     - medium
+     - no_lock counts the time-out exactly; a case with SETTLE_WORDS = 0; the
+       scan clears the count when the trained codes return; a PRBS_SEL change
+       relocks.
+     - In place: cases ``no_lock``, ``settle_zero``, ``count_after_scan`` and
+       ``prbs_sel_in_hold``; mutants ``lock_timeout_doubled`` and
+       ``settle_short``. ``training_time`` is unchanged, because the
+       specification's channel locks at the first attempt.
