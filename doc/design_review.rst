@@ -7,9 +7,9 @@ The landed first lane was then read as a designer would, and the revised
 plan was read again by a reviewer who had no part in it (rows L1 to L11).
 The landed logic and model were read the same way (rows L12 to L25), and so
 were the trim, the model at the sampling phase and the logic's repairs
-(rows L26 to L40, of which L36 to L40 on the logic are answered here and
-L26 to L35 on the slicer DACs, the trim and the clock's place in the eye
-stand open in ``signoff/pending``). Each finding is kept below with the case that fails, its severity, the fix, and the run that
+(rows L26 to L40). L36 to L40, on the logic, are answered below. L26 to
+L35, on the slicer DACs, the trim's reach and the clock's place in the eye,
+are not answered yet and have no row here. Each finding is kept below with the case that fails, its severity, the fix, and the run that
 covers it. "In place" means the run exists and is part of ``make test``;
 "pending" means the run is not built yet and the item stands in
 ``signoff/pending``.
