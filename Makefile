@@ -91,7 +91,9 @@ test: unit lint signoff
 plots: $(SETUP)
 	$(PYTHON) doc/plots/channel_plot.py
 	$(PYTHON) doc/plots/eye_plot.py
+	$(PYTHON) doc/plots/eye_plot.py build/signoff/agrrx/spec/lane/ss_0p665v_m40c doc/plots/eye_slow.png
 	$(PYTHON) doc/plots/training_plot.py
+	$(PYTHON) doc/plots/margin_plot.py
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

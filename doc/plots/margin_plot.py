@@ -45,8 +45,9 @@ def main(log=DEFAULT_LOG, output=HERE / "margin_scan.png"):
     # zero counts sit at half a count, since a log axis has no zero
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=80)
     counted = errors > 0
-    axes.semilogy(offset_mv[counted], ratio[counted], "o-", color="tab:blue", ms=4, label="errors counted")
-    axes.semilogy(offset_mv[~counted], np.full((~counted).sum(), floor), "o", mfc="none", color="tab:green", ms=4,
+    axes.semilogy(offset_mv, np.where(counted, ratio, floor), "-", color="tab:blue", lw=0.8)
+    axes.semilogy(offset_mv[counted], ratio[counted], "o", color="tab:blue", ms=4, label="errors counted")
+    axes.semilogy(offset_mv[~counted], np.full((~counted).sum(), floor), "o", mfc="white", color="tab:green", ms=4,
                   label=f"no error in {bits:,} bits")
     axes.axvline(0.0, color="black", lw=0.8, label="trained codes")
     axes.set_xlabel("threshold offset of all four slicers (mV at slicer eh, from the thr table)")
@@ -55,7 +56,7 @@ def main(log=DEFAULT_LOG, output=HERE / "margin_scan.png"):
     axes.set_title(f"margin scan by rx_logic, logic bench on the model at tt_0p700v_25c\n"
                    f"PRBS7, {scan['step']} codes a step, {bits:,} bits a point, trained thr_eh {trained}",
                    fontsize=8)
-    axes.legend(fontsize=7, loc="upper center")
+    axes.legend(fontsize=7, loc="center left")
     figure.tight_layout()
     figure.savefig(output)
 
