@@ -38,7 +38,8 @@ module rx_margin #(
   logic [15:0]     count_q;
   logic [15:0]     errors_q;
   logic [3:0][7:0] base_q;                  // codes at the start of the scan
-  logic [15:0]     table_q [Points];
+  logic [15:0]     table_q [Points];         // no reset, read through written_q
+  logic [Points-1:0] written_q;
 
   logic [16:0]     error_sum;
   logic [15:0]     errors_next;
@@ -70,9 +71,7 @@ module rx_margin #(
       count_q      <= '0;
       errors_q     <= '0;
       base_q       <= '0;
-      for (int i = 0; i < Points; i++) begin
-        table_q[i] <= '0;
-      end
+      written_q    <= '0;
     end else if (!busy_q) begin
       if (start_i) begin
         busy_q       <= 1'b1;
@@ -88,9 +87,7 @@ module rx_margin #(
         count_q      <= '0;
         errors_q     <= '0;
         base_q       <= thr_i;
-        for (int i = 0; i < Points; i++) begin
-          table_q[i] <= '0;
-        end
+        written_q    <= '0;
       end
     end else if (settle_end && returning_q) begin
       busy_q      <= 1'b0;
@@ -101,10 +98,10 @@ module rx_margin #(
       count_q    <= '0;
       unlocked_q <= 1'b0;
     end else if (point_end) begin
-      table_q[point_q] <= (unlocked_q || lock_missing) ? Unlocked : errors_next;
-      measure_q        <= 1'b0;
-      count_q          <= '0;
-      errors_q         <= '0;
+      written_q[point_q] <= 1'b1;
+      measure_q          <= 1'b0;
+      count_q            <= '0;
+      errors_q           <= '0;
       if (point_q == LastPoint) begin
         // the trained codes return and settle before the count is cleared
         returning_q <= 1'b1;
@@ -130,6 +127,15 @@ module rx_margin #(
     end
   end
 
+  // TABLE
+  // The entries carry no reset, which saves a reset pin and its tie cell on
+  // each of the 528 flip-flops; a point reads 0 until the scan has written it.
+  always_ff @(posedge clk_i) begin
+    if (busy_q && point_end) begin
+      table_q[point_q] <= (unlocked_q || lock_missing) ? Unlocked : errors_next;
+    end
+  end
+
   // OFFSET CODES
   always_comb begin
     for (int j = 0; j < 4; j++) begin
@@ -148,7 +154,7 @@ module rx_margin #(
   end
 
   // TABLE READ
-  assign table_data_o  = (table_index_i <= LastPoint) ? table_q[table_index_i] : '0;
+  assign table_data_o  = (table_index_i <= LastPoint && written_q[table_index_i]) ? table_q[table_index_i] : '0;
   assign busy_o        = busy_q;
   assign done_o        = done_q;
   assign count_clear_o = busy_q && returning_q && settle_end;
