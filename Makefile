@@ -1,11 +1,13 @@
 PYTHON ?= python3
+# the flow's Python, which has the klayout module
+PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/agrrx.toml
 CORNER ?= tt_0p700v_25c
 SETUP := build/.setup
 RTL := $(wildcard rtl/*.sv)
 
 .PHONY: lane lane-wires2x lane-long model model-params logic lint channel clock unit signoff test plots lock clean \
-	wires2x crossed cputime results budget clock-divider mutants
+	wires2x crossed cputime results budget clock-divider mutants flow
 
 $(SETUP): requirements.txt
 	@mkdir -p build
@@ -33,6 +35,10 @@ model-params: $(SETUP)
 
 logic: $(SETUP)
 	signoff sim $(CONFIG) logic
+
+# The stock OpenROAD flow on rx_logic, routed and timed at its slow and fast corners
+flow: $(SETUP)
+	signoff sim $(CONFIG) flow
 
 lint:
 	verilator --lint-only -Wall --quiet-stats --top-module rx_logic $(RTL)
@@ -92,6 +98,7 @@ plots: $(SETUP)
 	$(PYTHON) doc/plots/channel_plot.py
 	$(PYTHON) doc/plots/eye_plot.py
 	$(PYTHON) doc/plots/training_plot.py
+	$(PYTHON_EXE) doc/plots/layout_plot.py
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -262,7 +262,8 @@ lane-wires2x` the same lane with every wire capacitance doubled, and `make
 lane-long` the lane on the 24-section channel. `make model`
 runs the model bench alone (block runs, then training, about 2.5
 CPU-minutes) and prints the training figures and codes; `make logic` runs the
-logic bench; `make lint` lints and synthesises the RTL; `make channel` and
+logic bench; `make flow` runs the stock OpenROAD flow on `rx_logic` (four
+threads, or `NUM_CORES`); `make lint` lints and synthesises the RTL; `make channel` and
 `make clock` run those benches; `make model-params` refreshes the logic
 bench's typical parameters from a model bench run; `make plots` redraws the
 plots from the last sign-off run; `make results` and `make cputime` print
@@ -327,6 +328,7 @@ The project needs these tools on the machine:
 | Verilator 5 | the model and logic benches, RTL lint |
 | Icarus Verilog 13 | the logic's reset test |
 | Yosys with `read_slang` | RTL synthesis check |
+| OpenROAD-flow-scripts in `$FLOW_HOME`, with its Python in `$PYTHON_EXE` (klayout) | the logic's layout flow and the layout plot |
 | `signoff` | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | Python 3 with numpy, pytest and matplotlib | the bench scripts, their measurements, tests and plots |
 
@@ -350,6 +352,7 @@ yet and every part of the specification not built yet, each with its reason.
 | lane | the model bench's steps, then the transistor lane on the logic's codes | PRBS7, eye, latency, energy, `model_eye_agreement`, `model_phase`, `demux_capture_margin` |
 | lane_long | the lane on the 24-section channel at tt_0p700v_25c | `long_channel_errors`, `long_channel_bits`, `long_channel_model_agreement` and stretch rows |
 | logic | self-checking Verilator bench of `rx_logic` around the model at typical, Icarus reset test | `logic_bench_failures`, `logic_bench_cases`, `logic_reset_unknown` |
+| flow | stock OpenROAD flow on `rx_logic` for asap7 (LVT, synthesis at the slow corner), repaired and timed at the slow and fast corners with a 5% derate, routed, from the flow's own final SDC, reports and metrics | `flow_word_clock`, `flow_derate`, `flow_setup_slow`, `flow_hold_slow`, `flow_setup_fast`, `flow_hold_fast`, `flow_route_violations` |
 
 The lane bench prints `errors`, `bits` (compared from the 25th bit sent to
 the last), `inner_eye_mv` and `inner_eye_ui` at the slicer input at the
@@ -387,6 +390,7 @@ sign-off run's `spec/values.csv` and writes `doc/wires2x.rst` with
 | `circuits/` | one leaf block a file, and the levels `dfe.sp`, `demux.sp` and `rx_lane.sp` |
 | `benches/` | sign-off decks `channel.sp`, `clock.sp`, `dfe.sp`, `slicer.sp`, `frontend.sp`, `cal_residual.sp`; `model/`, `logic/` and `mismatch/` testbench tops and the harness they share in `common/`; `parts/board_channel.sp` and `parts/long_channel.sp`; `clock_divider.sp`, a divider estimate outside sign-off |
 | `rtl/` | `rx_gearbox`, `rx_prbs`, `rx_sequencer`, `rx_margin`, `rx_regs`, `rx_logic` |
+| `flow/` | the flow bench's script, its ORFS configuration, SDC, power grid and step scripts |
 | `model/` | real-number models of front end, slicers, clock path and slice; `budget.py` |
 | `agrrx/` | the lane, model, logic, demux and mismatch bench scripts, the channel post script, the measurements, and the crossed-corner and doubled-wire report generators, in Python |
 | `tests/` | pytest tests of the measurements and scripts; inputs in `tests/cases/`, fault patches in `tests/faults/`, the logic's mutants and their runner in `tests/mutants/` |
