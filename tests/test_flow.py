@@ -110,3 +110,36 @@ def test_corners_agree_with_the_flow_worst():
         flow.check_worst(flow.corner_slacks(SLACK), swapped)
     with pytest.raises(flow.FlowError, match="no finish__timing__setup__ws"):
         flow.check_worst(flow.corner_slacks(SLACK), {"finish__timing__hold__ws": 24.22})
+
+
+# FLOW RUN
+
+def stand_in_flow(tmp_path, monkeypatch, recipe):
+    home = tmp_path / "orfs"
+    home.mkdir()
+    (home / "Makefile").write_text(f"finish:\n\t{recipe}\n")
+    monkeypatch.setenv("FLOW_HOME", str(home))
+    work = tmp_path / "work"
+    work.mkdir()
+    return work
+
+
+def test_flow_error_fails(tmp_path, monkeypatch):
+    work = stand_in_flow(tmp_path, monkeypatch, "@echo routing failed; exit 3")
+    with pytest.raises(flow.FlowError, match="exited 2.*\n.*routing failed"):
+        flow.run_flow(work, 1)
+
+
+def test_flow_time_out_fails(tmp_path, monkeypatch):
+    work = stand_in_flow(tmp_path, monkeypatch, "sleep 30")
+    monkeypatch.setattr(flow, "TIMEOUT_MINUTES", 0.02)
+    with pytest.raises(flow.FlowError, match="ran past"):
+        flow.run_flow(work, 1)
+
+
+def test_missing_flow_or_report_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(flow.FlowError, match="FLOW_HOME"):
+        flow.run_flow(tmp_path, 1)
+    with pytest.raises(flow.FlowError, match="6_final.sdc is missing"):
+        flow.figures(tmp_path)
