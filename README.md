@@ -147,7 +147,7 @@ Rows marked missed stand in `signoff/pending` with their reasons:
 trim at tt_0p700v_25c, ss_0p665v_m40c and ff_0p735v_m40c against 4.5; the
 3.8 fF of slicer-input wiring that the lane carries, now in the mismatch
 bench too, lowered it from 4.69 and 3.96 at the first and last). The flow
-rows are not built yet. The offset after trim is 2.1 to 4.5 mV on the worst
+rows were not built at that commit. The offset after trim is 2.1 to 4.5 mV on the worst
 of 64 slicers at every corner, with no calibration failure and every H
 slicer able to reach its seed's class levels.
 
@@ -205,6 +205,16 @@ pair, so at -40 C the slicer and model benches end without a result and at
 125 C codes 126 and 127 read the same. `doc/plots/channel_loss.png`, `eye_typical.png` and
 `training_trace.png` are drawn by the scripts beside them (`make plots`) from
 the same run's channel, lane and model benches at tt_0p700v_25c.
+
+The flow bench (`make flow`) routes `rx_logic` with no violation. In
+`signoff sim signoff/agrrx.toml flow` on commit 4bb7beb the flow timed
+clk_word at 2 ns with a 5% derate early and late, and after routing, on
+parasitics extracted by OpenRCX, it left +0.540 ns of setup slack and
++0.043 ns of hold slack at the slow corner and +0.620 ns and +0.020 ns at
+the fast corner. That run took 45.2 CPU-minutes (15.9 minutes on four
+threads), 37 of them in detailed routing. `doc/plots/layout.png` is its
+routed layout from M3 to M7, drawn by `layout_plot.py` from the flow's GDS.
+These flow figures do not come from a clean-clone CI run yet.
 
 ## How the lane gets its codes
 
