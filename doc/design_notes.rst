@@ -2300,3 +2300,32 @@ clean-clone run of fa911aa.
 These runs were made before the slicer-input wiring load of 3.8 fF a side
 (section Cal gates, cal leak and slicer-input wiring) reached the lane; the
 clean-clone run in the README has both.
+
+The lane's time step
+   The flow bench added about 45 CPU-minutes to CI, so the lane's maximum
+   step went from 32 to 24 steps a UI (1.95 to 2.60 ps), still a whole
+   number a UI. Two runs of ``signoff sim signoff/agrrx.toml lane --corner
+   tt_0p700v_25c --at wirefactor=1.0`` on commit 5b43a2d, one with each
+   step, side by side on an otherwise lightly loaded machine, gave:
+
+   ==========================  ============  ============
+   Figure                      UI/32         UI/24
+   ==========================  ============  ============
+   errors in 256 bits          0             0
+   inner_eye_mv                192.90        191.79
+   inner_eye_ui                0.896         0.896
+   inner_eye_dfe_off_mv        192.59        191.75
+   best_eye_mv                 199.30        199.04
+   eye_centre_ps               2042.85       2042.92
+   latency_ns                  1.3045        1.3047
+   energy_pj                   0.12367       0.12372
+   level1_margin_ps            30.60         30.71
+   model_error_pct             0.36          0.22
+   cpu_minutes_transient       6.79          5.47
+   cpu_minutes                 8.54          7.22
+   ==========================  ============  ============
+
+   The eye moves by 0.6% and every timing figure by under 0.2 ps, against
+   1.7% for 3 ps, which did not keep a whole number of steps a UI. The codes
+   and the model's figures are the same, because the model's block runs keep
+   their own steps.
