@@ -2329,3 +2329,42 @@ The lane's time step
    1.7% for 3 ps, which did not keep a whole number of steps a UI. The codes
    and the model's figures are the same, because the model's block runs keep
    their own steps.
+
+Clean-clone runs before the flow bench
+   These runs of ``bash .ci/run`` on a clean clone with an empty HOME came
+   before the flow bench and the logic's second repairs. The run of 719d298
+   took 38.0 minutes (2,281 s) on 8 otherwise idle cores and its benches and
+   faults 266.1 CPU-minutes (``make cputime``):
+
+   ======================================  ====  ==========================
+   Bench or fault                          Runs  CPU-minutes
+   ======================================  ====  ==========================
+   lane                                    8     95.5 (11.2 to 12.7 a run)
+   lane_long                               1     12.8
+   mismatch                                4     62.0 (14.5 to 17.0 a run)
+   demux                                   8     18.7
+   clock                                   8     12.0
+   dfe                                     8     11.9
+   model                                   4     10.2
+   slicer                                  4     7.5
+   cal_residual                            4     5.9
+   logic                                   1     3.0
+   frontend                                4     0.5
+   channel                                 1     0.1
+   fault gain_load (model bench)           4     12.9
+   fault trim_sign (slicer bench)          4     9.2
+   fault training_timeout (logic bench)    1     3.8
+   all                                     64    266.1
+   ======================================  ====  ==========================
+
+   A run of d3ef049, which changed only documents since, took 39.5 minutes
+   (2,369 s) and 275.9 CPU-minutes with the same figure in every row. The
+   run before 719d298, of 3dac0e3, gave the same figures but took 46.3
+   minutes (2,779 s) and 265.8 CPU-minutes, because the long-channel lane's
+   rows stood last in the configuration and its lane started only after
+   every other bench had ended; with those rows first it started 20 minutes
+   into the run, beside the doubled-wire lanes. Earlier runs took 27.1
+   minutes (880f469, 200.2 CPU-minutes, before the long channel, the
+   sampling-instant eye and the logic's first repairs), 29.9 minutes
+   (fa911aa), 55 minutes (bc7d1f0, before the lane and its block runs were
+   cut), 34.7 minutes (1d9ca99) and 39 minutes (30e1927).

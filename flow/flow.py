@@ -145,9 +145,11 @@ def run_flow(work, cores):
 
     command = ["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
                f"NUM_CORES={cores}", "finish"]
+    # The flow's make must not inherit the settings of a make that runs this script.
+    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
     log = work / "flow.log"
     with open(log, "w") as handle:
-        process = subprocess.Popen(command, cwd=work, stdout=handle, stderr=subprocess.STDOUT,
+        process = subprocess.Popen(command, cwd=work, env=environment, stdout=handle, stderr=subprocess.STDOUT,
                                    start_new_session=True)
         try:
             status = process.wait(timeout=TIMEOUT_MINUTES * 60)

@@ -126,7 +126,7 @@ def stand_in_flow(tmp_path, monkeypatch, recipe):
 
 def test_flow_error_fails(tmp_path, monkeypatch):
     work = stand_in_flow(tmp_path, monkeypatch, "@echo routing failed; exit 3")
-    with pytest.raises(flow.FlowError, match="exited 2.*\n.*routing failed"):
+    with pytest.raises(flow.FlowError, match="(?s)exited 2.*routing failed"):
         flow.run_flow(work, 1)
 
 

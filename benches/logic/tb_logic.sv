@@ -260,6 +260,16 @@ module tb_logic;
     return best;
   endfunction
 
+  // Each trim within one code of the one that cancels its slicer's offset
+  task automatic check_trims_cancel(int trim[4]);
+    string names[4] = '{"eh", "el", "oh", "ol"};
+    foreach (trim[i]) begin
+      int target = cancelling_trim(i);
+      check(trim[i] - target <= 1 && target - trim[i] <= 1,
+            $sformatf("trim_%s %0d, cancelling code %0d", names[i], trim[i], target));
+    end
+  endtask
+
   // Larger of the trim steps on either side of a code
   function automatic real trim_step_mv(int slicer_index, int code);
     real below = code > -31 ? threshold_of(slicer_index, 0, code) - threshold_of(slicer_index, 0, code - 1) : 0.0;
@@ -292,23 +302,18 @@ module tb_logic;
     status_t status;
     int      cycles;
     int      trim[4];
-    int      unused_thr[4];
-    string   names[4] = '{"eh", "el", "oh", "ol"};
+    int      thr[4];
     begin_case("normal");
     normal_cycles = -1;
     run_sequence(32'h1, status);
     check(status.done && status.state == StateHold, describe(status));
     read_count(AddrCycles, cycles);
     check(cycles < 10000, $sformatf("training_cycles %0d", cycles));
-    read_codes(trim, unused_thr);
+    read_codes(trim, thr);
     normal_trim = trim;
-    normal_thr = unused_thr;
+    normal_thr = thr;
     normal_cycles = cycles;
-    foreach (trim[i]) begin
-      int target = cancelling_trim(i);
-      check(trim[i] - target <= 1 && target - trim[i] <= 1,
-            $sformatf("trim_%s %0d, cancelling code %0d", names[i], trim[i], target));
-    end
+    check_trims_cancel(trim);
     end_case();
   endtask
 
@@ -842,11 +847,7 @@ module tb_logic;
     check(stale_words == 0, $sformatf("%0d of %0d words summed at the ends of the trim range carry earlier codes",
                                       stale_words, end_words));
     read_codes(trim, unused_thr);
-    foreach (trim[i]) begin
-      int target = cancelling_trim(i);
-      check(trim[i] - target <= 1 && target - trim[i] <= 1,
-            $sformatf("trim of slicer %0d at %0d, cancelling code %0d", i, trim[i], target));
-    end
+    check_trims_cancel(trim);
     end_case();
   endtask
 
