@@ -33,9 +33,9 @@ LOSS_FREQUENCY = 8e9
 # stays at its maximum, so every clock edge then meets the same grid phase;
 # at 2 ps (31.25 a UI) the 8 GHz edges fell on two phases in turn and the
 # slicers' thresholds moved between them. 3 ps moved the eye by 1.7% against
-# a 1 ps run, and 24 steps a UI (2.6 ps) moved it by 0.6% against 32 steps
-# at tt_0p700v_25c for a fifth less transient CPU (design notes).
-TIME_STEP = UI / 24
+# a 1 ps run. At 24 steps a UI (2.6 ps) the transient at ff_0p735v_m40c
+# stopped with "timestep too small" during the settle (design notes).
+TIME_STEP = UI / 32
 GEARBOX_PIN = "0.59f"     # D pin of DFFHQNx1_ASAP7_75t_L, typical Liberty
 
 # Demux clock delays after the 8 GHz source's rising edge, fixed at every

@@ -538,6 +538,51 @@ those reads.
        drops and returns, PRBS.ERRORS then reads 0 and counts one flipped bit
        once
 
+Layout of the logic
+~~~~~~~~~~~~~~~~~~~
+
+``rx_logic`` goes through the stock OpenROAD flow of ``$FLOW_HOME`` for
+asap7 by ``flow/flow.py`` (bench ``flow``, ``make flow``). The script runs
+the flow's Makefile to the finished layout in its own run folder, then reads
+the SDC that the flow wrote with its final results, the flow's metrics and
+a slack report by corner that the flow's final step writes from its
+extracted parasitics (``flow/corner_slack.tcl``). A flow error, a missing
+report or an unparsed line fails the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Setting
+     - Value
+   * - Cells
+     - the kit's low-threshold standard cells (``ASAP7_USE_VT = LVT``),
+       synthesised from ``rtl/*.sv`` through slang at the slow corner
+   * - Corners
+     - slow and fast NLDM libraries, repaired and timed at both
+       (``CORNERS = slow fast``), hold repaired with 20 ps of margin
+   * - Clocks
+     - clk_word at 2,000 ps and clk_demux at 1,000 ps with aligned rising
+       edges, one divider, no clock groups; propagated once the tree is built
+   * - Ports
+     - input and output delays of 20% of the period on every port,
+       ``data_i`` on clk_demux and every other port, ``rst_ni`` included,
+       on clk_word
+   * - Derate
+     - 0.95 early and 1.05 late on every path
+   * - Floorplan
+     - 40% core utilisation, placement density 0.55, one site of padding
+       either side of each cell, routing on M2 to M7
+   * - Power grid
+     - M1 rails along the rows joined by via stacks to M5 and M6 straps at
+       5.4 um; the platform's second rail on M2 cost detailed routing about
+       15% more CPU and the worst IR drop at the slow corner stays under 1%
+       of the supply without it
+   * - Seed
+     - ``OR_SEED = 7``
+
+FLOW_FIGURES_PLACEHOLDER
+
 Block figures
 -------------
 

@@ -2302,9 +2302,9 @@ These runs were made before the slicer-input wiring load of 3.8 fF a side
 clean-clone run in the README has both.
 
 The lane's time step
-   The flow bench added about 45 CPU-minutes to CI, so the lane's maximum
-   step went from 32 to 24 steps a UI (1.95 to 2.60 ps), still a whole
-   number a UI. Two runs of ``signoff sim signoff/agrrx.toml lane --corner
+   The flow bench added about 45 CPU-minutes to CI, so we tried the lane's
+   maximum step at 24 steps a UI (2.60 ps) instead of 32 (1.95 ps), still a
+   whole number a UI. Two runs of ``signoff sim signoff/agrrx.toml lane --corner
    tt_0p700v_25c --at wirefactor=1.0`` on commit 5b43a2d, one with each
    step, side by side on an otherwise lightly loaded machine, gave:
 
@@ -2329,6 +2329,15 @@ The lane's time step
    1.7% for 3 ps, which did not keep a whole number of steps a UI. The codes
    and the model's figures are the same, because the model's block runs keep
    their own steps.
+
+   The clean-clone ``bash .ci/run`` of commit 28ff6cb then failed at
+   ff_0p735v_m40c: the lane's transient stopped at 3.17 ns, inside the
+   settle after the supply ramp, with "Timestep too small" at node padn,
+   so prbs7_errors, prbs7_bits, model_eye_agreement, demux_capture_margin
+   and model_phase had no value there. The same lane at 32 steps a UI has
+   run at that corner in every clean-clone run before, so the lane is back
+   at 32 steps a UI. The other seven lane runs of that CI run, the same
+   corner's doubled-wire run among them, finished at 24 steps a UI.
 
 Clean-clone runs before the flow bench
    These runs of ``bash .ci/run`` on a clean clone with an empty HOME came

@@ -184,7 +184,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR")
     work = Path(folder) if folder else ROOT / "build" / "flow"
     work.mkdir(parents=True, exist_ok=True)
-    cores = os.environ.get("NUM_CORES", "4")
+    cores = os.environ.get("NUM_CORES", str(os.cpu_count() or 1))
     if not cores.isdigit() or int(cores) < 1:
         raise FlowError(f"NUM_CORES is '{cores}'")
 

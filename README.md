@@ -380,7 +380,7 @@ the first demux level samples the retimed streams. Lane runs start from a
 no reliable operating point, and the transmitter starts at the start of the
 run, so the 24 bits ahead of the first compared one reach the pads as the
 bias and the clock wire's self-bias settle. The
-decks use KLU and a maximum step of 2.60 ps, 24 to a UI, and the lane's
+decks use KLU and a maximum step of 1.95 ps, 32 to a UI, and the lane's
 clocks and transmitter are B sources through 50 ohm, which set no
 breakpoints, so every clock edge meets the same phase of the time grid. Every bench prints its
 own CPU time: command benches as `cpu_minutes`, decks as ngspice's analysis
