@@ -7,6 +7,10 @@ export DESIGN_NICKNAME = agrrx
 # SOURCES
 export VERILOG_FILES = $(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
+# Area mapping: 1% fewer cells and about 8% less detailed-routing CPU than
+# delay mapping in trial runs, with +0.44 to +0.50 ns of setup slack left at
+# the slow corner.
+export ABC_AREA = 1
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export AGRRX_SDC = $(FLOW_DIR)/constraint.sdc
 
@@ -25,6 +29,12 @@ export PDN_TCL = $(FLOW_DIR)/pdn.tcl
 export PLACE_DENSITY = 0.55
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+# Global placement neither timing- nor routability-driven: the word clock
+# kept about a quarter of its period as setup slack without it, global
+# placement took 0.6 of its CPU time and detailed routing stayed within 10%
+# (trial runs in doc/design_notes.rst).
+export GPL_TIMING_DRIVEN = 0
+export GPL_ROUTABILITY_DRIVEN = 0
 
 # TIMING REPAIR
 export HOLD_SLACK_MARGIN = 20

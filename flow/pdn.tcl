@@ -8,8 +8,9 @@ set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
 # STANDARD CELL GRID
 # Only the cells' M1 rails follow the rows, joined to the M5 straps by via
 # stacks. The platform's second rail on M2, with its V1 array along every row,
-# cost detailed routing about a seventh more CPU, and without it the worst IR
-# drop at the slow corner is still under 1% of the supply.
+# cost detailed routing about a seventh more CPU. Without it the flow's own IR
+# report (slow corner, its default switching activity) gave a worst drop of
+# 1.5 to 2.4% of the supply on VDD in the runs of doc/design_notes.rst.
 define_pdn_grid -name {top} -voltage_domains {CORE} -pins {M6}
 add_pdn_stripe -grid {top} -layer {M1} -width {0.018} -pitch {0.54} -offset {0} -followpins
 add_pdn_stripe -grid {top} -layer {M5} -width {0.12} -spacing {0.072} -pitch {5.4} -offset {0.300}
