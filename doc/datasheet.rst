@@ -6,9 +6,12 @@ delivers sixteen bits at 1 GHz, and the logic (``rx_logic``) makes the 32-bit
 word at 500 MHz, calibrates and trains the slice and holds its codes. The
 slice runs from one 0.7 V supply. Its 8 GHz half-rate clock arrives
 differentially at the clock driver, and the three demux clocks arrive at their
-own fixed delays to it. All figures below are pre-layout. Each says whether it
-comes from transistor-level ngspice runs on the ASAP7 predictive models
-(schematic) or from the real-number model, and names the run that made it.
+own fixed delays to it. The analog slice is pre-layout; the logic is placed
+and routed by the kit's stock OpenROAD flow. Each figure below says whether
+it comes from transistor-level ngspice runs on the ASAP7 predictive models
+(schematic), from the real-number model, or from the routed logic with the
+parasitics that the flow extracted (extracted), and names the run that made
+it.
 
 Pins of ``rx_lane``
 -------------------
@@ -557,7 +560,8 @@ report or an unparsed line fails the bench.
      - Value
    * - Cells
      - the kit's low-threshold standard cells (``ASAP7_USE_VT = LVT``),
-       synthesised from ``rtl/*.sv`` through slang at the slow corner
+       synthesised from ``rtl/*.sv`` through slang at the slow corner, with
+       ABC's area mapping
    * - Corners
      - slow and fast NLDM libraries, repaired and timed at both
        (``CORNERS = slow fast``), hold repaired with 20 ps of margin
@@ -572,12 +576,15 @@ report or an unparsed line fails the bench.
      - 0.95 early and 1.05 late on every path
    * - Floorplan
      - 40% core utilisation, placement density 0.55, one site of padding
-       either side of each cell, routing on M2 to M7
+       either side of each cell; global placement neither timing- nor
+       routability-driven
+   * - Routing
+     - M2 to M7 (clock from M4); global routing takes 0.35 of every layer's
+       capacity off, 0.6 on M2 and 0.5 on M3, where the pins are reached
    * - Power grid
      - M1 rails along the rows joined by via stacks to M5 and M6 straps at
        5.4 um; the platform's second rail on M2 cost detailed routing about
-       15% more CPU and the worst IR drop at the slow corner stays under 1%
-       of the supply without it
+       15% more CPU
    * - Seed
      - ``OR_SEED = 7``
 

@@ -2377,3 +2377,63 @@ Clean-clone runs before the flow bench
    sampling-instant eye and the logic's first repairs), 29.9 minutes
    (fa911aa), 55 minutes (bc7d1f0, before the lane and its block runs were
    cut), 34.7 minutes (1d9ca99) and 39 minutes (30e1927).
+
+Layout flow of the logic
+------------------------
+
+Detailed routing's cost
+~~~~~~~~~~~~~~~~~~~~~~~
+
+In the clean-clone run of 28ff6cb the flow bench took 58.5 CPU-minutes, 45.6
+of them in detailed routing, and its layout fault another 26.2; it started
+14 minutes into the run, after the first lanes and mismatch runs, and ended
+last. The trials below ran ``python3 flow/flow.py`` on copies of the flow's
+files at the RTL of 07fb6d9 (the RTL has not changed since 28ff6cb), two
+trials side by side on four threads each (A and B, then C and D), E alone
+on eight. Each changes one thing from the row it names; CPU figures are
+``cpu_minutes`` of the bench and the detailed router's own total
+(DRT-0267), which moves by about a tenth with the number of threads and
+what else runs.
+
+=====  ===========================================  =======  ==========  ==========  =========  ==========
+Trial  Change                                       Cells    First-pass  Routing     Flow       Setup,
+                                                    (synth)  violations  CPU-min     CPU-min    slow (ns)
+=====  ===========================================  =======  ==========  ==========  =========  ==========
+CI     configuration of 28ff6cb (8 threads,         10,858   2,438       45.6        58.5       +0.454
+       beside other benches)
+A      40% to 30% utilisation, density 0.55 to 0.40 10,858   2,397       n/r         57.1       +0.501
+B      global-routing adjustment 0.6 on M2 and 0.5  10,858   2,090       40.2        53.1       +0.462
+       on M3, 0.35 on the others
+C      B, and the M5 and M6 straps at 21.6 um       10,858   1,925       38.3        49.7       +0.475
+       instead of 5.4
+D      B, and ABC area mapping                      10,742   1,719       36.8        47.8       +0.437
+E      D, and global placement neither timing- nor  10,742   1,866       39.0        49.2       +0.498
+       routability-driven (8 threads, alone)
+=====  ===========================================  =======  ==========  ==========  =========  ==========
+
+n/r: not recorded before the trial's folder was removed. Every trial routed
+with no violation, and hold slack stayed at +0.043 to +0.049 ns at the slow
+corner and +0.021 to +0.023 ns at the fast one.
+
+Most first-pass violations are end-of-line keep-outs and rechecks on M2,
+where the cells' M1 pins are reached; a lower utilisation (A) does not
+change them, so the first pass is limited by pin access rather than
+congestion. Two passes of about 15 to 19 CPU-minutes each make most of
+the cost whatever the settings: the first routes every net, the second
+repairs most of its violations. The flow keeps E's settings (B's layer
+adjustment, D's area mapping, E's placement), about a sixth less CPU than
+before. C's straps at four times the pitch saved a little more routing but
+leave each M1 rail 21.6 um between its vias to the grid, and the IR drop was
+not checked for them, so the grid stays at 5.4 um. With E's settings the
+flow's own IR report (slow corner, vectorless, its default switching
+activity, 3.7 mW) gives a worst drop of 9.3 mV on VDD and 8.2 mV on VSS,
+1.5% and 1.3% of 0.63 V; the clean-clone run of 28ff6cb gave 15.3 mV on
+VDD.
+
+The design is about 10,700 cells after synthesis: 980 of its flip-flops
+have an asynchronous reset, which the kit maps to DFFASRHQNx1, a flip-flop
+with an inverted output and both a set and a reset pin, one of them tied
+off (983 tie cells in the routed layout of 28ff6cb); the margin table's 528
+flip-flops have no reset. A synchronous reset would remove most of the tie
+cells, but changes the reset behaviour that logic_reset_unknown checks, and
+was not tried.

@@ -147,6 +147,11 @@ def run_flow(work, cores):
                f"NUM_CORES={cores}", "finish"]
     # The flow's make must not inherit the settings of a make that runs this script.
     environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
+    # Idle OpenMP threads sleep instead of spinning: beside eight busy
+    # processes, global placement on eight threads took 114 s and 412
+    # CPU-seconds with spinning threads and 41 s and 36 with sleeping ones
+    # (doc/design_notes.rst).
+    environment["OMP_WAIT_POLICY"] = "PASSIVE"
     log = work / "flow.log"
     with open(log, "w") as handle:
         process = subprocess.Popen(command, cwd=work, env=environment, stdout=handle, stderr=subprocess.STDOUT,
