@@ -588,7 +588,59 @@ report or an unparsed line fails the bench.
    * - Seed
      - ``OR_SEED = 7``
 
-FLOW_FIGURES_PLACEHOLDER
+The figures below are from the flow bench in the clean-clone ``bash .ci/run``
+of commit 0873964 (2026-12-22), on the routed layout with the parasitics that
+OpenRCX extracted (extracted); the cell counts and the IR drop are from the
+flow's final report in the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Value
+     - Row
+   * - Word clock period
+     - 2.000 ns
+     - ``flow_word_clock`` (at most 2)
+   * - Derate, early and late
+     - 5%
+     - ``flow_derate`` (at least 5)
+   * - Worst setup slack, slow / fast corner
+     - +0.4975 / +0.6196 ns
+     - ``flow_setup_slow``, ``flow_setup_fast`` (at least 0)
+   * - Worst hold slack, slow / fast corner
+     - +0.0455 / +0.0226 ns
+     - ``flow_hold_slow``, ``flow_hold_fast`` (at least 0)
+   * - Detailed-routing violations
+     - 0
+     - ``flow_route_violations`` (at most 0)
+   * - Cells, fill cells left out
+     - 13,131: 1,508 flip-flops, 983 tie cells, 665 tap cells, 625
+       buffers, 558 timing-repair buffers, 137 clock buffers and 47 clock
+       inverters among them
+     -
+   * - Cell area and core
+     - 1,594 um² in a core of 3,567 um² (44.7%), die 63.9 um square
+     -
+   * - Worst IR drop, slow corner
+     - 9.3 mV on VDD and 8.2 mV on VSS (1.47% and 1.30% of 0.63 V),
+       vectorless, at the flow's default switching activity
+     -
+   * - Flow bench cost
+     - 50.1 CPU-minutes, 20.0 minutes of wall time beside the other
+       benches
+     -
+
+The flow's report also estimates the logic's power at 5.55 mW with its
+default switching activity, which no simulation of rx_logic has set; the
+``energy_per_bit`` row counts the analog slice only.
+
+.. image:: plots/layout.png
+   :width: 60%
+
+``doc/plots/layout.png``: the routed layout of ``rx_logic``, M3 to M7, drawn
+by ``doc/plots/layout_plot.py`` from the flow's GDS of the same run.
 
 Block figures
 -------------
@@ -597,7 +649,7 @@ The block figures in this section are of the circuits of commit 30e1927 and
 are kept for reference only. Later commits changed the slicer's DACs and
 trim, the bias block, the CTLE and gain-stage tails, the gain stage's limit
 and the DFE loop's latches. The README's results table holds every row at
-every corner from the clean-clone run of commit 719d298, and the lane
+every corner from the clean-clone run of commit 0873964, and the lane
 figures below are from that run.
 
 These come from the benches named, at the corner named. Rows marked CI are
@@ -722,8 +774,9 @@ steps grow towards the top.
 Lane figures
 ------------
 
-These come from the clean-clone ``bash .ci/run`` of commit 719d298
-(``signoff run signoff/agrrx.toml``, 2026-12-21): at each corner the lane
+These come from the clean-clone ``bash .ci/run`` of commit 0873964
+(``signoff run signoff/agrrx.toml``, 2026-12-22; the run of 719d298 gave the
+same figures in every cell of the table): at each corner the lane
 bench ``agrrx/lane.py`` repeats the model bench's block runs and training,
 then runs the transistor lane on the codes that ``rx_logic`` trained. The
 transmitter sends 280 bits of PRBS7 from the start of the run, and the last

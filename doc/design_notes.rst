@@ -2437,3 +2437,73 @@ off (983 tie cells in the routed layout of 28ff6cb); the margin table's 528
 flip-flops have no reset. A synchronous reset would remove most of the tie
 cells, but changes the reset behaviour that logic_reset_unknown checks, and
 was not tried.
+
+Clean-clone runs with the flow bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone ``bash .ci/run`` of 28ff6cb (lane at 24 steps a UI) took
+48.0 minutes and failed at ff_0p735v_m40c (section The lane's time step).
+The run of 07fb6d9, with the flow's settings of trial E, took 52.6 minutes
+(3,154 s) and 375.0 CPU-minutes, ended SIGNOFF OPEN and caught all four
+faults:
+
+======================================  ====  ==========================
+Bench or fault                          Runs  CPU-minutes
+======================================  ====  ==========================
+lane                                    8     96.0 (11.0 to 12.7 a run)
+lane_long                               1     12.5
+mismatch                                4     68.8 (16.2 to 18.6 a run)
+flow                                    1     62.5
+demux                                   8     18.3
+dfe                                     8     15.7
+clock                                   8     13.2
+model                                   4     9.6
+slicer                                  4     8.5
+cal_residual                            4     6.4
+logic                                   1     4.5
+frontend                                4     0.5
+channel                                 1     0.2
+fault route_first_pass (flow bench)     1     36.0
+fault gain_load (model bench)           4     10.0
+fault trim_sign (slicer bench)          4     7.9
+fault training_timeout (logic bench)    1     4.3
+all                                     66    375.0
+======================================  ====  ==========================
+
+signoff starts runs in the order of the specification's rows, eight at a
+time. The four lanes and four mismatch runs ran first, 13 to 17 minutes
+each beside one another; the flow, whose rows stand after theirs and after
+the clock, model and logic rows, started 17.7 minutes in and ended at
+40.2, with every other bench ending between 39.6 and 40.7, so the benches
+kept the eight cores busy for 40 minutes. The faults then started together:
+three ended within 4.7 minutes, and the layout fault, which reruns the flow
+to its first routing pass, ran 11.9 minutes. The flow bench took 62.5
+CPU-minutes there against 49.2 alone (trial E), and its two global
+placement steps 491 CPU-seconds against 80, and 517 in the fault's run:
+OpenMP's idle threads spun beside the simulations. A run of eight
+global-placement threads beside eight busy processes took 114 s and 412
+CPU-seconds with the default wait policy and 41 s and 36 CPU-seconds with
+``OMP_WAIT_POLICY=PASSIVE``, which the flow bench now sets.
+
+The run of 0873964, which adds only that setting to the flow (and
+documents), took 46.5 minutes (2,788 s) and 335.3 CPU-minutes with the same
+figure in every row as 07fb6d9 and all four faults caught: the flow bench
+took 50.1 CPU-minutes and 20.0 minutes of wall time (from 16.6 to 36.6
+minutes into the run), the benches ended at 37.2 minutes, and the layout
+fault 26.8 CPU-minutes and 9.3 minutes, against 4.4 for the other three
+faults. The README gives its CPU table.
+
+The run's length, against 45 minutes on eight cores
+   Three recorded attempts: the lane at 24 steps a UI (28ff6cb, 48.0
+   minutes, failed at ff_0p735v_m40c, section The lane's time step); the
+   flow's settings of trial E (07fb6d9, 52.6 minutes, the flow 16% cheaper
+   alone but spinning beside the simulations); sleeping OpenMP threads
+   (0873964, 46.5 minutes). The benches are bound by CPU: 288 CPU-minutes
+   of bench runs on eight cores end after 37 minutes, so the run can't end
+   before about 37 + 9 minutes while the layout fault reruns the flow
+   after the other faults. Under 45 minutes with a margin for a slower
+   machine needs about 60 CPU-minutes fewer: the lane and mismatch runs at
+   their budgets (about 25 fewer), and a smaller logic or a cheaper
+   detailed routing (a synchronous reset for the 980 flip-flops that now
+   take a tie cell each, not tried). The row stands in ``signoff/pending``
+   as ``ci_time``.

@@ -13,15 +13,17 @@ far end.
 
 The logic beside the slice (`rtl/`, SystemVerilog) makes the last 2:1 step to
 the 32-bit word, checks PRBS7 and PRBS31, calibrates the slicer offsets,
-trains the DFE thresholds by sign-sign LMS and holds the codes, under an APB3
-register block. It trains on real-number models of the slice (`model/`)
-whose parameters come from transistor runs of the blocks at the same corner,
-and the transistor lane then runs on exactly the codes the logic found.
+searches for PRBS lock over the DFE threshold, trains the thresholds by
+sign-sign LMS, holds the codes and scans the margin, under an APB3 register
+block. It trains on real-number models of the slice (`model/`) whose
+parameters come from transistor runs of the blocks at the same corner, and
+the transistor lane then runs on exactly the codes the logic found.
 
-The design is pre-layout. Every analog block is a hand-written SPICE
+The analog slice is pre-layout. Every analog block is a hand-written SPICE
 subcircuit of `nmos_lvt` and `pmos_lvt` devices, simulated in ngspice with
 ideal resistors and capacitors scaled by the corner's spread and 0.15 fF on
-every local net.
+every local net. The logic is placed and routed by the kit's stock OpenROAD
+flow and timed on its extracted parasitics at the slow and fast corners.
 
 ## Block diagram
 
@@ -45,19 +47,20 @@ demux level.
 
 Every figure in the table below comes from one run: `bash .ci/run` (unit
 tests, RTL lint, then `signoff run signoff/agrrx.toml` whole) on a clean
-clone of commit 719d298 with an empty HOME, 2026-12-21, which ended SIGNOFF
-OPEN with all three faults caught. The table is the output of `make results`
+clone of commit 0873964 with an empty HOME, 2026-12-22, which ended SIGNOFF
+OPEN with all four faults caught. The table is the output of `make results`
 on that run's `spec/values.csv`; where a row gives several values at a
 corner, the one nearest its limit is shown. Figures are schematic
 (transistor-level ngspice on the ASAP7 models, pre-layout, with estimated
 wire loads), except `training_time`, `class_level_*`, the logic rows and
 `model_eye_agreement`'s model side, which come from `rx_logic` and the
 real-number models in Verilator with parameters measured by transistor runs
-of the blocks at the same corner. No layout exists. Each lane run sends 280
-bits of PRBS7 from the start of the run, the first 24 only to fill the
-channel with the pattern's history, and compares the other 256; a run this
-short proves no low error rate, and ngspice adds no device noise in
-transient.
+of the blocks at the same corner (model), and the flow rows, which come
+from the routed layout of `rx_logic` with the parasitics that the flow
+extracted (extracted). Each lane run sends 280 bits of PRBS7 from the start
+of the run, the first 24 only to fill the channel with the pattern's
+history, and compares the other 256; a run this short proves no low error
+rate, and ngspice adds no device noise in transient.
 
 | Row | Limit | tt_0p700v_25c | ss_0p665v_125c | ss_0p665v_m40c | ff_0p735v_m40c |
 |---|---|---|---|---|---|
@@ -76,15 +79,15 @@ transient.
 | model_eye_agreement | at most 20 % | 0.3553 | 1.372 | 0.05261 | 0.3598 |
 | training_time | at most 10000 word clocks | 1429 | 1281 | 1773 | 1791 |
 | logic_bench_failures | at most 0 failures | 0 |  |  |  |
-| logic_bench_cases | at least 4 cases | 20 |  |  |  |
+| logic_bench_cases | at least 4 cases | 31 |  |  |  |
 | logic_reset_unknown | at most 0 outputs | 0 |  |  |  |
-| flow_word_clock | at most 2 ns | missing |  |  |  |
-| flow_derate | at least 5 % | missing |  |  |  |
-| flow_setup_slow | at least 0 ns | missing |  |  |  |
-| flow_hold_slow | at least 0 ns | missing |  |  |  |
-| flow_setup_fast | at least 0 ns | missing |  |  |  |
-| flow_hold_fast | at least 0 ns | missing |  |  |  |
-| flow_route_violations | at most 0 violations | missing |  |  |  |
+| flow_word_clock | at most 2 ns | 2 |  |  |  |
+| flow_derate | at least 5 % | 5 |  |  |  |
+| flow_setup_slow | at least 0 ns | 0.4975 |  |  |  |
+| flow_hold_slow | at least 0 ns | 0.0455 |  |  |  |
+| flow_setup_fast | at least 0 ns | 0.6196 |  |  |  |
+| flow_hold_fast | at least 0 ns | 0.0226 |  |  |  |
+| flow_route_violations | at most 0 violations | 0 |  |  |  |
 | latency_stretch | at most 1.5 ns (stretch) |  | 1.3 | 1.299 |  |
 | clock_insertion | none (stretch) | 47.79 | 62.49 | 57.95 | 36.68 |
 | clock_power | none (stretch) | 242 | 214.4 | 195.6 | 283.2 |
@@ -143,13 +146,11 @@ transient.
 | model_phase_wires2x (wirefactor 2) | at most 0.1 UI (stretch) | 0.001236 | 0.02396 | 0.001615 | 0.01883 |
 
 Rows marked missed stand in `signoff/pending` with their reasons:
-`trim_range` (the trim reaches 4.35, 3.50 and 3.64 sigma of the offset before
-trim at tt_0p700v_25c, ss_0p665v_m40c and ff_0p735v_m40c against 4.5; the
-3.8 fF of slicer-input wiring that the lane carries, now in the mismatch
-bench too, lowered it from 4.69 and 3.96 at the first and last). The flow
-rows were not built at that commit. The offset after trim is 2.1 to 4.5 mV on the worst
-of 64 slicers at every corner, with no calibration failure and every H
-slicer able to reach its seed's class levels.
+`trim_range` (the trim reaches 4.35, 3.50 and 3.64 sigma of the offset
+before trim at tt_0p700v_25c, ss_0p665v_m40c and ff_0p735v_m40c against
+4.5, after three recorded attempts). The offset after trim is 2.1 to 4.5 mV
+on the worst of 64 slicers at every corner, with no calibration failure and
+every H slicer able to reach its seed's class levels.
 
 The eye rows are taken at the instant CLK and CLKB rise at the slicer pins,
 with the pattern's history in the channel, and the model's eye at its own
@@ -164,25 +165,39 @@ percent under the best phase of a scan (design notes).
 
 The slicer's trim is a second input pair on the StrongARM's integrating
 nodes, driven by two R-2R ladders, so every trim step is set by resistor
-ratios and the ratio of the two pairs' gm (2.0 to 3.3 mV over the four
+ratios and the ratio of the two pairs' gm (2.3 to 3.3 mV over the four
 corners, sign change included). The thr DAC's units are degenerated by
 resistors and take their gates from a line with 2 pF behind the sign
-decode, which reaches 275 to 387 mV at code 127. The SR latch behind each
-slicer has no kickback-balance capacitors, so a slicer's threshold does not
-depend on its last decision (band under 0.5 mV). The bias block and the
-front end's tails are sized for threshold mismatch: the front end's offset
-with cal high is 5.4 to 6.2 mV sigma, and the CTLE and gain tails spread 3
-to 9% between seeds. The model picks boost 7 at every corner and the trained
-thresholds stay within a few codes of zero, so on this channel the CTLE does
-the equalising and the DFE changes the eye by a few percent.
+decode. The SR latch behind each slicer has no kickback-balance capacitors,
+so a slicer's threshold does not depend on its last decision. The bias
+block and the front end's tails are sized for threshold mismatch. The model
+picks boost 7 at every corner and the trained thresholds stay within a few
+codes of zero, so on this channel the CTLE does the equalising and the DFE
+changes the eye by a few percent. On a channel whose eye only the DFE opens,
+the logic bench's `dfe_only` case reaches HOLD through the lock search with
+the trained H thresholds within one code of the model's class midpoint.
+
+The logic is routed with no violation. The flow bench (`flow/flow.py`)
+runs the stock OpenROAD flow of `$FLOW_HOME` on `rx_logic` for asap7 with
+the low-threshold cells, clk_word at 2 ns and clk_demux at 1 ns from one
+divider, a 5% derate early and late, repair and timing at the slow and fast
+corners, and reads the flow's own final SDC, metrics and a slack report by
+corner that its last step writes from the parasitics that OpenRCX
+extracted. Worst setup slack is +0.4975 ns at the slow corner and +0.6196
+ns at the fast one, worst hold slack +0.0455 ns and +0.0226 ns. The datasheet
+gives the cell count, area and the settings; `doc/plots/layout.png` is the
+routed layout.
 
 Faults (each a patch applied to a copy, `tests/faults/`), all caught in the
 same run: `training_timeout` leaves the training time-out unable to fire,
-so the logic bench's `train_timeout` case ends in HOLD and
-`logic_bench_failures` fails; `gain_load` raises the gain stage's loads, so that
-the largest class level passes 0.8 of the thr DAC's full scale and
-`class_level_margin` fails at three corners; `trim_sign` swaps the trim's sign switches, so every
-trim step falls and `slicer_trim_rises` fails at every corner.
+so the logic bench's `train_timeout` and `timeout_at_release` cases end in
+HOLD and `logic_bench_failures` fails with 2; `gain_load` raises the gain stage's loads, so
+that the largest class level passes 0.8 of the thr DAC's full scale and
+`class_level_margin` fails at three corners; `trim_sign` swaps the trim's
+sign switches, so every trim step falls and `slicer_trim_rises` fails at
+every corner; `route_first_pass` limits detailed routing to its first pass,
+which leaves 1,866 violations, so `flow_route_violations` fails while the
+flow still finishes and reports.
 
 `make budget` on the same run sums the block benches' currents and delays
 to 0.129 pJ/bit and 1.289 ns at tt_0p700v_25c, against the lane's 0.124
@@ -191,72 +206,29 @@ bench's 8 GHz source and the demux and word clocks; a divider chain and its
 buffers for those clocks are estimated at 70 uW (0.004 pJ/bit) at typical
 (`make clock-divider`, datasheet).
 
-`doc/wires2x.rst` is the doubled-wire report of the same run (`make
-wires2x`). `doc/crossed_corners.rst` holds the crossed-corner runs of commit
-496a8fa (`make crossed`, 98 runs, 96 with a result), whose circuits are
-those of the run above without the cal gates' drain-to-source capacitors
-and the 3.8 fF of slicer-input wiring added since. At every crossing with a result the model bench trains to
-boost 7 with a model eye of 131 to 263 mV, and the clock, dfe, demux and
-cal_residual benches hold every row. Two things miss there and stand in
-`signoff/pending`: the CTLE's boost 0 peaks 1.6 to 2.6 dB with fast passives
-and boost 7 10.5 to 10.9 dB at ff with slow passives at -40 C; and at ss's
-process with fast passives the thr DAC's top codes outrun the slicer's input
-pair, so at -40 C the slicer and model benches end without a result and at
-125 C codes 126 and 127 read the same. `doc/plots/channel_loss.png`, `eye_typical.png` and
-`training_trace.png` are drawn by the scripts beside them (`make plots`) from
-the same run's channel, lane and model benches at tt_0p700v_25c.
+`doc/wires2x.rst` is the doubled-wire report of the clean-clone run of
+719d298, whose analog figures are the same as this run's in every row
+(`make wires2x`). `doc/crossed_corners.rst` holds the crossed-corner runs of
+commit 496a8fa (`make crossed`, 98 runs, 96 with a result), whose circuits
+are those of the run above without the cal gates' drain-to-source
+capacitors and the 3.8 fF of slicer-input wiring added since. At every
+crossing with a result the model bench trains to boost 7 with a model eye
+of 131 to 263 mV, and the clock, dfe, demux and cal_residual benches hold
+every row. Two things miss there and stand in `signoff/pending`: the CTLE's
+boost 0 peaks 1.6 to 2.6 dB with fast passives and boost 7 10.5 to 10.9 dB
+at ff with slow passives at -40 C; and at ss's process with fast passives
+the thr DAC's top codes outrun the slicer's input pair, so at -40 C the
+slicer and model benches end without a result and at 125 C codes 126 and
+127 read the same.
 
-The flow bench (`make flow`) routes `rx_logic` with no violation. In
-`signoff sim signoff/agrrx.toml flow` on commit 4bb7beb the flow timed
-clk_word at 2 ns with a 5% derate early and late, and after routing, on
-parasitics extracted by OpenRCX, it left +0.540 ns of setup slack and
-+0.043 ns of hold slack at the slow corner and +0.620 ns and +0.020 ns at
-the fast corner. That run took 45.2 CPU-minutes (15.9 minutes on four
-threads), 37 of them in detailed routing. `doc/plots/layout.png` is its
-routed layout from M3 to M7, drawn by `layout_plot.py` from the flow's GDS.
-These flow figures do not come from a clean-clone CI run yet.
-
-## How the lane gets its codes
-
-The model bench (`agrrx/modelbench.py`) measures the blocks at the corner and
-writes the model's parameters into its run folder:
-
-- one DC sweep and eight AC runs (one per boost) from the transmitter through
-  the channel, termination, CTLE and gain stage into four slicer loads. The
-  AC transfer times the transmitter's symbol gives the linear symbol response
-  of each boost, and the DC sweep gives the small-signal gain, the output
-  common mode and the limit A of y = A tanh(x/A);
-- a threshold search on the transistor slicers at thr codes 0, +-64, +-96,
-  +-127 and trim +-31, at the front end's output common mode, from an
-  operating point with the clock low: each slicer's input starts near its
-  code's threshold and moves once a cycle, up after a 0 and down after a 1,
-  by a step that starts at 0.27 V and shrinks by 0.55 a cycle, and closes on
-  the threshold in 14 cycles;
-- the clock path into the DFE, for the insertion delay and duty at the slicer
-  pins over 4 periods after a 3 ns settle;
-- an AC run of the front end at boost 7 with cal high and then low, whose
-  largest ratio up to 8 GHz, times the gain stage's compression of the main
-  cursor, is the model's cal leak.
-
-Verilator then runs `rx_logic` with the models (`benches/model/tb_model.sv`)
-from reset to HOLD. The boost comes from the model: it is the boost whose
-PRBS7 inner eye, against thresholds at the class midpoints, is the largest,
-and the sampling phase is that eye's best phase. The logic's sequencer then
-calibrates the offsets and trains the thresholds on the model, and the bench
-reads the codes back over APB3. The lane bench (`agrrx/lane.py`) repeats
-these steps (benches share no results), places the 8 GHz clock so that CLK
-reaches the slicers at the model's phase, and runs the transistor lane with
-exactly those codes. The transmitter sends PRBS7 from the start of the run,
-so the 24 bits ahead of the first compared one fill the channel's memory
-during the settle. The bench compares 256 bits and takes every bit's sample
-at the instant its own clock (CLK or CLKB) rises at the slicer pins. It
-prints the eye there against the trained thresholds and against zero (the
-DFE off), the model's eye at its own phase on the same bits and in steady
-state, and the distance of the transistors' eye centre from the model's
-phase. Bench `lane_long` does the same on a 24-section channel (21.4 dB at
-8 GHz, `benches/parts/long_channel.sp`) at tt_0p700v_25c, where the slicer
-input stays out of the gain stage's limit, so the model's linear part is
-compared as well.
+The plots in `doc/plots/` are drawn by the scripts beside them (`make
+plots`) from the same run: the channel's loss (`channel_loss.png`), the
+lane's eye at tt_0p700v_25c and at ss_0p665v_m40c (`eye_typical.png`,
+`eye_slow.png`, schematic), the training trace at tt_0p700v_25c
+(`training_trace.png`, model), the margin scan as a bathtub of PRBS errors
+against threshold offset from the logic bench's `margin_scan` case
+(`margin_scan.png`, model at typical) and the routed layout of `rx_logic`
+(`layout.png`, from the flow's GDS, drawn with KLayout's Python module).
 
 ## Running it
 
@@ -267,67 +239,62 @@ make lane      # installs the Python packages, then trains on the model and runs
 make test      # unit tests and RTL lint, then `signoff run signoff/agrrx.toml` whole; prints signoff/pending
 ```
 
-`make lane CORNER=ss_0p665v_125c` runs another corner, `make
+`make lane` prints the lane's figures when the run ends, after about 9 to 11
+CPU-minutes at tt_0p700v_25c. `make lane CORNER=ss_0p665v_125c` runs another corner, `make
 lane-wires2x` the same lane with every wire capacitance doubled, and `make
-lane-long` the lane on the 24-section channel. `make model`
-runs the model bench alone (block runs, then training, about 2.5
-CPU-minutes) and prints the training figures and codes; `make logic` runs the
-logic bench; `make flow` runs the stock OpenROAD flow on `rx_logic` (four
-threads, or `NUM_CORES`); `make lint` lints and synthesises the RTL; `make channel` and
-`make clock` run those benches; `make model-params` refreshes the logic
-bench's typical parameters from a model bench run; `make plots` redraws the
-plots from the last sign-off run; `make results` and `make cputime` print
-every row at every corner and the CPU-minutes per bench of the last `make
-signoff`. `make budget` prints the numpy budget's energy and latency,
-summed from the block benches of the last `make signoff`, beside the lane's
-figures of the same run (`python3 model/budget.py tests/cases/model_tt.txt`
+lane-long` the lane on the 24-section channel. `make model` runs the model
+bench alone (block runs, then training) and prints the training figures and
+codes; `make logic` runs the logic bench; `make flow` runs the stock OpenROAD
+flow on `rx_logic` (a thread for every core, or `NUM_CORES`; about 50
+CPU-minutes); `make lint`
+lints and synthesises the RTL; `make channel` and `make clock` run those
+benches; `make model-params` refreshes the logic bench's typical parameters
+from a model bench run. After `make test`, `make plots` redraws the plots,
+`make results` and `make cputime` print every row at every corner and the
+CPU-minutes per bench, and `make budget` prints the numpy budget's energy and
+latency beside the lane's (`python3 model/budget.py tests/cases/model_tt.txt`
 prints its eye and error-rate part). `make mutants` runs the logic bench on
-copies with each deliberate bug of `tests/mutants/` applied, outside CI
-(about 24 CPU-minutes), and `make clock-divider` estimates a divider chain
-for the demux clocks. `bash .ci/run` is what CI runs: it installs what is missing and calls
-`make test`.
+copies with each deliberate bug of `tests/mutants/` applied, outside CI, and
+`make clock-divider` estimates a divider chain for the demux clocks. `bash
+.ci/run` is what CI runs: it installs what is missing and calls `make test`.
 
-The clean-clone `bash .ci/run` of commit 719d298 with an empty HOME took
-38.0 minutes (2,281 s) on 8 otherwise idle cores, against a limit of 45 and
-an aim of 30. Its benches and faults cost 266.1 CPU-minutes against a budget
-of 240 (`make cputime` on that run):
+The clean-clone `bash .ci/run` of commit 0873964 with an empty HOME took
+46.5 minutes (2,788 s) on 8 otherwise idle cores, against a limit of 45 and
+an aim of 30, so the limit is missed and stands in `signoff/pending` (row
+`ci_time`). Its benches and faults cost 335.3 CPU-minutes (`make cputime` on
+that run) against a budget of 240. signoff starts runs in the order of the
+specification's rows, eight at a time: the four lanes and four mismatch
+runs ran first beside one another (12 to 16 minutes each), the flow
+started 16.6 minutes in, when the first lanes ended, and ended at 36.6, and the other benches kept the cores busy
+until 37.2. The four faults then ran together; three ended within 4.4
+minutes, and the layout fault, which reruns the flow to its first routing
+pass, took 9.3. The lane and mismatch runs stay over their budgets
+(`lane_bench_cost`, `mismatch_bench_cost`); the three recorded attempts at
+the run's length and the analysis are in `doc/design_notes.rst`. The unit
+tests took 44 s of it.
 
 | Bench or fault | Runs | CPU-minutes | Budget a run |
 |---|---|---|---|
-| lane | 8 | 95.5 (11.2 to 12.7 a run) | about 10 |
-| lane_long | 1 | 12.8 | about 10 |
-| mismatch | 4 | 62.0 (14.5 to 17.0 a run) | 12 |
-| demux | 8 | 18.7 | 2.5 |
-| clock | 8 | 12.0 | 1.5 |
-| dfe | 8 | 11.9 | 2 |
-| model | 4 | 10.2 | 3 |
+| lane | 8 | 90.8 (10.1 to 12.2 a run) | about 10 |
+| lane_long | 1 | 11.3 | about 10 |
+| mismatch | 4 | 65.7 (15.0 to 17.8 a run) | 12 |
+| flow | 1 | 50.1 | about 50 |
+| demux | 8 | 16.1 | 2.5 |
+| dfe | 8 | 13.4 | 2 |
+| clock | 8 | 12.2 | 1.5 |
+| model | 4 | 10.0 | 3 |
 | slicer | 4 | 7.5 | 2.5 |
-| cal_residual | 4 | 5.9 | 2.5 |
-| logic | 1 | 3.0 | 3.5 |
+| cal_residual | 4 | 5.3 | 2.5 |
+| logic | 1 | 4.9 | 3.5 |
 | frontend | 4 | 0.5 | 2.5 |
 | channel | 1 | 0.1 | 1 |
-| fault gain_load (model bench) | 4 | 12.9 | |
-| fault trim_sign (slicer bench) | 4 | 9.2 | |
-| fault training_timeout (logic bench) | 1 | 3.8 | |
-| all | 64 | 266.1 | 240 |
+| fault route_first_pass (flow bench) | 1 | 26.8 | its bench's |
+| fault gain_load (model bench) | 4 | 9.7 | its bench's |
+| fault trim_sign (slicer bench) | 4 | 6.6 | its bench's |
+| fault training_timeout (logic bench) | 1 | 4.3 | its bench's |
+| all | 66 | 335.3 | 240 |
 
-A clean-clone run of commit d3ef049, which changed only documents since,
-took 39.5 minutes (2,369 s) and 275.9 CPU-minutes with the same figure in
-every row. The run before 719d298, of commit 3dac0e3, gave the same figure
-in every row but
-took 46.3 minutes (2,779 s) and 265.8 CPU-minutes: the long-channel lane's
-rows stood last in the configuration, and its lane started only after every
-other bench had ended. With those rows first it started 20 minutes into the
-run, beside the doubled-wire lanes. The long-channel lane added about 12
-CPU-minutes to the run, and every lane run costs a little more than before
-(8.8 CPU-minutes of transient alone on an idle machine), so the lane, the
-mismatch bench and the whole run are over their budgets and stand in
-`signoff/pending` (`lane_bench_cost`, `mismatch_bench_cost`); their costs
-are in the design notes. Earlier clean-clone runs took 27.1 minutes (commit
-880f469, 200.2 CPU-minutes, before the long channel, the sampling-instant
-eye and the logic's repairs), 29.9 minutes (fa911aa), 55 minutes (bc7d1f0,
-before the lane and its block runs were cut), 34.7 minutes (1d9ca99) and 39
-minutes (30e1927).
+Earlier clean-clone runs and their times are in `doc/design_notes.rst`.
 
 The project needs these tools on the machine:
 
@@ -392,6 +359,48 @@ generators: `make crossed` runs each block's shortest bench at the crossed
 corners and writes `doc/crossed_corners.rst`, and `make wires2x` reads a
 sign-off run's `spec/values.csv` and writes `doc/wires2x.rst` with
 `doc/plots/wires2x.png`, every margin at wirefactor 1 and 2.
+
+## How the lane gets its codes
+
+The model bench (`agrrx/modelbench.py`) measures the blocks at the corner and
+writes the model's parameters into its run folder:
+
+- one DC sweep and eight AC runs (one per boost) from the transmitter through
+  the channel, termination, CTLE and gain stage into four slicer loads. The
+  AC transfer times the transmitter's symbol gives the linear symbol response
+  of each boost, and the DC sweep gives the small-signal gain, the output
+  common mode and the limit A of y = A tanh(x/A);
+- a threshold search on the transistor slicers at thr codes 0, +-64, +-96,
+  +-127 and trim +-31, at the front end's output common mode, from an
+  operating point with the clock low: each slicer's input starts near its
+  code's threshold and moves once a cycle, up after a 0 and down after a 1,
+  by a step that starts at 0.27 V and shrinks by 0.55 a cycle, and closes on
+  the threshold in 14 cycles;
+- the clock path into the DFE, for the insertion delay and duty at the slicer
+  pins over 4 periods after a 3 ns settle;
+- an AC run of the front end at boost 7 with cal high and then low, whose
+  largest ratio up to 8 GHz, times the gain stage's compression of the main
+  cursor, is the model's cal leak.
+
+Verilator then runs `rx_logic` with the models (`benches/model/tb_model.sv`)
+from reset to HOLD. The boost comes from the model: it is the boost whose
+PRBS7 inner eye, against thresholds at the class midpoints, is the largest,
+and the sampling phase is that eye's best phase. The logic's sequencer then
+calibrates the offsets and trains the thresholds on the model, and the bench
+reads the codes back over APB3. The lane bench (`agrrx/lane.py`) repeats
+these steps (benches share no results), places the 8 GHz clock so that CLK
+reaches the slicers at the model's phase, and runs the transistor lane with
+exactly those codes. The transmitter sends PRBS7 from the start of the run,
+so the 24 bits ahead of the first compared one fill the channel's memory
+during the settle. The bench compares 256 bits and takes every bit's sample
+at the instant its own clock (CLK or CLKB) rises at the slicer pins. It
+prints the eye there against the trained thresholds and against zero (the
+DFE off), the model's eye at its own phase on the same bits and in steady
+state, and the distance of the transistors' eye centre from the model's
+phase. Bench `lane_long` does the same on a 24-section channel (21.4 dB at
+8 GHz, `benches/parts/long_channel.sp`) at tt_0p700v_25c, where the slicer
+input stays out of the gain stage's limit, so the model's linear part is
+compared as well.
 
 ## Repository
 
