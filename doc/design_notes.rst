@@ -2491,7 +2491,9 @@ figure in every row as 07fb6d9 and all four faults caught: the flow bench
 took 50.1 CPU-minutes and 20.0 minutes of wall time (from 16.6 to 36.6
 minutes into the run), the benches ended at 37.2 minutes, and the layout
 fault 26.8 CPU-minutes and 9.3 minutes, against 4.4 for the other three
-faults. The README gives its CPU table.
+faults. The README gives its CPU table. A run of 4190f5e, which changed
+only comments and documents since, took 45.4 minutes (2,724 s) and 327.0
+CPU-minutes with the same figure in every row and all four faults caught.
 
 The run's length, against 45 minutes on eight cores
    Three recorded attempts: the lane at 24 steps a UI (28ff6cb, 48.0

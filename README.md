@@ -271,7 +271,9 @@ minutes, and the layout fault, which reruns the flow to its first routing
 pass, took 9.3. The lane and mismatch runs stay over their budgets
 (`lane_bench_cost`, `mismatch_bench_cost`); the three recorded attempts at
 the run's length and the analysis are in `doc/design_notes.rst`. The unit
-tests took 44 s of it.
+tests took 44 s of it. A clean-clone run of 4190f5e, which changed only
+comments and documents since, took 45.4 minutes (2,724 s) and 327.0
+CPU-minutes with the same figure in every row and all four faults caught.
 
 | Bench or fault | Runs | CPU-minutes | Budget a run |
 |---|---|---|---|
