@@ -590,8 +590,10 @@ report or an unparsed line fails the bench.
 
 The figures below are from the flow bench in the clean-clone ``bash .ci/run``
 of commit 0873964 (2026-12-22), on the routed layout with the parasitics that
-OpenRCX extracted (extracted); the cell counts and the IR drop are from the
-flow's final report in the same run.
+OpenRCX extracted (extracted). The cell counts, the IR drop and the power
+estimate were read from the flow's final report in the clean-clone runs of
+07fb6d9 and 4190f5e, which gave the same flow figures as 0873964 and the
+same cell counts, IR drop and power as each other.
 
 .. list-table::
    :header-rows: 1
