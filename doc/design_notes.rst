@@ -2493,7 +2493,9 @@ minutes into the run), the benches ended at 37.2 minutes, and the layout
 fault 26.8 CPU-minutes and 9.3 minutes, against 4.4 for the other three
 faults. The README gives its CPU table. A run of 4190f5e, which changed
 only comments and documents since, took 45.4 minutes (2,724 s) and 327.0
-CPU-minutes with the same figure in every row and all four faults caught.
+CPU-minutes with the same figure in every row and all four faults caught,
+and one of 637506d, which changed only documents, 49.7 minutes (2,980 s)
+and 354.2 CPU-minutes with the same figures.
 
 The run's length, against 45 minutes on eight cores
    Three recorded attempts: the lane at 24 steps a UI (28ff6cb, 48.0

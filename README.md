@@ -273,7 +273,10 @@ pass, took 9.3. The lane and mismatch runs stay over their budgets
 the run's length and the analysis are in `doc/design_notes.rst`. The unit
 tests took 44 s of it. A clean-clone run of 4190f5e, which changed only
 comments and documents since, took 45.4 minutes (2,724 s) and 327.0
-CPU-minutes with the same figure in every row and all four faults caught.
+CPU-minutes with the same figure in every row and all four faults caught,
+and one of 637506d, which changed only documents, 49.7 minutes (2,980 s)
+and 354.2 CPU-minutes with the same figures: the same work takes a few
+minutes more or less from run to run on this machine.
 
 | Bench or fault | Runs | CPU-minutes | Budget a run |
 |---|---|---|---|
