@@ -14,7 +14,7 @@ DC_SPAN = 0.8             # transmitter open-circuit differential, either sign
 DC_STEP = 0.01
 
 THR_POINTS = (-127, -96, -64, 0, 64, 96, 127)  # 96 follows the DAC's steepening top
-TRIM_POINTS = (-31, 31)
+TRIM_POINTS = (-63, 63)
 SEARCH_START = 20e-12     # first clock rise after the operating point
 SEARCH_CYCLES = 14
 SEARCH_FIRST_STEP = 0.27  # volts; the steps sum to 0.6 V either side of a point's centre

@@ -28,8 +28,8 @@ def device_draw(seed, role, device):
     return float(np.random.default_rng(state).standard_normal())
 
 
-def with_threshold_offsets(text, seed, role, sigma_vt):
-    """Subcircuit text with a delvtrand drawn for every FinFET, sigma_vt per fin."""
+def with_offsets(text, role, offset):
+    """Subcircuit text with delvtrand=offset(device, fins) on every FinFET; a device given None keeps none."""
     lines = []
     names = set()
     for line in text.splitlines():
@@ -41,10 +41,64 @@ def with_threshold_offsets(text, seed, role, sigma_vt):
             if device in names:
                 raise ValueError(f"device {device} appears twice in {role}")
             names.add(device)
-            offset = sigma_vt / np.sqrt(fins(match.group(2))) * device_draw(seed, role, device)
-            line = f"{match.group(1)}{match.group(2)} delvtrand={offset:.6g}{match.group(3) or ''}"
+            value = offset(device, fins(match.group(2)))
+            if value is not None:
+                line = f"{match.group(1)}{match.group(2)} delvtrand={value:.6g}{match.group(3) or ''}"
         lines.append(line)
     return "\n".join(lines)
+
+
+def with_threshold_offsets(text, seed, role, sigma_vt):
+    """Subcircuit text with a delvtrand drawn for every FinFET, sigma_vt per fin."""
+    return with_offsets(text, role, lambda device, count: sigma_vt / np.sqrt(count) * device_draw(seed, role, device))
+
+
+def with_one_offset(text, role, device, volts):
+    """Subcircuit text in which only the named device carries a threshold offset."""
+    if device not in device_fins(text):
+        raise ValueError(f"no device {device} in {role}")
+    return with_offsets(text, role, lambda name, count: volts if name == device else None)
+
+
+def device_fins(text):
+    """{device: NFIN * NF * M} of every FinFET of a subcircuit, by lower-case name."""
+    found = {}
+    for line in text.splitlines():
+        match = DEVICE.match(line)
+        if match:
+            device = match.group(1).split()[0].lower()
+            if device in found:
+                raise ValueError(f"device {device} appears twice")
+            found[device] = fins(match.group(2))
+    return found
+
+
+def offset_variances(sensitivities, fin_counts, sigma_vt):
+    """{device: (s * sigma_vt / sqrt(fins))^2}, the variance each device adds to a threshold.
+
+    sensitivities and fin_counts share their keys; sensitivities are volts of
+    threshold per volt of the device's threshold voltage.
+    """
+    if not sensitivities:
+        raise ValueError("no sensitivities")
+    if set(sensitivities) != set(fin_counts):
+        raise ValueError("sensitivities and fin counts name different devices")
+    if not (np.isfinite(sigma_vt) and sigma_vt > 0):
+        raise ValueError(f"sigma_vt {sigma_vt!r} is not a positive number")
+    variances = {}
+    for device, sensitivity in sensitivities.items():
+        count = fin_counts[device]
+        if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 1:
+            raise ValueError(f"{device}: {count!r} is not a fin count")
+        if not np.isfinite(sensitivity):
+            raise ValueError(f"{device}: sensitivity {sensitivity!r} is not a number")
+        variances[device] = (sensitivity * sigma_vt) ** 2 / count
+    return variances
+
+
+def predicted_sigma(sensitivities, fin_counts, sigma_vt):
+    """Threshold sigma from independent device offsets of sigma_vt / sqrt(fins) each."""
+    return float(np.sqrt(sum(offset_variances(sensitivities, fin_counts, sigma_vt).values())))
 
 
 def subcircuit(netlist, name):

@@ -10,10 +10,11 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from agrrx.blocks import slicer_wire
-from agrrx.mismatch import renamed, subcircuit, with_threshold_offsets
+from agrrx.mismatch import (device_draw, device_fins, offset_variances, predicted_sigma, renamed, subcircuit,
+                            with_one_offset, with_threshold_offsets)
 from agrrx.modelbench import NOISE_MV
 from agrrx.spice import (CHANNEL, CLOCK_EDGE, PAD_CAP, ROOT, SLICERS, SOURCE_OHMS, TX_CM, TX_SWING, UI, Corner,
-                         SimulationError, boost_bits, clock_source, code_bits, log_failures, tie)
+                         SimulationError, boost_bits, clock_source, log_failures, slicer_codes, tie)
 from agrrx.waves import read_wrdata, sample
 
 SEEDS = tuple(range(1000, 1016))
@@ -32,11 +33,13 @@ BOOST = 7                 # the lane's boost; the boost capacitors carry no curr
 
 PERIOD = 2 * UI
 FIRST_EDGE = 50e-12       # first rising edge of CLK, after the operating point
-# The decision of the first cycle after the operating point is not used.
-# Ramps at trim -31 and +31 and at the chosen codes of seeds 1000 to 1003
-# (tt_0p700v_25c) found the same thresholds within one 0.5 mV ramp step
-# with one such cycle and with two.
-WARMUP = 1
+# The decisions of the first WARMUP cycles after the operating point are
+# not used. One cycle is too few for the 7-bit trim: held at 0.76 mV, seed
+# 1010's oh slicer at trim 19 decided 1 in its first cycle and 0 in every
+# later one, while gp - gn settled by 2.3 mV, and four of 64 slicers were
+# left with 4 to 7 mV after trim (tt_0p700v_25c, schematic). With two
+# cycles every final search lay within 2 mV of the calibration's threshold.
+WARMUP = 2
 DECISION_LEAD = 10e-12    # the SR latch is read this long before the next rising edge
 TRACK_CAP = 1e-12
 
@@ -56,8 +59,7 @@ TIME_STEP = PERIOD / 64
 # first steps either side of its centre and brackets the threshold within
 # 0.8 of its last step.
 ZERO_SEARCH = (72e-3, 6)  # trim 0 about the front end's output
-END_SEARCH = (32e-3, 4)   # trim +-31 about the trim-0 threshold plus or minus REACH_GUESS
-REACH_GUESS = 62e-3
+END_SEARCH = (20e-3, 4)   # trim +-63 about the trim-0 threshold plus the nominal slicer's reach
 CODE_SEARCH = (8e-3, 4)   # other codes about their interpolated threshold
 WIDE_STEP = 160e-3        # a search that ran out of its range is repeated this wide
 WIDE_DECISIONS = 10
@@ -67,7 +69,7 @@ WIDE_DECISIONS = 10
 # operating point.
 REACH_DECISIONS = 2
 THR_FULL = 127
-TRIM_FULL = 31
+TRIM_FULL = 63
 
 # OFFSET AFTER TRIM
 # Near its threshold a slicer's decisions at the calibration's step are not
@@ -77,6 +79,36 @@ TRIM_FULL = 31
 # 1007, tt_0p700v_25c). The offset after trim is therefore searched at 1 ps.
 FINAL_SEARCH = (3e-3, 5)  # chosen code about its calibration threshold
 FINAL_TIME_STEP = 1e-12
+
+# TRIM REACH
+# Only the least reach is a figure, so code 0 and the ends are searched
+# again like the offset after trim only on the sides that can still be the
+# least: those whose coarse reach, less its brackets and twice
+# STEP_ALLOWANCE, lies below the least reach known. The lowest of them go
+# first, a few at a time, so that a low fine reach settles the rest.
+# STEP_ALLOWANCE covers the move of one threshold between the two time
+# steps (at most 1.0 mV from 1.95 ps to 0.5 ps and 0.25 mV from 1 ps to
+# 0.5 ps at 32 chosen codes of the 6-bit trim). With two warm-up cycles the
+# fine reach of five sides lay 0.9 mV below to 1.5 mV above the coarse one
+# (tt_0p700v_25c, schematic). A fine reach outside its coarse interval
+# doubles the allowance.
+STEP_ALLOWANCE = 1.25e-3
+
+# SENSITIVITIES
+# The offset sigma is predicted from each drawn device's sensitivity, found
+# on nominal copies with that device alone shifted by PROBE_SIGMAS of its
+# own sigma. A shifted slicer is searched in one slot and read against the
+# nominal slicer in the same slot. The front end and the DAC reference meet
+# the slicers only at the input pair and at dacref, so their devices are
+# probed at the operating point: a threshold moves by minus the change of
+# the front end's differential output, plus the slicer's responses to the
+# common mode and to dacref times their changes. Each response is searched
+# once. The probed front ends carry no slicers, whose inputs would take
+# about 1% of a differential change.
+PROBE_SIGMAS = 3
+PROBE_SEARCH = (20e-3, 7)
+FRONT_END = ("termination", "bias", "ctle", "gain")
+SHOWN = 5                 # contributors printed
 
 # CODE COVERAGE
 # The logic must see the transistors' decision at every code it visits, so
@@ -131,6 +163,256 @@ def drawn_cells(netlist, seed, sigma_vt):
     return "\n".join(texts), names
 
 
+# SENSITIVITIES
+
+@dataclass(frozen=True)
+class Probe:
+    """One drawn device shifted alone on a nominal copy of its block."""
+    cell: str
+    device: str
+    fins: int
+    shift: float          # volts added to the device's threshold
+
+
+def probe_list(netlist, sigma_vt):
+    """A probe for every drawn device, PROBE_SIGMAS of its own sigma."""
+    found = []
+    for cell in DRAWN:
+        for device, count in device_fins(subcircuit(netlist, cell)).items():
+            found.append(Probe(cell, device, count, PROBE_SIGMAS * sigma_vt / np.sqrt(count)))
+    return found
+
+
+def nominal_cells(netlist):
+    """Copies of every drawn block without offsets: (subcircuit text, {role: subcircuit name})."""
+    texts = [renamed(subcircuit(netlist, cell), f"{cell}_nom") for cell in DRAWN]
+    names = {cell: f"{cell}_nom" for cell in DRAWN if cell != "slicer"}
+    names.update({f"slicer_{slicer}": "slicer_nom" for slicer in SLICERS})
+    return "\n".join(texts), names
+
+
+def probe_cell(netlist, probe, index):
+    """(subcircuit text, name) of a block whose only offset is the probe's."""
+    name = f"{probe.cell}_p{index}"
+    shifted = with_one_offset(subcircuit(netlist, probe.cell), probe.cell, probe.device, probe.shift)
+    return renamed(shifted, name), name
+
+
+def probe_levels_deck(corner, netlist, probes):
+    """Operating point of a nominal front end and DAC reference and of one copy per front-end or reference probe.
+
+    Each front end has cal high behind an idle far end, as in the search
+    decks. The log prints vd (differential output), vc (common mode) and
+    vr (dacref) under each tag: pn for the nominal copies, p{index} for a
+    probe.
+    """
+    text, names = nominal_cells(netlist)
+    lines = ["* front ends and DAC references with one device shifted", f".include {corner.header}",
+             f".include {corner.netlist}", text, "Vdd vdd 0 {vdd}", f"Vidle idle 0 {TX_CM}"]
+    lines += front_end_lines("pn", names, "vdd", ("idle", "idle"))
+    lines.append(f"Xrefpn dacrefpn vdd 0 {names['slicer_ref']}")
+    tags = ["pn"]
+    for index, probe in enumerate(probes):
+        if probe.cell == "slicer":
+            continue
+        cell_text, name = probe_cell(netlist, probe, index)
+        lines.append(cell_text)
+        tag = f"p{index}"
+        if probe.cell == "slicer_ref":
+            lines.append(f"Xref{tag} dacref{tag} vdd 0 {name}")
+        else:
+            lines += front_end_lines(tag, {**names, probe.cell: name}, "vdd", ("idle", "idle"))
+        tags.append(tag)
+    lines += [".options rshunt=1e9 klu", ".control", "op"]
+    for tag in tags:
+        probe = None if tag == "pn" else probes[int(tag[1:])]
+        if probe is None or probe.cell != "slicer_ref":
+            lines += [f"let vd{tag} = v(sp{tag})-v(sn{tag})", f"let vc{tag} = (v(sp{tag})+v(sn{tag}))/2",
+                      f"print vd{tag}", f"print vc{tag}"]
+        if probe is None or probe.cell == "slicer_ref":
+            lines += [f"let vr{tag} = v(dacref{tag})", f"print vr{tag}"]
+    lines.append(".endc")
+    return lines
+
+
+def printed_values(text, names):
+    """{name: value} of ngspice print lines 'name = value'; every name exactly once."""
+    wanted = set(names)
+    found = {}
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) != 2 or parts[0].strip() not in wanted:
+            continue
+        name = parts[0].strip()
+        if name in found:
+            raise ValueError(f"{name} printed twice")
+        try:
+            found[name] = float(parts[1])
+        except ValueError:
+            raise ValueError(f"garbled value in {line.strip()!r}") from None
+        if not np.isfinite(found[name]):
+            raise ValueError(f"{name} is not a number")
+    missing = sorted(wanted - set(found))
+    if missing:
+        raise ValueError(f"not printed: {', '.join(missing[:5])}")
+    return found
+
+
+def level_names(probes):
+    """Names that probe_levels_deck prints."""
+    names = ["vdpn", "vcpn", "vrpn"]
+    for index, probe in enumerate(probes):
+        if probe.cell == "slicer_ref":
+            names.append(f"vrp{index}")
+        elif probe.cell in FRONT_END:
+            names += [f"vdp{index}", f"vcp{index}"]
+    return names
+
+
+def response_probes(probes, levels):
+    """Indices of the reference probe that moves dacref most and the front-end probe that moves the common mode most.
+
+    The slicer's response to dacref and to the common mode is searched with
+    these two copies. A common-mode probe that also moves the differential
+    output gives a less certain response, so that move counts against it.
+    """
+    moves = {index: abs(levels[f"vrp{index}"] - levels["vrpn"])
+             for index, probe in enumerate(probes) if probe.cell == "slicer_ref"}
+    commons = {index: abs(levels[f"vcp{index}"] - levels["vcpn"]) - abs(levels[f"vdp{index}"] - levels["vdpn"])
+               for index, probe in enumerate(probes) if probe.cell in FRONT_END}
+    if not moves or not commons:
+        raise ValueError("the probes hold no DAC reference or no front-end device")
+    return max(moves, key=moves.get), max(commons, key=commons.get)
+
+
+def probe_groups(netlist, probes, levels):
+    """Cells, search groups and slots of the transient probes.
+
+    Returns ({key: (subcircuit text, names)}, [(key, "p", {slicer:
+    Search})], {probe index: (key, slicer)}). Group nom holds four nominal
+    slicers at trim 0 and end the nominal slicer at trim -TRIM_FULL (eh, oh)
+    and +TRIM_FULL (el, ol); ref and cm share one shifted DAC reference or
+    front end among four nominal slicers; s0, s1, ... hold one shifted
+    slicer a slot.
+    """
+    text, names = nominal_cells(netlist)
+    ref_index, cm_index = response_probes(probes, levels)
+    search = Search(0, 0, 0.0, *PROBE_SEARCH)
+    nominal = {slicer: search for slicer in SLICERS}
+    ends = {slicer: Search(TRIM_FULL if slicer in ("el", "ol") else -TRIM_FULL, 0, 0.0, WIDE_STEP, WIDE_DECISIONS)
+            for slicer in SLICERS}
+    cells = {"nom": (text, names), "end": (text, names)}
+    groups = [("nom", "p", nominal), ("end", "p", ends)]
+    for key, index in (("ref", ref_index), ("cm", cm_index)):
+        cell_text, name = probe_cell(netlist, probes[index], index)
+        cells[key] = (text + "\n" + cell_text, {**names, probes[index].cell: name})
+        groups.append((key, "p", nominal))
+    slots = {}
+    shifted = [index for index, probe in enumerate(probes) if probe.cell == "slicer"]
+    for start in range(0, len(shifted), len(SLICERS)):
+        key = f"s{start // len(SLICERS)}"
+        texts, own = [text], dict(names)
+        for slicer, index in zip(SLICERS, shifted[start:start + len(SLICERS)]):
+            cell_text, name = probe_cell(netlist, probes[index], index)
+            texts.append(cell_text)
+            own[f"slicer_{slicer}"] = name
+            slots[index] = (key, slicer)
+        cells[key] = ("\n".join(texts), own)
+        groups.append((key, "p", nominal))
+    return cells, groups, slots
+
+
+def sensitivities(probes, levels, found, slots, responses):
+    """{probe index: volts of threshold per volt of the device's threshold}, and the slicer's responses.
+
+    levels is printed_values() of probe_levels_deck, found {key: {slicer:
+    threshold}} of the transient probes, slots as probe_groups() gives
+    them and responses the (reference, common-mode) probe indices. A slicer
+    probe is read against the nominal slicer in its slot. A front-end probe
+    moves the threshold by minus its differential output change plus the
+    common-mode response times its common-mode change, and a reference probe
+    by the dacref response times its dacref change. Returns (sensitivities,
+    {"dacref": V/V, "common_mode": V/V}).
+    """
+    nominal = found["nom"]
+
+    def moved(key):
+        return float(np.mean([found[key][slicer] - nominal[slicer] for slicer in SLICERS]))
+
+    ref_index, cm_index = responses
+    dacref = levels[f"vrp{ref_index}"] - levels["vrpn"]
+    common = levels[f"vcp{cm_index}"] - levels["vcpn"]
+    if abs(dacref) < 1e-6 or abs(common) < 1e-6:
+        raise ValueError("a response probe moved dacref or the common mode by less than 1 uV")
+    gains = {"dacref": moved("ref") / dacref,
+             "common_mode": (moved("cm") + levels[f"vdp{cm_index}"] - levels["vdpn"]) / common}
+    result = {}
+    for index, probe in enumerate(probes):
+        if probe.cell == "slicer":
+            key, slicer = slots[index]
+            delta = found[key][slicer] - nominal[slicer]
+        elif probe.cell == "slicer_ref":
+            delta = gains["dacref"] * (levels[f"vrp{index}"] - levels["vrpn"])
+        elif probe.cell in FRONT_END:
+            delta = (-(levels[f"vdp{index}"] - levels["vdpn"])
+                     + gains["common_mode"] * (levels[f"vcp{index}"] - levels["vcpn"]))
+        else:
+            raise ValueError(f"no probe path for block {probe.cell}")
+        result[index] = delta / probe.shift
+    return result, gains
+
+
+def contributions(probes, slopes, sigma_vt):
+    """[(probe, sensitivity, variance)] in falling order of variance, and the predicted sigma in volts."""
+    keys = {index: f"{probe.cell}.{probe.device}" for index, probe in enumerate(probes)}
+    if len(set(keys.values())) != len(keys):
+        raise ValueError("two probes name the same device")
+    named = {keys[index]: slopes[index] for index in keys}
+    fin_counts = {keys[index]: probes[index].fins for index in keys}
+    variances = offset_variances(named, fin_counts, sigma_vt)
+    rows = sorted(((probes[index], slopes[index], variances[keys[index]]) for index in keys),
+                  key=lambda row: -row[2])
+    return rows, predicted_sigma(named, fin_counts, sigma_vt)
+
+
+def linear_offsets(probes, slopes, sigma_vt, keys, nominal):
+    """{(seed, slicer): volts} at trim 0 from the sensitivities and each seed's own draws.
+
+    nominal is {slicer: volts} of the nominal slicers. The bench compares
+    this with the searched thresholds to show how much of the offset the
+    sensitivities explain.
+    """
+    result = {}
+    for seed, slicer in keys:
+        total = nominal[slicer]
+        for index, probe in enumerate(probes):
+            role = f"slicer_{slicer}" if probe.cell == "slicer" else probe.cell
+            total += slopes[index] * sigma_vt / np.sqrt(probe.fins) * device_draw(seed, role, probe.device)
+        result[(seed, slicer)] = total
+    return result
+
+
+def nominal_figures(found):
+    """Nominal slicer: largest threshold at trim 0 and reach below and above code 0, in volts."""
+    zero, ends = found["nom"], found["end"]
+    low = np.mean([zero[slicer] - ends[slicer] for slicer in ("eh", "oh")])
+    high = np.mean([ends[slicer] - zero[slicer] for slicer in ("el", "ol")])
+    if not (low > 0 and high > 0):
+        raise ValueError(f"the nominal trim does not rise: reach {1e3 * low:.2f} and {1e3 * high:.2f} mV")
+    return max(abs(value) for value in zero.values()), float(low), float(high)
+
+
+def sensitivity_text(rows, sigma, gains):
+    lines = [f"# predicted offset sigma {1e3 * sigma:.3f} mV; slicer response to dacref {gains['dacref']:.4g} V/V, "
+             f"to the input common mode {gains['common_mode']:.4g} V/V",
+             "# block device fins shift_mv sensitivity sigma_mv share_pct"]
+    total = sigma ** 2
+    for probe, slope, variance in rows:
+        lines.append(f"{probe.cell} {probe.device} {probe.fins} {1e3 * probe.shift:.3f} {slope:.4f} "
+                     f"{1e3 * np.sqrt(variance):.4f} {100 * variance / total:.3f}")
+    return "\n".join(lines) + "\n"
+
+
 # DECKS
 
 def dfe_lines(tag, names, clocks, codes):
@@ -145,7 +427,7 @@ def dfe_lines(tag, names, clocks, codes):
         trim, thr = codes[slicer]
         lines += [
             f"Xs{slicer}{tag} i{slicer}p{tag} i{slicer}n{tag} {clocks[slicer]} o{slicer}p{tag} o{slicer}n{tag} "
-            f"{tie(code_bits(trim, 6) + code_bits(thr, 8))} dacref{tag} vdd 0 {names['slicer_' + slicer]}",
+            f"{slicer_codes(trim, thr)} dacref{tag} vdd 0 {names['slicer_' + slicer]}",
             f"Xr{slicer}{tag} o{slicer}n{tag} o{slicer}p{tag} q{slicer}{tag} qb{slicer}{tag} vdd 0 sr_latch",
         ]
     return lines
@@ -685,27 +967,80 @@ def calibrate(corner, binary, tables, name):
     return parse_calibration(text, sorted(tables)), parse_visits(text, sorted(tables))
 
 
+# TRIM REACH
+
+def reach_sides(points):
+    """(low, high): the trim's reach below and above code 0 from {code: volts}."""
+    return points[0] - points[-TRIM_FULL], points[TRIM_FULL] - points[0]
+
+
+def coarse_sides(points, halves):
+    """{(seed, slicer, side): (reach, half width)} of every side from the calibration's searches.
+
+    side is -1 below code 0 and +1 above; the half width adds the brackets
+    of code 0 and of the end.
+    """
+    sides = {}
+    for key, table in points.items():
+        for side, reach in zip((-1, 1), reach_sides(table)):
+            sides[key + (side,)] = (reach, halves[key][0] + halves[key][side * TRIM_FULL])
+    return sides
+
+
+def fine_sides(fine):
+    """{(seed, slicer, side): reach} of the sides whose code 0 and end were both searched finely."""
+    sides = {}
+    for key, table in fine.items():
+        for side in (-1, 1):
+            if 0 in table and side * TRIM_FULL in table:
+                sides[key + (side,)] = side * (table[side * TRIM_FULL] - table[0])
+    return sides
+
+
+def unsettled(coarse, fine, allowance):
+    """Sides still to search finely, those whose coarse reach can lie below the least reach known, lowest first.
+
+    coarse is coarse_sides(), fine fine_sides(); each coarse reach may lie
+    its half width plus twice the allowance from the fine one.
+    """
+    open_sides = [side for side in coarse if side not in fine]
+    widths = {side: coarse[side][1] + 2 * allowance for side in coarse}
+    known = list(fine.values()) + [coarse[side][0] + widths[side] for side in open_sides]
+    if not known:
+        raise ValueError("no trim reach to compare")
+    least = min(known)
+    lows = {side: coarse[side][0] - widths[side] for side in open_sides}
+    return sorted((side for side in open_sides if lows[side] < least), key=lambda side: (lows[side], side))
+
+
+def outside(coarse, fine, allowance):
+    """Sides whose fine reach lies beyond their coarse reach's half width plus twice the allowance."""
+    return sorted(side for side, reach in fine.items()
+                  if abs(reach - coarse[side][0]) > coarse[side][1] + 2 * allowance)
+
+
 # FIGURES
 
-def figures(before, table_points, final, reach, calibration):
+def figures(before, sides, final, reach, calibration, sigma):
     """The bench's figures in mV and counts.
 
-    before: {(seed, slicer): volts} at trim 0; table_points: {(seed, slicer):
-    {code: volts}}; final: {(seed, slicer): volts} at the chosen trim; reach:
-    {(seed, slicer): bool} for the H slicers; calibration as parse_calibration.
-    The offset sigma is the root mean square about zero, so a common offset
-    counts too. A failed calibration names one slicer, so cal_failures
-    counts seeds and slicers alike.
+    before: {(seed, slicer): volts} at trim 0; sides: {(seed, slicer):
+    (low, high)} the trim's reach from code 0; final: {(seed, slicer):
+    volts} at the chosen trim; reach: {(seed, slicer): bool} for the H
+    slicers; calibration as parse_calibration; sigma the offset sigma
+    predicted from the sensitivities, in volts. The sample sigma is the
+    root mean square about zero, so a common offset counts too. A failed
+    calibration names one slicer, so cal_failures counts seeds and slicers
+    alike.
     """
     keys = sorted(before)
-    if not keys or sorted(final) != keys or sorted(table_points) != keys:
+    if not keys or sorted(final) != keys or sorted(sides) != keys:
         raise ValueError("the measurements do not cover the same slicers")
+    if not (np.isfinite(sigma) and sigma > 0):
+        raise ValueError(f"the predicted offset sigma {sigma!r} is not positive")
     offset = max(abs(final[key]) for key in keys)
-    sigma = float(np.sqrt(np.mean([before[key] ** 2 for key in keys])))
-    if sigma <= 0:
-        raise ValueError("the offsets before trim are all zero")
-    reaches = [min(points[TRIM_FULL] - points[0], points[0] - points[-TRIM_FULL])
-               for points in (table_points[key] for key in keys)]
+    sample = float(np.sqrt(np.mean([before[key] ** 2 for key in keys])))
+    least = min(min(sides[key]) for key in keys)
     seeds = sorted({seed for seed, _ in keys})
     failures = sum(1 for seed in seeds if calibration[seed][1] != 0)
     expected = sorted((seed, slicer) for seed in seeds for slicer in HIGH)
@@ -715,15 +1050,16 @@ def figures(before, table_points, final, reach, calibration):
         "offset_mv": 1e3 * offset,
         "seeds": len(seeds),
         "offset_sigma_mv": 1e3 * sigma,
-        "trim_range_sigma": min(reaches) / sigma,
-        "trim_reach_mv": 1e3 * min(reaches),
+        "offset_sample_sigma_mv": 1e3 * sample,
+        "trim_range_sigma": least / sigma,
+        "trim_reach_mv": 1e3 * least,
         "cal_failures": failures,
         "reach_failures": sum(1 for key in expected if not reach[key]),
     }
 
 
 def measure(corner, cells, requests, search, name, step):
-    """Thresholds at the requested codes: {(seed, slicer, code): volts}.
+    """Thresholds at the requested codes: {(seed, slicer, code): (volts, half width)}.
 
     requests is {(seed, slicer): [codes]} and search(key, code) gives the
     Search of one code. A seed gets as many groups as its longest list, and
@@ -739,7 +1075,7 @@ def measure(corner, cells, requests, search, name, step):
     if not groups:
         return {}
     found = thresholds(corner, cells, groups, name, step)
-    return {(seed, slicer, item.trim): found[(seed, label, slicer)][0]
+    return {(seed, slicer, item.trim): found[(seed, label, slicer)]
             for seed, label, searches in groups for slicer, item in searches.items() if item.step > 0}
 
 
@@ -755,21 +1091,36 @@ def main():
     levels = front_end_levels(text, SEEDS)
     spread = bias_figures(front_end_bias(text, SEEDS))
 
+    # sensitivities on nominal copies
+    probes = probe_list(netlist, sigma_vt)
+    text = simulate(corner, "probe_levels", probe_levels_deck(corner, netlist, probes), None)
+    probe_levels = printed_values(text, level_names(probes))
+    probe_cells, groups, slots = probe_groups(netlist, probes, probe_levels)
+    found = thresholds(corner, probe_cells, groups, "probe", TIME_STEP)
+    probed = {key: {slicer: found[(key, label, slicer)][0] for slicer in SLICERS} for key, label, _ in groups}
+    slopes, gains = sensitivities(probes, probe_levels, probed, slots, response_probes(probes, probe_levels))
+    rows, sigma = contributions(probes, slopes, sigma_vt)
+    nominal_offset, nominal_low, nominal_high = nominal_figures(probed)
+    (corner.folder / "sensitivities.txt").write_text(sensitivity_text(rows, sigma, gains))
+
     # trim 0, then the ends, then the codes about each table's crossing
     points = {key: {} for key in keys}
+    halves = {key: {} for key in keys}
 
     def add(found):
-        for (seed, slicer, code), volts in found.items():
+        for (seed, slicer, code), (volts, half) in found.items():
             points[(seed, slicer)][code] = volts
+            halves[(seed, slicer)][code] = half
 
     def interpolated(key, code):
         return Search(code, 0, threshold_at(trim_table(points[key]), code), *CODE_SEARCH)
 
+    def end(key, code):
+        return Search(code, 0, points[key][0] + (nominal_high if code > 0 else -nominal_low), *END_SEARCH)
+
     add(measure(corner, cells, {key: [0] for key in keys}, lambda key, code: Search(code, 0, 0.0, *ZERO_SEARCH),
                 "zero", TIME_STEP))
-    add(measure(corner, cells, {key: [-TRIM_FULL, TRIM_FULL] for key in keys},
-                lambda key, code: Search(code, 0, points[key][0] + np.sign(code) * REACH_GUESS, *END_SEARCH),
-                "ends", TIME_STEP))
+    add(measure(corner, cells, {key: [-TRIM_FULL, TRIM_FULL] for key in keys}, end, "ends", TIME_STEP))
     add(measure(corner, cells, {key: planned(points[key], set()) for key in keys}, interpolated, "cross",
                 TIME_STEP))
 
@@ -784,13 +1135,35 @@ def main():
         add(measure(corner, cells, requests, interpolated, f"visited{turn}", TIME_STEP))
     else:
         raise ValueError(f"the logic still visits unmeasured codes after {CAL_ROUNDS} runs")
+    runs = turn + 1
 
-    # offset at the chosen codes
+    # offset at the chosen codes, and the reach's sides that can be the least
+    # Both are searched at the final step about the calibration's thresholds.
     chosen = {(seed, slicer): calibration[seed][3][slicer] for seed, slicer in keys}
-    found = measure(corner, cells, {key: [code] for key, code in chosen.items()},
-                    lambda key, code: Search(code, 0, threshold_at(trim_table(points[key]), code), *FINAL_SEARCH),
-                    "final", FINAL_TIME_STEP)
-    final = {key: found[key + (code,)] for key, code in chosen.items()}
+    fine = {key: {} for key in keys}
+    coarse = coarse_sides(points, halves)
+    allowance = STEP_ALLOWANCE
+    requests = {key: [code] for key, code in chosen.items()}
+    for turn in range(len(coarse) + 1):
+        while outside(coarse, fine_sides(fine), allowance):
+            allowance *= 2
+        for seed, slicer, side in unsettled(coarse, fine_sides(fine), allowance)[:WORKERS]:
+            wanted = requests.setdefault((seed, slicer), [])
+            known = set(wanted) | set(fine[(seed, slicer)])
+            wanted += [code for code in (0, side * TRIM_FULL) if code not in known]
+        if not requests:
+            break
+        found = measure(corner, cells, requests,
+                        lambda key, code: Search(code, 0, threshold_at(trim_table(points[key]), code), *FINAL_SEARCH),
+                        f"final{turn}", FINAL_TIME_STEP)
+        for (seed, slicer, code), (volts, _) in found.items():
+            fine[(seed, slicer)][code] = volts
+        requests = {}
+    else:
+        raise ValueError("the least trim reach does not settle")
+    final = {key: fine[key][code] for key, code in chosen.items()}
+    refined = fine_sides(fine)
+    sides = {key: tuple(refined.get(key + (side,), coarse[key + (side,)][0]) for side in (-1, 1)) for key in keys}
 
     # thr reach of the H slicers at the chosen trim
     # The class levels are the front end's DC output after long runs of ones
@@ -809,12 +1182,19 @@ def main():
              for seed in SEEDS for slicer in HIGH}
 
     before = {key: values[0] for key, values in points.items()}
-    result = figures(before, points, final, reach, calibration)
+    result = figures(before, sides, final, reach, calibration, sigma)
     result.update(spread)
-    result["calibration_runs"] = turn + 1
+    result["offset_nominal_mv"] = 1e3 * nominal_offset
+    linear = linear_offsets(probes, slopes, sigma_vt, keys, probed["nom"])
+    result["offset_linear_residual_mv"] = 1e3 * np.sqrt(np.mean([(before[key] - linear[key]) ** 2 for key in keys]))
+    result["offset_slicer_sigma_mv"] = 1e3 * np.sqrt(sum(row[2] for row in rows if row[0].cell == "slicer"))
+    result["offset_front_end_sigma_mv"] = 1e3 * np.sqrt(sum(row[2] for row in rows if row[0].cell != "slicer"))
+    result["trim_reach_nominal_mv"] = 1e3 * min(nominal_low, nominal_high)
+    result["reach_sides_refined"] = len(refined)
+    result["calibration_runs"] = runs
     result["codes_measured"] = sum(len(values) for values in points.values())
-    (corner.folder / "slicers.txt").write_text(detail_text(points, final, calibration, reach))
-    report(result, calibration, final)
+    (corner.folder / "slicers.txt").write_text(detail_text(points, sides, refined, final, calibration, reach))
+    report(result, calibration, final, rows, sigma)
     return 0
 
 
@@ -828,24 +1208,35 @@ def environ_number(name):
         raise SystemExit(f"mismatch: {name} = {value!r} is not a number") from None
 
 
-def detail_text(points, final, calibration, reach):
-    lines = ["# seed slicer thr_mv_trim_m31 thr_mv_trim_0 thr_mv_trim_31 trim offset_mv reach cause measured(code:mV)"]
+def detail_text(points, sides, refined, final, calibration, reach):
+    """One line a slicer; a reach side marked f was searched at the final step, c only by the calibration's searches."""
+    lines = [f"# seed slicer thr_mv_trim_m{TRIM_FULL} thr_mv_trim_0 thr_mv_trim_{TRIM_FULL} reach_low_mv reach_high_mv "
+             "searched trim offset_mv reach cause measured(code:mV)"]
     for seed, slicer in sorted(points):
         table = points[(seed, slicer)]
+        marks = "".join("f" if (seed, slicer, side) in refined else "c" for side in (-1, 1))
         measured = " ".join(f"{code}:{1e3 * volts:.2f}" for code, volts in sorted(table.items()))
+        low, high = sides[(seed, slicer)]
         lines.append(f"{seed} {slicer} {1e3 * table[-TRIM_FULL]:.3f} {1e3 * table[0]:.3f} "
-                     f"{1e3 * table[TRIM_FULL]:.3f} {calibration[seed][3][slicer]} "
-                     f"{1e3 * final[(seed, slicer)]:.3f} {int(reach.get((seed, slicer), True))} "
-                     f"{calibration[seed][1]} {measured}")
+                     f"{1e3 * table[TRIM_FULL]:.3f} {1e3 * low:.3f} {1e3 * high:.3f} {marks} "
+                     f"{calibration[seed][3][slicer]} {1e3 * final[(seed, slicer)]:.3f} "
+                     f"{int(reach.get((seed, slicer), True))} {calibration[seed][1]} {measured}")
     return "\n".join(lines) + "\n"
 
 
-def report(result, calibration, final):
-    for name in ("offset_mv", "seeds", "offset_sigma_mv", "trim_range_sigma", "trim_reach_mv", "cal_failures",
-                 "reach_failures", "tail_current_sigma_pct", "ctle_tail_sigma_pct", "gain_tail_sigma_pct",
-                 "slicer_cm_sigma_mv", "calibration_runs", "codes_measured"):
+def report(result, calibration, final, rows, sigma):
+    for name in ("offset_mv", "seeds", "offset_sigma_mv", "offset_sample_sigma_mv", "offset_slicer_sigma_mv",
+                 "offset_front_end_sigma_mv", "offset_nominal_mv", "offset_linear_residual_mv", "trim_range_sigma",
+                 "trim_reach_mv",
+                 "trim_reach_nominal_mv", "reach_sides_refined", "cal_failures", "reach_failures",
+                 "tail_current_sigma_pct", "ctle_tail_sigma_pct", "gain_tail_sigma_pct", "slicer_cm_sigma_mv",
+                 "calibration_runs", "codes_measured"):
         value = result[name]
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    for probe, slope, variance in rows[:SHOWN]:
+        name = f"{probe.cell}_{probe.device}"
+        print(f"sensitivity_{name} = {slope:.4g}")
+        print(f"share_{name}_pct = {100 * variance / sigma ** 2:.3g}")
     for seed in sorted(calibration):
         worst = max(abs(final[(seed, slicer)]) for slicer in SLICERS)
         print(f"seed_{seed}_offset_mv = {1e3 * worst:.3f}")

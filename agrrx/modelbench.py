@@ -1,3 +1,4 @@
+import os
 import re
 import resource
 import shutil
@@ -6,8 +7,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
-from agrrx import blocks
-from agrrx.spice import ROOT, SLICERS, UI, Corner, SimulationError, run_spice
+from agrrx import blocks, settling
+from agrrx.spice import ROOT, SLICERS, UI, Corner, SimulationError, deck_head, run_spice
 
 WORKERS = 2
 NOISE_MV = 1.0            # rms at the slicer input, assumed as in model/budget.py
@@ -16,6 +17,7 @@ MODEL_SOURCES = ("rtl/*.sv", "model/*.sv", "benches/common/rx_bench_pkg.sv", "be
                  "benches/model/tb_model.sv")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LINE = re.compile(rf"^(\w+) = ({NUMBER})$")
+SETTLING_DECK = ROOT / "benches/dac_settling.sp"
 
 TRAINING_FIGURES = ("boost", "phase_ps", "done", "fail_cause", "class_level_fs",
                     "trim_eh", "trim_el", "trim_oh", "trim_ol", "thr_eh", "thr_el", "thr_oh", "thr_ol",
@@ -38,10 +40,25 @@ class Blocks:
     insertion: float
     duty: float
     cal_leak: float
+    thr_settle: float
+    trim_settle: float
     offset: float = field(init=False)
 
     def __post_init__(self):
         self.offset = blocks.threshold_of(self.thr_table, 0)
+
+
+def settling_times(corner):
+    """thr and trim settling in seconds from the settling bench's own deck, run at the corner."""
+    deck = SETTLING_DECK.read_text().splitlines()
+    # the deck ramps its own supply as deck_head does
+    lines = deck_head(corner, deck[0], levels=False)[:-1]
+    lines += [line for line in deck[1:] if line.strip() != ".end"]
+    (table,) = run_spice(corner, "dac_settling", lines, ["settle.txt"], settling.STOP)
+    figures = settling.figures(settling.analyse(table, float(os.environ["SIGNOFF_RFACTOR"]))[0])
+    if figures["drift_steps"] > settling.DRIFT:
+        raise SimulationError(f"a DAC was still moving {figures['drift_steps']:.3f} steps at a window's end")
+    return 1e-9 * figures["thr_settle_ns"], 1e-9 * figures["trim_settle_ns"]
 
 
 def block_runs(corner):
@@ -71,6 +88,7 @@ def block_runs(corner):
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         leak_job = pool.submit(leak)
+        settling_job = pool.submit(settling_times, corner)
         lines, outputs = blocks.front_end_deck(corner)
         tables = run_spice(corner, "front_end", lines, outputs)
         sweep = tables[0]["vin"]
@@ -82,7 +100,9 @@ def block_runs(corner):
         jobs = [pool.submit(job) for job in (search, clock)]
         (thr, trim), (insertion, duty) = [job.result() for job in jobs]
         cal_leak = leak_job.result() * blocks.compression(waves[blocks.CAL_LEAK_BOOST], limit)
-    return Blocks(start, waves, gain, limit, error, common_mode, thr, trim, insertion, duty, cal_leak)
+        thr_settle, trim_settle = settling_job.result()
+    return Blocks(start, waves, gain, limit, error, common_mode, thr, trim, insertion, duty, cal_leak,
+                  thr_settle, trim_settle)
 
 
 def parameter_text(corner_name, measured):
@@ -112,6 +132,8 @@ def parameter_text(corner_name, measured):
         f"clock_duty_pct {measured.duty:.3f}",
         f"cal_leak {measured.cal_leak:.6g}",
         f"noise_mv {NOISE_MV}",
+        f"thr_settle_ns {1e9 * measured.thr_settle:.4f}",
+        f"trim_settle_ns {1e9 * measured.trim_settle:.4f}",
     ]
     return "\n".join(lines) + "\n"
 

@@ -82,7 +82,7 @@ def tie(bits):
 
 
 def slicer_codes(trim, thr):
-    return tie(code_bits(trim, 6) + code_bits(thr, 8))
+    return tie(code_bits(trim, 7) + code_bits(thr, 8))
 
 
 def lane_codes(trims, thresholds):

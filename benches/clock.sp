@@ -34,10 +34,10 @@ Vinp inp 0 0.505
 Vinn inn 0 0.495
 Xbias nbias vddload 0 bias
 Xref dacref vddload 0 slicer_ref
-Xslicereh inp inn clk oehp oehn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dacref vddload 0 slicer
-Xslicerel inp inn clk oelp oeln 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dacref vddload 0 slicer
-Xsliceroh inp inn clkb oohp oohn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dacref vddload 0 slicer
-Xslicerol inp inn clkb oolp ooln 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dacref vddload 0 slicer
+Xslicereh inp inn clk oehp oehn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dacref vddload 0 slicer
+Xslicerel inp inn clk oelp oeln 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dacref vddload 0 slicer
+Xsliceroh inp inn clkb oohp oohn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dacref vddload 0 slicer
+Xslicerol inp inn clkb oolp ooln 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 dacref vddload 0 slicer
 Xlatche1 vddload 0 clk le1 le1b vddload 0 dfe_latch
 Xlatche2 vddload 0 clk le2 le2b vddload 0 dfe_latch
 Xlatche3 vddload 0 clk le3 le3b vddload 0 dfe_latch

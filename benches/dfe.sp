@@ -91,10 +91,10 @@ Vlo lo 0 {lo}
 
 * DFE
 Xdfe inp inn clk clkb even odd
-+ lo lo lo lo lo lo lo lo hi hi hi lo lo lo
-+ lo lo lo lo lo lo hi lo hi hi hi lo lo lo
-+ lo lo lo lo lo lo lo lo hi hi hi lo lo lo
-+ lo lo lo lo lo lo hi lo hi hi hi lo lo lo
++ lo lo lo lo lo lo lo lo lo hi hi hi lo lo lo
++ lo lo lo lo lo lo lo hi lo hi hi hi lo lo lo
++ lo lo lo lo lo lo lo lo lo hi hi hi lo lo lo
++ lo lo lo lo lo lo lo hi lo hi hi hi lo lo lo
 + lo lo lo lo nbias vdd 0 dfe
 
 * LOAD
@@ -340,15 +340,13 @@ end
 * The thr units draw their code's current from vdd all the time, so the
 * slicers here draw more at codes +-56 than the lane's at its trained codes.
 * Each unit's current is its source node over its resistor (slicer.sp's
-* 13.93 kohm over 2^bit, times rfactor), summed over every bit and both sides
-* of the four slicers. An operating point at code 0 would need no resistor
-* values, but it fails at ss_0p665v_m40c.
+* 13.93 kohm over 2^bit, times rfactor), summed over every bit of the four
+* slicers. An operating point at code 0 would need no resistor values, but it
+* fails at ss_0p665v_m40c.
 let dac = 0 * time
 foreach slicer seh sel soh sol
-  foreach side n p
-    foreach bit 0 1 2 3 4 5 6
-      let dac = dac + v(xdfe.x{$slicer}.th{$side}{$bit}s) * 2^$bit / (13.93e3 * resistor_factor)
-    end
+  foreach bit 0 1 2 3 4 5 6
+    let dac = dac + v(xdfe.x{$slicer}.th{$bit}s) * 2^$bit / (13.93e3 * resistor_factor)
   end
 end
 let dac_average = 0

@@ -36,10 +36,10 @@ Xgain cp cn sp sn nbias vdd 0 gain
 * codes sit at +16 and two at -16, as h1 would, so that every latch is decided.
 Vslicers vdds 0 {vdd}
 Xref dacref vdds 0 slicer_ref
-Xslicer1 sp sn vdds q1p q1n 0 0 0 0 0 0 0 0 0 vdds 0 0 0 0 dacref vdds 0 slicer
-Xslicer2 sp sn vdds q2p q2n 0 0 0 0 0 0 vdds 0 0 vdds 0 0 0 0 dacref vdds 0 slicer
-Xslicer3 sp sn vdds q3p q3n 0 0 0 0 0 0 0 0 0 vdds 0 0 0 0 dacref vdds 0 slicer
-Xslicer4 sp sn vdds q4p q4n 0 0 0 0 0 0 vdds 0 0 vdds 0 0 0 0 dacref vdds 0 slicer
+Xslicer1 sp sn vdds q1p q1n 0 0 0 0 0 0 0 0 0 0 vdds 0 0 0 0 dacref vdds 0 slicer
+Xslicer2 sp sn vdds q2p q2n 0 0 0 0 0 0 0 vdds 0 0 vdds 0 0 0 0 dacref vdds 0 slicer
+Xslicer3 sp sn vdds q3p q3n 0 0 0 0 0 0 0 0 0 0 vdds 0 0 0 0 dacref vdds 0 slicer
+Xslicer4 sp sn vdds q4p q4n 0 0 0 0 0 0 0 vdds 0 0 vdds 0 0 0 0 dacref vdds 0 slicer
 Cwirep sp 0 {3.8f*wirefactor}
 Cwiren sn 0 {3.8f*wirefactor}
 

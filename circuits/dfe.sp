@@ -1,8 +1,8 @@
 .subckt dfe inp inn clk clkb even odd
-+ trim_eh5 trim_eh4 trim_eh3 trim_eh2 trim_eh1 trim_eh0 thr_eh7 thr_eh6 thr_eh5 thr_eh4 thr_eh3 thr_eh2 thr_eh1 thr_eh0
-+ trim_el5 trim_el4 trim_el3 trim_el2 trim_el1 trim_el0 thr_el7 thr_el6 thr_el5 thr_el4 thr_el3 thr_el2 thr_el1 thr_el0
-+ trim_oh5 trim_oh4 trim_oh3 trim_oh2 trim_oh1 trim_oh0 thr_oh7 thr_oh6 thr_oh5 thr_oh4 thr_oh3 thr_oh2 thr_oh1 thr_oh0
-+ trim_ol5 trim_ol4 trim_ol3 trim_ol2 trim_ol1 trim_ol0 thr_ol7 thr_ol6 thr_ol5 thr_ol4 thr_ol3 thr_ol2 thr_ol1 thr_ol0
++ trim_eh6 trim_eh5 trim_eh4 trim_eh3 trim_eh2 trim_eh1 trim_eh0 thr_eh7 thr_eh6 thr_eh5 thr_eh4 thr_eh3 thr_eh2 thr_eh1 thr_eh0
++ trim_el6 trim_el5 trim_el4 trim_el3 trim_el2 trim_el1 trim_el0 thr_el7 thr_el6 thr_el5 thr_el4 thr_el3 thr_el2 thr_el1 thr_el0
++ trim_oh6 trim_oh5 trim_oh4 trim_oh3 trim_oh2 trim_oh1 trim_oh0 thr_oh7 thr_oh6 thr_oh5 thr_oh4 thr_oh3 thr_oh2 thr_oh1 thr_oh0
++ trim_ol6 trim_ol5 trim_ol4 trim_ol3 trim_ol2 trim_ol1 trim_ol0 thr_ol7 thr_ol6 thr_ol5 thr_ol4 thr_ol3 thr_ol2 thr_ol1 thr_ol0
 + force_e1 force_e0 force_o1 force_o0 nbias vdd vss
 
 * DAC REFERENCE
@@ -10,16 +10,16 @@ Xref dacref vdd vss slicer_ref
 
 * SLICERS
 Xseh inp inn clk seh_p seh_n
-+ trim_eh5 trim_eh4 trim_eh3 trim_eh2 trim_eh1 trim_eh0 thr_eh7 thr_eh6 thr_eh5 thr_eh4 thr_eh3 thr_eh2 thr_eh1 thr_eh0
++ trim_eh6 trim_eh5 trim_eh4 trim_eh3 trim_eh2 trim_eh1 trim_eh0 thr_eh7 thr_eh6 thr_eh5 thr_eh4 thr_eh3 thr_eh2 thr_eh1 thr_eh0
 + dacref vdd vss slicer
 Xsel inp inn clk sel_p sel_n
-+ trim_el5 trim_el4 trim_el3 trim_el2 trim_el1 trim_el0 thr_el7 thr_el6 thr_el5 thr_el4 thr_el3 thr_el2 thr_el1 thr_el0
++ trim_el6 trim_el5 trim_el4 trim_el3 trim_el2 trim_el1 trim_el0 thr_el7 thr_el6 thr_el5 thr_el4 thr_el3 thr_el2 thr_el1 thr_el0
 + dacref vdd vss slicer
 Xsoh inp inn clkb soh_p soh_n
-+ trim_oh5 trim_oh4 trim_oh3 trim_oh2 trim_oh1 trim_oh0 thr_oh7 thr_oh6 thr_oh5 thr_oh4 thr_oh3 thr_oh2 thr_oh1 thr_oh0
++ trim_oh6 trim_oh5 trim_oh4 trim_oh3 trim_oh2 trim_oh1 trim_oh0 thr_oh7 thr_oh6 thr_oh5 thr_oh4 thr_oh3 thr_oh2 thr_oh1 thr_oh0
 + dacref vdd vss slicer
 Xsol inp inn clkb sol_p sol_n
-+ trim_ol5 trim_ol4 trim_ol3 trim_ol2 trim_ol1 trim_ol0 thr_ol7 thr_ol6 thr_ol5 thr_ol4 thr_ol3 thr_ol2 thr_ol1 thr_ol0
++ trim_ol6 trim_ol5 trim_ol4 trim_ol3 trim_ol2 trim_ol1 trim_ol0 thr_ol7 thr_ol6 thr_ol5 thr_ol4 thr_ol3 thr_ol2 thr_ol1 thr_ol0
 + dacref vdd vss slicer
 
 * INPUT ROUTE

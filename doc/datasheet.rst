@@ -44,10 +44,10 @@ Pins of ``rx_lane``
      - in
      - High opens the series gates to the pads and ties the CTLE inputs to
        vcm, for offset calibration
-   * - ``trim_XY5`` to ``trim_XY0``
+   * - ``trim_XY6`` to ``trim_XY0``
      - in
      - Offset trim of slicer XY (``eh``, ``el``, ``oh``, ``ol``),
-       sign-magnitude, bit 5 the sign
+       sign-magnitude, bit 6 the sign
    * - ``thr_XY7`` to ``thr_XY0``
      - in
      - Threshold of slicer XY, sign-magnitude, bit 7 the sign
@@ -156,7 +156,7 @@ synchronously in each clock domain. The RTL is in ``rtl/``, one module a file.
      - slice controls, registered
    * - ``trim_eh_o`` to ``trim_ol_o``
      - out
-     - 6 each
+     - 7 each
      - offset trims, sign-magnitude as the slice's pins
    * - ``thr_eh_o`` to ``thr_ol_o``
      - out
@@ -164,7 +164,7 @@ synchronously in each clock domain. The RTL is in ``rtl/``, one module a file.
      - DFE thresholds, sign-magnitude as the slice's pins
 
 Inside the logic every code is two's complement (thr from -127 to +127, trim
-from -31 to +31); the outputs convert to the slice's sign-magnitude.
+from -63 to +63); the outputs convert to the slice's sign-magnitude.
 
 Sequence
 ~~~~~~~~
@@ -179,8 +179,8 @@ words, and one word in which the new codes are decided.
 1. Offset calibration, first of the H slicers (both muxes forced to H), then
    of the L slicers, two slicers at a time. cal is high, every thr code is 0,
    and the far end must hold electrical idle. For each slicer the ones
-   density is read at trim -31 and at +31. Over 90% at -31 and under 10% at
-   +31 is the normal case. The reversed sides stop with "trim polarity", the
+   density is read at trim -63 and at +63. Over 90% at -63 and under 10% at
+   +63 is the normal case. The reversed sides stop with "trim polarity", the
    same side at both ends with "offset out of range", and a density between
    10% and 90% at either end with "input not quiet".
 2. Trim tracking from 0: one code up when ones outnumber zeros over
@@ -354,7 +354,7 @@ sequence starts.
    * - 0x024
      - TRIM
      - EH / EL / OH / OL, signed
-     - 5:0 / 13:8 / 21:16 / 29:24
+     - 6:0 / 14:8 / 22:16 / 30:24
      - 0
      - RW
    * - 0x028
@@ -430,7 +430,7 @@ the end of a margin scan clear the count and keep lock.
 
 TRIM, THR_E and THR_O hold the codes that drive the slice. A write outside a
 sequence or scan overrides them until the sequencer writes them again. A
-write of -32 to a trim field or -128 to a thr field is stored as -31 or
+write of -64 to a trim field or -128 to a thr field is stored as -63 or
 -127.
 
 Logic bench
@@ -529,7 +529,7 @@ those reads.
      - TRAIN_TIMEOUT equal to the run's TRAIN-to-HOLD span; FAIL with
        "training time-out" and DONE low
    * - settle_zero
-     - SETTLE_WORDS = 0; every word summed at trim -31 and +31 carries only
+     - SETTLE_WORDS = 0; every word summed at trim -63 and +63 carries only
        decisions made at that code (16 ones and no ones in each phase), and
        the sequence reaches HOLD with each trim within one code of the one
        that cancels its slicer's offset

@@ -459,6 +459,15 @@ Top thr codes at ss's process with fast passives
    Training uses codes up to about 98 at the crossings. A DAC whose unit
    current follows the tail's would remove the conflict.
 
+   With the DAC of "DAC settling and the seven-bit trim" and the 40-fin
+   tail, the slicer bench at ss_0p665v_m40c with fast passives reads thr
+   +126, +127 and -127 at 398.7, 448.0 and -422.8 mV, every step rising and
+   the top step 49 mV, and at ss_0p665v_125c with fast passives and doubled
+   wires 259.3, 264.6 and -244.4 mV. The model bench at the first crossing
+   trains to done with a full scale of 361 mV and a class level at 0.215 of
+   it. These are ``signoff sim`` runs of the working tree at those settings;
+   ``make crossed`` was not run again.
+
 Offset budget
 ~~~~~~~~~~~~~
 
@@ -569,6 +578,98 @@ Trim range against the offset
    about as much as the supply and the two pairs' gm ratio move, so the row
    needs a trim referred to something steadier than vdd.
 
+DAC settling and the seven-bit trim
+-----------------------------------
+
+Training flips each H slicer's thr sign every window, and the old DAC moved
+the sign by switching two 2 pF gate lines between dacref and ground. A sign
+change took about 40 ns at ss_0p665v_m40c while the sequencer counts
+decisions about 6 ns after a code change. The trim's gates sat behind the
+ladders' 88 kohm with 200 fF each, a time constant of about 18 ns. We
+rebuilt both DACs so that every code change settles within a clock period or
+two, and widened the trim at the same time.
+
+* The thr DAC has one array of units. Its gate line stays on dacref through
+  1 kohm and 100 fF at every code, and two 64-fin sign switches between the
+  magnitude switches and the cascodes steer the current to tn or tp.
+* A dummy node of the same width joins the other cascode, so tn and tp see
+  the same load at either sign.
+* The DAC reference runs at 600 uA instead of 150 uA, so that the four
+  lines power up within the lane's settle.
+* The trim pair has 14 fins instead of 7, and each ladder has a sixth bit
+  with half the step (trim6 is the sign). The gates carry no capacitor.
+* The StrongARM's tail has 40 fins instead of 32.
+
+The settling bench (``benches/dac_settling.sp`` with ``agrrx/settling.py``)
+powers four slicers up on one reference behind the front end at rest, steps
+one code at a time and judges the mean of each clock period. A thr code is
+read as the units' total current, from the voltages across their source
+resistors, and a trim code as the voltage between the trim pair's gates.
+The sign switches follow their pin within its 20 ps edge and are not
+measured apart from the units. Figures below are schematic. Those named
+"scratch" come from hand-built decks with the same schedule at 8 ns a
+window, the others from ``signoff sim``.
+
+Sign switches loaded one cascode
+   With the sign switches alone, the node behind them joined tn at positive
+   codes and tp at negative ones. At tt_0p700v_25c thr 0 read -8.9 mV and
+   thr -1 +8.3 mV, a step of -17.2 mV at the sign change (``signoff sim
+   slicer``). The dummy node (``Nthdn``, ``Nthdp``, ``Nthd``) brought thr 0
+   to -0.2 mV and the step to 2.1 mV.
+
+The sixth ladder bit unbalanced the ladders at code 0
+   The falling ladder takes every bit inverted, so at code 0 its R-2R sits
+   at 63/64 of vdd instead of 31/32, which lifts its output by about 2.4 mV
+   against the rising ladder. The trim's step from -1 to 0 read -0.43 mV.
+   ``Rlbu`` went from 292 to 282.3 kohm by hand arithmetic, for equal
+   ladders at code 0 and a 0.52 V common mode.
+
+Gate lines powered up slowly
+   The first scratch deck kept 1 pF on each line behind 1 kohm and the
+   150 uA reference. At tt_0p700v_25c the thr units carried under half
+   their current 8 ns after the supply ramp, and dacref was still 9 mV low
+   at 20 ns. With 200 fF lines, a 300 uA reference came within a step at
+   thr 40 after 4 ns and a 600 uA one after 3 ns (scratch, tt_0p700v_25c),
+   and 3.1 ns at ss_0p665v_m40c. 100 fF lines took 2.0 ns there and moved
+   the other slicers by 0.24 step when one went from thr 0 to 127, and
+   500 ohm instead of 1 kohm took 1.6 ns but 0.46 step (scratch). We kept
+   100 fF and 1 kohm. The reference's 450 uA more cost about 0.02 pJ/bit by
+   hand arithmetic.
+
+The trim gates needed no capacitor
+   Without the 200 fF the ladders settle a swing from -63 to +63 within a
+   step in 0.375 to 0.625 ns with the 10-fin pair, and the 31 to 32 carry,
+   which glitched by about one step, as fast. The pair's kicks reach both
+   gates alike, and the trim steps stayed between 1.09 and 2.04 mV at every
+   corner (``signoff sim slicer`` on all four corners).
+
+The wider trim pair took thr 126 and 127 to the tail's limit
+   With the 10-fin pair on the 32-fin tail, thr 126 and 127 both read
+   313.2 mV at ss_0p665v_m40c: the input pair's share of the tail ran out
+   before the DAC's top code. A 40-fin tail gave a 4.5 mV top step and
+   287 mV of full scale there. 12-fin node precharge instead cut the full
+   scale to 196 mV, and 128-fin sign switches sent thr 127 out of the
+   search range (scratch, ss_0p665v_m40c).
+
+A 10-fin pair was not enough
+   At the front end's common mode the slicer bench read a reach of 94.0 mV
+   with a 10-fin pair against 70.4 mV with 7 fins at tt_0p700v_25c
+   (scratch, before the tail grew), and 81 to 105 mV over the corners with
+   the 40-fin tail. The mismatch bench at tt_0p700v_25c then gave a least
+   reach of 85.3 mV against a predicted sigma of 19.46 mV (17.36 mV over the
+   sample), 4.38 sigma. The largest step was only 2.04 mV, so the pair went
+   to 14 fins, which reads 104 to 144 mV of reach over the corners with the
+   largest step at 2.78 mV, and thr 126 and 127 stay apart on the 40-fin
+   tail (``signoff sim slicer`` on all four corners).
+
+The release time-out case started one bus access early
+   With the 14-fin trim tables the logic bench's ``timeout_at_release``
+   case reached HOLD: its second run trained in 1,250 word clocks against
+   1,352 in its first. The first run read TRAIN_TIMEOUT before writing it
+   and the second only wrote it, so START came one access earlier, the
+   model's noise met every decision one draw apart, and calibration and
+   training took other paths. The second run now makes the same accesses.
+
 Mismatch bench
 --------------
 
@@ -618,6 +719,32 @@ Calibration on transistor decisions at every visited code
    held decisions was not chosen because a held decision costs the same
    warm-up as a search and gives no millivolts, which the logic's noise
    model needs near the crossing.
+
+Offset sigma predicted from sensitivities
+   ``trim_range`` divides the least reach by the offset sigma predicted from
+   the stated per-device sigma (sigma_vt over the square root of the fins)
+   and each drawn device's sensitivity, which the bench measures with a
+   shift of three of that device's sigmas on a nominal copy: the 55 slicer
+   devices in transient searches, four to a deck beside a nominal slicer,
+   and the front end's and DAC reference's devices from one operating
+   point, through the slicer's measured response to the common mode and to
+   dacref. The sample's RMS over the 64 slicers is printed beside it as
+   ``offset_sample_sigma_mv``. At tt_0p700v_25c (scratch run of the bench
+   on the working tree with the 14-fin pair) the prediction is 20.0 mV
+   against 18.2 mV over the sample; the sensitivities times each seed's own
+   draws predict the 64 thresholds at trim 0 with a correlation of 0.994
+   and about 2 mV rms residual, so the gap is the sample's spread. The latch
+   pair gives 43% of the variance, the input pair 30% and the trim pair 11%.
+   The reach's ends are searched first about the nominal slicer's reach and
+   then, on every side that can still be the least, again at 1 ps like the
+   offset after trim.
+
+One warm-up cycle was too few for the finer trim
+   With the 7-bit trim a final search at trim 19 on one slicer decided 1 in
+   its first cycle and 0 in every cycle after, while its trim gates moved
+   by 2.3 mV, and four of 64 slicers read 4 to 7 mV after trim. Two warm-up
+   cycles before each search bring every final search within 2.3 mV of the
+   calibration's value, at about 3% of the bench's cost.
 
 Thresholds jump with the time step
    Identical halving searches at the chosen codes of seeds 1000 to 1003 at

@@ -17,7 +17,7 @@ BOOSTS = 8
 SLICERS = 4
 ITEMS = ("corner", "ui_ps", "samples_per_ui", "response_start_ps", "response_samples", "limit_mv",
          "thr_table", "trim_table", "slicer_offset_mv", "clock_insertion_ps", "clock_duty_pct", "cal_leak",
-         "noise_mv")
+         "noise_mv", "thr_settle_ns", "trim_settle_ns")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 INTEGER = re.compile(r"[-+]?\d+")
 
@@ -81,6 +81,8 @@ class Params:
     clock_duty_pct: float
     cal_leak: float
     noise_mv: float
+    thr_settle_ns: float
+    trim_settle_ns: float
 
 
 def number(word, where):
@@ -162,6 +164,8 @@ def read_params(path):
         clock_duty_pct=single("clock_duty_pct"),
         cal_leak=single("cal_leak"),
         noise_mv=single("noise_mv"),
+        thr_settle_ns=single("thr_settle_ns"),
+        trim_settle_ns=single("trim_settle_ns"),
     )
     if params.ui_ps <= 0 or params.samples_per_ui < 1 or params.limit_mv <= 0:
         raise ValueError(f"{path}: ui_ps, samples_per_ui and limit_mv must be positive")

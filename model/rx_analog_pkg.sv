@@ -23,6 +23,8 @@ package rx_analog_pkg;
     real   clock_duty_pct;
     real   cal_leak;
     real   noise_mv;
+    real   thr_settle_ns;                      // code change at the pins to within one step
+    real   trim_settle_ns;
   } model_params_t;
 
   // TEXT
@@ -144,10 +146,10 @@ package rx_analog_pkg;
     string       where;
     int          seen[string];
     real         responses[Boosts][$];
-    string       items[13] = '{"corner", "ui_ps", "samples_per_ui", "response_start_ps",
+    string       items[15] = '{"corner", "ui_ps", "samples_per_ui", "response_start_ps",
                                "response_samples", "limit_mv", "thr_table", "trim_table",
                                "slicer_offset_mv", "clock_insertion_ps", "clock_duty_pct",
-                               "cal_leak", "noise_mv"};
+                               "cal_leak", "noise_mv", "thr_settle_ns", "trim_settle_ns"};
 
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "cannot open the parameter file '%s'", path);
@@ -188,6 +190,8 @@ package rx_analog_pkg;
         "clock_duty_pct":       params.clock_duty_pct = single_number(words, where);
         "cal_leak":             params.cal_leak = single_number(words, where);
         "noise_mv":             params.noise_mv = single_number(words, where);
+        "thr_settle_ns":        params.thr_settle_ns = single_number(words, where);
+        "trim_settle_ns":       params.trim_settle_ns = single_number(words, where);
         default: $fatal(1, "%s: unknown item", where);
       endcase
 
@@ -207,6 +211,8 @@ package rx_analog_pkg;
     if (!(params.ui_ps > 0.0)) $fatal(1, "%s: ui_ps must be positive", path);
     if (params.samples_per_ui < 1) $fatal(1, "%s: samples_per_ui must be positive", path);
     if (params.response_samples < 2) $fatal(1, "%s: response_samples must be at least 2", path);
+    if (!(params.thr_settle_ns > 0.0)) $fatal(1, "%s: thr_settle_ns must be positive", path);
+    if (!(params.trim_settle_ns > 0.0)) $fatal(1, "%s: trim_settle_ns must be positive", path);
 
     params.response_mv = new[Boosts];
     for (int boost = 0; boost < Boosts; boost++) begin

@@ -10,10 +10,10 @@ module rx_slice_model
   input  logic        cal_i,
   input  logic [1:0]  force_e_i,
   input  logic [1:0]  force_o_i,
-  input  logic [5:0]  trim_eh_i,
-  input  logic [5:0]  trim_el_i,
-  input  logic [5:0]  trim_oh_i,
-  input  logic [5:0]  trim_ol_i,
+  input  logic [6:0]  trim_eh_i,
+  input  logic [6:0]  trim_el_i,
+  input  logic [6:0]  trim_oh_i,
+  input  logic [6:0]  trim_ol_i,
   input  logic [7:0]  thr_eh_i,
   input  logic [7:0]  thr_el_i,
   input  logic [7:0]  thr_oh_i,
@@ -29,6 +29,17 @@ module rx_slice_model
   int  edge_count;                             // clk_demux edges since the restart
   int  decided;                                // symbols decided so far
   bit  decision_q[];
+  int  data_word;                              // word on data_o, -1 before the first
+
+  // settling, of the slicer whose decision was picked
+  real origin_ns;                              // simulation time of clk_demux edge 0
+  real thr_age_ns[];                           // from the last code change to the sampling instant
+  real trim_age_ns[];
+  int  picked[];
+  real shortest_thr_ns;                        // over the decisions counted since the restart
+  real shortest_trim_ns;
+  int  settle_misses;                          // counted decisions made before the DACs settled
+  string first_miss;
 
   // BLOCKS
   rx_frontend_model frontend (
@@ -66,6 +77,14 @@ module rx_slice_model
     edge_count = 0;
     decided = 0;
     decision_q = new[DecisionDepth];
+    data_word = -1;
+    thr_age_ns = new[DecisionDepth];
+    trim_age_ns = new[DecisionDepth];
+    picked = new[DecisionDepth];
+    shortest_thr_ns = 1.0e300;
+    shortest_trim_ns = 1.0e300;
+    settle_misses = 0;
+    first_miss = "";
   endtask
 
   // DFE AND DEMUX
@@ -81,6 +100,27 @@ module rx_slice_model
     logic [1:0] force_pins = even ? force_e_i : force_o_i;
     bit         previous = n > 0 ? decision_q[(n - 1) % DecisionDepth] : 1'b0;
     bit         pick_high = force_pins[1] || (!force_pins[0] && previous);  // 11 acts as H
+    int         slicer = (even ? 0 : 2) + (pick_high ? 0 : 1);
+    real        instant_ns = origin_ns + (real'(n) * ui_ps + (even ? even_ps : odd_ps)) / 1000.0;
+    picked[n % DecisionDepth] = slicer;
+    case (slicer)
+      0: begin
+        thr_age_ns[n % DecisionDepth] = slicer_eh.thr_age_ns(instant_ns);
+        trim_age_ns[n % DecisionDepth] = slicer_eh.trim_age_ns(instant_ns);
+      end
+      1: begin
+        thr_age_ns[n % DecisionDepth] = slicer_el.thr_age_ns(instant_ns);
+        trim_age_ns[n % DecisionDepth] = slicer_el.trim_age_ns(instant_ns);
+      end
+      2: begin
+        thr_age_ns[n % DecisionDepth] = slicer_oh.thr_age_ns(instant_ns);
+        trim_age_ns[n % DecisionDepth] = slicer_oh.trim_age_ns(instant_ns);
+      end
+      default: begin
+        thr_age_ns[n % DecisionDepth] = slicer_ol.thr_age_ns(instant_ns);
+        trim_age_ns[n % DecisionDepth] = slicer_ol.trim_age_ns(instant_ns);
+      end
+    endcase
     return pick_high ? high : low;
   endfunction
 
@@ -89,6 +129,7 @@ module rx_slice_model
     int          word;
     logic [15:0] decisions = '0;
 
+    if (edge_count == 0) origin_ns = $realtime / 1ns;
     while (real'(decided) * ui_ps + (decided % 2 == 0 ? even_ps : odd_ps) < now_ps) begin
       decision_q[decided % DecisionDepth] = decide_next();
       decided++;
@@ -99,10 +140,60 @@ module rx_slice_model
     word = decided / 16 - 1;
     if (word >= 0) for (int i = 0; i < 16; i++) decisions[i] = decision_q[(16 * word + i) % DecisionDepth];
     data_o <= decisions;
+    data_word <= word;
     edge_count++;
   endtask
 
   always @(posedge clk_demux_i) advance();
+
+  // SETTLING CHECK
+  // The bench names each word whose decisions the sequencer sums. A decision counts as settled
+  // when its sampling instant lies at least the measured settling time after the last code
+  // change at its slicer's pins. The bench fails the run on any miss.
+  function automatic void settling_of(input int slicer, output real thr_ns, output real trim_ns);
+    case (slicer)
+      0: begin
+        thr_ns = slicer_eh.thr_settle_ns;
+        trim_ns = slicer_eh.trim_settle_ns;
+      end
+      1: begin
+        thr_ns = slicer_el.thr_settle_ns;
+        trim_ns = slicer_el.trim_settle_ns;
+      end
+      2: begin
+        thr_ns = slicer_oh.thr_settle_ns;
+        trim_ns = slicer_oh.trim_settle_ns;
+      end
+      default: begin
+        thr_ns = slicer_ol.thr_settle_ns;
+        trim_ns = slicer_ol.trim_settle_ns;
+      end
+    endcase
+  endfunction
+
+  function automatic void check_counted(int word);
+    string names[4] = '{"eh", "el", "oh", "ol"};
+    if (word < 0 || 16 * word + 16 > decided || 16 * word < decided - DecisionDepth)
+      $fatal(1, "word %0d is not among the decisions kept (%0d decided)", word, decided);
+    for (int n = 16 * word; n < 16 * word + 16; n++) begin
+      real thr_age = thr_age_ns[n % DecisionDepth];
+      real trim_age = trim_age_ns[n % DecisionDepth];
+      real thr_settle;
+      real trim_settle;
+      settling_of(picked[n % DecisionDepth], thr_settle, trim_settle);
+      if (thr_age < shortest_thr_ns) shortest_thr_ns = thr_age;
+      if (trim_age < shortest_trim_ns) shortest_trim_ns = trim_age;
+      if (thr_age < thr_settle || trim_age < trim_settle) begin
+        string message = thr_age < thr_settle
+          ? $sformatf("symbol %0d of slicer %s was counted %.3f ns after a thr change, the thr DAC settles in %.3f ns",
+                      n, names[picked[n % DecisionDepth]], thr_age, thr_settle)
+          : $sformatf("symbol %0d of slicer %s was counted %.3f ns after a trim change, the trim settles in %.3f ns",
+                      n, names[picked[n % DecisionDepth]], trim_age, trim_settle);
+        settle_misses++;
+        if (settle_misses == 1) first_miss = message;
+      end
+    end
+  endfunction
 
   // ANALYSIS
   // Phases on the response grid within one UI either side of the main cursor

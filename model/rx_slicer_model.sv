@@ -2,7 +2,7 @@
 module rx_slicer_model
   import rx_analog_pkg::*;
 (
-  input logic [5:0] trim_i,                    // sign-magnitude
+  input logic [6:0] trim_i,                    // sign-magnitude
   input logic [7:0] thr_i                      // sign-magnitude
 );
 
@@ -13,6 +13,12 @@ module rx_slicer_model
   real thr_mv[];
   int  trim_code[];
   real trim_mv[];
+  real thr_settle_ns;                          // a code change at the pins to within one step
+  real trim_settle_ns;
+  real thr_changed_ns;                         // simulation time of the last change at the pins
+  real trim_changed_ns;
+  bit  thr_changed;
+  bit  trim_changed;
 
   // LOADING
   task automatic load(model_params_t params, int slicer);
@@ -21,12 +27,38 @@ module rx_slicer_model
     trim_code = params.trim_code;
     trim_mv = params.trim_mv;
     check_table("thr_table", thr_code, thr_mv, 127);
-    check_table("trim_table", trim_code, trim_mv, 31);
+    check_table("trim_table", trim_code, trim_mv, 63);
     offset_mv = params.slicer_offset_mv[slicer];
     if (!is_finite(offset_mv)) $fatal(1, "slicer_offset_mv of slicer %0d is not finite", slicer);
     thr_scale = 1.0;
     trim_sign = 1;
+    thr_settle_ns = params.thr_settle_ns;
+    trim_settle_ns = params.trim_settle_ns;
   endtask
+
+  // SETTLING
+  // The event control stands inside the process: Verilator made a block sensitive to the pins
+  // alone a combinational one and took $realtime once, at time 0.
+  always begin
+    @(thr_i);
+    thr_changed_ns = $realtime / 1ns;
+    thr_changed = 1'b1;
+  end
+
+  always begin
+    @(trim_i);
+    trim_changed_ns = $realtime / 1ns;
+    trim_changed = 1'b1;
+  end
+
+  // Time from the last code change at the pins to an instant, 1e300 ns before any change
+  function automatic real thr_age_ns(real instant_ns);
+    return thr_changed ? instant_ns - thr_changed_ns : 1.0e300;
+  endfunction
+
+  function automatic real trim_age_ns(real instant_ns);
+    return trim_changed ? instant_ns - trim_changed_ns : 1.0e300;
+  endfunction
 
   function automatic void check_table(string name, int codes[], real values[], int reach);
     for (int i = 0; i < codes.size(); i++) begin
@@ -68,7 +100,7 @@ module rx_slicer_model
   endfunction
 
   function automatic real threshold_mv();
-    return threshold_at(from_sign_magnitude(thr_i, 8), from_sign_magnitude({2'b00, trim_i}, 6));
+    return threshold_at(from_sign_magnitude(thr_i, 8), from_sign_magnitude({1'b0, trim_i}, 7));
   endfunction
 
   function automatic bit decide(real input_mv);

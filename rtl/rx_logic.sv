@@ -28,10 +28,10 @@ module rx_logic (
   output logic        cal_o,
   output logic [1:0]  force_e_o,
   output logic [1:0]  force_o_o,
-  output logic [5:0]  trim_eh_o,
-  output logic [5:0]  trim_el_o,
-  output logic [5:0]  trim_oh_o,
-  output logic [5:0]  trim_ol_o,
+  output logic [6:0]  trim_eh_o,
+  output logic [6:0]  trim_el_o,
+  output logic [6:0]  trim_oh_o,
+  output logic [6:0]  trim_ol_o,
   output logic [7:0]  thr_eh_o,
   output logic [7:0]  thr_el_o,
   output logic [7:0]  thr_oh_o,
@@ -45,8 +45,8 @@ module rx_logic (
   // word values.
   localparam int unsigned PipeWords = 4;
 
-  function automatic logic [5:0] trim_to_pin(input logic [5:0] code);
-    return {code[5], code[5] ? ~code[4:0] + 5'd1 : code[4:0]};
+  function automatic logic [6:0] trim_to_pin(input logic [6:0] code);
+    return {code[6], code[6] ? ~code[5:0] + 6'd1 : code[5:0]};
   endfunction
 
   function automatic logic [7:0] thr_to_pin(input logic [7:0] code);
@@ -111,7 +111,7 @@ module rx_logic (
   logic [7:0]      margin_step;
   logic [15:0]     margin_words;
   logic            trim_we;
-  logic [3:0][5:0] trim_wd;
+  logic [3:0][6:0] trim_wd;
   logic            thr_e_we;
   logic            thr_o_we;
   logic [1:0][7:0] thr_wd;
@@ -142,7 +142,7 @@ module rx_logic (
   logic            cal;
   logic [1:0]      force_e;
   logic [1:0]      force_o;
-  logic [3:0][5:0] trim;
+  logic [3:0][6:0] trim;
   logic [3:0][7:0] thr;
   logic            margin_busy;
   logic            margin_done;

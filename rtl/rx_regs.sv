@@ -37,7 +37,7 @@ module rx_regs (
 
   // CODE OVERRIDES
   output logic            trim_we_o,
-  output logic [3:0][5:0] trim_wd_o,
+  output logic [3:0][6:0] trim_wd_o,
   output logic            thr_e_we_o,
   output logic            thr_o_we_o,
   output logic [1:0][7:0] thr_wd_o,
@@ -52,7 +52,7 @@ module rx_regs (
   input  logic            lock_i,
   input  logic            margin_busy_i,
   input  logic            margin_done_i,
-  input  logic [3:0][5:0] trim_i,
+  input  logic [3:0][6:0] trim_i,
   input  logic [3:0][7:0] thr_i,
   input  logic [3:0][7:0] level_i,
   input  logic [15:0]     cycles_i,
@@ -82,9 +82,9 @@ module rx_regs (
   localparam logic [3:0]  TablePage        = 4'h1;
   localparam logic [5:0]  TableLast        = 6'd32;
 
-  // A written -32 or -128 has no sign-magnitude form, so it is stored one code higher.
-  function automatic logic [5:0] trim_clamp(input logic [5:0] code);
-    return (code == 6'b100000) ? 6'b100001 : code;
+  // A written -64 or -128 has no sign-magnitude form, so it is stored one code higher.
+  function automatic logic [6:0] trim_clamp(input logic [6:0] code);
+    return (code == 7'b1000000) ? 7'b1000001 : code;
   endfunction
 
   function automatic logic [7:0] thr_clamp(input logic [7:0] code);
@@ -124,7 +124,7 @@ module rx_regs (
 
   assign status_word  = {13'b0, margin_done_i, margin_busy_i, lock_i, 2'b0, slicer_i, 1'b0, cause_i,
                          2'b0, fail_i, done_i, 1'b0, state_i};
-  assign trim_word    = {2'b0, trim_i[3], 2'b0, trim_i[2], 2'b0, trim_i[1], 2'b0, trim_i[0]};
+  assign trim_word    = {1'b0, trim_i[3], 1'b0, trim_i[2], 1'b0, trim_i[1], 1'b0, trim_i[0]};
   assign thr_e_word   = {16'b0, thr_i[1], thr_i[0]};
   assign thr_o_word   = {16'b0, thr_i[3], thr_i[2]};
   assign level_e_word = {16'b0, level_i[1], level_i[0]};
@@ -271,7 +271,7 @@ module rx_regs (
 
   always_comb begin
     for (int j = 0; j < 4; j++) begin
-      trim_wd_o[j] = trim_clamp(pwdata_i[8 * j +: 6]);
+      trim_wd_o[j] = trim_clamp(pwdata_i[8 * j +: 7]);
     end
     for (int j = 0; j < 2; j++) begin
       thr_wd_o[j] = thr_clamp(pwdata_i[8 * j +: 8]);

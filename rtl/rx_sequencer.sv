@@ -25,7 +25,7 @@ module rx_sequencer #(
 
   // CODE OVERRIDES
   input  logic            trim_we_i,
-  input  logic [3:0][5:0] trim_wd_i,
+  input  logic [3:0][6:0] trim_wd_i,
   input  logic            thr_e_we_i,
   input  logic            thr_o_we_i,
   input  logic [1:0][7:0] thr_wd_i,      // H then L of the written phase
@@ -52,7 +52,7 @@ module rx_sequencer #(
   output logic            cal_o,
   output logic [1:0]      force_e_o,
   output logic [1:0]      force_o_o,
-  output logic [3:0][5:0] trim_o,        // eh, el, oh, ol
+  output logic [3:0][6:0] trim_o,        // eh, el, oh, ol
   output logic [3:0][7:0] thr_o          // eh, el, oh, ol
 );
 
@@ -89,8 +89,8 @@ module rx_sequencer #(
   localparam logic [2:0] CauseThrRange     = 3'd6;
   localparam logic [2:0] CauseTrainTimeout = 3'd7;
 
-  localparam logic [5:0] TrimMax  = 6'sd31;
-  localparam logic [5:0] TrimMin  = -6'sd31;
+  localparam logic [6:0] TrimMax  = 7'sd63;
+  localparam logic [6:0] TrimMin  = -7'sd63;
   localparam logic [7:0] LevelMax = 8'sd127;
   localparam logic [7:0] LevelMin = -8'sd127;
   // one more word for the registered word values
@@ -175,7 +175,7 @@ module rx_sequencer #(
   logic             clear_q, clear_d;
   logic             cal_q, cal_d;
   logic [1:0]       force_q, force_d;
-  logic [3:0][5:0]  trim_q, trim_d;
+  logic [3:0][6:0]  trim_q, trim_d;
   logic [3:0][7:0]  thr_q, thr_d;
   logic [3:0][7:0]  level_q, level_d;
   logic [7:0]       search_h1_q, search_h1_d;     // h1 of the present lock attempt
@@ -196,7 +196,7 @@ module rx_sequencer #(
   logic [1:0]       trim_moved_q, trim_moved_d;
   logic [1:0]       trim_stopped_q, trim_stopped_d;
   logic [1:0][3:0]  trim_reversals_q, trim_reversals_d;
-  logic [1:0][5:0]  trim_last_code_q, trim_last_code_d;
+  logic [1:0][6:0]  trim_last_code_q, trim_last_code_d;
   logic [1:0][12:0] trim_last_imbalance_q, trim_last_imbalance_d;  // |ones - zeros|
 
   // training, one a level
@@ -447,7 +447,7 @@ module rx_sequencer #(
             logic [12:0] imbalance;
             logic        up;
             logic        reversal;
-            logic [5:0]  code;
+            logic [6:0]  code;
             twice_ones = {12'(sum_q[p]), 1'b0};
             total      = {1'b0, cal_words_q, 4'b0};
             up         = twice_ones > total;
@@ -465,9 +465,9 @@ module rx_sequencer #(
                 end
               end else begin
                 if (up) begin
-                  trim_d[2 * p + int'(pair_q)] = (code == TrimMax) ? code : code + 6'd1;
+                  trim_d[2 * p + int'(pair_q)] = (code == TrimMax) ? code : code + 7'd1;
                 end else begin
-                  trim_d[2 * p + int'(pair_q)] = (code == TrimMin) ? code : code - 6'd1;
+                  trim_d[2 * p + int'(pair_q)] = (code == TrimMin) ? code : code - 7'd1;
                 end
                 trim_up_d[p]             = up;
                 trim_moved_d[p]          = 1'b1;

@@ -143,7 +143,7 @@ def test_search_schedule_reaches_and_resolves():
 def test_search_centres_follow_the_code():
     assert blocks.search_centre(("thr", 127)) == pytest.approx(blocks.SEARCH_REACH)
     assert blocks.search_centre(("thr", -64)) == pytest.approx(-blocks.SEARCH_REACH * 64 / 127)
-    assert blocks.search_centre(("trim", 31)) == 0.0
+    assert blocks.search_centre(("trim", 63)) == 0.0
     with pytest.raises(ValueError):
         blocks.search_centre(("gain", 3))
 
@@ -161,9 +161,9 @@ def test_search_deck_starts_from_the_operating_point(tmp_path):
     assert len(slicers) == len(blocks.search_points())
     assert all(line.endswith(" dacref vdd 0 slicer") for line in slicers)
     # thr -127 ties the sign and every magnitude bit high, trim untouched
-    assert slicers[0].split()[6:20] == ["0"] * 6 + ["vdd"] * 8
+    assert slicers[0].split()[6:21] == ["0"] * 7 + ["vdd"] * 8
     assert tstop == pytest.approx(blocks.SEARCH_START + 7.5e-12 + blocks.SEARCH_CYCLES * 2 * UI)
-    # each search starts at its centre, thr -127 below zero and trim +31 at zero
+    # each search starts at its centre, thr -127 below zero and trim +63 at zero
     assert ".ic v(track0)=-0.3000" in lines and ".ic v(track8)=0.0000" in lines
     # the SR latches are held through the operating point, not merely started
     assert ".ic v(q0)=0 v(qb0)={vdd} v(s0p)={vdd} v(s0n)={vdd}" in lines and ".nodeset" not in text
@@ -183,14 +183,14 @@ def test_clock_deck_sources_set_no_breakpoints(tmp_path):
 
 def test_tables_must_rise_and_compose():
     found = {("thr", -127): -0.25, ("thr", -96): -0.19, ("thr", -64): -0.13, ("thr", 0): 0.002, ("thr", 64): 0.13,
-             ("thr", 96): 0.19, ("thr", 127): 0.25, ("trim", -31): -0.062, ("trim", 31): 0.066}
+             ("thr", 96): 0.19, ("thr", 127): 0.25, ("trim", -63): -0.062, ("trim", 63): 0.066}
     thr, trim = blocks.slicer_tables(found)
-    assert trim == [(-31, -0.062), (0, 0.002), (31, 0.066)]
+    assert trim == [(-63, -0.062), (0, 0.002), (63, 0.066)]
     assert blocks.slicer_threshold(thr, trim, 32, 0) == pytest.approx(0.066)
-    assert blocks.slicer_threshold(thr, trim, 0, -31) == pytest.approx(-0.062)
-    assert blocks.slicer_threshold(thr, trim, -64, 31) == pytest.approx(-0.13 + 0.064)
+    assert blocks.slicer_threshold(thr, trim, 0, -63) == pytest.approx(-0.062)
+    assert blocks.slicer_threshold(thr, trim, -64, 63) == pytest.approx(-0.13 + 0.064)
     with pytest.raises(ValueError):
-        blocks.slicer_threshold(thr, trim, 0, 40)
+        blocks.slicer_threshold(thr, trim, 0, 64)
     found[("thr", 64)] = 0.26
     with pytest.raises(ValueError):
         blocks.slicer_tables(found)

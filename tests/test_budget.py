@@ -19,7 +19,7 @@ STEP = 4                  # samples a UI in the hand-made responses
 def params_of(response, limit, duty_pct=50.0):
     responses = np.tile(np.asarray(response, float), (budget.BOOSTS, 1))
     return budget.Params("tt_0p700v_25c", 62.5, STEP, 0.0, responses, limit, [(-127, -250.0), (127, 250.0)],
-                         [(-31, -60.0), (31, 60.0)], [0.0] * 4, 45.5, duty_pct, 0.0, 1.0)
+                         [(-63, -60.0), (63, 60.0)], [0.0] * 4, 45.5, duty_pct, 0.0, 1.0, 0.125, 0.5)
 
 
 def cursor_response(h0, h1, pre=0.0, spread=0.0):
@@ -297,9 +297,9 @@ def parameter_text(samples=8):
     lines = ["# agrrx model parameters", "corner tt_0p700v_25c", "ui_ps 62.5", "samples_per_ui 4",
              "response_start_ps 1500.0  # after the symbol starts", f"response_samples {samples}"]
     lines += [f"response {boost} {response}" for boost in range(8)]
-    lines += ["limit_mv 262.0", "thr_table 3 -127 -250.1 0 0.4 127 251.3", "trim_table 2 -31 -64.0 31 63.9",
+    lines += ["limit_mv 262.0", "thr_table 3 -127 -250.1 0 0.4 127 251.3", "trim_table 2 -63 -64.0 63 63.9",
               "slicer_offset_mv 0.4 0.4 0.4 0.4", "clock_insertion_ps 45.5", "clock_duty_pct 49.84",
-              "cal_leak 0.0", "noise_mv 1.0"]
+              "cal_leak 0.0", "noise_mv 1.0", "thr_settle_ns 0.125", "trim_settle_ns 0.5"]
     return "\n".join(lines) + "\n"
 
 
@@ -323,6 +323,8 @@ def test_parameter_file_reads(tmp_path):
     ("thr_table 3", "thr_table 4"),
     ("cal_leak 0.0", "cal_leak 0.0\ncal_leak 0.0"),
     ("cal_leak 0.0", "cal_leakage 0.0"),
+    ("thr_settle_ns 0.125\n", ""),
+    ("trim_settle_ns 0.5", "trim_settle_ns 0.5x"),
     ("noise_mv 1.0\n", "noise_mv 1.0\nresponse 7" + " 0.5" * 8 + "\n"),
 ])
 def test_parameter_file_with_a_missing_or_garbled_item_raises(tmp_path, old, new):

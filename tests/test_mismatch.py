@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from agrrx.mismatch import device_draw, fins, renamed, subcircuit, with_threshold_offsets
+from agrrx.mismatch import (device_draw, device_fins, fins, offset_variances, predicted_sigma, renamed, subcircuit,
+                            with_one_offset, with_threshold_offsets)
 
 CELL = """.subckt pair a b t vdd vss
 Nleft a a t vss nmos_lvt l=20n nfin=4 $ pair
@@ -87,3 +88,43 @@ def test_renaming_changes_only_the_name():
     assert text.splitlines()[1:-1] == CELL.splitlines()[1:-1]
     with pytest.raises(ValueError):
         renamed("R1 a b 1k", "x")
+
+
+def test_one_offset_touches_only_its_device():
+    text = with_one_offset(CELL, "pair", "nright", 0.012)
+    assert offsets(text) == [0.012]
+    assert "Nright b b t vss nmos_lvt l=20n nfin=4 nf=16 delvtrand=0.012 $ wide" in text
+    with pytest.raises(ValueError):
+        with_one_offset(CELL, "pair", "nmissing", 0.012)
+
+
+def test_fins_of_every_device():
+    assert device_fins(CELL) == {"nleft": 4, "nright": 64, "nload": 25}
+    with pytest.raises(ValueError):
+        device_fins(CELL.replace("Nright", "Nleft"))
+
+
+def test_predicted_sigma_from_known_sensitivities():
+    # a pair of 16 fins at +-1 and a 4-fin device at 0.5: sqrt(2 * (31/4)^2 + (0.5 * 31/2)^2)
+    slopes = {"inp": 1.0, "inn": -1.0, "load": 0.5}
+    fin_counts = {"inp": 16, "inn": 16, "load": 4}
+    assert predicted_sigma(slopes, fin_counts, 0.031) == pytest.approx(np.sqrt(2 * 0.00775 ** 2 + 0.00775 ** 2))
+    assert predicted_sigma(slopes, fin_counts, 0.031) == pytest.approx(0.0134234, rel=1e-5)
+    variances = offset_variances(slopes, fin_counts, 0.031)
+    assert variances["load"] == pytest.approx(0.00775 ** 2)
+    # the sign of a sensitivity does not matter, its size does
+    assert predicted_sigma({"inp": -2.0}, {"inp": 16}, 0.031) == pytest.approx(0.0155)
+
+
+@pytest.mark.parametrize("slopes, fin_counts, sigma_vt", [
+    ({"inp": 1.0}, {"inn": 16}, 0.031),
+    ({"inp": 1.0, "inn": 1.0}, {"inp": 16}, 0.031),
+    ({"inp": 1.0}, {"inp": 0}, 0.031),
+    ({"inp": 1.0}, {"inp": 2.5}, 0.031),
+    ({"inp": float("nan")}, {"inp": 16}, 0.031),
+    ({"inp": 1.0}, {"inp": 16}, 0.0),
+    ({}, {}, 0.031),
+])
+def test_missing_or_garbled_sensitivities_fail(slopes, fin_counts, sigma_vt):
+    with pytest.raises(ValueError):
+        predicted_sigma(slopes, fin_counts, sigma_vt)

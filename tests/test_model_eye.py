@@ -1,3 +1,8 @@
+import os
+import re
+import shutil
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -16,14 +21,15 @@ def model(tmp_path_factory):
     return corner, modelbench.build_model(corner)
 
 
-def write_params(folder, response, start_ps, samples_per_ui, limit_mv=1e6, duty_pct=50.0):
+def write_params(folder, response, start_ps, samples_per_ui, limit_mv=1e6, duty_pct=50.0, thr_settle_ns=4.0,
+                 trim_settle_ns=4.0):
     """A parameter file whose thr and trim codes read directly in mV, every boost with one response."""
     lines = ["corner tt_0p700v_25c", f"ui_ps {UI_PS}", f"samples_per_ui {samples_per_ui}",
              f"response_start_ps {start_ps}", f"response_samples {len(response)}"]
     lines += [f"response {boost} " + " ".join(f"{value:.5f}" for value in response) for boost in range(8)]
-    lines += [f"limit_mv {limit_mv}", "thr_table 3 -127 -127 0 0 127 127", "trim_table 3 -31 -31 0 0 31 31",
+    lines += [f"limit_mv {limit_mv}", "thr_table 3 -127 -127 0 0 127 127", "trim_table 3 -63 -63 0 0 63 63",
               "slicer_offset_mv 0 0 0 0", "clock_insertion_ps 40", f"clock_duty_pct {duty_pct}", "cal_leak 0",
-              "noise_mv 0"]
+              "noise_mv 0", f"thr_settle_ns {thr_settle_ns}", f"trim_settle_ns {trim_settle_ns}"]
     path = folder / "synthetic_params.txt"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -143,3 +149,98 @@ def test_missing_phase_or_garbled_bits_fail(model):
         modelbench.model_eye(corner, binary, params, prbs7(300), 20, 300)
     with pytest.raises(SimulationError):
         modelbench.model_eye(corner, binary, params, np.r_[prbs7(299), 2], 20, 275)
+
+
+# SETTLING
+# The pulse at a quarter of its height gives class levels of 62.5 and 37.5 mV, inside the thr
+# table's 127 mV, and with no noise, offset or cal leak the trim settles about code 0.
+SMALL_PULSE = [value / 4 for value in PULSE]
+WINDOWS = ("thr_settle_window_ns", "trim_settle_window_ns")
+SHORT_SETTLE_PATCH = ROOT / "tests" / "faults" / "settle_window_short.patch"
+
+
+def train_model(corner, binary, params):
+    output = modelbench.run_model(corner, binary, [f"+params={params}", f"+result={corner.folder / 'model_result.txt'}"],
+                                  "model_run.log")
+    return modelbench.parse_figures(output, modelbench.TRAINING_FIGURES + WINDOWS)
+
+
+# At the default SETTLE_WORDS of 3 the sequencer sums its first word 8 words after its code
+# register changes (3 words and 5 of pipeline), and the pins change 2 ns after the register.
+# That word left the slice as the demux words given out 9 and 10 ns after the register. A demux
+# word leaves once its sixteenth decision is made, and the word sent from 8 ns makes it at
+# 8.9375 ns + tau, after 9 ns, so the word given out at 9 ns is the one sent from 7 ns. Its first
+# decision is sampled at 7 ns + tau, so at tau 125 and 1025 ps the first counted decision comes
+# 5.125 and 6.025 ns after the pins change.
+@pytest.mark.parametrize("start_ps, window_ns", [(0.0, 5.125), (900.0, 6.025)])
+def test_settle_window_known_answer(model, start_ps, window_ns):
+    corner, binary = model
+    params = write_params(corner.folder, SMALL_PULSE, start_ps, 4)
+    figures = train_model(corner, binary, params)
+    assert figures["done"] == 1
+    assert figures["phase_ps"] == pytest.approx(start_ps + 125.0)
+    assert figures["thr_settle_window_ns"] == pytest.approx(window_ns, abs=1e-3)
+    assert figures["trim_settle_window_ns"] == pytest.approx(window_ns, abs=1e-3)
+
+
+def test_settling_just_inside_the_window_passes(model):
+    corner, binary = model
+    params = write_params(corner.folder, SMALL_PULSE, 0.0, 4, thr_settle_ns=5.1, trim_settle_ns=5.1)
+    assert train_model(corner, binary, params)["done"] == 1
+
+
+@pytest.mark.parametrize("late, other", [("thr", "trim"), ("trim", "thr")])
+def test_settling_beyond_the_window_fails(model, late, other):
+    corner, binary = model
+    settling = {f"{late}_settle_ns": 5.2, f"{other}_settle_ns": 4.0}
+    params = write_params(corner.folder, SMALL_PULSE, 0.0, 4, **settling)
+    with pytest.raises(SimulationError):
+        train_model(corner, binary, params)
+    log = (corner.folder / "model_run.log").read_text()
+    assert "counted decisions were made before the DACs settled" in log
+    assert f"counted 5.125 ns after a {late} change" in log
+    assert f"after a {other} change" not in log
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("thr_settle_ns 4.0\n", "", "item thr_settle_ns is missing"),
+    ("trim_settle_ns 4.0\n", "", "item trim_settle_ns is missing"),
+    ("trim_settle_ns 4.0", "trim_settle_ns 4.0ns", "'4.0ns' is not a number"),
+    ("thr_settle_ns 4.0", "thr_settle_ns", "0 values where 1 belong"),
+    ("thr_settle_ns 4.0", "thr_settle_ns -1", "thr_settle_ns must be positive"),
+    ("trim_settle_ns 4.0", "trim_settle_ns 0", "trim_settle_ns must be positive"),
+])
+def test_missing_or_garbled_settling_fails(model, old, new, message):
+    corner, binary = model
+    params = write_params(corner.folder, SMALL_PULSE, 0.0, 4)
+    text = params.read_text()
+    assert old in text
+    params.write_text(text.replace(old, new))
+    with pytest.raises(SimulationError):
+        train_model(corner, binary, params)
+    assert message in (corner.folder / "model_run.log").read_text()
+
+
+def test_planted_short_settle_window_fails(tmp_path, monkeypatch):
+    copy = tmp_path / "project"
+    for name in ("rtl", "model", "benches"):
+        shutil.copytree(ROOT / name, copy / name)
+    # inside a repository git apply silently skips paths outside the working directory
+    environment = dict(os.environ, GIT_CEILING_DIRECTORIES=str(tmp_path))
+    applied = subprocess.run(["git", "apply", "--verbose", str(SHORT_SETTLE_PATCH)], cwd=copy, env=environment,
+                             capture_output=True, text=True)
+    assert applied.returncode == 0 and "Applied patch" in applied.stderr and "Skipped" not in applied.stderr
+    assert SHORT_SETTLE_PATCH.read_text().startswith("This is a deliberate test bug")
+
+    monkeypatch.setattr(modelbench, "ROOT", copy)
+    corner = Corner("tt_0p700v_25c", 0.7, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    binary = modelbench.build_model(corner)
+    # the parameters of the known answer at tau 1025 ps, which passes on the design as it stands
+    params = write_params(tmp_path, SMALL_PULSE, 900.0, 4)
+    with pytest.raises(SimulationError):
+        train_model(corner, binary, params)
+    log = (tmp_path / "model_run.log").read_text()
+    assert "counted decisions were made before the DACs settled" in log
+    assert re.search(r"^done = 1$", log, re.MULTILINE)
+    windows = [float(value) for value in re.findall(r"^(?:thr|trim)_settle_window_ns = (\S+)$", log, re.MULTILINE)]
+    assert len(windows) == 2 and max(windows) < 1.0

@@ -18,14 +18,14 @@ def test_code_bits_sign_magnitude():
 
 
 def test_lane_codes_keep_the_slicer_order():
-    trims = {"eh": 1, "el": -1, "oh": 0, "ol": 31}
+    trims = {"eh": 1, "el": -1, "oh": 0, "ol": 63}
     thresholds = {"eh": 2, "el": -2, "oh": 127, "ol": 0}
     pins = spice.lane_codes(trims, thresholds).split()
-    assert len(pins) == 4 * 14
-    assert pins[:14] == spice.slicer_codes(1, 2).split()
-    assert pins[14:28] == spice.slicer_codes(-1, -2).split()
-    assert pins[28:42] == ["0"] * 7 + ["vdd"] * 7
-    assert pins[42:] == ["0"] + ["vdd"] * 5 + ["0"] * 8
+    assert len(pins) == 4 * 15
+    assert pins[:15] == spice.slicer_codes(1, 2).split()
+    assert pins[15:30] == spice.slicer_codes(-1, -2).split()
+    assert pins[30:45] == ["0"] * 8 + ["vdd"] * 7
+    assert pins[45:] == ["0"] + ["vdd"] * 6 + ["0"] * 8
 
 
 def rc_corner(tmp_path):

@@ -127,7 +127,7 @@ module rx_bench_harness;
   logic        cal;
   logic [1:0]  force_e;
   logic [1:0]  force_o;
-  logic [5:0]  trim_eh, trim_el, trim_oh, trim_ol;
+  logic [6:0]  trim_eh, trim_el, trim_oh, trim_ol;
   logic [7:0]  thr_eh, thr_el, thr_oh, thr_ol;
   logic [15:0] data;
 
@@ -185,5 +185,40 @@ module rx_bench_harness;
   // The received word is checked inside rx_logic, so the benches only read its registers
   logic unused_word;
   assign unused_word = ^{word, lock};
+
+  // SETTLING MONITOR
+  // Each slice word is followed, by its index in the model, through the gearbox's demux and word
+  // registers, the checker's register and the sequencer's word values. Where the sequencer sums a
+  // word, the model checks its decisions against the DACs' settling. The data travels beside the
+  // index, and a mismatch with the checker's register means that the copy of the pipeline is wrong.
+  int          demux_index_q;
+  int          demux_prev_index_q;
+  int          gearbox_index[2];               // low half first, as in the word
+  int          checker_index[2];
+  int          summed_index[2];
+  logic [15:0] demux_data_q;
+  logic [15:0] demux_prev_data_q;
+  logic [31:0] gearbox_data;
+  logic [31:0] checker_data;
+
+  always @(posedge clk_demux) begin
+    demux_index_q <= slice.data_word;
+    demux_prev_index_q <= demux_index_q;
+    demux_data_q <= data;
+    demux_prev_data_q <= demux_data_q;
+  end
+
+  always @(posedge clk_word) begin
+    gearbox_index <= '{demux_prev_index_q, demux_index_q};
+    checker_index <= gearbox_index;
+    summed_index <= checker_index;
+    gearbox_data <= {demux_data_q, demux_prev_data_q};
+    checker_data <= gearbox_data;
+    if (dut.u_sequencer.running_o) begin
+      if (checker_data != dut.prbs_word)
+        $fatal(1, "the settling monitor's word 0x%08h differs from the checker's 0x%08h", checker_data, dut.prbs_word);
+      if (dut.u_sequencer.phase_q == 3'd1) foreach (summed_index[i]) slice.check_counted(summed_index[i]);
+    end
+  end
 
 endmodule

@@ -65,7 +65,7 @@ package rx_bench_pkg;
   // Codes in register order (eh, el, oh, ol) from the TRIM, THR_E and THR_O values
   function automatic void decode_codes(input logic [31:0] trim_value, input logic [31:0] thr_even,
                                        input logic [31:0] thr_odd, output int trim[4], output int thr[4]);
-    foreach (trim[i]) trim[i] = field(trim_value, 8 * i, 6);
+    foreach (trim[i]) trim[i] = field(trim_value, 8 * i, 7);
     thr[0] = field(thr_even, 0, 8);
     thr[1] = field(thr_even, 8, 8);
     thr[2] = field(thr_odd, 0, 8);

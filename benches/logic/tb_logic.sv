@@ -12,6 +12,8 @@ module tb_logic;
   int            failures;
   string         case_name;
   string         case_notes;
+  int            case_misses;                  // counted decisions before the DACs settled
+  string         case_first_miss;
 
   // the normal case's results, against which a refused write must change nothing
   int            normal_trim[4];
@@ -22,7 +24,16 @@ module tb_logic;
     if (!condition) case_notes = case_notes == "" ? note : {case_notes, "; ", note};
   endtask
 
+  // The model counts misses from its last load, so they are gathered before each load and at the end.
+  task automatic gather_misses();
+    if (case_misses == 0) case_first_miss = harness.slice.first_miss;
+    case_misses += harness.slice.settle_misses;
+  endtask
+
   task automatic end_case();
+    gather_misses();
+    check(case_misses == 0, $sformatf("%0d counted decisions before the DACs settled, the first: %s", case_misses,
+                                      case_first_miss));
     cases++;
     if (case_notes == "") begin
       $display("case %s: pass", case_name);
@@ -36,11 +47,14 @@ module tb_logic;
   task automatic begin_case(string name, pattern_e kind = PatternPrbs7, bit set_boost = 1'b1);
     case_name = name;
     case_notes = "";
+    case_misses = 0;
+    case_first_miss = "";
     restart(kind, set_boost);
   endtask
 
   task automatic restart(pattern_e kind = PatternPrbs7, bit set_boost = 1'b1);
     harness.hold_reset();
+    gather_misses();
     harness.slice.load(params);
     harness.pattern = kind;
     harness.send_during_cal = 1'b0;
@@ -158,8 +172,8 @@ module tb_logic;
     end
   end
 
-  // With the input quiet every decision of the pair under calibration is 1 at trim -31 and 0 at
-  // +31, so a summed word with any other count still carries decisions from the codes before.
+  // With the input quiet every decision of the pair under calibration is 1 at trim -63 and 0 at
+  // +63, so a summed word with any other count still carries decisions from the codes before.
   task automatic check_end_word(int state_now);
     logic [1:0][5:0] value = harness.dut.u_sequencer.word_value_q;
     if (harness.dut.u_sequencer.phase_q != 3'd1) return;
@@ -214,10 +228,10 @@ module tb_logic;
 
   // Codes on the slice's pins, in register order
   task automatic read_pins(output int trim[4], output int thr[4]);
-    trim[0] = from_sign_magnitude({2'b00, harness.trim_eh}, 6);
-    trim[1] = from_sign_magnitude({2'b00, harness.trim_el}, 6);
-    trim[2] = from_sign_magnitude({2'b00, harness.trim_oh}, 6);
-    trim[3] = from_sign_magnitude({2'b00, harness.trim_ol}, 6);
+    trim[0] = from_sign_magnitude({1'b0, harness.trim_eh}, 7);
+    trim[1] = from_sign_magnitude({1'b0, harness.trim_el}, 7);
+    trim[2] = from_sign_magnitude({1'b0, harness.trim_oh}, 7);
+    trim[3] = from_sign_magnitude({1'b0, harness.trim_ol}, 7);
     thr[0] = from_sign_magnitude(harness.thr_eh, 8);
     thr[1] = from_sign_magnitude(harness.thr_el, 8);
     thr[2] = from_sign_magnitude(harness.thr_oh, 8);
@@ -254,8 +268,8 @@ module tb_logic;
 
   // Trim code whose threshold at thr 0 lies nearest 0 mV
   function automatic int cancelling_trim(int slicer_index);
-    int best = -31;
-    for (int code = -30; code <= 31; code++)
+    int best = -63;
+    for (int code = -62; code <= 63; code++)
       if (absolute(threshold_of(slicer_index, 0, code)) < absolute(threshold_of(slicer_index, 0, best))) best = code;
     return best;
   endfunction
@@ -272,8 +286,8 @@ module tb_logic;
 
   // Larger of the trim steps on either side of a code
   function automatic real trim_step_mv(int slicer_index, int code);
-    real below = code > -31 ? threshold_of(slicer_index, 0, code) - threshold_of(slicer_index, 0, code - 1) : 0.0;
-    real above = code < 31 ? threshold_of(slicer_index, 0, code + 1) - threshold_of(slicer_index, 0, code) : 0.0;
+    real below = code > -63 ? threshold_of(slicer_index, 0, code) - threshold_of(slicer_index, 0, code - 1) : 0.0;
+    real above = code < 63 ? threshold_of(slicer_index, 0, code + 1) - threshold_of(slicer_index, 0, code) : 0.0;
     return absolute(below) > absolute(above) ? absolute(below) : absolute(above);
   endfunction
 
@@ -314,6 +328,8 @@ module tb_logic;
     normal_thr = thr;
     normal_cycles = cycles;
     check_trims_cancel(trim);
+    $display("normal: a counted decision %.3f ns after a thr change and %.3f ns after a trim change at the closest",
+             harness.slice.shortest_thr_ns, harness.slice.shortest_trim_ns);
     end_case();
   endtask
 
@@ -364,19 +380,42 @@ module tb_logic;
     end_case();
   endtask
 
+  // Smaller of the trim's reach above and below trim 0, over the four slicers
+  function automatic real trim_reach_mv();
+    real reach = 1.0e300;
+    for (int i = 0; i < 4; i++) begin
+      real above = threshold_of(i, 0, 63) - threshold_of(i, 0, 0);
+      real below = threshold_of(i, 0, 0) - threshold_of(i, 0, -63);
+      if (above < reach) reach = above;
+      if (below < reach) reach = below;
+    end
+    return reach;
+  endfunction
+
   task automatic case_offset_out_of_range();
     begin_case("offset_out_of_range");
-    // beyond the trim's reach of about 65 mV
-    harness.slice.slicer_eh.offset_mv = 90.0;
+    harness.slice.slicer_eh.offset_mv = 1.5 * trim_reach_mv();
     expect_failure(CauseOffsetRange, 0);
     end_case();
   endtask
 
+  // The whole live input passes, with its class levels at twice the trim's reach, so that it
+  // reaches beyond the trim's range at both ends. The front end is made linear for the scaling,
+  // because its limit may lie inside the trim's reach.
   task automatic case_input_not_quiet();
+    real level[4];
+    real largest_mv = 0.0;
+    real scale;
     begin_case("input_not_quiet");
     harness.send_during_cal = 1'b1;
-    // the whole live input passes, so it reaches beyond the trim's range at both ends
     harness.slice.frontend.cal_leak = 1.0;
+    harness.slice.frontend.limit_mv = 1.0e6;
+    harness.slice.levels_at(chosen_boost, harness.tau_ps, level);
+    foreach (level[i]) if (absolute(level[i]) > largest_mv) largest_mv = absolute(level[i]);
+    scale = 2.0 * trim_reach_mv() / largest_mv;
+    foreach (harness.slice.frontend.response_mv[b])
+      foreach (harness.slice.frontend.response_mv[b][i]) harness.slice.frontend.response_mv[b][i] *= scale;
+    harness.slice.frontend.cached = '{1'b0, 1'b0};
     expect_failure(CauseNotQuiet, -1);
     end_case();
   endtask
@@ -809,8 +848,8 @@ module tb_logic;
   endtask
 
   // TRAIN_TIMEOUT on the word that ends the release: FAIL, and DONE cleared with it. The span is
-  // taken from a first run with the same register write ahead of START, so that both runs see the
-  // same data.
+  // taken from a first run with the same register accesses ahead of START, so that both runs start
+  // at the same word clock and see the same data and noise.
   task automatic case_timeout_at_release();
     status_t     status;
     logic [31:0] value;
@@ -822,6 +861,7 @@ module tb_logic;
     check(status.done, describe(status));
     span = entered[StateHold] - entered[StateTrain];
     restart();
+    read_register(AddrTrainTimeout, value);
     write_register(AddrTrainTimeout, 32'(span));
     run_sequence(32'h1, status);
     check(status.fail && !status.done && status.cause == CauseTrainTimeout,
@@ -833,7 +873,7 @@ module tb_logic;
   endtask
 
   // SETTLE_WORDS = 0: the first word counted at each end of the trim range carries only decisions
-  // made at that end's code
+  // made at that end's code, and the model flags the decisions counted while the DACs settle
   task automatic case_settle_zero();
     status_t status;
     int      trim[4];
@@ -848,6 +888,14 @@ module tb_logic;
                                       stale_words, end_words));
     read_codes(trim, unused_thr);
     check_trims_cancel(trim);
+    gather_misses();
+    check(case_misses > 0, "no counted decision flagged with the settle window left out");
+    check(harness.slice.shortest_trim_ns < 1.0, $sformatf("%.3f ns from a trim change to the first counted decision",
+                                                          harness.slice.shortest_trim_ns));
+    check(harness.slice.shortest_thr_ns < 1.0, $sformatf("%.3f ns from a thr change to the first counted decision",
+                                                         harness.slice.shortest_thr_ns));
+    harness.slice.settle_misses = 0;
+    case_misses = 0;
     end_case();
   endtask
 

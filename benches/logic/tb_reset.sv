@@ -4,7 +4,7 @@ module tb_reset;
 
   localparam int ResetWords   = 4;
   localparam int RunWords     = 8;
-  localparam int OutputBits   = 133;
+  localparam int OutputBits   = 137;
   localparam int LastRegister = 12'h044;
   localparam int TableFirst   = 12'h100;
   localparam int TableLast    = 12'h180;
@@ -30,7 +30,7 @@ module tb_reset;
   logic        cal;
   logic [1:0]  force_e;
   logic [1:0]  force_o;
-  logic [5:0]  trim_eh, trim_el, trim_oh, trim_ol;
+  logic [6:0]  trim_eh, trim_el, trim_oh, trim_ol;
   logic [7:0]  thr_eh, thr_el, thr_oh, thr_ol;
 
   // CLOCKS

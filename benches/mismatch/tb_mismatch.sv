@@ -3,7 +3,7 @@ module tb_mismatch;
   import rx_bench_pkg::*;
 
   localparam int Slicers = 4;                  // eh, el, oh, ol
-  localparam int MaxPoints = 64;
+  localparam int MaxPoints = 128;
 
   // CLOCKS AND RESET
   logic clk_demux;
@@ -61,7 +61,7 @@ module tb_mismatch;
   logic        cal;
   logic [1:0]  force_e;
   logic [1:0]  force_o;
-  logic [5:0]  trim_pins[Slicers];
+  logic [6:0]  trim_pins[Slicers];
   logic [7:0]  thr_pins[Slicers];
   logic [15:0] data;
 
@@ -106,15 +106,15 @@ module tb_mismatch;
   int              points[Slicers];
   int              table_code[Slicers][MaxPoints];
   real             table_mv[Slicers][MaxPoints];
-  bit              visited[Slicers][63];       // trim -31 to 31
+  bit              visited[Slicers][127];      // trim -63 to 63
   real             noise_mv;
   longint unsigned noise_state;
 
-  function automatic int trim_code(logic [5:0] pins);
-    return pins[5] ? -int'(pins[4:0]) : int'(pins[4:0]);
+  function automatic int trim_code(logic [6:0] pins);
+    return pins[6] ? -int'(pins[5:0]) : int'(pins[5:0]);
   endfunction
 
-  function automatic real threshold_mv(int slicer, logic [5:0] pins);
+  function automatic real threshold_mv(int slicer, logic [6:0] pins);
     int code = trim_code(pins);
     if (code < table_code[slicer][0] || code > table_code[slicer][points[slicer] - 1])
       $fatal(1, "slicer %0d: trim code %0d lies outside its table", slicer, code);
@@ -151,7 +151,7 @@ module tb_mismatch;
       force_pins = i % 2 == 0 ? force_even : force_odd;
       pick_high = force_pins[1] || (!force_pins[0] && last);  // 11 acts as H
       slicer = (i % 2 == 0 ? 0 : 2) + (pick_high ? 0 : 1);
-      if (cal) visited[slicer][trim_code(trim_pins[slicer]) + 31] = 1'b1;
+      if (cal) visited[slicer][trim_code(trim_pins[slicer]) + 63] = 1'b1;
       decisions[i] = noise_mv * gaussian() > threshold_mv(slicer, trim_pins[slicer]);
       last = decisions[i];
     end
@@ -181,8 +181,8 @@ module tb_mismatch;
         if (i > 0 && table_code[slicer][i] <= table_code[slicer][i - 1])
           $fatal(1, "seed %0d slicer %0d: codes do not rise at point %0d", seed, slicer, i);
       end
-      if (table_code[slicer][0] > -31 || table_code[slicer][count - 1] < 31)
-        $fatal(1, "seed %0d slicer %0d: the table does not span trim -31 to 31", seed, slicer);
+      if (table_code[slicer][0] > -63 || table_code[slicer][count - 1] < 63)
+        $fatal(1, "seed %0d slicer %0d: the table does not span trim -63 to 63", seed, slicer);
     end
     return 1'b1;
   endfunction
@@ -214,12 +214,12 @@ module tb_mismatch;
 
     apb_access(1'b0, AddrStatus, '0, status);
     apb_access(1'b0, AddrTrim, '0, trim_value);
-    $fdisplay(result_file, "seed %0d status %08h trim %0d %0d %0d %0d", seed, status, field(trim_value, 0, 6),
-              field(trim_value, 8, 6), field(trim_value, 16, 6), field(trim_value, 24, 6));
+    $fdisplay(result_file, "seed %0d status %08h trim %0d %0d %0d %0d", seed, status, field(trim_value, 0, 7),
+              field(trim_value, 8, 7), field(trim_value, 16, 7), field(trim_value, 24, 7));
     for (int slicer = 0; slicer < Slicers; slicer++) begin
       string codes = "";
-      for (int code = 0; code < 63; code++)
-        if (visited[slicer][code]) codes = {codes, $sformatf(" %0d", code - 31)};
+      for (int code = 0; code < 127; code++)
+        if (visited[slicer][code]) codes = {codes, $sformatf(" %0d", code - 63)};
       $fdisplay(result_file, "visit %0d %0d%s", seed, slicer, codes);
     end
   endtask

@@ -32,18 +32,18 @@ module tb_model;
   int            word_clock;
   bit            tracing;
   bit            traced;
-  logic [58:0]   last_trace;
+  logic [62:0]   last_trace;
 
   // state and codes as the slice sees them, eh oh el ol
-  logic [58:0]   trace_now;
+  logic [62:0]   trace_now;
   assign trace_now = {harness.dut.state, harness.trim_eh, harness.trim_oh, harness.trim_el, harness.trim_ol,
                       harness.thr_eh, harness.thr_oh, harness.thr_el, harness.thr_ol};
 
   always @(negedge harness.clk_word) begin
     if (tracing && trace_file != 0 && (!traced || trace_now != last_trace))
-      $fdisplay(trace_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", word_clock, trace_now[58:56],
-                from_sign_magnitude({2'b00, harness.trim_eh}, 6), from_sign_magnitude({2'b00, harness.trim_oh}, 6),
-                from_sign_magnitude({2'b00, harness.trim_el}, 6), from_sign_magnitude({2'b00, harness.trim_ol}, 6),
+      $fdisplay(trace_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", word_clock, trace_now[62:60],
+                from_sign_magnitude({1'b0, harness.trim_eh}, 7), from_sign_magnitude({1'b0, harness.trim_oh}, 7),
+                from_sign_magnitude({1'b0, harness.trim_el}, 7), from_sign_magnitude({1'b0, harness.trim_ol}, 7),
                 from_sign_magnitude(harness.thr_eh, 8), from_sign_magnitude(harness.thr_oh, 8),
                 from_sign_magnitude(harness.thr_el, 8), from_sign_magnitude(harness.thr_ol, 8));
     traced <= tracing;
@@ -125,6 +125,12 @@ module tb_model;
     report("level_d_o", $sformatf("%0d", field(value, 8, 8)));
     tracing = 1'b0;
 
+    // shortest time from a code change at the pins to a decision the sequencer counted
+    if (harness.slice.shortest_thr_ns < 1.0e299)
+      report("thr_settle_window_ns", $sformatf("%.3f", harness.slice.shortest_thr_ns));
+    if (harness.slice.shortest_trim_ns < 1.0e299)
+      report("trim_settle_window_ns", $sformatf("%.3f", harness.slice.shortest_trim_ns));
+
     // model eye at the trained codes of the even slicers, then with both thresholds at 0 mV
     harness.slice.periodic_eye(trained_boost, harness.slice.slicer_eh.threshold_at(thr[0], trim[0]),
                                harness.slice.slicer_el.threshold_at(thr[1], trim[1]), height_mv, width_ui,
@@ -139,6 +145,9 @@ module tb_model;
     if (trace_file != 0) $fclose(trace_file);
     if (!finished && !failed)
       $fatal(1, "the sequence neither finished nor failed within %0d word clocks", WordClockLimit);
+    if (harness.slice.settle_misses != 0)
+      $error("%0d counted decisions were made before the DACs settled, the first: %s", harness.slice.settle_misses,
+             harness.slice.first_miss);
   endtask
 
   // LANE EYE

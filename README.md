@@ -325,12 +325,13 @@ yet and every part of the specification not built yet, each with its reason.
 | channel | RLGC board channel, AC and pulse against the inverse FFT of its S21 | `channel_loss`, `channel_pulse_check` |
 | clock | clock path into real slicer and latch loads, bias block | `slicer_clock_duty`, clock insertion and power |
 | dfe | unrolled loop and retiming in the worst select pattern at h1 = 70 mV, about 40 mV either side of each threshold | `dfe_errors`, `dfe_loop_margin`, `dfe_hold_even`, `dfe_hold_odd`, and the same at wirefactor 2 |
-| slicer | threshold search on the slicer with the bias block and the shared DAC reference at 18 thr and trim codes | `slicer_trim_step`, `slicer_trim_rises`, `slicer_thr_rises` |
+| slicer | threshold search on the slicer with the bias block and the shared DAC reference at 18 thr and trim codes, at the output common mode of the front end at rest | `slicer_trim_step`, `slicer_trim_rises`, `slicer_thr_rises` |
+| dac_settling | four slicers on one DAC reference behind the front end at rest, from the supply ramp, then thr +40 to -38, 63 to 64 and 0 to 127 and trim -63 to +63 and 31 to 32, one at a time; each clock period's mean unit current and trim gate difference against the settled value | `thr_settling`, `trim_settling`, `dac_disturbance`, `dac_power_up`, `dac_window_drift` |
 | frontend | termination, CTLE and gain stage into four slicers: AC per boost, DC sweep and limit fit | `frontend_peaking_boost0`, `frontend_peaking_boost7`, `frontend_limit`, `frontend_dc_gain` |
 | cal_residual | PRBS7 through the channel with cal high, then low | `cal_residual`, `cal_residual_leg`, `cal_residual_live` |
 | demux | level-1 setup and hold scan against the stated requirement, then the 1:8 demux into the kit's flip-flops, at wirefactor 1 and 2 | `demux_errors`, `demux_register_errors`, `demux_setup_margin`, `demux_hold_margin`, `demux_latency`, `demux_level1_setup`, `demux_level1_hold` |
-| mismatch | 16 seeds with every device's threshold offset drawn by device name, calibration by `rx_logic` on trim tables refined until every code it visits is measured, offset after trim searched on the transistors at a 1 ps step, spread of the tails and the slicer common mode | `slicer_offset_trimmed`, `mismatch_seeds`, `trim_range`, `cal_failures`, `thr_reach_failures` |
-| model | block runs, parameters, `rx_logic` trained on the model | `training_time`, `class_level_full_scale`, `class_level_margin` |
+| mismatch | 16 seeds with every device's threshold offset drawn by device name, calibration by `rx_logic` on trim tables refined until every code it visits is measured, offset after trim and the reach's least ends searched on the transistors at a 1 ps step, the offset sigma predicted from every drawn device's measured sensitivity, spread of the tails and the slicer common mode | `slicer_offset_trimmed`, `mismatch_seeds`, `trim_range`, `cal_failures`, `thr_reach_failures` |
+| model | block runs (the settling deck among them), parameters, `rx_logic` trained on the model, which checks every counted decision against the DACs' measured settling | `training_time`, `class_level_full_scale`, `class_level_margin` |
 | lane | the model bench's steps, then the transistor lane on the logic's codes | PRBS7, eye, latency, energy, `model_eye_agreement`, `model_phase`, `demux_capture_margin` |
 | lane_long | the lane on the 24-section channel at tt_0p700v_25c | `long_channel_errors`, `long_channel_bits`, `long_channel_model_agreement` and stretch rows |
 | logic | self-checking Verilator bench of `rx_logic` around the model at typical, Icarus reset test | `logic_bench_failures`, `logic_bench_cases`, `logic_reset_unknown` |
@@ -376,7 +377,7 @@ writes the model's parameters into its run folder:
   of each boost, and the DC sweep gives the small-signal gain, the output
   common mode and the limit A of y = A tanh(x/A);
 - a threshold search on the transistor slicers at thr codes 0, +-64, +-96,
-  +-127 and trim +-31, at the front end's output common mode, from an
+  +-127 and trim +-63, at the front end's output common mode, from an
   operating point with the clock low: each slicer's input starts near its
   code's threshold and moves once a cycle, up after a 0 and down after a 1,
   by a step that starts at 0.27 V and shrinks by 0.55 a cycle, and closes on
@@ -385,7 +386,10 @@ writes the model's parameters into its run folder:
   pins over 4 periods after a 3 ns settle;
 - an AC run of the front end at boost 7 with cal high and then low, whose
   largest ratio up to 8 GHz, times the gain stage's compression of the main
-  cursor, is the model's cal leak.
+  cursor, is the model's cal leak;
+- the settling bench's deck, whose thr and trim settling times the model
+  holds every counted decision to: a decision counted sooner after its
+  slicer's code changed fails the run.
 
 Verilator then runs `rx_logic` with the models (`benches/model/tb_model.sv`)
 from reset to HOLD. The boost comes from the model: it is the boost whose
