@@ -62,6 +62,7 @@ ZERO_SEARCH = (72e-3, 6)  # trim 0 about the front end's output
 END_SEARCH = (20e-3, 4)   # trim +-63 about the trim-0 threshold plus the nominal slicer's reach
 CODE_SEARCH = (8e-3, 4)   # other codes about their interpolated threshold
 WIDE_STEP = 160e-3        # a search that ran out of its range is repeated this wide
+CROSSED = 0.5e-3          # bounds that cross by this much still give a threshold
 WIDE_DECISIONS = 10
 # A held input is judged on its second decision. Judged on the first, two H
 # slicers missed the long-run levels at tt_0p700v_25c while the thr gate
@@ -662,7 +663,11 @@ def bracket(inputs, ones):
     """Threshold between the highest input decided 0 and the lowest decided 1.
 
     Returns (threshold, half width). A search whose decisions all agree
-    raises OutOfRange; one whose bounds cross raises ValueError.
+    raises OutOfRange. Near its threshold the StrongARM's decision does not
+    always follow its input (one search at ff_0p735v_m40c decided 0 at
+    0.18 mV above a decision 1), so bounds that cross by up to CROSSED give
+    the middle of the crossing and half its width; bounds that cross
+    further raise ValueError.
     """
     inputs = np.asarray(inputs, float)
     ones = np.asarray(ones, bool)
@@ -673,9 +678,9 @@ def bracket(inputs, ones):
         raise OutOfRange(f"every input lay {side} the threshold")
     low = inputs[~ones].max()
     high = inputs[ones].min()
-    if low >= high:
+    if low - high > CROSSED:
         raise ValueError(f"decision 0 at {1e3 * low:.3f} mV lies above decision 1 at {1e3 * high:.3f} mV")
-    return (low + high) / 2, (high - low) / 2
+    return (low + high) / 2, abs(high - low) / 2
 
 
 def run_decks(corner, cells, groups, name, step):

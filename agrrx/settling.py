@@ -29,13 +29,13 @@ class Event:
 # The schedule of benches/dac_settling.sp: codes at power-up and each step.
 POWER_UP = {"a": (40, 31), "b": (63, 0), "c": (0, 0), "d": (-100, -63)}    # thr, trim
 EVENTS = (
-    Event(5e-9, "a", "thr", 40, -38),
-    Event(10e-9, "b", "thr", 63, 64),
-    Event(15e-9, "c", "thr", 0, 127),
-    Event(20e-9, "d", "trim", -63, 63),
-    Event(20e-9, "a", "trim", 31, 32),
+    Event(4e-9, "a", "thr", 40, -38),
+    Event(7e-9, "b", "thr", 63, 64),
+    Event(10e-9, "c", "thr", 0, 127),
+    Event(13e-9, "d", "trim", -63, 63),
+    Event(13e-9, "a", "trim", 31, 32),
 )
-STOP = 28e-9               # the trim window is 8 ns, so a slow trim still reads a time
+STOP = 19e-9               # the trim window is 6 ns, so a trim slower than 5 ns still reads a time
 
 
 def period_means(time, values, start, stop, period=PERIOD):

@@ -26,7 +26,7 @@ Cwiren sn 0 {3.8f*wirefactor}
 * CODE STEPS
 * Each step's pins move in 20 ps, as from the logic's flip-flops. The times
 * and codes are agrrx/settling.py's EVENTS.
-.param t1=5n t2=10n t3=15n t4=20n
+.param t1=4n t2=7n t3=10n t4=13n
 Vhi hi 0 pwl(0 0 200p {vdd})
 
 * SLICER A, thr +40 TO -38 AT t1, trim 31 TO 32 AT t4
@@ -59,7 +59,7 @@ Xld do db dq dqb vdd 0 sr_latch
 * The run starts from zero, as the lane does.
 .options reltol=1e-3 rshunt=1e9 klu noopiter gminsteps=0
 .control
-tran 2p 28n uic
+tran 2p 19n uic
 rusage time
 set wr_singlescale
 set wr_vecnames

@@ -323,6 +323,16 @@ def test_bracket_fails_out_of_range_crossed_or_empty():
         bench.bracket([], [])
 
 
+def test_bracket_takes_the_middle_of_a_small_crossing_in_either_order():
+    # decision 0 at -128.686 mV above decision 1 at -128.864 mV, as seen at ff_0p735v_m40c
+    for inputs, ones in (([-0.128686, -0.128864], [0, 1]), ([-0.128864, -0.128686], [1, 0])):
+        threshold, half = bench.bracket(inputs, ones)
+        assert threshold == pytest.approx(-0.128775)
+        assert half == pytest.approx(0.000089)
+    with pytest.raises(ValueError):
+        bench.bracket([-0.1280, -0.1290], [0, 1])
+
+
 # TABLES AND CALIBRATION
 
 def test_table_interpolates_each_side_of_zero():

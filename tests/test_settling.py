@@ -97,7 +97,7 @@ def synthetic(tau_thr, tau_trim, bump=0.0):
                 trim[after] = new + (old - new) * np.exp(-elapsed / tau_trim)
         if name == "b" and bump:
             # slicer b's current dips while slicer c switches on
-            window = (time > 15e-9) & (time < 16e-9)
+            window = (time > 10e-9) & (time < 11e-9)
             thr[window] -= bump * 63 * unit / 63
         # all the current in the one-unit resistor, so the sum is easy to read
         table[f"v(xs{name}.th0s)"] = thr * settling.UNIT_OHMS[0]
@@ -150,5 +150,5 @@ def test_the_deck_steps_at_the_schedule_times():
     assert found
     times = [float(value.replace("n", "e-9")) for value in found.groups()]
     assert times == sorted({event.time for event in settling.EVENTS})
-    assert re.search(r"^tran \S+ 28n uic$", deck, re.M)
-    assert settling.STOP == pytest.approx(28e-9)
+    assert re.search(r"^tran \S+ 19n uic$", deck, re.M)
+    assert settling.STOP == pytest.approx(19e-9)

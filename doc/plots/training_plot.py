@@ -95,7 +95,7 @@ def draw(trace, output):
                       label=slicer if kind == "thr" else None)
         axes.set_ylabel(f"{kind} code")
         axes.grid(True, axis="y", alpha=0.3)
-    trims.set_ylim(-35, 35)
+    trims.set_ylim(-70, 70)
     limit = max(8, int(np.abs(np.stack([data[f"thr_{s}"] for s in SLICER_STYLES])).max()) + 8)
     thresholds.set_ylim(-limit, limit)
     thresholds.set_xlim(0, end)
