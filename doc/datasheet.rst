@@ -589,11 +589,9 @@ report or an unparsed line fails the bench.
      - ``OR_SEED = 7``
 
 The figures below are from the flow bench in the clean-clone ``bash .ci/run``
-of commit 0873964 (2026-12-22), on the routed layout with the parasitics that
+of commit 99a943c (2026-12-22), on the routed layout with the parasitics that
 OpenRCX extracted (extracted). The cell counts, the IR drop and the power
-estimate were read from the flow's final report in the clean-clone runs of
-07fb6d9 and 4190f5e, which gave the same flow figures as 0873964 and the
-same cell counts, IR drop and power as each other.
+estimate were read from the flow's final report of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -609,33 +607,34 @@ same cell counts, IR drop and power as each other.
      - 5%
      - ``flow_derate`` (at least 5)
    * - Worst setup slack, slow / fast corner
-     - +0.4975 / +0.6196 ns
+     - +0.5419 / +0.6185 ns
      - ``flow_setup_slow``, ``flow_setup_fast`` (at least 0)
    * - Worst hold slack, slow / fast corner
-     - +0.0455 / +0.0226 ns
+     - +0.0475 / +0.0242 ns
      - ``flow_hold_slow``, ``flow_hold_fast`` (at least 0)
    * - Detailed-routing violations
      - 0
      - ``flow_route_violations`` (at most 0)
    * - Cells, fill cells left out
-     - 13,131: 1,508 flip-flops, 983 tie cells, 665 tap cells, 625
-       buffers, 558 timing-repair buffers, 137 clock buffers and 47 clock
+     - 13,386: 1,518 flip-flops, 993 tie cells, 665 tap cells, 690
+       buffers, 564 timing-repair buffers, 141 clock buffers and 47 clock
        inverters among them
      -
    * - Cell area and core
-     - 1,594 um² in a core of 3,567 um² (44.7%), die 63.9 um square
+     - 1,605 um² (45% of the core), die 63.9 um square
      -
    * - Worst IR drop, slow corner
-     - 9.3 mV on VDD and 8.2 mV on VSS (1.47% and 1.30% of 0.63 V),
+     - 9.6 mV on VDD and 7.2 mV on VSS (1.52% and 1.15% of 0.63 V),
        vectorless, at the flow's default switching activity
      -
    * - Flow bench cost
-     - 50.1 CPU-minutes, 20.0 minutes of wall time beside the other
-       benches
+     - 24.3 CPU-minutes in that run (50.1 in the clean-clone run of
+       0873964, with the same settings)
      -
 
-The flow's report also estimates the logic's power at 5.55 mW with its
-default switching activity, which no simulation of rx_logic has set; the
+The flow's report also estimates the logic's power at 2.34 mW at the slow
+corner and 3.45 mW at the fast one with its default switching activity,
+which no simulation of rx_logic has set; the
 ``energy_per_bit`` row counts the analog slice only.
 
 .. image:: plots/layout.png
@@ -651,8 +650,8 @@ The block figures in this section are of the circuits of commit 30e1927 and
 are kept for reference only. Later commits changed the slicer's DACs and
 trim, the bias block, the CTLE and gain-stage tails, the gain stage's limit
 and the DFE loop's latches. The README's results table holds every row at
-every corner from the clean-clone run of commit 0873964, and the lane
-figures below are from that run.
+every corner from the clean-clone run of commit 99a943c, and the slicer DAC
+and lane figures below are from that run.
 
 These come from the benches named, at the corner named. Rows marked CI are
 from the clean-clone ``bash .ci/run`` of commit 30e1927 (``signoff run
@@ -765,20 +764,126 @@ of the decks named, on the circuits of the commit named. All are schematic.
      - 19.4 ps
      - ``benches/demux.sp``, at the commit that added it
 
-The thresholds at negative codes mirror those at positive codes to the
-search's resolution; the slicer's residual offset at code 0 is 0.08 to
-0.37 mV. The thr DAC's step is not uniform: code 64 reaches 0.39 to 0.43 of
-code 127's threshold, and code 124 reaches as far as code 127 within 1 mV at
-three corners. The present thr DAC reaches 275 to 387 mV at code 127 over
-the four corners (slicer bench in the clean-clone run of 719d298), and its
-steps grow towards the top.
+In the DAC of commit 30e1927 the thresholds at negative codes mirrored
+those at positive codes to the search's resolution, and the slicer's
+residual offset at code 0 was 0.08 to 0.37 mV. The present DACs follow.
+
+Slicer DACs
+-----------
+
+The thr DAC has one array of 127 resistor-degenerated units on a gate line
+that stays on the shared DAC reference (``slicer_ref``, 600 uA) through
+1 kohm and 100 fF at every code. Magnitude switches pick the units, and two
+sign switches between them and the StrongARM's cascodes steer the current
+to the side that the sign bit names; a dummy node balances the cascodes'
+load at either sign. The trim is a 14-fin pair inside the StrongARM whose
+gates two 6-bit R-2R ladders drive in opposite directions, 2.4 mV a code on
+each gate at typical, with ``trim6`` choosing which gate falls. The gates
+carry no capacitor.
+
+The figures below come from the clean-clone ``bash .ci/run`` of commit
+99a943c (``signoff run signoff/agrrx.toml``, 2026-12-22), schematic. The
+slicer bench searches each code's threshold at the output common mode of
+the front end at rest; the settling bench (``benches/dac_settling.sp``)
+reads each clock period's mean unit current and trim gate difference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_0p700v_25c
+     - ss_0p665v_125c
+     - ss_0p665v_m40c
+     - ff_0p735v_m40c
+     - Bench
+   * - front end common mode at rest
+     - 0.525 V
+     - 0.461 V
+     - 0.532 V
+     - 0.591 V
+     - ``slicer``
+   * - thr at +127 and -127 from thr 0
+     - 239.4, -241.8 mV
+     - 260.7, -244.4 mV
+     - 294.3, -289.5 mV
+     - 256.0, -264.3 mV
+     - ``slicer``
+   * - thr step, least and largest measured
+     - 1.37, 4.57 mV
+     - 1.80, 5.42 mV
+     - 1.39, 7.35 mV
+     - 1.46, 5.58 mV
+     - ``slicer``
+   * - trim at +63 and -63 from trim 0
+     - 137.5, -126.9 mV
+     - 144.1, -136.4 mV
+     - 110.6, -103.8 mV
+     - 135.0, -119.7 mV
+     - ``slicer``
+   * - trim step, least and largest measured
+     - 1.74, 2.54 mV
+     - 2.04, 2.78 mV
+     - 1.62, 2.32 mV
+     - 1.47, 2.72 mV
+     - ``slicer``
+   * - thr settling, the sign included
+     - 0.125 ns
+     - 0.125 ns
+     - 0.125 ns
+     - 0.125 ns
+     - ``dac_settling``
+   * - trim settling, -63 to +63 and 31 to 32
+     - 0.500 ns
+     - 0.500 ns
+     - 0.750 ns
+     - 0.625 ns
+     - ``dac_settling``
+   * - largest disturbance of an idle slicer
+     - 0.30 step
+     - 0.19 step
+     - 0.25 step
+     - 0.43 step
+     - ``dac_settling``
+   * - supply ramp to every DAC within a step
+     - 1.500 ns
+     - 1.750 ns
+     - 2.000 ns
+     - 1.375 ns
+     - ``dac_settling``
+   * - least reach over 64 slicers, predicted and sample sigma
+     - 109.2 mV, 20.01 and 18.19 mV
+     - 119.6 mV, 19.94 and 18.20 mV
+     - 85.8 mV, 19.99 and 18.47 mV
+     - 106.7 mV, 21.54 and 20.38 mV
+     - ``mismatch``
+   * - trim_range
+     - 5.45 sigma
+     - 6.00 sigma
+     - 4.29 sigma
+     - 4.95 sigma
+     - ``mismatch``
+   * - largest offset after trim
+     - 2.20 mV
+     - 2.59 mV
+     - 7.31 mV
+     - 7.39 mV
+     - ``mismatch``
+
+A settling time runs from the code pins' edge to the end of the last clock
+period whose mean lies more than one step from the settled value; the
+sequencer's first counted decision comes 5.06 to 6.06 ns after a code change
+at its default settle of 3 words, depending on the sampling phase, and the
+lane compares bits from 3 ns after its supply ramp starts. The disturbance
+is the largest move of a slicer whose codes stay put, in its own steps,
+while another's code changes. The thr figure follows the units' total
+current; the sign switches follow their pin within its 20 ps edge and are
+not measured apart from it.
 
 Lane figures
 ------------
 
-These come from the clean-clone ``bash .ci/run`` of commit 0873964
-(``signoff run signoff/agrrx.toml``, 2026-12-22; the run of 719d298 gave the
-same figures in every cell of the table): at each corner the lane
+These come from the clean-clone ``bash .ci/run`` of commit 99a943c
+(``signoff run signoff/agrrx.toml``, 2026-12-22): at each corner the lane
 bench ``agrrx/lane.py`` repeats the model bench's block runs and training,
 then runs the transistor lane on the codes that ``rx_logic`` trained. The
 transmitter sends 280 bits of PRBS7 from the start of the run, and the last
@@ -801,76 +906,76 @@ corner with every wire capacitance doubled, and "long channel" is bench
      - Training, codes: boost; thr H / L
    * - tt_0p700v_25c
      - 0 / 256
-     - 192.9 / 192.6 mV, 0.896 UI
-     - 192.2 mV (0.4%)
-     - 0.002 UI
-     - 1.305 ns
-     - 0.124 pJ
-     - 1429 word clocks; 7; +1 / -1 even, +1 / -1 odd
+     - 189.2 / 191.8 mV, 0.896 UI
+     - 191.5 mV (1.2%)
+     - 0.006 UI
+     - 1.304 ns
+     - 0.171 pJ
+     - 1519 word clocks; 7; +2 / -2 even, +2 / -2 odd
    * - ss_0p665v_125c
      - 0 / 256
-     - 212.7 / 206.7 mV, 0.912 UI
-     - 215.6 mV (1.4%)
-     - 0.015 UI
+     - 213.0 / 206.7 mV, 0.912 UI
+     - 212.5 mV (0.2%)
+     - 0.018 UI
      - 1.300 ns
-     - 0.118 pJ
-     - 1281 word clocks; 7; +3 / -3 even, +3 / -3 odd
+     - 0.152 pJ
+     - 1378 word clocks; 7; +2 / -2 even, +2 / -2 odd
    * - ss_0p665v_m40c
      - 0 / 256
-     - 159.4 / 159.8 mV, 0.880 UI
-     - 159.3 mV (0.1%)
-     - 0.015 UI
-     - 1.299 ns
-     - 0.084 pJ
-     - 1773 word clocks; 7; +0 / +0 even, +0 / +0 odd
+     - 156.2 / 159.5 mV, 0.896 UI
+     - 157.4 mV (0.8%)
+     - 0.011 UI
+     - 1.298 ns
+     - 0.118 pJ
+     - 1799 word clocks; 7; +1 / -1 even, +1 / -1 odd
    * - ff_0p735v_m40c
      - 0 / 256
-     - 154.6 / 151.8 mV, 0.880 UI
-     - 155.2 mV (0.4%)
-     - 0.022 UI
+     - 151.6 / 151.2 mV, 0.880 UI
+     - 155.6 mV (2.6%)
+     - 0.017 UI
      - 1.307 ns
-     - 0.136 pJ
-     - 1791 word clocks; 7; +1 / -1 even, +1 / -1 odd
+     - 0.202 pJ
+     - 1820 word clocks; 7; +2 / -2 even, +2 / -2 odd
    * - tt_0p700v_25c wf2
      - 0 / 256
-     - 194.8 / 193.5 mV, 0.896 UI
-     - 191.6 mV (1.6%)
-     - 0.001 UI
-     - 1.291 ns
-     - 0.129 pJ
-     - 1451 word clocks; 7; +1 / -1 even, +1 / -1 odd
+     - 189.9 / 192.9 mV, 0.896 UI
+     - 190.7 mV (0.4%)
+     - 0.006 UI
+     - 1.290 ns
+     - 0.177 pJ
+     - 1382 word clocks; 7; +2 / -2 even, +2 / -2 odd
    * - ss_0p665v_125c wf2
      - 0 / 256
-     - 213.0 / 206.3 mV, 0.912 UI
-     - 211.4 mV (0.7%)
-     - 0.024 UI
-     - 1.284 ns
-     - 0.122 pJ
-     - 1306 word clocks; 7; +2 / -2 even, +2 / -2 odd
+     - 211.8 / 206.1 mV, 0.912 UI
+     - 210.3 mV (0.7%)
+     - 0.020 UI
+     - 1.283 ns
+     - 0.156 pJ
+     - 1348 word clocks; 7; +2 / -2 even, +2 / -2 odd
    * - ss_0p665v_m40c wf2
      - 0 / 256
-     - 159.6 / 159.9 mV, 0.880 UI
-     - 159.5 mV (0.0%)
+     - 156.9 / 159.7 mV, 0.880 UI
+     - 157.0 mV (0.0%)
      - 0.002 UI
      - 1.282 ns
-     - 0.088 pJ
-     - 1684 word clocks; 7; +0 / +0 even, +0 / +0 odd
+     - 0.122 pJ
+     - 1791 word clocks; 7; +1 / -1 even, +1 / -1 odd
    * - ff_0p735v_m40c wf2
      - 0 / 256
-     - 156.2 / 153.7 mV, 0.880 UI
-     - 154.5 mV (1.1%)
-     - 0.019 UI
+     - 153.4 / 153.2 mV, 0.880 UI
+     - 155.2 mV (1.2%)
+     - 0.015 UI
      - 1.297 ns
-     - 0.142 pJ
-     - 1808 word clocks; 7; +1 / -1 even, +2 / -2 odd
+     - 0.208 pJ
+     - 1731 word clocks; 7; +2 / -2 even, +2 / -2 odd
    * - tt_0p700v_25c long channel
      - 0 / 256
-     - 85.1 / 52.9 mV, 0.704 UI
-     - 94.6 mV (11.1%)
-     - 0.071 UI
+     - 89.5 / 52.5 mV, 0.704 UI
+     - 99.3 mV (11.0%)
+     - 0.064 UI
      - 1.286 ns
-     - 0.127 pJ
-     - 2024 word clocks; 7; +11 / -11 even, +11 / -11 odd
+     - 0.178 pJ
+     - 2216 word clocks; 7; +12 / -12 even, +12 / -12 odd
 
 Every trim trained to 0 on the model, whose slicers carry only the residual
 offset of the threshold search (mismatch is the mismatch bench's). The inner

@@ -377,12 +377,36 @@ covers it. "In place" means the run exists and is part of ``make test``;
      - trim_range was called out of reach, but no attempt had more than 31
        codes.
      - high
-     - A 10-fin trim pair and a sixth magnitude bit with half the step, so
+     - A 14-fin trim pair and a sixth magnitude bit with half the step, so
        trim is 7 bits through the slicer, the logic, the models and the
        mismatch bench. The tail grew from 32 to 40 fins to keep thr 126 and
        127 apart.
      - In place: rows ``trim_range``, ``slicer_trim_step`` and
-       ``slicer_offset_trimmed`` at every corner.
+       ``slicer_offset_trimmed`` at every corner. ``trim_range`` reads
+       4.29 sigma at ss_0p665v_m40c and 4.95 to 6.00 elsewhere (clean-clone
+       run of 99a943c); the miss at ss_0p665v_m40c stands in
+       ``signoff/pending`` after this fourth attempt.
+   * - L34
+     - trim_range divided by the RMS of 64 thresholds from 16 seeds, and the
+       reach's ends were found to about 4 mV.
+     - medium
+     - The offset sigma is predicted from the stated per-device sigma and
+       every drawn device's sensitivity, measured with a shift of three of
+       its sigmas on a nominal copy; the sample's RMS is printed beside it.
+       Every side of the reach that can be the least is searched again at
+       1 ps, like the offset after trim.
+     - In place: row ``trim_range`` at every corner, with
+       ``mismatch.offset_sample_sigma_mv`` beside it; the known-answer test
+       ``test_predicted_sigma_from_known_sensitivities`` in
+       ``tests/test_mismatch.py``.
+   * - L35
+     - In the test fixture the weakest reach lay on the low side, so a reach
+       from the low side alone passed.
+     - low
+     - A case whose weakest side is the high one, with the weak slicer first
+       and last.
+     - In place: ``test_the_weaker_high_side_sets_the_reach_wherever_it_lies``
+       in ``tests/test_mismatchbench.py``.
    * - L36
      - Lock came before training at h1 = 0, so a channel whose eye only the
        DFE opens (h1 199 mV, main cursor 181 mV) ended in "no lock".

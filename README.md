@@ -47,8 +47,8 @@ demux level.
 
 Every figure in the table below comes from one run: `bash .ci/run` (unit
 tests, RTL lint, then `signoff run signoff/agrrx.toml` whole) on a clean
-clone of commit 0873964 with an empty HOME, 2026-12-22, which ended SIGNOFF
-OPEN with all four faults caught. The table is the output of `make results`
+clone of commit 99a943c with an empty HOME, 2026-12-22, which ended SIGNOFF
+OPEN with all five faults caught. The table is the output of `make results`
 on that run's `spec/values.csv`; where a row gives several values at a
 corner, the one nearest its limit is shown. Figures are schematic
 (transistor-level ngspice on the ASAP7 models, pre-layout, with estimated
@@ -69,41 +69,41 @@ rate, and ngspice adds no device noise in transient.
 | prbs7_errors_typical | at most 0 bits | 0 |  |  |  |
 | prbs7_errors | at most 0 bits | 0 | 0 | 0 | 0 |
 | prbs7_bits | at least 254 bits | 256 | 256 | 256 | 256 |
-| inner_eye_height | at least 50 mV |  | 212.7 | 159.4 |  |
-| inner_eye_width | at least 0.35 UI |  | 0.912 | 0.88 |  |
-| slicer_offset_trimmed | at most 10 mV | 2.138 | 2.789 | 2.847 | 4.474 |
+| inner_eye_height | at least 50 mV |  | 213 | 156.2 |  |
+| inner_eye_width | at least 0.35 UI |  | 0.912 | 0.896 |  |
+| slicer_offset_trimmed | at most 10 mV | 2.199 | 2.593 | 7.31 | 7.387 |
 | mismatch_seeds | at least 16 seeds | 16 | 16 | 16 | 16 |
-| slicer_clock_duty | at least 48, at most 52 % | 49.67 | 49.36 | 49.93 | 49.84 |
-| latency | at most 2 ns |  | 1.3 | 1.299 |  |
-| energy_per_bit | at most 0.6 pJ | 0.1237 |  |  |  |
-| model_eye_agreement | at most 20 % | 0.3553 | 1.372 | 0.05261 | 0.3598 |
-| training_time | at most 10000 word clocks | 1429 | 1281 | 1773 | 1791 |
+| slicer_clock_duty | at least 48, at most 52 % | 49.69 | 49.23 | 50.1 | 49.92 |
+| latency | at most 2 ns |  | 1.3 | 1.298 |  |
+| energy_per_bit | at most 0.6 pJ | 0.1714 |  |  |  |
+| model_eye_agreement | at most 20 % | 1.189 | 0.2353 | 0.7599 | 2.642 |
+| training_time | at most 10000 word clocks | 1519 | 1378 | 1799 | 1820 |
 | logic_bench_failures | at most 0 failures | 0 |  |  |  |
 | logic_bench_cases | at least 4 cases | 31 |  |  |  |
 | logic_reset_unknown | at most 0 outputs | 0 |  |  |  |
 | flow_word_clock | at most 2 ns | 2 |  |  |  |
 | flow_derate | at least 5 % | 5 |  |  |  |
-| flow_setup_slow | at least 0 ns | 0.4975 |  |  |  |
-| flow_hold_slow | at least 0 ns | 0.0455 |  |  |  |
-| flow_setup_fast | at least 0 ns | 0.6196 |  |  |  |
-| flow_hold_fast | at least 0 ns | 0.0226 |  |  |  |
+| flow_setup_slow | at least 0 ns | 0.5419 |  |  |  |
+| flow_hold_slow | at least 0 ns | 0.0475 |  |  |  |
+| flow_setup_fast | at least 0 ns | 0.6185 |  |  |  |
+| flow_hold_fast | at least 0 ns | 0.0242 |  |  |  |
 | flow_route_violations | at most 0 violations | 0 |  |  |  |
-| latency_stretch | at most 1.5 ns (stretch) |  | 1.3 | 1.299 |  |
-| clock_insertion | none (stretch) | 47.79 | 62.49 | 57.95 | 36.68 |
-| clock_power | none (stretch) | 242 | 214.4 | 195.6 | 283.2 |
+| latency_stretch | at most 1.5 ns (stretch) |  | 1.3 | 1.298 |  |
+| clock_insertion | none (stretch) | 48.49 | 63.48 | 58.51 | 37.23 |
+| clock_power | none (stretch) | 249.5 | 220.1 | 201.1 | 293.1 |
 | long_channel_errors | at most 0 bits | 0 |  |  |  |
 | long_channel_bits | at least 254 bits | 256 |  |  |  |
-| long_channel_model_agreement | at most 20 % | 11.13 |  |  |  |
-| long_channel_eye_height | at least 50 mV (stretch) | 85.11 |  |  |  |
-| long_channel_eye_dfe_off | none (stretch) | 52.89 |  |  |  |
-| long_channel_phase | at most 0.1 UI (stretch) | 0.0712 |  |  |  |
+| long_channel_model_agreement | at most 20 % | 11.02 |  |  |  |
+| long_channel_eye_height | at least 50 mV (stretch) | 89.46 |  |  |  |
+| long_channel_eye_dfe_off | none (stretch) | 52.54 |  |  |  |
+| long_channel_phase | at most 0.1 UI (stretch) | 0.06394 |  |  |  |
 | long_channel_loss | at least 20 dB (stretch) | 21.39 |  |  |  |
-| frontend_peaking_boost0 | at least 3, at most 10 dB | 4.26 | 3.773 | 5.385 | 3.497 |
-| frontend_peaking_boost7 | at least 3, at most 10 dB | 9.021 | 7.46 | 9.595 | 8.651 |
+| frontend_peaking_boost0 | at least 3, at most 10 dB | 4.26 | 3.774 | 5.386 | 3.497 |
+| frontend_peaking_boost7 | at least 3, at most 10 dB | 9.021 | 7.461 | 9.595 | 8.652 |
 | frontend_limit | at least 25 mV | 110.5 | 139 | 82.99 | 89.83 |
-| frontend_dc_gain | none (stretch) | 1.658 | 2.648 | 1.989 | 0.78 |
-| cal_residual | at most 5 mV | 0.3802 | 0.5219 | 0.5227 | 0.2234 |
-| cal_residual_leg | at most 5 mV | 0.2104 | 0.2824 | 0.2716 | 0.1353 |
+| frontend_dc_gain | none (stretch) | 1.658 | 2.648 | 1.989 | 0.7801 |
+| cal_residual | at most 5 mV | 0.3802 | 0.5219 | 0.5228 | 0.2235 |
+| cal_residual_leg | at most 5 mV | 0.2123 | 0.2844 | 0.2725 | 0.1373 |
 | cal_residual_live | at least 25 mV | 105.5 | 124.7 | 82.39 | 86.11 |
 | demux_errors | at most 0 bits | 0 | 0 | 0 | 0 |
 | demux_register_errors | at most 0 bits | 0 | 0 | 0 | 0 |
@@ -112,45 +112,52 @@ rate, and ngspice adds no device noise in transient.
 | demux_latency | none (stretch) | 1136 | 1143 | 1140 | 1132 |
 | demux_level1_setup | at least 0 ps | 17.49 | 12.49 | 12.49 | 17.49 |
 | demux_level1_hold | at least 0 ps | 2.511 | 7.509 | 2.509 | 2.514 |
-| demux_capture_margin | at least 0 ps | 30.6 | 38.42 | 42.33 | 17.87 |
+| demux_capture_margin | at least 0 ps | 31.86 | 37.02 | 41.54 | 18.7 |
 | dfe_errors | at most 0 bits | 0 | 0 | 0 | 0 |
-| dfe_loop_margin | at least 0 ps | 31.66 | 22.04 | 26.3 | 38.47 |
+| dfe_loop_margin | at least 0 ps | 32.53 | 22.49 | 27.59 | 39.22 |
 | dfe_hold_even | at least 100 ps | 116.5 | 113.5 | 114.8 | 118.3 |
 | dfe_hold_odd | at least 100 ps | 116.5 | 113.4 | 114.9 | 118.4 |
-| class_level_full_scale | at most 0.9 of full scale | 0.3493 | 0.4166 | 0.2289 | 0.2081 |
-| class_level_margin | at most 0.8 of full scale | 0.3493 | 0.4166 | 0.2289 | 0.2081 |
-| slicer_trim_step | at most 4 mV | 2.854 | 2.674 | 2.314 | 3.286 |
-| slicer_trim_rises | at least 0.1 mV | 2.526 | 2.481 | 2.044 | 2.571 |
-| slicer_thr_rises | at least 0.1 mV | 2.267 | 2.678 | 2 | 1.56 |
-| trim_range | at least 4.5 sigma | 4.348 (missed) | 4.934 | 3.498 (missed) | 3.636 (missed) |
+| class_level_full_scale | at most 0.9 of full scale | 0.4371 | 0.5 | 0.303 | 0.3335 |
+| class_level_margin | at most 0.8 of full scale | 0.4371 | 0.5 | 0.303 | 0.3335 |
+| slicer_trim_step | at most 4 mV | 2.538 | 2.777 | 2.317 | 2.725 |
+| slicer_trim_rises | at least 0.1 mV | 1.742 | 2.039 | 1.616 | 1.466 |
+| slicer_thr_rises | at least 0.1 mV | 1.37 | 1.798 | 1.394 | 1.456 |
+| thr_settling | at most 5 ns | 0.125 | 0.125 | 0.125 | 0.125 |
+| trim_settling | at most 5 ns | 0.5 | 0.5 | 0.75 | 0.625 |
+| dac_disturbance | at most 1 steps | 0.2951 | 0.1891 | 0.251 | 0.4339 |
+| dac_power_up | at most 3 ns | 1.5 | 1.75 | 2 | 1.375 |
+| dac_window_drift | at most 0.25 steps | 0.0065 | 0.0187 | 0.0313 | 0.002 |
+| trim_range | at least 4.5 sigma | 5.454 | 5.997 | 4.293 (missed) | 4.951 |
 | cal_failures | at most 0 seeds | 0 | 0 | 0 | 0 |
 | thr_reach_failures | at most 0 slicers | 0 | 0 | 0 | 0 |
-| eye_height_wires1x | at least 50 mV (stretch) | 192.9 |  |  | 154.6 |
+| eye_height_wires1x | at least 50 mV (stretch) | 189.2 |  |  | 151.6 |
 | eye_width_wires1x | at least 0.35 UI (stretch) | 0.896 |  |  | 0.88 |
-| latency_wires1x | at most 2 ns (stretch) | 1.305 |  |  | 1.307 |
-| model_phase | at most 0.1 UI | 0.001908 | 0.01532 | 0.01515 | 0.02156 |
+| latency_wires1x | at most 2 ns (stretch) | 1.304 |  |  | 1.307 |
+| model_phase | at most 0.1 UI | 0.005733 | 0.01823 | 0.01058 | 0.01714 |
 | eye_width_wires2x (wirefactor 2) | at least 0.3 UI (stretch) | 0.896 | 0.912 | 0.88 | 0.88 |
-| eye_height_wires2x (wirefactor 2) | at least 50 mV (stretch) | 194.8 | 213 | 159.6 | 156.2 |
+| eye_height_wires2x (wirefactor 2) | at least 50 mV (stretch) | 189.9 | 211.8 | 156.9 | 153.4 |
 | errors_wires2x (wirefactor 2) | at most 0 bits (stretch) | 0 | 0 | 0 | 0 |
-| latency_wires2x (wirefactor 2) | at most 2 ns (stretch) | 1.291 | 1.284 | 1.282 | 1.297 |
-| energy_wires2x (wirefactor 2) | at most 0.6 pJ (stretch) | 0.1288 |  |  |  |
-| duty_wires2x (wirefactor 2) | at least 48, at most 52 % (stretch) | 49.76 | 49.41 | 50.01 | 49.86 |
+| latency_wires2x (wirefactor 2) | at most 2 ns (stretch) | 1.29 | 1.283 | 1.282 | 1.297 |
+| energy_wires2x (wirefactor 2) | at most 0.6 pJ (stretch) | 0.1766 |  |  |  |
+| duty_wires2x (wirefactor 2) | at least 48, at most 52 % (stretch) | 49.8 | 49.33 | 50.19 | 49.96 |
 | demux_level1_setup_wires2x (wirefactor 2) | at least 0 ps (stretch) | 12.49 | 2.491 | 7.492 | 17.49 |
 | demux_level1_hold_wires2x (wirefactor 2) | at least 0 ps (stretch) | 7.511 | 7.51 | 7.509 | 7.514 |
-| demux_capture_margin_wires2x (wirefactor 2) | at least 0 ps (stretch) | 35.14 | 9.653 | 15.59 | 33.32 |
-| model_agreement_wires2x (wirefactor 2) | at most 20 % (stretch) | 1.65 | 0.7484 | 0.02209 | 1.127 |
-| dfe_loop_margin_wires2x (wirefactor 2) | at least 0 ps (stretch) | 26.83 | 14.87 | 20.54 | 35.07 |
+| demux_capture_margin_wires2x (wirefactor 2) | at least 0 ps (stretch) | 34.08 | -26.6 (missed) | 14.42 | 34.25 |
+| model_agreement_wires2x (wirefactor 2) | at most 20 % (stretch) | 0.44 | 0.7005 | 0.03597 | 1.178 |
+| dfe_loop_margin_wires2x (wirefactor 2) | at least 0 ps (stretch) | 27.93 | 15.55 | 21.98 | 36.01 |
 | dfe_hold_even_wires2x (wirefactor 2) | at least 100 ps (stretch) | 114.5 | 110.7 | 112.4 | 116.9 |
-| dfe_hold_odd_wires2x (wirefactor 2) | at least 100 ps (stretch) | 114.5 | 110.1 | 112.2 | 117 |
-| training_time_wires2x (wirefactor 2) | at most 10000 word clocks (stretch) | 1451 | 1306 | 1684 | 1808 |
-| model_phase_wires2x (wirefactor 2) | at most 0.1 UI (stretch) | 0.001236 | 0.02396 | 0.001615 | 0.01883 |
+| dfe_hold_odd_wires2x (wirefactor 2) | at least 100 ps (stretch) | 114.5 | 110.1 | 112.3 | 117 |
+| training_time_wires2x (wirefactor 2) | at most 10000 word clocks (stretch) | 1382 | 1348 | 1791 | 1731 |
+| model_phase_wires2x (wirefactor 2) | at most 0.1 UI (stretch) | 0.005786 | 0.02001 | 0.00176 | 0.0152 |
 
 Rows marked missed stand in `signoff/pending` with their reasons:
-`trim_range` (the trim reaches 4.35, 3.50 and 3.64 sigma of the offset
-before trim at tt_0p700v_25c, ss_0p665v_m40c and ff_0p735v_m40c against
-4.5, after three recorded attempts). The offset after trim is 2.1 to 4.5 mV
-on the worst of 64 slicers at every corner, with no calibration failure and
-every H slicer able to reach its seed's class levels.
+`trim_range` at ss_0p665v_m40c (the trim reaches 4.29 sigma of the
+predicted offset sigma there against 4.5, after four recorded attempts;
+5.45, 6.00 and 4.95 sigma at the other corners), and the stretch row
+`demux_capture_margin_wires2x` at ss_0p665v_125c with doubled wires. The
+offset after trim is 2.2 to 7.4 mV on the worst of 64 slicers at every
+corner, with no calibration failure and every H slicer able to reach its
+seed's class levels.
 
 The eye rows are taken at the instant CLK and CLKB rise at the slicer pins,
 with the pattern's history in the channel, and the model's eye at its own
@@ -166,13 +173,13 @@ percent under the best phase of a scan (design notes).
 The slicer's trim is a 14-fin second input pair on the StrongARM's
 integrating nodes, driven by two 6-bit R-2R ladders with trim6 as the sign,
 so every trim step is set by resistor ratios and the ratio of the two
-pairs' gm (TRIMSTEPS over the four corners, sign change included). Its
+pairs' gm (1.47 to 2.78 mV over the four corners, sign change included). Its
 gates carry no capacitor, so a swing from -63 to +63 settles within a step
-in TRIMSETTLE. The thr DAC has one array of resistor-degenerated units
+in 0.5 to 0.75 ns. The thr DAC has one array of resistor-degenerated units
 whose gate line stays on the shared DAC reference through 1 kohm and
 100 fF at every code, and two sign switches at the unit drains steer its
 current to one side or the other, so a sign change settles within a clock
-period and the lines power up with the reference in POWERUP.
+period and the lines power up with the reference in 1.4 to 2.0 ns.
 The SR latch behind each slicer has no kickback-balance capacitors,
 so a slicer's threshold does not depend on its last decision. The bias
 block and the front end's tails are sized for threshold mismatch. The model
@@ -188,8 +195,8 @@ the low-threshold cells, clk_word at 2 ns and clk_demux at 1 ns from one
 divider, a 5% derate early and late, repair and timing at the slow and fast
 corners, and reads the flow's own final SDC, metrics and a slack report by
 corner that its last step writes from the parasitics that OpenRCX
-extracted. Worst setup slack is +0.4975 ns at the slow corner and +0.6196
-ns at the fast one, worst hold slack +0.0455 ns and +0.0226 ns. The datasheet
+extracted. Worst setup slack is +0.5419 ns at the slow corner and +0.6185
+ns at the fast one, worst hold slack +0.0475 ns and +0.0242 ns. The datasheet
 gives the cell count, area and the settings; `doc/plots/layout.png` is the
 routed layout.
 
@@ -198,26 +205,28 @@ same run: `training_timeout` leaves the training time-out unable to fire,
 so the logic bench's `train_timeout` and `timeout_at_release` cases end in
 HOLD and `logic_bench_failures` fails with 2; `gain_load` raises the gain stage's loads, so
 that the largest class level passes 0.8 of the thr DAC's full scale and
-`class_level_margin` fails at FAULTGAIN; `trim_sign` swaps the trim's
+`class_level_margin` fails at every corner; `trim_sign` swaps the trim's
 sign switches, so every trim step falls and `slicer_trim_rises` fails at
 every corner; `trim_gate_slow` puts 20 fF on each trim gate, so that the
-trim takes FAULTSLOW to settle and `trim_settling` fails; `route_first_pass` limits detailed routing to its first pass,
-which leaves 1,866 violations, so `flow_route_violations` fails while the
+trim takes 5 ns to settle at one corner and longer than the bench's 6 ns
+window at the other three, and `trim_settling` fails; `route_first_pass` limits detailed routing to its first pass,
+which leaves 2,149 violations, so `flow_route_violations` fails while the
 flow still finishes and reports.
 
 `make budget` on the same run sums the block benches' currents and delays
-to 0.129 pJ/bit and 1.289 ns at tt_0p700v_25c, against the lane's 0.124
-pJ/bit (+4.7%) and 1.305 ns (-1.2%). The energy per bit leaves out the
+to 0.169 pJ/bit and 1.288 ns at tt_0p700v_25c, against the lane's 0.171
+pJ/bit (-1.3%) and 1.304 ns (-1.2%). The thr DAC's reference at 600 uA
+and the 40-fin StrongARM tails raised the lane's energy from 0.124 pJ/bit
+in the run of 0873964. The energy per bit leaves out the
 bench's 8 GHz source and the demux and word clocks; a divider chain and its
 buffers for those clocks are estimated at 70 uW (0.004 pJ/bit) at typical
 (`make clock-divider`, datasheet).
 
-`doc/wires2x.rst` is the doubled-wire report of the clean-clone run of
-719d298, whose analog figures are the same as this run's in every row
-(`make wires2x`). `doc/crossed_corners.rst` holds the crossed-corner runs of
+`doc/wires2x.rst` is the doubled-wire report of the same run (`make
+wires2x`). `doc/crossed_corners.rst` holds the crossed-corner runs of
 commit 496a8fa (`make crossed`, 98 runs, 96 with a result), whose circuits
-are those of the run above without the cal gates' drain-to-source
-capacitors and the 3.8 fF of slicer-input wiring added since. At every
+predate the cal gates' drain-to-source capacitors, the 3.8 fF of
+slicer-input wiring and the present slicer DACs. At every
 crossing with a result the model bench trains to boost 7 with a model eye
 of 131 to 263 mV, and the clock, dfe, demux and cal_residual benches hold
 every row. One thing misses there and stands in `signoff/pending`: the
@@ -246,8 +255,8 @@ make lane      # installs the Python packages, then trains on the model and runs
 make test      # unit tests and RTL lint, then `signoff run signoff/agrrx.toml` whole; prints signoff/pending
 ```
 
-`make lane` prints the lane's figures when the run ends, after about 9 to 11
-CPU-minutes at tt_0p700v_25c. `make lane CORNER=ss_0p665v_125c` runs another corner, `make
+`make lane` prints the lane's figures when the run ends, after about 7 to 8
+CPU-minutes at tt_0p700v_25c (on the machine of the run below). `make lane CORNER=ss_0p665v_125c` runs another corner, `make
 lane-wires2x` the same lane with every wire capacitance doubled, and `make
 lane-long` the lane on the 24-section channel. `make model` runs the model
 bench alone (block runs, then training) and prints the training figures and
@@ -265,46 +274,38 @@ copies with each deliberate bug of `tests/mutants/` applied, outside CI, and
 `make clock-divider` estimates a divider chain for the demux clocks. `bash
 .ci/run` is what CI runs: it installs what is missing and calls `make test`.
 
-The clean-clone `bash .ci/run` of commit 0873964 with an empty HOME took
-46.5 minutes (2,788 s) on 8 otherwise idle cores, against a limit of 45 and
-an aim of 30, so the limit is missed and stands in `signoff/pending` (row
-`ci_time`). Its benches and faults cost 335.3 CPU-minutes (`make cputime` on
-that run) against a budget of 240. signoff starts runs in the order of the
-specification's rows, eight at a time: the four lanes and four mismatch
-runs ran first beside one another (12 to 16 minutes each), the flow
-started 16.6 minutes in, when the first lanes ended, and ended at 36.6, and the other benches kept the cores busy
-until 37.2. The four faults then ran together; three ended within 4.4
-minutes, and the layout fault, which reruns the flow to its first routing
-pass, took 9.3. The lane and mismatch runs stay over their budgets
-(`lane_bench_cost`, `mismatch_bench_cost`); the three recorded attempts at
-the run's length and the analysis are in `doc/design_notes.rst`. The unit
-tests took 44 s of it. A clean-clone run of 4190f5e, which changed only
-comments and documents since, took 45.4 minutes (2,724 s) and 327.0
-CPU-minutes with the same figure in every row and all four faults caught,
-and one of 637506d, which changed only documents, 49.7 minutes (2,980 s)
-and 354.2 CPU-minutes with the same figures: the same work takes a few
-minutes more or less from run to run on this machine.
+The clean-clone `bash .ci/run` of commit 99a943c with an empty HOME took
+27.0 minutes (1,621 s) on 8 otherwise idle cores, against a limit of 45 and
+an aim of 30. Its benches and faults cost 193.8 CPU-minutes (`make cputime`
+on that run) against a budget of 240, and every bench stayed within its own
+budget. The clean-clone run of 61af9ad, the same circuits with a longer
+settling deck, took 30.5 minutes (1,831 s). The same benches cost 335.3
+CPU-minutes in the run of 0873964 (46.5 minutes), the flow bench 50.1 of
+them against 24.3 here with the same settings, so this machine ran about
+twice as fast a core, and the times above are this machine's.
 
 | Bench or fault | Runs | CPU-minutes | Budget a run |
 |---|---|---|---|
-| lane | 8 | 90.8 (10.1 to 12.2 a run) | about 10 |
-| lane_long | 1 | 11.3 | about 10 |
-| mismatch | 4 | 65.7 (15.0 to 17.8 a run) | 12 |
-| flow | 1 | 50.1 | about 50 |
-| demux | 8 | 16.1 | 2.5 |
-| dfe | 8 | 13.4 | 2 |
-| clock | 8 | 12.2 | 1.5 |
-| model | 4 | 10.0 | 3 |
-| slicer | 4 | 7.5 | 2.5 |
-| cal_residual | 4 | 5.3 | 2.5 |
-| logic | 1 | 4.9 | 3.5 |
-| frontend | 4 | 0.5 | 2.5 |
+| lane | 8 | 53.1 (6.7 to 8.4 a run) | about 10 |
+| lane_long | 1 | 6.7 | about 10 |
+| mismatch | 4 | 42.7 (10.3 to 10.9 a run) | 12 |
+| flow | 1 | 24.3 | about 50 |
+| demux | 8 | 8.8 | 2.5 |
+| model | 4 | 8.0 | 3 |
+| clock | 8 | 4.9 | 1.5 |
+| dfe | 8 | 4.5 | 2 |
+| cal_residual | 4 | 3.4 | 2.5 |
+| dac_settling | 4 | 3.1 | 1 |
+| slicer | 4 | 2.9 | 2.5 |
+| logic | 1 | 2.8 | 3.5 |
+| frontend | 4 | 0.4 | 2.5 |
 | channel | 1 | 0.1 | 1 |
-| fault route_first_pass (flow bench) | 1 | 26.8 | its bench's |
-| fault gain_load (model bench) | 4 | 9.7 | its bench's |
-| fault trim_sign (slicer bench) | 4 | 6.6 | its bench's |
-| fault training_timeout (logic bench) | 1 | 4.3 | its bench's |
-| all | 66 | 335.3 | 240 |
+| fault route_first_pass (flow bench) | 1 | 12.8 | its bench's |
+| fault gain_load (model bench) | 4 | 7.2 | its bench's |
+| fault trim_gate_slow (dac_settling bench) | 4 | 3.1 | its bench's |
+| fault training_timeout (logic bench) | 1 | 2.6 | its bench's |
+| fault trim_sign (slicer bench) | 4 | 2.6 | its bench's |
+| all | 74 | 193.8 | 240 |
 
 Earlier clean-clone runs and their times are in `doc/design_notes.rst`.
 
