@@ -778,7 +778,7 @@ sign switches between them and the StrongARM's cascodes steer the current
 to the side that the sign bit names; a dummy node balances the cascodes'
 load at either sign. The trim is a 14-fin pair inside the StrongARM whose
 gates two 6-bit R-2R ladders drive in opposite directions, 2.4 mV a code on
-each gate at typical, with ``trim6`` choosing which gate falls. The gates
+each gate at typical by the ladders' resistor ratios, with ``trim6`` choosing which gate falls. The gates
 carry no capacitor.
 
 The figures below come from the clean-clone ``bash .ci/run`` of commit

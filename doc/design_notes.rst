@@ -614,8 +614,12 @@ Sign switches loaded one cascode
    With the sign switches alone, the node behind them joined tn at positive
    codes and tp at negative ones. At tt_0p700v_25c thr 0 read -8.9 mV and
    thr -1 +8.3 mV, a step of -17.2 mV at the sign change (``signoff sim
-   slicer``). The dummy node (``Nthdn``, ``Nthdp``, ``Nthd``) brought thr 0
-   to -0.2 mV and the step to 2.1 mV.
+   slicer``, in a run whose trim pair was by mistake 10 fins on one side
+   and 7 on the other). The dummy node (``Nthdn``, ``Nthdp``, ``Nthd``),
+   with the pair made equal in the same change, brought thr 0 to -0.2 mV
+   and the step to 2.1 mV. On the final circuit a scratch run without the
+   dummy read thr 0 at -5.6 mV and thr -1 at +11.4 mV at tt_0p700v_25c,
+   against -0.03 and -2.5 mV with it in the clean-clone run of 99a943c.
 
 The sixth ladder bit unbalanced the ladders at code 0
    The falling ladder takes every bit inverted, so at code 0 its R-2R sits
@@ -654,7 +658,7 @@ The wider trim pair took thr 126 and 127 to the tail's limit
 A 10-fin pair was not enough
    At the front end's common mode the slicer bench read a reach of 94.0 mV
    with a 10-fin pair against 70.4 mV with 7 fins at tt_0p700v_25c
-   (scratch, before the tail grew), and 81 to 105 mV over the corners with
+   (scratch, before the tail grew), and 81 to 110 mV over the corners with
    the 40-fin tail. The mismatch bench at tt_0p700v_25c then gave a least
    reach of 85.3 mV against a predicted sigma of 19.46 mV (17.36 mV over the
    sample), 4.38 sigma. The largest step was only 2.04 mV, so the pair went

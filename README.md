@@ -215,9 +215,9 @@ flow still finishes and reports.
 
 `make budget` on the same run sums the block benches' currents and delays
 to 0.169 pJ/bit and 1.288 ns at tt_0p700v_25c, against the lane's 0.171
-pJ/bit (-1.3%) and 1.304 ns (-1.2%). The thr DAC's reference at 600 uA
-and the 40-fin StrongARM tails raised the lane's energy from 0.124 pJ/bit
-in the run of 0873964. The energy per bit leaves out the
+pJ/bit (-1.3%) and 1.304 ns (-1.2%). The lane's energy was 0.124 pJ/bit
+in the run of 0873964, before the present slicer DACs (a 600 uA reference,
+14-fin trim pairs and 40-fin tails). The energy per bit leaves out the
 bench's 8 GHz source and the demux and word clocks; a divider chain and its
 buffers for those clocks are estimated at 70 uW (0.004 pJ/bit) at typical
 (`make clock-divider`, datasheet).
