@@ -278,8 +278,11 @@ The clean-clone `bash .ci/run` of commit 99a943c with an empty HOME took
 27.0 minutes (1,621 s) on 8 otherwise idle cores, against a limit of 45 and
 an aim of 30. Its benches and faults cost 193.8 CPU-minutes (`make cputime`
 on that run) against a budget of 240, and every bench stayed within its own
-budget. The clean-clone run of 61af9ad, the same circuits with a longer
-settling deck, took 30.5 minutes (1,831 s). The same benches cost 335.3
+budget. A clean-clone run of 53a4619, which changed only comments and
+documents since, took 28.3 minutes (1,696 s) and 202.9 CPU-minutes with the
+same figure in every row and all five faults caught. The clean-clone run of
+61af9ad, the same circuits with a longer settling deck, took 30.5 minutes
+(1,831 s). The same benches cost 335.3
 CPU-minutes in the run of 0873964 (46.5 minutes), the flow bench 50.1 of
 them against 24.3 here with the same settings, so this machine ran about
 twice as fast a core, and the times above are this machine's.
