@@ -83,6 +83,9 @@ Clocks
    * - ``ck1``
      - 1 GHz
      - 1195 ps
+   * - ``clk_demux_i`` of ``rx_logic``
+     - 1 GHz
+     - 1014 to 1025 ps, 170 to 181 ps ahead of ``ck1`` (Logic)
 
 The demux delays are the same at every corner. The ck4 edge sits 30 ps
 later than the point that the demux bench centres at typical (192.5 ps
@@ -102,6 +105,12 @@ the codes, all under an APB3 register block. It runs on ``clk_demux_i``
 rising edges aligned. ``rst_ni`` is asserted asynchronously and released
 synchronously in each clock domain. The RTL is in ``rtl/``, one module a file.
 
+``d0`` to ``d15`` change 19 to 30 ps after ``ck1`` rises (the demux's clock
+to output of level 3 in Block figures), and ``rx_logic`` is timed for
+``data_i`` changing 200 ps after ``clk_demux_i`` rises, so ``clk_demux_i``
+rises 170 to 181 ps ahead of ``ck1``. ``ck1`` itself on ``clk_demux_i`` is
+not a timed case.
+
 .. list-table::
    :header-rows: 1
    :widths: 26 8 8 58
@@ -113,7 +122,8 @@ synchronously in each clock domain. The RTL is in ``rtl/``, one module a file.
    * - ``clk_demux_i``
      - in
      - 1
-     - 1 GHz, rising edges aligned with ``clk_word_i``
+     - 1 GHz, rising edges aligned with ``clk_word_i``, 170 to 181 ps ahead
+       of ``ck1``
    * - ``clk_word_i``
      - in
      - 1
@@ -186,6 +196,16 @@ words, and one word in which the new codes are decided.
 2. Trim tracking from 0: one code up when ones outnumber zeros over
    CAL_WORDS words, one down otherwise, until CAL_REVERSALS reversals. The
    better code of the last pair is kept.
+
+   The trim cancels the offset at the supply and temperature where
+   calibration ran, and is then held, not tracked. Its reach at +63 is
+   110.6 mV at ss_0p665v_m40c and 144.1 mV at ss_0p665v_125c (Slicer DACs),
+   so a code that cancels an 80 mV offset (4 sigma) at -40 C gives about
+   104 mV at 125 C, an estimate that takes the input pair's offset as fixed.
+   A trim set at -40 C and held at 125 C leaves more than the
+   specification's 10 mV on a slicer with a large offset, so calibration
+   (CTRL.START) is run again once the temperature or supply has moved.
+
 3. Lock: cal and force are released, thr is set to +h1 and -h1 in both
    phases, starting from h1 = RESET_LEVEL.H1, and the PRBS checker restarts
    and must lock within LOCK_TIMEOUT. When it does not, h1 steps up by
@@ -862,7 +882,7 @@ reads each clock period's mean unit current and trim gate difference.
      - 4.29 sigma
      - 4.95 sigma
      - ``mismatch``
-   * - largest offset after trim
+   * - largest offset after trim, trimmed at the same corner
      - 2.20 mV
      - 2.59 mV
      - 7.31 mV

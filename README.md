@@ -156,8 +156,8 @@ predicted offset sigma there against 4.5, after four recorded attempts;
 5.45, 6.00 and 4.95 sigma at the other corners), and the stretch row
 `demux_capture_margin_wires2x` at ss_0p665v_125c with doubled wires. The
 offset after trim is 2.2 to 7.4 mV on the worst of 64 slicers at every
-corner, with no calibration failure and every H slicer able to reach its
-seed's class levels.
+corner, with the trim set at that corner. No seed fails calibration, and
+every H slicer can reach its seed's class levels.
 
 The eye rows are taken at the instant CLK and CLKB rise at the slicer pins,
 with the pattern's history in the channel, and the model's eye at its own
