@@ -2672,3 +2672,13 @@ runs stayed within their budgets (6.7 to 8.4 and 10.3 to 10.9 CPU-minutes).
 The rows ``ci_time``, ``lane_bench_cost`` and ``mismatch_bench_cost`` left
 ``signoff/pending`` on that run; on a machine at half its speed a core the
 run would cost about twice the CPU time.
+
+The run of 24bf170, which changed only documents, ran on such a machine. It took 59.4
+minutes (3,563 s) and 424.6 CPU-minutes, 2.2 times the CPU of 99a943c, with
+the same figure in every row and all five faults caught. A lane run cost
+13.7 CPU-minutes on average, the long-channel lane 13.8, a mismatch corner
+22.7, the flow 57.5, a model run 4.4, a settling run 2.0 and the logic bench
+5.7, each over its budget, so ``ci_time`` stands in ``signoff/pending``
+again. On eight such cores 424.6 CPU-minutes can't end in under 53
+minutes, and 45 minutes hold at most 360 CPU-minutes with every core busy
+throughout, so such a machine needs the run at least a sixth cheaper.

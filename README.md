@@ -282,10 +282,15 @@ budget. A clean-clone run of 53a4619, which changed only comments and
 documents since, took 28.3 minutes (1,696 s) and 202.9 CPU-minutes with the
 same figure in every row and all five faults caught. The clean-clone run of
 61af9ad, the same circuits with a longer settling deck, took 30.5 minutes
-(1,831 s). The same benches cost 335.3
-CPU-minutes in the run of 0873964 (46.5 minutes), the flow bench 50.1 of
-them against 24.3 here with the same settings, so this machine ran about
-twice as fast a core, and the times above are this machine's.
+(1,831 s). The same benches cost 335.3 CPU-minutes in the run of 0873964
+(46.5 minutes), the flow bench 50.1 of them against 24.3 in the run of
+99a943c with the same settings, so the machine of 99a943c ran about twice
+as fast a core. The clean-clone run of 24bf170, which changed only
+documents since 53a4619, ran on a machine of the slower kind. It took 59.4
+minutes (3,563 s) and 424.6 CPU-minutes, 2.2 times the CPU of 99a943c, with
+the same figure in every row and all five faults caught. There the run
+misses its 45 minutes and seven benches their budgets, and `ci_time` stands
+in `signoff/pending`. The table below is that of 99a943c.
 
 | Bench or fault | Runs | CPU-minutes | Budget a run |
 |---|---|---|---|
