@@ -85,7 +85,7 @@ Clocks
      - 1195 ps
    * - ``clk_demux_i`` of ``rx_logic``
      - 1 GHz
-     - 1015 to 1025 ps, 170 to 180 ps ahead of ``ck1`` (Logic)
+     - 1012 to 1025 ps, 170 to 183 ps ahead of ``ck1`` (Logic)
 
 The demux delays are the same at every corner. The ck4 edge sits 30 ps
 later than the point that the demux bench centres at typical (192.5 ps
@@ -105,13 +105,15 @@ the codes, all under an APB3 register block. It runs on ``clk_demux_i``
 rising edges aligned. ``rst_ni`` is asserted asynchronously and released
 synchronously in each clock domain. The RTL is in ``rtl/``, one module a file.
 
-``d0`` to ``d15`` change 19 to 30 ps after ``ck1`` rises, and ``rx_logic``
-is timed for ``data_i`` changing 200 ps after ``clk_demux_i`` rises, so
-``clk_demux_i`` rises 170 to 180 ps ahead of ``ck1``. ``ck1`` itself on
-``clk_demux_i`` is not a timed case. The demux bench's largest clock to
-output of level 3 was 19.5 ps at ff_0p735v_m40c and 30.2 ps at
-ss_0p665v_125c in the clean-clone ``bash .ci/run`` of commit 24bf170
-(schematic).
+``d0`` to ``d15`` change 17.5 to 30.2 ps after ``ck1`` rises, and
+``rx_logic`` is timed for ``data_i`` changing 200 ps after ``clk_demux_i``
+rises, so ``clk_demux_i`` rises 170 to 183 ps ahead of ``ck1``. ``ck1``
+itself on ``clk_demux_i`` is not a timed case. The figures are the earliest
+and latest level-3 output edges after a ``ck1`` edge in the demux bench's
+chain run of the clean-clone ``bash .ci/run`` of commit 24bf170 (schematic),
+17.5 to 19.5 ps at ff_0p735v_m40c and 28.8 to 30.2 ps at ss_0p665v_125c.
+The bench prints the latest as ``clk_to_q_ps_l3``, and the earliest was read
+from the same run's record with the bench's own clock-to-output measurement.
 
 .. list-table::
    :header-rows: 1
@@ -124,7 +126,7 @@ ss_0p665v_125c in the clean-clone ``bash .ci/run`` of commit 24bf170
    * - ``clk_demux_i``
      - in
      - 1
-     - 1 GHz, rising edges aligned with ``clk_word_i``, 170 to 180 ps ahead
+     - 1 GHz, rising edges aligned with ``clk_word_i``, 170 to 183 ps ahead
        of ``ck1``
    * - ``clk_word_i``
      - in
